@@ -1,0 +1,39 @@
+// ---------------------------------------------------------------------------
+// check_model.h  Own check of the NBTI model's shape
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <ostream>
+#include <string>
+#include <vector>
+
+namespace keld {
+
+inline constexpr double slope_tolerance = 0.01;   // fraction of n
+
+// ---------------------------------------------------------------------------
+// Judgements
+// ---------------------------------------------------------------------------
+
+// Slope of log(value) against log(time) between two points; NaN when a
+// time or value is not positive.
+double loglog_slope(double time_1, double value_1, double time_2, double value_2);
+
+// |slope − n| no more than tolerance · n; false for NaN.
+bool slope_within(double slope, double n, double tolerance);
+
+// Every value above the one before; false for fewer than two values or NaN.
+bool strictly_rising(const std::vector<double>& values);
+
+// low <= value <= high; false for NaN.
+bool within_range(double value, double low, double high);
+
+// ---------------------------------------------------------------------------
+// keld check model
+// ---------------------------------------------------------------------------
+
+// Prints the file header and one line per item for all three exponents, and
+// returns 0 when every item passes, 1 on any miss or an unreadable file.
+int run_check_model(const std::string& params_path, std::ostream& out);
+
+}  // namespace keld

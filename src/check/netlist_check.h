@@ -1,0 +1,31 @@
+// ---------------------------------------------------------------------------
+// netlist_check.h  Gate offset sources of aged netlists
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <ostream>
+#include <string>
+#include <vector>
+
+#include "kit/cell.h"
+
+namespace keld {
+
+// One written aged netlist, the kit subcircuit it came from and the shift
+// each PMOS instance must carry, recomputed apart from the file.
+struct NetlistExpectation {
+    std::string path;
+    Subckt kit;
+    std::map<std::string, double> dvth_v;
+};
+
+// Offset tolerance: 1e-6 of the expected shift, at least 1e-9 V
+constexpr double netlist_offset_relative = 1e-6;
+constexpr double netlist_offset_floor_v  = 1e-9;
+
+// Prints one line per instance and returns non-zero on any miss or on any
+// netlist that cannot be read or parsed.
+int run_check_netlist(const std::vector<NetlistExpectation>& items, std::ostream& out);
+
+}  // namespace keld

@@ -1,0 +1,77 @@
+// ---------------------------------------------------------------------------
+// logic_function.h  Liberty function strings, arc sense and side states
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <cstddef>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace keld {
+
+// Pin name to 0 or 1
+using PinState = std::map<std::string, int>;
+
+// "A=1 B=0"
+std::string format_state(const PinState& state);
+
+constexpr std::size_t max_enumerated_pins = 16;
+
+// All assignments, first pin most significant
+std::vector<PinState> enumerate_states(const std::vector<std::string>& pins);
+
+// ---------------------------------------------------------------------------
+// Function expression
+// ---------------------------------------------------------------------------
+
+// XOR binds tighter than AND here, as Liberty defines it. Tightest first the
+// operators are ! and postfix ', then ^, then & and *, then | and +.
+class LogicFunction {
+public:
+    explicit LogicFunction(const std::string& text);
+
+    int evaluate(const PinState& state) const;
+
+    // Sorted, each once
+    std::vector<std::string> pins() const;
+
+    const std::string& text() const { return text_; }
+
+private:
+    enum class Operator { pin, constant, negate, conjoin, disjoin, exclusive };
+
+    struct Node {
+        Operator    op       = Operator::constant;
+        std::string pin;
+        int         constant = 0;
+        int         left     = -1;
+        int         right    = -1;
+    };
+
+    int evaluate_node(int index, const PinState& state) const;
+
+    std::string       text_;
+    std::vector<Node> nodes_;
+    int               root_ = -1;
+
+    friend class FunctionParser;
+};
+
+// ---------------------------------------------------------------------------
+// Arc sense and side states
+// ---------------------------------------------------------------------------
+
+// positive_unate, negative_unate or non_unate. States in which a given
+// three_state expression is 1 at either level of related_pin are left out,
+// because the output floats there.
+std::string sense_from_function(const std::string& function, const std::string& related_pin,
+                                const std::vector<std::string>& inputs, const std::string& three_state = "");
+
+// A non_unate arc is asked once per timing group, with that group's
+// positive_unate or negative_unate sense.
+std::vector<PinState> side_states(const std::string& function, const std::string& related_pin,
+                                  const std::vector<std::string>& inputs, const std::string& sense,
+                                  const std::string& three_state = "");
+
+}  // namespace keld

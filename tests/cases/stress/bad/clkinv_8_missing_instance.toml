@@ -1,0 +1,24 @@
+# ---------------------------------------------------------------------------
+# clkinv_8_missing_instance.toml  clkinv_8 case lacking PMOS X19
+# ---------------------------------------------------------------------------
+cell = "sky130_fd_sc_hd__clkinv_8"
+
+# Labelled by reading each netlist line, then X19 left out on purpose.
+[[case]]
+name = "dp50"
+
+[case.data_probability]
+A = 0.5
+
+[case.alpha]
+X0  = 0.5
+X3  = 0.5
+X6  = 0.5
+X8  = 0.5
+X10 = 0.5
+X11 = 0.5
+X12 = 0.5
+X13 = 0.5
+X14 = 0.5
+X15 = 0.5
+X16 = 0.5
