@@ -1,0 +1,170 @@
+// ---------------------------------------------------------------------------
+// library_config.cpp  Cells, corners and scenarios from library.toml
+// ---------------------------------------------------------------------------
+#include "char/library_config.h"
+
+#include <set>
+
+#include <toml++/toml.hpp>
+
+#include "kit/cell.h"
+
+namespace keld {
+
+namespace {
+
+// ---------------------------------------------------------------------------
+// Entry access
+// ---------------------------------------------------------------------------
+
+[[noreturn]] void fail(const std::string& path, const std::string& entry, const std::string& what) {
+    throw InputError(path + ": " + entry + ": " + what);
+}
+
+void reject_unknown(const toml::table& table, const std::set<std::string>& known,
+                    const std::string& path, const std::string& where) {
+    for (const auto& [key, value] : table) {
+        (void)value;
+        if (!known.count(std::string(key.str())))
+            fail(path, where + std::string(key.str()), "unknown entry");
+    }
+}
+
+double number(const toml::table& table, const std::string& key, const std::string& path,
+              const std::string& where) {
+    const toml::node* node = table.get(key);
+    if (!node) fail(path, where + key, "missing");
+    if (auto value = node->value<double>()) return *value;
+    fail(path, where + key, "not a number");
+}
+
+std::string text(const toml::table& table, const std::string& key, const std::string& path,
+                 const std::string& where) {
+    const toml::node* node = table.get(key);
+    if (!node) fail(path, where + key, "missing");
+    if (auto value = node->value<std::string>()) return *value;
+    fail(path, where + key, "not a string");
+}
+
+std::vector<std::string> names(const toml::table& table, const std::string& key,
+                               const std::string& path, const std::string& where) {
+    const toml::array* array = table.get_as<toml::array>(key);
+    if (!array) fail(path, where + key, "missing or not a list");
+    std::vector<std::string> out;
+    for (const auto& item : *array) {
+        auto value = item.value<std::string>();
+        if (!value) fail(path, where + key, "holds a non-string");
+        out.push_back(*value);
+    }
+    if (out.empty()) fail(path, where + key, "is empty");
+    return out;
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// Lookups
+// ---------------------------------------------------------------------------
+
+const Corner& LibraryConfig::corner(const std::string& name) const {
+    for (const auto& item : corners)
+        if (item.name == name) return item;
+    throw InputError(path + ": corner " + name + " is not listed");
+}
+
+void LibraryConfig::require_cell(const std::string& name) const {
+    for (const auto& item : cells)
+        if (item == name) return;
+    throw InputError(path + ": cell " + name + " is not listed");
+}
+
+// ---------------------------------------------------------------------------
+// Reader
+// ---------------------------------------------------------------------------
+
+LibraryConfig read_library_config(const std::string& path) {
+    toml::table root;
+    try {
+        root = toml::parse_file(path);
+    } catch (const toml::parse_error& error) {
+        std::string where = path;
+        if (error.source().begin.line) where += ":" + std::to_string(error.source().begin.line);
+        throw InputError(where + ": " + std::string(error.description()));
+    }
+    reject_unknown(root, {"library", "scenario", "corner", "sample"}, path, "");
+
+    LibraryConfig config;
+    config.path = path;
+
+    // library
+    const toml::table* library = root.get_as<toml::table>("library");
+    if (!library) fail(path, "library", "missing");
+    reject_unknown(*library, {"kit", "parameters", "vdd", "step_divisor", "points_per_deck", "cells"},
+                   path, "library.");
+    config.kit        = text(*library, "kit", path, "library.");
+    config.parameters = text(*library, "parameters", path, "library.");
+    config.vdd        = number(*library, "vdd", path, "library.");
+    config.cells      = names(*library, "cells", path, "library.");
+    auto divisor      = (*library)["step_divisor"].value<int64_t>();
+    auto per_deck     = (*library)["points_per_deck"].value<int64_t>();
+    if (!divisor || *divisor < 1) fail(path, "library.step_divisor", "missing or not a positive integer");
+    if (!per_deck || *per_deck < 1) fail(path, "library.points_per_deck", "missing or not a positive integer");
+    config.step_divisor    = static_cast<int>(*divisor);
+    config.points_per_deck = static_cast<int>(*per_deck);
+    if (config.vdd <= 0) fail(path, "library.vdd", "must be positive");
+
+    // scenarios
+    std::map<std::string, Scenario> scenarios;
+    if (const toml::table* table = root.get_as<toml::table>("scenario")) {
+        for (const auto& [key, node] : *table) {
+            std::string name(key.str());
+            const toml::table* entry = node.as_table();
+            if (!entry) fail(path, "scenario." + name, "not a table");
+            std::string where = "scenario." + name + ".";
+            reject_unknown(*entry, {"years", "data_probability", "stress_temperature_c"}, path, where);
+            Scenario scenario;
+            scenario.name                 = name;
+            scenario.years                = number(*entry, "years", path, where);
+            scenario.data_probability     = number(*entry, "data_probability", path, where);
+            scenario.stress_temperature_c = number(*entry, "stress_temperature_c", path, where);
+            if (scenario.years <= 0) fail(path, where + "years", "must be positive");
+            if (scenario.data_probability < 0 || scenario.data_probability > 1)
+                fail(path, where + "data_probability", "must lie in [0, 1]");
+            scenarios[name] = scenario;
+        }
+    }
+
+    // corners
+    const toml::array* corners = root.get_as<toml::array>("corner");
+    if (!corners || corners->empty()) fail(path, "corner", "missing");
+    for (const auto& node : *corners) {
+        const toml::table* entry = node.as_table();
+        if (!entry) fail(path, "corner", "not a table");
+        reject_unknown(*entry, {"name", "temperature_c", "scenario"}, path, "corner.");
+        Corner corner;
+        corner.name          = text(*entry, "name", path, "corner.");
+        corner.temperature_c = number(*entry, "temperature_c", path, "corner." + corner.name + ".");
+        if (entry->contains("scenario")) {
+            std::string name = text(*entry, "scenario", path, "corner." + corner.name + ".");
+            auto found = scenarios.find(name);
+            if (found == scenarios.end())
+                fail(path, "corner." + corner.name + ".scenario", "scenario " + name + " is not defined");
+            corner.scenario = found->second;
+        }
+        for (const auto& other : config.corners)
+            if (other.name == corner.name) fail(path, "corner." + corner.name, "listed twice");
+        config.corners.push_back(corner);
+    }
+
+    // sample
+    const toml::table* sample = root.get_as<toml::table>("sample");
+    if (!sample) fail(path, "sample", "missing");
+    reject_unknown(*sample, {"cells", "corners"}, path, "sample.");
+    config.sample_cells   = names(*sample, "cells", path, "sample.");
+    config.sample_corners = names(*sample, "corners", path, "sample.");
+    for (const auto& cell : config.sample_cells) config.require_cell(cell);
+    for (const auto& corner : config.sample_corners) config.corner(corner);
+    return config;
+}
+
+}  // namespace keld

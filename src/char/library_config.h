@@ -1,0 +1,48 @@
+// ---------------------------------------------------------------------------
+// library_config.h  Cells, corners and scenarios from library.toml
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <optional>
+#include <string>
+#include <vector>
+
+namespace keld {
+
+struct Scenario {
+    std::string name;
+    double years                = 0.0;
+    double data_probability     = 0.0;
+    double stress_temperature_c = 0.0;
+};
+
+struct Corner {
+    std::string name;
+    double temperature_c = 25.0;
+    std::optional<Scenario> scenario;   // empty for a fresh corner
+    bool aged() const { return scenario.has_value(); }
+};
+
+struct LibraryConfig {
+    std::string path;
+    std::string kit;
+    std::string parameters;
+    double vdd                  = 1.8;
+    int step_divisor            = 10;
+    int points_per_deck         = 45;
+    std::vector<std::string> cells;
+    std::vector<Corner> corners;
+    std::vector<std::string> sample_cells;
+    std::vector<std::string> sample_corners;
+
+    // Throws InputError naming the corner or cell when it is not listed.
+    const Corner& corner(const std::string& name) const;
+    void require_cell(const std::string& name) const;
+};
+
+// Throws InputError naming the file and the entry for a missing, garbled,
+// unknown or out-of-range entry.
+LibraryConfig read_library_config(const std::string& path);
+
+}  // namespace keld

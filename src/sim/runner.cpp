@@ -1,0 +1,464 @@
+// ---------------------------------------------------------------------------
+// runner.cpp  ngspice worker pool with a content-addressed cache
+// ---------------------------------------------------------------------------
+#include "sim/runner.h"
+
+#include <algorithm>
+#include <cctype>
+#include <cerrno>
+#include <cstdlib>
+#include <cstring>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <mutex>
+#include <optional>
+#include <thread>
+
+#include <fcntl.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include "sim/hash.h"
+
+extern char** environ;
+
+namespace keld {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+// ---------------------------------------------------------------------------
+// Child processes
+// ---------------------------------------------------------------------------
+
+struct Child {
+    std::string program;                       // absolute path
+    std::vector<std::string> arguments;        // after the program name
+    std::string folder;                        // working directory, empty: inherited
+    int output = -1;                           // takes stdout and stderr
+    std::vector<std::string> environment;
+};
+
+std::vector<char*> pointers_to(std::vector<std::string>& strings) {
+    std::vector<char*> pointers;
+    for (auto& text : strings) pointers.push_back(text.data());
+    pointers.push_back(nullptr);
+    return pointers;
+}
+
+// Absolute program path, given or found on PATH
+std::string resolve_program(const std::string& name) {
+    if (name.empty()) throw RunError("ngspice program name is empty");
+    if (name.find('/') != std::string::npos) {
+        const std::string path = fs::absolute(name).string();
+        if (access(path.c_str(), X_OK) != 0)
+            throw RunError("ngspice program " + name + " is not an executable file");
+        return path;
+    }
+
+    const char* search = std::getenv("PATH");
+    const std::string folders = search ? search : "";
+    std::size_t begin = 0;
+    while (begin <= folders.size()) {
+        std::size_t end = folders.find(':', begin);
+        if (end == std::string::npos) end = folders.size();
+        const std::string folder = end > begin ? folders.substr(begin, end - begin) : ".";
+        const fs::path candidate = fs::path(folder) / name;
+        std::error_code error;
+        if (fs::is_regular_file(candidate, error) && access(candidate.c_str(), X_OK) == 0)
+            return fs::absolute(candidate).string();
+        begin = end + 1;
+    }
+    throw RunError("ngspice program " + name + " is not on PATH");
+}
+
+// Starts the child and returns its id. The child only calls async-signal-safe
+// functions between fork and exec, because other workers hold library locks.
+pid_t start_child(Child child) {
+    std::vector<std::string> argument_strings = {child.program};
+    argument_strings.insert(argument_strings.end(), child.arguments.begin(), child.arguments.end());
+    auto arguments   = pointers_to(argument_strings);
+    auto environment = pointers_to(child.environment);
+
+    const int input = open("/dev/null", O_RDONLY | O_CLOEXEC);
+    if (input < 0) throw RunError("cannot open /dev/null: " + std::string(std::strerror(errno)));
+    int report[2];
+    if (pipe2(report, O_CLOEXEC) != 0) {
+        close(input);
+        throw RunError("cannot create a pipe: " + std::string(std::strerror(errno)));
+    }
+
+    const pid_t pid = fork();
+    if (pid == 0) {
+        int failure[2] = {0, 0};
+        if (!child.folder.empty() && chdir(child.folder.c_str()) != 0) {
+            failure[0] = 1;
+        } else if (dup2(input, 0) < 0 || dup2(child.output, 1) < 0 || dup2(child.output, 2) < 0) {
+            failure[0] = 2;
+        } else {
+            execve(child.program.c_str(), arguments.data(), environment.data());
+            failure[0] = 3;
+        }
+        failure[1] = errno;
+        ssize_t written = write(report[1], failure, sizeof failure);
+        (void)written;
+        _exit(127);
+    }
+
+    const int fork_error = errno;
+    close(input);
+    close(report[1]);
+    if (pid < 0) {
+        close(report[0]);
+        throw RunError("cannot fork: " + std::string(std::strerror(fork_error)));
+    }
+
+    // A report means the child never reached the program
+    int failure[2] = {0, 0};
+    ssize_t got = 0;
+    do {
+        got = read(report[0], failure, sizeof failure);
+    } while (got < 0 && errno == EINTR);
+    close(report[0]);
+    if (got == static_cast<ssize_t>(sizeof failure)) {
+        int status = 0;
+        while (waitpid(pid, &status, 0) < 0 && errno == EINTR) {}
+        const std::string cause = std::strerror(failure[1]);
+        if (failure[0] == 1) throw RunError("cannot enter folder " + child.folder + ": " + cause);
+        if (failure[0] == 2) throw RunError("cannot redirect the output of " + child.program + ": " + cause);
+        throw RunError("cannot start " + child.program + ": " + cause);
+    }
+    return pid;
+}
+
+int wait_child(pid_t pid) {
+    int status = 0;
+    while (waitpid(pid, &status, 0) < 0) {
+        if (errno != EINTR)
+            throw RunError("cannot wait for process " + std::to_string(pid) + ": " +
+                           std::strerror(errno));
+    }
+    return status;
+}
+
+std::vector<std::string> environment_for_ngspice() {
+    std::vector<std::string> environment;
+    for (char** entry = environ; entry && *entry; ++entry) {
+        const std::string text = *entry;
+        if (text.rfind("OMP_NUM_THREADS=", 0) != 0) environment.push_back(text);
+    }
+    environment.push_back("OMP_NUM_THREADS=1");
+    return environment;
+}
+
+// ---------------------------------------------------------------------------
+// Files
+// ---------------------------------------------------------------------------
+
+std::vector<std::string> split_lines(const std::string& text) {
+    std::vector<std::string> lines;
+    std::size_t begin = 0;
+    while (begin < text.size()) {
+        std::size_t end = text.find('\n', begin);
+        if (end == std::string::npos) end = text.size();
+        lines.push_back(text.substr(begin, end - begin));
+        begin = end + 1;
+    }
+    return lines;
+}
+
+void write_file(const fs::path& path, const std::string& bytes) {
+    std::ofstream out(path, std::ios::binary | std::ios::trunc);
+    out << bytes;
+    out.close();
+    if (!out) throw RunError("cannot write " + path.string());
+}
+
+// Writes beside the target and renames, so a reader sees the whole file or none.
+void write_file_atomic(const fs::path& path, const std::string& bytes, unsigned worker) {
+    const fs::path temporary = path.string() + ".tmp." + std::to_string(getpid()) + "." +
+                               std::to_string(worker);
+    write_file(temporary, bytes);
+    std::error_code error;
+    fs::rename(temporary, path, error);
+    if (error) throw RunError("cannot rename " + temporary.string() + ": " + error.message());
+}
+
+std::string joined_lines(const std::vector<std::string>& lines) {
+    std::string text;
+    for (const auto& line : lines) text += line + "\n";
+    return text;
+}
+
+// ---------------------------------------------------------------------------
+// Cache key
+// ---------------------------------------------------------------------------
+
+template <typename Digest>
+std::string key_of(const DeckJob& job, const std::string& model_lib,
+                   const std::string& version_line, Digest digest_of) {
+    std::string material = "keld deck cache 1\n";
+    auto add = [&](const char* label, const std::string& value) {
+        material += std::string(label) + " " + std::to_string(value.size()) + "\n" + value + "\n";
+    };
+
+    add("deck", job.text);
+    for (const auto& path : job.included_files) {
+        add("file", path);
+        add("sha256", digest_of(path));
+    }
+    add("model_lib", model_lib);
+    add("ngspice", version_line);
+    return sha256_hex(material);
+}
+
+std::string file_digest(const DeckJob& job, const std::string& path) {
+    try {
+        return sha256_file(path);
+    } catch (const std::exception& error) {
+        throw RunError("deck " + job.name + ": included file " + error.what());
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Pool
+// ---------------------------------------------------------------------------
+
+class Pool {
+public:
+    Pool(const std::vector<DeckJob>& jobs, const RunnerOptions& options,
+         std::vector<std::string> keys, std::string program)
+        : jobs_(jobs), options_(options), keys_(std::move(keys)), program_(std::move(program)),
+          environment_(environment_for_ngspice()), results_(jobs.size()),
+          terminal_(isatty(STDERR_FILENO) != 0) {}
+
+    std::vector<DeckResult> run(unsigned workers) {
+        std::vector<std::thread> threads;
+        for (unsigned k = 0; k < workers; ++k) threads.emplace_back([this, k] { work(k); });
+        for (auto& thread : threads) thread.join();
+
+        if (options_.progress && terminal_ && finished_ > 0) std::cerr << "\n" << std::flush;
+        if (failed_) throw RunError(failure_);
+
+        std::vector<DeckResult> results;
+        for (auto& result : results_) results.push_back(std::move(*result));
+        return results;
+    }
+
+private:
+    void work(unsigned worker) {
+        for (;;) {
+            std::size_t index = 0;
+            {
+                std::lock_guard<std::mutex> lock(mutex_);
+                if (failed_ || next_ == jobs_.size()) return;
+                index = next_++;
+            }
+
+            std::optional<DeckResult> result;
+            try {
+                result = run_one(jobs_[index], keys_[index], worker);
+            } catch (const std::exception& error) {
+                std::lock_guard<std::mutex> lock(mutex_);
+                if (!failed_) {
+                    failed_  = true;
+                    failure_ = error.what();
+                }
+                return;
+            }
+
+            std::lock_guard<std::mutex> lock(mutex_);
+            ++finished_;
+            if (result->cache_hit) ++hits_;
+            points_ += jobs_[index].planned_lines;
+            results_[index] = std::move(result);
+            report();
+        }
+    }
+
+    DeckResult run_one(const DeckJob& job, const std::string& key, unsigned worker) {
+        try {
+            const fs::path entry = fs::path(options_.cache_dir) / key;
+            const fs::path cached_lines = entry / "lines.txt";
+
+            // Cache hit
+            if (fs::exists(cached_lines)) {
+                auto lines = split_lines(read_file_bytes(cached_lines.string()));
+                try {
+                    check_measure_lines(lines, job.planned_lines, job.name);
+                } catch (const RunError& error) {
+                    throw RunError(std::string(error.what()) + " (cache entry " + entry.string() + ")");
+                }
+                return {job.name, std::move(lines), true, key};
+            }
+
+            // Fresh run folder
+            const fs::path folder = fs::path(options_.run_dir) / ("w" + std::to_string(worker));
+            fs::remove_all(folder);
+            fs::create_directories(folder);
+            write_file(folder / "deck.sp", job.text);
+
+            const fs::path log_path = folder / "ngspice.log";
+            const int log = open(log_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC | O_CLOEXEC, 0644);
+            if (log < 0)
+                throw RunError("deck " + job.name + ": cannot open " + log_path.string() + ": " +
+                               std::strerror(errno));
+            pid_t pid = -1;
+            try {
+                pid = start_child({program_, {"-b", "deck.sp"}, folder.string(), log, environment_});
+            } catch (const RunError& error) {
+                close(log);
+                throw RunError("deck " + job.name + ": " + error.what());
+            }
+            close(log);
+            const int status = wait_child(pid);
+
+            // Exit status, then log
+            const std::string log_text = read_file_bytes(log_path.string());
+            const std::string where = " (log " + log_path.string() + ")";
+            if (WIFSIGNALED(status))
+                throw RunError("deck " + job.name + ": ngspice ended by signal " +
+                               std::to_string(WTERMSIG(status)) + first_error(log_text) + where);
+            if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
+                throw RunError("deck " + job.name + ": ngspice exited with status " +
+                               std::to_string(WEXITSTATUS(status)) + first_error(log_text) + where);
+            std::vector<std::string> lines;
+            try {
+                lines = check_log(log_text, job.planned_lines, job.name);
+            } catch (const RunError& error) {
+                throw RunError(error.what() + where);
+            }
+
+            // Store, lines last
+            fs::create_directories(entry);
+            write_file_atomic(entry / "deck.sp", job.text, worker);
+            write_file_atomic(entry / "ngspice.log", log_text, worker);
+            write_file_atomic(cached_lines, joined_lines(lines), worker);
+            return {job.name, std::move(lines), false, key};
+        } catch (const RunError&) {
+            throw;
+        } catch (const std::exception& error) {
+            throw RunError("deck " + job.name + ": " + error.what());
+        }
+    }
+
+    static std::string first_error(const std::string& log_text) {
+        const auto errors = error_lines_of(log_text);
+        if (errors.empty()) return "";
+        return ", log line " + std::to_string(errors.front().number) + ": " + errors.front().text;
+    }
+
+    // Called with the lock held
+    void report() {
+        if (!options_.progress) return;
+        const std::string line = "keld run: decks " + std::to_string(finished_) + "/" +
+                                 std::to_string(jobs_.size()) + " done, cache hits " +
+                                 std::to_string(hits_) + ", points " + std::to_string(points_);
+        if (terminal_) std::cerr << "\r" << line << std::flush;
+        else std::cerr << line << "\n" << std::flush;
+    }
+
+    const std::vector<DeckJob>& jobs_;
+    const RunnerOptions& options_;
+    const std::vector<std::string> keys_;
+    const std::string program_;
+    const std::vector<std::string> environment_;
+
+    std::mutex mutex_;
+    std::vector<std::optional<DeckResult>> results_;
+    std::size_t next_     = 0;
+    std::size_t finished_ = 0;
+    std::size_t hits_     = 0;
+    std::size_t points_   = 0;
+    bool failed_          = false;
+    std::string failure_;
+    const bool terminal_;
+};
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// Public entry points
+// ---------------------------------------------------------------------------
+
+std::string ngspice_version_line(const std::string& ngspice) {
+    const std::string program = resolve_program(ngspice);
+
+    for (const char* option : {"-v", "--version"}) {
+        int output[2];
+        if (pipe2(output, O_CLOEXEC) != 0)
+            throw RunError("cannot create a pipe: " + std::string(std::strerror(errno)));
+        pid_t pid = -1;
+        try {
+            pid = start_child({program, {option}, "", output[1], environment_for_ngspice()});
+        } catch (...) {
+            close(output[0]);
+            close(output[1]);
+            throw;
+        }
+        close(output[1]);
+
+        std::string text;
+        char buffer[4096];
+        for (;;) {
+            const ssize_t got = read(output[0], buffer, sizeof buffer);
+            if (got > 0) text.append(buffer, static_cast<std::size_t>(got));
+            else if (got == 0 || errno != EINTR) break;
+        }
+        close(output[0]);
+        const int status = wait_child(pid);
+        if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) continue;
+
+        for (const auto& line : split_lines(text)) {
+            if (line.find("ngspice-") == std::string::npos) continue;
+            std::size_t begin = 0, end = line.size();
+            while (begin < end && std::isspace(static_cast<unsigned char>(line[begin]))) ++begin;
+            while (end > begin && std::isspace(static_cast<unsigned char>(line[end - 1]))) --end;
+            return line.substr(begin, end - begin);
+        }
+    }
+    throw RunError("ngspice program " + ngspice +
+                   " printed no line with 'ngspice-' for -v or --version");
+}
+
+std::string cache_key(const DeckJob& job, const std::string& model_lib,
+                      const std::string& version_line) {
+    return key_of(job, model_lib, version_line,
+                  [&](const std::string& path) { return file_digest(job, path); });
+}
+
+std::vector<DeckResult> run_decks(const std::vector<DeckJob>& jobs, const RunnerOptions& options) {
+    if (jobs.empty()) return {};
+    for (const auto& job : jobs)
+        if (job.planned_lines == 0) throw RunError("deck " + job.name + ": plans no KELD line");
+
+    const std::string program = resolve_program(options.ngspice);
+    const std::string version = ngspice_version_line(program);
+
+    // Keys, each included file read once
+    std::map<std::string, std::string> digests;
+    std::vector<std::string> keys;
+    for (const auto& job : jobs) {
+        keys.push_back(key_of(job, options.model_lib, version, [&](const std::string& path) {
+            auto found = digests.find(path);
+            if (found == digests.end()) found = digests.emplace(path, file_digest(job, path)).first;
+            return found->second;
+        }));
+    }
+
+    unsigned workers = options.jobs != 0 ? options.jobs : std::thread::hardware_concurrency();
+    workers = std::max(1u, workers);
+    workers = static_cast<unsigned>(std::min<std::size_t>(workers, jobs.size()));
+
+    std::error_code error;
+    for (const auto& folder : {options.cache_dir, options.run_dir}) {
+        fs::create_directories(folder, error);
+        if (error) throw RunError("keld run: cannot create folder " + folder + ": " + error.message());
+    }
+    return Pool(jobs, options, std::move(keys), program).run(workers);
+}
+
+}  // namespace keld

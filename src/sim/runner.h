@@ -1,0 +1,64 @@
+// ---------------------------------------------------------------------------
+// runner.h  ngspice worker pool with a content-addressed cache
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <cstddef>
+#include <string>
+#include <vector>
+
+#include "sim/measure.h"
+
+namespace keld {
+
+// ---------------------------------------------------------------------------
+// Jobs, results and options
+// ---------------------------------------------------------------------------
+
+// ngspice runs the deck in its own run folder, so every path in the deck text
+// must be absolute.
+struct DeckJob {
+    std::string name;                          // e.g. tt_025C_1v80/sky130_fd_sc_hd__clkinv_8.A
+    std::string text;                          // full deck text
+    std::vector<std::string> included_files;   // files the deck includes, except the kit's model library
+    std::size_t planned_lines = 0;             // KELD lines the deck must print
+};
+
+struct DeckResult {
+    std::string name;
+    std::vector<std::string> lines;            // KELD lines in printed order
+    bool cache_hit = false;
+    std::string cache_key;
+};
+
+struct RunnerOptions {
+    std::string ngspice   = "ngspice";         // program name (searched on PATH) or path
+    std::string cache_dir = "build/cache";
+    std::string run_dir   = "build/run";
+    std::string model_lib;                     // kit model library, part of the key as a path only
+    unsigned jobs = 0;                         // 0: one worker per core
+    bool progress = true;                      // progress line on stderr
+};
+
+// ---------------------------------------------------------------------------
+// Runs
+// ---------------------------------------------------------------------------
+
+// Results in job order. On the first failure no further deck is started, the
+// decks already running are finished, and RunError is thrown. Nothing from a
+// failed deck is returned or cached. Also throws RunError for a deck that plans
+// no KELD line, an included file that cannot be read, or an ngspice that cannot
+// be started, and for a cached entry that fails the line checks.
+std::vector<DeckResult> run_decks(const std::vector<DeckJob>& jobs, const RunnerOptions& options);
+
+// The line of `ngspice -v` (or `--version`) holding "ngspice-", trimmed.
+// Throws RunError when the program cannot be found or run or prints no such line.
+std::string ngspice_version_line(const std::string& ngspice);
+
+// SHA-256 of the deck text, each included file's path and the SHA-256 of its
+// bytes in order, the model library path and the ngspice version line. Throws RunError naming the
+// deck when an included file cannot be read.
+std::string cache_key(const DeckJob& job, const std::string& model_lib,
+                      const std::string& version_line);
+
+}  // namespace keld
