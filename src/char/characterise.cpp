@@ -119,6 +119,13 @@ std::vector<ArcPlan> plan_arcs(const LibCell& kit_cell) {
 // Measured points
 // ---------------------------------------------------------------------------
 
+double capacitance_from_charge(double charge_c, const std::string& edge, double vdd) {
+    if (edge != "rise" && edge != "fall") throw InputError("capacitance edge " + edge + " is neither rise nor fall");
+    if (!(vdd > 0) || !std::isfinite(charge_c)) throw InputError("capacitance needs a finite charge and a positive swing");
+    // The source's current is positive into its + node, so a rising input draws negative charge
+    return (edge == "rise" ? -charge_c : charge_c) / vdd * 1e12;
+}
+
 PointKey point_key(int state, double slew_ns, double load_pf) {
     return PointKey{state, std::llround(slew_ns * 1e6), std::llround(load_pf * 1e6)};
 }
@@ -396,7 +403,7 @@ DeckJob cap_deck(const Context& context, const CapWork& work, const std::string&
     double slew = index_1[index_1.size() / 2] * 1e-9;
     double ramp = slew / context.slew_span;
     double gap  = 1e-9 + 2 * ramp;
-    double step = std::min(ramp, 5e-12) / config.step_divisor;
+    double step = std::min(ramp, 20e-12) / config.step_divisor;
     std::string loads;
     for (const auto& pin : work.kit_cell->pins)
         if (pin.direction == "output")
@@ -441,10 +448,8 @@ void store_cap_results(const Context& context, CapWork& work, const DeckResult& 
     std::vector<MeasureLine> lines = parse_measure_lines(result.lines, result.name);
     double rise = 0, fall = 0;
     for (const auto& line : lines) {
-        double charge = line.number("charge_c");
         std::string edge = line.fields.at("edge");
-        // The source's current is positive into its + node, so a rising input draws negative charge
-        double cap_pf = (edge == "rise" ? -charge : charge) / vdd * 1e12;
+        double cap_pf = capacitance_from_charge(line.number("charge_c"), edge, vdd);
         if (!(cap_pf > 0))
             throw RunError(result.name + ": pin " + work.pin + " " + edge + " capacitance is not positive");
         (edge == "rise" ? rise : fall) = std::max(edge == "rise" ? rise : fall, cap_pf);

@@ -64,6 +64,10 @@ struct PointResult {
 
 using ArcResults = std::map<PointKey, PointResult>;
 
+// Pin capacitance in pF from the charge (C) that the input source's current
+// integrates to over one edge, divided by the swing (V)
+double capacitance_from_charge(double charge_c, const std::string& edge, double vdd);
+
 // Largest value over side states at (slew, load) of one table. Throws
 // InputError when a state was not simulated there.
 double table_entry(const ArcResults& results, std::size_t state_count, const std::string& table,

@@ -1,0 +1,49 @@
+# ---------------------------------------------------------------------------
+# Makefile  KELD set-up, build, tests and characterisation
+# ---------------------------------------------------------------------------
+KELD      := build/bin/keld
+JOBS      ?= $(shell nproc)
+APT_DEPS  := build-essential cmake pkg-config libeigen3-dev libgtest-dev libtomlplusplus-dev \
+             libcli11-dev libssl-dev python3-matplotlib
+
+.PHONY: deps build test sample library checks step-study fault-build pending clean
+
+# Debian packages (run as root, as CI does)
+deps:
+	apt-get update
+	DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends $(APT_DEPS)
+
+build:
+	cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release
+	cmake --build build/cmake -j $(JOBS)
+
+test: build
+	cd build/cmake && ctest --output-on-failure -j $(JOBS)
+
+# CI sample of library.toml, written to build/liberty
+sample: build
+	$(KELD) characterise --sample -j $(JOBS)
+
+# Every built cell at every corner
+library: build
+	$(KELD) characterise -j $(JOBS)
+
+# Own checks on the CI sample
+checks: build
+	$(KELD) check model
+	$(KELD) check stress
+	$(KELD) check netlist --sample
+	$(KELD) check sense
+
+step-study: build
+	$(KELD) study step -j $(JOBS)
+
+# Build of a fault copy: keld and clkinv_8 at the two 125 C corners of the sense check
+fault-build: build
+	$(KELD) characterise --cells clkinv_8 --corners tt_125C_1v80 tt_125C_1v80_10y_dp50 -j $(JOBS)
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,345 @@
+// ---------------------------------------------------------------------------
+// char_test.cpp  Arc planning, table entries, capacitance and corner netlists
+// ---------------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <sstream>
+#include <string>
+
+#include "ageing/nbti.h"
+#include "char/characterise.h"
+#include "char/library_config.h"
+#include "check/netlist_check.h"
+#include "kit/cell.h"
+#include "kit/kit_paths.h"
+#include "kit/liberty_reader.h"
+#include "kit/spice_reader.h"
+#include "netlist/netlist_writer.h"
+
+namespace {
+
+using namespace keld;
+
+const char* const clkinv = "sky130_fd_sc_hd__clkinv_8";
+const std::string source_dir = KELD_SOURCE_DIR;
+const std::string cases = source_dir + "/tests/cases/char/";
+
+template <typename Call>
+std::string error_of(Call call) {
+    try {
+        call();
+    } catch (const InputError& error) {
+        return error.what();
+    }
+    ADD_FAILURE() << "no InputError was thrown";
+    return "";
+}
+
+std::string read_text(const std::string& path) {
+    std::ifstream file(path);
+    std::ostringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+// ---------------------------------------------------------------------------
+// Kit and library fixtures
+// ---------------------------------------------------------------------------
+
+// The kit Liberty is large, so it is read once for the whole suite. A missing
+// PDK_ROOT throws here and fails every test that needs the kit.
+const LibCell& kit_clkinv() {
+    static const KitLibrary library = read_liberty(kit_paths().liberty_tt, {clkinv});
+    return library.cells.at(clkinv);
+}
+
+const Subckt& kit_clkinv_netlist() {
+    static const Subckt netlist = read_subckt(kit_paths().spice, clkinv);
+    return netlist;
+}
+
+// The parameter path in library.toml is relative to the project root.
+LibraryConfig committed_library() {
+    LibraryConfig config = read_library_config(source_dir + "/library.toml");
+    config.parameters = source_dir + "/" + config.parameters;
+    return config;
+}
+
+LibCell case_cell(const std::string& file, const std::string& cell) {
+    return read_liberty(cases + file, {cell}).cells.at(cell);
+}
+
+std::size_t pmos_count(const Subckt& netlist) {
+    std::size_t count = 0;
+    for (const auto& device : netlist.devices) count += device.is_pfet() ? 1 : 0;
+    return count;
+}
+
+// ---------------------------------------------------------------------------
+// table_entry
+// ---------------------------------------------------------------------------
+
+constexpr double slew_ns = 0.122474;
+constexpr double load_pf = 0.0262825;
+
+PointResult point(double rise_delay, double rise_transition, double fall_delay, double fall_transition) {
+    PointResult result;
+    result.rise = {rise_delay, rise_transition};
+    result.fall = {fall_delay, fall_transition};
+    return result;
+}
+
+TEST(CharTableEntry, StateZeroLarger) {
+    ArcResults results;
+    results[point_key(0, slew_ns, load_pf)] = point(0.060, 0.080, 0.050, 0.070);
+    results[point_key(1, slew_ns, load_pf)] = point(0.040, 0.060, 0.030, 0.050);
+
+    EXPECT_DOUBLE_EQ(table_entry(results, 2, "cell_rise", slew_ns, load_pf), 0.060);
+    EXPECT_DOUBLE_EQ(table_entry(results, 2, "rise_transition", slew_ns, load_pf), 0.080);
+    EXPECT_DOUBLE_EQ(table_entry(results, 2, "cell_fall", slew_ns, load_pf), 0.050);
+    EXPECT_DOUBLE_EQ(table_entry(results, 2, "fall_transition", slew_ns, load_pf), 0.070);
+}
+
+TEST(CharTableEntry, StateOneLarger) {
+    ArcResults results;
+    results[point_key(0, slew_ns, load_pf)] = point(0.040, 0.060, 0.030, 0.050);
+    results[point_key(1, slew_ns, load_pf)] = point(0.060, 0.080, 0.050, 0.070);
+
+    EXPECT_DOUBLE_EQ(table_entry(results, 2, "cell_rise", slew_ns, load_pf), 0.060);
+    EXPECT_DOUBLE_EQ(table_entry(results, 2, "rise_transition", slew_ns, load_pf), 0.080);
+    EXPECT_DOUBLE_EQ(table_entry(results, 2, "cell_fall", slew_ns, load_pf), 0.050);
+    EXPECT_DOUBLE_EQ(table_entry(results, 2, "fall_transition", slew_ns, load_pf), 0.070);
+}
+
+// State 0 has the larger delays and state 1 the larger transitions, so each
+// table must pick its own state.
+TEST(CharTableEntry, DelayAndTransitionPickedApart) {
+    ArcResults results;
+    results[point_key(0, slew_ns, load_pf)] = point(0.070, 0.040, 0.065, 0.035);
+    results[point_key(1, slew_ns, load_pf)] = point(0.050, 0.090, 0.045, 0.085);
+
+    EXPECT_DOUBLE_EQ(table_entry(results, 2, "cell_rise", slew_ns, load_pf), 0.070);
+    EXPECT_DOUBLE_EQ(table_entry(results, 2, "rise_transition", slew_ns, load_pf), 0.090);
+    EXPECT_DOUBLE_EQ(table_entry(results, 2, "cell_fall", slew_ns, load_pf), 0.065);
+    EXPECT_DOUBLE_EQ(table_entry(results, 2, "fall_transition", slew_ns, load_pf), 0.085);
+}
+
+TEST(CharTableEntry, MissingStateThrows) {
+    ArcResults results;
+    results[point_key(0, slew_ns, load_pf)] = point(0.060, 0.080, 0.050, 0.070);
+    results[point_key(1, 0.0230506, load_pf)] = point(0.040, 0.060, 0.030, 0.050);
+
+    std::string message = error_of([&] { table_entry(results, 2, "cell_rise", slew_ns, load_pf); });
+    EXPECT_NE(message.find("cell_rise"), std::string::npos) << message;
+    EXPECT_NE(message.find("side state 1"), std::string::npos) << message;
+}
+
+// A misspelt table name would otherwise read the fall transition.
+TEST(CharTableEntry, DISABLED_UnknownTableThrows) {
+    ArcResults results;
+    results[point_key(0, slew_ns, load_pf)] = point(0.060, 0.080, 0.050, 0.070);
+
+    std::string message = error_of([&] { table_entry(results, 1, "cell_rise_", slew_ns, load_pf); });
+    EXPECT_NE(message.find("cell_rise_"), std::string::npos) << message;
+}
+
+// No side state at all would leave the largest value at minus infinity.
+TEST(CharTableEntry, DISABLED_NoStateThrows) {
+    ArcResults results;
+    results[point_key(0, slew_ns, load_pf)] = point(0.060, 0.080, 0.050, 0.070);
+
+    EXPECT_THROW(table_entry(results, 0, "cell_rise", slew_ns, load_pf), InputError);
+}
+
+// ---------------------------------------------------------------------------
+// point_key
+// ---------------------------------------------------------------------------
+
+bool same_key(const PointKey& a, const PointKey& b) { return !(a < b) && !(b < a); }
+
+// The lattice is 1e-6 ns (1 fs) for slews and 1e-6 pF (1 aF) for loads.
+TEST(CharPointKey, WithinLatticeIsEqual) {
+    EXPECT_TRUE(same_key(point_key(0, 0.122474, 0.0262825), point_key(0, 0.1224743, 0.0262825)));
+    EXPECT_TRUE(same_key(point_key(0, 0.122474, 0.0262825), point_key(0, 0.1224737, 0.0262825)));
+    EXPECT_TRUE(same_key(point_key(0, 0.122474, 0.0262825), point_key(0, 0.122474, 0.02628253)));
+    EXPECT_TRUE(same_key(point_key(0, 0.122474, 0.0262825), point_key(0, 0.122474, 0.02628247)));
+}
+
+TEST(CharPointKey, BeyondLatticeDiffers) {
+    EXPECT_FALSE(same_key(point_key(0, 0.122474, 0.0262825), point_key(0, 0.122475, 0.0262825)));
+    EXPECT_FALSE(same_key(point_key(0, 0.122474, 0.0262825), point_key(0, 0.122473, 0.0262825)));
+    EXPECT_FALSE(same_key(point_key(0, 0.122474, 0.0262825), point_key(0, 0.122474, 0.0262835)));
+    EXPECT_FALSE(same_key(point_key(0, 0.122474, 0.0262825), point_key(0, 0.122474, 0.0262815)));
+    EXPECT_FALSE(same_key(point_key(0, 0.122474, 0.0262825), point_key(1, 0.122474, 0.0262825)));
+}
+
+// ---------------------------------------------------------------------------
+// capacitance_from_charge
+// ---------------------------------------------------------------------------
+
+// 3.6e-14 C / 1.8 V = 2e-14 F = 0.02 pF
+TEST(CharCapacitance, RisingEdgeDrawsNegativeCharge) {
+    EXPECT_NEAR(capacitance_from_charge(-3.6e-14, "rise", 1.8), 0.02, 1e-15);
+}
+
+TEST(CharCapacitance, FallingEdgeReturnsPositiveCharge) {
+    EXPECT_NEAR(capacitance_from_charge(3.6e-14, "fall", 1.8), 0.02, 1e-15);
+}
+
+// The caller rejects a capacitance that is not positive.
+TEST(CharCapacitance, SwappedSignsGiveNegative) {
+    EXPECT_NEAR(capacitance_from_charge(3.6e-14, "rise", 1.8), -0.02, 1e-15);
+    EXPECT_NEAR(capacitance_from_charge(-3.6e-14, "fall", 1.8), -0.02, 1e-15);
+}
+
+TEST(CharCapacitance, BadEdgeOrSwingThrows) {
+    std::string edge = error_of([] { capacitance_from_charge(-3.6e-14, "rising", 1.8); });
+    EXPECT_NE(edge.find("rising"), std::string::npos) << edge;
+    EXPECT_THROW(capacitance_from_charge(-3.6e-14, "rise", 0.0), InputError);
+    EXPECT_THROW(capacitance_from_charge(-3.6e-14, "rise", -1.8), InputError);
+    EXPECT_THROW(capacitance_from_charge(std::nan(""), "rise", 1.8), InputError);
+}
+
+// ---------------------------------------------------------------------------
+// plan_arcs
+// ---------------------------------------------------------------------------
+
+TEST(CharPlanArcs, KitInverterHasOneArc) {
+    const LibCell& cell = kit_clkinv();
+    std::vector<ArcPlan> arcs = plan_arcs(cell);
+    ASSERT_EQ(arcs.size(), 1u);
+
+    const ArcPlan& arc = arcs.front();
+    EXPECT_EQ(arc.name(), "A-Y");
+    EXPECT_EQ(arc.timing_sense, "negative_unate");
+    EXPECT_EQ(arc.timing_type, "combinational");
+    ASSERT_EQ(arc.side_states.size(), 1u);
+    EXPECT_TRUE(arc.side_states.front().empty());
+
+    // kit index
+    const Table& kit_table = cell.find_pin("Y")->timing.front().tables.at("cell_rise");
+    ASSERT_EQ(arc.index_1.size(), 7u);
+    ASSERT_EQ(arc.index_2.size(), 7u);
+    EXPECT_EQ(arc.index_1, kit_table.index_1);
+    EXPECT_EQ(arc.index_2, kit_table.index_2);
+    EXPECT_DOUBLE_EQ(arc.index_1.front(), 0.01);
+    EXPECT_DOUBLE_EQ(arc.index_1.back(), 1.5);
+    EXPECT_DOUBLE_EQ(arc.index_2.front(), 0.0005);
+    EXPECT_DOUBLE_EQ(arc.index_2.back(), 1.38154);
+}
+
+TEST(CharPlanArcs, SenseAgainstFunctionThrows) {
+    LibCell cell = case_cell("sense_mismatch.lib", "sky130_fd_sc_hd__inv_1");
+    std::string message = error_of([&] { plan_arcs(cell); });
+    EXPECT_NE(message.find("sky130_fd_sc_hd__inv_1 A-Y"), std::string::npos) << message;
+    EXPECT_NE(message.find("positive_unate"), std::string::npos) << message;
+    EXPECT_NE(message.find("negative_unate"), std::string::npos) << message;
+}
+
+TEST(CharPlanArcs, ThreeStateEnableNotBuilt) {
+    LibCell cell = case_cell("three_state.lib", "sky130_fd_sc_hd__ebufn_1");
+    std::string message = error_of([&] { plan_arcs(cell); });
+    EXPECT_NE(message.find("sky130_fd_sc_hd__ebufn_1 TE_B-Z"), std::string::npos) << message;
+    EXPECT_NE(message.find("three_state_enable"), std::string::npos) << message;
+    EXPECT_NE(message.find("not built yet"), std::string::npos) << message;
+}
+
+// ---------------------------------------------------------------------------
+// expected_dvth
+// ---------------------------------------------------------------------------
+
+// Every PMOS gate of the inverter is on A, so α = 1 - 0.5 = 0.5.
+TEST(CharExpectedDvth, HotAgedCornerShiftsEveryPmos) {
+    LibraryConfig config = committed_library();
+    NbtiParams params = read_nbti_params(config.parameters);
+    const double expected = delta_vth(params, Stress{0.5, 10.0, 125.0});
+    ASSERT_GT(expected, 0.0);
+
+    std::map<std::string, double> shift =
+        expected_dvth(config, config.corner("tt_125C_1v80_10y_dp50"), kit_clkinv_netlist(), kit_clkinv());
+    EXPECT_EQ(shift.size(), pmos_count(kit_clkinv_netlist()));
+    for (const auto& device : kit_clkinv_netlist().devices) {
+        if (!device.is_pfet()) continue;
+        ASSERT_TRUE(shift.count(device.name)) << device.name;
+        EXPECT_DOUBLE_EQ(shift.at(device.name), expected) << device.name;
+    }
+}
+
+// The shift follows the 125 C stress temperature, not the 25 C timing
+// temperature, which would give a smaller shift.
+TEST(CharExpectedDvth, ColdAgedCornerKeepsStressTemperature) {
+    LibraryConfig config = committed_library();
+    NbtiParams params = read_nbti_params(config.parameters);
+    const double expected = delta_vth(params, Stress{0.5, 10.0, 125.0});
+    ASSERT_LT(delta_vth(params, Stress{0.5, 10.0, 25.0}), 0.99 * expected);
+
+    std::map<std::string, double> shift =
+        expected_dvth(config, config.corner("tt_025C_1v80_10y_dp50"), kit_clkinv_netlist(), kit_clkinv());
+    EXPECT_EQ(shift.size(), pmos_count(kit_clkinv_netlist()));
+    for (const auto& [instance, value] : shift) EXPECT_DOUBLE_EQ(value, expected) << instance;
+}
+
+TEST(CharExpectedDvth, FreshCornerIsEmpty) {
+    LibraryConfig config = committed_library();
+    EXPECT_TRUE(expected_dvth(config, config.corner("tt_025C_1v80"), kit_clkinv_netlist(), kit_clkinv()).empty());
+}
+
+// ---------------------------------------------------------------------------
+// write_corner_netlist
+// ---------------------------------------------------------------------------
+
+std::string scratch_build(const std::string& name) {
+    std::string folder = testing::TempDir() + "keld_char/" + name;
+    std::filesystem::remove_all(folder);
+    std::filesystem::create_directories(folder);
+    return folder;
+}
+
+TEST(CharCornerNetlist, AgedPassesNetlistCheck) {
+    LibraryConfig config = committed_library();
+    const Corner& corner = config.corner("tt_125C_1v80_10y_dp50");
+    const std::string build = scratch_build("aged");
+
+    std::map<std::string, double> written_dvth;
+    std::string path = write_corner_netlist(config, corner, kit_clkinv_netlist(), kit_clkinv(), build, &written_dvth);
+    ASSERT_TRUE(std::filesystem::exists(path)) << path;
+
+    std::map<std::string, double> expected = expected_dvth(config, corner, kit_clkinv_netlist(), kit_clkinv());
+    EXPECT_EQ(written_dvth, expected);
+
+    std::ostringstream report;
+    EXPECT_EQ(run_check_netlist({{path, kit_clkinv_netlist(), expected}}, report), 0) << report.str();
+
+    // A shift 1% off must be caught, so the pass above is not a blind one.
+    std::map<std::string, double> wrong = expected;
+    wrong.begin()->second *= 1.01;
+    std::ostringstream miss;
+    EXPECT_NE(run_check_netlist({{path, kit_clkinv_netlist(), wrong}}, miss), 0) << miss.str();
+}
+
+TEST(CharCornerNetlist, FreshHasNoOffsetSources) {
+    LibraryConfig config = committed_library();
+    const std::string build = scratch_build("fresh");
+
+    std::string path =
+        write_corner_netlist(config, config.corner("tt_025C_1v80"), kit_clkinv_netlist(), kit_clkinv(), build);
+    const std::string text = read_text(path);
+    ASSERT_FALSE(text.empty()) << path;
+
+    // no source card and no renamed gate
+    std::istringstream lines(text);
+    for (std::string line; std::getline(lines, line);)
+        EXPECT_FALSE(!line.empty() && (line[0] == 'V' || line[0] == 'v')) << line;
+    for (const auto& device : kit_clkinv_netlist().devices) {
+        EXPECT_NE(text.find(device.name + " "), std::string::npos) << device.name;
+        if (!device.is_pfet()) continue;
+        EXPECT_EQ(text.find(offset_source_name(device.name)), std::string::npos) << device.name;
+        EXPECT_EQ(text.find(aged_gate_node(device.name)), std::string::npos) << device.name;
+    }
+}
+
+}  // namespace

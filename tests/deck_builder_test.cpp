@@ -1,0 +1,151 @@
+// ---------------------------------------------------------------------------
+// deck_builder_test.cpp  Template filling, SPICE numbers and deck placeholders
+// ---------------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <limits>
+#include <map>
+#include <regex>
+#include <set>
+#include <string>
+
+#include "kit/cell.h"
+#include "sim/deck_builder.h"
+#include "sim/hash.h"
+
+namespace {
+
+using namespace keld;
+
+template <typename Call>
+std::string error_of(Call call) {
+    try {
+        call();
+    } catch (const InputError& error) {
+        return error.what();
+    }
+    ADD_FAILURE() << "no InputError was thrown";
+    return "";
+}
+
+std::set<std::string> placeholders(const std::string& text) {
+    std::set<std::string> keys;
+    const std::regex pattern(R"(\{\{([A-Za-z0-9_]+)\}\})");
+    for (std::sregex_iterator match(text.begin(), text.end(), pattern), end; match != end; ++match)
+        keys.insert((*match)[1]);
+    return keys;
+}
+
+std::map<std::string, std::string> dummy_values(const std::set<std::string>& keys) {
+    std::map<std::string, std::string> values;
+    for (const auto& key : keys) values[key] = "<" + key + ">";
+    return values;
+}
+
+// ---------------------------------------------------------------------------
+// Keys that characterise.cpp fills
+// ---------------------------------------------------------------------------
+
+// Taken from the value maps of arc_deck and cap_deck. A key added on either
+// side without the other fails the placeholder tests below.
+const std::set<std::string> arc_keys = {
+    "DECK",           "MODEL_LIB",      "NETLIST",        "VDD",
+    "TEMP",           "SIDE_PARAMS",    "SIDE_SOURCES",   "STATE_VECTORS",
+    "SIDE_ALTER",     "PIN",            "OUT",            "ARC",
+    "PORTS",          "CELL",           "SLEW_SPAN",      "SLEWS",
+    "LOADS",          "STATES",         "PILOTS",         "N_POINTS",
+    "DIVISOR",        "TRANS_PER_LOAD", "MEASURES",       "EDGE_AFTER_RISE",
+    "EDGE_AFTER_FALL",
+};
+
+const std::set<std::string> cap_keys = {
+    "DECK",           "MODEL_LIB",      "NETLIST",        "VDD",
+    "SLEW",           "GAP",            "TEMP",           "SIDE_PARAMS",
+    "SIDE_SOURCES",   "STATE_VECTORS",  "SIDE_ALTER",     "PIN",
+    "PORTS",          "CELL",           "SLEW_SPAN",      "LOADS",
+    "STATES",         "N_STATES",       "STEP",           "STOP",
+    "MID",
+};
+
+// ---------------------------------------------------------------------------
+// fill_template
+// ---------------------------------------------------------------------------
+
+TEST(DeckBuilder, FillReplacesEveryKey) {
+    const std::string text = "V1 {{IN}} 0 {{VDD}}\nC1 {{OUT}} 0 {{LOAD}}\n.temp {{VDD}}{{OUT}}\n";
+    std::map<std::string, std::string> values = {
+        {"IN",   "A"},
+        {"OUT",  "Y"},
+        {"VDD",  "1.8"},
+        {"LOAD", "1e-15"},
+    };
+    EXPECT_EQ(fill_template(text, values, "mini.sp"), "V1 A 0 1.8\nC1 Y 0 1e-15\n.temp 1.8Y\n");
+}
+
+TEST(DeckBuilder, MissingValueThrows) {
+    std::string message = error_of([] { fill_template("V1 {{IN}} 0 {{VDD}}", {{"IN", "A"}}, "mini.sp"); });
+    EXPECT_NE(message.find("mini.sp"), std::string::npos) << message;
+    EXPECT_NE(message.find("VDD"), std::string::npos) << message;
+}
+
+TEST(DeckBuilder, UnusedValueThrows) {
+    std::string message = error_of([] {
+        fill_template("V1 {{IN}} 0 1.8", {{"IN", "A"}, {"SLEW", "1e-11"}}, "mini.sp");
+    });
+    EXPECT_NE(message.find("mini.sp"), std::string::npos) << message;
+    EXPECT_NE(message.find("SLEW"), std::string::npos) << message;
+}
+
+TEST(DeckBuilder, UnterminatedPlaceholderThrows) {
+    std::string message = error_of([] {
+        fill_template("V1 {{IN}} 0 {{VDD 0", {{"IN", "A"}, {"VDD", "1.8"}}, "mini.sp");
+    });
+    EXPECT_NE(message.find("mini.sp"), std::string::npos) << message;
+    EXPECT_NE(message.find("VDD"), std::string::npos) << message;
+}
+
+// ---------------------------------------------------------------------------
+// spice_number and spice_list
+// ---------------------------------------------------------------------------
+
+TEST(DeckBuilder, NumberKeepsTenSignificantDigits) {
+    EXPECT_EQ(spice_number(1.23456789012345), "1.23456789");
+    EXPECT_EQ(spice_number(1.0 / 3.0), "0.3333333333");
+    EXPECT_EQ(spice_number(-2.718281828459045e-12), "-2.718281828e-12");
+    EXPECT_EQ(spice_number(1e-15), "1e-15");
+    EXPECT_EQ(spice_number(1.8), "1.8");
+    EXPECT_EQ(spice_number(0.0), "0");
+}
+
+TEST(DeckBuilder, NumberThrowsOnNonFinite) {
+    EXPECT_THROW(spice_number(std::numeric_limits<double>::quiet_NaN()), InputError);
+    EXPECT_THROW(spice_number(std::numeric_limits<double>::infinity()), InputError);
+    EXPECT_THROW(spice_number(-std::numeric_limits<double>::infinity()), InputError);
+}
+
+TEST(DeckBuilder, ListJoinsWithSpaces) {
+    EXPECT_EQ(spice_list({1e-11, 2.5e-10, 1.5e-9}), "1e-11 2.5e-10 1.5e-09");
+    EXPECT_EQ(spice_list({}), "");
+    EXPECT_THROW(spice_list({1.0, std::nan("")}), InputError);
+}
+
+// ---------------------------------------------------------------------------
+// Real templates
+// ---------------------------------------------------------------------------
+
+TEST(DeckBuilder, ArcTemplateHoldsFilledKeys) {
+    const std::string text = read_file_bytes(std::string(KELD_SOURCE_DIR) + "/decks/comb_arc.sp");
+    EXPECT_EQ(placeholders(text), arc_keys);
+    std::string deck = fill_template(text, dummy_values(arc_keys), "decks/comb_arc.sp");
+    EXPECT_EQ(deck.find("{{"), std::string::npos);
+}
+
+TEST(DeckBuilder, CapTemplateHoldsFilledKeys) {
+    const std::string text = read_file_bytes(std::string(KELD_SOURCE_DIR) + "/decks/pin_cap.sp");
+    EXPECT_EQ(placeholders(text), cap_keys);
+    std::string deck = fill_template(text, dummy_values(cap_keys), "decks/pin_cap.sp");
+    EXPECT_EQ(deck.find("{{"), std::string::npos);
+}
+
+}  // namespace
