@@ -1,10 +1,10 @@
 # ---------------------------------------------------------------------------
 # Makefile  KELD set-up, build, tests and characterisation
 # ---------------------------------------------------------------------------
-KELD      := build/bin/keld
+KELD      := build/cmake/keld
 JOBS      ?= $(shell nproc)
 APT_DEPS  := build-essential cmake pkg-config libeigen3-dev libgtest-dev libtomlplusplus-dev \
-             libcli11-dev libssl-dev python3-matplotlib
+             libcli11-dev libssl-dev
 
 .PHONY: deps build test sample library checks step-study fault-build pending clean
 
@@ -13,7 +13,10 @@ deps:
 	apt-get update
 	DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends $(APT_DEPS)
 
+# A build folder configured in another checkout (a fault copy) is made afresh
 build:
+	@if [ -f build/cmake/CMakeCache.txt ] && \
+	    ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' build/cmake/CMakeCache.txt; then rm -rf build/cmake; fi
 	cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release
 	cmake --build build/cmake -j $(JOBS)
 
@@ -39,7 +42,11 @@ step-study: build
 	$(KELD) study step -j $(JOBS)
 
 # Build of a fault copy: keld and clkinv_8 at the two 125 C corners of the sense check
-fault-build: build
+fault-build:
+	@if [ -f build/cmake/CMakeCache.txt ] && \
+	    ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' build/cmake/CMakeCache.txt; then rm -rf build/cmake; fi
+	cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release
+	cmake --build build/cmake -j $(JOBS) --target keld
 	$(KELD) characterise --cells clkinv_8 --corners tt_125C_1v80 tt_125C_1v80_10y_dp50 -j $(JOBS)
 
 pending:

@@ -65,12 +65,16 @@ std::pair<std::vector<std::string>, std::vector<std::string>> resolve(const Libr
     return {cells, corners};
 }
 
-// Start-up check of the assumed parameter set
+// Start-up check of the assumed parameter set, and of the model's long-time
+// slope at every scenario's stress temperature
 LibraryConfig load_config(const std::string& path) {
     LibraryConfig config = read_library_config(path);
     kit_name(config.kit);
     NbtiParams params = read_nbti_params(config.parameters);
     check_calibration(params);
+    for (const auto& corner : config.corners)
+        if (corner.aged())
+            check_scenario_slope(params, corner.scenario->name, corner.scenario->stress_temperature_c);
     return config;
 }
 

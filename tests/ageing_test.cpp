@@ -391,3 +391,17 @@ TEST(AgeingCheckModel, BentSlopeFails) {
         if (contains(line, "slope") && contains(line, "FAIL")) ++slope_failures;
     EXPECT_EQ(slope_failures, 3) << out.str();
 }
+
+// ---------------------------------------------------------------------------
+// Scenario stress temperature
+// ---------------------------------------------------------------------------
+
+// With the committed set the 5-to-10-year slope crosses 0.99 n near 100.6 C
+// (0.98988 n at 100 C, 0.99018 n at 101.5 C), so colder stress is refused.
+TEST(AgeingScenarioSlope, ColdStressIsRefused) {
+    keld::NbtiParams params = keld::read_nbti_params(committed_file);
+    EXPECT_NO_THROW(keld::check_scenario_slope(params, "10y_dp50", 125.0));
+    EXPECT_NO_THROW(keld::check_scenario_slope(params, "just_inside", 101.5));
+    EXPECT_THROW(keld::check_scenario_slope(params, "just_outside", 100.0), keld::InputError);
+    EXPECT_THROW(keld::check_scenario_slope(params, "cold_life", 25.0), keld::InputError);
+}

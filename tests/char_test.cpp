@@ -139,7 +139,7 @@ TEST(CharTableEntry, MissingStateThrows) {
 }
 
 // A misspelt table name would otherwise read the fall transition.
-TEST(CharTableEntry, DISABLED_UnknownTableThrows) {
+TEST(CharTableEntry, UnknownTableThrows) {
     ArcResults results;
     results[point_key(0, slew_ns, load_pf)] = point(0.060, 0.080, 0.050, 0.070);
 
@@ -148,7 +148,7 @@ TEST(CharTableEntry, DISABLED_UnknownTableThrows) {
 }
 
 // No side state at all would leave the largest value at minus infinity.
-TEST(CharTableEntry, DISABLED_NoStateThrows) {
+TEST(CharTableEntry, NoStateThrows) {
     ArcResults results;
     results[point_key(0, slew_ns, load_pf)] = point(0.060, 0.080, 0.050, 0.070);
 
@@ -161,20 +161,35 @@ TEST(CharTableEntry, DISABLED_NoStateThrows) {
 
 bool same_key(const PointKey& a, const PointKey& b) { return !(a < b) && !(b < a); }
 
-// The lattice is 1e-6 ns (1 fs) for slews and 1e-6 pF (1 aF) for loads.
+// The lattice is 1e-6 ns (1 fs) for slews and 1e-6 pF (1 aF) for loads. The
+// loads here sit on whole aF, because a kit load such as 0.0262825 pF lies on
+// a rounding boundary where any smaller step can change the key.
 TEST(CharPointKey, WithinLatticeIsEqual) {
-    EXPECT_TRUE(same_key(point_key(0, 0.122474, 0.0262825), point_key(0, 0.1224743, 0.0262825)));
-    EXPECT_TRUE(same_key(point_key(0, 0.122474, 0.0262825), point_key(0, 0.1224737, 0.0262825)));
-    EXPECT_TRUE(same_key(point_key(0, 0.122474, 0.0262825), point_key(0, 0.122474, 0.02628253)));
-    EXPECT_TRUE(same_key(point_key(0, 0.122474, 0.0262825), point_key(0, 0.122474, 0.02628247)));
+    const PointKey key = point_key(0, 0.122474, 0.368806);
+    EXPECT_TRUE(same_key(key, point_key(0, 0.122474 + 4e-11, 0.368806)));
+    EXPECT_TRUE(same_key(key, point_key(0, 0.122474 - 4e-11, 0.368806)));
+    EXPECT_TRUE(same_key(key, point_key(0, 0.122474, 0.368806 + 4e-11)));
+    EXPECT_TRUE(same_key(key, point_key(0, 0.122474, 0.368806 - 4e-11)));
 }
 
 TEST(CharPointKey, BeyondLatticeDiffers) {
-    EXPECT_FALSE(same_key(point_key(0, 0.122474, 0.0262825), point_key(0, 0.122475, 0.0262825)));
-    EXPECT_FALSE(same_key(point_key(0, 0.122474, 0.0262825), point_key(0, 0.122473, 0.0262825)));
-    EXPECT_FALSE(same_key(point_key(0, 0.122474, 0.0262825), point_key(0, 0.122474, 0.0262835)));
-    EXPECT_FALSE(same_key(point_key(0, 0.122474, 0.0262825), point_key(0, 0.122474, 0.0262815)));
-    EXPECT_FALSE(same_key(point_key(0, 0.122474, 0.0262825), point_key(1, 0.122474, 0.0262825)));
+    const PointKey key = point_key(0, 0.122474, 0.368806);
+    EXPECT_FALSE(same_key(key, point_key(0, 0.122474 + 1e-10, 0.368806)));
+    EXPECT_FALSE(same_key(key, point_key(0, 0.122474 - 1e-10, 0.368806)));
+    EXPECT_FALSE(same_key(key, point_key(0, 0.122474, 0.368806 + 1e-10)));
+    EXPECT_FALSE(same_key(key, point_key(0, 0.122474, 0.368806 - 1e-10)));
+    EXPECT_FALSE(same_key(key, point_key(1, 0.122474, 0.368806)));
+}
+
+// A kit load with seven decimals, halved three times as centres and inserted
+// points are, still lands on the lattice whichever way the halves are summed.
+TEST(CharPointKey, ThirdHalvingOfKitLoadsIsExact) {
+    const double low = 0.0262825, high = 0.0984538;
+    const double centre = (low + high) / 2;
+    const double quarter = (low + centre) / 2;
+    const double eighth = (quarter + low) / 2;
+    EXPECT_TRUE(same_key(point_key(0, 0.01, eighth), point_key(0, 0.01, low + (high - low) / 8)));
+    EXPECT_TRUE(same_key(point_key(0, 0.01, quarter), point_key(0, 0.01, 0.044325325)));
 }
 
 // ---------------------------------------------------------------------------

@@ -57,6 +57,10 @@ const std::set<std::string> arc_keys = {
     "LOADS",          "STATES",         "PILOTS",         "N_POINTS",
     "DIVISOR",        "TRANS_PER_LOAD", "MEASURES",       "EDGE_AFTER_RISE",
     "EDGE_AFTER_FALL",
+    "RAIL_AFTER_RISE",
+    "RAIL_AFTER_FALL",
+    "SETTLE_LIMIT",
+    "MAX_RUNS",
 };
 
 const std::set<std::string> cap_keys = {
@@ -97,6 +101,7 @@ TEST(DeckBuilder, UnusedValueThrows) {
     EXPECT_NE(message.find("SLEW"), std::string::npos) << message;
 }
 
+// The message names the template and the broken placeholder.
 TEST(DeckBuilder, UnterminatedPlaceholderThrows) {
     std::string message = error_of([] {
         fill_template("V1 {{IN}} 0 {{VDD 0", {{"IN", "A"}, {"VDD", "1.8"}}, "mini.sp");

@@ -106,6 +106,13 @@ TEST(LibraryConfig, DataProbabilityUnderZeroThrows) {
     EXPECT_NE(message.find("scenario.10y_dp0.data_probability"), std::string::npos) << message;
 }
 
+// A NaN fails both limit comparisons and is taken as a probability.
+TEST(LibraryConfig, DataProbabilityNanThrows) {
+    std::string message = read_error("probability_nan.toml");
+    EXPECT_NE(message.find("probability_nan.toml"), std::string::npos) << message;
+    EXPECT_NE(message.find("scenario.10y_dp50.data_probability"), std::string::npos) << message;
+}
+
 // ---------------------------------------------------------------------------
 // Faulty files
 // ---------------------------------------------------------------------------

@@ -576,3 +576,29 @@ TEST_F(Runner, RealNgspiceTriggerNeverReached) {
     EXPECT_NE(message.find("measure  tdelay"), std::string::npos) << message;
     EXPECT_FALSE(fs::exists(entry_of(job, run)));
 }
+
+// A start-up file in HOME must not reach a run: the run folder's own
+// .spiceinit shadows it.
+TEST_F(Runner, RealNgspiceIgnoresHomeSpiceinit) {
+    auto run = options();
+    run.ngspice = "ngspice";
+    const std::string home = testing::TempDir() + "keld_runner_home";
+    fs::create_directories(home);
+    {
+        std::ofstream init(home + "/.spiceinit");
+        init << "echo KELD arc=X-Y edge=rise delay_ns=1 transition_ns=1\n";
+    }
+    const char* old_home = std::getenv("HOME");
+    const std::string saved = old_home ? old_home : "";
+    setenv("HOME", home.c_str(), 1);
+    const auto job = rc_job("tt/rc_home", "0.9");
+    std::string message;
+    try {
+        keld::run_decks({job}, run);
+    } catch (const std::exception& error) {
+        message = error.what();
+    }
+    if (old_home) setenv("HOME", saved.c_str(), 1);
+    else unsetenv("HOME");
+    EXPECT_EQ(message, "");
+}

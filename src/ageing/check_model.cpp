@@ -12,6 +12,7 @@
 #include <sstream>
 
 #include "ageing/nbti.h"
+#include "kit/cell.h"
 
 namespace keld {
 
@@ -167,6 +168,26 @@ int run_check_model(const std::string& params_path, std::ostream& out) {
 
     out << "model check: " << log.items() << " items, " << log.failures() << " failed\n";
     return log.failures() == 0 ? 0 : 1;
+}
+
+// ---------------------------------------------------------------------------
+// Scenario stress temperature
+// ---------------------------------------------------------------------------
+
+double scenario_slope(const NbtiParams& params, double stress_temperature_c) {
+    double early = delta_vth(params, Stress{0.5, 5.0, stress_temperature_c});
+    double late  = delta_vth(params, Stress{0.5, 10.0, stress_temperature_c});
+    return loglog_slope(5.0, early, 10.0, late);
+}
+
+void check_scenario_slope(const NbtiParams& params, const std::string& scenario, double stress_temperature_c) {
+    double n = params.selected_exponent().n;
+    double slope = scenario_slope(params, stress_temperature_c);
+    if (slope_within(slope, n, slope_tolerance)) return;
+    std::ostringstream message;
+    message << "scenario " << scenario << " stressed at " << stress_temperature_c
+            << " C: log-log slope of ΔVth between 5 and 10 years is " << slope << ", not within 1% of n = " << n;
+    throw InputError(message.str());
 }
 
 }  // namespace keld

@@ -29,6 +29,19 @@ bool strictly_rising(const std::vector<double>& values);
 bool within_range(double value, double low, double high);
 
 // ---------------------------------------------------------------------------
+// Scenario stress temperature
+// ---------------------------------------------------------------------------
+
+struct NbtiParams;
+
+// Log-log slope of ΔVth between 5 and 10 years at α = 0.5 for the selected
+// exponent at a stress temperature. The assumed set meets the 1% slope limit
+// only in a hot enough life, so a scenario stressed colder than that is
+// refused: throws InputError naming the scenario and the figures.
+double scenario_slope(const NbtiParams& params, double stress_temperature_c);
+void check_scenario_slope(const NbtiParams& params, const std::string& scenario, double stress_temperature_c);
+
+// ---------------------------------------------------------------------------
 // keld check model
 // ---------------------------------------------------------------------------
 

@@ -34,8 +34,10 @@ namespace {
 // Constants
 // ---------------------------------------------------------------------------
 
-// Output must sit within this share of VDD of its rail before each edge
-constexpr double kSettleShare = 0.05;
+// Output must sit within this share of VDD of its rail before each edge; a
+// deck doubles a point's window up to its run count to get there
+constexpr double kSettleShare = 0.005;
+constexpr int kMaxRunsPerPoint = 5;
 
 const char* const kTables[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
 
@@ -126,12 +128,18 @@ double capacitance_from_charge(double charge_c, const std::string& edge, double 
     return (edge == "rise" ? -charge_c : charge_c) / vdd * 1e12;
 }
 
+// The kit's indexes carry at most seven decimals, and a grid centre or an
+// inserted point halves an interval at most three times, so a lattice of
+// 1e-10 holds every planned point exactly and never rounds a half.
 PointKey point_key(int state, double slew_ns, double load_pf) {
-    return PointKey{state, std::llround(slew_ns * 1e6), std::llround(load_pf * 1e6)};
+    return PointKey{state, std::llround(slew_ns * 1e10), std::llround(load_pf * 1e10)};
 }
 
 double table_entry(const ArcResults& results, std::size_t state_count, const std::string& table,
                    double slew_ns, double load_pf) {
+    if (std::find(std::begin(kTables), std::end(kTables), table) == std::end(kTables))
+        throw InputError("table " + table + " is not one KELD writes");
+    if (state_count == 0) throw InputError(table + ": an arc needs at least one side state");
     double largest = -INFINITY;
     for (std::size_t state = 0; state < state_count; ++state) {
         auto found = results.find(point_key(static_cast<int>(state), slew_ns, load_pf));
@@ -195,6 +203,14 @@ struct Context {
     std::string arc_template;
     std::string cap_template;
     double slew_span;
+    std::string run_dir;
+    std::string kit_version_file;   // keys the cache to the kit's release, where the kit has one
+
+    // Decks name their netlist relative to a worker's run folder, so that a
+    // copy of the project elsewhere hits the same cache entries
+    std::string netlist_path(const std::string& netlist) const {
+        return fs::relative(fs::absolute(netlist), fs::absolute(run_dir + "/w0")).string();
+    }
 };
 
 // ---------------------------------------------------------------------------
@@ -279,7 +295,7 @@ DeckJob arc_deck(const Context& context, const DeckPlan& plan, const std::string
     std::map<std::string, std::string> values = {
         {"DECK", name},
         {"MODEL_LIB", context.model_lib},
-        {"NETLIST", fs::absolute(work.netlist).string()},
+        {"NETLIST", context.netlist_path(work.netlist)},
         {"VDD", spice_number(config.vdd)},
         {"TEMP", spice_number(work.corner->temperature_c)},
         {"SIDE_PARAMS", side.params},
@@ -302,11 +318,16 @@ DeckJob arc_deck(const Context& context, const DeckPlan& plan, const std::string
         {"MEASURES", measure_lines(context, arc, true) + "\n" + measure_lines(context, arc, false)},
         {"EDGE_AFTER_RISE", negative ? "fall" : "rise"},
         {"EDGE_AFTER_FALL", negative ? "rise" : "fall"},
+        {"RAIL_AFTER_RISE", spice_number(negative ? 0.0 : config.vdd)},
+        {"RAIL_AFTER_FALL", spice_number(negative ? config.vdd : 0.0)},
+        {"SETTLE_LIMIT", spice_number(kSettleShare * config.vdd)},
+        {"MAX_RUNS", std::to_string(kMaxRunsPerPoint)},
     };
     DeckJob job;
     job.name = name;
     job.text = fill_template(context.arc_template, values, "decks/comb_arc.sp");
     job.included_files = {work.netlist};
+    if (!context.kit_version_file.empty()) job.included_files.push_back(context.kit_version_file);
     job.planned_lines = 2 * plan.points.size();
     return job;
 }
@@ -350,6 +371,14 @@ std::vector<DeckPlan> plan_decks(ArcWork& work, const std::vector<GridPoint>& ne
     return decks;
 }
 
+bool on_grid(const GridPoint& point, const std::vector<double>& index_1, const std::vector<double>& index_2) {
+    PointKey key = point_key(0, point.slew, point.load);
+    bool slew = false, load = false;
+    for (double value : index_1) slew = slew || point_key(0, value, 0).slew_fs == key.slew_fs;
+    for (double value : index_2) load = load || point_key(0, 0, value).load_af == key.load_af;
+    return slew && load;
+}
+
 std::vector<GridPoint> grid_points(const std::vector<double>& index_1, const std::vector<double>& index_2) {
     std::vector<GridPoint> points;
     for (double slew : index_1)
@@ -382,7 +411,7 @@ void store_arc_results(const Context& context, const DeckPlan& plan, const DeckR
         double rail = edge == "rise" ? vdd : 0.0;
         if (std::fabs(settle - rail) > kSettleShare * vdd)
             throw RunError(result.name + ": point " + std::to_string(index) + " output " + edge + " settled at " +
-                           spice_number(settle) + " V, not within 5% of its rail");
+                           spice_number(settle) + " V, not within 0.5% of VDD of its rail");
         EdgeResult value{line.number("delay_s") * 1e9, line.number("transition_s") * 1e9};
         if (!(value.transition_ns > 0))
             throw RunError(result.name + ": point " + std::to_string(index) + " has a non-positive transition");
@@ -415,7 +444,7 @@ DeckJob cap_deck(const Context& context, const CapWork& work, const std::string&
     std::map<std::string, std::string> values = {
         {"DECK", name},
         {"MODEL_LIB", context.model_lib},
-        {"NETLIST", fs::absolute(work.netlist).string()},
+        {"NETLIST", context.netlist_path(work.netlist)},
         {"VDD", spice_number(config.vdd)},
         {"SLEW", spice_number(slew)},
         {"GAP", spice_number(gap)},
@@ -439,6 +468,7 @@ DeckJob cap_deck(const Context& context, const CapWork& work, const std::string&
     job.name = name;
     job.text = fill_template(context.cap_template, values, "decks/pin_cap.sp");
     job.included_files = {work.netlist};
+    if (!context.kit_version_file.empty()) job.included_files.push_back(context.kit_version_file);
     job.planned_lines = 2 * states.size();
     return job;
 }
@@ -463,6 +493,11 @@ void store_cap_results(const Context& context, CapWork& work, const DeckResult& 
 // ---------------------------------------------------------------------------
 
 std::string read_template(const std::string& path) { return read_file_bytes(path); }
+
+std::string kit_version_file(const KitPaths& kit) {
+    std::string path = kit.pdk_root + "/sky130A/.config/nodeinfo.json";
+    return fs::exists(path) ? path : std::string();
+}
 
 std::vector<std::string> scenario_lines(const LibraryConfig& config, const Corner& corner,
                                         const NbtiParams& params) {
@@ -558,6 +593,8 @@ std::vector<std::string> characterise(const LibraryConfig& config, const std::ve
     context.arc_template = read_template(options.root + "/decks/comb_arc.sp");
     context.cap_template = read_template(options.root + "/decks/pin_cap.sp");
     context.slew_span    = (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100.0;
+    context.run_dir      = options.build + "/run";
+    context.kit_version_file = kit_version_file(kit);
 
     RunnerOptions runner;
     runner.ngspice   = options.ngspice;
@@ -617,33 +654,36 @@ std::vector<std::string> characterise(const LibraryConfig& config, const std::ve
             std::vector<GridPoint> needed;
             if (pass == 0) {
                 needed = grid_points(work->arc.index_1, work->arc.index_2);
-                for (const auto& centre : grid_centres(work->arc.index_1, work->arc.index_2)) needed.push_back(centre);
+                for (const auto& probe : grid_probes(work->arc.index_1, work->arc.index_2))
+                    needed.push_back(probe.point);
             } else {
                 bool last = pass == options.max_passes;
                 for (const char* table : kTables) {
                     const auto& index_1 = work->index_1[table];
                     const auto& index_2 = work->index_2[table];
-                    std::vector<std::vector<double>> grid(index_1.size(), std::vector<double>(index_2.size()));
-                    std::vector<std::vector<double>> centre(index_1.size() - 1, std::vector<double>(index_2.size() - 1));
                     std::size_t states = work->arc.side_states.size();
+                    std::vector<std::vector<double>> grid(index_1.size(), std::vector<double>(index_2.size()));
                     for (std::size_t i = 0; i < index_1.size(); ++i)
                         for (std::size_t j = 0; j < index_2.size(); ++j)
                             grid[i][j] = table_entry(work->results, states, table, index_1[i], index_2[j]);
-                    for (std::size_t i = 0; i + 1 < index_1.size(); ++i)
-                        for (std::size_t j = 0; j + 1 < index_2.size(); ++j)
-                            centre[i][j] = table_entry(work->results, states, table, (index_1[i] + index_1[i + 1]) / 2,
-                                                       (index_2[j] + index_2[j + 1]) / 2);
-                    Refinement refinement = refine_grid(index_1, index_2, grid, centre);
+                    std::vector<Probe> probes = grid_probes(index_1, index_2);
+                    std::vector<double> probe_values;
+                    for (const auto& probe : probes)
+                        probe_values.push_back(
+                            table_entry(work->results, states, table, probe.point.slew, probe.point.load));
+                    Refinement refinement = refine_grid(index_1, index_2, grid, probe_values);
                     std::ostringstream line;
                     line << short_name(work->cell) << " " << work->corner->name << " " << work->arc.name() << " "
-                         << table << " check " << pass << ": " << refinement.misses.size() << " of " << centre.size() * centre.front().size()
-                         << " centres miss 3% or 1.2 ps; index " << index_1.size() << "x" << index_2.size() << " -> "
-                         << refinement.index_1.size() << "x" << refinement.index_2.size();
+                         << table << " check " << pass << ": " << refinement.misses.size() << " of "
+                         << probes.size() << " probes miss 3% or 1.2 ps; index " << index_1.size() << "x"
+                         << index_2.size() << " -> " << refinement.index_1.size() << "x"
+                         << refinement.index_2.size();
                     report.push_back(line.str());
                     if (refinement.misses.empty()) continue;
                     PendingPoints pending = points_to_simulate(index_1, index_2, refinement.index_1, refinement.index_2);
                     needed.insert(needed.end(), pending.grid_points.begin(), pending.grid_points.end());
-                    if (!last) needed.insert(needed.end(), pending.centres.begin(), pending.centres.end());
+                    for (const auto& point : pending.probes)
+                        if (!last || on_grid(point, refinement.index_1, refinement.index_2)) needed.push_back(point);
                     work->index_1[table] = refinement.index_1;
                     work->index_2[table] = refinement.index_2;
                 }
@@ -664,11 +704,14 @@ std::vector<std::string> characterise(const LibraryConfig& config, const std::ve
         }
 
         // decks of this pass, and the capacitance decks with the first
+        // Decks are numbered within their arc, so that a deck's text and
+        // cache key do not depend on which other cells and corners run
         std::vector<DeckJob> jobs;
+        std::map<const ArcWork*, int> numbers;
         for (std::size_t i = 0; i < plans.size(); ++i) {
             const ArcWork& work = *plans[i].work;
             std::string name = work.corner->name + "/" + short_name(work.cell) + "/" + work.arc.name() + "/pass" +
-                               std::to_string(pass) + "/deck" + std::to_string(i);
+                               std::to_string(pass) + "/deck" + std::to_string(numbers[&work]++);
             jobs.push_back(arc_deck(context, plans[i], name));
         }
         if (pass == 0)
@@ -740,7 +783,9 @@ std::vector<std::string> characterise(const LibraryConfig& config, const std::ve
         liberty.voltage       = config.vdd;
         liberty.process       = header.nom_process;
         liberty.comment_lines = {"Generated by keld from " + config.path + " and the kit's tt Liberty header;",
-                                 "every table comes from KELD's own ngspice runs of build/netlists/" + corner.name + "."};
+                                 "every table comes from KELD's own ngspice runs of build/netlists/" + corner.name + ".",
+                                 "Pin capacitance is the charge that a whole input edge draws, over the swing, so",
+                                 "rise_capacitance and fall_capacitance are equal by method."};
         for (const auto& line : scenario_lines(config, corner, params)) liberty.comment_lines.push_back(line);
         write_liberty(options.build + "/liberty/keld__" + corner.name + ".lib", liberty, header, written);
     }
@@ -792,15 +837,21 @@ int run_step_study(const LibraryConfig& config, const std::string& cell, const s
         contexts[d].model_lib    = kit.model_lib;
         contexts[d].arc_template = arc_template;
         contexts[d].slew_span    = (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100.0;
+        contexts[d].run_dir      = "build/run";
+        contexts[d].kit_version_file = kit_version_file(kit);
     }
     for (const auto& corner_name : corners) {
         const Corner& corner = config.corner(corner_name);
         std::string netlist = write_corner_netlist(config, corner, subckt, kit_cell, "build");
         for (const auto& arc : plan_arcs(kit_cell)) {
-            std::vector<GridPoint> four = {{arc.index_1.front(), arc.index_2.front()},
+            // four table corners, and the middle slew at the smallest load, where
+            // a fast output edge meets a ramp that no longer sets the step
+            double middle_slew = arc.index_1[arc.index_1.size() / 2];
+            std::vector<GridPoint> points = {{arc.index_1.front(), arc.index_2.front()},
                                            {arc.index_1.front(), arc.index_2.back()},
                                            {arc.index_1.back(), arc.index_2.front()},
-                                           {arc.index_1.back(), arc.index_2.back()}};
+                                           {arc.index_1.back(), arc.index_2.back()},
+                                           {middle_slew, arc.index_2.front()}};
             for (std::size_t d = 0; d < divisors.size(); ++d) {
                 auto work = std::make_unique<ArcWork>();
                 work->cell = cell;
@@ -809,7 +860,7 @@ int run_step_study(const LibraryConfig& config, const std::string& cell, const s
                 work->kit_cell = &kit_cell;
                 work->subckt = &subckt;
                 work->arc = arc;
-                for (auto& deck : plan_decks(*work, four, 1000)) {
+                for (auto& deck : plan_decks(*work, points, 1000)) {
                     std::string name = corner.name + "/" + short_name(cell) + "/" + arc.name() + "/step_divisor" +
                                        std::to_string(divisors[d]);
                     jobs_list.push_back(arc_deck(contexts[d], deck, name));
@@ -830,8 +881,12 @@ int run_step_study(const LibraryConfig& config, const std::string& cell, const s
     for (std::size_t base = 0; base < works.size(); base += per_arc) {
         const ArcWork& first = *works[base];
         const ArcPlan& arc = first.arc;
-        for (double slew : {arc.index_1.front(), arc.index_1.back()})
-            for (double load : {arc.index_2.front(), arc.index_2.back()})
+        std::vector<GridPoint> studied = {{arc.index_1.front(), arc.index_2.front()},
+                                          {arc.index_1.front(), arc.index_2.back()},
+                                          {arc.index_1.back(), arc.index_2.front()},
+                                          {arc.index_1.back(), arc.index_2.back()},
+                                          {arc.index_1[arc.index_1.size() / 2], arc.index_2.front()}};
+        for (const auto& [slew, load] : studied)
                 for (const char* table : kTables) {
                     rows << "| " << first.corner->name << " | " << arc.name() << " | " << slew << " | " << load
                          << " | " << table;
@@ -859,11 +914,11 @@ int run_step_study(const LibraryConfig& config, const std::string& cell, const s
         report << "# Step study of " << short_name(cell) << "\n\n";
         report << "## 1. Method\n\n";
         report << "Each transient's maximum step is the shorter of the input ramp and the output transition, divided by "
-                  "the step divisor. The output transition is taken from the pilot point at the same load and the "
-                  "smallest slew, which the deck simulates first. The four corners of every table of "
+                  "the step divisor. The output transition is the shorter output edge of the pilot point at the same "
+                  "load and the smallest slew, which the deck simulates first. The four corners of every table of "
                   << short_name(cell) << " were simulated with the divisors";
         for (int divisor : divisors) report << " " << divisor;
-        report << " at the corners";
+        report << ", with the middle slew at the smallest load as a fifth point, at the corners";
         for (const auto& corner : corners) report << " " << corner;
         report << ". The divisor chosen is the smallest one whose next halving of the step moves no delay or "
                   "transition by 0.2% or more.\n\n";

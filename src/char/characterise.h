@@ -43,7 +43,7 @@ struct EdgeResult {
     double transition_ns = 0.0;
 };
 
-// Key of a simulated point: side state, slew and load on a fine lattice
+// Key of a simulated point: side state, slew and load on a 1e-10 lattice
 struct PointKey {
     int state;
     long long slew_fs;

@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #include "char/library_config.h"
 
+#include <cmath>
 #include <set>
 
 #include <toml++/toml.hpp>
@@ -34,7 +35,10 @@ double number(const toml::table& table, const std::string& key, const std::strin
               const std::string& where) {
     const toml::node* node = table.get(key);
     if (!node) fail(path, where + key, "missing");
-    if (auto value = node->value<double>()) return *value;
+    if (auto value = node->value<double>()) {
+        if (!std::isfinite(*value)) fail(path, where + key, "not a finite number");
+        return *value;
+    }
     fail(path, where + key, "not a number");
 }
 
@@ -128,6 +132,7 @@ LibraryConfig read_library_config(const std::string& path) {
             scenario.data_probability     = number(*entry, "data_probability", path, where);
             scenario.stress_temperature_c = number(*entry, "stress_temperature_c", path, where);
             if (scenario.years <= 0) fail(path, where + "years", "must be positive");
+            if (scenario.stress_temperature_c <= -273.15) fail(path, where + "stress_temperature_c", "below 0 K");
             if (scenario.data_probability < 0 || scenario.data_probability > 1)
                 fail(path, where + "data_probability", "must lie in [0, 1]");
             scenarios[name] = scenario;
@@ -144,6 +149,7 @@ LibraryConfig read_library_config(const std::string& path) {
         Corner corner;
         corner.name          = text(*entry, "name", path, "corner.");
         corner.temperature_c = number(*entry, "temperature_c", path, "corner." + corner.name + ".");
+        if (corner.temperature_c <= -273.15) fail(path, "corner." + corner.name + ".temperature_c", "below 0 K");
         if (entry->contains("scenario")) {
             std::string name = text(*entry, "scenario", path, "corner." + corner.name + ".");
             auto found = scenarios.find(name);

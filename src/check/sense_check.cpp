@@ -178,7 +178,15 @@ int run_check_sense(const std::string& fresh_lib, const std::string& aged_lib, c
                "> " + format("%.2f", sense_rise_ratio_floor), result.rise_pass);
     print_edge(out, label, "fall", fresh.fall.delay_ns, aged.fall.delay_ns, result.fall_ratio,
                "1 +/- " + format("%.2f", sense_fall_ratio_band), result.fall_pass);
-    return result.pass() ? 0 : 1;
+
+    // verdict line, naming each failing edge
+    if (result.pass()) {
+        out << "sense check: pass\n";
+        return 0;
+    }
+    if (!result.rise_pass) out << "sense check: fail on " << label << " rise\n";
+    if (!result.fall_pass) out << "sense check: fail on " << label << " fall\n";
+    return 1;
 }
 
 }  // namespace keld

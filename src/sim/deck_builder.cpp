@@ -23,7 +23,8 @@ std::string fill_template(const std::string& template_text, const std::map<std::
             break;
         }
         std::size_t close = template_text.find("}}", open + 2);
-        if (close == std::string::npos) throw InputError(template_name + ": unterminated {{ placeholder");
+        if (close == std::string::npos)
+            throw InputError(template_name + ": unterminated placeholder " + template_text.substr(open, 24));
         std::string key = template_text.substr(open + 2, close - open - 2);
         auto found = values.find(key);
         if (found == values.end()) throw InputError(template_name + ": no value for {{" + key + "}}");

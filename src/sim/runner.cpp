@@ -197,6 +197,11 @@ std::string joined_lines(const std::vector<std::string>& lines) {
 // Cache key
 // ---------------------------------------------------------------------------
 
+// Every run folder gets this start-up file. ngspice reads a .spiceinit from
+// its working folder in place of the one in HOME, so no user setting reaches
+// a run, and the text is part of every cache key.
+const char* const run_folder_spiceinit = "* KELD run folder: no start-up settings\n";
+
 template <typename Digest>
 std::string key_of(const DeckJob& job, const std::string& model_lib,
                    const std::string& version_line, Digest digest_of) {
@@ -212,6 +217,7 @@ std::string key_of(const DeckJob& job, const std::string& model_lib,
     }
     add("model_lib", model_lib);
     add("ngspice", version_line);
+    add("spiceinit", run_folder_spiceinit);
     return sha256_hex(material);
 }
 
@@ -300,6 +306,7 @@ private:
             fs::remove_all(folder);
             fs::create_directories(folder);
             write_file(folder / "deck.sp", job.text);
+            write_file(folder / ".spiceinit", run_folder_spiceinit);
 
             const fs::path log_path = folder / "ngspice.log";
             const int log = open(log_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC | O_CLOEXEC, 0644);
