@@ -85,12 +85,16 @@ TEST(Sense, AgedPairPasses) {
     EXPECT_NE(report.find("clkinv_8 A-Y fall  fresh 0.04070 ns  aged 0.04049 ns  ratio 0.9950"
                           "  limit 1 +/- 0.01  pass"),
               std::string::npos) << report;
+    EXPECT_NE(report.find("sense check: pass"), std::string::npos) << report;
+    EXPECT_EQ(report.find("fail on"), std::string::npos) << report;
 }
 
+// The verdict line is what the fault entries of the sign-off look for
 TEST(Sense, SwappedPairFails) {
     std::string report;
     EXPECT_NE(run("aged.lib", "fresh.lib", report), 0);
     EXPECT_NE(report.find("ratio 0.9653  limit > 1.01  fail"), std::string::npos) << report;
+    EXPECT_NE(report.find("sense check: fail on clkinv_8 A-Y rise"), std::string::npos) << report;
 }
 
 TEST(Sense, NmosOffsetPairFails) {

@@ -1,0 +1,233 @@
+=====================
+KELD design review
+=====================
+
+1. Scope
+========
+
+This table keeps the findings against KELD's plan, each with its failing
+case, severity, the fix or the reason for none, and the test or run that
+covers it. Section 2 holds the eight findings of the plan's first review,
+section 3 the cases of the second review of the plan, and section 4 the
+findings of the review made for the first cell, clkinv_8, with the changes it
+brought (a stress temperature of its own, edge probes in the grid check, the
+pilot step and the settling check). A finding whose part is not built yet says
+so and stands in signoff/pending under the key given.
+
+2. First review of the plan
+===========================
+
+The findings below are those of the KELD design review, section 2, restated
+with the test or run that covers each in this repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 7 25 24 22
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - The sense check failed on a correct design
+     - high
+     - clkinv_8 A-Y fall at 1.5 ns and 0.5 fF drops from 40.8 to 17.5 ps
+       aged, and the NMOS fault made the fall faster, not slower.
+     - Sense is judged only on clkinv_8 A-Y at the smallest slew and the
+       kit's middle load (0.0262825 pF): rise ratio above 1.01, fall ratio
+       within 1% of 1. ``keld check netlist`` asserts that every offset source
+       sits on a pfet gate with +ΔVth.
+     - ``make checks`` in CI; tests Sense.* and Netlist.*; the faults
+       shift_on_nmos and offset_sign_inverted of signoff/keld.toml.
+   * - 2
+     - The α = DP fault could not fail the derate check
+     - high
+     - At DP 0.1 the patched table and the patched direct run agree to 0.000.
+     - Part built now: ``keld check stress`` compares stage 2 with
+       hand-enumerated cases in tests/cases/stress (clkinv_8 at DP 0.25, where
+       α = 0.75). The derate check with its own netlists comes with the
+       derates.
+     - ``keld check stress`` in CI and StressCheck.*; the rest stands in
+       signoff/pending as keld-own:check:derates and
+       keld-own:fault:alpha_taken_as_dp.
+   * - 3
+     - The scalar class derate was a grid maximum checked against itself
+     - high
+     - clkinv_8 rise ratio 1.034 to 1.647 over the table, and a negative
+       fresh delay ranked as 1.77.
+     - Not built yet. The derates will take the ratio at the reference point
+       from fresh delays of at least 20 ps.
+     - signoff/pending: keld-own:output:derate_scalar.
+   * - 4
+     - Interpolating the derate table in data probability missed 0.01
+     - medium
+     - DP 0.95 read 1.0275 between 0.9 and 1 against a direct 1.0492.
+     - Not built yet. The rule of section 3, case 2, is written into the
+       pending row.
+     - signoff/pending: keld-own:output:derate_table.
+   * - 5
+     - The step scaled from the input slew missed fast output edges
+     - high
+     - clkinv_8 at 1.5 ns and 0.5 fF: a 150 ps step read a 118 ps edge 70%
+       long.
+     - The step is the shorter of the input ramp and the pilot point's
+       shorter output edge, over a divisor fixed by a step study.
+     - reports/step_study.md from ``keld study step``: divisor 20, largest
+       move 0.075% on halving.
+   * - 6
+     - One Kv served three exponents
+     - medium
+     - A Kv giving 40 mV at n = 0.16 gave 8.2 mV at 1/4 and 35.5 mV at 1/6.
+     - params/nbti_assumed.toml holds one Kv per exponent, and start-up
+       checks the 20 to 60 mV range and the 1/4 above 1/6 ordering.
+     - AgeingCalibration.*, AgeingReader.* and ``keld check model`` in CI.
+   * - 7
+     - The CI budget was short and the aged corner had no fresh twin
+     - medium
+     - 2550 transients plus faults came to 68 minutes on 2 cores.
+     - tt_125C_1v80 is in the sample, the fault builds run clkinv_8 at the two
+       125 C corners only, and the cache serves their fresh corner.
+     - reports/runtime.md, from a timed CI run limited to 2 cores.
+   * - 8
+     - One IOPATH per non-unate pin pair broke the SDF checks
+     - medium
+     - fa_1 CIN to SUM rise is 0.10 ns from a rising CIN and 0.43 ns from a
+       falling one.
+     - Not built yet. SDF and Verilog come with release 2.
+     - signoff/pending: keld-own:output:sdf, keld-own:check:sdf and
+       keld-own:check:icarus.
+
+3. Second review of the plan
+============================
+
+The two cases below were found by reading the plan. Each is entered here
+because it held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 7 25 24 22
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - 2.1
+     - One temperature set both the ageing and the timing
+     - high
+     - A part aged ten years at 125 C and started at 25 C was timed with a
+       shift grown at 25 C: 8.8 mV in place of 40.0 mV with the assumed set.
+     - Fixed. Each scenario in library.toml carries its stress temperature,
+       125 C for 10y_dp50, apart from the corner's timing temperature. The
+       aged netlists and Liberty headers state both.
+     - CharExpectedDvth.ColdAgedCornerKeepsStressTemperature, and
+       AgeingModel's hand calculation at a 25 C stress temperature.
+   * - 2.2
+     - The derate check compared one simulation with another
+     - medium
+     - A user reading the released table at DP 0.97 had no defined rule, and
+       linear interpolation misses by 0.022 at DP 0.95.
+     - Not built yet. The derate table will be read by interpolation in
+       lifetime^n, in DP^n below DP 0.5 and in (1 − DP)^n above it, and its
+       lookups checked against direct ratios at unsampled scenarios.
+     - signoff/pending: keld-own:output:derate_table and
+       keld-own:check:derates.
+
+4. Review of the first cell
+===========================
+
+The findings below came from a review of the plan for clkinv_8 (the stress
+temperature, the deck's pilot and window, refinement, capacitance, the runner
+and the sense check), given only the requirements and the plan. Where a case
+is marked simulated, the reviewer ran it in ngspice 45 on the kit's tt models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 7 25 24 22
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - 3.1
+     - Refinement checked only cell centres
+     - high
+     - Simulated: aged clkinv_8 cell_rise at 125 C, last cell. The centre
+       missed by 2.95%, under the 3% trigger, while linear interpolation
+       along the 1.5 ns edge missed by 5.07% at 0.7 pF.
+     - Fixed. The midpoint of every cell edge is probed as well as the
+       centre, and an edge miss inserts the midpoint on its own axis. Still
+       open: the grid after the last insertion is not probed again.
+     - Refine.CurvedSlewEdgeInsertsOnIndex1Only and the other Refine.*
+       tests; the sign-off's arcs check between grid points. The open part
+       stands as keld-own:check:final_grid_probes.
+   * - 3.2
+     - A wrong temperature could not be caught in CI
+     - medium
+     - Reasoned: a deck that used the stress temperature for ``.temp`` would
+       differ only at the cold aged corners, which the CI sample lacks.
+     - The model side is fixed and tested (row 2.1). The deck side is judged
+       by the sign-off's arcs check at each corner's own temperature, which
+       reaches the cold aged corners only in the library configuration.
+     - CharExpectedDvth.*; the deck side stands as
+       keld-own:corner:tt_025C_1v80_10y_dp50 until that corner is signed off.
+   * - 3.3
+     - The step used the pilot's longest output edge
+     - medium
+     - Simulated: nor4_4 A at 25 C, 0.5 fF, slew 0.0531 ns. A step of 8.75 ps
+       read the 18.1 ps fall edge 11.9% long.
+     - Fixed. The pilot's shorter edge sets the step, its longer edge and
+       delay the window. The step study gained the middle slew at the
+       smallest load.
+     - reports/step_study.md; nor4_4 itself comes with the four other cells.
+   * - 3.4
+     - The 5% settling check let an 8% delay error through
+     - medium
+     - Simulated: clkinv_8 at 0.01 ns and 1.38154 pF, an output 0.084 V off
+       its rail before the second edge gave a rise delay 8.4% short.
+     - Fixed. The output must be within 0.5% of VDD of its rail before each
+       edge. The deck doubles a point's window until it is, up to five runs a
+       point, and a run that still misses fails.
+     - The CI sample characterisation; a point that cannot settle fails the
+       run.
+   * - 3.5
+     - The derate reference point moved once tables were refined
+     - medium
+     - Computed from the clkinv_8 refinement: the middle of the 11-point slew
+       index is 0.2024 ns, not the kit's 0.1225 ns.
+     - Not built yet. The reference point will be the kit's middle index
+       values (0.122474 ns, 0.0262825 pF), as the sense check uses.
+     - signoff/pending: keld-own:output:derate_scalar.
+   * - 3.6
+     - The slope limit held only for a hot enough stress
+     - low
+     - Computed: the 5 to 10 year slope is 0.9937 n at 125 C, 0.9861 n at
+       85 C and 0.935 n at 25 C.
+     - Fixed. Start-up refuses a scenario whose stress temperature misses the
+       1% slope (the limit falls near 100.6 C with the assumed set).
+     - AgeingScenarioSlope.ColdStressIsRefused, at 100 C and 101.5 C.
+   * - 3.7
+     - The cache key missed start-up files and the kit's release
+     - low
+     - Reasoned: a .spiceinit in HOME could change results under an
+       unchanged key.
+     - Fixed. Each run folder holds KELD's own .spiceinit, which ngspice reads
+       in place of HOME's, and the key holds its text and the kit's
+       nodeinfo.json.
+     - Runner.RealNgspiceIgnoresHomeSpiceinit.
+   * - 3.8
+     - Rise and fall capacitance are equal by method
+     - low
+     - Simulated: clkinv_8 gives 0.01798 pF on both edges, against the kit's
+       0.02158 and 0.01884 pF.
+     - No change to the method, which the sign-off's charge over swing
+       matches (17.98 fF against 17.96 to 17.98 fF at tt_025C_1v80 in the
+       ``signoff run signoff/keld.toml`` of the CI sample). The
+       Liberty header states that both are equal by method.
+     - CapMeasure.LinearCellMatchesHandCalculation and the sign-off's arcs
+       check.

@@ -1,0 +1,217 @@
+=================================
+KELD, Kit for End-of-Life Derates
+=================================
+
+1. Design
+=========
+
+KELD is one C++17 program, ``keld``, with SPICE deck templates in decks/.
+It reads the kit's transistor netlists and its shipped tt Liberty, derives
+the stress probability α of every PMOS, writes fresh and aged netlists, runs
+ngspice on them and writes Liberty whose every table comes from its own runs.
+The stages, their folders and what each writes are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Source
+     - Writes
+   * - Kit reader
+     - src/kit
+     - cell models in memory (devices, pins, functions, arcs, index grids, header)
+   * - Stress analysis
+     - src/stress
+     - build/stress/SCENARIO/CELL.csv
+   * - Ageing model
+     - src/ageing
+     - ΔVth per PMOS
+   * - Netlist writer
+     - src/netlist
+     - build/netlists/CORNER/CELL.sp
+   * - Decks and runner
+     - src/sim, decks/
+     - build/cache/KEY/ (deck, ngspice log, measurement lines)
+   * - Tables, refinement, capacitance
+     - src/char, src/timing
+     - NLDM tables with refined indexes
+   * - Liberty writer
+     - src/liberty
+     - build/liberty/keld__CORNER.lib
+   * - Own checks
+     - src/check, src/ageing, src/stress
+     - one line per item, exit status
+
+Cells, corners, scenarios and the CI sample are set in library.toml. The
+release corners are tt_025C_1v80, tt_085C_1v80 and tt_125C_1v80, each fresh
+and aged. The aged scenario 10y_dp50 is 10 years at data probability 0.5 on
+every input, stressed at 125 C, for all three aged corners. The stress
+temperature sets the threshold shift, and the corner's own temperature sets
+the simulation, so a cold aged library carries the shift of a hot life.
+
+2. Ageing model
+===============
+
+The threshold shift of each PMOS follows equations (1) and (2) of
+"Comparative Analysis of NBTI Effects on Low Power and High Performance
+Flip-Flops", section II.A, with the square root over the numerator only::
+
+    ΔVth = ( sqrt(Kv² · Tclk · α) / (1 − βt^(1/2n)) )^(2n)
+    βt   = 1 − (2·ξ1·te + sqrt(ξ2 · C · (1 − α) · Tclk)) / (2·tox + sqrt(C · t))
+
+Kv and C follow Arrhenius laws from a reference temperature of 125 C and are
+taken at the scenario's stress temperature. Outside 0 < βt < 1 the model
+call is an error. At α = 0 the shift is exactly zero. The exponents n = 0.16
+(default), 1/4 and 1/6 ("NBTI Effects on Circuit Reliability Performance of
+4-bit Johnson Counter Based on Different Simulation Configuration", section
+II.A) each have their own Kv, because the unit of Kv depends on n.
+
+The parameters are read from params/nbti_assumed.toml, where every value
+carries its unit. Kv, ξ1, ξ2, C and te are assumed, not taken from the paper.
+The table below gives the figures that ``keld check model`` printed for the
+committed file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Exponent
+     - ΔVth at 10 years, α = 0.5, 125 C
+     - Slope of log ΔVth on log t, 5 to 10 years
+   * - 0.16
+     - 39.981 mV
+     - 0.9937 n
+   * - 1/4
+     - 48.027 mV
+     - 0.9940 n
+   * - 1/6
+     - 35.982 mV
+     - 0.9937 n
+
+At start-up KELD checks that the selected exponent gives 20 to 60 mV at 10
+years, α = 0.5 and 125 C, that n = 1/4 shifts more than n = 1/6, and that
+every scenario's stress temperature keeps the 5 to 10 year slope within 1% of
+n. With the assumed set the slope limit is met above about 100.6 C, so a
+colder stress temperature is refused.
+
+3. Stress analysis
+==================
+
+Every input state of a cell is evaluated at switch level through its kit
+netlist. The outputs must equal the Liberty function in every state, and a
+net driven to both rails, or a PMOS gate that floats, is an error. With
+independent inputs, α of a PMOS is the total probability of the states in
+which its gate is low. The transistor stacking effect is not modelled.
+
+4. Netlists
+===========
+
+The fresh netlist is the kit's subcircuit unchanged. The aged netlist renames
+the gate of each PMOS instance Xk to Xk_aged_gate and adds the source
+``VXk_age Xk_aged_gate GATE ΔVth``, so the device sees a gate higher by ΔVth.
+Its first lines name the scenario, the parameter file hash and each
+instance's α and ΔVth. The sign-off simulates exactly these files.
+
+5. Decks and measurement
+========================
+
+A deck covers part of one arc of one cell at one corner. It loads the kit's
+combined model library once and loops over its points with ``alterparam``
+and ``reset``. Each point is one transient with a rising and then a falling
+straight ramp on the related pin, whose 20% to 80% time is the slew. Delay is
+measured from 50% of the input to 50% of the output, and transition from 20%
+to 80% of the output.
+
+Points are grouped by side state and load. Each group begins with a pilot at
+the kit's smallest slew, which runs again with a finer step when its own
+output edge is shorter than its ramp. The pilot's shorter output edge sets the
+maximum step of the other points in the group (the shorter of ramp and edge,
+over the step divisor), and its longer edge and delay set their window. Before
+each input edge the output must be within 0.5% of VDD of its rail. A point
+whose output is not doubles its window, up to five runs a point, and a run
+that still misses fails. The step divisor, 20, was fixed by the step study in
+reports/step_study.md.
+
+The runner keeps one worker per core (``-j N``), one run folder per worker
+and one thread per ngspice run. Results are cached under the SHA-256 of the
+deck text, the bytes of its included files, the model library path, the
+ngspice version line and the run folder's start-up file. A run fails, and
+nothing is written from it, when ngspice exits non-zero, prints an error,
+leaves a measurement failed, or prints fewer or more result lines than
+planned.
+
+6. Tables and refinement
+========================
+
+Each table starts from the kit's index for the cell. Pass 0 simulates every
+grid point, every grid-cell centre and the midpoint of every cell edge. Where
+bilinear interpolation misses a probe by more than 3% or 1.2 ps, the midpoint
+of its interval is inserted into that table's index (a centre inserts on both
+axes, an edge probe on its own axis), and the probes of the refined grid are
+simulated. The check runs twice at most. After the second insertion every new
+grid point is an earlier probe, so no further run is needed. Each table entry
+is the largest value over the arc's side states, for delay and slew
+separately.
+
+Interpolation is bilinear inside the grid and linear outside it, as in
+OpenSTA.
+
+7. Pin capacitance
+==================
+
+Input capacitance is the charge that the input source delivers over a whole
+ramp, divided by the swing, at the middle slew of the kit's index, with each
+output loaded by the smallest index load. The largest value over the pin's
+side states is written. Because the charge runs between the same two
+settled states on either edge, rise and fall capacitance are equal by method.
+The deck reproduces a 25 fF linear test cell to 0.5%
+(CapMeasure.LinearCellMatchesHandCalculation).
+
+8. Liberty
+==========
+
+Each corner is one file, build/liberty/keld__CORNER.lib, whose library name is
+the file name. Units, thresholds, the slew derate, nominal process and
+voltage, the voltage map and each cell's area, pins, pg_pins, function and
+timing-group strings are carried from the kit's tt Liberty. The operating
+conditions and nom_temperature carry the corner's temperature. An aged file
+names its scenario, the stress and timing temperatures and the parameter file
+with its hash. Each file is written to a temporary name and renamed, so a
+failed run leaves no partial Liberty.
+
+9. Own checks
+=============
+
+The checks below cover what the sign-off does not judge. Each prints one line
+per item with its figure and limit, and exits non-zero on a miss or an input
+it cannot read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Compares
+     - Limit
+   * - ``keld check model``
+     - slope of log ΔVth on log t, ΔVth at α = 0, rise in α, calibration
+     - slope within 1% of n; exactly 0; rising; 20 to 60 mV
+   * - ``keld check stress``
+     - α against the cases in tests/cases/stress
+     - exact
+   * - ``keld check netlist``
+     - every offset source of every aged netlist against +ΔVth of its pfet
+     - 1e-6 relative or 1 nV
+   * - ``keld check sense``
+     - clkinv_8 A-Y aged over fresh at 125 C, smallest slew, load 0.0262825 pF
+     - rise ratio above 1.01, fall ratio within 1% of 1
+
+10. Sign-off and CI
+===================
+
+``signoff run signoff/keld.toml`` judges the written Liberty against fresh
+ngspice runs of the same netlists, on and between grid points, against the
+kit's tt tables at 25 C, and through two planted faults (the shift on the
+NMOS gates, and the offset's sign inverted), each of which must fail the
+sense check on clkinv_8 A-Y rise. Only its last line SIGNOFF PASS means signed
+off. .ci/run installs the Debian packages, builds, runs the unit tests,
+characterises the CI sample, runs the own checks, prints signoff/pending and
+runs the sign-off. Its measured cost is in reports/runtime.md.
