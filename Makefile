@@ -41,13 +41,14 @@ checks: build
 step-study: build
 	$(KELD) study step -j $(JOBS)
 
-# Build of a fault copy: keld and clkinv_8 at the two 125 C corners of the sense check
+# Build of a fault copy: keld and clkinv_8 at the two 125 C corners of the
+# sense check, on the kit's grid, which holds the point that the check reads
 fault-build:
 	@if [ -f build/cmake/CMakeCache.txt ] && \
 	    ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' build/cmake/CMakeCache.txt; then rm -rf build/cmake; fi
 	cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release
 	cmake --build build/cmake -j $(JOBS) --target keld
-	$(KELD) characterise --cells clkinv_8 --corners tt_125C_1v80 tt_125C_1v80_10y_dp50 -j $(JOBS)
+	$(KELD) characterise --cells clkinv_8 --corners tt_125C_1v80 tt_125C_1v80_10y_dp50 --passes 0 -j $(JOBS)
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

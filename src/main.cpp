@@ -90,6 +90,10 @@ int main(int argc, char** argv) {
     auto* characterise_command = app.add_subcommand("characterise", "characterise cells and write Liberty");
     add_selection(characterise_command, char_selection);
     characterise_command->add_option("-j,--jobs", jobs, "workers (default: every core)");
+    int passes = 2;
+    characterise_command->add_option("--passes", passes, "grid refinement passes, at most 2")
+        ->check(CLI::Range(0, 2))
+        ->capture_default_str();
 
     // netlists
     Selection netlist_selection;
@@ -138,6 +142,7 @@ int main(int argc, char** argv) {
             auto [cells, corners] = resolve(config, char_selection);
             CharacteriseOptions options;
             options.jobs = jobs;
+            options.max_passes = passes;
             std::vector<std::string> report = characterise(config, cells, corners, options);
             fs::create_directories("build/reports");
             std::ofstream out("build/reports/refinement.txt");

@@ -115,7 +115,7 @@ protected:
 // ---------------------------------------------------------------------------
 
 TEST_F(Runner, ParsesCleanLog) {
-    const auto log = canned_log("clean.log");
+    const auto log = canned_log("clean.out");
     EXPECT_TRUE(keld::error_lines_of(log).empty());
     ASSERT_EQ(keld::keld_lines_of(log), clean_lines);
 
@@ -244,13 +244,13 @@ TEST_F(Runner, ErrorLineRules) {
 }
 
 TEST_F(Runner, RealLogsFail) {
-    EXPECT_EQ(keld::check_log(canned_log("clean.log"), 2, "tt/clean"), clean_lines);
+    EXPECT_EQ(keld::check_log(canned_log("clean.out"), 2, "tt/clean"), clean_lines);
 
     const std::vector<std::pair<std::string, std::string>> cases = {
-        {"measure_failed.log", "Error: measure  dfall  trig(TRIG) : out of interval"},
-        {"error_line.log",     "Error: no such device or model name r9"},
-        {"non_numeric.log",    "'delay_ns' holds '-INF'"},
-        {"unknown_subckt.log", "Error: unknown subckt"},
+        {"measure_failed.out", "Error: measure  dfall  trig(TRIG) : out of interval"},
+        {"error_line.out",     "Error: no such device or model name r9"},
+        {"non_numeric.out",    "'delay_ns' holds '-INF'"},
+        {"unknown_subckt.out", "Error: unknown subckt"},
     };
     for (const auto& [log, cause] : cases) {
         const auto message = error_of([&] { keld::check_log(canned_log(log), 2, "tt/" + log); });
@@ -271,7 +271,7 @@ TEST_F(Runner, CarriageReturnSplitsLines) {
 // ---------------------------------------------------------------------------
 
 TEST_F(Runner, CleanRunPasses) {
-    const auto job = fake_job("tt/clean", {"log: clean.log"}, 2);
+    const auto job = fake_job("tt/clean", {"log: clean.out"}, 2);
     const auto run = options();
     const auto results = keld::run_decks({job}, run);
 
@@ -284,7 +284,7 @@ TEST_F(Runner, CleanRunPasses) {
     const auto entry = entry_of(job, run);
     EXPECT_EQ(results[0].cache_key, entry.filename().string());
     EXPECT_EQ(keld::read_file_bytes((entry / "deck.sp").string()), job.text);
-    EXPECT_EQ(keld::read_file_bytes((entry / "ngspice.log").string()), canned_log("clean.log"));
+    EXPECT_EQ(keld::read_file_bytes((entry / "ngspice.log").string()), canned_log("clean.out"));
     EXPECT_EQ(keld::read_file_bytes((entry / "lines.txt").string()),
               clean_lines[0] + "\n" + clean_lines[1] + "\n");
     EXPECT_EQ(keld::read_file_bytes(run.run_dir + "/w0/deck.sp"), job.text);
@@ -298,15 +298,15 @@ TEST_F(Runner, FailedRunsNameDeckAndStoreNothing) {
         std::string cause;
     };
     const std::vector<Case> cases = {
-        {"tt/measure", {"log: measure_failed.log"}, 2, "Error: measure  dfall"},
-        {"tt/missing", {"log: clean.log"}, 3, "2 KELD lines printed, 3 planned"},
-        {"tt/extra", {"log: clean.log"}, 1, "2 KELD lines printed, 1 planned"},
-        {"tt/exit", {"log: unknown_subckt.log", "exit: 1"}, 2, "ngspice exited with status 1"},
-        {"tt/exit_clean", {"log: clean.log", "exit: 2"}, 2, "ngspice exited with status 2"},
-        {"tt/error", {"log: error_line.log"}, 2, "Error: no such device or model name r9"},
-        {"tt/number", {"log: non_numeric.log"}, 2, "'delay_ns' holds '-INF'"},
+        {"tt/measure", {"log: measure_failed.out"}, 2, "Error: measure  dfall"},
+        {"tt/missing", {"log: clean.out"}, 3, "2 KELD lines printed, 3 planned"},
+        {"tt/extra", {"log: clean.out"}, 1, "2 KELD lines printed, 1 planned"},
+        {"tt/exit", {"log: unknown_subckt.out", "exit: 1"}, 2, "ngspice exited with status 1"},
+        {"tt/exit_clean", {"log: clean.out", "exit: 2"}, 2, "ngspice exited with status 2"},
+        {"tt/error", {"log: error_line.out"}, 2, "Error: no such device or model name r9"},
+        {"tt/number", {"log: non_numeric.out"}, 2, "'delay_ns' holds '-INF'"},
         {"tt/empty", {"echo: KELD arc=A-Y delay_ns= transition_ns=0.1"}, 1, "'delay_ns' is empty"},
-        {"tt/signal", {"log: clean.log", "signal: TERM"}, 2, "ngspice ended by signal 15"},
+        {"tt/signal", {"log: clean.out", "signal: TERM"}, 2, "ngspice ended by signal 15"},
     };
     for (const auto& test : cases) {
         const auto job = fake_job(test.name, test.directives, test.planned);
@@ -319,7 +319,7 @@ TEST_F(Runner, FailedRunsNameDeckAndStoreNothing) {
 }
 
 TEST_F(Runner, SecondRunIsCacheHit) {
-    const auto job = fake_job("tt/hit", {"log: clean.log"}, 2);
+    const auto job = fake_job("tt/hit", {"log: clean.out"}, 2);
     const auto first = keld::run_decks({job}, options());
     ASSERT_EQ(calls(), 1u);
 
@@ -331,7 +331,7 @@ TEST_F(Runner, SecondRunIsCacheHit) {
 }
 
 TEST_F(Runner, CacheHitChecksLineCount) {
-    auto job = fake_job("tt/recount", {"log: clean.log"}, 2);
+    auto job = fake_job("tt/recount", {"log: clean.out"}, 2);
     keld::run_decks({job}, options());
 
     // The planned count is not part of the key
@@ -344,7 +344,7 @@ TEST_F(Runner, CacheHitChecksLineCount) {
 }
 
 TEST_F(Runner, GarbledCacheEntryFails) {
-    const auto job = fake_job("tt/garbled", {"log: clean.log"}, 2);
+    const auto job = fake_job("tt/garbled", {"log: clean.out"}, 2);
     const auto run = options();
     keld::run_decks({job}, run);
 
@@ -356,7 +356,7 @@ TEST_F(Runner, GarbledCacheEntryFails) {
 
 TEST_F(Runner, IncludedFileBytesChangeKey) {
     const auto include = write("cell.sp", ".subckt cell a y\n.ends\n");
-    auto job = fake_job("tt/include", {"log: clean.log"}, 2);
+    auto job = fake_job("tt/include", {"log: clean.out"}, 2);
     job.included_files = {include};
     const auto version = keld::ngspice_version_line(fake);
 
@@ -378,7 +378,7 @@ TEST_F(Runner, IncludedFileBytesChangeKey) {
 TEST_F(Runner, IncludedFilePathChangesKey) {
     const auto first  = write("one.sp", "* same bytes\n");
     const auto second = write("two.sp", "* same bytes\n");
-    auto job = fake_job("tt/path", {"log: clean.log"}, 2);
+    auto job = fake_job("tt/path", {"log: clean.out"}, 2);
     const auto version = keld::ngspice_version_line(fake);
 
     job.included_files = {first};
@@ -392,7 +392,7 @@ TEST_F(Runner, IncludedFilePathChangesKey) {
 }
 
 TEST_F(Runner, ModelLibraryPathChangesKey) {
-    const auto job = fake_job("tt/models", {"log: clean.log"}, 2);
+    const auto job = fake_job("tt/models", {"log: clean.out"}, 2);
     auto run = options();
     const auto first = keld::run_decks({job}, run);
 
@@ -404,7 +404,7 @@ TEST_F(Runner, ModelLibraryPathChangesKey) {
 }
 
 TEST_F(Runner, VersionLineAndDeckTextChangeKey) {
-    const auto job = fake_job("tt/version", {"log: clean.log"}, 2);
+    const auto job = fake_job("tt/version", {"log: clean.out"}, 2);
     const auto key = keld::cache_key(job, model_lib, "** ngspice-45 : Circuit level simulation program");
     EXPECT_NE(keld::cache_key(job, model_lib, "** ngspice-44 : Circuit level simulation program"), key);
 
@@ -414,7 +414,7 @@ TEST_F(Runner, VersionLineAndDeckTextChangeKey) {
 }
 
 TEST_F(Runner, MissingIncludedFileFails) {
-    auto job = fake_job("tt/absent", {"log: clean.log"}, 2);
+    auto job = fake_job("tt/absent", {"log: clean.out"}, 2);
     job.included_files = {(folder_ / "no_such_netlist.sp").string()};
     const auto message = error_of([&] { keld::run_decks({job}, options()); });
     EXPECT_EQ(message.rfind("deck tt/absent: included file", 0), 0u) << message;
@@ -423,7 +423,7 @@ TEST_F(Runner, MissingIncludedFileFails) {
 }
 
 TEST_F(Runner, DeckPlanningNoLineFails) {
-    const auto job = fake_job("tt/nothing", {"log: clean.log"}, 0);
+    const auto job = fake_job("tt/nothing", {"log: clean.out"}, 0);
     const auto message = error_of([&] { keld::run_decks({job}, options()); });
     EXPECT_NE(message.find("deck tt/nothing: plans no KELD line"), std::string::npos) << message;
     EXPECT_EQ(calls(), 0u);
@@ -463,7 +463,7 @@ TEST_F(Runner, FailureAmongManyStoresNothingOfFailedDeck) {
     std::vector<keld::DeckJob> jobs;
     for (int i = 0; i < 6; ++i)
         jobs.push_back(fake_job("tt/many" + std::to_string(i),
-                                {i == 3 ? "log: measure_failed.log" : "log: clean.log",
+                                {i == 3 ? "log: measure_failed.out" : "log: clean.out",
                                  "echo: KELD delay_ns=0." + std::to_string(i)},
                                 3));
     const auto run = options("a", 2);
@@ -475,7 +475,7 @@ TEST_F(Runner, FailureAmongManyStoresNothingOfFailedDeck) {
 TEST_F(Runner, ProgressLinesWhenNotTerminal) {
     auto run = options();
     run.progress = true;
-    const std::vector<keld::DeckJob> jobs = {fake_job("tt/first", {"log: clean.log"}, 2),
+    const std::vector<keld::DeckJob> jobs = {fake_job("tt/first", {"log: clean.out"}, 2),
                                              fake_job("tt/second", {"echo: KELD delay_ns=1"}, 1)};
 
     ::testing::internal::CaptureStderr();
@@ -493,7 +493,7 @@ TEST_F(Runner, ThreadCountOverridden) {
     const char* old = std::getenv("OMP_NUM_THREADS");
     const std::string saved = old ? old : "";
     setenv("OMP_NUM_THREADS", "4", 1);
-    const auto job = fake_job("tt/threads", {"log: clean.log"}, 2);
+    const auto job = fake_job("tt/threads", {"log: clean.out"}, 2);
     EXPECT_NO_THROW(keld::run_decks({job}, options()));
     if (old) setenv("OMP_NUM_THREADS", saved.c_str(), 1);
     else unsetenv("OMP_NUM_THREADS");
@@ -513,7 +513,7 @@ TEST_F(Runner, MissingNgspiceFails) {
     auto run = options();
     run.ngspice = "no_such_ngspice_program";
     const auto message = error_of([&] {
-        keld::run_decks({fake_job("tt/program", {"log: clean.log"}, 2)}, run);
+        keld::run_decks({fake_job("tt/program", {"log: clean.out"}, 2)}, run);
     });
     EXPECT_NE(message.find("no_such_ngspice_program"), std::string::npos) << message;
 }

@@ -654,8 +654,9 @@ std::vector<std::string> characterise(const LibraryConfig& config, const std::ve
             std::vector<GridPoint> needed;
             if (pass == 0) {
                 needed = grid_points(work->arc.index_1, work->arc.index_2);
-                for (const auto& probe : grid_probes(work->arc.index_1, work->arc.index_2))
-                    needed.push_back(probe.point);
+                if (options.max_passes > 0)
+                    for (const auto& probe : grid_probes(work->arc.index_1, work->arc.index_2))
+                        needed.push_back(probe.point);
             } else {
                 bool last = pass == options.max_passes;
                 for (const char* table : kTables) {

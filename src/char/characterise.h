@@ -81,7 +81,7 @@ struct CharacteriseOptions {
     std::string root = ".";          // project root; decks and netlists are found from here
     std::string build = "build";
     unsigned jobs = 0;               // 0: every core
-    int max_passes = 2;              // refinement passes after the first check of the kit grid
+    int max_passes = 2;              // grid checks with insertion; 0 keeps the kit grid, unprobed
     std::string ngspice = "ngspice";
 };
 
