@@ -72,8 +72,9 @@ with the test or run that covers each in this repository.
      - high
      - clkinv_8 at 1.5 ns and 0.5 fF: a 150 ps step read a 118 ps edge 70%
        long.
-     - The step is the shorter of the input ramp and the pilot point's
-       shorter output edge, over a divisor fixed by a step study.
+     - The step is the shorter of the input ramp and the output edge of the
+       point just before at the same load (the pilot at the smallest slew
+       leads), over a divisor fixed by a step study.
      - reports/step_study.md from ``keld study step``: divisor 20, largest
        move 0.075% on halving.
    * - 6
@@ -181,9 +182,9 @@ is marked simulated, the reviewer ran it in ngspice 45 on the kit's tt models.
      - medium
      - Simulated: nor4_4 A at 25 C, 0.5 fF, slew 0.0531 ns. A step of 8.75 ps
        read the 18.1 ps fall edge 11.9% long.
-     - Fixed. The pilot's shorter edge sets the step, its longer edge and
-       delay the window. The step study gained the middle slew at the
-       smallest load.
+     - Fixed. The shorter output edge of the point before sets the step,
+       its longer edge and delay the window. The step study gained the middle
+       slew at the smallest load.
      - reports/step_study.md; nor4_4 itself comes with the four other cells.
    * - 3.4
      - The 5% settling check let an 8% delay error through

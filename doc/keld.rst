@@ -121,11 +121,13 @@ straight ramp on the related pin, whose 20% to 80% time is the slew. Delay is
 measured from 50% of the input to 50% of the output, and transition from 20%
 to 80% of the output.
 
-Points are grouped by side state and load. Each group begins with a pilot at
-the kit's smallest slew, which runs again with a finer step when its own
-output edge is shorter than its ramp. The pilot's shorter output edge sets the
-maximum step of the other points in the group (the shorter of ramp and edge,
-over the step divisor), and its longer edge and delay set their window. Before
+Points are grouped by side state and load and run in rising slew. Each group
+begins with a pilot at the kit's smallest slew, which runs again with a finer
+step when its own output edge is shorter than its ramp. Each point's shorter
+output edge sets the maximum step of the next point in the group (the shorter
+of that point's ramp and this edge, over the step divisor), and its longer
+edge and delay set the next point's window. The output edge lengthens with
+the input slew, so the estimate errs towards a finer step. Before
 each input edge the output must be within 0.5% of VDD of its rail. A point
 whose output is not doubles its window, up to five runs a point, and a run
 that still misses fails. The step divisor, 20, was fixed by the step study in

@@ -19,6 +19,7 @@
 #include "kit/liberty_reader.h"
 #include "kit/spice_reader.h"
 #include "netlist/netlist_writer.h"
+#include "test_support.h"
 
 namespace {
 
@@ -27,17 +28,6 @@ using namespace keld;
 const char* const clkinv = "sky130_fd_sc_hd__clkinv_8";
 const std::string source_dir = KELD_SOURCE_DIR;
 const std::string cases = source_dir + "/tests/cases/char/";
-
-template <typename Call>
-std::string error_of(Call call) {
-    try {
-        call();
-    } catch (const InputError& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no InputError was thrown";
-    return "";
-}
 
 std::string read_text(const std::string& path) {
     std::ifstream file(path);

@@ -13,21 +13,11 @@
 #include "kit/cell.h"
 #include "sim/deck_builder.h"
 #include "sim/hash.h"
+#include "test_support.h"
 
 namespace {
 
 using namespace keld;
-
-template <typename Call>
-std::string error_of(Call call) {
-    try {
-        call();
-    } catch (const InputError& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no InputError was thrown";
-    return "";
-}
 
 std::set<std::string> placeholders(const std::string& text) {
     std::set<std::string> keys;

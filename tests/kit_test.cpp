@@ -13,21 +13,13 @@
 #include "kit/kit_paths.h"
 #include "kit/liberty_reader.h"
 #include "kit/spice_reader.h"
+#include "test_support.h"
 
 namespace {
 
 const std::string cases = std::string(KELD_SOURCE_DIR) + "/tests/cases/kit/";
 
-template <typename Call>
-std::string error_of(Call call) {
-    try {
-        call();
-    } catch (const keld::InputError& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no InputError was thrown";
-    return "";
-}
+using keld::error_of;
 
 std::string write_case(const std::string& name, const std::string& text) {
     const auto folder = std::filesystem::temp_directory_path() / "keld_kit_test";

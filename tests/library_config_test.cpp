@@ -7,23 +7,13 @@
 
 #include "char/library_config.h"
 #include "kit/cell.h"
+#include "test_support.h"
 
 namespace {
 
 using namespace keld;
 
 const std::string cases = std::string(KELD_SOURCE_DIR) + "/tests/cases/library_config/";
-
-template <typename Call>
-std::string error_of(Call call) {
-    try {
-        call();
-    } catch (const InputError& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no InputError was thrown";
-    return "";
-}
 
 std::string read_error(const std::string& name) {
     return error_of([&] { read_library_config(cases + name); });

@@ -167,12 +167,16 @@ struct Point {
     bool pilot;
 };
 
-struct ArcWork {
+// One cell at one corner, with its netlist
+struct CellCorner {
     std::string cell;
     const Corner* corner = nullptr;
     std::string netlist;
     const LibCell* kit_cell = nullptr;
     const Subckt* subckt = nullptr;
+};
+
+struct ArcWork : CellCorner {
     ArcPlan arc;
     std::map<std::string, std::vector<double>> index_1;   // per table
     std::map<std::string, std::vector<double>> index_2;
@@ -184,12 +188,7 @@ struct DeckPlan {
     std::vector<Point> points;
 };
 
-struct CapWork {
-    std::string cell;
-    const Corner* corner = nullptr;
-    std::string netlist;
-    const LibCell* kit_cell = nullptr;
-    const Subckt* subckt = nullptr;
+struct CapWork : CellCorner {
     std::string pin;
     std::vector<PinState> states;
     double rise_pf = 0.0;
@@ -614,11 +613,7 @@ std::vector<std::string> characterise(const LibraryConfig& config, const std::ve
             std::vector<ArcPlan> plans = plan_arcs(kit_cell);
             for (const auto& plan : plans) {
                 auto work = std::make_unique<ArcWork>();
-                work->cell = cell;
-                work->corner = &corner;
-                work->netlist = netlist;
-                work->kit_cell = &kit_cell;
-                work->subckt = &subckts.at(cell);
+                static_cast<CellCorner&>(*work) = CellCorner{cell, &corner, netlist, &kit_cell, &subckts.at(cell)};
                 work->arc = plan;
                 for (const char* table : kTables) {
                     work->index_1[table] = plan.index_1;
@@ -628,11 +623,7 @@ std::vector<std::string> characterise(const LibraryConfig& config, const std::ve
             }
             for (const auto& pin : input_pins(kit_cell)) {
                 auto work = std::make_unique<CapWork>();
-                work->cell = cell;
-                work->corner = &corner;
-                work->netlist = netlist;
-                work->kit_cell = &kit_cell;
-                work->subckt = &subckts.at(cell);
+                static_cast<CellCorner&>(*work) = CellCorner{cell, &corner, netlist, &kit_cell, &subckts.at(cell)};
                 work->pin = pin;
                 for (const auto& plan : plans)
                     if (plan.related_pin == pin) {
@@ -855,11 +846,7 @@ int run_step_study(const LibraryConfig& config, const std::string& cell, const s
                                            {middle_slew, arc.index_2.front()}};
             for (std::size_t d = 0; d < divisors.size(); ++d) {
                 auto work = std::make_unique<ArcWork>();
-                work->cell = cell;
-                work->corner = &corner;
-                work->netlist = netlist;
-                work->kit_cell = &kit_cell;
-                work->subckt = &subckt;
+                static_cast<CellCorner&>(*work) = CellCorner{cell, &corner, netlist, &kit_cell, &subckt};
                 work->arc = arc;
                 for (auto& deck : plan_decks(*work, points, 1000)) {
                     std::string name = corner.name + "/" + short_name(cell) + "/" + arc.name() + "/step_divisor" +
@@ -915,8 +902,10 @@ int run_step_study(const LibraryConfig& config, const std::string& cell, const s
         report << "# Step study of " << short_name(cell) << "\n\n";
         report << "## 1. Method\n\n";
         report << "Each transient's maximum step is the shorter of the input ramp and the output transition, divided by "
-                  "the step divisor. The output transition is the shorter output edge of the pilot point at the same "
-                  "load and the smallest slew, which the deck simulates first. The four corners of every table of "
+                  "the step divisor. The output transition is the shorter output edge of the point that the deck "
+                  "simulated just before at the same load and the next smaller slew, or of the pilot at the smallest "
+                  "slew, which runs first and again with a finer step when its own edge is shorter than its ramp. "
+                  "The four corners of every table of "
                   << short_name(cell) << " were simulated with the divisors";
         for (int divisor : divisors) report << " " << divisor;
         report << ", with the middle slew at the smallest load as a fifth point, at the corners";
