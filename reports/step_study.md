@@ -2,7 +2,7 @@
 
 ## 1. Method
 
-Each transient's maximum step is the shorter of the input ramp and the output transition, divided by the step divisor. The output transition is the shorter output edge of the pilot point at the same load and the smallest slew, which the deck simulates first. The four corners of every table of clkinv_8 were simulated with the divisors 5 10 20 40 80, with the middle slew at the smallest load as a fifth point, at the corners tt_025C_1v80 tt_125C_1v80_10y_dp50. The divisor chosen is the smallest one whose next halving of the step moves no delay or transition by 0.2% or more.
+Each transient's maximum step is the shorter of the input ramp and the output transition, divided by the step divisor. The output transition is the shorter output edge of the point that the deck simulated just before at the same load and the next smaller slew, or of the pilot at the smallest slew, which runs first and again with a finer step when its own edge is shorter than its ramp. The four corners of every table of clkinv_8 were simulated with the divisors 5 10 20 40 80, with the middle slew at the smallest load as a fifth point, at the corners tt_025C_1v80 tt_125C_1v80_10y_dp50. The divisor chosen is the smallest one whose next halving of the step moves no delay or transition by 0.2% or more.
 
 ## 2. Largest move
 
