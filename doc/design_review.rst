@@ -45,10 +45,10 @@ with the test or run that covers each in this repository.
      - The α = DP fault could not fail the derate check
      - high
      - At DP 0.1 the patched table and the patched direct run agree to 0.000.
-     - Part built now: ``keld check stress`` compares stage 2 with
-       hand-enumerated cases in tests/cases/stress (clkinv_8 at DP 0.25, where
-       α = 0.75). The derate check with its own netlists comes with the
-       derates.
+     - Part built now: ``keld check stress`` compares stage 2 with the
+       cases in tests/cases/stress, labelled by reading each netlist
+       (clkinv_8 at DP 0.25, where α = 0.75). The derate check with its own
+       netlists comes with the derates.
      - ``keld check stress`` in CI and StressCheck.*; the rest stands in
        signoff/pending as keld-own:check:derates and
        keld-own:fault:alpha_taken_as_dp.

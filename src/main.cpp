@@ -121,7 +121,7 @@ int main(int argc, char** argv) {
     model_command->add_option("--params", params_path)->capture_default_str();
 
     std::vector<std::string> case_files;
-    auto* stress_command = check_command->add_subcommand("stress", "alpha against hand-enumerated cases");
+    auto* stress_command = check_command->add_subcommand("stress", "alpha against the cases in tests/cases/stress, labelled by reading each netlist");
     stress_command->add_option("cases", case_files, "case files (default: tests/cases/stress/*.toml)");
 
     Selection check_selection;

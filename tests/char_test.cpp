@@ -83,15 +83,21 @@ PointResult point(double rise_delay, double rise_transition, double fall_delay, 
     return result;
 }
 
+// The four table entries of two side states at the one point
+void expect_entries(const ArcResults& results, double cell_rise, double rise_transition, double cell_fall,
+                    double fall_transition) {
+    EXPECT_DOUBLE_EQ(table_entry(results, 2, "cell_rise", slew_ns, load_pf), cell_rise);
+    EXPECT_DOUBLE_EQ(table_entry(results, 2, "rise_transition", slew_ns, load_pf), rise_transition);
+    EXPECT_DOUBLE_EQ(table_entry(results, 2, "cell_fall", slew_ns, load_pf), cell_fall);
+    EXPECT_DOUBLE_EQ(table_entry(results, 2, "fall_transition", slew_ns, load_pf), fall_transition);
+}
+
 TEST(CharTableEntry, StateZeroLarger) {
     ArcResults results;
     results[point_key(0, slew_ns, load_pf)] = point(0.060, 0.080, 0.050, 0.070);
     results[point_key(1, slew_ns, load_pf)] = point(0.040, 0.060, 0.030, 0.050);
 
-    EXPECT_DOUBLE_EQ(table_entry(results, 2, "cell_rise", slew_ns, load_pf), 0.060);
-    EXPECT_DOUBLE_EQ(table_entry(results, 2, "rise_transition", slew_ns, load_pf), 0.080);
-    EXPECT_DOUBLE_EQ(table_entry(results, 2, "cell_fall", slew_ns, load_pf), 0.050);
-    EXPECT_DOUBLE_EQ(table_entry(results, 2, "fall_transition", slew_ns, load_pf), 0.070);
+    expect_entries(results, 0.060, 0.080, 0.050, 0.070);
 }
 
 TEST(CharTableEntry, StateOneLarger) {
@@ -99,10 +105,7 @@ TEST(CharTableEntry, StateOneLarger) {
     results[point_key(0, slew_ns, load_pf)] = point(0.040, 0.060, 0.030, 0.050);
     results[point_key(1, slew_ns, load_pf)] = point(0.060, 0.080, 0.050, 0.070);
 
-    EXPECT_DOUBLE_EQ(table_entry(results, 2, "cell_rise", slew_ns, load_pf), 0.060);
-    EXPECT_DOUBLE_EQ(table_entry(results, 2, "rise_transition", slew_ns, load_pf), 0.080);
-    EXPECT_DOUBLE_EQ(table_entry(results, 2, "cell_fall", slew_ns, load_pf), 0.050);
-    EXPECT_DOUBLE_EQ(table_entry(results, 2, "fall_transition", slew_ns, load_pf), 0.070);
+    expect_entries(results, 0.060, 0.080, 0.050, 0.070);
 }
 
 // State 0 has the larger delays and state 1 the larger transitions, so each
@@ -112,10 +115,7 @@ TEST(CharTableEntry, DelayAndTransitionPickedApart) {
     results[point_key(0, slew_ns, load_pf)] = point(0.070, 0.040, 0.065, 0.035);
     results[point_key(1, slew_ns, load_pf)] = point(0.050, 0.090, 0.045, 0.085);
 
-    EXPECT_DOUBLE_EQ(table_entry(results, 2, "cell_rise", slew_ns, load_pf), 0.070);
-    EXPECT_DOUBLE_EQ(table_entry(results, 2, "rise_transition", slew_ns, load_pf), 0.090);
-    EXPECT_DOUBLE_EQ(table_entry(results, 2, "cell_fall", slew_ns, load_pf), 0.065);
-    EXPECT_DOUBLE_EQ(table_entry(results, 2, "fall_transition", slew_ns, load_pf), 0.085);
+    expect_entries(results, 0.070, 0.090, 0.065, 0.085);
 }
 
 TEST(CharTableEntry, MissingStateThrows) {

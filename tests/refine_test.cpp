@@ -78,6 +78,20 @@ void expect_points(const std::vector<keld::GridPoint>& actual,
     }
 }
 
+// The one miss of a refinement: its probe's kind, cell, point and the value
+// that interpolation gave there
+void expect_single_miss(const keld::Refinement& result, ProbeKind kind, std::size_t i, std::size_t j,
+                        double slew, double load, double interpolated) {
+    ASSERT_EQ(result.misses.size(), 1u);
+    const keld::ProbeMiss& miss = result.misses[0];
+    EXPECT_EQ(miss.probe.kind, kind);
+    EXPECT_EQ(miss.probe.i, i);
+    EXPECT_EQ(miss.probe.j, j);
+    EXPECT_NEAR(miss.probe.point.slew, slew, kTolerance);
+    EXPECT_NEAR(miss.probe.point.load, load, kTolerance);
+    EXPECT_NEAR(miss.interpolated, interpolated, kTolerance);
+}
+
 }  // namespace
 
 // ---------------------------------------------------------------------------
@@ -98,16 +112,10 @@ TEST(Refine, CentreJustPastRelativeLimitInsertsOnBothAxes) {
     set_probe(probes, ProbeKind::centre, 0, 0, 0.2524);
     const keld::Refinement result = keld::refine_grid(kSlews, kLoads, kGrid, probes);
 
+    expect_single_miss(result, ProbeKind::centre, 0, 0, 0.2, 0.02, 0.26);
     ASSERT_EQ(result.misses.size(), 1u);
-    const keld::ProbeMiss& miss = result.misses[0];
-    EXPECT_EQ(miss.probe.kind, ProbeKind::centre);
-    EXPECT_EQ(miss.probe.i, 0u);
-    EXPECT_EQ(miss.probe.j, 0u);
-    EXPECT_NEAR(miss.probe.point.slew, 0.2, kTolerance);
-    EXPECT_NEAR(miss.probe.point.load, 0.02, kTolerance);
-    EXPECT_NEAR(miss.interpolated, 0.26, kTolerance);
-    EXPECT_NEAR(miss.simulated, 0.2524, kTolerance);
-    EXPECT_NEAR(miss.limit, 0.03 * 0.2524, kTolerance);
+    EXPECT_NEAR(result.misses[0].simulated, 0.2524, kTolerance);
+    EXPECT_NEAR(result.misses[0].limit, 0.03 * 0.2524, kTolerance);
     expect_index(result.index_1, {0.1, 0.2, 0.3, 0.7});
     expect_index(result.index_2, {0.01, 0.02, 0.03, 0.05});
 }
@@ -170,14 +178,7 @@ TEST(Refine, CurvedSlewEdgeInsertsOnIndex1Only) {
     set_probe(probes, ProbeKind::centre, 1, 1, 0.4065);
     const keld::Refinement result = keld::refine_grid(kSlews, kLoads, kGrid, probes);
 
-    ASSERT_EQ(result.misses.size(), 1u);
-    const keld::ProbeMiss& miss = result.misses[0];
-    EXPECT_EQ(miss.probe.kind, ProbeKind::slew_edge);
-    EXPECT_EQ(miss.probe.i, 1u);
-    EXPECT_EQ(miss.probe.j, 2u);
-    EXPECT_NEAR(miss.probe.point.slew, 0.5, kTolerance);
-    EXPECT_NEAR(miss.probe.point.load, 0.05, kTolerance);
-    EXPECT_NEAR(miss.interpolated, 0.46, kTolerance);
+    expect_single_miss(result, ProbeKind::slew_edge, 1, 2, 0.5, 0.05, 0.46);
     expect_index(result.index_1, {0.1, 0.3, 0.5, 0.7});
     expect_index(result.index_2, kLoads);
 }
@@ -189,14 +190,7 @@ TEST(Refine, LoadEdgeJustPastRelativeLimitInsertsOnIndex2Only) {
     set_probe(probes, ProbeKind::load_edge, 0, 1, 0.2766);
     const keld::Refinement result = keld::refine_grid(kSlews, kLoads, kGrid, probes);
 
-    ASSERT_EQ(result.misses.size(), 1u);
-    const keld::ProbeMiss& miss = result.misses[0];
-    EXPECT_EQ(miss.probe.kind, ProbeKind::load_edge);
-    EXPECT_EQ(miss.probe.i, 0u);
-    EXPECT_EQ(miss.probe.j, 1u);
-    EXPECT_NEAR(miss.probe.point.slew, 0.1, kTolerance);
-    EXPECT_NEAR(miss.probe.point.load, 0.04, kTolerance);
-    EXPECT_NEAR(miss.interpolated, 0.285, kTolerance);
+    expect_single_miss(result, ProbeKind::load_edge, 0, 1, 0.1, 0.04, 0.285);
     expect_index(result.index_1, kSlews);
     expect_index(result.index_2, {0.01, 0.03, 0.04, 0.05});
 }
