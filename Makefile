@@ -6,7 +6,7 @@ JOBS      ?= $(shell nproc)
 APT_DEPS  := build-essential cmake pkg-config libeigen3-dev libgtest-dev libtomlplusplus-dev \
              libcli11-dev libssl-dev
 
-.PHONY: deps build test sample library checks step-study fault-build pending clean
+.PHONY: deps configure build test sample library checks step-study fault-build pending clean
 
 # Debian packages (run as root, as CI does)
 deps:
@@ -14,10 +14,12 @@ deps:
 	DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends $(APT_DEPS)
 
 # A build folder configured in another checkout (a fault copy) is made afresh
-build:
+configure:
 	@if [ -f build/cmake/CMakeCache.txt ] && \
 	    ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' build/cmake/CMakeCache.txt; then rm -rf build/cmake; fi
 	cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release
+
+build: configure
 	cmake --build build/cmake -j $(JOBS)
 
 test: build
@@ -43,10 +45,7 @@ step-study: build
 
 # Build of a fault copy: keld and clkinv_8 at the two 125 C corners of the
 # sense check, on the kit's grid, which holds the point that the check reads
-fault-build:
-	@if [ -f build/cmake/CMakeCache.txt ] && \
-	    ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' build/cmake/CMakeCache.txt; then rm -rf build/cmake; fi
-	cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release
+fault-build: configure
 	cmake --build build/cmake -j $(JOBS) --target keld
 	$(KELD) characterise --cells clkinv_8 --corners tt_125C_1v80 tt_125C_1v80_10y_dp50 --passes 0 -j $(JOBS)
 

@@ -5,6 +5,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <map>
 
 #include <CLI/CLI.hpp>
 
@@ -158,12 +159,14 @@ int main(int argc, char** argv) {
             auto [cells, corners] = resolve(config, netlist_selection);
             KitPaths kit = kit_paths();
             KitLibrary library = read_liberty(kit.liberty_tt, cells);
-            for (const auto& corner : corners)
-                for (const auto& cell : cells)
+            for (const auto& cell : cells) {
+                const Subckt subckt = read_subckt(kit.spice, cell);
+                for (const auto& corner : corners)
                     std::cout << "wrote "
-                              << write_corner_netlist(config, config.corner(corner), read_subckt(kit.spice, cell),
-                                                      library.cells.at(cell), "build")
+                              << write_corner_netlist(config, config.corner(corner), subckt, library.cells.at(cell),
+                                                      "build")
                               << "\n";
+            }
             return 0;
         }
         if (*step_command) {
@@ -184,13 +187,15 @@ int main(int argc, char** argv) {
             auto [cells, corners] = resolve(config, check_selection);
             KitPaths kit = kit_paths();
             KitLibrary library = read_liberty(kit.liberty_tt, cells);
+            std::map<std::string, Subckt> subckts;
+            for (const auto& cell : cells) subckts[cell] = read_subckt(kit.spice, cell);
             std::vector<NetlistExpectation> items;
             for (const auto& corner_name : corners) {
                 const Corner& corner = config.corner(corner_name);
                 if (!corner.aged()) continue;
                 for (const auto& cell : cells) {
                     NetlistExpectation item;
-                    item.kit    = read_subckt(kit.spice, cell);
+                    item.kit    = subckts.at(cell);
                     item.path   = "build/netlists/" + corner.name + "/" + cell + ".sp";
                     item.dvth_v = expected_dvth(config, corner, item.kit, library.cells.at(cell));
                     items.push_back(item);

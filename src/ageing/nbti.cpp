@@ -11,6 +11,7 @@
 
 #include "ageing/check_model.h"
 #include "kit/cell.h"
+#include "kit/toml_input.h"
 #include "sim/hash.h"
 
 namespace keld {
@@ -71,13 +72,6 @@ std::string millivolts(double volts) {
     return text.str();
 }
 
-// File and line of a TOML node or key
-template <typename Located>
-std::string place(const std::string& path, const Located& located) {
-    const auto line = located.source().begin.line;
-    return line > 0 ? path + ":" + std::to_string(line) : path;
-}
-
 [[noreturn]] void fail(const std::string& where, const std::string& entry, const std::string& what) {
     throw InputError(where + ": entry '" + entry + "': " + what);
 }
@@ -90,28 +84,28 @@ std::string place(const std::string& path, const Located& located) {
 double read_entry(const std::string& path, const std::string& entry, const toml::node& node,
                   const std::string& expected_unit) {
     const toml::table* fields = node.as_table();
-    if (!fields) fail(place(path, node), entry, "must be { value = ..., unit = \"" + expected_unit + "\" }");
+    if (!fields) fail(toml_place(path, node), entry, "must be { value = ..., unit = \"" + expected_unit + "\" }");
 
     for (auto&& item : *fields) {
         const std::string key(item.first.str());
-        if (key != "value" && key != "unit") fail(place(path, item.first), entry + "." + key, "unknown entry");
+        if (key != "value" && key != "unit") fail(toml_place(path, item.first), entry + "." + key, "unknown entry");
     }
 
     const toml::node* value_node = fields->get("value");
     const toml::node* unit_node  = fields->get("unit");
-    if (!value_node) fail(place(path, node), entry + ".value", "missing");
-    if (!unit_node) fail(place(path, node), entry + ".unit", "missing");
+    if (!value_node) fail(toml_place(path, node), entry + ".value", "missing");
+    if (!unit_node) fail(toml_place(path, node), entry + ".unit", "missing");
 
     const auto value = value_node->value<double>();
     if (!value_node->is_number() || !value)
-        fail(place(path, *value_node), entry + ".value", "is not a number");
+        fail(toml_place(path, *value_node), entry + ".value", "is not a number");
     const auto unit = unit_node->value<std::string>();
-    if (!unit) fail(place(path, *unit_node), entry + ".unit", "is not a string");
+    if (!unit) fail(toml_place(path, *unit_node), entry + ".unit", "is not a string");
 
     if (*unit != expected_unit)
-        fail(place(path, *unit_node), entry, "unit '" + *unit + "', expected '" + expected_unit + "'");
-    if (!std::isfinite(*value)) fail(place(path, *value_node), entry, "value " + figure(*value) + " is not finite");
-    if (!(*value > 0.0)) fail(place(path, *value_node), entry, "value " + figure(*value) + " is not positive");
+        fail(toml_place(path, *unit_node), entry, "unit '" + *unit + "', expected '" + expected_unit + "'");
+    if (!std::isfinite(*value)) fail(toml_place(path, *value_node), entry, "value " + figure(*value) + " is not finite");
+    if (!(*value > 0.0)) fail(toml_place(path, *value_node), entry, "value " + figure(*value) + " is not positive");
     return *value;
 }
 
@@ -193,13 +187,7 @@ const Exponent& NbtiParams::exponent(const std::string& label) const {
 NbtiParams read_nbti_params(const std::string& path) {
     const std::string bytes = read_file_bytes(path);
 
-    toml::table document;
-    try {
-        document = toml::parse(bytes, path);
-    } catch (const toml::parse_error& error) {
-        throw InputError(path + ":" + std::to_string(error.source().begin.line) +
-                         ": garbled TOML: " + std::string(error.description()));
-    }
+    toml::table document = parse_toml(bytes, path);
 
     NbtiParams params;
     params.path   = path;
@@ -208,7 +196,7 @@ NbtiParams read_nbti_params(const std::string& path) {
     // Unknown entries
     for (auto&& item : document) {
         const std::string key(item.first.str());
-        if (!known_top_key(key)) fail(place(path, item.first), key, "unknown entry");
+        if (!known_top_key(key)) fail(toml_place(path, item.first), key, "unknown entry");
     }
 
     // Scalar entries
@@ -222,11 +210,11 @@ NbtiParams read_nbti_params(const std::string& path) {
     const toml::node* kv_node = document.get(kv_key);
     if (!kv_node) throw InputError(path + ": entry '" + kv_key + "': missing");
     const toml::table* kv_table = kv_node->as_table();
-    if (!kv_table) fail(place(path, *kv_node), kv_key, "must be a table keyed by exponent");
+    if (!kv_table) fail(toml_place(path, *kv_node), kv_key, "must be a table keyed by exponent");
     for (auto&& item : *kv_table) {
         const std::string label(item.first.str());
         if (!known_label(label))
-            fail(place(path, item.first), std::string(kv_key) + ".\"" + label + "\"",
+            fail(toml_place(path, item.first), std::string(kv_key) + ".\"" + label + "\"",
                  "unknown exponent, expected one of " + label_list());
     }
     for (const auto& spec : exponent_specs) {
@@ -241,7 +229,7 @@ NbtiParams read_nbti_params(const std::string& path) {
     if (!default_node) throw InputError(path + ": entry '" + default_key + "': missing");
     const auto selected = default_node->value<std::string>();
     if (!selected || !known_label(*selected))
-        fail(place(path, *default_node), default_key, "must be one of " + label_list());
+        fail(toml_place(path, *default_node), default_key, "must be one of " + label_list());
     params.selected = *selected;
 
     return params;

@@ -16,6 +16,7 @@
 #include "kit/kit_paths.h"
 #include "kit/liberty_reader.h"
 #include "kit/spice_reader.h"
+#include "kit/text.h"
 #include "liberty/writer.h"
 #include "netlist/netlist_writer.h"
 #include "sim/deck_builder.h"
@@ -40,11 +41,6 @@ constexpr double kSettleShare = 0.005;
 constexpr int kMaxRunsPerPoint = 5;
 
 const char* const kTables[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
-
-std::string short_name(const std::string& cell) {
-    auto position = cell.find("__");
-    return position == std::string::npos ? cell : cell.substr(position + 2);
-}
 
 std::vector<std::string> input_pins(const LibCell& cell) {
     std::vector<std::string> inputs;
@@ -191,6 +187,8 @@ struct DeckPlan {
 struct CapWork : CellCorner {
     std::string pin;
     std::vector<PinState> states;
+    double slew_ns = 0.0;   // the middle of the first arc's slew index
+    double load_pf = 0.0;   // the first arc's smallest load, on every output
     double rise_pf = 0.0;
     double fall_pf = 0.0;
 };
@@ -248,6 +246,29 @@ std::string ports_text(const Subckt& subckt) {
     return out;
 }
 
+// Values that both deck templates take: the kit, the cell and its netlist at
+// the corner, the driven pin and the side inputs
+std::map<std::string, std::string> common_values(const Context& context, const CellCorner& work,
+                                                 const std::vector<PinState>& states, const std::string& pin,
+                                                 const std::string& name) {
+    SideText side = side_text(states, "vdd");
+    return {
+        {"DECK", name},
+        {"MODEL_LIB", context.model_lib},
+        {"NETLIST", context.netlist_path(work.netlist)},
+        {"VDD", spice_number(context.config->vdd)},
+        {"TEMP", spice_number(work.corner->temperature_c)},
+        {"SIDE_PARAMS", side.params},
+        {"SIDE_SOURCES", side.sources},
+        {"STATE_VECTORS", side.vectors},
+        {"SIDE_ALTER", side.alter},
+        {"PIN", pin},
+        {"PORTS", ports_text(*work.subckt)},
+        {"CELL", work.cell},
+        {"SLEW_SPAN", spice_number(context.slew_span)},
+    };
+}
+
 std::string measure_lines(const Context& context, const ArcPlan& arc, bool input_rise) {
     const LibHeader& header = *context.header;
     double vdd = context.config->vdd;
@@ -290,23 +311,10 @@ DeckJob arc_deck(const Context& context, const DeckPlan& plan, const std::string
     double trans_per_load = context.header->default_max_transition * 1e-9 / (max_load_pf * 1e-12);
 
     bool negative = arc.timing_sense == "negative_unate";
-    SideText side = side_text(arc.side_states, "vdd");
-    std::map<std::string, std::string> values = {
-        {"DECK", name},
-        {"MODEL_LIB", context.model_lib},
-        {"NETLIST", context.netlist_path(work.netlist)},
-        {"VDD", spice_number(config.vdd)},
-        {"TEMP", spice_number(work.corner->temperature_c)},
-        {"SIDE_PARAMS", side.params},
-        {"SIDE_SOURCES", side.sources},
-        {"STATE_VECTORS", side.vectors},
-        {"SIDE_ALTER", side.alter},
-        {"PIN", arc.related_pin},
+    std::map<std::string, std::string> values = common_values(context, work, arc.side_states, arc.related_pin, name);
+    values.insert({
         {"OUT", arc.output},
         {"ARC", arc.name()},
-        {"PORTS", ports_text(*work.subckt)},
-        {"CELL", work.cell},
-        {"SLEW_SPAN", spice_number(context.slew_span)},
         {"SLEWS", spice_list(slews)},
         {"LOADS", spice_list(loads)},
         {"STATES", spice_list(states)},
@@ -321,7 +329,7 @@ DeckJob arc_deck(const Context& context, const DeckPlan& plan, const std::string
         {"RAIL_AFTER_FALL", spice_number(negative ? config.vdd : 0.0)},
         {"SETTLE_LIMIT", spice_number(kSettleShare * config.vdd)},
         {"MAX_RUNS", std::to_string(kMaxRunsPerPoint)},
-    };
+    });
     DeckJob job;
     job.name = name;
     job.text = fill_template(context.arc_template, values, "decks/comb_arc.sp");
@@ -425,10 +433,7 @@ void store_arc_results(const Context& context, const DeckPlan& plan, const DeckR
 
 DeckJob cap_deck(const Context& context, const CapWork& work, const std::string& name) {
     const LibraryConfig& config = *context.config;
-    const ArcPlan first = plan_arcs(*work.kit_cell).front();
-    const std::vector<double>& index_1 = first.index_1;
-    const std::vector<double>& index_2 = first.index_2;
-    double slew = index_1[index_1.size() / 2] * 1e-9;
+    double slew = work.slew_ns * 1e-9;
     double ramp = slew / context.slew_span;
     double gap  = 1e-9 + 2 * ramp;
     double step = std::min(ramp, 20e-12) / config.step_divisor;
@@ -436,33 +441,20 @@ DeckJob cap_deck(const Context& context, const CapWork& work, const std::string&
     for (const auto& pin : work.kit_cell->pins)
         if (pin.direction == "output")
             loads += (loads.empty() ? "" : "\n") + std::string("CLOAD_") + pin.name + " " + pin.name + " 0 " +
-                     spice_number(index_2.front() * 1e-12);
+                     spice_number(work.load_pf * 1e-12);
     std::vector<double> states;
     for (std::size_t i = 0; i < work.states.size(); ++i) states.push_back(static_cast<double>(i));
-    SideText side = side_text(work.states, "vdd");
-    std::map<std::string, std::string> values = {
-        {"DECK", name},
-        {"MODEL_LIB", context.model_lib},
-        {"NETLIST", context.netlist_path(work.netlist)},
-        {"VDD", spice_number(config.vdd)},
+    std::map<std::string, std::string> values = common_values(context, work, work.states, work.pin, name);
+    values.insert({
         {"SLEW", spice_number(slew)},
         {"GAP", spice_number(gap)},
-        {"TEMP", spice_number(work.corner->temperature_c)},
-        {"SIDE_PARAMS", side.params},
-        {"SIDE_SOURCES", side.sources},
-        {"STATE_VECTORS", side.vectors},
-        {"SIDE_ALTER", side.alter},
-        {"PIN", work.pin},
-        {"PORTS", ports_text(*work.subckt)},
-        {"CELL", work.cell},
-        {"SLEW_SPAN", spice_number(context.slew_span)},
         {"LOADS", loads},
         {"STATES", spice_list(states)},
         {"N_STATES", std::to_string(states.size())},
         {"STEP", spice_number(step)},
         {"STOP", spice_number(1e-10 + 2 * gap)},
         {"MID", spice_number(1e-10 + gap)},
-    };
+    });
     DeckJob job;
     job.name = name;
     job.text = fill_template(context.cap_template, values, "decks/pin_cap.sp");
@@ -491,11 +483,46 @@ void store_cap_results(const Context& context, CapWork& work, const DeckResult& 
 // Helpers for the run
 // ---------------------------------------------------------------------------
 
-std::string read_template(const std::string& path) { return read_file_bytes(path); }
-
 std::string kit_version_file(const KitPaths& kit) {
     std::string path = kit.pdk_root + "/sky130A/.config/nodeinfo.json";
     return fs::exists(path) ? path : std::string();
+}
+
+Context make_context(const LibraryConfig& config, const LibHeader& header, const KitPaths& kit,
+                     const CharacteriseOptions& options) {
+    if (header.slew_upper_threshold_pct_rise != header.slew_upper_threshold_pct_fall ||
+        header.slew_lower_threshold_pct_rise != header.slew_lower_threshold_pct_fall)
+        throw InputError(kit.liberty_tt + ": rise and fall slew thresholds differ");
+    Context context;
+    context.config       = &config;
+    context.header       = &header;
+    context.model_lib    = kit.model_lib;
+    context.arc_template = read_file_bytes(options.root + "/decks/comb_arc.sp");
+    context.cap_template = read_file_bytes(options.root + "/decks/pin_cap.sp");
+    context.slew_span    = (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100.0;
+    context.run_dir      = options.build + "/run";
+    context.kit_version_file = kit_version_file(kit);
+    return context;
+}
+
+RunnerOptions make_runner(const KitPaths& kit, const CharacteriseOptions& options) {
+    RunnerOptions runner;
+    runner.ngspice   = options.ngspice;
+    runner.cache_dir = options.build + "/cache";
+    runner.run_dir   = options.build + "/run";
+    runner.model_lib = kit.model_lib;
+    runner.jobs      = options.jobs;
+    return runner;
+}
+
+// The four corners of the arc's table, and the middle slew at the smallest
+// load, where a fast output edge meets a ramp that no longer sets the step
+std::vector<GridPoint> study_points(const ArcPlan& arc) {
+    return {{arc.index_1.front(), arc.index_2.front()},
+            {arc.index_1.front(), arc.index_2.back()},
+            {arc.index_1.back(), arc.index_2.front()},
+            {arc.index_1.back(), arc.index_2.back()},
+            {arc.index_1[arc.index_1.size() / 2], arc.index_2.front()}};
 }
 
 std::vector<std::string> scenario_lines(const LibraryConfig& config, const Corner& corner,
@@ -523,19 +550,32 @@ std::vector<std::string> scenario_lines(const LibraryConfig& config, const Corne
 // Netlists
 // ---------------------------------------------------------------------------
 
-std::map<std::string, double> expected_dvth(const LibraryConfig& config, const Corner& corner,
-                                            const Subckt& netlist, const LibCell& kit_cell) {
-    std::map<std::string, double> shift;
-    if (!corner.aged()) return shift;
-    NbtiParams params = read_nbti_params(config.parameters);
-    const Scenario& scenario = *corner.scenario;
+namespace {
+
+std::map<std::string, double> scenario_alpha(const Scenario& scenario, const Subckt& netlist,
+                                             const LibCell& kit_cell) {
     DataProbabilities probability;
     for (const auto& pin : input_pins(kit_cell)) probability[pin] = scenario.data_probability;
-    for (const auto& [instance, alpha] : pmos_alpha(netlist, kit_cell, probability)) {
-        Stress stress{alpha, scenario.years, scenario.stress_temperature_c};
-        shift[instance] = alpha == 0.0 ? 0.0 : delta_vth(params, stress);
+    return pmos_alpha(netlist, kit_cell, probability);
+}
+
+std::map<std::string, double> shifts_of(const NbtiParams& params, const Scenario& scenario,
+                                        const std::map<std::string, double>& alpha) {
+    std::map<std::string, double> shift;
+    for (const auto& [instance, value] : alpha) {
+        Stress stress{value, scenario.years, scenario.stress_temperature_c};
+        shift[instance] = value == 0.0 ? 0.0 : delta_vth(params, stress);
     }
     return shift;
+}
+
+}  // namespace
+
+std::map<std::string, double> expected_dvth(const LibraryConfig& config, const Corner& corner,
+                                            const Subckt& netlist, const LibCell& kit_cell) {
+    if (!corner.aged()) return {};
+    const Scenario& scenario = *corner.scenario;
+    return shifts_of(read_nbti_params(config.parameters), scenario, scenario_alpha(scenario, netlist, kit_cell));
 }
 
 std::string write_corner_netlist(const LibraryConfig& config, const Corner& corner, const Subckt& netlist,
@@ -551,11 +591,9 @@ std::string write_corner_netlist(const LibraryConfig& config, const Corner& corn
         return path;
     }
     const Scenario& scenario = *corner.scenario;
-    DataProbabilities probability;
-    for (const auto& pin : input_pins(kit_cell)) probability[pin] = scenario.data_probability;
-    std::map<std::string, double> alpha = pmos_alpha(netlist, kit_cell, probability);
+    std::map<std::string, double> alpha = scenario_alpha(scenario, netlist, kit_cell);
     write_alpha_csv(build + "/stress/" + scenario.name + "/" + netlist.name + ".csv", netlist, alpha);
-    std::map<std::string, double> shift = expected_dvth(config, corner, netlist, kit_cell);
+    std::map<std::string, double> shift = shifts_of(params, scenario, alpha);
     std::map<std::string, InstanceAgeing> ageing;
     for (const auto& [instance, value] : alpha) ageing[instance] = InstanceAgeing{value, shift.at(instance)};
     if (dvth_v) *dvth_v = shift;
@@ -581,26 +619,8 @@ std::vector<std::string> characterise(const LibraryConfig& config, const std::ve
         subckts[cell] = read_subckt(kit.spice, cell);
     }
     const LibHeader& header = library.header;
-    if (header.slew_upper_threshold_pct_rise != header.slew_upper_threshold_pct_fall ||
-        header.slew_lower_threshold_pct_rise != header.slew_lower_threshold_pct_fall)
-        throw InputError(kit.liberty_tt + ": rise and fall slew thresholds differ");
-
-    Context context;
-    context.config       = &config;
-    context.header       = &header;
-    context.model_lib    = kit.model_lib;
-    context.arc_template = read_template(options.root + "/decks/comb_arc.sp");
-    context.cap_template = read_template(options.root + "/decks/pin_cap.sp");
-    context.slew_span    = (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100.0;
-    context.run_dir      = options.build + "/run";
-    context.kit_version_file = kit_version_file(kit);
-
-    RunnerOptions runner;
-    runner.ngspice   = options.ngspice;
-    runner.cache_dir = options.build + "/cache";
-    runner.run_dir   = options.build + "/run";
-    runner.model_lib = kit.model_lib;
-    runner.jobs      = options.jobs;
+    const Context context = make_context(config, header, kit, options);
+    const RunnerOptions runner = make_runner(kit, options);
 
     // work items
     std::vector<std::unique_ptr<ArcWork>> arcs;
@@ -625,6 +645,8 @@ std::vector<std::string> characterise(const LibraryConfig& config, const std::ve
                 auto work = std::make_unique<CapWork>();
                 static_cast<CellCorner&>(*work) = CellCorner{cell, &corner, netlist, &kit_cell, &subckts.at(cell)};
                 work->pin = pin;
+                work->slew_ns = plans.front().index_1[plans.front().index_1.size() / 2];
+                work->load_pf = plans.front().index_2.front();
                 for (const auto& plan : plans)
                     if (plan.related_pin == pin) {
                         work->states = plan.side_states;
@@ -804,46 +826,27 @@ int run_step_study(const LibraryConfig& config, const std::string& cell, const s
     const LibCell& kit_cell = library.cells.at(cell);
     const LibHeader& header = library.header;
 
+    CharacteriseOptions options;
+    options.jobs = jobs;
     std::vector<LibraryConfig> configs;
     for (int divisor : divisors) {
         configs.push_back(config);
         configs.back().step_divisor = divisor;
     }
-    std::string arc_template = read_file_bytes("decks/comb_arc.sp");
-
-    RunnerOptions runner;
-    runner.cache_dir = "build/cache";
-    runner.run_dir   = "build/run";
-    runner.model_lib = kit.model_lib;
-    runner.jobs      = jobs;
+    const RunnerOptions runner = make_runner(kit, options);
 
     // one work item per corner, arc and divisor
     std::vector<std::unique_ptr<ArcWork>> works;
     std::vector<DeckJob> jobs_list;
     std::vector<DeckPlan> plans;
     std::vector<std::size_t> divisor_of;
-    std::vector<Context> contexts(divisors.size());
-    for (std::size_t d = 0; d < divisors.size(); ++d) {
-        contexts[d].config       = &configs[d];
-        contexts[d].header       = &header;
-        contexts[d].model_lib    = kit.model_lib;
-        contexts[d].arc_template = arc_template;
-        contexts[d].slew_span    = (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100.0;
-        contexts[d].run_dir      = "build/run";
-        contexts[d].kit_version_file = kit_version_file(kit);
-    }
+    std::vector<Context> contexts;
+    for (const auto& divisor_config : configs) contexts.push_back(make_context(divisor_config, header, kit, options));
     for (const auto& corner_name : corners) {
         const Corner& corner = config.corner(corner_name);
-        std::string netlist = write_corner_netlist(config, corner, subckt, kit_cell, "build");
+        std::string netlist = write_corner_netlist(config, corner, subckt, kit_cell, options.build);
         for (const auto& arc : plan_arcs(kit_cell)) {
-            // four table corners, and the middle slew at the smallest load, where
-            // a fast output edge meets a ramp that no longer sets the step
-            double middle_slew = arc.index_1[arc.index_1.size() / 2];
-            std::vector<GridPoint> points = {{arc.index_1.front(), arc.index_2.front()},
-                                           {arc.index_1.front(), arc.index_2.back()},
-                                           {arc.index_1.back(), arc.index_2.front()},
-                                           {arc.index_1.back(), arc.index_2.back()},
-                                           {middle_slew, arc.index_2.front()}};
+            const std::vector<GridPoint> points = study_points(arc);
             for (std::size_t d = 0; d < divisors.size(); ++d) {
                 auto work = std::make_unique<ArcWork>();
                 static_cast<CellCorner&>(*work) = CellCorner{cell, &corner, netlist, &kit_cell, &subckt};
@@ -869,12 +872,7 @@ int run_step_study(const LibraryConfig& config, const std::string& cell, const s
     for (std::size_t base = 0; base < works.size(); base += per_arc) {
         const ArcWork& first = *works[base];
         const ArcPlan& arc = first.arc;
-        std::vector<GridPoint> studied = {{arc.index_1.front(), arc.index_2.front()},
-                                          {arc.index_1.front(), arc.index_2.back()},
-                                          {arc.index_1.back(), arc.index_2.front()},
-                                          {arc.index_1.back(), arc.index_2.back()},
-                                          {arc.index_1[arc.index_1.size() / 2], arc.index_2.front()}};
-        for (const auto& [slew, load] : studied)
+        for (const auto& [slew, load] : study_points(arc))
                 for (const char* table : kTables) {
                     rows << "| " << first.corner->name << " | " << arc.name() << " | " << slew << " | " << load
                          << " | " << table;

@@ -6,9 +6,8 @@
 #include <cmath>
 #include <set>
 
-#include <toml++/toml.hpp>
-
 #include "kit/cell.h"
+#include "kit/toml_input.h"
 
 namespace keld {
 
@@ -20,15 +19,6 @@ namespace {
 
 [[noreturn]] void fail(const std::string& path, const std::string& entry, const std::string& what) {
     throw InputError(path + ": " + entry + ": " + what);
-}
-
-void reject_unknown(const toml::table& table, const std::set<std::string>& known,
-                    const std::string& path, const std::string& where) {
-    for (const auto& [key, value] : table) {
-        (void)value;
-        if (!known.count(std::string(key.str())))
-            fail(path, where + std::string(key.str()), "unknown entry");
-    }
 }
 
 double number(const toml::table& table, const std::string& key, const std::string& path,
@@ -87,15 +77,8 @@ void LibraryConfig::require_cell(const std::string& name) const {
 // ---------------------------------------------------------------------------
 
 LibraryConfig read_library_config(const std::string& path) {
-    toml::table root;
-    try {
-        root = toml::parse_file(path);
-    } catch (const toml::parse_error& error) {
-        std::string where = path;
-        if (error.source().begin.line) where += ":" + std::to_string(error.source().begin.line);
-        throw InputError(where + ": " + std::string(error.description()));
-    }
-    reject_unknown(root, {"library", "scenario", "corner", "sample"}, path, "");
+    toml::table root = read_toml_file(path);
+    reject_unknown_keys(path, root, {"library", "scenario", "corner", "sample"}, "");
 
     LibraryConfig config;
     config.path = path;
@@ -103,8 +86,7 @@ LibraryConfig read_library_config(const std::string& path) {
     // library
     const toml::table* library = root.get_as<toml::table>("library");
     if (!library) fail(path, "library", "missing");
-    reject_unknown(*library, {"kit", "parameters", "vdd", "step_divisor", "points_per_deck", "cells"},
-                   path, "library.");
+    reject_unknown_keys(path, *library, {"kit", "parameters", "vdd", "step_divisor", "points_per_deck", "cells"}, "library.");
     config.kit        = text(*library, "kit", path, "library.");
     config.parameters = text(*library, "parameters", path, "library.");
     config.vdd        = number(*library, "vdd", path, "library.");
@@ -125,7 +107,7 @@ LibraryConfig read_library_config(const std::string& path) {
             const toml::table* entry = node.as_table();
             if (!entry) fail(path, "scenario." + name, "not a table");
             std::string where = "scenario." + name + ".";
-            reject_unknown(*entry, {"years", "data_probability", "stress_temperature_c"}, path, where);
+            reject_unknown_keys(path, *entry, {"years", "data_probability", "stress_temperature_c"}, where);
             Scenario scenario;
             scenario.name                 = name;
             scenario.years                = number(*entry, "years", path, where);
@@ -145,7 +127,7 @@ LibraryConfig read_library_config(const std::string& path) {
     for (const auto& node : *corners) {
         const toml::table* entry = node.as_table();
         if (!entry) fail(path, "corner", "not a table");
-        reject_unknown(*entry, {"name", "temperature_c", "scenario"}, path, "corner.");
+        reject_unknown_keys(path, *entry, {"name", "temperature_c", "scenario"}, "corner.");
         Corner corner;
         corner.name          = text(*entry, "name", path, "corner.");
         corner.temperature_c = number(*entry, "temperature_c", path, "corner." + corner.name + ".");
@@ -165,7 +147,7 @@ LibraryConfig read_library_config(const std::string& path) {
     // sample
     const toml::table* sample = root.get_as<toml::table>("sample");
     if (!sample) fail(path, "sample", "missing");
-    reject_unknown(*sample, {"cells", "corners"}, path, "sample.");
+    reject_unknown_keys(path, *sample, {"cells", "corners"}, "sample.");
     config.sample_cells   = names(*sample, "cells", path, "sample.");
     config.sample_corners = names(*sample, "corners", path, "sample.");
     for (const auto& cell : config.sample_cells) config.require_cell(cell);

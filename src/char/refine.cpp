@@ -157,7 +157,7 @@ double interpolate(const Probe& probe, const std::vector<std::vector<double>>& g
 // Public entry points
 // ---------------------------------------------------------------------------
 
-double centre_limit(double simulated) {
+double probe_limit(double simulated) {
     return std::max(kRefineRelativeLimit * std::fabs(simulated), kRefineAbsoluteLimit);
 }
 
@@ -204,7 +204,7 @@ Refinement refine_grid(const std::vector<double>& index_1,
         const Probe& probe = probes[k];
         const double interpolated = interpolate(probe, grid_values);
         const double simulated    = probe_values[k];
-        const double limit        = centre_limit(simulated);
+        const double limit        = probe_limit(simulated);
         if (std::fabs(interpolated - simulated) <= limit) continue;
 
         result.misses.push_back({probe, interpolated, simulated, limit});

@@ -67,7 +67,7 @@ struct PendingPoints {
 // ---------------------------------------------------------------------------
 
 // Largest error allowed at a probe whose simulated value is given (ns).
-double centre_limit(double simulated);
+double probe_limit(double simulated);
 
 // Every centre, then every slew edge, then every load edge, each kind in order
 // of i, then j. Throws InputError when an index has fewer than two points, is

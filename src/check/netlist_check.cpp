@@ -11,6 +11,8 @@
 #include <fstream>
 #include <sstream>
 
+#include "kit/text.h"
+
 namespace keld {
 
 namespace {
@@ -38,12 +40,6 @@ struct WrittenNetlist {
     std::vector<Card> devices;
     std::vector<OffsetSource> sources;
 };
-
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(),
-                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-    return text;
-}
 
 std::vector<std::string> split(const std::string& text) {
     std::istringstream stream(text);

@@ -12,6 +12,7 @@
 
 #include "kit/cell.h"
 #include "kit/liberty_reader.h"
+#include "kit/text.h"
 
 namespace keld {
 
@@ -33,12 +34,6 @@ struct ArcDelays {
     EdgePoint rise;
     EdgePoint fall;
 };
-
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(),
-                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-    return text;
-}
 
 std::string format(const char* pattern, double value) {
     char text[48];
@@ -103,11 +98,6 @@ ArcDelays read_arc(const std::string& path, const std::string& cell_name, const 
 // ---------------------------------------------------------------------------
 // Report lines
 // ---------------------------------------------------------------------------
-
-std::string short_name(const std::string& cell) {
-    const auto split = cell.rfind("__");
-    return split == std::string::npos ? cell : cell.substr(split + 2);
-}
 
 void print_edge(std::ostream& out, const std::string& label, const char* edge, double fresh, double aged,
                 double ratio, const std::string& limit, bool pass) {

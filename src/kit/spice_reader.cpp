@@ -7,6 +7,8 @@
 #include <fstream>
 #include <vector>
 
+#include "kit/text.h"
+
 namespace keld {
 
 namespace {
@@ -19,11 +21,6 @@ struct LogicalLine {
     std::string text;
     int line = 0;
 };
-
-std::string lower(std::string text) {
-    for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
 
 std::string where(const std::string& path, int line) {
     return path + ":" + std::to_string(line) + ": ";
@@ -77,13 +74,6 @@ std::vector<Field> split_fields(const std::string& text) {
         position = stop;
     }
     return fields;
-}
-
-std::string trim(const std::string& text) {
-    const auto first = text.find_first_not_of(" \t");
-    if (first == std::string::npos) return "";
-    const auto last = text.find_last_not_of(" \t");
-    return text.substr(first, last - first + 1);
 }
 
 // ---------------------------------------------------------------------------

@@ -9,6 +9,8 @@
 #include <cstdlib>
 #include <set>
 
+#include "kit/text.h"
+
 namespace keld {
 
 namespace {
@@ -16,30 +18,6 @@ namespace {
 // ---------------------------------------------------------------------------
 // Text helpers
 // ---------------------------------------------------------------------------
-
-bool is_blank(char c) { return std::isspace(static_cast<unsigned char>(c)) != 0; }
-
-std::string trim_right(const std::string& text) {
-    std::size_t end = text.size();
-    while (end > 0 && is_blank(text[end - 1])) --end;
-    return text.substr(0, end);
-}
-
-std::string trim(const std::string& text) {
-    std::size_t begin = 0;
-    while (begin < text.size() && is_blank(text[begin])) ++begin;
-    return trim_right(text.substr(begin));
-}
-
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(),
-                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-    return text;
-}
-
-bool starts_with(const std::string& text, const std::string& prefix) {
-    return text.compare(0, prefix.size(), prefix) == 0;
-}
 
 bool is_keld_line(const std::string& line) {
     return starts_with(line, "KELD") && (line.size() == 4 || is_blank(line[4]));

@@ -4,7 +4,6 @@
 #include "sim/runner.h"
 
 #include <algorithm>
-#include <cctype>
 #include <cerrno>
 #include <cstdlib>
 #include <cstring>
@@ -20,6 +19,7 @@
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include "kit/text.h"
 #include "sim/hash.h"
 
 extern char** environ;
@@ -420,11 +420,7 @@ std::string ngspice_version_line(const std::string& ngspice) {
         if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) continue;
 
         for (const auto& line : split_lines(text)) {
-            if (line.find("ngspice-") == std::string::npos) continue;
-            std::size_t begin = 0, end = line.size();
-            while (begin < end && std::isspace(static_cast<unsigned char>(line[begin]))) ++begin;
-            while (end > begin && std::isspace(static_cast<unsigned char>(line[end - 1]))) --end;
-            return line.substr(begin, end - begin);
+            if (line.find("ngspice-") != std::string::npos) return trim(line);
         }
     }
     throw RunError("ngspice program " + ngspice +

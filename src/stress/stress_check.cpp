@@ -12,33 +12,24 @@
 #include "kit/kit_paths.h"
 #include "kit/liberty_reader.h"
 #include "kit/spice_reader.h"
+#include "kit/toml_input.h"
 
 namespace keld {
 
 namespace {
 
-std::string at_line(const std::string& path, const toml::node& node) {
-    return path + ":" + std::to_string(node.source().begin.line);
-}
-
-void reject_unknown_keys(const std::string& path, const toml::table& table, const std::set<std::string>& known) {
-    for (const auto& [key, value] : table)
-        if (!known.count(std::string(key.str())))
-            throw InputError(at_line(path, value) + ": unknown key " + std::string(key.str()));
-}
-
 std::map<std::string, double> number_table(const std::string& path, const toml::table& parent,
                                            const std::string& key) {
     const toml::node* node = parent.get(key);
-    if (!node) throw InputError(at_line(path, parent) + ": case has no " + key + " table");
+    if (!node) throw InputError(toml_place(path, parent) + ": case has no " + key + " table");
     const toml::table* table = node->as_table();
-    if (!table) throw InputError(at_line(path, *node) + ": " + key + " is not a table");
-    if (table->empty()) throw InputError(at_line(path, *node) + ": " + key + " is empty");
+    if (!table) throw InputError(toml_place(path, *node) + ": " + key + " is not a table");
+    if (table->empty()) throw InputError(toml_place(path, *node) + ": " + key + " is empty");
 
     std::map<std::string, double> values;
     for (const auto& [name, value] : *table) {
         if (!value.is_number())
-            throw InputError(at_line(path, value) + ": " + key + "." + std::string(name.str()) + " is not a number");
+            throw InputError(toml_place(path, value) + ": " + key + "." + std::string(name.str()) + " is not a number");
         values[std::string(name.str())] = *value.value<double>();
     }
     return values;
@@ -53,14 +44,8 @@ std::map<std::string, double> number_table(const std::string& path, const toml::
 StressCaseFile read_stress_cases(const std::string& path) {
     if (!std::filesystem::is_regular_file(path)) throw InputError(path + ": cannot be read");
 
-    toml::table root;
-    try {
-        root = toml::parse_file(path);
-    } catch (const toml::parse_error& error) {
-        throw InputError(path + ":" + std::to_string(error.source().begin.line) + ": " +
-                         std::string(error.description()));
-    }
-    reject_unknown_keys(path, root, {"cell", "case"});
+    toml::table root = read_toml_file(path);
+    reject_unknown_keys(path, root, {"cell", "case"}, "");
 
     StressCaseFile file;
     file.path = path;
@@ -74,14 +59,14 @@ StressCaseFile read_stress_cases(const std::string& path) {
 
     for (const auto& node : *cases) {
         const toml::table* entry = node.as_table();
-        if (!entry) throw InputError(at_line(path, node) + ": case is not a table");
-        reject_unknown_keys(path, *entry, {"name", "data_probability", "alpha"});
+        if (!entry) throw InputError(toml_place(path, node) + ": case is not a table");
+        reject_unknown_keys(path, *entry, {"name", "data_probability", "alpha"}, "case.");
 
         StressCase stress_case;
         stress_case.line = static_cast<int>(node.source().begin.line);
 
         const auto name = (*entry)["name"].value<std::string>();
-        if (!name || name->empty()) throw InputError(at_line(path, node) + ": case has no name");
+        if (!name || name->empty()) throw InputError(toml_place(path, node) + ": case has no name");
         stress_case.name = *name;
 
         stress_case.data_probability = number_table(path, *entry, "data_probability");
