@@ -40,8 +40,10 @@ checks: build
 	$(KELD) check netlist --sample
 	$(KELD) check sense
 
+# Step study, written under build/ and copied on purpose to the committed report
 step-study: build
 	$(KELD) study step -j $(JOBS)
+	cp build/reports/step_study.md reports/step_study.md
 
 # Build of a fault copy: keld and clkinv_8 at the two 125 C corners of the
 # sense check, on the kit's grid, which holds the point that the check reads

@@ -9,7 +9,8 @@ KELD is one C++17 program, ``keld``, with SPICE deck templates in decks/.
 It reads the kit's transistor netlists and its shipped tt Liberty, derives
 the stress probability α of every PMOS, writes fresh and aged netlists, runs
 ngspice on them and writes Liberty whose every table comes from its own runs.
-The stages, their folders and what each writes are listed below.
+The stages, their folders and what each writes are listed below. The
+includes between stages form no cycle, and src/base includes no stage.
 
 .. list-table::
    :header-rows: 1
@@ -17,6 +18,11 @@ The stages, their folders and what each writes are listed below.
    * - Stage
      - Source
      - Writes
+   * - Shared base
+     - src/base
+     - nothing of its own (error types, file reading and replacing, text
+       helpers, kit, cell, rail and table names, build paths, library.toml,
+       command registration)
    * - Kit reader
      - src/kit
      - cell models in memory (devices, pins, functions, arcs, index grids, header)
@@ -25,22 +31,35 @@ The stages, their folders and what each writes are listed below.
      - build/stress/SCENARIO/CELL.csv
    * - Ageing model
      - src/ageing
-     - ΔVth per PMOS
+     - ΔVth per PMOS, start-up checks of library.toml, the scenario lines of
+       netlist and Liberty headers
    * - Netlist writer
      - src/netlist
      - build/netlists/CORNER/CELL.sp
    * - Decks and runner
      - src/sim, decks/
-     - build/cache/KEY/ (deck, ngspice log, measurement lines)
-   * - Tables, refinement, capacitance
-     - src/char, src/timing
-     - NLDM tables with refined indexes
-   * - Liberty writer
+     - arc and capacitance deck text, build/cache/KEY/ (deck, ngspice log,
+       measurement lines)
+   * - Arcs, tables, refinement and passes
+     - src/char
+     - NLDM tables with refined indexes, build/reports/refinement.txt, and
+       the step study's build/reports/step_study.md
+   * - Liberty model and writer
      - src/liberty
      - build/liberty/keld__CORNER.lib
+   * - Table interpolation
+     - src/timing
+     - nothing of its own
    * - Own checks
      - src/check, src/ageing, src/stress
      - one line per item, exit status
+
+Each stage offers the commands that it owns in its commands.cpp
+(``keld characterise`` and ``keld study step`` from src/char, for example),
+and src/main.cpp only registers them and dispatches the one chosen. Every
+file is written through one routine, which writes a temporary file beside
+the target, syncs it and renames it into place, so a failed run leaves no
+partial file.
 
 Cells, corners, scenarios and the CI sample are set in library.toml. The
 release corners are tt_025C_1v80, tt_085C_1v80 and tt_125C_1v80, each fresh

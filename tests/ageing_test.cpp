@@ -11,8 +11,8 @@
 
 #include "ageing/check_model.h"
 #include "ageing/nbti.h"
-#include "kit/cell.h"
-#include "sim/hash.h"
+#include "base/errors.h"
+#include "base/hash.h"
 
 namespace {
 

@@ -5,9 +5,9 @@
 
 #include <filesystem>
 
-#include "char/characterise.h"
+#include "base/files.h"
+#include "sim/cell_decks.h"
 #include "sim/deck_builder.h"
-#include "sim/hash.h"
 #include "sim/measure.h"
 #include "sim/runner.h"
 

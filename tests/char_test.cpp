@@ -5,20 +5,25 @@
 
 #include <cmath>
 #include <filesystem>
-#include <fstream>
 #include <map>
 #include <sstream>
 #include <string>
 
 #include "ageing/nbti.h"
-#include "char/characterise.h"
-#include "char/library_config.h"
+#include "base/build_paths.h"
+#include "base/errors.h"
+#include "base/files.h"
+#include "base/library_config.h"
+#include "char/arcs.h"
+#include "char/tables.h"
 #include "check/netlist_check.h"
 #include "kit/cell.h"
 #include "kit/kit_paths.h"
 #include "kit/liberty_reader.h"
 #include "kit/spice_reader.h"
+#include "netlist/corner_netlist.h"
 #include "netlist/netlist_writer.h"
+#include "sim/cell_decks.h"
 #include "test_support.h"
 
 namespace {
@@ -28,13 +33,6 @@ using namespace keld;
 const char* const clkinv = "sky130_fd_sc_hd__clkinv_8";
 const std::string source_dir = KELD_SOURCE_DIR;
 const std::string cases = source_dir + "/tests/cases/char/";
-
-std::string read_text(const std::string& path) {
-    std::ifstream file(path);
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
 
 // ---------------------------------------------------------------------------
 // Kit and library fixtures
@@ -151,9 +149,8 @@ TEST(CharTableEntry, NoStateThrows) {
 
 bool same_key(const PointKey& a, const PointKey& b) { return !(a < b) && !(b < a); }
 
-// The lattice is 1e-6 ns (1 fs) for slews and 1e-6 pF (1 aF) for loads. The
-// loads here sit on whole aF, because a kit load such as 0.0262825 pF lies on
-// a rounding boundary where any smaller step can change the key.
+// Slews and loads are keyed in ticks of 1e-10 ns and 1e-10 pF, so a shift of
+// 0.4 of a tick keeps the key and a whole tick changes it.
 TEST(CharPointKey, WithinLatticeIsEqual) {
     const PointKey key = point_key(0, 0.122474, 0.368806);
     EXPECT_TRUE(same_key(key, point_key(0, 0.122474 + 4e-11, 0.368806)));
@@ -297,17 +294,17 @@ TEST(CharExpectedDvth, FreshCornerIsEmpty) {
 // write_corner_netlist
 // ---------------------------------------------------------------------------
 
-std::string scratch_build(const std::string& name) {
+BuildPaths scratch_build(const std::string& name) {
     std::string folder = testing::TempDir() + "keld_char/" + name;
     std::filesystem::remove_all(folder);
     std::filesystem::create_directories(folder);
-    return folder;
+    return BuildPaths{folder};
 }
 
 TEST(CharCornerNetlist, AgedPassesNetlistCheck) {
     LibraryConfig config = committed_library();
     const Corner& corner = config.corner("tt_125C_1v80_10y_dp50");
-    const std::string build = scratch_build("aged");
+    const BuildPaths build = scratch_build("aged");
 
     std::map<std::string, double> written_dvth;
     std::string path = write_corner_netlist(config, corner, kit_clkinv_netlist(), kit_clkinv(), build, &written_dvth);
@@ -328,11 +325,11 @@ TEST(CharCornerNetlist, AgedPassesNetlistCheck) {
 
 TEST(CharCornerNetlist, FreshHasNoOffsetSources) {
     LibraryConfig config = committed_library();
-    const std::string build = scratch_build("fresh");
+    const BuildPaths build = scratch_build("fresh");
 
     std::string path =
         write_corner_netlist(config, config.corner("tt_025C_1v80"), kit_clkinv_netlist(), kit_clkinv(), build);
-    const std::string text = read_text(path);
+    const std::string text = read_file_bytes(path);
     ASSERT_FALSE(text.empty()) << path;
 
     // no source card and no renamed gate

@@ -10,9 +10,9 @@
 #include <set>
 #include <string>
 
-#include "kit/cell.h"
+#include "base/errors.h"
+#include "base/files.h"
 #include "sim/deck_builder.h"
-#include "sim/hash.h"
 #include "test_support.h"
 
 namespace {

@@ -3,8 +3,8 @@
 // ---------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
-#include "kit/cell.h"
-#include "sim/hash.h"
+#include "base/errors.h"
+#include "base/hash.h"
 
 TEST(Hash, KnownDigests) {
     EXPECT_EQ(keld::sha256_hex(""), "e3b0c44298fc1c149afbf4c8996fb92427ae41e4649b934ca495991b7852b855");

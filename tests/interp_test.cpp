@@ -6,6 +6,7 @@
 #include <cmath>
 #include <limits>
 
+#include "base/errors.h"
 #include "kit/cell.h"
 #include "timing/interp.h"
 

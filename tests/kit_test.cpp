@@ -9,6 +9,7 @@
 
 #include <gtest/gtest.h>
 
+#include "base/errors.h"
 #include "kit/cell.h"
 #include "kit/kit_paths.h"
 #include "kit/liberty_reader.h"

@@ -17,10 +17,11 @@
 #include <string>
 #include <vector>
 
+#include "base/errors.h"
+#include "base/files.h"
 #include "kit/cell.h"
 #include "kit/liberty_reader.h"
 #include "liberty/writer.h"
-#include "sim/hash.h"
 #include "timing/interp.h"
 
 namespace fs = std::filesystem;

@@ -5,8 +5,7 @@
 
 #include <string>
 
-#include "char/library_config.h"
-#include "kit/cell.h"
+#include "base/library_config.h"
 #include "test_support.h"
 
 namespace {

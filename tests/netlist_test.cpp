@@ -8,6 +8,8 @@
 #include <fstream>
 #include <sstream>
 
+#include "base/errors.h"
+#include "base/files.h"
 #include "check/netlist_check.h"
 #include "kit/cell.h"
 #include "kit/kit_paths.h"
@@ -52,13 +54,6 @@ std::string case_file(const std::string& name) {
     return std::string(KELD_SOURCE_DIR) + "/tests/cases/netlist/" + name;
 }
 
-std::string read_text(const std::string& path) {
-    std::ifstream file(path);
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
 void write_text(const std::string& path, const std::string& text) {
     std::filesystem::create_directories(std::filesystem::path(path).parent_path());
     std::ofstream(path) << text;
@@ -89,7 +84,7 @@ AgedCase aged_clkinv(const std::string& name) {
     write_aged_netlist(aged.path, aged.kit, aged.ageing,
                        {"scenario tt_125C_1v80_10y_dp50",
                         "parameters params/nbti_assumed.toml sha256 0123abcd"});
-    aged.text = read_text(aged.path);
+    aged.text = read_file_bytes(aged.path);
     return aged;
 }
 
@@ -116,7 +111,7 @@ TEST(Netlist, FreshKeepsKitSubcircuit) {
     const std::string path = scratch("fresh/clkinv_8.sp");
     write_fresh_netlist(path, kit, {"fresh corner tt_025C_1v80"});
 
-    const std::string text = read_text(path);
+    const std::string text = read_file_bytes(path);
     EXPECT_EQ(text.rfind("* fresh corner tt_025C_1v80\n", 0), 0u);
     EXPECT_NE(text.find("\n.subckt sky130_fd_sc_hd__clkinv_8 A VGND VNB VPB VPWR Y\n"), std::string::npos);
     EXPECT_NE(text.find("\nX0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n"),

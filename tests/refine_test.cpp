@@ -8,8 +8,8 @@
 #include <limits>
 #include <vector>
 
+#include "base/errors.h"
 #include "char/refine.h"
-#include "kit/cell.h"
 
 namespace {
 

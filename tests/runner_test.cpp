@@ -12,7 +12,8 @@
 
 #include <gtest/gtest.h>
 
-#include "sim/hash.h"
+#include "base/errors.h"
+#include "base/files.h"
 #include "sim/measure.h"
 #include "sim/runner.h"
 

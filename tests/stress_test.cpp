@@ -13,11 +13,12 @@
 #include <string>
 #include <vector>
 
+#include "base/errors.h"
+#include "base/files.h"
 #include "kit/cell.h"
 #include "kit/kit_paths.h"
 #include "kit/liberty_reader.h"
 #include "kit/spice_reader.h"
-#include "sim/hash.h"
 #include "stress/alpha.h"
 #include "stress/logic_function.h"
 #include "stress/stress_check.h"

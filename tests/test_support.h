@@ -7,7 +7,7 @@
 
 #include <gtest/gtest.h>
 
-#include "kit/cell.h"
+#include "base/errors.h"
 
 namespace keld {
 

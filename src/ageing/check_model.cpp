@@ -12,7 +12,8 @@
 #include <sstream>
 
 #include "ageing/nbti.h"
-#include "kit/cell.h"
+#include "base/errors.h"
+#include "base/text.h"
 
 namespace keld {
 
@@ -116,31 +117,35 @@ int run_check_model(const std::string& params_path, std::ostream& out) {
     write_params_header(out, params);
 
     const double hot = calibration_temperature_c;
-    const Stress five_years{calibration_alpha, 5.0, hot};
-    const Stress ten_years{calibration_alpha, calibration_years, hot};
+    const Stress early_point{calibration_alpha, slope_early_years, hot};
+    const Stress late_point{calibration_alpha, slope_late_years, hot};
+    const Stress calibration_point{calibration_alpha, calibration_years, hot};
+    const std::string slope_span = general(slope_early_years) + " to " + general(slope_late_years) + " y";
+    const std::string stressed   = general(calibration_years) + " y, " + general(hot) + " C";
+    const std::string calibrated = "α = " + general(calibration_alpha) + ", " + stressed;
     ItemLog log(out);
 
     for (const auto& exponent : params.exponents) {
         const std::string subject = "n = " + exponent.label;
 
         // Long-time slope
-        log.run(subject, "slope of log ΔVth on log t, 5 to 10 y",
-                general(exponent.n) + " ± 1%", [&]() {
-                    const double early = delta_vth(params, exponent, five_years);
-                    const double late  = delta_vth(params, exponent, ten_years);
-                    const double slope = loglog_slope(five_years.years, early, ten_years.years, late);
+        log.run(subject, "slope of log ΔVth on log t, " + slope_span,
+                general(exponent.n) + " ± " + percent_text(slope_tolerance), [&]() {
+                    const double early = delta_vth(params, exponent, early_point);
+                    const double late  = delta_vth(params, exponent, late_point);
+                    const double slope = loglog_slope(early_point.years, early, late_point.years, late);
                     return Outcome{fixed(slope, 6) + " (" + fixed(slope / exponent.n, 4) + " n)",
                                    slope_within(slope, exponent.n, slope_tolerance)};
                 });
 
         // No stress
-        log.run(subject, "ΔVth at α = 0, 10 y, 125 C", "exactly 0", [&]() {
+        log.run(subject, "ΔVth at α = 0, " + stressed, "exactly 0", [&]() {
             const double shift = delta_vth(params, exponent, Stress{0.0, calibration_years, hot});
             return Outcome{general(shift) + " V", shift == 0.0};
         });
 
         // Rise with α
-        log.run(subject, "ΔVth over α = 0.1 to 1.0, 10 y, 125 C", "strictly rising", [&]() {
+        log.run(subject, "ΔVth over α = 0.1 to 1.0, " + stressed, "strictly rising", [&]() {
             std::vector<double> shifts;
             for (int step = 1; step <= 10; ++step)
                 shifts.push_back(delta_vth(params, exponent, Stress{step / 10.0, calibration_years, hot}));
@@ -151,17 +156,19 @@ int run_check_model(const std::string& params_path, std::ostream& out) {
         });
 
         // Calibration range
-        log.run(subject, "ΔVth at α = 0.5, 10 y, 125 C", "20 to 60 mV", [&]() {
-            const double shift = delta_vth(params, exponent, ten_years);
+        const std::string range =
+            general(calibration_low_v * 1e3) + " to " + general(calibration_high_v * 1e3) + " mV";
+        log.run(subject, "ΔVth at " + calibrated, range, [&]() {
+            const double shift = delta_vth(params, exponent, calibration_point);
             return Outcome{fixed(shift * 1e3, 3) + " mV",
                            within_range(shift, calibration_low_v, calibration_high_v)};
         });
     }
 
     // Atomic over molecular hydrogen
-    log.run("n = 1/4", "ΔVth over n = 1/6 at α = 0.5, 10 y, 125 C", "above 1/6", [&]() {
-        const double quarter = delta_vth(params, params.exponent("1/4"), ten_years);
-        const double sixth   = delta_vth(params, params.exponent("1/6"), ten_years);
+    log.run("n = 1/4", "ΔVth over n = 1/6 at " + calibrated, "above 1/6", [&]() {
+        const double quarter = delta_vth(params, params.exponent("1/4"), calibration_point);
+        const double sixth   = delta_vth(params, params.exponent("1/6"), calibration_point);
         return Outcome{fixed(quarter * 1e3, 3) + " over " + fixed(sixth * 1e3, 3) + " mV",
                        quarter > sixth};
     });
@@ -175,9 +182,9 @@ int run_check_model(const std::string& params_path, std::ostream& out) {
 // ---------------------------------------------------------------------------
 
 double scenario_slope(const NbtiParams& params, double stress_temperature_c) {
-    double early = delta_vth(params, Stress{0.5, 5.0, stress_temperature_c});
-    double late  = delta_vth(params, Stress{0.5, 10.0, stress_temperature_c});
-    return loglog_slope(5.0, early, 10.0, late);
+    double early = delta_vth(params, Stress{calibration_alpha, slope_early_years, stress_temperature_c});
+    double late  = delta_vth(params, Stress{calibration_alpha, slope_late_years, stress_temperature_c});
+    return loglog_slope(slope_early_years, early, slope_late_years, late);
 }
 
 void check_scenario_slope(const NbtiParams& params, const std::string& scenario, double stress_temperature_c) {
@@ -186,7 +193,8 @@ void check_scenario_slope(const NbtiParams& params, const std::string& scenario,
     if (slope_within(slope, n, slope_tolerance)) return;
     std::ostringstream message;
     message << "scenario " << scenario << " stressed at " << stress_temperature_c
-            << " C: log-log slope of ΔVth between 5 and 10 years is " << slope << ", not within 1% of n = " << n;
+            << " C: log-log slope of ΔVth between " << slope_early_years << " and " << slope_late_years
+            << " years is " << slope << ", not within " << percent_text(slope_tolerance) << " of n = " << n;
     throw InputError(message.str());
 }
 

@@ -7,9 +7,13 @@
 #include <string>
 #include <vector>
 
+#include "base/errors.h"
+
 namespace keld {
 
-inline constexpr double slope_tolerance = 0.01;   // fraction of n
+inline constexpr double slope_tolerance   = 0.01;   // fraction of n
+inline constexpr double slope_early_years = 5.0;    // the long-time slope is taken between these
+inline constexpr double slope_late_years  = 10.0;
 
 // ---------------------------------------------------------------------------
 // Judgements

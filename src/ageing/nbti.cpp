@@ -10,9 +10,10 @@
 #include <toml++/toml.hpp>
 
 #include "ageing/check_model.h"
-#include "kit/cell.h"
-#include "kit/toml_input.h"
-#include "sim/hash.h"
+#include "base/errors.h"
+#include "base/files.h"
+#include "base/hash.h"
+#include "base/toml_input.h"
 
 namespace keld {
 

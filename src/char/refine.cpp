@@ -8,7 +8,7 @@
 #include <set>
 #include <sstream>
 
-#include "kit/cell.h"
+#include "base/errors.h"
 
 namespace keld {
 

@@ -6,6 +6,8 @@
 #include <cstddef>
 #include <vector>
 
+#include "base/errors.h"
+
 namespace keld {
 
 // ---------------------------------------------------------------------------

@@ -9,9 +9,16 @@
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
+#include <map>
 #include <sstream>
 
-#include "kit/text.h"
+#include "base/errors.h"
+#include "base/text.h"
+#include "kit/kit_paths.h"
+#include "kit/liberty_reader.h"
+#include "kit/spice_reader.h"
+#include "netlist/corner_netlist.h"
+
 
 namespace keld {
 
@@ -304,6 +311,30 @@ int check_one(const NetlistExpectation& item, std::ostream& out) {
 // ---------------------------------------------------------------------------
 // Check
 // ---------------------------------------------------------------------------
+
+std::vector<NetlistExpectation> aged_netlist_expectations(const LibraryConfig& config,
+                                                          const std::vector<std::string>& cells,
+                                                          const std::vector<std::string>& corners,
+                                                          const BuildPaths& build) {
+    KitPaths kit = kit_paths();
+    KitLibrary library = read_liberty(kit.liberty_tt, cells);
+    std::map<std::string, Subckt> subckts;
+    for (const auto& cell : cells) subckts[cell] = read_subckt(kit.spice, cell);
+
+    std::vector<NetlistExpectation> items;
+    for (const auto& corner_name : corners) {
+        const Corner& corner = config.corner(corner_name);
+        if (!corner.aged()) continue;
+        for (const auto& cell : cells) {
+            NetlistExpectation item;
+            item.kit    = subckts.at(cell);
+            item.path   = build.netlist(corner.name, cell);
+            item.dvth_v = expected_dvth(config, corner, item.kit, library.cells.at(cell));
+            items.push_back(item);
+        }
+    }
+    return items;
+}
 
 int run_check_netlist(const std::vector<NetlistExpectation>& items, std::ostream& out) {
     if (items.empty()) {

@@ -10,9 +10,12 @@
 #include <limits>
 #include <vector>
 
+#include "base/errors.h"
+#include "base/names.h"
+#include "base/text.h"
 #include "kit/cell.h"
+#include "kit/kit_paths.h"
 #include "kit/liberty_reader.h"
-#include "kit/text.h"
 
 namespace keld {
 
@@ -177,6 +180,22 @@ int run_check_sense(const std::string& fresh_lib, const std::string& aged_lib, c
     if (!result.rise_pass) out << "sense check: fail on " << label << " rise\n";
     if (!result.fall_pass) out << "sense check: fail on " << label << " fall\n";
     return 1;
+}
+
+int run_check_sense_on_libraries(const std::string& liberty_folder, std::ostream& out) {
+    KitLibrary library = read_liberty(kit_paths().liberty_tt, {sense_cell});
+    const Pin* output = library.cells.at(sense_cell).find_pin(sense_output_pin);
+    const TimingGroup* arc = nullptr;
+    if (output)
+        for (const auto& group : output->timing)
+            if (group.related_pin == sense_related_pin) arc = &group;
+    if (!arc || !arc->tables.count("cell_rise") || arc->tables.at("cell_rise").index_2.empty())
+        throw InputError(library.header.source_file + ": " + sense_cell + " has no " + sense_related_pin + "-" +
+                         sense_output_pin + " cell_rise index");
+    const auto& index_2 = arc->tables.at("cell_rise").index_2;
+    const std::string folder = liberty_folder + "/" + library_prefix;
+    return run_check_sense(folder + sense_fresh_corner + ".lib", folder + sense_aged_corner + ".lib", sense_cell,
+                           sense_related_pin, sense_output_pin, index_2[index_2.size() / 2], out);
 }
 
 }  // namespace keld

@@ -8,6 +8,14 @@
 
 namespace keld {
 
+// The single-stage arc that is judged, and the corners at one temperature
+// whose written libraries are read
+inline constexpr const char* sense_cell         = "sky130_fd_sc_hd__clkinv_8";
+inline constexpr const char* sense_related_pin  = "A";
+inline constexpr const char* sense_output_pin   = "Y";
+inline constexpr const char* sense_fresh_corner = "tt_125C_1v80";
+inline constexpr const char* sense_aged_corner  = "tt_125C_1v80_10y_dp50";
+
 // Only the pull-up ages, so the rise must slow and the fall must hold.
 constexpr double sense_rise_ratio_floor = 1.01;
 constexpr double sense_fall_ratio_band  = 0.01;
@@ -29,5 +37,9 @@ SenseResult judge_sense(double fresh_rise, double aged_rise, double fresh_fall, 
 int run_check_sense(const std::string& fresh_lib, const std::string& aged_lib,
                     const std::string& cell, const std::string& related_pin,
                     const std::string& output_pin, double middle_load_pf, std::ostream& out);
+
+// The check above on the written libraries of the two corners in the folder,
+// at the middle load of the kit's index for the arc
+int run_check_sense_on_libraries(const std::string& liberty_folder, std::ostream& out);
 
 }  // namespace keld

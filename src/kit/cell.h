@@ -4,20 +4,10 @@
 #pragma once
 
 #include <map>
-#include <stdexcept>
 #include <string>
 #include <vector>
 
 namespace keld {
-
-// ---------------------------------------------------------------------------
-// Errors
-// ---------------------------------------------------------------------------
-
-// Every bad input (file, line, name) is reported through this type.
-struct InputError : std::runtime_error {
-    using std::runtime_error::runtime_error;
-};
 
 // ---------------------------------------------------------------------------
 // Transistor netlist (kit SPICE subcircuit)
@@ -99,6 +89,20 @@ struct LibCell {
             if (pin.name == pin_name) return &pin;
         return nullptr;
     }
+
+    // Input pin names in file order
+    std::vector<std::string> input_pins() const {
+        std::vector<std::string> inputs;
+        for (const auto& pin : pins)
+            if (pin.direction == "input") inputs.push_back(pin.name);
+        return inputs;
+    }
+};
+
+// Measured capacitance of one pin
+struct PinCapacitance {
+    double rise_pf = 0.0;
+    double fall_pf = 0.0;
 };
 
 // Library-level attributes carried into the written Liberty.

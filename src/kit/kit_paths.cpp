@@ -6,7 +6,7 @@
 #include <cstdlib>
 #include <filesystem>
 
-#include "kit/cell.h"
+#include "base/errors.h"
 
 namespace keld {
 

@@ -5,6 +5,8 @@
 
 #include <string>
 
+#include "base/errors.h"
+
 namespace keld {
 
 struct KitPaths {

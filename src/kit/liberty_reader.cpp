@@ -3,591 +3,30 @@
 // ---------------------------------------------------------------------------
 #include "kit/liberty_reader.h"
 
-#include <algorithm>
 #include <charconv>
 #include <cmath>
-#include <fstream>
 #include <map>
 #include <set>
-#include <sstream>
 #include <string_view>
 #include <utility>
+
+#include "base/errors.h"
+#include "base/files.h"
+#include "base/names.h"
+#include "base/text.h"
+#include "kit/liberty_parser.h"
 
 namespace keld {
 
 namespace {
 
-std::string where(const std::string& path, int line) {
-    return path + ":" + std::to_string(line) + ": ";
-}
-
-std::string join(const std::vector<std::string>& items, const char* separator) {
-    std::string out;
-    for (std::size_t i = 0; i < items.size(); ++i) {
-        if (i > 0) out += separator;
-        out += items[i];
-    }
-    return out;
-}
-
-bool is_space(char c) {
-    return c == ' ' || c == '\t' || c == '\r' || c == '\n' || c == '\f' || c == '\v';
-}
-
-bool is_punctuation(char c) {
-    return c == '(' || c == ')' || c == '{' || c == '}' || c == ':' || c == ';' || c == ',';
-}
-
-bool is_name_char(char c) {
-    return (c >= 'a' && c <= 'z') || (c >= 'A' && c <= 'Z') || (c >= '0' && c <= '9') || c == '_';
-}
-
-// ---------------------------------------------------------------------------
-// Tokens
-// ---------------------------------------------------------------------------
-
-enum class TokenKind { word, string, punctuation, end };
-
-struct Token {
-    TokenKind   kind   = TokenKind::end;
-    std::string text;
-    int         line   = 0;
-    std::size_t offset = 0;
-
-    bool is(char c) const { return kind == TokenKind::punctuation && text[0] == c; }
-    std::string shown() const {
-        if (kind == TokenKind::end) return "end of file";
-        if (kind == TokenKind::string) return "\"" + text + "\"";
-        return "'" + text + "'";
-    }
-};
-
-[[noreturn]] void throw_unbalanced(const std::string& text, const std::string& path, int line,
-                                   const std::string& message, int detected_line);
-
-// ---------------------------------------------------------------------------
-// Lexer
-// ---------------------------------------------------------------------------
-
-class Lexer {
-public:
-    Lexer(const std::string& text, const std::string& path) : text_(text), path_(path) {}
-
-    const Token& peek() {
-        if (!buffered_) {
-            token_    = scan();
-            buffered_ = true;
-        }
-        return token_;
-    }
-
-    Token next() {
-        peek();
-        buffered_ = false;
-        return std::move(token_);
-    }
-
-    // Skips a group body just after its '{' without building tokens. A line that
-    // opens with a sentinel group name cannot lie inside this group and means the
-    // group was never closed.
-    void skip_body(int open_line, const std::string& label, const std::set<std::string>& sentinels) {
-        int  depth      = 1;
-        bool line_start = false;
-        const std::size_t size = text_.size();
-        while (pos_ < size) {
-            const char c = text_[pos_];
-            if (c == '\n') {
-                ++line_;
-                ++pos_;
-                line_start = true;
-            } else if (c == ' ' || c == '\t' || c == '\r') {
-                ++pos_;
-            } else if (c == '"') {
-                scan_string(false);
-                line_start = false;
-            } else if (c == '/' && pos_ + 1 < size && text_[pos_ + 1] == '*') {
-                skip_comment();
-            } else if (c == '\\' && at_continuation(pos_)) {
-                skip_continuation();
-                line_start = false;
-            } else if (c == '{') {
-                ++depth;
-                ++pos_;
-                line_start = false;
-            } else if (c == '}') {
-                ++pos_;
-                if (--depth == 0) return;
-                line_start = false;
-            } else if (line_start && is_name_char(c)) {
-                const std::size_t start = pos_;
-                while (pos_ < size && is_name_char(text_[pos_])) ++pos_;
-                std::size_t after = pos_;
-                while (after < size && (text_[after] == ' ' || text_[after] == '\t')) ++after;
-                if (after < size && text_[after] == '(' &&
-                    sentinels.count(text_.substr(start, pos_ - start)) > 0)
-                    throw_unbalanced(text_, path_, open_line, "group " + label + " is not closed",
-                                     line_);
-                line_start = false;
-            } else {
-                ++pos_;
-                line_start = false;
-            }
-        }
-        throw_unbalanced(text_, path_, open_line, "group " + label + " is not closed", line_);
-    }
-
-private:
-    bool at_continuation(std::size_t at) const {
-        std::size_t p = at + 1;
-        while (p < text_.size() && (text_[p] == ' ' || text_[p] == '\t' || text_[p] == '\r')) ++p;
-        return p >= text_.size() || text_[p] == '\n';
-    }
-
-    void skip_continuation() {
-        const auto newline = text_.find('\n', pos_);
-        if (newline == std::string::npos) {
-            pos_ = text_.size();
-            return;
-        }
-        pos_ = newline + 1;
-        ++line_;
-    }
-
-    void skip_comment() {
-        const int  start_line = line_;
-        const auto close      = text_.find("*/", pos_ + 2);
-        if (close == std::string::npos)
-            throw InputError(where(path_, start_line) + "comment is not closed");
-        for (std::size_t p = pos_; p < close; ++p)
-            if (text_[p] == '\n') ++line_;
-        pos_ = close + 2;
-    }
-
-    [[noreturn]] void throw_unterminated(std::size_t start, int start_line) const {
-        const auto end = text_.find('\n', start);
-        const auto shown = text_.substr(start, std::min<std::size_t>(40, end - start));
-        throw InputError(where(path_, start_line) + "string is not terminated: " + shown);
-    }
-
-    // A string continued onto a line that opens with a quote is reported as
-    // unterminated at its own line, because it is a row of values that lost its
-    // closing quote.
-    std::string scan_string(bool keep) {
-        const int         start_line = line_;
-        const std::size_t start      = pos_;
-        std::string       value;
-        ++pos_;
-        while (true) {
-            if (pos_ >= text_.size() || text_[pos_] == '\n') throw_unterminated(start, start_line);
-            const char c = text_[pos_];
-            if (c == '"') {
-                ++pos_;
-                return value;
-            }
-            if (c == '\\' && at_continuation(pos_)) {
-                skip_continuation();
-                const auto next = text_.find_first_not_of(" \t", pos_);
-                if (next != std::string::npos && text_[next] == '"')
-                    throw_unterminated(start, start_line);
-                continue;
-            }
-            if (c == '\\' && pos_ + 1 < text_.size()) {
-                if (keep) value.append(text_, pos_, 2);
-                pos_ += 2;
-                continue;
-            }
-            if (keep) value.push_back(c);
-            ++pos_;
-        }
-    }
-
-    Token scan() {
-        const std::size_t size = text_.size();
-
-        // Blanks, continuations, comments
-        while (pos_ < size) {
-            const char c = text_[pos_];
-            if (c == '\n') {
-                ++line_;
-                ++pos_;
-            } else if (is_space(c)) {
-                ++pos_;
-            } else if (c == '\\' && at_continuation(pos_)) {
-                skip_continuation();
-            } else if (c == '/' && pos_ + 1 < size && text_[pos_ + 1] == '*') {
-                skip_comment();
-            } else {
-                break;
-            }
-        }
-
-        Token token;
-        token.line   = line_;
-        token.offset = pos_;
-        if (pos_ >= size) return token;
-
-        // String, punctuation or word
-        const char c = text_[pos_];
-        if (c == '"') {
-            token.kind = TokenKind::string;
-            token.text = scan_string(true);
-        } else if (is_punctuation(c)) {
-            token.kind = TokenKind::punctuation;
-            token.text = std::string(1, c);
-            ++pos_;
-        } else {
-            token.kind = TokenKind::word;
-            const std::size_t start = pos_;
-            while (pos_ < size) {
-                const char d = text_[pos_];
-                if (is_space(d) || is_punctuation(d) || d == '"') break;
-                if (d == '/' && pos_ + 1 < size && text_[pos_ + 1] == '*') break;
-                if (d == '\\' && at_continuation(pos_)) break;
-                ++pos_;
-            }
-            token.text = text_.substr(start, pos_ - start);
-        }
-        return token;
-    }
-
-    const std::string& text_;
-    const std::string& path_;
-    std::size_t        pos_      = 0;
-    int                line_     = 1;
-    Token              token_;
-    bool               buffered_ = false;
-};
-
-// ---------------------------------------------------------------------------
-// Unbalanced braces
-// ---------------------------------------------------------------------------
-
-struct Finding {
-    int         line = 0;
-    std::string message;
-};
-
-int indent_of_line(const std::string& text, std::size_t offset, bool& starts_line) {
-    const auto        newline = offset == 0 ? std::string::npos : text.rfind('\n', offset - 1);
-    const std::size_t begin   = newline == std::string::npos ? 0 : newline + 1;
-    int               indent  = 0;
-    std::size_t       p       = begin;
-    for (; p < offset && (text[p] == ' ' || text[p] == '\t'); ++p)
-        indent = text[p] == '\t' ? (indent / 8 + 1) * 8 : indent + 1;
-    starts_line = p == offset;
-    return indent;
-}
-
-// Names the line of a missing or stray '}' once the parser has found one. A group
-// and its closing brace share one indent in a tidy file, and the first brace that
-// breaks this rule marks the fault.
-Finding locate_by_indent(const std::string& text, const std::string& path, int detected_line) {
-    struct Open {
-        std::string label;
-        int         line;
-        int         indent;
-    };
-    std::vector<Open> open;
-    Lexer             lexer(text, path);
-    std::string       last_word;
-    std::string       label;
-    bool              in_args = false;
-    bool              first_arg = false;
-
-    try {
-        while (true) {
-            const Token token = lexer.next();
-            if (token.kind == TokenKind::end) break;
-            if (token.line > detected_line) return {};
-
-            // Group labels and brace indents
-            if (token.is('(')) {
-                label     = last_word + " (";
-                in_args   = true;
-                first_arg = true;
-            } else if (token.is(')')) {
-                label  += ")";
-                in_args = false;
-            } else if (in_args && first_arg && token.kind != TokenKind::punctuation) {
-                label    += token.text;
-                first_arg = false;
-            } else if (token.kind == TokenKind::word) {
-                last_word = token.text;
-            } else if (token.is('{')) {
-                bool starts_line = false;
-                open.push_back({label, token.line, indent_of_line(text, token.offset, starts_line)});
-            } else if (token.is('}')) {
-                if (open.empty()) return {token.line, "'}' closes no open group"};
-                bool      starts_line = false;
-                const int indent      = indent_of_line(text, token.offset, starts_line);
-                if (starts_line && indent < open.back().indent)
-                    return {open.back().line, "group " + open.back().label + " is not closed"};
-                if (starts_line && indent > open.back().indent)
-                    return {token.line, "stray '}' inside group " + open.back().label};
-                open.pop_back();
-            }
-        }
-    } catch (const InputError&) {
-        return {};
-    }
-    if (!open.empty()) return {open.back().line, "group " + open.back().label + " is not closed"};
-    return {};
-}
-
-void throw_unbalanced(const std::string& text, const std::string& path, int line,
-                      const std::string& message, int detected_line) {
-    const Finding finding = locate_by_indent(text, path, detected_line);
-    if (finding.line > 0) throw InputError(where(path, finding.line) + finding.message);
-    throw InputError(where(path, line) + message);
-}
-
-// ---------------------------------------------------------------------------
-// Syntax tree
-// ---------------------------------------------------------------------------
-
-struct Attribute {
-    std::string              name;
-    std::vector<std::string> values;    // one for a simple attribute, one per argument otherwise
-    std::vector<int>         lines;     // line of each value
-    bool                     complex = false;
-    int                      line    = 0;
-};
-
-struct Group {
-    std::string              name;
-    std::vector<std::string> args;
-    int                      line = 0;
-    std::vector<Attribute>   attributes;
-    std::vector<Group>       groups;
-
-    std::string label() const { return name + " (" + join(args, ", ") + ")"; }
-};
-
-// ---------------------------------------------------------------------------
-// Parser
-// ---------------------------------------------------------------------------
-
-const std::map<std::string, std::set<std::string>> allowed_parents = {
-    {"cell",            {"library"}},
-    {"pin",             {"cell", "bus", "bundle", "test_cell"}},
-    {"pg_pin",          {"cell"}},
-    {"timing",          {"pin", "bus", "bundle"}},
-    {"cell_rise",       {"timing"}},
-    {"cell_fall",       {"timing"}},
-    {"rise_transition", {"timing"}},
-    {"fall_transition", {"timing"}},
-};
-
-const std::set<std::string> table_names = {
-    "cell_rise", "cell_fall", "rise_transition", "fall_transition"};
-
-class Parser {
-public:
-    Parser(const std::string& text, const std::string& path, const std::set<std::string>& wanted)
-        : text_(text), path_(path), wanted_(wanted), lexer_(text, path) {}
-
-    Group parse() {
-        Token first = lexer_.next();
-        if (first.kind == TokenKind::end) throw InputError(path_ + ": file holds no library group");
-        if (first.kind != TokenKind::word || first.text != "library")
-            throw InputError(where(path_, first.line) + "expected the library group, found " +
-                             first.shown());
-
-        // Library group
-        Group library;
-        library.name = first.text;
-        library.line = first.line;
-        expect('(', library.name);
-        library.args = read_args(library.name);
-        expect('{', library.name);
-        parse_body(library);
-
-        // Nothing after the library
-        const Token after = lexer_.next();
-        if (after.is('}'))
-            throw_unbalanced(text_, path_, after.line, "'}' closes no open group", after.line);
-        if (after.kind != TokenKind::end)
-            throw_unbalanced(text_, path_, after.line,
-                             after.shown() + " follows the end of group " + library.label(), after.line);
-        return library;
-    }
-
-private:
-    void expect(char c, const std::string& name) {
-        const Token token = lexer_.next();
-        if (!token.is(c))
-            throw InputError(where(path_, token.line) + "expected '" + std::string(1, c) + "' after " +
-                             name + ", found " + token.shown());
-    }
-
-    std::vector<std::string> read_args(const std::string& name, std::vector<int>* lines = nullptr) {
-        std::vector<std::string> args;
-        while (true) {
-            Token token = lexer_.next();
-            if (token.is(')')) return args;
-            if (token.kind != TokenKind::word && token.kind != TokenKind::string)
-                throw InputError(where(path_, token.line) + "unexpected " + token.shown() +
-                                 " in the arguments of " + name);
-            args.push_back(std::move(token.text));
-            if (lines) lines->push_back(token.line);
-
-            const Token& separator = lexer_.peek();
-            if (separator.is(',')) {
-                lexer_.next();
-            } else if (!separator.is(')')) {
-                throw InputError(where(path_, separator.line) +
-                                 "expected ',' or ')' in the arguments of " + name + ", found " +
-                                 separator.shown());
-            }
-        }
-    }
-
-    void parse_body(Group& group) {
-        open_.push_back(&group);
-        while (true) {
-            Token token = lexer_.next();
-            if (token.is('}')) break;
-            if (token.kind == TokenKind::end)
-                throw_unbalanced(text_, path_, group.line, "group " + group.label() + " is not closed",
-                                 token.line);
-            if (token.kind != TokenKind::word)
-                throw InputError(where(path_, token.line) + "unexpected " + token.shown() +
-                                 " in group " + group.label());
-            read_statement(group, token);
-        }
-        open_.pop_back();
-    }
-
-    void read_statement(Group& group, const Token& name) {
-        const Token mark = lexer_.next();
-
-        // Simple attribute
-        if (mark.is(':')) {
-            Attribute attribute;
-            attribute.name = name.text;
-            attribute.line = name.line;
-            std::vector<std::string> words;
-            while (true) {
-                const Token& value = lexer_.peek();
-                if ((value.kind != TokenKind::word && value.kind != TokenKind::string) ||
-                    value.line != mark.line)
-                    break;
-                words.push_back(lexer_.next().text);
-            }
-            if (words.empty())
-                throw InputError(where(path_, name.line) + "attribute " + name.text + " has no value");
-            attribute.values.push_back(join(words, " "));
-            attribute.lines.push_back(name.line);
-            if (lexer_.peek().is(';')) lexer_.next();
-            group.attributes.push_back(std::move(attribute));
-            return;
-        }
-
-        if (!mark.is('('))
-            throw InputError(where(path_, mark.line) + "expected ':' or '(' after " + name.text +
-                             ", found " + mark.shown());
-
-        Attribute attribute;
-        attribute.name    = name.text;
-        attribute.line    = name.line;
-        attribute.complex = true;
-        attribute.values  = read_args(name.text, &attribute.lines);
-
-        // Complex attribute
-        if (!lexer_.peek().is('{')) {
-            if (lexer_.peek().is(';')) lexer_.next();
-            group.attributes.push_back(std::move(attribute));
-            return;
-        }
-
-        // Group
-        lexer_.next();
-        Group child;
-        child.name = name.text;
-        child.args = std::move(attribute.values);
-        child.line = name.line;
-        check_placement(child);
-
-        std::set<std::string> sentinels;
-        if (skip_child(group, child, sentinels)) {
-            lexer_.skip_body(child.line, child.label(), sentinels);
-            return;
-        }
-        parse_body(child);
-        group.groups.push_back(std::move(child));
-    }
-
-    // A group found inside the wrong parent means a brace above it is missing or stray.
-    void check_placement(const Group& child) {
-        const auto rule = allowed_parents.find(child.name);
-        if (rule == allowed_parents.end() || rule->second.count(open_.back()->name) > 0) return;
-
-        for (std::size_t k = open_.size() - 1; k-- > 0;) {
-            if (rule->second.count(open_[k]->name) > 0) {
-                const Group* left_open = open_[k + 1];
-                throw_unbalanced(text_, path_, left_open->line,
-                                 "group " + left_open->label() + " is not closed", child.line);
-            }
-        }
-        throw_unbalanced(text_, path_, child.line,
-                         "group " + child.label() + " lies in group " + open_.back()->label() +
-                             ", so a '}' above it is stray",
-                         child.line);
-    }
-
-    bool skip_child(const Group& parent, const Group& child, std::set<std::string>& sentinels) {
-        // Cells not asked for
-        if (parent.name == "library") {
-            if (child.name != "cell") return false;
-            if (!child.args.empty() && wanted_.count(child.args[0]) > 0) return false;
-            sentinels = {"cell"};
-            return true;
-        }
-
-        // Power, leakage and test groups
-        if (parent.name == "cell") {
-            if (child.name == "pin" || child.name == "pg_pin") return false;
-            if (child.name == "bus" || child.name == "bundle")
-                throw InputError(where(path_, child.line) + "group " + child.label() + " of cell " +
-                                 join(parent.args, ", ") + " is not read; only single pins are");
-            sentinels = child.name == "test_cell" ? std::set<std::string>{"cell"}
-                                                  : std::set<std::string>{"cell", "pin", "pg_pin"};
-            return true;
-        }
-
-        // Power tables and constraints
-        if (parent.name == "pin") {
-            if (child.name == "timing") return false;
-            sentinels = {"cell", "pin", "pg_pin", "timing"};
-            return true;
-        }
-        if (parent.name == "timing") {
-            if (table_names.count(child.name) > 0) return false;
-            sentinels = {"cell", "pin", "pg_pin", "timing"};
-            return true;
-        }
-        return false;
-    }
-
-    const std::string&           text_;
-    const std::string&           path_;
-    const std::set<std::string>& wanted_;
-    Lexer                        lexer_;
-    std::vector<const Group*>    open_;
-};
-
 // ---------------------------------------------------------------------------
 // Values
 // ---------------------------------------------------------------------------
 
-std::string_view trim(std::string_view text) {
-    while (!text.empty() && is_space(text.front())) text.remove_prefix(1);
-    while (!text.empty() && is_space(text.back())) text.remove_suffix(1);
-    return text;
-}
-
-bool parse_number(std::string_view text, double& value) {
-    text = trim(text);
+bool parse_number(const std::string& figure, double& value) {
+    const std::string trimmed = trim(figure);
+    std::string_view  text    = trimmed;
     if (!text.empty() && text.front() == '+') text.remove_prefix(1);
     if (text.empty()) return false;
     const auto result = std::from_chars(text.data(), text.data() + text.size(), value);
@@ -620,10 +59,10 @@ public:
         while (true) {
             const auto comma = list.find(',', start);
             const auto length = comma == std::string::npos ? std::string::npos : comma - start;
-            const auto piece  = trim(std::string_view(list).substr(start, length));
+            const auto piece  = trim(list.substr(start, length));
             double     value  = 0.0;
             if (!parse_number(piece, value))
-                throw InputError(where(path_, line) + "malformed number '" + std::string(piece) +
+                throw InputError(where(path_, line) + "malformed number '" + piece +
                                  "' in " + name + " of " + context);
             values.push_back(value);
             if (comma == std::string::npos) return values;
@@ -787,7 +226,7 @@ private:
 
         const std::string context = pin_context + " related_pin " + timing.related_pin;
         for (const auto& child : group.groups) {
-            if (table_names.count(child.name) == 0) continue;
+            if (!is_table_name(child.name)) continue;
             if (timing.tables.count(child.name) > 0)
                 throw InputError(where(path_, child.line) + "table " + child.name +
                                  " appears twice in " + context);
@@ -865,14 +304,6 @@ private:
     const std::string& path_;
 };
 
-std::string read_text(const std::string& path) {
-    std::ifstream in(path, std::ios::binary);
-    if (!in) throw InputError(path + ": cannot be read");
-    std::ostringstream buffer;
-    buffer << in.rdbuf();
-    return buffer.str();
-}
-
 }  // namespace
 
 // ---------------------------------------------------------------------------
@@ -880,9 +311,9 @@ std::string read_text(const std::string& path) {
 // ---------------------------------------------------------------------------
 
 KitLibrary read_liberty(const std::string& path, const std::vector<std::string>& cell_names) {
-    const std::string           text = read_text(path);
+    const std::string           text = read_file_bytes(path);
     const std::set<std::string> wanted(cell_names.begin(), cell_names.end());
-    const Group                 library = Parser(text, path, wanted).parse();
+    const Group                 library = parse_liberty(text, path, wanted);
     const Reader                reader(path);
 
     KitLibrary kit;

@@ -7,7 +7,9 @@
 #include <fstream>
 #include <vector>
 
-#include "kit/text.h"
+#include "base/errors.h"
+#include "base/text.h"
+
 
 namespace keld {
 

@@ -5,6 +5,7 @@
 
 #include <string>
 
+#include "base/errors.h"
 #include "kit/cell.h"
 
 namespace keld {

@@ -4,19 +4,16 @@
 #include "liberty/writer.h"
 
 #include <cctype>
-#include <cerrno>
 #include <cmath>
 #include <cstdio>
 #include <cstring>
 #include <filesystem>
 #include <map>
 #include <sstream>
-#include <utility>
 
-#include <fcntl.h>
-#include <sys/stat.h>
-#include <unistd.h>
-
+#include "base/errors.h"
+#include "base/files.h"
+#include "base/names.h"
 #include "timing/interp.h"
 
 namespace keld {
@@ -24,8 +21,6 @@ namespace keld {
 namespace {
 
 constexpr int kSignificantDigits = 10;
-
-const char* const kTableNames[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
 
 // ---------------------------------------------------------------------------
 // Text helpers
@@ -206,9 +201,7 @@ void write_templates(std::ostringstream& out, const std::vector<LibCell>& cells)
 void write_table(std::ostringstream& out, const std::string& key, const Table& table,
                  const std::string& where) {
     const std::string at = where + " table " + key;
-    bool known = false;
-    for (const char* name : kTableNames) known = known || key == name;
-    if (!known) throw InputError(at + ": not a delay or transition table");
+    if (!is_table_name(key)) throw InputError(at + ": not a delay or transition table");
     if (!table.name.empty() && table.name != key)
         throw InputError(at + ": the table calls itself " + table.name);
     try {
@@ -338,38 +331,13 @@ void write_cell(std::ostringstream& out, const LibCell& cell, const LibHeader& h
     group.close();
 }
 
-// ---------------------------------------------------------------------------
-// File output
-// ---------------------------------------------------------------------------
-
-// Temporary file removed unless renamed
-class TemporaryFile {
-public:
-    explicit TemporaryFile(std::string name) : name_(std::move(name)) {}
-    ~TemporaryFile() {
-        if (!name_.empty()) ::unlink(name_.c_str());
-    }
-    TemporaryFile(const TemporaryFile&) = delete;
-    TemporaryFile& operator=(const TemporaryFile&) = delete;
-
-    const std::string& name() const { return name_; }
-    void release() { name_.clear(); }
-
-private:
-    std::string name_;
-};
-
-[[noreturn]] void fail_write(const std::string& path, const std::string& action, int error_number) {
-    throw InputError(path + ": cannot be written (" + action + ": " + std::strerror(error_number) + ")");
-}
-
 }  // namespace
 
 // ---------------------------------------------------------------------------
 // Public entry points
 // ---------------------------------------------------------------------------
 
-std::string liberty_library_name(const LibertyCorner& corner) { return "keld__" + corner.name; }
+std::string liberty_library_name(const LibertyCorner& corner) { return library_prefix + corner.name; }
 
 std::string format_liberty(const LibertyCorner& corner, const LibHeader& kit_header,
                            const std::vector<LibCell>& cells) {
@@ -399,49 +367,8 @@ void write_liberty(const std::string& path, const LibertyCorner& corner, const L
         throw InputError(path + ": a Liberty file of corner " + corner.name + " must be named " +
                          expected_name);
 
-    // Format the whole text first, so a bad table never reaches the disk.
-    const std::string text = format_liberty(corner, kit_header, cells);
-
-    // Temporary file beside the target
-    const fs::path folder = target.has_parent_path() ? target.parent_path() : fs::path(".");
-    std::string pattern = (folder / ("." + expected_name + ".XXXXXX")).string();
-    const int descriptor = ::mkstemp(pattern.data());
-    if (descriptor < 0) {
-        const int error_number = errno;
-        fail_write(path, "temporary file in " + folder.string(), error_number);
-    }
-    TemporaryFile temporary(pattern);
-
-    // Body
-    std::size_t written = 0;
-    while (written < text.size()) {
-        const ssize_t count = ::write(descriptor, text.data() + written, text.size() - written);
-        if (count < 0 && errno == EINTR) continue;
-        if (count <= 0) {
-            const int error_number = count < 0 ? errno : EIO;
-            ::close(descriptor);
-            fail_write(path, "write " + temporary.name(), error_number);
-        }
-        written += static_cast<std::size_t>(count);
-    }
-
-    // Open the mode to 0644, because mkstemp creates the file for its owner only.
-    if (::fchmod(descriptor, 0644) != 0 || ::fsync(descriptor) != 0) {
-        const int error_number = errno;
-        ::close(descriptor);
-        fail_write(path, "finish " + temporary.name(), error_number);
-    }
-    if (::close(descriptor) != 0) {
-        const int error_number = errno;
-        fail_write(path, "close " + temporary.name(), error_number);
-    }
-
-    // Into place
-    if (::rename(temporary.name().c_str(), path.c_str()) != 0) {
-        const int error_number = errno;
-        fail_write(path, "rename " + temporary.name(), error_number);
-    }
-    temporary.release();
+    // The whole text first, so that a bad table never reaches the disk
+    replace_file(path, format_liberty(corner, kit_header, cells));
 }
 
 }  // namespace keld

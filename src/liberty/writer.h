@@ -6,6 +6,7 @@
 #include <string>
 #include <vector>
 
+#include "base/errors.h"
 #include "kit/cell.h"
 
 namespace keld {
@@ -28,10 +29,9 @@ std::string format_liberty(const LibertyCorner& corner, const LibHeader& kit_hea
                            const std::vector<LibCell>& cells);
 
 // Writes format_liberty's text to path, whose file name must be the library
-// name plus ".lib". The text goes to a temporary file in the same folder that
-// is then renamed, so a failure leaves any earlier file at path untouched and
-// no temporary file behind. Throws InputError as format_liberty does, and
-// naming the path when it cannot be written.
+// name plus ".lib", with replace_file, so a failure leaves any earlier file
+// at path untouched. Throws InputError as format_liberty does, and naming
+// the path when it cannot be written.
 void write_liberty(const std::string& path, const LibertyCorner& corner, const LibHeader& kit_header,
                    const std::vector<LibCell>& cells);
 

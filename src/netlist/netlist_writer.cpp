@@ -5,10 +5,11 @@
 
 #include <cmath>
 #include <cstdio>
-#include <filesystem>
-#include <fstream>
 #include <set>
 #include <sstream>
+
+#include "base/errors.h"
+#include "base/files.h"
 
 namespace keld {
 
@@ -44,37 +45,6 @@ void write_ports(std::ostream& out, const Subckt& cell) {
     out << ".subckt " << cell.name;
     for (const auto& port : cell.ports) out << ' ' << port;
     out << '\n';
-}
-
-// ---------------------------------------------------------------------------
-// File output
-// ---------------------------------------------------------------------------
-
-// Write beside the target and rename, so a reader never sees half a netlist.
-void replace_file(const std::string& path, const std::string& text) {
-    namespace fs = std::filesystem;
-    const fs::path target(path);
-    const fs::path partial(path + ".tmp");
-    std::error_code error;
-
-    if (target.has_parent_path()) {
-        fs::create_directories(target.parent_path(), error);
-        if (error) throw InputError(path + ": cannot create folder: " + error.message());
-    }
-
-    {
-        std::ofstream file(partial, std::ios::binary | std::ios::trunc);
-        if (!file) throw InputError(partial.string() + ": cannot be written");
-        file << text;
-        file.close();
-        if (!file) throw InputError(partial.string() + ": write failed");
-    }
-
-    fs::rename(partial, target, error);
-    if (error) {
-        fs::remove(partial, error);
-        throw InputError(path + ": cannot replace: " + error.message());
-    }
 }
 
 // ---------------------------------------------------------------------------

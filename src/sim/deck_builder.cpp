@@ -7,7 +7,7 @@
 #include <cstdio>
 #include <set>
 
-#include "kit/cell.h"
+#include "base/errors.h"
 
 namespace keld {
 

@@ -7,6 +7,8 @@
 #include <string>
 #include <vector>
 
+#include "base/errors.h"
+
 namespace keld {
 
 // Replaces every {{KEY}} of the template. A key of the template with no

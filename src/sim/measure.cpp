@@ -9,7 +9,9 @@
 #include <cstdlib>
 #include <set>
 
-#include "kit/text.h"
+#include "base/errors.h"
+#include "base/text.h"
+
 
 namespace keld {
 

@@ -5,21 +5,12 @@
 
 #include <cstddef>
 #include <map>
-#include <stdexcept>
 #include <string>
 #include <vector>
 
+#include "base/errors.h"
+
 namespace keld {
-
-// ---------------------------------------------------------------------------
-// Errors
-// ---------------------------------------------------------------------------
-
-// A deck that could not be run or whose results are not usable. The message
-// always names the deck and the cause.
-struct RunError : std::runtime_error {
-    using std::runtime_error::runtime_error;
-};
 
 // ---------------------------------------------------------------------------
 // KELD result lines

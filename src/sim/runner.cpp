@@ -19,8 +19,11 @@
 #include <sys/wait.h>
 #include <unistd.h>
 
-#include "kit/text.h"
-#include "sim/hash.h"
+#include "base/errors.h"
+#include "base/files.h"
+#include "base/hash.h"
+#include "base/text.h"
+
 
 extern char** environ;
 
@@ -155,45 +158,6 @@ std::vector<std::string> environment_for_ngspice() {
 }
 
 // ---------------------------------------------------------------------------
-// Files
-// ---------------------------------------------------------------------------
-
-std::vector<std::string> split_lines(const std::string& text) {
-    std::vector<std::string> lines;
-    std::size_t begin = 0;
-    while (begin < text.size()) {
-        std::size_t end = text.find('\n', begin);
-        if (end == std::string::npos) end = text.size();
-        lines.push_back(text.substr(begin, end - begin));
-        begin = end + 1;
-    }
-    return lines;
-}
-
-void write_file(const fs::path& path, const std::string& bytes) {
-    std::ofstream out(path, std::ios::binary | std::ios::trunc);
-    out << bytes;
-    out.close();
-    if (!out) throw RunError("cannot write " + path.string());
-}
-
-// Writes beside the target and renames, so a reader sees the whole file or none.
-void write_file_atomic(const fs::path& path, const std::string& bytes, unsigned worker) {
-    const fs::path temporary = path.string() + ".tmp." + std::to_string(getpid()) + "." +
-                               std::to_string(worker);
-    write_file(temporary, bytes);
-    std::error_code error;
-    fs::rename(temporary, path, error);
-    if (error) throw RunError("cannot rename " + temporary.string() + ": " + error.message());
-}
-
-std::string joined_lines(const std::vector<std::string>& lines) {
-    std::string text;
-    for (const auto& line : lines) text += line + "\n";
-    return text;
-}
-
-// ---------------------------------------------------------------------------
 // Cache key
 // ---------------------------------------------------------------------------
 
@@ -305,8 +269,8 @@ private:
             const fs::path folder = fs::path(options_.run_dir) / ("w" + std::to_string(worker));
             fs::remove_all(folder);
             fs::create_directories(folder);
-            write_file(folder / "deck.sp", job.text);
-            write_file(folder / ".spiceinit", run_folder_spiceinit);
+            replace_file((folder / "deck.sp").string(), job.text);
+            replace_file((folder / ".spiceinit").string(), run_folder_spiceinit);
 
             const fs::path log_path = folder / "ngspice.log";
             const int log = open(log_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC | O_CLOEXEC, 0644);
@@ -340,10 +304,9 @@ private:
             }
 
             // Store, lines last
-            fs::create_directories(entry);
-            write_file_atomic(entry / "deck.sp", job.text, worker);
-            write_file_atomic(entry / "ngspice.log", log_text, worker);
-            write_file_atomic(cached_lines, joined_lines(lines), worker);
+            replace_file((entry / "deck.sp").string(), job.text);
+            replace_file((entry / "ngspice.log").string(), log_text);
+            replace_file(cached_lines.string(), joined_lines(lines));
             return {job.name, std::move(lines), false, key};
         } catch (const RunError&) {
             throw;

@@ -7,6 +7,8 @@
 #include <string>
 #include <vector>
 
+#include "base/build_paths.h"
+#include "base/errors.h"
 #include "sim/measure.h"
 
 namespace keld {
@@ -33,8 +35,8 @@ struct DeckResult {
 
 struct RunnerOptions {
     std::string ngspice   = "ngspice";         // program name (searched on PATH) or path
-    std::string cache_dir = "build/cache";
-    std::string run_dir   = "build/run";
+    std::string cache_dir = BuildPaths().cache();
+    std::string run_dir   = BuildPaths().run();
     std::string model_lib;                     // kit model library, part of the key as a path only
     unsigned jobs = 0;                         // 0: one worker per core
     bool progress = true;                      // progress line on stderr

@@ -4,13 +4,11 @@
 #include "stress/alpha.h"
 
 #include <charconv>
-#include <cstdio>
-#include <filesystem>
-#include <fstream>
 #include <set>
-#include <stdexcept>
 #include <vector>
 
+#include "base/errors.h"
+#include "base/files.h"
 #include "stress/switch_level.h"
 
 namespace keld {
@@ -85,23 +83,7 @@ void write_alpha_csv(const std::string& path, const Subckt& netlist, const std::
         if (found == alpha.end()) throw InputError(netlist.name + ": PMOS " + device.name + " has no alpha");
         text += device.name + ',' + device.gate + ',' + exact_decimal(found->second) + '\n';
     }
-
-    const std::filesystem::path target(path);
-    std::error_code error;
-    if (target.has_parent_path()) std::filesystem::create_directories(target.parent_path(), error);
-    if (error) throw std::runtime_error(path + ": cannot create folder: " + error.message());
-
-    const std::string temporary = path + ".tmp";
-    {
-        std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
-        out << text;
-        out.close();
-        if (!out) throw std::runtime_error(temporary + ": cannot be written");
-    }
-    if (std::rename(temporary.c_str(), path.c_str()) != 0) {
-        std::remove(temporary.c_str());
-        throw std::runtime_error(path + ": cannot be renamed into place");
-    }
+    replace_file(path, text);
 }
 
 }  // namespace keld

@@ -6,7 +6,7 @@
 #include <cctype>
 #include <set>
 
-#include "kit/cell.h"
+#include "base/errors.h"
 
 namespace keld {
 

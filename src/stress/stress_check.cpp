@@ -9,10 +9,11 @@
 
 #include <toml++/toml.hpp>
 
+#include "base/errors.h"
+#include "base/toml_input.h"
 #include "kit/kit_paths.h"
 #include "kit/liberty_reader.h"
 #include "kit/spice_reader.h"
-#include "kit/toml_input.h"
 
 namespace keld {
 

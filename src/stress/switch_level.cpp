@@ -6,6 +6,9 @@
 #include <numeric>
 #include <set>
 
+#include "base/errors.h"
+#include "base/names.h"
+
 namespace keld {
 
 std::string logic_name(Logic value) {
@@ -17,14 +20,10 @@ std::string logic_name(Logic value) {
     return "floating";
 }
 
-bool is_supply_net(const std::string& net) {
-    return net == "VPWR" || net == "VPB" || net == "VGND" || net == "VNB";
-}
-
 namespace {
 
 Logic supply_level(const std::string& net) {
-    return net == "VPWR" || net == "VPB" ? Logic::one : Logic::zero;
+    return is_power_net(net) ? Logic::one : Logic::zero;
 }
 
 std::string located(const std::string& name, const std::string& file, int line) {

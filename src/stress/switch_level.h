@@ -20,8 +20,6 @@ using NetValues = std::map<std::string, Logic>;
 
 std::string logic_name(Logic value);
 
-// VPWR and VPB high, VGND and VNB low
-bool is_supply_net(const std::string& net);
 
 // ---------------------------------------------------------------------------
 // Evaluation

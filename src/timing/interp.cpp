@@ -7,6 +7,8 @@
 #include <sstream>
 #include <vector>
 
+#include "base/errors.h"
+
 namespace keld {
 
 namespace {

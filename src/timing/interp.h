@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
+#include "base/errors.h"
 #include "kit/cell.h"
 
 namespace keld {

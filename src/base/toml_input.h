@@ -8,8 +8,8 @@
 
 #include <toml++/toml.hpp>
 
-#include "kit/cell.h"
-#include "sim/hash.h"
+#include "base/errors.h"
+#include "base/files.h"
 
 namespace keld {
 

@@ -8,6 +8,8 @@
 #include <string>
 #include <vector>
 
+#include "base/errors.h"
+
 namespace keld {
 
 struct Scenario {

@@ -1,15 +1,13 @@
 // ---------------------------------------------------------------------------
 // hash.cpp  SHA-256 of strings and files
 // ---------------------------------------------------------------------------
-#include "sim/hash.h"
+#include "base/hash.h"
 
-#include <fstream>
-#include <iterator>
-#include <sstream>
+#include <stdexcept>
 
 #include <openssl/evp.h>
 
-#include "kit/cell.h"
+#include "base/files.h"
 
 namespace keld {
 
@@ -26,14 +24,6 @@ std::string sha256_hex(const std::string& bytes) {
         out.push_back(hex[digest[i] & 0xf]);
     }
     return out;
-}
-
-std::string read_file_bytes(const std::string& path) {
-    std::ifstream in(path, std::ios::binary);
-    if (!in) throw InputError(path + ": cannot be read");
-    std::ostringstream buffer;
-    buffer << in.rdbuf();
-    return buffer.str();
 }
 
 std::string sha256_file(const std::string& path) { return sha256_hex(read_file_bytes(path)); }

@@ -1,13 +1,13 @@
 // ---------------------------------------------------------------------------
 // library_config.cpp  Cells, corners and scenarios from library.toml
 // ---------------------------------------------------------------------------
-#include "char/library_config.h"
+#include "base/library_config.h"
 
 #include <cmath>
 #include <set>
 
-#include "kit/cell.h"
-#include "kit/toml_input.h"
+#include "base/errors.h"
+#include "base/toml_input.h"
 
 namespace keld {
 

@@ -1,0 +1,43 @@
+// ---------------------------------------------------------------------------
+// selection.h  Cells and corners chosen on the command line
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <functional>
+#include <string>
+#include <vector>
+
+#include <CLI/CLI.hpp>
+
+#include "base/errors.h"
+#include "base/command.h"
+#include "base/library_config.h"
+
+namespace keld {
+
+struct Selection {
+    std::string config_path = "library.toml";
+    bool sample = false;
+    std::vector<std::string> cells;     // short or full names
+    std::vector<std::string> corners;
+};
+
+// --config, --sample, --cells and --corners
+void add_selection(CLI::App& command, Selection& selection);
+
+// A subcommand with the selection options and nothing else, whose run is
+// given the selection as parsed
+Command add_selection_command(CLI::App& parent, const std::string& name, const std::string& description,
+                              std::function<int(const Selection&)> run);
+
+struct Chosen {
+    std::vector<std::string> cells;     // full names
+    std::vector<std::string> corners;
+};
+
+// Cells and corners named on the command line, else the sample, else every
+// one of the configuration. Throws InputError naming the configuration for
+// a cell or corner that it does not list.
+Chosen resolve_selection(const LibraryConfig& config, const Selection& selection);
+
+}  // namespace keld

@@ -1,0 +1,77 @@
+// ---------------------------------------------------------------------------
+// arc_work.h  Work items, point planning and refinement passes
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "base/library_config.h"
+#include "char/arcs.h"
+#include "char/refine.h"
+#include "char/tables.h"
+#include "sim/cell_decks.h"
+
+namespace keld {
+
+// ---------------------------------------------------------------------------
+// Work items
+// ---------------------------------------------------------------------------
+
+// One timing group of one cell at one corner, with its own index per table
+struct ArcWork {
+    DeckCell cell;
+    const Corner* corner = nullptr;
+    ArcPlan arc;
+    std::map<std::string, std::vector<double>> index_1;
+    std::map<std::string, std::vector<double>> index_2;
+    ArcResults results;
+};
+
+// The kit's index on every table
+ArcWork arc_work(const DeckCell& cell, const Corner& corner, const ArcPlan& arc);
+
+// One input pin of one cell at one corner
+struct CapWork {
+    CapDeck deck;
+    const Corner* corner = nullptr;
+    PinCapacitance measured;
+};
+
+// At the middle slew of the first arc's index and its smallest load, under
+// the side states of the first arc that the pin drives. Throws InputError
+// for an input that drives no arc.
+CapWork cap_work(const DeckCell& cell, const Corner& corner, const std::string& pin,
+                 const std::vector<ArcPlan>& arcs);
+
+// ---------------------------------------------------------------------------
+// Decks of an arc
+// ---------------------------------------------------------------------------
+
+struct DeckPlan {
+    ArcWork* work = nullptr;
+    ArcDeck deck;
+};
+
+// Groups of (state, load), each led by its pilot at the kit's smallest slew,
+// packed into decks of about points_per_deck points
+std::vector<DeckPlan> plan_decks(ArcWork& work, const std::vector<GridPoint>& needed, int points_per_deck);
+
+// Stores every measured edge of the deck in its arc's results
+void store_arc_results(const DeckSettings& settings, const DeckPlan& plan, const DeckResult& result);
+
+// ---------------------------------------------------------------------------
+// Passes
+// ---------------------------------------------------------------------------
+
+std::vector<GridPoint> grid_points(const std::vector<double>& index_1, const std::vector<double>& index_2);
+
+// Points that the arc still needs in this pass, each not yet simulated in
+// every side state. Pass 0 takes the kit grid and, when refinement runs, its
+// probes. A later pass checks every table's probes, inserts midpoints where
+// one misses and adds one report line per table; on the last pass only the
+// probes that became grid points are kept.
+std::vector<GridPoint> points_needed(ArcWork& work, int pass, int max_passes, std::vector<std::string>& report);
+
+}  // namespace keld

@@ -1,0 +1,69 @@
+// ---------------------------------------------------------------------------
+// commands.cpp  Characterisation and step study commands
+// ---------------------------------------------------------------------------
+#include "char/commands.h"
+
+#include <iostream>
+#include <memory>
+
+#include "ageing/scenario.h"
+#include "base/names.h"
+#include "char/characterise.h"
+#include "char/step_study.h"
+
+namespace keld {
+
+Command add_characterise_command(CLI::App& app) {
+    struct State {
+        Selection selection;
+        unsigned jobs = 0;
+        int passes = kRefineMaxPasses;
+    };
+    auto state = std::make_shared<State>();
+    CLI::App* command = app.add_subcommand("characterise", "characterise cells and write Liberty");
+    add_selection(*command, state->selection);
+    command->add_option("-j,--jobs", state->jobs, "workers (default: every core)");
+    const std::string passes_help = "grid refinement passes, at most " + std::to_string(kRefineMaxPasses);
+    command->add_option("--passes", state->passes, passes_help)
+        ->check(CLI::Range(0, kRefineMaxPasses))
+        ->capture_default_str();
+
+    return {command, [state] {
+                const CheckedSelection run = read_checked_selection(state->selection);
+                CharacteriseOptions options;
+                options.jobs       = state->jobs;
+                options.max_passes = state->passes;
+                for (const auto& line : characterise(run.config, run.chosen.cells, run.chosen.corners, options))
+                    std::cout << line << "\n";
+                for (const auto& corner : run.chosen.corners)
+                    std::cout << "wrote " << options.build.liberty(corner) << "\n";
+                return 0;
+            }};
+}
+
+Command add_study_command(CLI::App& app) {
+    struct State {
+        std::string config_path = "library.toml";
+        std::string cell = "clkinv_8";
+        std::vector<std::string> corners = {"tt_025C_1v80", "tt_125C_1v80_10y_dp50"};
+        std::string report = BuildPaths().report("step_study.md");
+        unsigned jobs = 0;
+    };
+    auto state = std::make_shared<State>();
+    CLI::App* study = app.add_subcommand("study", "convergence studies");
+    study->require_subcommand(1);
+    CLI::App* command = study->add_subcommand("step", "step divisor study at the four table corners");
+    command->add_option("--cell", state->cell)->capture_default_str();
+    command->add_option("--corners", state->corners)->capture_default_str();
+    command->add_option("--report", state->report)->capture_default_str();
+    command->add_option("--config", state->config_path)->capture_default_str();
+    command->add_option("-j,--jobs", state->jobs, "workers (default: every core)");
+
+    return {command, [state] {
+                LibraryConfig config = read_checked_config(state->config_path);
+                return run_step_study(config, full_cell_name(state->cell), state->corners, state->report,
+                                      state->jobs, std::cout);
+            }};
+}
+
+}  // namespace keld

@@ -1,0 +1,60 @@
+// ---------------------------------------------------------------------------
+// tables.cpp  Simulated points and NLDM table entries
+// ---------------------------------------------------------------------------
+#include "char/tables.h"
+
+#include <algorithm>
+#include <cmath>
+#include <sstream>
+
+#include "base/errors.h"
+#include "base/names.h"
+
+namespace keld {
+
+namespace {
+
+double value_of(const PointResult& point, const std::string& table) {
+    const EdgeResult& edge = is_rise_table(table) ? point.rise : point.fall;
+    return is_delay_table(table) ? edge.delay_ns : edge.transition_ns;
+}
+
+}  // namespace
+
+PointKey point_key(int state, double slew_ns, double load_pf) {
+    return PointKey{state, std::llround(slew_ns * ticks_per_unit), std::llround(load_pf * ticks_per_unit)};
+}
+
+double table_entry(const ArcResults& results, std::size_t state_count, const std::string& table,
+                   double slew_ns, double load_pf) {
+    if (!is_table_name(table)) throw InputError("table " + table + " is not one KELD writes");
+    if (state_count == 0) throw InputError(table + ": an arc needs at least one side state");
+    double largest = -INFINITY;
+    for (std::size_t state = 0; state < state_count; ++state) {
+        auto found = results.find(point_key(static_cast<int>(state), slew_ns, load_pf));
+        if (found == results.end()) {
+            std::ostringstream message;
+            message << table << ": side state " << state << " was not simulated at slew " << slew_ns
+                    << " ns, load " << load_pf << " pF";
+            throw InputError(message.str());
+        }
+        largest = std::max(largest, value_of(found->second, table));
+    }
+    return largest;
+}
+
+Table measured_table(const ArcResults& results, std::size_t state_count, const std::string& table,
+                     const std::vector<double>& index_1, const std::vector<double>& index_2) {
+    Table out;
+    out.name    = table;
+    out.index_1 = index_1;
+    out.index_2 = index_2;
+    for (double slew : index_1) {
+        std::vector<double> row;
+        for (double load : index_2) row.push_back(table_entry(results, state_count, table, slew, load));
+        out.values.push_back(row);
+    }
+    return out;
+}
+
+}  // namespace keld

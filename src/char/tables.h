@@ -1,0 +1,52 @@
+// ---------------------------------------------------------------------------
+// tables.h  Simulated points and NLDM table entries
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <cstddef>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "kit/cell.h"
+#include "sim/cell_decks.h"
+
+namespace keld {
+
+// Slews and loads are keyed in ticks of 1e-10 ns and 1e-10 pF. The kit's
+// indexes carry at most seven decimals, and a grid centre or an inserted
+// point halves an interval at most three times, so the lattice holds every
+// planned point exactly and never rounds a half.
+inline constexpr double ticks_per_unit = 1e10;
+
+// Key of a simulated point: side state, slew and load in ticks
+struct PointKey {
+    int state;
+    long long slew_ticks;
+    long long load_ticks;
+    bool operator<(const PointKey& other) const {
+        if (state != other.state) return state < other.state;
+        if (slew_ticks != other.slew_ticks) return slew_ticks < other.slew_ticks;
+        return load_ticks < other.load_ticks;
+    }
+};
+PointKey point_key(int state, double slew_ns, double load_pf);
+
+// Output rise and fall at one point
+struct PointResult {
+    EdgeResult rise;
+    EdgeResult fall;
+};
+
+using ArcResults = std::map<PointKey, PointResult>;
+
+// Largest value over side states at (slew, load) of one table. Throws
+// InputError when a state was not simulated there.
+double table_entry(const ArcResults& results, std::size_t state_count, const std::string& table,
+                   double slew_ns, double load_pf);
+
+// The named table on the given indexes, each entry from table_entry
+Table measured_table(const ArcResults& results, std::size_t state_count, const std::string& table,
+                     const std::vector<double>& index_1, const std::vector<double>& index_2);
+
+}  // namespace keld

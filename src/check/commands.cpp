@@ -1,0 +1,43 @@
+// ---------------------------------------------------------------------------
+// commands.cpp  Netlist and sense check commands
+// ---------------------------------------------------------------------------
+#include "check/commands.h"
+
+#include <iostream>
+#include <memory>
+#include <string>
+
+#include "ageing/scenario.h"
+#include "base/build_paths.h"
+#include "check/netlist_check.h"
+#include "check/sense_check.h"
+
+namespace keld {
+
+Command add_check_netlist_command(CLI::App& check) {
+    const char* const help = "offset sources of every aged netlist";
+    return add_selection_command(check, "netlist", help, [](const Selection& selection) {
+        const CheckedSelection run = read_checked_selection(selection);
+        return run_check_netlist(
+            aged_netlist_expectations(run.config, run.chosen.cells, run.chosen.corners, BuildPaths()), std::cout);
+    });
+}
+
+Command add_check_sense_command(CLI::App& check) {
+    struct State {
+        std::string liberty_folder = BuildPaths().liberty_folder();
+        std::string config_path = "library.toml";
+    };
+    auto state = std::make_shared<State>();
+    CLI::App* command = check.add_subcommand("sense", "clkinv_8 A-Y aged over fresh at 125 C");
+    command->add_option("--liberty", state->liberty_folder)->capture_default_str();
+    command->add_option("--config", state->config_path)->capture_default_str();
+
+    // The configuration is read for its start-up checks only
+    return {command, [state] {
+                read_checked_config(state->config_path);
+                return run_check_sense_on_libraries(state->liberty_folder, std::cout);
+            }};
+}
+
+}  // namespace keld

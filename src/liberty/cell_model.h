@@ -1,0 +1,29 @@
+// ---------------------------------------------------------------------------
+// cell_model.h  Liberty cells and corner headers from measured data
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "ageing/nbti.h"
+#include "base/build_paths.h"
+#include "base/library_config.h"
+#include "kit/cell.h"
+#include "liberty/writer.h"
+
+namespace keld {
+
+// The kit cell's name, area, footprint, supply pins and pin strings, with
+// the measured capacitance of every pin that has one and the measured timing
+// groups of each output in the order given. An output's max_capacitance is
+// its largest index load, and an input's max_transition the library default.
+LibCell measured_cell(const LibCell& kit_cell, const std::map<std::string, PinCapacitance>& capacitance,
+                      const std::map<std::string, std::vector<TimingGroup>>& timing, double default_max_transition);
+
+// Name, conditions and header comment of one corner's Liberty file
+LibertyCorner corner_header(const LibraryConfig& config, const Corner& corner, const LibHeader& header,
+                            const NbtiParams& params, const BuildPaths& build);
+
+}  // namespace keld

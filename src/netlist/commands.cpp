@@ -1,0 +1,34 @@
+// ---------------------------------------------------------------------------
+// commands.cpp  Netlist command
+// ---------------------------------------------------------------------------
+#include "netlist/commands.h"
+
+#include <iostream>
+
+#include "ageing/scenario.h"
+#include "kit/kit_paths.h"
+#include "kit/liberty_reader.h"
+#include "kit/spice_reader.h"
+#include "netlist/corner_netlist.h"
+
+namespace keld {
+
+Command add_netlists_command(CLI::App& app) {
+    const char* const help = "write fresh and aged netlists only";
+    return add_selection_command(app, "netlists", help, [](const Selection& selection) {
+        const CheckedSelection run = read_checked_selection(selection);
+        KitPaths kit = kit_paths();
+        KitLibrary library = read_liberty(kit.liberty_tt, run.chosen.cells);
+        for (const auto& cell : run.chosen.cells) {
+            const Subckt subckt = read_subckt(kit.spice, cell);
+            for (const auto& corner : run.chosen.corners)
+                std::cout << "wrote "
+                          << write_corner_netlist(run.config, run.config.corner(corner), subckt,
+                                                  library.cells.at(cell), BuildPaths())
+                          << "\n";
+        }
+        return 0;
+    });
+}
+
+}  // namespace keld

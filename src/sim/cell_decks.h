@@ -1,0 +1,121 @@
+// ---------------------------------------------------------------------------
+// cell_decks.h  Arc and capacitance decks and their results
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <cstddef>
+#include <string>
+#include <vector>
+
+#include "base/build_paths.h"
+#include "kit/cell.h"
+#include "kit/kit_paths.h"
+#include "sim/runner.h"
+#include "stress/logic_function.h"
+
+namespace keld {
+
+// ---------------------------------------------------------------------------
+// Limits
+// ---------------------------------------------------------------------------
+
+// The output must sit within this share of VDD of its rail before each
+// edge. A deck doubles a point's window, up to its run count, to get there.
+inline constexpr double settle_share       = 0.005;
+inline constexpr int    max_runs_per_point = 5;
+
+// ---------------------------------------------------------------------------
+// Settings of a run
+// ---------------------------------------------------------------------------
+
+struct DeckSettings {
+    double vdd       = 1.8;
+    int step_divisor = 20;
+    const LibHeader* header = nullptr;
+    std::string model_lib;
+    std::string arc_template;       // text of decks/comb_arc.sp
+    std::string cap_template;       // text of decks/pin_cap.sp
+    double slew_span = 0.6;         // share of the swing between the slew thresholds
+    std::string run_dir;
+    std::string kit_version_file;   // keys the cache to the kit's release, where the kit has one
+};
+
+// Reads both templates from the project root. Throws InputError naming the
+// kit Liberty when its rise and fall slew thresholds differ.
+DeckSettings deck_settings(double vdd, int step_divisor, const LibHeader& header, const KitPaths& kit,
+                           const std::string& root, const BuildPaths& build);
+
+// ---------------------------------------------------------------------------
+// Decks
+// ---------------------------------------------------------------------------
+
+// The cell at one corner, as its corner netlist
+struct DeckCell {
+    std::string cell;
+    double temperature_c = 25.0;
+    std::string netlist;
+    const Subckt* subckt = nullptr;
+    const LibCell* kit_cell = nullptr;
+};
+
+struct DeckPoint {
+    int state;
+    double slew_ns;
+    double load_pf;
+    bool pilot;
+};
+
+// Points of one timing group in one deck
+struct ArcDeck {
+    DeckCell cell;
+    std::string related_pin;
+    std::string output;
+    std::string timing_sense;           // positive_unate or negative_unate
+    std::vector<PinState> side_states;
+    double largest_load_pf = 0.0;       // the arc's largest index load
+    std::vector<DeckPoint> points;
+    std::string arc_name() const { return related_pin + "-" + output; }
+};
+
+// Side states of one input pin, at one slew, with every output loaded
+struct CapDeck {
+    DeckCell cell;
+    std::string pin;
+    std::vector<PinState> states;
+    double slew_ns = 0.0;
+    double load_pf = 0.0;
+};
+
+DeckJob arc_deck_job(const DeckSettings& settings, const ArcDeck& deck, const std::string& name);
+DeckJob cap_deck_job(const DeckSettings& settings, const CapDeck& deck, const std::string& name);
+
+// ---------------------------------------------------------------------------
+// Results
+// ---------------------------------------------------------------------------
+
+struct EdgeResult {
+    double delay_ns      = 0.0;
+    double transition_ns = 0.0;
+};
+
+// One output edge of one planned point
+struct ArcMeasure {
+    std::size_t point = 0;              // index into ArcDeck::points
+    bool rise = false;                  // output edge
+    EdgeResult value;
+};
+
+// Every line must be the planned point in order, settled within the limit
+// and with a positive transition. Throws RunError naming the deck, line or
+// point.
+std::vector<ArcMeasure> read_arc_deck(const DeckSettings& settings, const ArcDeck& deck, const DeckResult& result);
+
+// Largest rise and fall capacitance over the deck's side states. Throws
+// RunError naming the deck and pin for a value that is not positive.
+PinCapacitance read_cap_deck(const DeckSettings& settings, const CapDeck& deck, const DeckResult& result);
+
+// Pin capacitance in pF from the charge (C) that the input source's current
+// integrates to over one edge, divided by the swing (V)
+double capacitance_from_charge(double charge_c, const std::string& edge, double vdd);
+
+}  // namespace keld

@@ -11,7 +11,7 @@ The two commands below set up a fresh Debian machine (as root) and run the main 
 | Install what is needed, build, characterise the default sample and write its Liberty | `make deps sample` |
 | Run the unit tests | `make test` |
 
-The sample is the CI sample of library.toml. Its Liberty files are written to build/liberty/keld__CORNER.lib and its netlists to build/netlists/CORNER/CELL.sp. Other targets are `make library` (every built cell at every corner), `make checks` (KELD's own checks on the sample) and `make step-study`.
+The sample is the CI sample of library.toml. Its Liberty files are written to build/liberty/keld__CORNER.lib and its netlists to build/netlists/CORNER/CELL.sp. Other targets are `make library` (every built cell at every corner), `make checks` (KELD's own checks on the sample) and `make step-study` (the step study, written to build/reports/step_study.md and copied on purpose to reports/step_study.md).
 
 ## 2. Tools
 
