@@ -9,6 +9,11 @@
 
 namespace keld {
 
+// A corner's Liberty file in a folder
+inline std::string liberty_file(const std::string& folder, const std::string& corner) {
+    return folder + "/" + library_prefix + corner + ".lib";
+}
+
 // Every file that KELD writes lies under one build folder, so that no run
 // writes into a tracked path. Paths are relative when the root is.
 struct BuildPaths {
@@ -24,9 +29,7 @@ struct BuildPaths {
     std::string cache() const { return root + "/cache"; }
     std::string run() const { return root + "/run"; }
     std::string liberty_folder() const { return root + "/liberty"; }
-    std::string liberty(const std::string& corner) const {
-        return liberty_folder() + "/" + library_prefix + corner + ".lib";
-    }
+    std::string liberty(const std::string& corner) const { return liberty_file(liberty_folder(), corner); }
     std::string report(const std::string& file_name) const { return root + "/reports/" + file_name; }
 };
 

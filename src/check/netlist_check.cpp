@@ -19,7 +19,6 @@
 #include "kit/spice_reader.h"
 #include "netlist/corner_netlist.h"
 
-
 namespace keld {
 
 namespace {

@@ -10,6 +10,7 @@
 #include <limits>
 #include <vector>
 
+#include "base/build_paths.h"
 #include "base/errors.h"
 #include "base/names.h"
 #include "base/text.h"
@@ -193,9 +194,9 @@ int run_check_sense_on_libraries(const std::string& liberty_folder, std::ostream
         throw InputError(library.header.source_file + ": " + sense_cell + " has no " + sense_related_pin + "-" +
                          sense_output_pin + " cell_rise index");
     const auto& index_2 = arc->tables.at("cell_rise").index_2;
-    const std::string folder = liberty_folder + "/" + library_prefix;
-    return run_check_sense(folder + sense_fresh_corner + ".lib", folder + sense_aged_corner + ".lib", sense_cell,
-                           sense_related_pin, sense_output_pin, index_2[index_2.size() / 2], out);
+    return run_check_sense(liberty_file(liberty_folder, sense_fresh_corner),
+                           liberty_file(liberty_folder, sense_aged_corner), sense_cell, sense_related_pin,
+                           sense_output_pin, index_2[index_2.size() / 2], out);
 }
 
 }  // namespace keld

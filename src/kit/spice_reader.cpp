@@ -10,7 +10,6 @@
 #include "base/errors.h"
 #include "base/text.h"
 
-
 namespace keld {
 
 namespace {

@@ -12,7 +12,6 @@
 #include "base/errors.h"
 #include "base/text.h"
 
-
 namespace keld {
 
 namespace {

@@ -8,7 +8,6 @@
 #include <cstdlib>
 #include <cstring>
 #include <filesystem>
-#include <fstream>
 #include <iostream>
 #include <map>
 #include <mutex>
@@ -23,7 +22,6 @@
 #include "base/files.h"
 #include "base/hash.h"
 #include "base/text.h"
-
 
 extern char** environ;
 
