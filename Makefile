@@ -6,7 +6,7 @@ JOBS      ?= $(shell nproc)
 APT_DEPS  := build-essential cmake pkg-config libeigen3-dev libgtest-dev libtomlplusplus-dev \
              libcli11-dev libssl-dev
 
-.PHONY: deps configure build test sample library checks step-study fault-build pending clean
+.PHONY: deps configure build test sample library checks step-study robustness fault-build pending clean
 
 # Debian packages (run as root, as CI does)
 deps:
@@ -25,7 +25,7 @@ build: configure
 test: build
 	cd build/cmake && ctest --output-on-failure -j $(JOBS)
 
-# CI sample of library.toml, written to build/liberty
+# CI sample of library.toml, written to build/liberty/sample
 sample: build
 	$(KELD) characterise --sample -j $(JOBS)
 
@@ -38,15 +38,22 @@ checks: build
 	$(KELD) check model
 	$(KELD) check stress
 	$(KELD) check netlist --sample
-	$(KELD) check sense
+	$(KELD) check sense --liberty build/liberty/sample
 
 # Step study, written under build/ and copied on purpose to the committed report
 step-study: build
 	$(KELD) study step -j $(JOBS)
 	cp build/reports/step_study.md reports/step_study.md
 
+# Bad inputs tried on the built keld, written under build/ and copied on
+# purpose to the committed report
+robustness: build
+	JOBS=$(JOBS) scripts/robustness.sh
+	cp build/reports/robustness.md reports/robustness.md
+
 # Build of a fault copy: keld and clkinv_8 at the two 125 C corners of the
-# sense check, on the kit's grid, which holds the point that the check reads
+# sense check, on the kit's grid, which holds the point that the check reads.
+# The Liberty goes to build/liberty/clkinv_8, the set of that one cell.
 fault-build: configure
 	cmake --build build/cmake -j $(JOBS) --target keld
 	$(KELD) characterise --cells clkinv_8 --corners tt_125C_1v80 tt_125C_1v80_10y_dp50 --passes 0 -j $(JOBS)

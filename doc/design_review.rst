@@ -232,3 +232,129 @@ is marked simulated, the reviewer ran it in ngspice 45 on the kit's tt models.
        Liberty header states that both are equal by method.
      - CapMeasure.LinearCellMatchesHandCalculation and the sign-off's arcs
        check.
+
+5. Review of the bad-input repair
+=================================
+
+The repair of bad inputs (a cache that checks itself, runs that stop at the
+first failure, inputs checked where they enter, no silent loss of a cell)
+changes the runner, the cache entry and the Liberty file names, so it was
+reviewed before it was finished. Two reviewers read it. The first was to be
+given the requirements and the plan, but its brief held the requirements
+only, so it read the requirements against the code as it stood during the
+change, built that code in a folder of its own and ran the cases marked ran.
+The second was given the requirements and the plan and ran the cases marked
+ran in ngspice 45. Rows 4.1 to 4.7 are the second reviewer's and rows 4.8 to
+4.10 the first's. The first reviewer's other findings repeat rows 4.1, 4.4
+and 4.6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 7 25 24 22
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - 4.1
+     - Liberty sets broke the readers of the sample
+     - high
+     - Reasoned: with nand2_2 added to library.cells, ``make sample`` and
+       the fault builds would write to a set folder while ``keld check
+       sense`` and the sign-off read build/liberty, so they would fail or
+       judge files of an older run.
+     - Fixed. The set is named by the options alone: none without
+       ``--cells`` and ``--sample``, "sample" for ``--sample``, the sorted
+       short names for ``--cells``. The Makefile, the sense check's folder
+       and signoff/keld.toml name those folders.
+     - BaseSelection.* and .ci/run (``make checks`` and the sign-off read
+       build/liberty/sample, the fault command build/liberty/clkinv_8).
+   * - 4.2
+     - A failure was placed at the point before
+     - medium
+     - Ran: a deck whose third transient had a zero step. With the output
+       and error streams in one file, the error stood before the result
+       lines printed earlier, so the message named the second point.
+     - Fixed. ngspice writes its own log with ``-o``, which keeps the order,
+       and its standard output goes to ngspice.out, whose error lines also
+       fail the run.
+     - Runner.RealNgspiceErrorPlacedAtPoint, Runner.ErrorOnStandardErrorFails.
+   * - 4.3
+     - A child started just after a failure could run to its end
+     - medium
+     - Reasoned: a worker that forks after another worker failed and killed
+       the running children would not be in the list.
+     - Fixed. The failure flag is read again under the lock before the fork,
+       and a child registered after a failure is killed at once.
+     - Runner.FirstFailureKillsOtherRuns covers the kill; the gap itself is
+       reasoned, not run.
+   * - 4.4
+     - The time-point limit covered only a point's first transient
+     - medium
+     - Computed: the pilot of clkinv_8 at 0.01 ns and 1.38154 pF plans 22,352
+       points at divisor 20 and, with its window doubled four times,
+       357,632; a refined step has no floor.
+     - Fixed. The arc deck checks every transient against 1,000,000 time
+       points before it starts, and the planner checks every transient it
+       knows before any deck starts.
+     - CellDecksRealNgspice.DeckStopsTransientOverLimit,
+       CellDecksTimePoints.*.
+   * - 4.5
+     - Two keld runs in one build folder mixed their results
+     - medium
+     - Reasoned: a second run removes the first's worker folder, and the
+       first reads the second's log under its own key.
+     - Fixed. A run locks build/run and a second run is refused with a
+       message.
+     - Runner.SecondRunInOneFolderIsRefused.
+   * - 4.6
+     - A failed run left new netlists beside an older Liberty
+     - medium
+     - Reasoned, and ran by the first reviewer: the netlists are written
+       before any deck runs, and Liberty files were replaced one corner at a
+       time.
+     - Fixed. Every file that a characterisation replaces is kept and put
+       back when it fails, and every corner's text is made before the first
+       Liberty file is replaced. A keld process that is itself killed
+       cannot put files back.
+     - CharCharacterise.FailedRunPutsBackReplacedFiles.
+   * - 4.7
+     - Cache housekeeping
+     - low
+     - Reasoned: an entry stored meanwhile, half-stored entries after a
+       crash, two runs choosing one aside name, set names past the file
+       name limit.
+     - Fixed. An entry found in place is kept, half-stored entries are
+       cleared at the start of a run, aside names are chosen under the run
+       lock, and a set name over 100 characters is a hash.
+     - Runner.HalfStoredEntriesAreCleared, Runner.AsideNumbersCount,
+       BaseSelection.LongSetIsNamedByHash.
+   * - 4.8
+     - One cell named twice failed a correct run
+     - high
+     - Ran: ``--cells clkinv_8 sky130_fd_sc_hd__clkinv_8`` planned each deck
+       twice under one key, and the second store failed.
+     - Fixed. A cell or corner chosen twice, and a cell listed twice in
+       library.cells, is refused with both spellings named.
+     - BaseSelection.CellChosenTwiceThrows, LibraryConfig.DuplicateCellThrows.
+   * - 4.9
+     - A wrapper's ngspice outlived the kill
+     - medium
+     - Ran: an ngspice on PATH that started the real ngspice as its child,
+       not by exec. keld killed the wrapper and exited, and the real
+       ngspice went on in build/run/w1.
+     - Not changed. Putting each child in a process group of its own would
+       take ngspice out of the terminal's group, so an interrupt from the
+       keyboard would no longer stop it. keld starts ngspice itself; a
+       wrapper must exec it.
+     - None.
+   * - 4.10
+     - Kit header values that the decks use were not checked
+     - low
+     - Reasoned: a zero default_max_transition or max_capacitance gives a
+       deck a zero or infinite first window.
+     - Fixed. The kit reader requires both to be positive, and the deck
+       settings require default_max_transition.
+     - KitLiberty.LimitsUsedByDecksMustBePositive.

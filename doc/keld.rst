@@ -39,14 +39,16 @@ includes between stages form no cycle, and src/base includes no stage.
    * - Decks and runner
      - src/sim, decks/
      - arc and capacitance deck text, build/cache/KEY/ (deck, ngspice log,
-       measurement lines)
+       measurement lines and their digest), build/cache/aside/ for entries
+       set aside
    * - Arcs, tables, refinement and passes
      - src/char
-     - NLDM tables with refined indexes, build/reports/refinement.txt, and
-       the step study's build/reports/step_study.md
+     - NLDM tables with refined indexes, build/reports/refinement.txt (or
+       build/reports/SET/refinement.txt for a set), and the step study's
+       build/reports/step_study.md
    * - Liberty model and writer
      - src/liberty
-     - build/liberty/keld__CORNER.lib
+     - build/liberty/keld__CORNER.lib, build/liberty/SET/keld__CORNER.lib
    * - Table interpolation
      - src/timing
      - nothing of its own
@@ -121,6 +123,14 @@ net driven to both rails, or a PMOS gate that floats, is an error. With
 independent inputs, α of a PMOS is the total probability of the states in
 which its gate is low. The transistor stacking effect is not modelled.
 
+The function check runs for every chosen cell at every corner, fresh or aged,
+before any netlist is written, so a kit netlist that disagrees with its
+Liberty function stops the run with the netlist's file and line, the state
+and the nets named. The kit reader also requires every index of a timing
+table that it reads to be finite, positive and strictly increasing, and the
+header's default_max_transition and each pin's max_capacitance to be
+positive, naming the file, line, cell, pin, table and value.
+
 4. Netlists
 ===========
 
@@ -153,12 +163,43 @@ that still misses fails. The step divisor, 20, was fixed by the step study in
 reports/step_study.md.
 
 The runner keeps one worker per core (``-j N``), one run folder per worker
-and one thread per ngspice run. Results are cached under the SHA-256 of the
+and one thread per ngspice run, and a lock on build/run refuses a second keld
+run in the same build folder. ngspice writes its own log (``-o``), so that an
+error line stands after the result lines printed before it, and a failure is
+placed at the point under way. Results are cached under the SHA-256 of the
 deck text, the bytes of its included files, the model library path, the
-ngspice version line and the run folder's start-up file. A run fails, and
-nothing is written from it, when ngspice exits non-zero, prints an error,
-leaves a measurement failed, or prints fewer or more result lines than
-planned.
+ngspice version line and the run folder's start-up file.
+
+A run fails, and nothing is stored from it, when ngspice exits non-zero,
+prints an error, leaves a measurement failed, prints fewer or more result
+lines than planned, or gives a value that fails the value checks: each line
+must be the planned point, settled within 0.5% of VDD, with a positive
+transition and an output that crosses after the input began to move (a delay
+above minus the input threshold times the input ramp). The message names the
+deck, the point (side state, slew and load) and the value. On the first
+failure the runner kills every other ngspice that it started, starts no
+further deck and exits non-zero.
+
+A cache entry holds the deck text, the ngspice log, the result lines and
+the SHA-256 of the lines, and is stored whole by a rename. It is used only
+when every file is there, the deck text equals the deck about to run, the
+digest matches the lines, the log passes the checks of a fresh run with the
+same result lines, and the value checks pass. Any other entry is moved to
+build/cache/aside/KEY.N, named in a notice, and its deck runs again.
+
+Runs are bounded by counts. No transient may plan more than 1,000,000 time
+points (window over step). The planner checks every transient known before
+a deck runs (each pilot's first run and every capacitance run) and fails the
+run before any deck starts. The arc deck checks every later transient before
+it starts, so a point whose window has doubled or whose step was refined
+cannot run past the limit. At the step divisor of 20 the first run of
+clkinv_8's pilot at its largest load plans 22,352 points
+(CellDecksTimePoints.PilotMatchesHandCalculation), and its fifth run with
+the window doubled four times would plan 357,632.
+
+A characterisation that fails puts back every file that it replaced
+(netlists, α tables, Liberty files and the refinement report) as it was, so
+no new netlist stands beside an older Liberty.
 
 6. Tables and refinement
 ========================
@@ -191,7 +232,11 @@ The deck reproduces a 25 fF linear test cell to 0.5%
 ==========
 
 Each corner is one file, build/liberty/keld__CORNER.lib, whose library name is
-the file name. Units, thresholds, the slew derate, nominal process and
+the file name. Only a run on every cell of library.cells writes these files.
+A run given ``--sample`` writes build/liberty/sample/, and one given
+``--cells`` writes a folder named by the short cell names, sorted and joined
+by +, so that a subset never replaces the library's
+files. Units, thresholds, the slew derate, nominal process and
 voltage, the voltage map and each cell's area, pins, pg_pins, function and
 timing-group strings are carried from the kit's tt Liberty. The operating
 conditions and nom_temperature carry the corner's temperature. An aged file

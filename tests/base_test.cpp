@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// base_test.cpp  File routines, limit text and command dispatch
+// base_test.cpp  Files, names, paths, selection and dispatch
 // ---------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
@@ -14,7 +14,9 @@
 #include "base/command.h"
 #include "base/errors.h"
 #include "base/files.h"
+#include "base/library_config.h"
 #include "base/names.h"
+#include "base/selection.h"
 #include "base/text.h"
 #include "test_support.h"
 
@@ -123,9 +125,124 @@ TEST(BaseBuildPaths, EveryPathUnderTheRoot) {
               "out/netlists/tt_025C_1v80/sky130_fd_sc_hd__clkinv_8.sp");
     EXPECT_EQ(build.stress_table("10y_dp50", "x"), "out/stress/10y_dp50/x.csv");
     EXPECT_EQ(build.liberty("tt_025C_1v80"), "out/liberty/keld__tt_025C_1v80.lib");
+    EXPECT_EQ(build.liberty("tt_025C_1v80", ""), "out/liberty/keld__tt_025C_1v80.lib");
+    EXPECT_EQ(build.liberty("tt_025C_1v80", "sample"), "out/liberty/sample/keld__tt_025C_1v80.lib");
+    EXPECT_EQ(build.liberty("tt_125C_1v80_10y_dp50", "nand2_2+o21ai_1"),
+              "out/liberty/nand2_2+o21ai_1/keld__tt_125C_1v80_10y_dp50.lib");
+    EXPECT_EQ(build.liberty_folder(), "out/liberty");
+    EXPECT_EQ(liberty_file("elsewhere", "tt_085C_1v80"), "elsewhere/keld__tt_085C_1v80.lib");
     EXPECT_EQ(build.report("refinement.txt"), "out/reports/refinement.txt");
     EXPECT_EQ(build.cache(), "out/cache");
     EXPECT_EQ(build.run(), "out/run");
+}
+
+// ---------------------------------------------------------------------------
+// Selection and its library set
+// ---------------------------------------------------------------------------
+
+// Three cells, two corners and a sample of two cells, made here so that no
+// test depends on the committed library.toml
+LibraryConfig three_cells() {
+    LibraryConfig config;
+    config.path           = "three_cells.toml";
+    config.cells          = {"sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__nand2_2", "sky130_fd_sc_hd__o21ai_1"};
+    config.corners        = {Corner{"tt_025C_1v80", 25.0, {}}, Corner{"tt_125C_1v80", 125.0, {}}};
+    config.sample_cells   = {"sky130_fd_sc_hd__o21ai_1", "sky130_fd_sc_hd__clkinv_8"};
+    config.sample_corners = {"tt_125C_1v80"};
+    return config;
+}
+
+Selection cells_named(const std::vector<std::string>& cells) {
+    Selection selection;
+    selection.cells = cells;
+    return selection;
+}
+
+TEST(BaseSelection, NoChoiceIsTheLibrary) {
+    const Chosen chosen = resolve_selection(three_cells(), Selection{});
+    EXPECT_EQ(chosen.cells, three_cells().cells);
+    EXPECT_EQ(chosen.corners, (std::vector<std::string>{"tt_025C_1v80", "tt_125C_1v80"}));
+    EXPECT_EQ(chosen.library_set, "");
+}
+
+// The set follows the options, not library.cells, so readers of a set's
+// files find them whatever the configuration lists
+TEST(BaseSelection, EveryCellNamedIsStillASet) {
+    const Selection selection = cells_named({"o21ai_1", "sky130_fd_sc_hd__clkinv_8", "nand2_2"});
+    EXPECT_EQ(resolve_selection(three_cells(), selection).library_set, "clkinv_8+nand2_2+o21ai_1");
+}
+
+TEST(BaseSelection, SubsetIsNamedBySortedShortNames) {
+    EXPECT_EQ(resolve_selection(three_cells(), cells_named({"o21ai_1", "nand2_2"})).library_set, "nand2_2+o21ai_1");
+    EXPECT_EQ(resolve_selection(three_cells(), cells_named({"nand2_2", "o21ai_1"})).library_set, "nand2_2+o21ai_1");
+    EXPECT_EQ(resolve_selection(three_cells(), cells_named({"sky130_fd_sc_hd__o21ai_1"})).library_set, "o21ai_1");
+}
+
+// Corners alone do not make a subset
+TEST(BaseSelection, CornersAloneKeepTheLibrary) {
+    Selection selection;
+    selection.corners = {"tt_125C_1v80"};
+    EXPECT_EQ(resolve_selection(three_cells(), selection).library_set, "");
+}
+
+TEST(BaseSelection, SampleIsNamedSample) {
+    Selection selection;
+    selection.sample = true;
+    const Chosen chosen = resolve_selection(three_cells(), selection);
+    EXPECT_EQ(chosen.cells, three_cells().sample_cells);
+    EXPECT_EQ(chosen.corners, std::vector<std::string>{"tt_125C_1v80"});
+    EXPECT_EQ(chosen.library_set, "sample");
+}
+
+TEST(BaseSelection, SampleOfEveryCellIsStillTheSample) {
+    LibraryConfig config  = three_cells();
+    config.sample_cells   = {config.cells[2], config.cells[0], config.cells[1]};
+    Selection selection;
+    selection.sample = true;
+    EXPECT_EQ(resolve_selection(config, selection).library_set, "sample");
+}
+
+TEST(BaseSelection, CellChosenTwiceThrows) {
+    const std::string message =
+        error_of([] { resolve_selection(three_cells(), cells_named({"clkinv_8", "sky130_fd_sc_hd__clkinv_8"})); });
+    EXPECT_EQ(message, "cell sky130_fd_sc_hd__clkinv_8 is chosen twice (as clkinv_8 and sky130_fd_sc_hd__clkinv_8)");
+    Selection corners;
+    corners.corners = {"tt_125C_1v80", "tt_125C_1v80"};
+    EXPECT_EQ(error_of([&] { resolve_selection(three_cells(), corners); }), "corner tt_125C_1v80 is chosen twice");
+}
+
+TEST(BaseSelection, LongSetIsNamedByHash) {
+    // Thirteen names of six characters and one of nine join to 100 characters, which are kept
+    LibraryConfig config = three_cells();
+    std::vector<std::string> names;
+    for (int i = 10; i < 23; ++i) names.push_back("cell" + std::to_string(i));
+    for (const char* extra : {"abcdefghi", "abcdefghij"}) config.cells.push_back(full_cell_name(extra));
+    for (const auto& name : names) config.cells.push_back(full_cell_name(name));
+
+    std::string joined = "abcdefghi";
+    for (const auto& name : names) joined += "+" + name;
+    ASSERT_EQ(joined.size(), 100u);
+    Selection selection = cells_named(names);
+    selection.cells.push_back("abcdefghi");
+    EXPECT_EQ(resolve_selection(config, selection).library_set, joined);
+
+    // 101 characters
+    selection.cells.back() = "abcdefghij";
+    const std::string hashed = resolve_selection(config, selection).library_set;
+    EXPECT_EQ(hashed.rfind("cells-", 0), 0u) << hashed;
+    EXPECT_EQ(hashed.size(), 18u) << hashed;
+}
+
+// Cells named with --sample are a subset by name, not the sample
+TEST(BaseSelection, CellsWithSampleAreNamedByCells) {
+    Selection selection = cells_named({"o21ai_1", "clkinv_8"});
+    selection.sample    = true;
+    EXPECT_EQ(resolve_selection(three_cells(), selection).library_set, "clkinv_8+o21ai_1");
+}
+
+TEST(BaseSelection, UnlistedCellThrowsNamingLibraryCells) {
+    const std::string message = error_of([] { resolve_selection(three_cells(), cells_named({"nokit_1"})); });
+    EXPECT_EQ(message, "three_cells.toml: cell sky130_fd_sc_hd__nokit_1 is not listed in library.cells");
 }
 
 // ---------------------------------------------------------------------------

@@ -4,6 +4,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <cstdlib>
 #include <filesystem>
 #include <map>
 #include <sstream>
@@ -15,6 +16,7 @@
 #include "base/files.h"
 #include "base/library_config.h"
 #include "char/arcs.h"
+#include "char/characterise.h"
 #include "char/tables.h"
 #include "check/netlist_check.h"
 #include "kit/cell.h"
@@ -50,9 +52,9 @@ const Subckt& kit_clkinv_netlist() {
     return netlist;
 }
 
-// The parameter path in library.toml is relative to the project root.
-LibraryConfig committed_library() {
-    LibraryConfig config = read_library_config(source_dir + "/library.toml");
+// The parameter path of a configuration is relative to the project root.
+LibraryConfig test_library() {
+    LibraryConfig config = read_library_config(cases + "two_corners.toml");
     config.parameters = source_dir + "/" + config.parameters;
     return config;
 }
@@ -256,7 +258,7 @@ TEST(CharPlanArcs, ThreeStateEnableNotBuilt) {
 
 // Every PMOS gate of the inverter is on A, so α = 1 - 0.5 = 0.5.
 TEST(CharExpectedDvth, HotAgedCornerShiftsEveryPmos) {
-    LibraryConfig config = committed_library();
+    LibraryConfig config = test_library();
     NbtiParams params = read_nbti_params(config.parameters);
     const double expected = delta_vth(params, Stress{0.5, 10.0, 125.0});
     ASSERT_GT(expected, 0.0);
@@ -274,7 +276,7 @@ TEST(CharExpectedDvth, HotAgedCornerShiftsEveryPmos) {
 // The shift follows the 125 C stress temperature, not the 25 C timing
 // temperature, which would give a smaller shift.
 TEST(CharExpectedDvth, ColdAgedCornerKeepsStressTemperature) {
-    LibraryConfig config = committed_library();
+    LibraryConfig config = test_library();
     NbtiParams params = read_nbti_params(config.parameters);
     const double expected = delta_vth(params, Stress{0.5, 10.0, 125.0});
     ASSERT_LT(delta_vth(params, Stress{0.5, 10.0, 25.0}), 0.99 * expected);
@@ -286,7 +288,7 @@ TEST(CharExpectedDvth, ColdAgedCornerKeepsStressTemperature) {
 }
 
 TEST(CharExpectedDvth, FreshCornerIsEmpty) {
-    LibraryConfig config = committed_library();
+    LibraryConfig config = test_library();
     EXPECT_TRUE(expected_dvth(config, config.corner("tt_025C_1v80"), kit_clkinv_netlist(), kit_clkinv()).empty());
 }
 
@@ -302,7 +304,7 @@ BuildPaths scratch_build(const std::string& name) {
 }
 
 TEST(CharCornerNetlist, AgedPassesNetlistCheck) {
-    LibraryConfig config = committed_library();
+    LibraryConfig config = test_library();
     const Corner& corner = config.corner("tt_125C_1v80_10y_dp50");
     const BuildPaths build = scratch_build("aged");
 
@@ -324,7 +326,7 @@ TEST(CharCornerNetlist, AgedPassesNetlistCheck) {
 }
 
 TEST(CharCornerNetlist, FreshHasNoOffsetSources) {
-    LibraryConfig config = committed_library();
+    LibraryConfig config = test_library();
     const BuildPaths build = scratch_build("fresh");
 
     std::string path =
@@ -342,6 +344,113 @@ TEST(CharCornerNetlist, FreshHasNoOffsetSources) {
         EXPECT_EQ(text.find(offset_source_name(device.name)), std::string::npos) << device.name;
         EXPECT_EQ(text.find(aged_gate_node(device.name)), std::string::npos) << device.name;
     }
+}
+
+TEST(CharCornerNetlist, FreshCornerChecksFunction) {
+    // One pfet of clkinv_8 made an nfet joins Y to both rails when A is 1
+    LibraryConfig config = test_library();
+    const BuildPaths build = scratch_build("fresh_nfet");
+    const Subckt bad = read_subckt(source_dir + "/tests/cases/netlist/clkinv_8_pfet_as_nfet.sp", clkinv);
+    const std::string message =
+        error_of([&] { write_corner_netlist(config, config.corner("tt_025C_1v80"), bad, kit_clkinv(), build); });
+    EXPECT_NE(message.find("clkinv_8_pfet_as_nfet.sp:5"), std::string::npos) << message;
+    EXPECT_NE(message.find("joined to both 1 and 0 in state A=1"), std::string::npos) << message;
+    EXPECT_FALSE(std::filesystem::exists(build.netlist("tt_025C_1v80", clkinv)));
+}
+
+TEST(CharCornerNetlist, FolderAtNetlistPathIsNamed) {
+    LibraryConfig config = test_library();
+    const BuildPaths build = scratch_build("folder_in_place");
+    const std::string path = build.netlist("tt_025C_1v80", clkinv);
+    std::filesystem::create_directories(path);
+    const std::string message = error_of(
+        [&] { write_corner_netlist(config, config.corner("tt_025C_1v80"), kit_clkinv_netlist(), kit_clkinv(), build); });
+    EXPECT_EQ(message.rfind(path + ": cannot be written", 0), 0u) << message;
+    EXPECT_NE(message.find("Is a directory"), std::string::npos) << message;
+    EXPECT_EQ(message.find("Success"), std::string::npos) << message;
+}
+
+// ---------------------------------------------------------------------------
+// characterise on a copied kit
+// ---------------------------------------------------------------------------
+
+// A characterisation in a scratch build folder whose ngspice is the runner
+// tests' stand-in
+CharacteriseOptions stand_in_options(const std::string& name) {
+    CharacteriseOptions options;
+    options.root    = source_dir;
+    options.build   = scratch_build(name);
+    options.ngspice = source_dir + "/tests/cases/sim/fake_ngspice.sh";
+    return options;
+}
+
+// PDK_ROOT pointed at a copy of the kit's folders whose SPICE file is a case
+class CharCopiedKit : public ::testing::Test {
+protected:
+    void SetUp() override {
+        const char* old = std::getenv("PDK_ROOT");
+        ASSERT_NE(old, nullptr) << "PDK_ROOT is not set";
+        saved_ = old;
+        root_  = testing::TempDir() + "keld_char_kit_" + ::testing::UnitTest::GetInstance()->current_test_info()->name();
+        namespace fs = std::filesystem;
+        fs::remove_all(root_);
+        const std::string library = "/sky130A/libs.ref/sky130_fd_sc_hd";
+        fs::create_directories(root_ + library + "/spice");
+        fs::create_directories(root_ + "/sky130A/libs.tech");
+        fs::create_directory_symlink(saved_ + library + "/lib", root_ + library + "/lib");
+        fs::create_directory_symlink(saved_ + "/sky130A/libs.tech/combined", root_ + "/sky130A/libs.tech/combined");
+        fs::copy_file(source_dir + "/tests/cases/netlist/clkinv_8_pfet_as_nfet.sp",
+                      root_ + library + "/spice/sky130_fd_sc_hd.spice");
+        setenv("PDK_ROOT", root_.c_str(), 1);
+    }
+    void TearDown() override {
+        setenv("PDK_ROOT", saved_.c_str(), 1);
+        std::filesystem::remove_all(root_);
+    }
+
+    std::string saved_;
+    std::string root_;
+};
+
+TEST_F(CharCopiedKit, FunctionCheckedBeforeAnyNetlist) {
+    const LibraryConfig config = test_library();
+    const CharacteriseOptions options = stand_in_options("copied_kit");
+    const std::string message =
+        error_of([&] { characterise(config, {clkinv}, {"tt_025C_1v80", "tt_125C_1v80_10y_dp50"}, options); });
+    EXPECT_NE(message.find("sky130_fd_sc_hd.spice:5"), std::string::npos) << message;
+    EXPECT_NE(message.find("joined to both 1 and 0"), std::string::npos) << message;
+    EXPECT_FALSE(std::filesystem::exists(options.build.netlists()));
+    EXPECT_FALSE(std::filesystem::exists(options.build.cache()));
+}
+
+TEST(CharCharacterise, FailedRunPutsBackReplacedFiles) {
+    // The stand-in prints no KELD line for a real deck, so pass 0 fails
+    const LibraryConfig config = test_library();
+    CharacteriseOptions options = stand_in_options("put_back");
+    options.jobs       = 2;
+    options.max_passes = 0;
+    const std::string fresh = options.build.netlist("tt_025C_1v80", clkinv);
+    const std::string aged  = options.build.netlist("tt_125C_1v80_10y_dp50", clkinv);
+    const std::string alpha = options.build.stress_table("10y_dp50", clkinv);
+    replace_file(fresh, "* netlist of an earlier run\n");
+    replace_file(options.build.liberty("tt_025C_1v80"), "/* Liberty of an earlier run */\n");
+
+    EXPECT_THROW(characterise(config, {clkinv}, {"tt_025C_1v80", "tt_125C_1v80_10y_dp50"}, options), RunError);
+    EXPECT_EQ(read_file_bytes(fresh), "* netlist of an earlier run\n");
+    EXPECT_FALSE(std::filesystem::exists(aged));
+    EXPECT_FALSE(std::filesystem::exists(alpha));
+    EXPECT_EQ(read_file_bytes(options.build.liberty("tt_025C_1v80")), "/* Liberty of an earlier run */\n");
+    EXPECT_FALSE(std::filesystem::exists(options.build.liberty("tt_125C_1v80_10y_dp50")));
+}
+
+TEST(CharCharacterise, SubsetHasItsOwnFolder) {
+    CharacteriseOptions options;
+    options.build = BuildPaths{"b"};
+    EXPECT_EQ(liberty_path(options, "tt_025C_1v80"), "b/liberty/keld__tt_025C_1v80.lib");
+    EXPECT_EQ(refinement_report_path(options), "b/reports/refinement.txt");
+    options.library_set = "o21ai_1";
+    EXPECT_EQ(liberty_path(options, "tt_025C_1v80"), "b/liberty/o21ai_1/keld__tt_025C_1v80.lib");
+    EXPECT_EQ(refinement_report_path(options), "b/reports/o21ai_1/refinement.txt");
 }
 
 }  // namespace

@@ -51,6 +51,7 @@ const std::set<std::string> arc_keys = {
     "RAIL_AFTER_FALL",
     "SETTLE_LIMIT",
     "MAX_RUNS",
+    "MAX_TIME_POINTS",
 };
 
 const std::set<std::string> cap_keys = {

@@ -6,6 +6,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <regex>
 
 #include <gtest/gtest.h>
 
@@ -482,6 +483,74 @@ TEST(KitLiberty, TimingWithoutRelatedPinFails) {
 }
 
 // ---------------------------------------------------------------------------
+// Liberty reader on bad table indexes
+// ---------------------------------------------------------------------------
+
+struct BadIndex {
+    const char* file;
+    const char* fault;  // expected message from the line prefix on
+};
+
+void PrintTo(const BadIndex& bad, std::ostream* out) { *out << bad.file; }
+
+class KitLibertyIndex : public ::testing::TestWithParam<BadIndex> {};
+
+TEST_P(KitLibertyIndex, BadEntryFails) {
+    const std::string message = error_of([] {
+        keld::read_liberty(cases + GetParam().file, {"sky130_fd_sc_hd__clkinv_8"});
+    });
+    EXPECT_NE(message.find(GetParam().file + std::string(GetParam().fault)), std::string::npos)
+        << message;
+}
+
+INSTANTIATE_TEST_SUITE_P(
+    KitCases, KitLibertyIndex,
+    ::testing::Values(
+        BadIndex{"negative_load.lib", ":25: index_2 value 2 of cell_rise of cell sky130_fd_sc_hd__clkinv_8"
+                                      " pin Y related_pin A is -0.0005000000, not positive"},
+        BadIndex{"zero_slew.lib", ":17: index_1 value 1 of cell_fall of cell sky130_fd_sc_hd__clkinv_8"
+                                  " pin Y related_pin A is 0.0000000000, not positive"},
+        BadIndex{"negative_slew.lib", ":38: index_1 value 1 of rise_transition of cell"
+                                      " sky130_fd_sc_hd__clkinv_8 pin Y related_pin A is -0.0100000000,"
+                                      " not positive"},
+        BadIndex{"equal_slews.lib", ":31: index_1 value 3 of fall_transition of cell"
+                                    " sky130_fd_sc_hd__clkinv_8 pin Y related_pin A is 0.1000000000,"
+                                    " not strictly increasing after value 2, 0.1000000000"},
+        BadIndex{"decreasing_load.lib", ":25: index_2 value 2 of cell_rise of cell"
+                                        " sky130_fd_sc_hd__clkinv_8 pin Y related_pin A is 0.0050000000,"
+                                        " not strictly increasing after value 1, 0.0100000000"},
+        BadIndex{"nan_load.lib", ":18: index_2 value 2 of cell_fall of cell sky130_fd_sc_hd__clkinv_8"
+                                 " pin Y related_pin A is nan, not finite"},
+        BadIndex{"inf_slew.lib", ":38: index_1 value 3 of rise_transition of cell"
+                                 " sky130_fd_sc_hd__clkinv_8 pin Y related_pin A is inf, not finite"}),
+    [](const auto& info) {
+        const std::string file = info.param.file;
+        return file.substr(0, file.find('.'));
+    });
+
+TEST(KitLiberty, SmallestIncreasingIndexIsRead) {
+    const auto kit = keld::read_liberty(cases + "smallest_index.lib", {"sky130_fd_sc_hd__clkinv_8"});
+    const auto& rise = kit.cells.at("sky130_fd_sc_hd__clkinv_8").pins[1].timing[0].tables.at("cell_rise");
+    EXPECT_EQ(rise.index_1, (std::vector<double>{1e-9, 1.1e-9, 1.0}));
+    EXPECT_EQ(rise.index_2, (std::vector<double>{1e-9, 1.1e-9}));
+}
+
+TEST(KitLiberty, LimitsUsedByDecksMustBePositive) {
+    const std::string clkinv = "sky130_fd_sc_hd__clkinv_8";
+    EXPECT_NE(error_of([&] { keld::read_liberty(cases + "zero_max_transition.lib", {clkinv}); })
+                  .find("zero_max_transition.lib:8: default_max_transition of library index_cases is "
+                        "0.0000000000, not positive"),
+              std::string::npos);
+    EXPECT_NE(error_of([&] { keld::read_liberty(cases + "negative_max_capacitance.lib", {clkinv}); })
+                  .find("negative_max_capacitance.lib:14: max_capacitance of cell " + clkinv +
+                        " pin Y is -1.3815400000, not positive"),
+              std::string::npos);
+    const auto kit = keld::read_liberty(cases + "small_limits.lib", {clkinv});
+    EXPECT_EQ(kit.header.default_max_transition, 1.5);
+    EXPECT_EQ(kit.cells.at(clkinv).pins[1].max_capacitance, 1e-9);
+}
+
+// ---------------------------------------------------------------------------
 // Kit files under PDK_ROOT
 // ---------------------------------------------------------------------------
 
@@ -546,6 +615,22 @@ TEST(KitFile, ReadsClkinv8AndNor4FromLiberty) {
         EXPECT_EQ(nor_y->timing[i].related_pin, std::string(1, static_cast<char>('A' + i)));
         EXPECT_EQ(nor_y->timing[i].timing_sense, "negative_unate");
     }
+}
+
+// Every cell, so that no table index of the kit is refused
+TEST(KitFile, ReadsEveryCellOfLiberty) {
+    const auto paths = kit_or_fail();
+    std::vector<std::string> names;
+    std::ifstream            file(paths.liberty_tt);
+    const std::regex         cell_line(R"re(^\s*cell\s*\(\s*"([^"]+)"\s*\)\s*\{)re");
+    std::smatch              match;
+    for (std::string line; std::getline(file, line);)
+        if (line.find("cell") != std::string::npos && std::regex_search(line, match, cell_line))
+            names.push_back(match[1]);
+    ASSERT_GT(names.size(), 400u);
+
+    const auto kit = keld::read_liberty(paths.liberty_tt, names);
+    EXPECT_EQ(kit.cells.size(), names.size());
 }
 
 TEST(KitFile, ReadsClkinv8FromSpice) {

@@ -3,9 +3,14 @@
 // ---------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include <filesystem>
+#include <set>
 #include <string>
 
+#include "ageing/scenario.h"
 #include "base/library_config.h"
+#include "base/names.h"
+#include "kit/kit_paths.h"
 #include "test_support.h"
 
 namespace {
@@ -19,50 +24,81 @@ std::string read_error(const std::string& name) {
 }
 
 // ---------------------------------------------------------------------------
-// Committed library
+// Valid configurations
 // ---------------------------------------------------------------------------
 
-TEST(LibraryConfig, CommittedLibraryReads) {
-    LibraryConfig config = read_library_config(std::string(KELD_SOURCE_DIR) + "/library.toml");
+// What every valid configuration holds, whichever cells and corners it lists.
+// No test depends on the committed library.toml's own cells or corners.
+void expect_valid(const LibraryConfig& config) {
+    const std::string source_dir = KELD_SOURCE_DIR;
 
-    EXPECT_EQ(config.kit, "sky130hd");
-    EXPECT_EQ(config.parameters, "params/nbti_assumed.toml");
-    EXPECT_DOUBLE_EQ(config.vdd, 1.8);
+    // library
+    EXPECT_EQ(config.kit, kit_name());
+    EXPECT_TRUE(std::filesystem::is_regular_file(source_dir + "/" + config.parameters)) << config.parameters;
+    EXPECT_GT(config.vdd, 0.0);
     EXPECT_GE(config.step_divisor, 1);
     EXPECT_GE(config.points_per_deck, 1);
-    ASSERT_EQ(config.cells, std::vector<std::string>{"sky130_fd_sc_hd__clkinv_8"});
+
+    // cells
+    ASSERT_FALSE(config.cells.empty());
+    std::set<std::string> cells;
+    for (const auto& cell : config.cells) {
+        EXPECT_EQ(cell.rfind(cell_prefix, 0), 0u) << cell;
+        EXPECT_GT(cell.size(), std::string(cell_prefix).size()) << cell;
+        EXPECT_TRUE(cells.insert(cell).second) << cell << " listed twice";
+    }
 
     // corners
-    ASSERT_EQ(config.corners.size(), 6u);
-    int aged = 0;
+    ASSERT_FALSE(config.corners.empty());
+    std::set<std::string> corners;
     for (const auto& corner : config.corners) {
+        EXPECT_FALSE(corner.name.empty());
+        EXPECT_TRUE(corners.insert(corner.name).second) << corner.name << " listed twice";
+        EXPECT_GT(corner.temperature_c, -273.15) << corner.name;
         if (!corner.aged()) continue;
-        ++aged;
-        EXPECT_EQ(corner.scenario->name, "10y_dp50") << corner.name;
-        EXPECT_DOUBLE_EQ(corner.scenario->years, 10.0) << corner.name;
-        EXPECT_DOUBLE_EQ(corner.scenario->data_probability, 0.5) << corner.name;
-        EXPECT_DOUBLE_EQ(corner.scenario->stress_temperature_c, 125.0) << corner.name;
+        EXPECT_FALSE(corner.scenario->name.empty()) << corner.name;
+        EXPECT_GT(corner.scenario->years, 0.0) << corner.name;
+        EXPECT_GE(corner.scenario->data_probability, 0.0) << corner.name;
+        EXPECT_LE(corner.scenario->data_probability, 1.0) << corner.name;
+        EXPECT_GT(corner.scenario->stress_temperature_c, -273.15) << corner.name;
     }
-    EXPECT_EQ(aged, 3);
-    EXPECT_DOUBLE_EQ(config.corner("tt_025C_1v80_10y_dp50").temperature_c, 25.0);
-    EXPECT_FALSE(config.corner("tt_085C_1v80").aged());
 
     // sample
-    EXPECT_EQ(config.sample_cells, std::vector<std::string>{"sky130_fd_sc_hd__clkinv_8"});
-    EXPECT_EQ(config.sample_corners,
-              (std::vector<std::string>{"tt_025C_1v80", "tt_125C_1v80", "tt_125C_1v80_10y_dp50"}));
+    EXPECT_FALSE(config.sample_cells.empty());
+    EXPECT_FALSE(config.sample_corners.empty());
+    for (const auto& cell : config.sample_cells) EXPECT_EQ(cells.count(cell), 1u) << cell;
+    for (const auto& corner : config.sample_corners) EXPECT_EQ(corners.count(corner), 1u) << corner;
 }
 
-TEST(LibraryConfig, UnlistedCornerAndCellThrow) {
-    LibraryConfig config = read_library_config(std::string(KELD_SOURCE_DIR) + "/library.toml");
+TEST(LibraryConfig, CommittedLibraryIsValid) {
+    expect_valid(read_library_config(std::string(KELD_SOURCE_DIR) + "/library.toml"));
+}
 
-    std::string corner = error_of([&] { config.corner("nokit_corner"); });
-    EXPECT_NE(corner.find("library.toml"), std::string::npos) << corner;
-    EXPECT_NE(corner.find("nokit_corner"), std::string::npos) << corner;
+TEST(LibraryConfig, AddedCellIsValid) {
+    const LibraryConfig config = read_library_config(cases + "nand2_2_added.toml");
+    expect_valid(config);
+    config.require_cell("sky130_fd_sc_hd__nand2_2");
+}
 
-    std::string cell = error_of([&] { config.require_cell("sky130_fd_sc_hd__nokit_1"); });
-    EXPECT_NE(cell.find("library.toml"), std::string::npos) << cell;
-    EXPECT_NE(cell.find("sky130_fd_sc_hd__nokit_1"), std::string::npos) << cell;
+// ---------------------------------------------------------------------------
+// Unlisted items and the kit
+// ---------------------------------------------------------------------------
+
+TEST(LibraryConfig, UnlistedCellNamesLibraryCells) {
+    const LibraryConfig config = read_library_config(cases + "nand2_2_added.toml");
+    EXPECT_EQ(error_of([&] { config.require_cell("sky130_fd_sc_hd__o21ai_1"); }),
+              cases + "nand2_2_added.toml: cell sky130_fd_sc_hd__o21ai_1 is not listed in library.cells");
+}
+
+TEST(LibraryConfig, UnlistedCornerNamesCornerTable) {
+    const LibraryConfig config = read_library_config(cases + "nand2_2_added.toml");
+    EXPECT_EQ(error_of([&] { config.corner("nokit_corner"); }),
+              cases + "nand2_2_added.toml: corner nokit_corner is not listed as a [[corner]] name");
+}
+
+TEST(LibraryConfig, UnknownKitNamesFileAndEntry) {
+    const std::string message = error_of([] { read_checked_config(cases + "nokit.toml"); });
+    EXPECT_EQ(message.rfind(cases + "nokit.toml: library.kit: kit nokit is not supported", 0), 0u) << message;
 }
 
 // ---------------------------------------------------------------------------
@@ -152,6 +188,13 @@ TEST(LibraryConfig, DuplicateCornerThrows) {
     EXPECT_NE(message.find("duplicate_corner.toml"), std::string::npos) << message;
     EXPECT_NE(message.find("corner.tt_025C_1v80"), std::string::npos) << message;
     EXPECT_NE(message.find("twice"), std::string::npos) << message;
+}
+
+TEST(LibraryConfig, DuplicateCellThrows) {
+    std::string message = read_error("duplicate_cell.toml");
+    EXPECT_NE(message.find("duplicate_cell.toml: library.cells: lists sky130_fd_sc_hd__clkinv_8 twice"),
+              std::string::npos)
+        << message;
 }
 
 TEST(LibraryConfig, ZeroStepDivisorThrows) {

@@ -5,15 +5,19 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <functional>
 #include <string>
 #include <vector>
 
+#include <fcntl.h>
+#include <sys/file.h>
 #include <unistd.h>
 
 #include <gtest/gtest.h>
 
 #include "base/errors.h"
 #include "base/files.h"
+#include "base/hash.h"
 #include "sim/measure.h"
 #include "sim/runner.h"
 
@@ -333,26 +337,167 @@ TEST_F(Runner, SecondRunIsCacheHit) {
 
 TEST_F(Runner, CacheHitChecksLineCount) {
     auto job = fake_job("tt/recount", {"log: clean.out"}, 2);
-    keld::run_decks({job}, options());
-
-    // The planned count is not part of the key
-    job.planned_lines = 3;
-    const auto message = error_of([&] { keld::run_decks({job}, options()); });
-    EXPECT_EQ(calls(), 1u);
-    EXPECT_NE(message.find("deck tt/recount: 2 KELD lines printed, 3 planned"), std::string::npos)
-        << message;
-    EXPECT_NE(message.find("cache entry"), std::string::npos) << message;
-}
-
-TEST_F(Runner, GarbledCacheEntryFails) {
-    const auto job = fake_job("tt/garbled", {"log: clean.out"}, 2);
-    const auto run = options();
+    auto run = options();
+    std::vector<std::string> notices;
+    run.notice = [&](const std::string& text) { notices.push_back(text); };
     keld::run_decks({job}, run);
 
-    std::ofstream(entry_of(job, run) / "lines.txt") << clean_lines[0] + "\nKELD delay_ns=\n";
+    // The planned count is not part of the key: the entry is set aside and the run fails afresh
+    job.planned_lines = 3;
     const auto message = error_of([&] { keld::run_decks({job}, run); });
-    EXPECT_NE(message.find("deck tt/garbled, KELD line 2"), std::string::npos) << message;
-    EXPECT_EQ(calls(), 1u);
+    EXPECT_EQ(calls(), 2u);
+    EXPECT_NE(message.find("deck tt/recount: 2 KELD lines printed, 3 planned"), std::string::npos) << message;
+    ASSERT_EQ(notices.size(), 1u);
+    EXPECT_NE(notices[0].find("2 KELD lines printed, 3 planned"), std::string::npos) << notices[0];
+}
+
+// A changed entry is moved aside, named, and its deck runs again
+class RunnerBadEntry : public Runner {
+protected:
+    std::string set_aside_notice(const keld::DeckJob& job, const std::function<void(const fs::path&)>& spoil) {
+        auto run = options();
+        std::vector<std::string> notices;
+        run.notice = [&](const std::string& text) { notices.push_back(text); };
+        const auto first = keld::run_decks({job}, run);
+        const fs::path entry = entry_of(job, run);
+        const std::string stored_lines = keld::read_file_bytes((entry / "lines.txt").string());
+        spoil(entry);
+
+        const auto second = keld::run_decks({job}, run);
+        EXPECT_EQ(calls(), 2u);
+        EXPECT_FALSE(second[0].cache_hit);
+        EXPECT_EQ(second[0].lines, first[0].lines);
+        EXPECT_EQ(keld::read_file_bytes((entry / "lines.txt").string()), stored_lines);
+
+        // Moved, not deleted
+        const fs::path aside = fs::path(run.cache_dir) / "aside" / (entry.filename().string() + ".1");
+        EXPECT_TRUE(fs::is_directory(aside)) << aside;
+        EXPECT_EQ(notices.size(), 1u);
+        const std::string notice = notices.empty() ? "" : notices[0];
+        EXPECT_NE(notice.find("cache entry " + entry.string()), std::string::npos) << notice;
+        EXPECT_NE(notice.find("moved to " + aside.string()), std::string::npos) << notice;
+        EXPECT_NE(notice.find("deck " + job.name), std::string::npos) << notice;
+        return notice;
+    }
+};
+
+TEST_F(RunnerBadEntry, ChangedDelay) {
+    const auto job = fake_job("tt/changed", {"log: clean.out"}, 2);
+    const auto notice = set_aside_notice(job, [](const fs::path& entry) {
+        fs::copy_file(sim_cases + "cache/changed_delay.txt", entry / "lines.txt",
+                      fs::copy_options::overwrite_existing);
+    });
+    EXPECT_NE(notice.find("lines.txt does not match digest.txt"), std::string::npos) << notice;
+}
+
+TEST_F(RunnerBadEntry, NegativeDelay) {
+    const auto job = fake_job("tt/negative", {"log: clean.out"}, 2);
+    const auto notice = set_aside_notice(job, [](const fs::path& entry) {
+        fs::copy_file(sim_cases + "cache/negative_delay.txt", entry / "lines.txt",
+                      fs::copy_options::overwrite_existing);
+    });
+    EXPECT_NE(notice.find("lines.txt does not match digest.txt"), std::string::npos) << notice;
+}
+
+TEST_F(RunnerBadEntry, NoDeckOrLog) {
+    const auto job = fake_job("tt/bare", {"log: clean.out"}, 2);
+    const auto notice = set_aside_notice(job, [](const fs::path& entry) {
+        fs::remove(entry / "deck.sp");
+        fs::remove(entry / "ngspice.log");
+    });
+    EXPECT_NE(notice.find("has no deck.sp"), std::string::npos) << notice;
+}
+
+TEST_F(RunnerBadEntry, NoLog) {
+    const auto job = fake_job("tt/nolog", {"log: clean.out"}, 2);
+    const auto notice = set_aside_notice(job, [](const fs::path& entry) { fs::remove(entry / "ngspice.log"); });
+    EXPECT_NE(notice.find("has no ngspice.log"), std::string::npos) << notice;
+}
+
+TEST_F(RunnerBadEntry, OtherDeckText) {
+    const auto job = fake_job("tt/text", {"log: clean.out"}, 2);
+    const auto notice = set_aside_notice(job, [](const fs::path& entry) {
+        std::ofstream(entry / "deck.sp") << "* another deck\n.end\n";
+    });
+    EXPECT_NE(notice.find("holds the text of another deck"), std::string::npos) << notice;
+}
+
+TEST_F(RunnerBadEntry, LinesAndDigestChangedTogether) {
+    const auto job = fake_job("tt/both", {"log: clean.out"}, 2);
+    const auto notice = set_aside_notice(job, [](const fs::path& entry) {
+        const std::string lines = keld::read_file_bytes(sim_cases + "cache/changed_delay.txt");
+        std::ofstream(entry / "lines.txt") << lines;
+        std::ofstream(entry / "digest.txt") << keld::lines_digest(lines) << "\n";
+    });
+    EXPECT_NE(notice.find("lines.txt differs from the KELD lines of ngspice.log"), std::string::npos) << notice;
+}
+
+TEST_F(RunnerBadEntry, ValueCheckFails) {
+    // The entry is whole, but its value fails the check that a fresh run passes
+    auto job = fake_job("tt/values", {"log: clean.out"}, 2);
+    bool strict = false;
+    job.check_values = [&](const std::vector<std::string>&) {
+        if (strict) throw keld::RunError("deck tt/values, point 0 (slew 0.1 ns): settled at 0.05 V");
+        strict = false;
+    };
+    auto run = options();
+    std::vector<std::string> notices;
+    run.notice = [&](const std::string& text) { notices.push_back(text); };
+    keld::run_decks({job}, run);
+    const fs::path entry = entry_of(job, run);
+
+    strict = true;
+    const auto message = error_of([&] { keld::run_decks({job}, run); });
+    ASSERT_EQ(notices.size(), 1u);
+    EXPECT_NE(notices[0].find("cache entry " + entry.string()), std::string::npos) << notices[0];
+    EXPECT_NE(notices[0].find("settled at 0.05 V"), std::string::npos) << notices[0];
+    EXPECT_TRUE(fs::is_directory(fs::path(run.cache_dir) / "aside" / (entry.filename().string() + ".1")));
+
+    // The fresh run fails the same check, and stores nothing
+    EXPECT_NE(message.find("deck tt/values, point 0 (slew 0.1 ns): settled at 0.05 V"), std::string::npos)
+        << message;
+    EXPECT_EQ(calls(), 2u);
+    EXPECT_FALSE(fs::exists(entry));
+}
+
+TEST_F(Runner, RefusedRunStoresNoEntry) {
+    auto job = fake_job("tt/refused", {"log: clean.out"}, 2);
+    job.check_values = [](const std::vector<std::string>&) {
+        throw keld::RunError("deck tt/refused, point 0 (slew 0.1 ns, load 1 pF): output rise settled at 0.9 V");
+    };
+    const auto run = options();
+    for (int attempt = 0; attempt < 2; ++attempt) {
+        const auto message = error_of([&] { keld::run_decks({job}, run); });
+        EXPECT_NE(message.find("output rise settled at 0.9 V"), std::string::npos) << message;
+        EXPECT_FALSE(fs::exists(entry_of(job, run)));
+    }
+    EXPECT_EQ(calls(), 2u);
+    EXPECT_FALSE(fs::exists(fs::path(run.cache_dir) / "aside"));
+}
+
+TEST_F(Runner, AsideNumbersCount) {
+    const auto job = fake_job("tt/twice", {"log: clean.out"}, 2);
+    auto run = options();
+    run.notice = [](const std::string&) {};
+    keld::run_decks({job}, run);
+    const fs::path entry = entry_of(job, run);
+    for (int round = 0; round < 2; ++round) {
+        fs::remove(entry / "digest.txt");
+        keld::run_decks({job}, run);
+    }
+    EXPECT_TRUE(fs::is_directory(fs::path(run.cache_dir) / "aside" / (entry.filename().string() + ".1")));
+    EXPECT_TRUE(fs::is_directory(fs::path(run.cache_dir) / "aside" / (entry.filename().string() + ".2")));
+    EXPECT_EQ(calls(), 3u);
+}
+
+TEST_F(Runner, DigestIsStoredWithLines) {
+    const auto job = fake_job("tt/digest", {"log: clean.out"}, 2);
+    const auto run = options();
+    keld::run_decks({job}, run);
+    const fs::path entry = entry_of(job, run);
+    EXPECT_EQ(keld::read_file_bytes((entry / "digest.txt").string()),
+              keld::lines_digest(keld::read_file_bytes((entry / "lines.txt").string())) + "\n");
+    EXPECT_EQ(keld::lines_digest("KELD a=1\n"), "sha256 " + keld::sha256_hex("KELD a=1\n"));
 }
 
 TEST_F(Runner, IncludedFileBytesChangeKey) {
@@ -473,6 +618,73 @@ TEST_F(Runner, FailureAmongManyStoresNothingOfFailedDeck) {
     EXPECT_FALSE(fs::exists(entry_of(jobs[3], run)));
 }
 
+TEST_F(Runner, FirstFailureKillsOtherRuns) {
+    // Without the kill, run_decks would wait for the sleeper, which then leaves its mark
+    const auto mark = (folder_ / "sleeper_finished").string();
+    const std::vector<keld::DeckJob> jobs = {
+        fake_job("tt/sleeper", {"sleep: 30", "touch: " + mark, "log: clean.out"}, 2),
+        fake_job("tt/bad", {"echo: Error: no such device or model name r9"}, 2),
+    };
+    const auto run = options("a", 2);
+    const auto message = error_of([&] { keld::run_decks(jobs, run); });
+    EXPECT_EQ(message.rfind("deck tt/bad", 0), 0u) << message;
+    EXPECT_FALSE(fs::exists(mark));
+    EXPECT_FALSE(fs::exists(entry_of(jobs[0], run)));
+}
+
+TEST_F(Runner, FailureNamesThePointUnderWay) {
+    auto error_job = fake_job("tt/point", {"echo: KELD a=1", "echo: KELD a=2",
+                                           "echo: Error: TSTEP is invalid, must be greater than zero."}, 4);
+    error_job.point_labels = {"slew 0.01 ns, load 0.0005 pF", "slew 0.02 ns, load 0.0005 pF"};
+    auto message = error_of([&] { keld::run_decks({error_job}, options("a")); });
+    EXPECT_NE(message.find("deck tt/point, point 1 (slew 0.02 ns, load 0.0005 pF): ngspice log line"),
+              std::string::npos) << message;
+    EXPECT_NE(message.find("TSTEP is invalid"), std::string::npos) << message;
+
+    auto short_job = fake_job("tt/short", {"echo: KELD a=1", "echo: KELD a=2"}, 4);
+    short_job.point_labels = error_job.point_labels;
+    message = error_of([&] { keld::run_decks({short_job}, options("b")); });
+    EXPECT_NE(message.find("deck tt/short, point 1 (slew 0.02 ns, load 0.0005 pF): 2 KELD lines printed, 4 planned"),
+              std::string::npos) << message;
+}
+
+TEST_F(Runner, ErrorOnStandardErrorFails) {
+    const auto job = fake_job("tt/stderr", {"log: clean.out", "stderr: Error: cannot open file"}, 2);
+    const auto message = error_of([&] { keld::run_decks({job}, options()); });
+    EXPECT_NE(message.find("Error: cannot open file (ngspice.out line 1)"), std::string::npos) << message;
+}
+
+TEST_F(Runner, SecondRunInOneFolderIsRefused) {
+    const auto run = options();
+    fs::create_directories(run.run_dir);
+    const std::string lock_path = run.run_dir + "/.lock";
+    const int descriptor = ::open(lock_path.c_str(), O_RDWR | O_CREAT, 0644);
+    ASSERT_GE(descriptor, 0);
+    ASSERT_EQ(::flock(descriptor, LOCK_EX | LOCK_NB), 0);
+    const auto message = error_of([&] { keld::run_decks({fake_job("tt/locked", {"log: clean.out"}, 2)}, run); });
+    EXPECT_NE(message.find("another keld run is using " + run.run_dir), std::string::npos) << message;
+    EXPECT_EQ(calls(), 0u);
+    ::close(descriptor);
+    EXPECT_NO_THROW(keld::run_decks({fake_job("tt/locked", {"log: clean.out"}, 2)}, run));
+}
+
+TEST_F(Runner, HalfStoredEntriesAreCleared) {
+    const auto run = options();
+    const fs::path leftover = fs::path(run.cache_dir) / ".incoming" / "0123.w0";
+    fs::create_directories(leftover);
+    keld::run_decks({fake_job("tt/clear", {"log: clean.out"}, 2)}, run);
+    EXPECT_FALSE(fs::exists(leftover));
+}
+
+TEST_F(Runner, ProgressLineNamesThePass) {
+    auto run = options();
+    run.progress = true;
+    run.label = "pass 1";
+    ::testing::internal::CaptureStderr();
+    keld::run_decks({fake_job("tt/label", {"log: clean.out"}, 2)}, run);
+    EXPECT_EQ(::testing::internal::GetCapturedStderr(), "keld run: pass 1: decks 1/1 done, cache hits 0, points 2\n");
+}
+
 TEST_F(Runner, ProgressLinesWhenNotTerminal) {
     auto run = options();
     run.progress = true;
@@ -576,6 +788,31 @@ TEST_F(Runner, RealNgspiceTriggerNeverReached) {
     EXPECT_EQ(message.rfind("deck tt/rc_never: ngspice log line", 0), 0u) << message;
     EXPECT_NE(message.find("measure  tdelay"), std::string::npos) << message;
     EXPECT_FALSE(fs::exists(entry_of(job, run)));
+}
+
+// ngspice buffers what it prints, so an error taken from its output can
+// stand before result lines printed earlier; its own log keeps the order
+TEST_F(Runner, RealNgspiceErrorPlacedAtPoint) {
+    auto run = options();
+    run.ngspice = "ngspice";
+    keld::DeckJob job;
+    job.name = "tt/order";
+    job.text = "* runner test deck tt/order\n"
+               "V1 a 0 PULSE(0 1 0 1n 1n 5n 10n)\nR1 a b 1k\nC1 b 0 1p\n"
+               ".control\n"
+               "let k = 0\n"
+               "while k < 3\n"
+               "  if k > 1\n    tran 0 2n\n  else\n    tran 1p 2n\n  end\n"
+               "  echo \"KELD point=$&k\"\n"
+               "  let k = k + 1\n"
+               "end\n"
+               ".endc\n.end\n";
+    job.planned_lines   = 3;
+    job.lines_per_point = 1;
+    job.point_labels    = {"first", "second", "third"};
+    const auto message = error_of([&] { keld::run_decks({job}, run); });
+    EXPECT_EQ(message.rfind("deck tt/order, point 2 (third): ", 0), 0u) << message;
+    EXPECT_NE(message.find("TSTEP is invalid"), std::string::npos) << message;
 }
 
 // A start-up file in HOME must not reach a run: the run folder's own

@@ -13,15 +13,26 @@ namespace keld {
 
 // Message of the InputError that a call throws; a call that throws none
 // fails the test
-template <typename Call>
-std::string error_of(Call call) {
+template <typename Error, typename Call>
+std::string message_of(Call call, const char* error_name) {
     try {
         call();
-    } catch (const InputError& error) {
+    } catch (const Error& error) {
         return error.what();
     }
-    ADD_FAILURE() << "no InputError was thrown";
+    ADD_FAILURE() << "no " << error_name << " was thrown";
     return "";
+}
+
+template <typename Call>
+std::string error_of(Call call) {
+    return message_of<InputError>(call, "InputError");
+}
+
+// The same for a RunError
+template <typename Call>
+std::string run_error_of(Call call) {
+    return message_of<RunError>(call, "RunError");
 }
 
 }  // namespace keld

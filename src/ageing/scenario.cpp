@@ -6,13 +6,18 @@
 #include <sstream>
 
 #include "ageing/check_model.h"
+#include "base/errors.h"
 #include "kit/kit_paths.h"
 
 namespace keld {
 
 LibraryConfig read_checked_config(const std::string& path) {
     LibraryConfig config = read_library_config(path);
-    kit_name(config.kit);
+    try {
+        kit_name(config.kit);
+    } catch (const InputError& error) {
+        throw InputError(path + ": library.kit: " + error.what());
+    }
     NbtiParams params = read_nbti_params(config.parameters);
     check_calibration(params);
     for (const auto& corner : config.corners)

@@ -29,7 +29,10 @@ struct BuildPaths {
     std::string cache() const { return root + "/cache"; }
     std::string run() const { return root + "/run"; }
     std::string liberty_folder() const { return root + "/liberty"; }
-    std::string liberty(const std::string& corner) const { return liberty_file(liberty_folder(), corner); }
+    // A set of cells other than library.cells has its own folder
+    std::string liberty(const std::string& corner, const std::string& library_set = "") const {
+        return liberty_file(library_set.empty() ? liberty_folder() : liberty_folder() + "/" + library_set, corner);
+    }
     std::string report(const std::string& file_name) const { return root + "/reports/" + file_name; }
 };
 

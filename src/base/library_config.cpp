@@ -48,6 +48,8 @@ std::vector<std::string> names(const toml::table& table, const std::string& key,
     for (const auto& item : *array) {
         auto value = item.value<std::string>();
         if (!value) fail(path, where + key, "holds a non-string");
+        for (const auto& earlier : out)
+            if (earlier == *value) fail(path, where + key, "lists " + *value + " twice");
         out.push_back(*value);
     }
     if (out.empty()) fail(path, where + key, "is empty");
@@ -63,13 +65,13 @@ std::vector<std::string> names(const toml::table& table, const std::string& key,
 const Corner& LibraryConfig::corner(const std::string& name) const {
     for (const auto& item : corners)
         if (item.name == name) return item;
-    throw InputError(path + ": corner " + name + " is not listed");
+    throw InputError(path + ": corner " + name + " is not listed as a [[corner]] name");
 }
 
 void LibraryConfig::require_cell(const std::string& name) const {
     for (const auto& item : cells)
         if (item == name) return;
-    throw InputError(path + ": cell " + name + " is not listed");
+    throw InputError(path + ": cell " + name + " is not listed in library.cells");
 }
 
 // ---------------------------------------------------------------------------

@@ -38,7 +38,7 @@ struct LibraryConfig {
     std::vector<std::string> sample_cells;
     std::vector<std::string> sample_corners;
 
-    // Throws InputError naming the corner or cell when it is not listed.
+    // Throws InputError naming the corner or cell and where it would be listed.
     const Corner& corner(const std::string& name) const;
     void require_cell(const std::string& name) const;
 };

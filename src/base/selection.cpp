@@ -3,8 +3,10 @@
 // ---------------------------------------------------------------------------
 #include "base/selection.h"
 
+#include <algorithm>
 #include <memory>
 
+#include "base/hash.h"
 #include "base/names.h"
 
 namespace keld {
@@ -24,6 +26,18 @@ Command add_selection_command(CLI::App& parent, const std::string& name, const s
     return {command, [selection, run] { return run(*selection); }};
 }
 
+namespace {
+
+// Longest set name used as a folder name; longer sets are named by a hash
+constexpr std::size_t max_set_name = 100;
+
+// A cell as the command line named it
+std::string selection_name(const Selection& selection, std::size_t index) {
+    return index < selection.cells.size() ? selection.cells[index] : std::string("a sample cell");
+}
+
+}  // namespace
+
 Chosen resolve_selection(const LibraryConfig& config, const Selection& selection) {
     Chosen chosen;
     chosen.cells = selection.sample ? config.sample_cells : config.cells;
@@ -38,7 +52,29 @@ Chosen resolve_selection(const LibraryConfig& config, const Selection& selection
     if (!selection.corners.empty()) chosen.corners = selection.corners;
 
     for (const auto& cell : chosen.cells) config.require_cell(cell);
+    for (std::size_t i = 0; i < chosen.cells.size(); ++i)
+        for (std::size_t j = 0; j < i; ++j)
+            if (chosen.cells[i] == chosen.cells[j])
+                throw InputError("cell " + chosen.cells[i] + " is chosen twice (as " + selection_name(selection, j) +
+                                 " and " + selection_name(selection, i) + ")");
+    for (std::size_t i = 0; i < chosen.corners.size(); ++i)
+        for (std::size_t j = 0; j < i; ++j)
+            if (chosen.corners[i] == chosen.corners[j])
+                throw InputError("corner " + chosen.corners[i] + " is chosen twice");
     for (const auto& corner : chosen.corners) config.corner(corner);
+
+    // library set, from the options alone, so that a reader of the sample or
+    // of a cell's files finds them whatever library.cells lists
+    if (!selection.cells.empty()) {
+        std::vector<std::string> short_names;
+        for (const auto& cell : chosen.cells) short_names.push_back(short_name(cell));
+        std::sort(short_names.begin(), short_names.end());
+        for (const auto& name : short_names) chosen.library_set += (chosen.library_set.empty() ? "" : "+") + name;
+        if (chosen.library_set.size() > max_set_name)
+            chosen.library_set = "cells-" + sha256_hex(chosen.library_set).substr(0, 12);
+    } else if (selection.sample) {
+        chosen.library_set = "sample";
+    }
     return chosen;
 }
 

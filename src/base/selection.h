@@ -33,11 +33,18 @@ Command add_selection_command(CLI::App& parent, const std::string& name, const s
 struct Chosen {
     std::vector<std::string> cells;     // full names
     std::vector<std::string> corners;
+    std::string library_set;            // empty for library.cells
 };
 
 // Cells and corners named on the command line, else the sample, else every
 // one of the configuration. Throws InputError naming the configuration for
-// a cell or corner that it does not list.
+// a cell or corner that it does not list, and for one chosen twice.
+//
+// The library set follows the options alone: none for a run without --cells
+// and --sample, "sample" for --sample, and for --cells the short cell names
+// sorted and joined by '+' (nand2_2+o21ai_1), or "cells-" and a 12-digit hash
+// when that is longer than 100 characters. A set's Liberty files never
+// replace the library's.
 Chosen resolve_selection(const LibraryConfig& config, const Selection& selection);
 
 }  // namespace keld

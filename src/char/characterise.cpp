@@ -3,8 +3,11 @@
 // ---------------------------------------------------------------------------
 #include "char/characterise.h"
 
+#include <filesystem>
+#include <iostream>
 #include <map>
 #include <memory>
+#include <optional>
 
 #include "ageing/nbti.h"
 #include "base/files.h"
@@ -16,8 +19,11 @@
 #include "liberty/cell_model.h"
 #include "liberty/writer.h"
 #include "netlist/corner_netlist.h"
+#include "stress/switch_level.h"
 
 namespace keld {
+
+namespace fs = std::filesystem;
 
 namespace {
 
@@ -43,8 +49,43 @@ KitInputs read_inputs(const LibraryConfig& config, const std::vector<std::string
         config.require_cell(cell);
         kit.subckts[cell] = read_subckt(kit.paths.spice, cell);
     }
+
+    // Every cell's function before any netlist is written
+    for (const auto& cell : cells) check_agreement(kit.subckts.at(cell), kit.library.cells.at(cell));
     return kit;
 }
+
+// Files that a run replaces, put back as they were when the run fails, so
+// that a failed run leaves neither new netlists beside an old Liberty nor a
+// part of a library set
+class OutputGuard {
+public:
+    OutputGuard() = default;
+    OutputGuard(const OutputGuard&) = delete;
+    OutputGuard& operator=(const OutputGuard&) = delete;
+
+    void keep(const std::string& path) {
+        if (kept_.count(path)) return;
+        std::error_code error;
+        if (fs::is_regular_file(path, error)) kept_[path] = read_file_bytes(path);
+        else kept_[path] = std::nullopt;
+    }
+
+    // Called while an exception is under way, so it throws nothing
+    void restore() noexcept {
+        for (const auto& [path, bytes] : kept_) {
+            try {
+                if (bytes) replace_file(path, *bytes);
+                else fs::remove(path);
+            } catch (const std::exception& error) {
+                std::cerr << "keld characterise: cannot restore " << path << ": " << error.what() << "\n";
+            }
+        }
+    }
+
+private:
+    std::map<std::string, std::optional<std::string>> kept_;
+};
 
 // Work items hold their deck plans by address, so each is allocated once
 struct Work {
@@ -54,13 +95,15 @@ struct Work {
 
 // Writes every corner netlist and plans its arcs and input capacitances
 Work plan_work(const LibraryConfig& config, const KitInputs& kit, const std::vector<std::string>& cells,
-               const std::vector<std::string>& corners, const BuildPaths& build) {
+               const std::vector<std::string>& corners, const BuildPaths& build, OutputGuard& guard) {
     Work work;
     for (const auto& corner_name : corners) {
         const Corner& corner = config.corner(corner_name);
         for (const auto& cell : cells) {
             const LibCell& kit_cell = kit.library.cells.at(cell);
             const Subckt& subckt    = kit.subckts.at(cell);
+            guard.keep(build.netlist(corner.name, cell));
+            if (corner.aged()) guard.keep(build.stress_table(corner.scenario->name, cell));
             DeckCell deck_cell{cell, corner.temperature_c,
                                write_corner_netlist(config, corner, subckt, kit_cell, build), &subckt, &kit_cell};
             std::vector<ArcPlan> arcs = plan_arcs(kit_cell);
@@ -105,7 +148,9 @@ bool run_pass(Work& work, int pass, const CharacteriseOptions& options, const Li
                                             cap->deck.pin));
     if (jobs.empty()) return false;
 
-    std::vector<DeckResult> results = run_decks(jobs, runner);
+    RunnerOptions pass_runner = runner;
+    pass_runner.label = "pass " + std::to_string(pass);
+    std::vector<DeckResult> results = run_decks(jobs, pass_runner);
     for (std::size_t i = 0; i < plans.size(); ++i) store_arc_results(settings, plans[i], results[i]);
     if (pass == 0)
         for (std::size_t i = 0; i < work.caps.size(); ++i)
@@ -139,17 +184,24 @@ LibCell written_cell(const Work& work, const Corner& corner, const std::string& 
     return measured_cell(kit_cell, capacitance, timing, header.default_max_transition);
 }
 
+// Every corner's text is made before the first file is replaced
 void write_libraries(const Work& work, const LibraryConfig& config, const KitInputs& kit,
                      const std::vector<std::string>& cells, const std::vector<std::string>& corners,
-                     const BuildPaths& build) {
+                     const CharacteriseOptions& options, OutputGuard& guard) {
     const LibHeader& header = kit.library.header;
+    std::vector<std::pair<std::string, std::string>> files;
     for (const auto& corner_name : corners) {
         const Corner& corner = config.corner(corner_name);
         std::vector<LibCell> written;
         for (const auto& cell : cells)
             written.push_back(written_cell(work, corner, cell, kit.library.cells.at(cell), header));
-        write_liberty(build.liberty(corner.name), corner_header(config, corner, header, kit.params, build), header,
-                      written);
+        files.emplace_back(liberty_path(options, corner.name),
+                           format_liberty(corner_header(config, corner, header, kit.params, options.build), header,
+                                          written));
+    }
+    for (const auto& [path, text] : files) {
+        guard.keep(path);
+        replace_file(path, text);
     }
 }
 
@@ -158,6 +210,15 @@ void write_libraries(const Work& work, const LibraryConfig& config, const KitInp
 // ---------------------------------------------------------------------------
 // Characterisation
 // ---------------------------------------------------------------------------
+
+std::string liberty_path(const CharacteriseOptions& options, const std::string& corner) {
+    return options.build.liberty(corner, options.library_set);
+}
+
+std::string refinement_report_path(const CharacteriseOptions& options) {
+    return options.build.report(options.library_set.empty() ? "refinement.txt"
+                                                            : options.library_set + "/refinement.txt");
+}
 
 RunnerOptions runner_options(const KitPaths& kit, const CharacteriseOptions& options) {
     RunnerOptions runner;
@@ -176,17 +237,25 @@ std::vector<std::string> characterise(const LibraryConfig& config, const std::ve
     const DeckSettings settings =
         deck_settings(config.vdd, config.step_divisor, kit.library.header, kit.paths, options.root, options.build);
     const RunnerOptions runner = runner_options(kit.paths, options);
-    Work work = plan_work(config, kit, cells, corners, options.build);
+    OutputGuard guard;
+    try {
+        Work work = plan_work(config, kit, cells, corners, options.build, guard);
 
-    // run passes
-    std::vector<std::string> report;
-    for (int pass = 0; pass <= options.max_passes; ++pass)
-        if (!run_pass(work, pass, options, config, settings, runner, report)) break;
+        // run passes
+        std::vector<std::string> report;
+        for (int pass = 0; pass <= options.max_passes; ++pass)
+            if (!run_pass(work, pass, options, config, settings, runner, report)) break;
 
-    // write
-    write_libraries(work, config, kit, cells, corners, options.build);
-    replace_file(options.build.report("refinement.txt"), joined_lines(report));
-    return report;
+        // write
+        write_libraries(work, config, kit, cells, corners, options, guard);
+        const std::string report_path = refinement_report_path(options);
+        guard.keep(report_path);
+        replace_file(report_path, joined_lines(report));
+        return report;
+    } catch (...) {
+        guard.restore();
+        throw;
+    }
 }
 
 }  // namespace keld

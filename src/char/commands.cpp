@@ -5,6 +5,8 @@
 
 #include <iostream>
 #include <memory>
+#include <set>
+#include <string>
 
 #include "ageing/scenario.h"
 #include "base/names.h"
@@ -12,6 +14,23 @@
 #include "char/step_study.h"
 
 namespace keld {
+
+namespace {
+
+// Where a subset's Liberty goes, and that the library's own files stay
+std::string subset_notice(const CheckedSelection& run, const BuildPaths& build) {
+    const std::set<std::string> cells(run.chosen.cells.begin(), run.chosen.cells.end());
+    std::string kept;
+    for (const auto& corner : run.chosen.corners)
+        kept += (kept.empty() ? "" : ", ") + build.liberty(corner);
+    const bool one = run.chosen.corners.size() == 1;
+    return "keld characterise: the selection (" + std::to_string(cells.size()) + " of the " +
+           std::to_string(run.config.cells.size()) + " cells of " + run.config.path +
+           "'s library.cells) is written as set " + run.chosen.library_set + " to " + build.liberty_folder() + "/" +
+           run.chosen.library_set + "/; " + kept + (one ? " is left as it is" : " are left as they are");
+}
+
+}  // namespace
 
 Command add_characterise_command(CLI::App& app) {
     struct State {
@@ -31,12 +50,15 @@ Command add_characterise_command(CLI::App& app) {
     return {command, [state] {
                 const CheckedSelection run = read_checked_selection(state->selection);
                 CharacteriseOptions options;
-                options.jobs       = state->jobs;
-                options.max_passes = state->passes;
+                options.jobs        = state->jobs;
+                options.max_passes  = state->passes;
+                options.library_set = run.chosen.library_set;
+                if (!options.library_set.empty()) std::cerr << subset_notice(run, options.build) << "\n";
+
                 for (const auto& line : characterise(run.config, run.chosen.cells, run.chosen.corners, options))
                     std::cout << line << "\n";
                 for (const auto& corner : run.chosen.corners)
-                    std::cout << "wrote " << options.build.liberty(corner) << "\n";
+                    std::cout << "wrote " << options.build.liberty(corner, options.library_set) << "\n";
                 return 0;
             }};
 }

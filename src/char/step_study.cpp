@@ -18,6 +18,7 @@
 #include "kit/spice_reader.h"
 #include "netlist/corner_netlist.h"
 #include "sim/deck_builder.h"
+#include "stress/switch_level.h"
 
 namespace keld {
 
@@ -94,10 +95,12 @@ int run_step_study(const LibraryConfig& config, const std::string& cell, const s
     Subckt subckt = read_subckt(kit.spice, cell);
     const LibCell& kit_cell = library.cells.at(cell);
     const LibHeader& header = library.header;
+    check_agreement(subckt, kit_cell);
 
     CharacteriseOptions options;
     options.jobs = jobs;
-    const RunnerOptions runner = runner_options(kit, options);
+    RunnerOptions runner = runner_options(kit, options);
+    runner.label = "step study";
     std::vector<DeckSettings> settings;
     for (int divisor : divisors)
         settings.push_back(deck_settings(config.vdd, divisor, header, kit, options.root, options.build));

@@ -24,13 +24,31 @@ namespace {
 // Values
 // ---------------------------------------------------------------------------
 
-bool parse_number(const std::string& figure, double& value) {
+// The figure as a number, nan and inf included so that callers can name them
+bool parse_any_number(const std::string& figure, double& value) {
     const std::string trimmed = trim(figure);
     std::string_view  text    = trimmed;
     if (!text.empty() && text.front() == '+') text.remove_prefix(1);
     if (text.empty()) return false;
     const auto result = std::from_chars(text.data(), text.data() + text.size(), value);
-    return result.ec == std::errc() && result.ptr == text.data() + text.size() && std::isfinite(value);
+    return result.ec == std::errc() && result.ptr == text.data() + text.size();
+}
+
+bool parse_number(const std::string& figure, double& value) {
+    return parse_any_number(figure, value) && std::isfinite(value);
+}
+
+// Trimmed comma-separated entries of one quoted list
+std::vector<std::string> entries(const std::string& list) {
+    std::vector<std::string> pieces;
+    std::size_t              start = 0;
+    while (true) {
+        const auto comma  = list.find(',', start);
+        const auto length = comma == std::string::npos ? std::string::npos : comma - start;
+        pieces.push_back(trim(list.substr(start, length)));
+        if (comma == std::string::npos) return pieces;
+        start = comma + 1;
+    }
 }
 
 class Reader {
@@ -55,19 +73,14 @@ public:
     std::vector<double> numbers(const std::string& list, int line, const std::string& name,
                                 const std::string& context) const {
         std::vector<double> values;
-        std::size_t         start = 0;
-        while (true) {
-            const auto comma = list.find(',', start);
-            const auto length = comma == std::string::npos ? std::string::npos : comma - start;
-            const auto piece  = trim(list.substr(start, length));
-            double     value  = 0.0;
+        for (const auto& piece : entries(list)) {
+            double value = 0.0;
             if (!parse_number(piece, value))
                 throw InputError(where(path_, line) + "malformed number '" + piece +
                                  "' in " + name + " of " + context);
             values.push_back(value);
-            if (comma == std::string::npos) return values;
-            start = comma + 1;
         }
+        return values;
     }
 
     // ---------------------------------------------------------------------------
@@ -110,6 +123,9 @@ public:
                 if (attribute.name == name) header.*field = simple(attribute);
             for (const auto& [name, field] : number_fields)
                 if (attribute.name == name) header.*field = number(attribute, context);
+            if (attribute.name == "default_max_transition" && !(header.default_max_transition > 0))
+                throw InputError(where(path_, attribute.line) + "default_max_transition of " + context + " is " +
+                                 simple(attribute) + ", not positive");
 
             if (attribute.name == "capacitive_load_unit") {
                 const auto unit = number_and_name(attribute, context);
@@ -203,6 +219,9 @@ private:
                 if (attribute.name == key) pin.*field = simple(attribute);
             for (const auto& [key, field] : number_fields)
                 if (attribute.name == key) pin.*field = number(attribute, context);
+            if (attribute.name == "max_capacitance" && !(pin.max_capacitance > 0))
+                throw InputError(where(path_, attribute.line) + "max_capacitance of " + context + " is " +
+                                 simple(attribute) + ", not positive");
         }
         if (pin.direction.empty())
             throw InputError(where(path_, group.line) + context + " has no direction");
@@ -245,6 +264,8 @@ private:
 
         // Indexes
         const Attribute* rows = nullptr;
+        std::string      last_1;  // last entry of index_1 and index_2, as written
+        std::string      last_2;
         for (const auto& attribute : group.attributes) {
             if (attribute.name != "index_1" && attribute.name != "index_2" && attribute.name != "values")
                 continue;
@@ -255,12 +276,9 @@ private:
                 rows = &attribute;
                 continue;
             }
-            auto& index = attribute.name == "index_1" ? table.index_1 : table.index_2;
-            for (std::size_t i = 0; i < attribute.values.size(); ++i) {
-                const auto part =
-                    numbers(attribute.values[i], attribute.lines[i], attribute.name, context);
-                index.insert(index.end(), part.begin(), part.end());
-            }
+            const bool first = attribute.name == "index_1";
+            read_index(attribute, context, first ? table.index_1 : table.index_2,
+                       first ? last_1 : last_2);
         }
 
         // Values
@@ -271,6 +289,32 @@ private:
 
         check_shape(table, group.line, context);
         return table;
+    }
+
+    // Appends the entries of index_1 or index_2 to index. Slews and loads are
+    // simulated as written, so each must be finite, positive and above the one
+    // before; last holds the entry before, as written.
+    void read_index(const Attribute& attribute, const std::string& context,
+                    std::vector<double>& index, std::string& last) const {
+        for (std::size_t i = 0; i < attribute.values.size(); ++i) {
+            const int line = attribute.lines[i];
+            for (const auto& figure : entries(attribute.values[i])) {
+                double value = 0.0;
+                if (!parse_any_number(figure, value))
+                    throw InputError(where(path_, line) + "malformed number '" + figure + "' in " +
+                                     attribute.name + " of " + context);
+                const std::string entry = where(path_, line) + attribute.name + " value " +
+                                          std::to_string(index.size() + 1) + " of " + context +
+                                          " is " + figure;
+                if (!std::isfinite(value)) throw InputError(entry + ", not finite");
+                if (value <= 0.0) throw InputError(entry + ", not positive");
+                if (!index.empty() && value <= index.back())
+                    throw InputError(entry + ", not strictly increasing after value " +
+                                     std::to_string(index.size()) + ", " + last);
+                index.push_back(value);
+                last = figure;
+            }
+        }
     }
 
     void check_shape(const Table& table, int line, const std::string& context) const {

@@ -4,12 +4,14 @@
 #include "netlist/commands.h"
 
 #include <iostream>
+#include <map>
 
 #include "ageing/scenario.h"
 #include "kit/kit_paths.h"
 #include "kit/liberty_reader.h"
 #include "kit/spice_reader.h"
 #include "netlist/corner_netlist.h"
+#include "stress/switch_level.h"
 
 namespace keld {
 
@@ -19,8 +21,13 @@ Command add_netlists_command(CLI::App& app) {
         const CheckedSelection run = read_checked_selection(selection);
         KitPaths kit = kit_paths();
         KitLibrary library = read_liberty(kit.liberty_tt, run.chosen.cells);
+        std::map<std::string, Subckt> subckts;
         for (const auto& cell : run.chosen.cells) {
-            const Subckt subckt = read_subckt(kit.spice, cell);
+            subckts[cell] = read_subckt(kit.spice, cell);
+            check_agreement(subckts.at(cell), library.cells.at(cell));
+        }
+        for (const auto& cell : run.chosen.cells) {
+            const Subckt& subckt = subckts.at(cell);
             for (const auto& corner : run.chosen.corners)
                 std::cout << "wrote "
                           << write_corner_netlist(run.config, run.config.corner(corner), subckt,

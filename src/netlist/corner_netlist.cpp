@@ -9,6 +9,7 @@
 #include "ageing/scenario.h"
 #include "netlist/netlist_writer.h"
 #include "stress/alpha.h"
+#include "stress/switch_level.h"
 
 namespace keld {
 
@@ -49,11 +50,12 @@ std::string write_corner_netlist(const LibraryConfig& config, const Corner& corn
                                        netlist.name + " for corner " + corner.name + ", written by keld."};
     for (const auto& line : scenario_lines(config, corner, params)) header.push_back(line);
     if (!corner.aged()) {
+        check_agreement(netlist, kit_cell);
         write_fresh_netlist(path, netlist, header);
         return path;
     }
 
-    // Stress, shift, then the netlist
+    // Stress with the function check of every state, shift, then the netlist
     const Scenario& scenario = *corner.scenario;
     std::map<std::string, double> alpha = scenario_alpha(scenario, netlist, kit_cell);
     write_alpha_csv(build.stress_table(scenario.name, netlist.name), netlist, alpha);

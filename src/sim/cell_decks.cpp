@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cmath>
 #include <filesystem>
+#include <functional>
 #include <map>
 #include <sstream>
 
@@ -15,6 +16,7 @@
 #include "base/text.h"
 #include "sim/deck_builder.h"
 #include "sim/measure.h"
+#include "stress/logic_function.h"
 
 namespace fs = std::filesystem;
 
@@ -86,16 +88,43 @@ std::map<std::string, std::string> common_values(const DeckSettings& settings, c
     };
 }
 
+using ValueCheck = std::function<void(const DeckSettings& settings, const std::vector<std::string>& lines)>;
+
+// The value check keeps the settings without the template texts
 DeckJob job_of(const DeckSettings& settings, const DeckCell& cell, const std::string& name, std::string text,
-               std::size_t planned_lines) {
+               std::vector<std::string> point_labels, ValueCheck check) {
     DeckJob job;
     job.name = name;
     job.text = std::move(text);
     job.included_files = {cell.netlist};
     if (!settings.kit_version_file.empty()) job.included_files.push_back(settings.kit_version_file);
-    job.planned_lines = planned_lines;
+    job.planned_lines   = 2 * point_labels.size();
+    job.point_labels    = std::move(point_labels);
+    job.lines_per_point = 2;
+
+    DeckSettings light = settings;
+    light.arc_template.clear();
+    light.cap_template.clear();
+    job.check_values = [light, check = std::move(check)](const std::vector<std::string>& lines) { check(light, lines); };
     return job;
 }
+
+[[noreturn]] void point_fault(const std::string& name, std::size_t index, const std::string& label,
+                              const std::string& cause) {
+    throw RunError("deck " + name + ", point " + std::to_string(index) + " (" + label + "): " + cause);
+}
+
+// A transient's planned time points must be a positive count within the limit
+void check_time_points(double planned, const std::string& name, std::size_t index, const std::string& label,
+                       const std::string& what) {
+    if (planned > 0 && planned <= max_time_points) return;
+    const std::string count = std::isfinite(planned) ? spice_number(planned) : std::string("unbounded");
+    point_fault(name, index, label,
+                what + " plans " + count + " time points (window over step), outside 1 to the limit of " +
+                    spice_number(max_time_points));
+}
+
+std::string side_text_of(const PinState& state) { return state.empty() ? "" : "side " + format_state(state) + ", "; }
 
 // ---------------------------------------------------------------------------
 // Arc measurements
@@ -134,6 +163,9 @@ DeckSettings deck_settings(double vdd, int step_divisor, const LibHeader& header
     if (header.slew_upper_threshold_pct_rise != header.slew_upper_threshold_pct_fall ||
         header.slew_lower_threshold_pct_rise != header.slew_lower_threshold_pct_fall)
         throw InputError(kit.liberty_tt + ": rise and fall slew thresholds differ");
+    if (!(header.default_max_transition > 0))
+        throw InputError(kit.liberty_tt + ": default_max_transition is missing or not positive; the arc decks set "
+                                          "their first window from it");
     DeckSettings settings;
     settings.vdd          = vdd;
     settings.step_divisor = step_divisor;
@@ -187,38 +219,101 @@ DeckJob arc_deck_job(const DeckSettings& settings, const ArcDeck& deck, const st
         {"RAIL_AFTER_FALL", spice_number(negative ? settings.vdd : 0.0)},
         {"SETTLE_LIMIT", spice_number(settle_share * settings.vdd)},
         {"MAX_RUNS", std::to_string(max_runs_per_point)},
+        {"MAX_TIME_POINTS", spice_number(max_time_points)},
     });
+
+    std::vector<std::string> labels;
+    for (std::size_t k = 0; k < deck.points.size(); ++k) {
+        const DeckPoint& point = deck.points[k];
+        labels.push_back(point_label(deck, point));
+        if (!point.pilot) continue;
+        check_time_points(pilot_time_points(settings, deck, point), name, k, labels.back(), "its first transient");
+    }
     return job_of(settings, deck.cell, name, fill_template(settings.arc_template, values, "decks/comb_arc.sp"),
-                  2 * deck.points.size());
+                  std::move(labels), [deck, name](const DeckSettings& light, const std::vector<std::string>& lines) {
+                      read_arc_lines(light, deck, lines, name);
+                  });
+}
+
+double pilot_time_points(const DeckSettings& settings, const ArcDeck& deck, const DeckPoint& point) {
+    const Pin* output = deck.cell.kit_cell->find_pin(deck.output);
+    double max_load_pf = output && output->max_capacitance > 0 ? output->max_capacitance : deck.largest_load_pf;
+    double trans_per_load = settings.header->default_max_transition * 1e-9 / (max_load_pf * 1e-12);
+    double ramp        = point.slew_ns * 1e-9 / settings.slew_span;
+    double trans_guess = 5e-12 + trans_per_load * point.load_pf * 1e-12;
+    double gap         = 2e-10 + 2 * ramp + 6 * trans_guess;
+    double step        = ramp / settings.step_divisor;
+    return (1e-10 + 2 * gap) / step;
+}
+
+std::string point_label(const ArcDeck& deck, const DeckPoint& point) {
+    const PinState empty;
+    const PinState& side = point.state >= 0 && static_cast<std::size_t>(point.state) < deck.side_states.size()
+                               ? deck.side_states[static_cast<std::size_t>(point.state)]
+                               : empty;
+    return side_text_of(side) + "slew " + spice_number(point.slew_ns) + " ns, load " + spice_number(point.load_pf) +
+           " pF";
 }
 
 std::vector<ArcMeasure> read_arc_deck(const DeckSettings& settings, const ArcDeck& deck, const DeckResult& result) {
-    double vdd = settings.vdd;
-    std::vector<MeasureLine> lines = parse_measure_lines(result.lines, result.name);
+    return read_arc_lines(settings, deck, result.lines, result.name);
+}
+
+std::vector<ArcMeasure> read_arc_lines(const DeckSettings& settings, const ArcDeck& deck,
+                                       const std::vector<std::string>& lines, const std::string& name) {
+    const double vdd = settings.vdd;
+    const LibHeader& header = *settings.header;
+    if (lines.size() != 2 * deck.points.size())
+        throw RunError("deck " + name + ": " + std::to_string(lines.size()) + " KELD lines, " +
+                       std::to_string(2 * deck.points.size()) + " planned");
+    std::vector<MeasureLine> parsed = parse_measure_lines(lines, name);
     std::vector<ArcMeasure> measures;
-    for (std::size_t i = 0; i < lines.size(); ++i) {
-        const MeasureLine& line = lines[i];
-        std::size_t index = static_cast<std::size_t>(line.number("point"));
-        if (index != i / 2 || index >= deck.points.size())
-            throw RunError(result.name + ": line " + std::to_string(i + 1) + " is out of order");
-        const DeckPoint& point = deck.points[index];
-        double slew_ns = line.number("slew_s") * 1e9;
-        double load_pf = line.number("load_f") * 1e12;
-        if (static_cast<int>(line.number("state")) != point.state ||
-            std::fabs(slew_ns - point.slew_ns) > 1e-5 * point.slew_ns ||
+    for (std::size_t i = 0; i < parsed.size(); ++i) {
+        const MeasureLine& line = parsed[i];
+        const std::size_t index = i / 2;
+        const DeckPoint& point  = deck.points[index];
+        const std::string label = point_label(deck, point);
+
+        // The planned point, in order
+        double number   = line.number("point");
+        double slew_ns  = line.number("slew_s") * 1e9;
+        double load_pf  = line.number("load_f") * 1e12;
+        if (number != static_cast<double>(index))
+            point_fault(name, index, label, "KELD line " + std::to_string(i + 1) + " is for point " +
+                                                line.word("point"));
+        if (line.number("state") != point.state || std::fabs(slew_ns - point.slew_ns) > 1e-5 * point.slew_ns ||
             std::fabs(load_pf - point.load_pf) > 1e-5 * point.load_pf)
-            throw RunError(result.name + ": line " + std::to_string(i + 1) + " is not the planned point");
-        std::string edge = line.fields.at("edge");
-        double settle = line.number("settle_v");
-        double rail = edge == "rise" ? vdd : 0.0;
+            point_fault(name, index, label, "KELD line " + std::to_string(i + 1) + " (state " + line.word("state") +
+                                                ", slew " + spice_number(slew_ns) + " ns, load " +
+                                                spice_number(load_pf) + " pF) is not the planned point");
+        const std::string edge = line.word("edge");
+        const std::string expected = (i % 2 == 0) == (deck.timing_sense == "positive_unate") ? "rise" : "fall";
+        if (edge != expected)
+            point_fault(name, index, label, "KELD line " + std::to_string(i + 1) + " holds output edge " + edge +
+                                                ", not " + expected);
+
+        // Settled before the edge
+        const bool rise    = edge == "rise";
+        const double settle = line.number("settle_v");
+        const double rail   = rise ? vdd : 0.0;
         if (std::fabs(settle - rail) > settle_share * vdd)
-            throw RunError(result.name + ": point " + std::to_string(index) + " output " + edge + " settled at " +
-                           spice_number(settle) + " V, not within " + percent_text(settle_share) +
-                           " of VDD of its rail");
+            point_fault(name, index, label, "output " + edge + " settled at " + spice_number(settle) +
+                                                " V, not within " + percent_text(settle_share) +
+                                                " of VDD of its rail (" + spice_number(rail) + " V)");
+
+        // Positive transition, crossing after the input began to move
         EdgeResult value{line.number("delay_s") * 1e9, line.number("transition_s") * 1e9};
         if (!(value.transition_ns > 0))
-            throw RunError(result.name + ": point " + std::to_string(index) + " has a non-positive transition");
-        measures.push_back({index, edge == "rise", value});
+            point_fault(name, index, label, "output " + edge + " transition " + spice_number(value.transition_ns) +
+                                                " ns is not positive");
+        const bool input_rise = i % 2 == 0;
+        const double trip = (input_rise ? header.input_threshold_pct_rise : header.input_threshold_pct_fall) / 100;
+        const double earliest_ns = -trip * point.slew_ns / settings.slew_span;
+        if (!(value.delay_ns > earliest_ns))
+            point_fault(name, index, label, "output " + edge + " delay " + spice_number(value.delay_ns) +
+                                                " ns crosses before the input began to move (" +
+                                                spice_number(earliest_ns) + " ns)");
+        measures.push_back({index, rise, value});
     }
     return measures;
 }
@@ -258,18 +353,41 @@ DeckJob cap_deck_job(const DeckSettings& settings, const CapDeck& deck, const st
         {"STOP", spice_number(1e-10 + 2 * gap)},
         {"MID", spice_number(1e-10 + gap)},
     });
+    std::vector<std::string> labels;
+    for (const auto& state : deck.states)
+        labels.push_back("pin " + deck.pin + ", " + side_text_of(state) + "slew " +
+                         spice_number(deck.slew_ns) + " ns, load " + spice_number(deck.load_pf) + " pF");
+    check_time_points((1e-10 + 2 * gap) / step, name, 0, labels.front(), "its transient");
     return job_of(settings, deck.cell, name, fill_template(settings.cap_template, values, "decks/pin_cap.sp"),
-                  2 * states.size());
+                  std::move(labels), [deck, name](const DeckSettings& light, const std::vector<std::string>& lines) {
+                      read_cap_lines(light, deck, lines, name);
+                  });
 }
 
 PinCapacitance read_cap_deck(const DeckSettings& settings, const CapDeck& deck, const DeckResult& result) {
-    std::vector<MeasureLine> lines = parse_measure_lines(result.lines, result.name);
+    return read_cap_lines(settings, deck, result.lines, result.name);
+}
+
+PinCapacitance read_cap_lines(const DeckSettings& settings, const CapDeck& deck,
+                              const std::vector<std::string>& lines, const std::string& name) {
+    if (lines.size() != 2 * deck.states.size())
+        throw RunError("deck " + name + ": " + std::to_string(lines.size()) + " KELD lines, " +
+                       std::to_string(2 * deck.states.size()) + " planned");
+    std::vector<MeasureLine> parsed = parse_measure_lines(lines, name);
     PinCapacitance largest;
-    for (const auto& line : lines) {
-        std::string edge = line.fields.at("edge");
+    for (std::size_t i = 0; i < parsed.size(); ++i) {
+        const MeasureLine& line = parsed[i];
+        const std::size_t index = i / 2;
+        const std::string label = "pin " + deck.pin + ", " + side_text_of(deck.states[index]);
+        const std::string edge  = line.word("edge");
+        const std::string expected = i % 2 == 0 ? "rise" : "fall";
+        if (line.number("state") != static_cast<double>(index) || line.word("pin") != deck.pin || edge != expected)
+            point_fault(name, index, label, "KELD line " + std::to_string(i + 1) + " (pin " + line.word("pin") +
+                                                ", state " + line.word("state") + ", edge " + edge +
+                                                ") is not the planned state and edge");
         double cap_pf = capacitance_from_charge(line.number("charge_c"), edge, settings.vdd);
         if (!(cap_pf > 0))
-            throw RunError(result.name + ": pin " + deck.pin + " " + edge + " capacitance is not positive");
+            point_fault(name, index, label, edge + " capacitance " + spice_number(cap_pf) + " pF is not positive");
         double& kept = edge == "rise" ? largest.rise_pf : largest.fall_pf;
         kept = std::max(kept, cap_pf);
     }

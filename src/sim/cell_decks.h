@@ -24,6 +24,11 @@ namespace keld {
 inline constexpr double settle_share       = 0.005;
 inline constexpr int    max_runs_per_point = 5;
 
+// Time points (window over step) that one transient may plan. The arc deck
+// checks every transient before it starts; the planner checks those known
+// before a deck runs (each pilot's first run, every capacitance run).
+inline constexpr double max_time_points = 1000000;
+
 // ---------------------------------------------------------------------------
 // Settings of a run
 // ---------------------------------------------------------------------------
@@ -86,8 +91,14 @@ struct CapDeck {
     double load_pf = 0.0;
 };
 
+// Each job carries its value checks and point labels. Throws RunError naming
+// the deck, point and count when a transient known at planning (a pilot's
+// first run, a capacitance run) plans more than max_time_points.
 DeckJob arc_deck_job(const DeckSettings& settings, const ArcDeck& deck, const std::string& name);
 DeckJob cap_deck_job(const DeckSettings& settings, const CapDeck& deck, const std::string& name);
+
+// Time points of a pilot's first transient, as the arc deck plans it
+double pilot_time_points(const DeckSettings& settings, const ArcDeck& deck, const DeckPoint& point);
 
 // ---------------------------------------------------------------------------
 // Results
@@ -105,14 +116,21 @@ struct ArcMeasure {
     EdgeResult value;
 };
 
-// Every line must be the planned point in order, settled within the limit
-// and with a positive transition. Throws RunError naming the deck, line or
-// point.
+// Every line must be the planned point in order, settled within the limit,
+// with a positive transition and with the output crossing after the input
+// began to move. Throws RunError naming the deck, point and value.
 std::vector<ArcMeasure> read_arc_deck(const DeckSettings& settings, const ArcDeck& deck, const DeckResult& result);
+std::vector<ArcMeasure> read_arc_lines(const DeckSettings& settings, const ArcDeck& deck,
+                                       const std::vector<std::string>& lines, const std::string& name);
 
 // Largest rise and fall capacitance over the deck's side states. Throws
-// RunError naming the deck and pin for a value that is not positive.
+// RunError naming the deck, pin and state for a value that is not positive.
 PinCapacitance read_cap_deck(const DeckSettings& settings, const CapDeck& deck, const DeckResult& result);
+PinCapacitance read_cap_lines(const DeckSettings& settings, const CapDeck& deck,
+                              const std::vector<std::string>& lines, const std::string& name);
+
+// "side B=1, slew 0.01 ns, load 0.0005 pF"
+std::string point_label(const ArcDeck& deck, const DeckPoint& point);
 
 // Pin capacitance in pF from the charge (C) that the input source's current
 // integrates to over one edge, divided by the swing (V)

@@ -176,6 +176,14 @@ std::vector<std::string> keld_lines_of(const std::string& log) {
     return lines;
 }
 
+std::size_t keld_lines_before(const std::string& log, std::size_t line_number) {
+    std::size_t count = 0;
+    for_each_log_line(log, [&](std::size_t number, const std::string& text) {
+        if (number < line_number && is_keld_line(text)) ++count;
+    });
+    return count;
+}
+
 std::vector<LogLine> error_lines_of(const std::string& log) {
     std::vector<LogLine> errors;
     for_each_log_line(log, [&](std::size_t number, const std::string& text) {

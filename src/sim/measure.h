@@ -59,6 +59,9 @@ bool is_error_line(const std::string& line);
 // Lines starting with "KELD", in order, trailing blanks removed.
 std::vector<std::string> keld_lines_of(const std::string& log);
 
+// KELD lines printed before the given 1-based log line.
+std::size_t keld_lines_before(const std::string& log, std::size_t line_number);
+
 // Every error line of the log, in order.
 std::vector<LogLine> error_lines_of(const std::string& log);
 

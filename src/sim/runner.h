@@ -4,6 +4,7 @@
 #pragma once
 
 #include <cstddef>
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -24,6 +25,15 @@ struct DeckJob {
     std::string text;                          // full deck text
     std::vector<std::string> included_files;   // files the deck includes, except the kit's model library
     std::size_t planned_lines = 0;             // KELD lines the deck must print
+
+    // Checks of the values, applied alike to a fresh run before it is stored
+    // and to a cache entry before it is used. Throws RunError naming the
+    // point and the value.
+    std::function<void(const std::vector<std::string>& lines)> check_values;
+
+    // One label per planned point, so that a failure names the point under way
+    std::vector<std::string> point_labels;
+    std::size_t lines_per_point = 2;
 };
 
 struct DeckResult {
@@ -40,6 +50,10 @@ struct RunnerOptions {
     std::string model_lib;                     // kit model library, part of the key as a path only
     unsigned jobs = 0;                         // 0: one worker per core
     bool progress = true;                      // progress line on stderr
+    std::string label;                         // names the pass in the progress line, e.g. "pass 0"
+
+    // Receives the notice of a cache entry set aside; empty: stderr
+    std::function<void(const std::string&)> notice;
 };
 
 // ---------------------------------------------------------------------------
@@ -47,11 +61,19 @@ struct RunnerOptions {
 // ---------------------------------------------------------------------------
 
 // Results in job order. On the first failure no further deck is started, the
-// decks already running are finished, and RunError is thrown. Nothing from a
-// failed deck is returned or cached. Also throws RunError for a deck that plans
-// no KELD line, an included file that cannot be read, or an ngspice that cannot
-// be started, and for a cached entry that fails the line checks.
+// ngspice runs of the other workers are killed, and RunError is thrown naming
+// the deck and, where known, the point. Nothing from a failed deck is returned
+// or cached. Also throws RunError for a deck that plans no KELD line, an
+// included file that cannot be read, or an ngspice that cannot be started.
+//
+// A cache entry is used only when it is whole, its deck text equals the job's,
+// digest.txt matches lines.txt, its log passes the log checks with the same
+// KELD lines and the job's value checks pass. Any other entry is moved to
+// CACHE/aside/KEY.N, named in a notice, and the deck runs again.
 std::vector<DeckResult> run_decks(const std::vector<DeckJob>& jobs, const RunnerOptions& options);
+
+// "sha256 HEX" of the KELD lines as stored in lines.txt
+std::string lines_digest(const std::string& lines_text);
 
 // The line of `ngspice -v` (or `--version`) holding "ngspice-", trimmed.
 // Throws RunError when the program cannot be found or run or prints no such line.

@@ -13,15 +13,29 @@ case "$1" in
         exit 0 ;;
 esac
 
-# Batch run
-if [ "$1" != "-b" ] || [ ! -f "$2" ]; then
-    echo "Error: expected -b and a deck file"
+# Batch run: -b [-o LOG] DECK
+if [ "$1" != "-b" ]; then
+    echo "Error: expected -b"
     exit 1
+fi
+shift
+log=
+if [ "$1" = "-o" ]; then
+    log=$2
+    shift 2
+fi
+deck=$1
+if [ ! -f "$deck" ]; then
+    echo "Error: no deck file '$deck'"
+    exit 1
+fi
+if [ -n "$log" ]; then
+    exec > "$log"
 fi
 
 # Call counter
 if [ -n "$KELD_FAKE_NGSPICE_CALLS" ]; then
-    echo "$2" >> "$KELD_FAKE_NGSPICE_CALLS"
+    echo "$deck" >> "$KELD_FAKE_NGSPICE_CALLS"
 fi
 
 # One OpenMP thread
@@ -38,8 +52,11 @@ while IFS= read -r line; do
         "* fake-echo: "*)   printf '%s\n' "${line#\* fake-echo: }" ;;
         "* fake-exit: "*)   status=${line#\* fake-exit: } ;;
         "* fake-signal: "*) signal=${line#\* fake-signal: } ;;
+        "* fake-stderr: "*) printf '%s\n' "${line#\* fake-stderr: }" >&2 ;;
+        "* fake-sleep: "*)  sleep "${line#\* fake-sleep: }" ;;
+        "* fake-touch: "*)  : > "${line#\* fake-touch: }" ;;
     esac
-done < "$2"
+done < "$deck"
 
 if [ -n "$signal" ]; then
     kill -s "$signal" $$

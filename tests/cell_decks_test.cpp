@@ -1,0 +1,292 @@
+// ---------------------------------------------------------------------------
+// cell_decks_test.cpp  Value checks and time-point limits of cell decks
+// ---------------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include "base/errors.h"
+#include "base/files.h"
+#include "kit/kit_paths.h"
+#include "kit/liberty_reader.h"
+#include "kit/spice_reader.h"
+#include "netlist/netlist_writer.h"
+#include "sim/cell_decks.h"
+#include "sim/runner.h"
+#include "test_support.h"
+
+namespace {
+
+using namespace keld;
+
+// ---------------------------------------------------------------------------
+// An inverter arc with two points, as the planner gives it
+// ---------------------------------------------------------------------------
+
+LibHeader thresholds() {
+    LibHeader header;
+    header.input_threshold_pct_rise      = 50;
+    header.input_threshold_pct_fall      = 50;
+    header.output_threshold_pct_rise     = 50;
+    header.output_threshold_pct_fall     = 50;
+    header.slew_lower_threshold_pct_rise = 20;
+    header.slew_upper_threshold_pct_rise = 80;
+    header.slew_lower_threshold_pct_fall = 20;
+    header.slew_upper_threshold_pct_fall = 80;
+    header.default_max_transition        = 1.5;
+    return header;
+}
+
+const LibHeader header = thresholds();
+
+LibCell inverter() {
+    LibCell cell;
+    cell.name = "sky130_fd_sc_hd__clkinv_8";
+    Pin input;
+    input.name      = "A";
+    input.direction = "input";
+    Pin output;
+    output.name            = "Y";
+    output.direction       = "output";
+    output.max_capacitance = 1.38154;
+    cell.pins = {input, output};
+    return cell;
+}
+
+const LibCell kit_cell = inverter();
+
+Subckt ports() {
+    Subckt subckt;
+    subckt.name  = "sky130_fd_sc_hd__clkinv_8";
+    subckt.ports = {"A", "VGND", "VNB", "VPB", "VPWR", "Y"};
+    return subckt;
+}
+
+const Subckt subckt = ports();
+
+DeckSettings settings() {
+    DeckSettings result;
+    result.vdd          = 1.8;
+    result.step_divisor = 20;
+    result.header       = &header;
+    result.slew_span    = 0.6;
+    result.run_dir      = testing::TempDir() + "keld_cell_decks/run";
+    result.arc_template = read_file_bytes(std::string(KELD_SOURCE_DIR) + "/decks/comb_arc.sp");
+    result.cap_template = read_file_bytes(std::string(KELD_SOURCE_DIR) + "/decks/pin_cap.sp");
+    return result;
+}
+
+ArcDeck inverter_deck(double pilot_load_pf = 0.0005) {
+    ArcDeck deck;
+    deck.cell            = {"sky130_fd_sc_hd__clkinv_8", 25.0, "/tmp/clkinv_8.sp", &subckt, &kit_cell};
+    deck.related_pin     = "A";
+    deck.output          = "Y";
+    deck.timing_sense    = "negative_unate";
+    deck.side_states     = {PinState{}};
+    deck.largest_load_pf = 1.38154;
+    deck.points          = {{0, 0.01, pilot_load_pf, true}, {0, 0.1, pilot_load_pf, false}};
+    return deck;
+}
+
+// Two lines a point: the input rise gives an output fall, then the reverse
+std::vector<std::string> good_lines() {
+    return {
+        "KELD arc=A-Y point=0 state=0 slew_s=1e-11 load_f=5e-16 edge=fall delay_s=1.10729e-11 "
+        "transition_s=1.5e-11 settle_v=0 step_s=8e-13",
+        "KELD arc=A-Y point=0 state=0 slew_s=1e-11 load_f=5e-16 edge=rise delay_s=1.3e-11 "
+        "transition_s=1.8e-11 settle_v=1.8 step_s=8e-13",
+        "KELD arc=A-Y point=1 state=0 slew_s=1e-10 load_f=5e-16 edge=fall delay_s=2.1e-11 "
+        "transition_s=2.5e-11 settle_v=0 step_s=8e-13",
+        "KELD arc=A-Y point=1 state=0 slew_s=1e-10 load_f=5e-16 edge=rise delay_s=2.3e-11 "
+        "transition_s=2.8e-11 settle_v=1.8 step_s=8e-13",
+    };
+}
+
+std::vector<std::string> with(std::size_t line, const std::string& key, const std::string& value) {
+    auto lines = good_lines();
+    auto& text = lines[line];
+    const std::size_t start = text.find(" " + key + "=") + key.size() + 2;
+    const std::size_t end   = text.find(' ', start);
+    text.replace(start, end == std::string::npos ? std::string::npos : end - start, value);
+    return lines;
+}
+
+std::string arc_error(const std::vector<std::string>& lines) {
+    return run_error_of([&] { read_arc_lines(settings(), inverter_deck(), lines, "tt/inv/deck0"); });
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// Arc values
+// ---------------------------------------------------------------------------
+
+TEST(CellDecksArc, GoodLinesAreRead) {
+    const auto measures = read_arc_lines(settings(), inverter_deck(), good_lines(), "tt/inv/deck0");
+    ASSERT_EQ(measures.size(), 4u);
+    EXPECT_FALSE(measures[0].rise);
+    EXPECT_NEAR(measures[0].value.delay_ns, 0.0110729, 1e-12);
+    EXPECT_TRUE(measures[3].rise);
+    EXPECT_EQ(measures[3].point, 1u);
+}
+
+TEST(CellDecksArc, SettleJustPastLimitFails) {
+    // 0.5% of 1.8 V is 9 mV, on either side of either rail
+    EXPECT_NO_THROW(read_arc_lines(settings(), inverter_deck(), with(0, "settle_v", "0.0089"), "d"));
+    EXPECT_NO_THROW(read_arc_lines(settings(), inverter_deck(), with(1, "settle_v", "1.7911"), "d"));
+    const auto message = arc_error(with(0, "settle_v", "0.0091"));
+    EXPECT_NE(message.find("deck tt/inv/deck0, point 0 (slew 0.01 ns, load 0.0005 pF): output fall settled at "
+                           "0.0091 V, not within 0.5% of VDD of its rail (0 V)"),
+              std::string::npos)
+        << message;
+    EXPECT_NE(arc_error(with(3, "settle_v", "1.7909")).find("point 1 (slew 0.1 ns"), std::string::npos);
+    EXPECT_NE(arc_error(with(2, "settle_v", "-0.0091")).find("settled at -0.0091 V"), std::string::npos);
+}
+
+TEST(CellDecksArc, DelayBeforeInputMovesFails) {
+    // The input at 0.01 ns slew crosses 50% 0.5 * 0.01 / 0.6 = 0.0083333 ns after it starts
+    EXPECT_NO_THROW(read_arc_lines(settings(), inverter_deck(), with(0, "delay_s", "-8.33e-12"), "d"));
+    const auto message = arc_error(with(0, "delay_s", "-8.34e-12"));
+    EXPECT_NE(message.find("point 0 (slew 0.01 ns, load 0.0005 pF): output fall delay -0.00834 ns crosses "
+                           "before the input began to move (-0.008333333333 ns)"),
+              std::string::npos)
+        << message;
+
+    // The value of the changed cache entry
+    EXPECT_NE(arc_error(with(1, "delay_s", "-1.10729e-11")).find("delay -0.0110729 ns"), std::string::npos);
+
+    // Ten times the slew allows ten times the lead
+    EXPECT_NO_THROW(read_arc_lines(settings(), inverter_deck(), with(2, "delay_s", "-8.33e-11"), "d"));
+    EXPECT_NE(arc_error(with(2, "delay_s", "-8.34e-11")).find("point 1"), std::string::npos);
+}
+
+TEST(CellDecksArc, TransitionMustBePositive) {
+    EXPECT_NE(arc_error(with(1, "transition_s", "0")).find("output rise transition 0 ns is not positive"),
+              std::string::npos);
+    EXPECT_NO_THROW(read_arc_lines(settings(), inverter_deck(), with(1, "transition_s", "1e-15"), "d"));
+}
+
+TEST(CellDecksArc, LineNotThePlannedPointFails) {
+    EXPECT_NE(arc_error(with(2, "point", "0")).find("KELD line 3 is for point 0"), std::string::npos);
+    EXPECT_NE(arc_error(with(0, "load_f", "6e-16")).find("KELD line 1 (state 0, slew 0.01 ns, load 0.0006 pF) is "
+                                                         "not the planned point"),
+              std::string::npos);
+    EXPECT_NE(arc_error(with(0, "state", "1")).find("is not the planned point"), std::string::npos);
+    EXPECT_NE(arc_error(with(0, "edge", "rise")).find("holds output edge rise, not fall"), std::string::npos);
+}
+
+TEST(CellDecksArc, MissingOrGarbledLinesFail) {
+    auto lines = good_lines();
+    lines.pop_back();
+    EXPECT_NE(arc_error(lines).find("deck tt/inv/deck0: 3 KELD lines, 4 planned"), std::string::npos);
+    EXPECT_NE(arc_error(with(0, "delay_s", "fast")).find("'delay_s' holds 'fast'"), std::string::npos);
+    EXPECT_NE(arc_error(with(0, "settle_v", "nan")).find("'settle_v' holds 'nan'"), std::string::npos);
+}
+
+// ---------------------------------------------------------------------------
+// Time points
+// ---------------------------------------------------------------------------
+
+TEST(CellDecksTimePoints, PilotMatchesHandCalculation) {
+    // At the largest load the first window is 2 * (0.2 ns + 2 ramps + 6 * (5 ps + 1.5 ns)) + 0.1 ns
+    // and the step is the ramp over 20: (0.1 + 2 * (0.2 + 0.033333 + 9.03)) ns / 0.833333 ps = 22352
+    const ArcDeck deck = inverter_deck(1.38154);
+    EXPECT_NEAR(pilot_time_points(settings(), deck, deck.points[0]), 22352.0, 0.5);
+}
+
+TEST(CellDecksTimePoints, PilotPastLimitFailsBeforeRunning) {
+    const DeckSettings deck_settings = settings();
+    const ArcDeck under = inverter_deck(63.9);
+    const ArcDeck over  = inverter_deck(64.0);
+    ASSERT_LT(pilot_time_points(deck_settings, under, under.points[0]), max_time_points);
+    ASSERT_GT(pilot_time_points(deck_settings, over, over.points[0]), max_time_points);
+
+    EXPECT_NO_THROW(arc_deck_job(deck_settings, under, "tt/inv/under"));
+    const auto message = run_error_of([&] { arc_deck_job(deck_settings, over, "tt/inv/over"); });
+    EXPECT_NE(message.find("deck tt/inv/over, point 0 (slew 0.01 ns, load 64 pF): its first transient plans "),
+              std::string::npos)
+        << message;
+    EXPECT_NE(message.find("outside 1 to the limit of 1000000"), std::string::npos) << message;
+}
+
+TEST(CellDecksTimePoints, ZeroOrNegativeSlewFails) {
+    ArcDeck zero = inverter_deck();
+    zero.points[0].slew_ns = 0.0;
+    EXPECT_NE(run_error_of([&] { arc_deck_job(settings(), zero, "tt/inv/zero"); }).find("plans unbounded time points"),
+              std::string::npos);
+    ArcDeck negative = inverter_deck();
+    negative.points[0].slew_ns = -0.01;
+    EXPECT_NE(run_error_of([&] { arc_deck_job(settings(), negative, "tt/inv/negative"); }).find("slew -0.01 ns"),
+              std::string::npos);
+}
+
+TEST(CellDecksTimePoints, CapacitanceDeckPastLimitFails) {
+    CapDeck deck;
+    deck.cell    = inverter_deck().cell;
+    deck.pin     = "A";
+    deck.states  = {PinState{}};
+    deck.load_pf = 0.0005;
+    deck.slew_ns = 0.1;
+    EXPECT_NO_THROW(cap_deck_job(settings(), deck, "tt/inv/cap_A"));
+    deck.slew_ns = 0.0;
+    const auto message = run_error_of([&] { cap_deck_job(settings(), deck, "tt/inv/cap_A"); });
+    EXPECT_NE(message.find("deck tt/inv/cap_A, point 0 (pin A, slew 0 ns, load 0.0005 pF): its transient plans"),
+              std::string::npos)
+        << message;
+}
+
+TEST(CellDecksJob, JobCarriesChecksAndLabels) {
+    const DeckJob job = arc_deck_job(settings(), inverter_deck(), "tt/inv/deck0");
+    ASSERT_EQ(job.point_labels.size(), 2u);
+    EXPECT_EQ(job.point_labels[1], "slew 0.1 ns, load 0.0005 pF");
+    EXPECT_EQ(job.planned_lines, 4u);
+    ASSERT_TRUE(job.check_values);
+    EXPECT_NO_THROW(job.check_values(good_lines()));
+    EXPECT_THROW(job.check_values(with(0, "settle_v", "0.0091")), RunError);
+}
+
+// ---------------------------------------------------------------------------
+// The arc deck's own guard, in ngspice with the kit's models
+// ---------------------------------------------------------------------------
+
+// A point after the pilot with a far smaller slew plans a step that far
+// smaller; the planner checks only pilots, so the deck must stop it itself
+TEST(CellDecksRealNgspice, DeckStopsTransientOverLimit) {
+    namespace fs = std::filesystem;
+    const KitPaths kit = kit_paths();
+    const std::string cell = "sky130_fd_sc_hd__clkinv_8";
+    const KitLibrary library = read_liberty(kit.liberty_tt, {cell});
+    const Subckt netlist = read_subckt(kit.spice, cell);
+    const BuildPaths build{testing::TempDir() + "keld_cell_decks_guard"};
+    fs::remove_all(build.root);
+    const std::string netlist_path = build.netlist("tt_025C_1v80", cell);
+    write_fresh_netlist(netlist_path, netlist, {"fresh netlist for the deck guard test"});
+
+    const DeckSettings guard_settings = deck_settings(1.8, 20, library.header, kit, KELD_SOURCE_DIR, build);
+    ArcDeck deck;
+    deck.cell            = {cell, 25.0, netlist_path, &netlist, &library.cells.at(cell)};
+    deck.related_pin     = "A";
+    deck.output          = "Y";
+    deck.timing_sense    = "negative_unate";
+    deck.side_states     = {PinState{}};
+    deck.largest_load_pf = 1.38154;
+    deck.points          = {{0, 0.01, 0.0005, true}, {0, 1e-7, 0.0005, false}};
+    const DeckJob job = arc_deck_job(guard_settings, deck, "tt_025C_1v80/clkinv_8/A-Y/guard");
+
+    RunnerOptions run;
+    run.cache_dir = build.cache();
+    run.run_dir   = build.run();
+    run.model_lib = kit.model_lib;
+    run.jobs      = 1;
+    run.progress  = false;
+    const std::string message = run_error_of([&] { run_decks({job}, run); });
+    EXPECT_EQ(message.rfind("deck tt_025C_1v80/clkinv_8/A-Y/guard, point 1 (slew 1e-07 ns, load 0.0005 pF): ", 0),
+              0u)
+        << message;
+    EXPECT_NE(message.find("Error: KELD point 1 run 1 plans"), std::string::npos) << message;
+    EXPECT_NE(message.find("over the limit of 1000000"), std::string::npos) << message;
+    EXPECT_FALSE(fs::exists(build.cache() + "/" + cache_key(job, kit.model_lib, ngspice_version_line("ngspice"))));
+}

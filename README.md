@@ -11,7 +11,7 @@ The two commands below set up a fresh Debian machine (as root) and run the main 
 | Install what is needed, build, characterise the default sample and write its Liberty | `make deps sample` |
 | Run the unit tests | `make test` |
 
-The sample is the CI sample of library.toml. Its Liberty files are written to build/liberty/keld__CORNER.lib and its netlists to build/netlists/CORNER/CELL.sp. Other targets are `make library` (every built cell at every corner), `make checks` (KELD's own checks on the sample) and `make step-study` (the step study, written to build/reports/step_study.md and copied on purpose to reports/step_study.md).
+The sample is the CI sample of library.toml. Its Liberty files are written to build/liberty/sample/keld__CORNER.lib (section 4) and its netlists to build/netlists/CORNER/CELL.sp. Other targets are `make library` (every built cell at every corner), `make checks` (KELD's own checks on the sample) `make step-study` (the step study, written to build/reports/step_study.md and copied on purpose to reports/step_study.md) and `make robustness` (bad inputs tried on the built keld with ngspice, written to build/reports/robustness.md and copied on purpose to reports/robustness.md).
 
 ## 2. Tools
 
@@ -29,3 +29,23 @@ The sign-off is run as `signoff run signoff/keld.toml` after `make sample`. Only
 ## 3. Layout
 
 The repository is laid out by stage, as described in doc/keld.rst. The assumed ageing parameters are in params/nbti_assumed.toml, and every report and aged Liberty names that file, its hash and the line "Kv, ξ1, ξ2, C and te are assumed, not taken from the paper".
+
+## 4. Adding a cell
+
+A cell is added by listing its full kit name (sky130_fd_sc_hd__nand2_2, for example) in library.cells of library.toml. The next `make library` characterises it at every corner. A new cell must meet the following conditions, and `keld characterise` stops with a message naming the cell when one is not met.
+
+1. The kit must hold the cell's transistor netlist and its cell in the tt Liberty, because the pins, functions, arcs and index grids are read from them.
+2. Every arc must be combinational and positive or negative unate, and its sense must follow the cell's function.
+3. The switch-level evaluation of the netlist must agree with the Liberty function in every input state. At the aged corners the α of every PMOS comes from this stress analysis, with every input at the scenario's data probability.
+
+`make checks` compares α with the cases in tests/cases/stress only for the cells that have a case file there. A cell that KELD cannot build yet is left out of library.cells and stands in signoff/pending with its reason.
+
+Only a run on the whole of library.cells writes the library's own files. A run given `--sample` or `--cells` writes its Liberty to a folder of its own, named by the options alone, so that a subset never replaces the library's files and a reader finds a set's files whatever library.cells lists. The folders are given in the table below.
+
+| Options of the run | Liberty files |
+|---|---|
+| neither `--sample` nor `--cells` (`make library`) | build/liberty/keld__CORNER.lib |
+| `--sample` (`make sample`) | build/liberty/sample/keld__CORNER.lib |
+| `--cells o21ai_1 nand2_2` | build/liberty/nand2_2+o21ai_1/keld__CORNER.lib, the short names sorted and joined by + |
+
+A set whose joined name would be longer than 100 characters is named "cells-" and the first 12 digits of its SHA-256. Such a run prints a line naming its folder and the library files that it leaves as they are, and its refinement report goes to build/reports/SET/refinement.txt. The unit tests of `make test` do not depend on which cells library.toml lists, because they check the committed file only for what every valid configuration holds.
