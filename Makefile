@@ -51,12 +51,13 @@ robustness: build
 	JOBS=$(JOBS) scripts/robustness.sh
 	cp build/reports/robustness.md reports/robustness.md
 
-# Build of a fault copy: keld and clkinv_8 at the two 125 C corners of the
+# Build of a fault copy: keld and the sample at the two 125 C corners of the
 # sense check, on the kit's grid, which holds the point that the check reads.
-# The Liberty goes to build/liberty/clkinv_8, the set of that one cell.
+# The files replace those of the copy's build/liberty/sample, which the sense
+# check reads on the clean copy too.
 fault-build: configure
 	cmake --build build/cmake -j $(JOBS) --target keld
-	$(KELD) characterise --cells clkinv_8 --corners tt_125C_1v80 tt_125C_1v80_10y_dp50 --passes 0 -j $(JOBS)
+	$(KELD) characterise --sample --corners tt_125C_1v80 tt_125C_1v80_10y_dp50 --passes 0 -j $(JOBS)
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

@@ -268,9 +268,11 @@ and 4.6.
      - Fixed. The set is named by the options alone: none without
        ``--cells`` and ``--sample``, "sample" for ``--sample``, the sorted
        short names for ``--cells``. The Makefile, the sense check's folder
-       and signoff/keld.toml name those folders.
-     - BaseSelection.* and .ci/run (``make checks`` and the sign-off read
-       build/liberty/sample, the fault command build/liberty/clkinv_8).
+       and signoff/keld.toml name those folders, and the fault builds
+       rewrite the sample's two 125 C files, which the fault command reads
+       on the clean copy as well.
+     - BaseSelection.* and .ci/run (``make checks``, the sign-off and the
+       fault command read build/liberty/sample).
    * - 4.2
      - A failure was placed at the point before
      - medium
