@@ -360,3 +360,34 @@ and 4.6.
      - Fixed. The kit reader requires both to be positive, and the deck
        settings require default_max_transition.
      - KitLiberty.LimitsUsedByDecksMustBePositive.
+
+6. Review of the changed plan
+=============================
+
+The finding below is finding 12 of the KELD design review, section 4,
+restated with the study that covers it. It came with the repair of the cost
+of a point, which changed the deck's window and step rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 7 25 24 22
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - 12
+     - The settling limit was five times the step study's bound
+     - low
+     - Simulated in the review: clkinv_8 at 0.01 ns and 0.0263 pF, a second
+       edge that starts 9 mV (0.5% of VDD) off its rail reads its delay 0.7
+       to 1% short.
+     - Fixed. The output must be within 0.1% of VDD (1.8 mV) of its rail
+       before each edge, in every deck and in the step study's reference,
+       or the point's window doubles, up to five runs a point.
+     - CellDecksArc.SettleJustPastLimitFails (1.79 and 1.81 mV) and
+       reports/step_study.md, whose every point, the reference's included,
+       met the limit.
+

@@ -144,36 +144,48 @@ instance's α and ΔVth. The sign-off simulates exactly these files.
 ========================
 
 A deck covers part of one arc of one cell at one corner. It loads the kit's
-combined model library once and loops over its points with ``alterparam``
-and ``reset``. Each point is one transient with a rising and then a falling
-straight ramp on the related pin, whose 20% to 80% time is the slew. Delay is
+combined model library once and loops over its points. Each point sets the
+input waveform (the PWL vector), the load capacitor and the side sources'
+DC values with ``alter``, reads each back and prints it, and runs no
+``reset``, so the circuit is built once a deck. No value is set with
+``alterparam``. A value that does not read back as planned fails the deck
+and names the point. Each point is one transient with a rising and then a
+falling straight ramp on the related pin, whose 20% to 80% time is the slew.
+Each ramp is written as 20 PWL segments, so that its breakpoints resolve it
+whatever the step. Delay is
 measured from 50% of the input to 50% of the output, and transition from 20%
 to 80% of the output.
 
 Points are grouped by side state and load and run in rising slew. Each group
-begins with a pilot at the kit's smallest slew, which runs again with a finer
-step when its own output edge is shorter than its ramp. Each point's shorter
-output edge sets the maximum step of the next point in the group (the shorter
-of that point's ramp and this edge, over the step divisor), and its longer
-edge and delay set the next point's window. The output edge lengthens with
-the input slew, so the estimate errs towards a finer step. Before
-each input edge the output must be within 0.5% of VDD of its rail. A point
-whose output is not doubles its window, up to five runs a point, and a run
-that still misses fails. The step divisor, 20, was fixed by the step study in
-reports/step_study.md.
+begins with a pilot at the kit's smallest slew, whose output edge is guessed
+from the load (5 ps and the default maximum transition in proportion to the
+load over the pin's max_capacitance) and which runs again with a finer step
+when its own output edge is shorter than the guess. Each point's shorter
+output edge over the step divisor sets the maximum step of the next point in
+the group. The gap from one input edge to the next is 0.05 ns, the ramp, two
+delays and four longer output edges of the point before. The output edge
+lengthens with the input slew, so the estimate errs towards a finer step.
+Before each input edge the output must be within 0.1% of VDD of its rail. A
+point whose output is not doubles its window, up to five runs a point, and a
+run that still misses fails. The step divisor, 20, was fixed by the step
+study in reports/step_study.md against a reference at divisor 160 with the
+step also held under the ramp and ``.option reltol=1e-4``.
 
 The runner keeps one worker per core (``-j N``), one run folder per worker
 and one thread per ngspice run, and a lock on build/run refuses a second keld
 run in the same build folder. ngspice writes its own log (``-o``), so that an
 error line stands after the result lines printed before it, and a failure is
-placed at the point under way. Results are cached under the SHA-256 of the
+placed at the point under way. The progress line names the pass and counts
+the decks done, the cache hits, the measurement lines and the processor time
+of the ngspice runs so far. Results are cached under the SHA-256 of the
 deck text, the bytes of its included files, the model library path, the
 ngspice version line and the run folder's start-up file.
 
 A run fails, and nothing is stored from it, when ngspice exits non-zero,
 prints an error, leaves a measurement failed, prints fewer or more result
 lines than planned, or gives a value that fails the value checks: each line
-must be the planned point, settled within 0.5% of VDD, with a positive
+must be the planned point with its waveform, load and side sources read
+back as planned, settled within 0.1% of VDD, with a positive
 transition and an output that crosses after the input began to move (a delay
 above minus the input threshold times the input ramp). The message names the
 deck, the point (side state, slew and load) and the value. On the first

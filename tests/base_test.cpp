@@ -27,7 +27,7 @@ namespace {
 
 // Fresh empty folder per test
 std::string scratch(const std::string& name) {
-    const std::string folder = testing::TempDir() + "keld_base/" + name;
+    const std::string folder = keld::scratch_folder("base/" + name);
     fs::remove_all(folder);
     fs::create_directories(folder);
     return folder;

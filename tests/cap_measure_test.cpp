@@ -10,6 +10,7 @@
 #include "sim/deck_builder.h"
 #include "sim/measure.h"
 #include "sim/runner.h"
+#include "test_support.h"
 
 namespace fs = std::filesystem;
 using namespace keld;
@@ -26,7 +27,7 @@ std::vector<MeasureLine> run_linear_cell(const std::string& folder) {
         {"DECK", "linear_cap"},          {"MODEL_LIB", models},
         {"NETLIST", netlist},            {"VDD", "1.8"},
         {"SLEW", "1e-10"},               {"GAP", "2e-9"},
-        {"TEMP", "25"},                  {"SIDE_PARAMS", ""},
+        {"TEMP", "25"},                  {"SIDE_READ", ""},
         {"SIDE_SOURCES", "* none"},      {"STATE_VECTORS", "* none"},
         {"SIDE_ALTER", "  * none"},      {"PIN", "A"},
         {"PORTS", "A VGND VGND VPWR VPWR Y"},
@@ -54,7 +55,7 @@ std::vector<MeasureLine> run_linear_cell(const std::string& folder) {
 // 20 fF to ground and 5 fF to the supply both take the full 1.8 V swing, so
 // each edge moves Q = 25 fF x 1.8 V = 45 fC, and Q over the swing is 25 fF.
 TEST(CapMeasure, LinearCellMatchesHandCalculation) {
-    std::vector<MeasureLine> lines = run_linear_cell(testing::TempDir() + "keld_cap_measure");
+    std::vector<MeasureLine> lines = run_linear_cell(keld::scratch_folder("cap_measure"));
     ASSERT_EQ(lines.size(), 2u);
     for (const auto& line : lines) {
         double cap_pf = capacitance_from_charge(line.number("charge_c"), line.word("edge"), 1.8);

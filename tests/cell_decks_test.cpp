@@ -73,7 +73,7 @@ DeckSettings settings() {
     result.step_divisor = 20;
     result.header       = &header;
     result.slew_span    = 0.6;
-    result.run_dir      = testing::TempDir() + "keld_cell_decks/run";
+    result.run_dir      = scratch_folder("cell_decks/run");
     result.arc_template = read_file_bytes(std::string(KELD_SOURCE_DIR) + "/decks/comb_arc.sp");
     result.cap_template = read_file_bytes(std::string(KELD_SOURCE_DIR) + "/decks/pin_cap.sp");
     return result;
@@ -91,17 +91,20 @@ ArcDeck inverter_deck(double pilot_load_pf = 0.0005) {
     return deck;
 }
 
-// Two lines a point: the input rise gives an output fall, then the reverse
+// Two lines a point: the input rise gives an output fall, then the reverse.
+// The read-back fields follow the planned ramp (slew over 0.6) and VDD.
 std::vector<std::string> good_lines() {
+    const std::string read_0 = " runs=2 time_points=1425 pwl_values=86 ramp_s=1.66667e-11 high_v=1.8";
+    const std::string read_1 = " runs=1 time_points=1819 pwl_values=86 ramp_s=1.66667e-10 high_v=1.8";
     return {
         "KELD arc=A-Y point=0 state=0 slew_s=1e-11 load_f=5e-16 edge=fall delay_s=1.10729e-11 "
-        "transition_s=1.5e-11 settle_v=0 step_s=8e-13",
+        "transition_s=1.5e-11 settle_v=0 step_s=8e-13" + read_0,
         "KELD arc=A-Y point=0 state=0 slew_s=1e-11 load_f=5e-16 edge=rise delay_s=1.3e-11 "
-        "transition_s=1.8e-11 settle_v=1.8 step_s=8e-13",
+        "transition_s=1.8e-11 settle_v=1.8 step_s=8e-13" + read_0,
         "KELD arc=A-Y point=1 state=0 slew_s=1e-10 load_f=5e-16 edge=fall delay_s=2.1e-11 "
-        "transition_s=2.5e-11 settle_v=0 step_s=8e-13",
+        "transition_s=2.5e-11 settle_v=0 step_s=8e-13" + read_1,
         "KELD arc=A-Y point=1 state=0 slew_s=1e-10 load_f=5e-16 edge=rise delay_s=2.3e-11 "
-        "transition_s=2.8e-11 settle_v=1.8 step_s=8e-13",
+        "transition_s=2.8e-11 settle_v=1.8 step_s=8e-13" + read_1,
     };
 }
 
@@ -134,16 +137,47 @@ TEST(CellDecksArc, GoodLinesAreRead) {
 }
 
 TEST(CellDecksArc, SettleJustPastLimitFails) {
-    // 0.5% of 1.8 V is 9 mV, on either side of either rail
-    EXPECT_NO_THROW(read_arc_lines(settings(), inverter_deck(), with(0, "settle_v", "0.0089"), "d"));
-    EXPECT_NO_THROW(read_arc_lines(settings(), inverter_deck(), with(1, "settle_v", "1.7911"), "d"));
-    const auto message = arc_error(with(0, "settle_v", "0.0091"));
+    // 0.1% of 1.8 V is 1.8 mV, on either side of either rail
+    EXPECT_NO_THROW(read_arc_lines(settings(), inverter_deck(), with(0, "settle_v", "0.00179"), "d"));
+    EXPECT_NO_THROW(read_arc_lines(settings(), inverter_deck(), with(1, "settle_v", "1.79821"), "d"));
+    const auto message = arc_error(with(0, "settle_v", "0.00181"));
     EXPECT_NE(message.find("deck tt/inv/deck0, point 0 (slew 0.01 ns, load 0.0005 pF): output fall settled at "
-                           "0.0091 V, not within 0.5% of VDD of its rail (0 V)"),
+                           "0.00181 V, not within 0.1% of VDD of its rail (0 V)"),
               std::string::npos)
         << message;
-    EXPECT_NE(arc_error(with(3, "settle_v", "1.7909")).find("point 1 (slew 0.1 ns"), std::string::npos);
-    EXPECT_NE(arc_error(with(2, "settle_v", "-0.0091")).find("settled at -0.0091 V"), std::string::npos);
+    EXPECT_NE(arc_error(with(3, "settle_v", "1.79819")).find("point 1 (slew 0.1 ns"), std::string::npos);
+    EXPECT_NE(arc_error(with(2, "settle_v", "-0.00181")).find("settled at -0.00181 V"), std::string::npos);
+}
+
+TEST(CellDecksArc, WaveformMustReadBackAsPlanned) {
+    // The ramp within 1e-5 of the slew over 0.6, every PWL value there, the high level at VDD
+    EXPECT_NO_THROW(read_arc_lines(settings(), inverter_deck(), with(0, "ramp_s", "1.66668e-11"), "d"));
+    EXPECT_NE(arc_error(with(0, "ramp_s", "1.6667e-11")).find("point 0 (slew 0.01 ns, load 0.0005 pF): the input "
+                                                             "ramp read back is 1.6667e-11 s, not 1.666666667e-11 s"),
+              std::string::npos);
+    EXPECT_NE(arc_error(with(2, "pwl_values", "10")).find("the input waveform read back holds 10 values, not 86"),
+              std::string::npos);
+    EXPECT_NE(arc_error(with(1, "high_v", "0")).find("the input waveform read back reaches 0 V, not 1.8 V"),
+              std::string::npos);
+    EXPECT_NE(arc_error(with(0, "load_f", "1e-15")).find("is not the planned point"), std::string::npos);
+}
+
+TEST(CellDecksArc, SideSourcesMustReadBack) {
+    ArcDeck deck = inverter_deck();
+    deck.side_states = {PinState{{"B", 1}}};
+    auto lines = good_lines();
+    for (auto& line : lines) line += " side_B=1.8";
+    EXPECT_NO_THROW(read_arc_lines(settings(), deck, lines, "d"));
+    lines[2].replace(lines[2].find("side_B=1.8"), 10, "side_B=0");
+    const auto message = run_error_of([&] { read_arc_lines(settings(), deck, lines, "tt/inv/side"); });
+    EXPECT_NE(message.find("point 1 (side B=1, slew 0.1 ns, load 0.0005 pF): side source B read back at 0 V, not "
+                           "1.8 V"),
+              std::string::npos)
+        << message;
+    lines[2].replace(lines[2].find("side_B=0"), 8, "side_B=1.8");
+    lines.back().erase(lines.back().find(" side_B="));
+    EXPECT_NE(run_error_of([&] { read_arc_lines(settings(), deck, lines, "d"); }).find("no key 'side_B'"),
+              std::string::npos);
 }
 
 TEST(CellDecksArc, DelayBeforeInputMovesFails) {
@@ -191,35 +225,49 @@ TEST(CellDecksArc, MissingOrGarbledLinesFail) {
 // ---------------------------------------------------------------------------
 
 TEST(CellDecksTimePoints, PilotMatchesHandCalculation) {
-    // At the largest load the first window is 2 * (0.2 ns + 2 ramps + 6 * (5 ps + 1.5 ns)) + 0.1 ns
-    // and the step is the ramp over 20: (0.1 + 2 * (0.2 + 0.033333 + 9.03)) ns / 0.833333 ps = 22352
+    // At the largest load the edge is guessed at 5 ps + 1.5 ns. The gap is 0.05 ns, one ramp (0.0166667 ns)
+    // and four edges, the window 0.1 ns and two gaps, the step the edge over 20:
+    // (0.1 + 2 * (0.05 + 0.0166667 + 6.02)) ns / 75.25 ps = 163.101
     const ArcDeck deck = inverter_deck(1.38154);
-    EXPECT_NEAR(pilot_time_points(settings(), deck, deck.points[0]), 22352.0, 0.5);
+    EXPECT_NEAR(pilot_time_points(settings(), deck, deck.points[0]), 163.101, 0.001);
+
+    // Held under the ramp as well, the step is 0.833333 ps
+    DeckSettings reference = settings();
+    reference.step_from_ramp = true;
+    EXPECT_NEAR(pilot_time_points(reference, deck, deck.points[0]), 14728.0, 0.5);
 }
 
 TEST(CellDecksTimePoints, PilotPastLimitFailsBeforeRunning) {
+    // A pilot slew of about 83.07 ns at the smallest load plans a million points
     const DeckSettings deck_settings = settings();
-    const ArcDeck under = inverter_deck(63.9);
-    const ArcDeck over  = inverter_deck(64.0);
+    ArcDeck under = inverter_deck();
+    ArcDeck over  = inverter_deck();
+    under.points  = {{0, 83.0, 0.0005, true}};
+    over.points   = {{0, 83.2, 0.0005, true}};
     ASSERT_LT(pilot_time_points(deck_settings, under, under.points[0]), max_time_points);
     ASSERT_GT(pilot_time_points(deck_settings, over, over.points[0]), max_time_points);
 
     EXPECT_NO_THROW(arc_deck_job(deck_settings, under, "tt/inv/under"));
     const auto message = run_error_of([&] { arc_deck_job(deck_settings, over, "tt/inv/over"); });
-    EXPECT_NE(message.find("deck tt/inv/over, point 0 (slew 0.01 ns, load 64 pF): its first transient plans "),
+    EXPECT_NE(message.find("deck tt/inv/over, point 0 (slew 83.2 ns, load 0.0005 pF): its first transient plans "),
               std::string::npos)
         << message;
     EXPECT_NE(message.find("outside 1 to the limit of 1000000"), std::string::npos) << message;
 }
 
-TEST(CellDecksTimePoints, ZeroOrNegativeSlewFails) {
+TEST(CellDecksTimePoints, ZeroOrNegativeSlewOrLoadFails) {
     ArcDeck zero = inverter_deck();
-    zero.points[0].slew_ns = 0.0;
-    EXPECT_NE(run_error_of([&] { arc_deck_job(settings(), zero, "tt/inv/zero"); }).find("plans unbounded time points"),
+    zero.points[1].slew_ns = 0.0;
+    EXPECT_NE(run_error_of([&] { arc_deck_job(settings(), zero, "tt/inv/zero"); })
+                  .find("deck tt/inv/zero, point 1 (slew 0 ns, load 0.0005 pF): the slew is not positive"),
               std::string::npos);
     ArcDeck negative = inverter_deck();
     negative.points[0].slew_ns = -0.01;
     EXPECT_NE(run_error_of([&] { arc_deck_job(settings(), negative, "tt/inv/negative"); }).find("slew -0.01 ns"),
+              std::string::npos);
+    ArcDeck no_load = inverter_deck(0.0);
+    EXPECT_NE(run_error_of([&] { arc_deck_job(settings(), no_load, "tt/inv/no_load"); })
+                  .find("the load is not positive"),
               std::string::npos);
 }
 
@@ -233,7 +281,37 @@ TEST(CellDecksTimePoints, CapacitanceDeckPastLimitFails) {
     EXPECT_NO_THROW(cap_deck_job(settings(), deck, "tt/inv/cap_A"));
     deck.slew_ns = 0.0;
     const auto message = run_error_of([&] { cap_deck_job(settings(), deck, "tt/inv/cap_A"); });
-    EXPECT_NE(message.find("deck tt/inv/cap_A, point 0 (pin A, slew 0 ns, load 0.0005 pF): its transient plans"),
+    EXPECT_NE(message.find("deck tt/inv/cap_A, point 0 (pin A, slew 0 ns, load 0.0005 pF): the slew is not positive"),
+              std::string::npos)
+        << message;
+
+    // A slow ramp at the step cap of 20 ps over 20: (0.1 + 2 * (1 + 2 * ramp)) ns over 1 ps, a million at 149.69 ns
+    deck.slew_ns = 149.6;
+    EXPECT_NO_THROW(cap_deck_job(settings(), deck, "tt/inv/cap_A"));
+    deck.slew_ns = 149.8;
+    EXPECT_NE(run_error_of([&] { cap_deck_job(settings(), deck, "tt/inv/cap_A"); }).find("its transient plans"),
+              std::string::npos);
+}
+
+TEST(CellDecksCapacitance, SideSourcesMustReadBack) {
+    CapDeck deck;
+    deck.cell    = inverter_deck().cell;
+    deck.pin     = "A";
+    deck.states  = {PinState{{"B", 0}}, PinState{{"B", 1}}};
+    deck.load_pf = 0.0005;
+    deck.slew_ns = 0.1;
+    std::vector<std::string> lines = {
+        "KELD pin=A state=0 edge=rise charge_c=-3.2e-14 side_B=0",
+        "KELD pin=A state=0 edge=fall charge_c=3.2e-14 side_B=0",
+        "KELD pin=A state=1 edge=rise charge_c=-3.3e-14 side_B=1.8",
+        "KELD pin=A state=1 edge=fall charge_c=3.3e-14 side_B=1.8",
+    };
+    const PinCapacitance read = read_cap_lines(settings(), deck, lines, "d");
+    EXPECT_NEAR(read.rise_pf, 3.3e-14 / 1.8 * 1e12, 1e-12);
+    lines[3] = "KELD pin=A state=1 edge=fall charge_c=3.3e-14 side_B=0";
+    const auto message = run_error_of([&] { read_cap_lines(settings(), deck, lines, "tt/inv/cap_A"); });
+    EXPECT_NE(message.find("deck tt/inv/cap_A, point 1 (pin A, side B=1, slew 0.1 ns, load 0.0005 pF): side source B read back at 0 V, not "
+                           "1.8 V"),
               std::string::npos)
         << message;
 }
@@ -252,15 +330,16 @@ TEST(CellDecksJob, JobCarriesChecksAndLabels) {
 // The arc deck's own guard, in ngspice with the kit's models
 // ---------------------------------------------------------------------------
 
-// A point after the pilot with a far smaller slew plans a step that far
-// smaller; the planner checks only pilots, so the deck must stop it itself
+// A point after the pilot with a far larger slew plans a window that far
+// longer at the pilot's step; the planner checks only pilots, so the deck
+// must stop it itself
 TEST(CellDecksRealNgspice, DeckStopsTransientOverLimit) {
     namespace fs = std::filesystem;
     const KitPaths kit = kit_paths();
     const std::string cell = "sky130_fd_sc_hd__clkinv_8";
     const KitLibrary library = read_liberty(kit.liberty_tt, {cell});
     const Subckt netlist = read_subckt(kit.spice, cell);
-    const BuildPaths build{testing::TempDir() + "keld_cell_decks_guard"};
+    const BuildPaths build{scratch_folder("cell_decks_guard")};
     fs::remove_all(build.root);
     const std::string netlist_path = build.netlist("tt_025C_1v80", cell);
     write_fresh_netlist(netlist_path, netlist, {"fresh netlist for the deck guard test"});
@@ -273,7 +352,7 @@ TEST(CellDecksRealNgspice, DeckStopsTransientOverLimit) {
     deck.timing_sense    = "negative_unate";
     deck.side_states     = {PinState{}};
     deck.largest_load_pf = 1.38154;
-    deck.points          = {{0, 0.01, 0.0005, true}, {0, 1e-7, 0.0005, false}};
+    deck.points          = {{0, 0.01, 0.0005, true}, {0, 100.0, 0.0005, false}};
     const DeckJob job = arc_deck_job(guard_settings, deck, "tt_025C_1v80/clkinv_8/A-Y/guard");
 
     RunnerOptions run;
@@ -283,7 +362,7 @@ TEST(CellDecksRealNgspice, DeckStopsTransientOverLimit) {
     run.jobs      = 1;
     run.progress  = false;
     const std::string message = run_error_of([&] { run_decks({job}, run); });
-    EXPECT_EQ(message.rfind("deck tt_025C_1v80/clkinv_8/A-Y/guard, point 1 (slew 1e-07 ns, load 0.0005 pF): ", 0),
+    EXPECT_EQ(message.rfind("deck tt_025C_1v80/clkinv_8/A-Y/guard, point 1 (slew 100 ns, load 0.0005 pF): ", 0),
               0u)
         << message;
     EXPECT_NE(message.find("Error: KELD point 1 run 1 plans"), std::string::npos) << message;

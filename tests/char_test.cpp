@@ -297,7 +297,7 @@ TEST(CharExpectedDvth, FreshCornerIsEmpty) {
 // ---------------------------------------------------------------------------
 
 BuildPaths scratch_build(const std::string& name) {
-    std::string folder = testing::TempDir() + "keld_char/" + name;
+    std::string folder = scratch_folder("char/" + name);
     std::filesystem::remove_all(folder);
     std::filesystem::create_directories(folder);
     return BuildPaths{folder};
@@ -391,7 +391,7 @@ protected:
         const char* old = std::getenv("PDK_ROOT");
         ASSERT_NE(old, nullptr) << "PDK_ROOT is not set";
         saved_ = old;
-        root_  = testing::TempDir() + "keld_char_kit_" + ::testing::UnitTest::GetInstance()->current_test_info()->name();
+        root_  = scratch_folder(std::string("char_kit_") + ::testing::UnitTest::GetInstance()->current_test_info()->name());
         namespace fs = std::filesystem;
         fs::remove_all(root_);
         const std::string library = "/sky130A/libs.ref/sky130_fd_sc_hd";

@@ -40,24 +40,21 @@ std::map<std::string, std::string> dummy_values(const std::set<std::string>& key
 // Taken from the value maps of arc_deck and cap_deck. A key added on either
 // side without the other fails the placeholder tests below.
 const std::set<std::string> arc_keys = {
-    "DECK",           "MODEL_LIB",      "NETLIST",        "VDD",
-    "TEMP",           "SIDE_PARAMS",    "SIDE_SOURCES",   "STATE_VECTORS",
-    "SIDE_ALTER",     "PIN",            "OUT",            "ARC",
-    "PORTS",          "CELL",           "SLEW_SPAN",      "SLEWS",
-    "LOADS",          "STATES",         "PILOTS",         "N_POINTS",
-    "DIVISOR",        "TRANS_PER_LOAD", "MEASURES",       "EDGE_AFTER_RISE",
-    "EDGE_AFTER_FALL",
-    "RAIL_AFTER_RISE",
-    "RAIL_AFTER_FALL",
-    "SETTLE_LIMIT",
-    "MAX_RUNS",
-    "MAX_TIME_POINTS",
+    "DECK",            "MODEL_LIB",       "NETLIST",         "VDD",
+    "TEMP",            "SIDE_SOURCES",    "STATE_VECTORS",   "SIDE_ALTER",
+    "SIDE_READ",       "PIN",             "OUT",             "ARC",
+    "PORTS",           "CELL",            "SLEW_SPAN",       "SLEWS",
+    "LOADS",           "STATES",          "PILOTS",          "N_POINTS",
+    "DIVISOR",         "TRANS_PER_LOAD",  "MEASURES",        "EDGE_AFTER_RISE",
+    "EDGE_AFTER_FALL", "RAIL_AFTER_RISE", "RAIL_AFTER_FALL", "SETTLE_LIMIT",
+    "MAX_RUNS",        "MAX_TIME_POINTS", "OPTIONS",         "RAMP_SEGMENTS",
+    "WINDOW_BASE",     "WINDOW_EDGES",    "STEP_FROM_RAMP",
 };
 
 const std::set<std::string> cap_keys = {
     "DECK",           "MODEL_LIB",      "NETLIST",        "VDD",
-    "SLEW",           "GAP",            "TEMP",           "SIDE_PARAMS",
-    "SIDE_SOURCES",   "STATE_VECTORS",  "SIDE_ALTER",     "PIN",
+    "SLEW",           "GAP",            "TEMP",           "SIDE_SOURCES",
+    "STATE_VECTORS",  "SIDE_ALTER",     "SIDE_READ",      "PIN",
     "PORTS",          "CELL",           "SLEW_SPAN",      "LOADS",
     "STATES",         "N_STATES",       "STEP",           "STOP",
     "MID",
@@ -129,6 +126,19 @@ TEST(DeckBuilder, ListJoinsWithSpaces) {
 // ---------------------------------------------------------------------------
 // Real templates
 // ---------------------------------------------------------------------------
+
+// Points change with alter alone: a reset between points costs a rebuild of
+// the circuit, and alterparam takes effect only through one
+TEST(DeckBuilder, TemplatesChangePointsWithAlter) {
+    for (const char* name : {"/decks/comb_arc.sp", "/decks/pin_cap.sp"}) {
+        const std::string text = read_file_bytes(std::string(KELD_SOURCE_DIR) + name);
+        const std::regex command(R"((^|\n)\s*(reset|alterparam)\b)");
+        EXPECT_FALSE(std::regex_search(text, command)) << name;
+        EXPECT_NE(text.find("{{SIDE_ALTER}}"), std::string::npos) << name;
+    }
+    EXPECT_NE(read_file_bytes(std::string(KELD_SOURCE_DIR) + "/decks/comb_arc.sp").find("alter @vin[pwl] = pw"),
+              std::string::npos);
+}
 
 TEST(DeckBuilder, ArcTemplateHoldsFilledKeys) {
     const std::string text = read_file_bytes(std::string(KELD_SOURCE_DIR) + "/decks/comb_arc.sp");

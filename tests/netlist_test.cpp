@@ -15,6 +15,7 @@
 #include "kit/kit_paths.h"
 #include "kit/spice_reader.h"
 #include "netlist/netlist_writer.h"
+#include "test_support.h"
 
 namespace {
 
@@ -47,7 +48,7 @@ std::map<std::string, double> shifts(const std::map<std::string, InstanceAgeing>
 }
 
 std::string scratch(const std::string& name) {
-    return testing::TempDir() + "keld_netlist/" + name;
+    return keld::scratch_folder("netlist/" + name);
 }
 
 std::string case_file(const std::string& name) {

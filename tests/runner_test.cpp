@@ -20,6 +20,7 @@
 #include "base/hash.h"
 #include "sim/measure.h"
 #include "sim/runner.h"
+#include "test_support.h"
 
 namespace fs = std::filesystem;
 
@@ -682,7 +683,8 @@ TEST_F(Runner, ProgressLineNamesThePass) {
     run.label = "pass 1";
     ::testing::internal::CaptureStderr();
     keld::run_decks({fake_job("tt/label", {"log: clean.out"}, 2)}, run);
-    EXPECT_EQ(::testing::internal::GetCapturedStderr(), "keld run: pass 1: decks 1/1 done, cache hits 0, points 2\n");
+    EXPECT_EQ(::testing::internal::GetCapturedStderr(),
+              "keld run: pass 1: decks 1/1 done, cache hits 0, points 2, ngspice cpu 0 s\n");
 }
 
 TEST_F(Runner, ProgressLinesWhenNotTerminal) {
@@ -694,11 +696,12 @@ TEST_F(Runner, ProgressLinesWhenNotTerminal) {
     ::testing::internal::CaptureStderr();
     keld::run_decks(jobs, run);
     keld::run_decks(jobs, run);
+    // The stand-in takes no measurable processor time
     EXPECT_EQ(::testing::internal::GetCapturedStderr(),
-              "keld run: decks 1/2 done, cache hits 0, points 2\n"
-              "keld run: decks 2/2 done, cache hits 0, points 3\n"
-              "keld run: decks 1/2 done, cache hits 1, points 2\n"
-              "keld run: decks 2/2 done, cache hits 2, points 3\n");
+              "keld run: decks 1/2 done, cache hits 0, points 2, ngspice cpu 0 s\n"
+              "keld run: decks 2/2 done, cache hits 0, points 3, ngspice cpu 0 s\n"
+              "keld run: decks 1/2 done, cache hits 1, points 2, ngspice cpu 0 s\n"
+              "keld run: decks 2/2 done, cache hits 2, points 3, ngspice cpu 0 s\n");
 }
 
 TEST_F(Runner, ThreadCountOverridden) {
@@ -775,8 +778,11 @@ TEST_F(Runner, RealNgspiceRcDeck) {
     EXPECT_NEAR(lines[0].number("delay_ns"), 1.0 * std::log(2.0), 0.01);
     EXPECT_NEAR(lines[0].number("transition_ns"), 1.0 * std::log(4.0), 0.01);
     EXPECT_FALSE(results[0].cache_hit);
+    EXPECT_GT(results[0].cpu_seconds, 0.0);
 
-    EXPECT_TRUE(keld::run_decks({job}, run)[0].cache_hit);
+    const auto again = keld::run_decks({job}, run);
+    EXPECT_TRUE(again[0].cache_hit);
+    EXPECT_EQ(again[0].cpu_seconds, 0.0);
 }
 
 TEST_F(Runner, RealNgspiceTriggerNeverReached) {
@@ -820,7 +826,7 @@ TEST_F(Runner, RealNgspiceErrorPlacedAtPoint) {
 TEST_F(Runner, RealNgspiceIgnoresHomeSpiceinit) {
     auto run = options();
     run.ngspice = "ngspice";
-    const std::string home = testing::TempDir() + "keld_runner_home";
+    const std::string home = keld::scratch_folder("runner_home");
     fs::create_directories(home);
     {
         std::ofstream init(home + "/.spiceinit");

@@ -5,11 +5,19 @@
 
 #include <string>
 
+#include <unistd.h>
+
 #include <gtest/gtest.h>
 
 #include "base/errors.h"
 
 namespace keld {
+
+// A scratch folder of this test process, so that test runs of two checkouts
+// at once never share one
+inline std::string scratch_folder(const std::string& name) {
+    return testing::TempDir() + "keld_test_" + std::to_string(getpid()) + "/" + name;
+}
 
 // Message of the InputError that a call throws; a call that throws none
 // fails the test

@@ -18,68 +18,114 @@
 #include "kit/spice_reader.h"
 #include "netlist/corner_netlist.h"
 #include "sim/deck_builder.h"
+#include "sim/measure.h"
 #include "stress/switch_level.h"
 
 namespace keld {
 
 namespace {
 
-const std::vector<int> divisors = {5, 10, 20, 40, 80};
+// ---------------------------------------------------------------------------
+// Candidates and points
+// ---------------------------------------------------------------------------
 
-// The four corners of the arc's table, and the middle slew at the smallest
-// load, where a fast output edge meets a ramp that no longer sets the step
+// The reference also holds its step under the ramp and tightens reltol
+struct Candidate {
+    int divisor;
+    bool reference;
+};
+
+const std::vector<Candidate> candidates = {{160, true}, {10, false}, {20, false}, {40, false}};
+constexpr double reference_reltol = 1e-4;
+
+// The four corners of the arc's table, the middle point, and the middle load
+// at the smallest and the largest slew
 std::vector<GridPoint> study_points(const ArcPlan& arc) {
-    return {{arc.index_1.front(), arc.index_2.front()},
-            {arc.index_1.front(), arc.index_2.back()},
-            {arc.index_1.back(), arc.index_2.front()},
-            {arc.index_1.back(), arc.index_2.back()},
-            {arc.index_1[arc.index_1.size() / 2], arc.index_2.front()}};
+    const double middle_slew = arc.index_1[arc.index_1.size() / 2];
+    const double middle_load = arc.index_2[arc.index_2.size() / 2];
+    return {{arc.index_1.front(), arc.index_2.front()}, {arc.index_1.front(), arc.index_2.back()},
+            {arc.index_1.back(), arc.index_2.front()},  {arc.index_1.back(), arc.index_2.back()},
+            {middle_slew, middle_load},                 {arc.index_1.front(), middle_load},
+            {arc.index_1.back(), middle_load}};
 }
 
+std::string label_of(const Candidate& candidate) {
+    return candidate.reference ? "reference" : "divisor " + std::to_string(candidate.divisor);
+}
+
+// Time points of every run of every point of a deck, from the first line of each point
+double time_points_of(const DeckResult& result) {
+    double total = 0;
+    const auto lines = parse_measure_lines(result.lines, result.name);
+    for (std::size_t i = 0; i < lines.size(); i += 2) total += lines[i].number("time_points");
+    return total;
+}
+
+struct Outcome {
+    double largest = 0.0;           // largest relative difference from the reference
+    std::string where;
+    double time_points = 0.0;
+};
+
+// ---------------------------------------------------------------------------
+// Report
+// ---------------------------------------------------------------------------
+
 std::string report_text(const std::string& cell, const std::vector<std::string>& corners,
-                        const std::vector<double>& largest_move, int chosen, const std::string& rows) {
-    const std::string settled = percent_text(step_settled_share);
+                        const std::vector<Outcome>& outcomes, int chosen, const std::string& rows) {
+    const std::string limit = percent_text(step_settled_share);
     std::ostringstream report;
     report << "# Step study of " << short_name(cell) << "\n\n";
 
     // Method
     report << "## 1. Method\n\n";
-    report << "Each transient's maximum step is the shorter of the input ramp and the output transition, divided by "
-              "the step divisor. The output transition is the shorter output edge of the point that the deck "
-              "simulated just before at the same load and the next smaller slew, or of the pilot at the smallest "
-              "slew, which runs first and again with a finer step when its own edge is shorter than its ramp. "
-              "The four corners of every table of "
-           << short_name(cell) << " were simulated with the divisors";
-    for (int divisor : divisors) report << " " << divisor;
-    report << ", with the middle slew at the smallest load as a fifth point, at the corners";
+    report << "Each point's input is written as a PWL source whose every ramp is split into " << ramp_segments
+           << " segments, so that the breakpoints resolve the ramp whatever the step. The gap from one input edge "
+              "to the next is "
+           << spice_number(window_base_s * 1e9) << " ns, the ramp, two delays and " << window_edges
+           << " longer output edges of the point simulated before it at the same load, and the maximum step is that "
+              "point's shorter output edge over the step divisor. The pilot at the smallest slew guesses its edge "
+              "from the load and runs again with a finer step when its own edge is shorter. The output must be "
+              "within "
+           << percent_text(settle_share)
+           << " of VDD of its rail before each edge, or the window doubles. Points are changed with alter and no "
+              "reset.\n\n";
+    report << "The reference uses the same deck at divisor " << candidates.front().divisor
+           << ", with the step also held under the ramp over the divisor and `.option reltol="
+           << spice_number(reference_reltol)
+           << "`. The points of " << short_name(cell)
+           << " studied are the four corners of every table, the middle point, and the middle load at the smallest "
+              "and the largest slew, at the corners";
     for (const auto& corner : corners) report << " " << corner;
-    report << ". The divisor chosen is the smallest one whose next halving of the step moves no delay or "
-              "transition by "
-           << settled << " or more.\n\n";
+    report << ". The divisor chosen is the one of fewest time points whose every delay and transition lies within "
+           << limit << " of the reference.\n\n";
 
-    // Largest move
-    report << "## 2. Largest move\n\n";
-    report << "The table below gives, for each divisor, the largest relative move of any delay or transition when "
-              "the step is halved.\n\n";
-    report << "| Divisor | Halved to | Largest move |\n|---|---|---|\n";
-    for (std::size_t d = 0; d + 1 < divisors.size(); ++d) {
-        char move[32];
-        std::snprintf(move, sizeof move, "%.3f%%", 100 * largest_move[d]);
-        report << "| " << divisors[d] << " | " << divisors[d + 1] << " | " << move << " |\n";
+    // Candidates
+    report << "## 2. Candidates\n\n";
+    report << "The table below gives each divisor's largest difference from the reference and the time points "
+              "that ngspice computed over every run of every point studied.\n\n";
+    report << "| Deck | Largest difference | At | Time points | Share of the reference's |\n|---|---|---|---|---|\n";
+    for (std::size_t c = 0; c < candidates.size(); ++c) {
+        char difference[32], share[32];
+        std::snprintf(difference, sizeof difference, "%.3f%%", 100 * outcomes[c].largest);
+        std::snprintf(share, sizeof share, "%.1f%%", 100 * outcomes[c].time_points / outcomes.front().time_points);
+        report << "| " << label_of(candidates[c]) << " | " << (candidates[c].reference ? "" : difference) << " | "
+               << outcomes[c].where << " | " << static_cast<long long>(outcomes[c].time_points) << " | " << share
+               << " |\n";
     }
     report << "\n";
     if (chosen)
         report << "The divisor chosen is " << chosen << ". library.toml holds it as step_divisor.\n\n";
     else
-        report << "No divisor settled within " << settled << ".\n\n";
+        report << "No divisor lies within " << limit << " of the reference.\n\n";
 
     // Values
     report << "## 3. Values\n\n";
-    report << "The values below are in ps, one column per divisor, made by `keld study step`.\n\n";
+    report << "The values below are in ps, made by `keld study step`.\n\n";
     report << "| Corner | Arc | Slew (ns) | Load (pF) | Table";
-    for (int divisor : divisors) report << " | " << divisor;
+    for (const auto& candidate : candidates) report << " | " << label_of(candidate);
     report << " |\n|---|---|---|---|---";
-    for (std::size_t d = 0; d < divisors.size(); ++d) report << "|---";
+    for (std::size_t c = 0; c < candidates.size(); ++c) report << "|---";
     report << "|\n" << rows;
     return report.str();
 }
@@ -102,70 +148,89 @@ int run_step_study(const LibraryConfig& config, const std::string& cell, const s
     RunnerOptions runner = runner_options(kit, options);
     runner.label = "step study";
     std::vector<DeckSettings> settings;
-    for (int divisor : divisors)
-        settings.push_back(deck_settings(config.vdd, divisor, header, kit, options.root, options.build));
+    for (const auto& candidate : candidates) {
+        settings.push_back(deck_settings(config.vdd, candidate.divisor, header, kit, options.root, options.build));
+        settings.back().step_from_ramp = candidate.reference;
+        settings.back().reltol         = candidate.reference ? reference_reltol : 0.0;
+    }
 
-    // one work item per corner, arc and divisor
+    // one work item per corner, arc and candidate
     std::vector<std::unique_ptr<ArcWork>> works;
     std::vector<DeckJob> jobs_list;
     std::vector<DeckPlan> plans;
-    std::vector<std::size_t> divisor_of;
+    std::vector<std::size_t> candidate_of;
     for (const auto& corner_name : corners) {
         const Corner& corner = config.corner(corner_name);
         DeckCell deck_cell{cell, corner.temperature_c,
                            write_corner_netlist(config, corner, subckt, kit_cell, options.build), &subckt, &kit_cell};
         for (const auto& arc : plan_arcs(kit_cell)) {
             const std::vector<GridPoint> points = study_points(arc);
-            for (std::size_t d = 0; d < divisors.size(); ++d) {
+            for (std::size_t c = 0; c < candidates.size(); ++c) {
                 works.push_back(std::make_unique<ArcWork>(arc_work(deck_cell, corner, arc)));
                 for (auto& deck : plan_decks(*works.back(), points, 1000)) {
-                    std::string name = corner.name + "/" + short_name(cell) + "/" + arc.name() + "/step_divisor" +
-                                       std::to_string(divisors[d]);
-                    jobs_list.push_back(arc_deck_job(settings[d], deck.deck, name));
+                    std::string name = corner.name + "/" + short_name(cell) + "/" + arc.name() + "/step_" +
+                                       (candidates[c].reference ? "reference" : "divisor") +
+                                       std::to_string(candidates[c].divisor);
+                    jobs_list.push_back(arc_deck_job(settings[c], deck.deck, name));
                     plans.push_back(deck);
-                    divisor_of.push_back(d);
+                    candidate_of.push_back(c);
                 }
             }
         }
     }
     std::vector<DeckResult> results = run_decks(jobs_list, runner);
-    for (std::size_t i = 0; i < plans.size(); ++i) store_arc_results(settings[divisor_of[i]], plans[i], results[i]);
+    std::vector<Outcome> outcomes(candidates.size());
+    for (std::size_t i = 0; i < plans.size(); ++i) {
+        store_arc_results(settings[candidate_of[i]], plans[i], results[i]);
+        outcomes[candidate_of[i]].time_points += time_points_of(results[i]);
+    }
 
-    // largest move from each divisor to the next, over every corner, arc, point and table
-    std::vector<double> largest_move(divisors.size() - 1, 0.0);
+    // difference from the reference, over every corner, arc, point and table
     std::ostringstream rows;
-    std::size_t per_arc = divisors.size();
-    for (std::size_t base = 0; base < works.size(); base += per_arc) {
-        const ArcWork& first = *works[base];
-        const ArcPlan& arc = first.arc;
+    for (std::size_t base = 0; base < works.size(); base += candidates.size()) {
+        const ArcWork& reference = *works[base];
+        const ArcPlan& arc = reference.arc;
         for (const auto& [slew, load] : study_points(arc))
             for (const char* table : table_names) {
-                rows << "| " << first.corner->name << " | " << arc.name() << " | " << slew << " | " << load << " | "
-                     << table;
-                std::vector<double> values;
-                for (std::size_t d = 0; d < per_arc; ++d)
-                    values.push_back(table_entry(works[base + d]->results, arc.side_states.size(), table, slew, load));
-                for (double value : values) rows << " | " << spice_number(value * 1000).substr(0, 8);
+                std::ostringstream where;
+                where << reference.corner->name << " " << arc.name() << " " << table << " at " << slew << " ns, "
+                      << load << " pF";
+                rows << "| " << reference.corner->name << " | " << arc.name() << " | " << slew << " | " << load
+                     << " | " << table;
+                const double exact = table_entry(reference.results, arc.side_states.size(), table, slew, load);
+                for (std::size_t c = 0; c < candidates.size(); ++c) {
+                    const double value =
+                        table_entry(works[base + c]->results, arc.side_states.size(), table, slew, load);
+                    rows << " | " << spice_number(value * 1000).substr(0, 8);
+                    const double difference = std::fabs(value / exact - 1);
+                    if (difference > outcomes[c].largest) {
+                        outcomes[c].largest = difference;
+                        outcomes[c].where   = where.str();
+                    }
+                }
                 rows << " |\n";
-                for (std::size_t d = 0; d + 1 < values.size(); ++d)
-                    largest_move[d] = std::max(largest_move[d], std::fabs(values[d] / values[d + 1] - 1));
             }
     }
+
+    // cheapest divisor within the limit
     int chosen = 0;
-    for (std::size_t d = 0; d + 1 < divisors.size(); ++d)
-        if (largest_move[d] < step_settled_share) {
-            chosen = divisors[d];
-            break;
+    double cheapest = 0;
+    for (std::size_t c = 0; c < candidates.size(); ++c) {
+        if (candidates[c].reference || !(outcomes[c].largest < step_settled_share)) continue;
+        if (!chosen || outcomes[c].time_points < cheapest) {
+            chosen   = candidates[c].divisor;
+            cheapest = outcomes[c].time_points;
         }
+    }
 
     // report and verdict
-    replace_file(report_path, report_text(cell, corners, largest_move, chosen, rows.str()));
-    const std::string settled = percent_text(step_settled_share);
-    for (std::size_t d = 0; d + 1 < divisors.size(); ++d)
-        out << "step divisor " << divisors[d] << " -> " << divisors[d + 1] << ": largest move "
-            << 100 * largest_move[d] << "%  limit " << settled << "\n";
+    replace_file(report_path, report_text(cell, corners, outcomes, chosen, rows.str()));
+    const std::string limit = percent_text(step_settled_share);
+    for (std::size_t c = 0; c < candidates.size(); ++c)
+        out << label_of(candidates[c]) << ": largest difference " << 100 * outcomes[c].largest << "%  limit "
+            << limit << ", " << static_cast<long long>(outcomes[c].time_points) << " time points\n";
     if (!chosen) {
-        out << "step study: no divisor settled within " << settled << "\n";
+        out << "step study: no divisor lies within " << limit << " of the reference\n";
         return 1;
     }
     out << "step study: divisor " << chosen << " chosen (library.toml has " << config.step_divisor << ")\n";

@@ -11,15 +11,17 @@
 
 namespace keld {
 
-// A divisor is settled when halving its step moves no delay or transition
-// by this share or more
+// A divisor is chosen only when no delay or transition differs from the
+// reference's by this share or more
 inline constexpr double step_settled_share = 0.002;
 
-// Simulates the four corners of every table of the cell, and its middle slew
-// at the smallest load, at each corner with the step divisor doubled from 5,
-// writes the report and prints the divisor chosen. Returns non-zero when the
-// study does not settle within its divisors or chooses another divisor than
-// the configuration's.
+// Simulates the four corners of every table of the cell, its middle point
+// and the middle load at the smallest and largest slew, at each corner, at
+// the step divisors 10, 20 and 40 and at a reference (divisor 160, step also
+// under the ramp, reltol 1e-4). Writes the report and prints the divisor of
+// fewest time points within the share of the reference. Returns non-zero
+// when no divisor is within it or when another divisor than the
+// configuration's is chosen.
 int run_step_study(const LibraryConfig& config, const std::string& cell, const std::vector<std::string>& corners,
                    const std::string& report_path, unsigned jobs, std::ostream& out);
 

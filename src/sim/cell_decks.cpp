@@ -29,10 +29,11 @@ namespace {
 // ---------------------------------------------------------------------------
 
 struct SideText {
-    std::string params, sources, vectors, alter;
+    std::string sources, vectors, alter, read;
 };
 
-SideText side_text(const std::vector<PinState>& states, const std::string& vdd_name) {
+// Side inputs are DC sources that each state sets with alter and reads back
+SideText side_text(const std::vector<PinState>& states, const std::string& vdd) {
     SideText text;
     if (states.empty() || states.front().empty()) {
         text.sources = "* no side inputs";
@@ -42,14 +43,15 @@ SideText side_text(const std::vector<PinState>& states, const std::string& vdd_n
     }
     for (const auto& [pin, value] : states.front()) {
         (void)value;
-        text.params  += " side_" + pin + "=0";
-        text.sources += (text.sources.empty() ? "" : "\n") + std::string("VSIDE_") + pin + " " + pin + " 0 {side_" +
-                        pin + "*" + vdd_name + "}";
+        const std::string source = "vside_" + lower(pin);
+        text.sources += (text.sources.empty() ? "" : "\n") + std::string("VSIDE_") + pin + " " + pin + " 0 DC 0";
         std::string list;
         for (const auto& state : states) list += (list.empty() ? "" : " ") + std::to_string(state.at(pin));
         text.vectors += (text.vectors.empty() ? "" : "\n") + std::string("compose s_") + pin + " values " + list + " 0";
-        text.alter += (text.alter.empty() ? "" : "\n") + std::string("  let v_") + pin + " = s_" + pin +
-                      "[st]\n  alterparam side_" + pin + " = $&v_" + pin;
+        text.alter += (text.alter.empty() ? "" : "\n") + std::string("  let v_") + pin + " = s_" + pin + "[st]*" + vdd +
+                      "\n  alter @" + source + "[dc] = v_" + pin + "\n  let side_read_" + pin + " = @" + source +
+                      "[dc]";
+        text.read += " side_" + pin + "=$&side_read_" + pin;
     }
     return text;
 }
@@ -70,22 +72,27 @@ std::string netlist_path(const DeckSettings& settings, const std::string& netlis
 std::map<std::string, std::string> common_values(const DeckSettings& settings, const DeckCell& cell,
                                                  const std::vector<PinState>& states, const std::string& pin,
                                                  const std::string& name) {
-    SideText side = side_text(states, "vdd");
+    SideText side = side_text(states, spice_number(settings.vdd));
     return {
         {"DECK", name},
         {"MODEL_LIB", settings.model_lib},
         {"NETLIST", netlist_path(settings, cell.netlist)},
         {"VDD", spice_number(settings.vdd)},
         {"TEMP", spice_number(cell.temperature_c)},
-        {"SIDE_PARAMS", side.params},
         {"SIDE_SOURCES", side.sources},
         {"STATE_VECTORS", side.vectors},
         {"SIDE_ALTER", side.alter},
+        {"SIDE_READ", side.read},
         {"PIN", pin},
         {"PORTS", ports_text(*cell.subckt)},
         {"CELL", cell.cell},
         {"SLEW_SPAN", spice_number(settings.slew_span)},
     };
+}
+
+// The study's reference tightens the relative tolerance; characterisation keeps ngspice's
+std::string options_text(const DeckSettings& settings) {
+    return settings.reltol > 0 ? ".option reltol=" + spice_number(settings.reltol) : "* ngspice's default tolerances";
 }
 
 using ValueCheck = std::function<void(const DeckSettings& settings, const std::vector<std::string>& lines)>;
@@ -114,6 +121,21 @@ DeckJob job_of(const DeckSettings& settings, const DeckCell& cell, const std::st
     throw RunError("deck " + name + ", point " + std::to_string(index) + " (" + label + "): " + cause);
 }
 
+std::string side_text_of(const PinState& state) { return state.empty() ? "" : "side " + format_state(state) + ", "; }
+
+// "pin A, side B=1, slew 0.1 ns, load 0.0005 pF"
+std::string cap_label(const CapDeck& deck, const PinState& state) {
+    return "pin " + deck.pin + ", " + side_text_of(state) + "slew " + spice_number(deck.slew_ns) + " ns, load " +
+           spice_number(deck.load_pf) + " pF";
+}
+
+// A slew or load that is not a positive number never reaches a deck
+void check_positive(double slew_ns, double load_pf, const std::string& name, std::size_t index,
+                    const std::string& label) {
+    if (!(slew_ns > 0 && std::isfinite(slew_ns))) point_fault(name, index, label, "the slew is not positive");
+    if (!(load_pf > 0 && std::isfinite(load_pf))) point_fault(name, index, label, "the load is not positive");
+}
+
 // A transient's planned time points must be a positive count within the limit
 void check_time_points(double planned, const std::string& name, std::size_t index, const std::string& label,
                        const std::string& what) {
@@ -124,7 +146,22 @@ void check_time_points(double planned, const std::string& name, std::size_t inde
                     spice_number(max_time_points));
 }
 
-std::string side_text_of(const PinState& state) { return state.empty() ? "" : "side " + format_state(state) + ", "; }
+// The ramp is read back exactly and printed with six digits
+constexpr double ramp_tolerance = 1e-5;
+
+// Every side source read back at its state's level, and the high level at VDD
+void check_readback(const MeasureLine& line, const std::string& name, std::size_t index, const std::string& label,
+                    double vdd, const PinState& state) {
+    if (line.fields.count("high_v") && std::fabs(line.number("high_v") - vdd) > 1e-9)
+        point_fault(name, index, label, "the input waveform read back reaches " + line.word("high_v") + " V, not " +
+                                            spice_number(vdd) + " V");
+    for (const auto& [pin, value] : state) {
+        const double level = line.number("side_" + pin);
+        if (std::fabs(level - value * vdd) > 1e-9)
+            point_fault(name, index, label, "side source " + pin + " read back at " + line.word("side_" + pin) +
+                                                " V, not " + spice_number(value * vdd) + " V");
+    }
+}
 
 // ---------------------------------------------------------------------------
 // Arc measurements
@@ -220,12 +257,18 @@ DeckJob arc_deck_job(const DeckSettings& settings, const ArcDeck& deck, const st
         {"SETTLE_LIMIT", spice_number(settle_share * settings.vdd)},
         {"MAX_RUNS", std::to_string(max_runs_per_point)},
         {"MAX_TIME_POINTS", spice_number(max_time_points)},
+        {"OPTIONS", options_text(settings)},
+        {"RAMP_SEGMENTS", std::to_string(ramp_segments)},
+        {"WINDOW_BASE", spice_number(window_base_s)},
+        {"WINDOW_EDGES", std::to_string(window_edges)},
+        {"STEP_FROM_RAMP", settings.step_from_ramp ? "1" : "0"},
     });
 
     std::vector<std::string> labels;
     for (std::size_t k = 0; k < deck.points.size(); ++k) {
         const DeckPoint& point = deck.points[k];
         labels.push_back(point_label(deck, point));
+        check_positive(point.slew_ns, point.load_pf, name, k, labels.back());
         if (!point.pilot) continue;
         check_time_points(pilot_time_points(settings, deck, point), name, k, labels.back(), "its first transient");
     }
@@ -239,11 +282,11 @@ double pilot_time_points(const DeckSettings& settings, const ArcDeck& deck, cons
     const Pin* output = deck.cell.kit_cell->find_pin(deck.output);
     double max_load_pf = output && output->max_capacitance > 0 ? output->max_capacitance : deck.largest_load_pf;
     double trans_per_load = settings.header->default_max_transition * 1e-9 / (max_load_pf * 1e-12);
-    double ramp        = point.slew_ns * 1e-9 / settings.slew_span;
-    double trans_guess = 5e-12 + trans_per_load * point.load_pf * 1e-12;
-    double gap         = 2e-10 + 2 * ramp + 6 * trans_guess;
-    double step        = ramp / settings.step_divisor;
-    return (1e-10 + 2 * gap) / step;
+    double ramp       = point.slew_ns * 1e-9 / settings.slew_span;
+    double edge_guess = 5e-12 + trans_per_load * point.load_pf * 1e-12;
+    double gap        = window_base_s + ramp + window_edges * edge_guess;
+    double step_edge  = settings.step_from_ramp ? std::min(ramp, edge_guess) : edge_guess;
+    return (1e-10 + 2 * gap) / (step_edge / settings.step_divisor);
 }
 
 std::string point_label(const ArcDeck& deck, const DeckPoint& point) {
@@ -291,6 +334,16 @@ std::vector<ArcMeasure> read_arc_lines(const DeckSettings& settings, const ArcDe
         if (edge != expected)
             point_fault(name, index, label, "KELD line " + std::to_string(i + 1) + " holds output edge " + edge +
                                                 ", not " + expected);
+
+        // The waveform, load and side sources as planned
+        const double ramp_s = point.slew_ns * 1e-9 / settings.slew_span;
+        check_readback(line, name, index, label, vdd, deck.side_states[static_cast<std::size_t>(point.state)]);
+        if (line.number("pwl_values") != 2.0 * (2 * ramp_segments + 3))
+            point_fault(name, index, label, "the input waveform read back holds " + line.word("pwl_values") +
+                                                " values, not " + std::to_string(2 * (2 * ramp_segments + 3)));
+        if (!(std::fabs(line.number("ramp_s") - ramp_s) <= ramp_tolerance * ramp_s))
+            point_fault(name, index, label, "the input ramp read back is " + line.word("ramp_s") + " s, not " +
+                                                spice_number(ramp_s) + " s");
 
         // Settled before the edge
         const bool rise    = edge == "rise";
@@ -354,9 +407,8 @@ DeckJob cap_deck_job(const DeckSettings& settings, const CapDeck& deck, const st
         {"MID", spice_number(1e-10 + gap)},
     });
     std::vector<std::string> labels;
-    for (const auto& state : deck.states)
-        labels.push_back("pin " + deck.pin + ", " + side_text_of(state) + "slew " +
-                         spice_number(deck.slew_ns) + " ns, load " + spice_number(deck.load_pf) + " pF");
+    for (const auto& state : deck.states) labels.push_back(cap_label(deck, state));
+    check_positive(deck.slew_ns, deck.load_pf, name, 0, labels.front());
     check_time_points((1e-10 + 2 * gap) / step, name, 0, labels.front(), "its transient");
     return job_of(settings, deck.cell, name, fill_template(settings.cap_template, values, "decks/pin_cap.sp"),
                   std::move(labels), [deck, name](const DeckSettings& light, const std::vector<std::string>& lines) {
@@ -378,13 +430,14 @@ PinCapacitance read_cap_lines(const DeckSettings& settings, const CapDeck& deck,
     for (std::size_t i = 0; i < parsed.size(); ++i) {
         const MeasureLine& line = parsed[i];
         const std::size_t index = i / 2;
-        const std::string label = "pin " + deck.pin + ", " + side_text_of(deck.states[index]);
+        const std::string label = cap_label(deck, deck.states[index]);
         const std::string edge  = line.word("edge");
         const std::string expected = i % 2 == 0 ? "rise" : "fall";
         if (line.number("state") != static_cast<double>(index) || line.word("pin") != deck.pin || edge != expected)
             point_fault(name, index, label, "KELD line " + std::to_string(i + 1) + " (pin " + line.word("pin") +
                                                 ", state " + line.word("state") + ", edge " + edge +
                                                 ") is not the planned state and edge");
+        check_readback(line, name, index, label, settings.vdd, deck.states[index]);
         double cap_pf = capacitance_from_charge(line.number("charge_c"), edge, settings.vdd);
         if (!(cap_pf > 0))
             point_fault(name, index, label, edge + " capacitance " + spice_number(cap_pf) + " pF is not positive");

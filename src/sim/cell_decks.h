@@ -21,8 +21,17 @@ namespace keld {
 
 // The output must sit within this share of VDD of its rail before each
 // edge. A deck doubles a point's window, up to its run count, to get there.
-inline constexpr double settle_share       = 0.005;
+inline constexpr double settle_share       = 0.001;
 inline constexpr int    max_runs_per_point = 5;
+
+// Window and step of an arc point. The gap from one input edge to the next
+// is window_base_s, the ramp, two delays and window_edges output edges of
+// the point before (or the pilot's guess); the step is the shorter output
+// edge over the step divisor, and each ramp is written as ramp_segments
+// PWL segments so that its breakpoints resolve it.
+inline constexpr double window_base_s = 5e-11;
+inline constexpr int    window_edges  = 4;
+inline constexpr int    ramp_segments = 20;
 
 // Time points (window over step) that one transient may plan. The arc deck
 // checks every transient before it starts; the planner checks those known
@@ -36,6 +45,8 @@ inline constexpr double max_time_points = 1000000;
 struct DeckSettings {
     double vdd       = 1.8;
     int step_divisor = 20;
+    bool step_from_ramp = false;    // the step is also held under the ramp over the divisor
+    double reltol = 0.0;            // .option reltol when positive (the step study's reference)
     const LibHeader* header = nullptr;
     std::string model_lib;
     std::string arc_template;       // text of decks/comb_arc.sp

@@ -17,6 +17,7 @@
 #include <fcntl.h>
 #include <signal.h>
 #include <sys/file.h>
+#include <sys/resource.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
@@ -137,13 +138,18 @@ pid_t start_child(Child child) {
     return pid;
 }
 
-int wait_child(pid_t pid) {
+// Exit status, and the child's processor time in seconds through cpu_seconds
+int wait_child(pid_t pid, double* cpu_seconds = nullptr) {
     int status = 0;
-    while (waitpid(pid, &status, 0) < 0) {
+    struct rusage usage {};
+    while (wait4(pid, &status, 0, &usage) < 0) {
         if (errno != EINTR)
             throw RunError("cannot wait for process " + std::to_string(pid) + ": " +
                            std::strerror(errno));
     }
+    if (cpu_seconds)
+        *cpu_seconds = static_cast<double>(usage.ru_utime.tv_sec + usage.ru_stime.tv_sec) +
+                       1e-6 * static_cast<double>(usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
     return status;
 }
 
@@ -344,6 +350,7 @@ private:
             std::lock_guard<std::mutex> lock(mutex_);
             ++finished_;
             if (result->cache_hit) ++hits_;
+            cpu_seconds_ += result->cpu_seconds;
             points_ += jobs_[index].planned_lines;
             results_[index] = std::move(result);
             report();
@@ -362,7 +369,7 @@ private:
 
     // The child stays a zombie until its pid is cleared under the lock, so a
     // kill from fail() never reaches a reused pid
-    int run_child(pid_t pid, unsigned worker) {
+    int run_child(pid_t pid, unsigned worker, double& cpu_seconds) {
         {
             std::lock_guard<std::mutex> lock(mutex_);
             running_[worker] = pid;
@@ -374,7 +381,7 @@ private:
             std::lock_guard<std::mutex> lock(mutex_);
             running_[worker] = -1;
         }
-        return wait_child(pid);
+        return wait_child(pid, &cpu_seconds);
     }
 
     // Under the lock and in one write, so that no progress line splits it
@@ -433,7 +440,8 @@ private:
                 throw RunError("deck " + job.name + ": " + error.what());
             }
             close(output);
-            const int status = run_child(pid, worker);
+            double cpu_seconds = 0;
+            const int status = run_child(pid, worker, cpu_seconds);
 
             // Exit status, then log, then values
             std::error_code missing;
@@ -475,7 +483,7 @@ private:
             }
 
             store_entry(entry, worker, job.text, log_text, lines);
-            return {job.name, std::move(lines), false, key};
+            return {job.name, std::move(lines), false, key, cpu_seconds};
         } catch (const RunError&) {
             throw;
         } catch (const std::exception& error) {
@@ -495,7 +503,8 @@ private:
         const std::string line = "keld run: " + (options_.label.empty() ? std::string() : options_.label + ": ") +
                                  "decks " + std::to_string(finished_) + "/" + std::to_string(jobs_.size()) +
                                  " done, cache hits " + std::to_string(hits_) + ", points " +
-                                 std::to_string(points_);
+                                 std::to_string(points_) + ", ngspice cpu " +
+                                 std::to_string(static_cast<long long>(cpu_seconds_ + 0.5)) + " s";
         if (terminal_) std::cerr << ("\r" + line) << std::flush;
         else std::cerr << (line + "\n") << std::flush;
     }
@@ -513,6 +522,7 @@ private:
     std::size_t finished_ = 0;
     std::size_t hits_     = 0;
     std::size_t points_   = 0;
+    double cpu_seconds_   = 0;
     bool failed_          = false;
     std::string failure_;
     const bool terminal_;

@@ -41,6 +41,7 @@ struct DeckResult {
     std::vector<std::string> lines;            // KELD lines in printed order
     bool cache_hit = false;
     std::string cache_key;
+    double cpu_seconds = 0.0;                  // ngspice's processor time, 0 for a hit
 };
 
 struct RunnerOptions {

@@ -2,64 +2,82 @@
 
 ## 1. Method
 
-Each transient's maximum step is the shorter of the input ramp and the output transition, divided by the step divisor. The output transition is the shorter output edge of the point that the deck simulated just before at the same load and the next smaller slew, or of the pilot at the smallest slew, which runs first and again with a finer step when its own edge is shorter than its ramp. The four corners of every table of clkinv_8 were simulated with the divisors 5 10 20 40 80, with the middle slew at the smallest load as a fifth point, at the corners tt_025C_1v80 tt_125C_1v80_10y_dp50. The divisor chosen is the smallest one whose next halving of the step moves no delay or transition by 0.2% or more.
+Each point's input is written as a PWL source whose every ramp is split into 20 segments, so that the breakpoints resolve the ramp whatever the step. The gap from one input edge to the next is 0.05 ns, the ramp, two delays and 4 longer output edges of the point simulated before it at the same load, and the maximum step is that point's shorter output edge over the step divisor. The pilot at the smallest slew guesses its edge from the load and runs again with a finer step when its own edge is shorter. The output must be within 0.1% of VDD of its rail before each edge, or the window doubles. Points are changed with alter and no reset.
 
-## 2. Largest move
+The reference uses the same deck at divisor 160, with the step also held under the ramp over the divisor and `.option reltol=0.0001`. The points of clkinv_8 studied are the four corners of every table, the middle point, and the middle load at the smallest and the largest slew, at the corners tt_025C_1v80 tt_125C_1v80_10y_dp50. The divisor chosen is the one of fewest time points whose every delay and transition lies within 0.2% of the reference.
 
-The table below gives, for each divisor, the largest relative move of any delay or transition when the step is halved.
+## 2. Candidates
 
-| Divisor | Halved to | Largest move |
-|---|---|---|
-| 5 | 10 | 1.055% |
-| 10 | 20 | 0.303% |
-| 20 | 40 | 0.095% |
-| 40 | 80 | 0.050% |
+The table below gives each divisor's largest difference from the reference and the time points that ngspice computed over every run of every point studied.
+
+| Deck | Largest difference | At | Time points | Share of the reference's |
+|---|---|---|---|---|
+| reference |  |  | 706665 | 100.0% |
+| divisor 10 | 0.274% | tt_025C_1v80 A-Y fall_transition at 0.01 ns, 0.0005 pF | 33092 | 4.7% |
+| divisor 20 | 0.131% | tt_025C_1v80 A-Y cell_fall at 1.5 ns, 0.0005 pF | 62560 | 8.9% |
+| divisor 40 | 0.056% | tt_025C_1v80 A-Y cell_fall at 1.5 ns, 0.0005 pF | 122071 | 17.3% |
 
 The divisor chosen is 20. library.toml holds it as step_divisor.
 
 ## 3. Values
 
-The values below are in ps, one column per divisor, made by `keld study step`.
+The values below are in ps, made by `keld study step`.
 
-| Corner | Arc | Slew (ns) | Load (pF) | Table | 5 | 10 | 20 | 40 | 80 |
-|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | A-Y | 0.01 | 0.0005 | cell_rise | 11.0872 | 11.075 | 11.0729 | 11.0726 | 11.0722 |
-| tt_025C_1v80 | A-Y | 0.01 | 0.0005 | cell_fall | 11.6218 | 11.6233 | 11.6255 | 11.6252 | 11.6247 |
-| tt_025C_1v80 | A-Y | 0.01 | 0.0005 | rise_transition | 4.99291 | 4.96452 | 4.96515 | 4.96362 | 4.96379 |
-| tt_025C_1v80 | A-Y | 0.01 | 0.0005 | fall_transition | 4.37776 | 4.33207 | 4.32358 | 4.32105 | 4.32053 |
-| tt_025C_1v80 | A-Y | 0.01 | 1.38154 | cell_rise | 860.09 | 860.188 | 860.213 | 860.22 | 860.221 |
-| tt_025C_1v80 | A-Y | 0.01 | 1.38154 | cell_fall | 900.59 | 900.669 | 900.687 | 900.691 | 900.693 |
-| tt_025C_1v80 | A-Y | 0.01 | 1.38154 | rise_transition | 1212.09 | 1212.09 | 1212.09 | 1212.09 | 1212.09 |
-| tt_025C_1v80 | A-Y | 0.01 | 1.38154 | fall_transition | 1172.19 | 1172.19 | 1172.19 | 1172.19 | 1172.19 |
-| tt_025C_1v80 | A-Y | 1.5 | 0.0005 | cell_rise | 153.884 | 153.893 | 153.877 | 153.879 | 153.881 |
-| tt_025C_1v80 | A-Y | 1.5 | 0.0005 | cell_fall | -23.244 | -23.2247 | -23.1788 | -23.1987 | -23.2102 |
-| tt_025C_1v80 | A-Y | 1.5 | 0.0005 | rise_transition | 113.511 | 113.455 | 113.363 | 113.423 | 113.452 |
-| tt_025C_1v80 | A-Y | 1.5 | 0.0005 | fall_transition | 103.788 | 103.73 | 103.766 | 103.737 | 103.727 |
-| tt_025C_1v80 | A-Y | 1.5 | 1.38154 | cell_rise | 1557.03 | 1558.28 | 1558.59 | 1558.61 | 1558.64 |
-| tt_025C_1v80 | A-Y | 1.5 | 1.38154 | cell_fall | 1467.33 | 1468.72 | 1468.93 | 1468.99 | 1469.02 |
-| tt_025C_1v80 | A-Y | 1.5 | 1.38154 | rise_transition | 1256.22 | 1247.59 | 1245.4 | 1244.59 | 1244.37 |
-| tt_025C_1v80 | A-Y | 1.5 | 1.38154 | fall_transition | 1244.88 | 1234.43 | 1230.7 | 1230.1 | 1229.84 |
-| tt_025C_1v80 | A-Y | 0.122474 | 0.0005 | cell_rise | 37.0163 | 37.0177 | 37.0183 | 37.0183 | 37.0182 |
-| tt_025C_1v80 | A-Y | 0.122474 | 0.0005 | cell_fall | 24.597 | 24.5984 | 24.6022 | 24.6105 | 24.6083 |
-| tt_025C_1v80 | A-Y | 0.122474 | 0.0005 | rise_transition | 20.8278 | 20.8123 | 20.8088 | 20.8082 | 20.8081 |
-| tt_025C_1v80 | A-Y | 0.122474 | 0.0005 | fall_transition | 17.6631 | 17.6575 | 17.6526 | 17.6543 | 17.6546 |
-| tt_125C_1v80_10y_dp50 | A-Y | 0.01 | 0.0005 | cell_rise | 10.5207 | 10.5008 | 10.4976 | 10.497 | 10.4967 |
-| tt_125C_1v80_10y_dp50 | A-Y | 0.01 | 0.0005 | cell_fall | 12.7922 | 12.7901 | 12.7886 | 12.7912 | 12.7907 |
-| tt_125C_1v80_10y_dp50 | A-Y | 0.01 | 0.0005 | rise_transition | 5.13124 | 5.11307 | 5.10621 | 5.10529 | 5.10522 |
-| tt_125C_1v80_10y_dp50 | A-Y | 0.01 | 0.0005 | fall_transition | 5.04556 | 4.99784 | 4.98987 | 4.98738 | 4.98683 |
-| tt_125C_1v80_10y_dp50 | A-Y | 0.01 | 1.38154 | cell_rise | 806.659 | 806.749 | 806.771 | 806.777 | 806.779 |
-| tt_125C_1v80_10y_dp50 | A-Y | 0.01 | 1.38154 | cell_fall | 1014.84 | 1014.92 | 1014.94 | 1014.94 | 1014.94 |
-| tt_125C_1v80_10y_dp50 | A-Y | 0.01 | 1.38154 | rise_transition | 1153.99 | 1153.99 | 1153.99 | 1153.99 | 1153.99 |
-| tt_125C_1v80_10y_dp50 | A-Y | 0.01 | 1.38154 | fall_transition | 1344.5 | 1344.5 | 1344.5 | 1344.5 | 1344.5 |
-| tt_125C_1v80_10y_dp50 | A-Y | 1.5 | 0.0005 | cell_rise | 76.4876 | 76.4515 | 76.4729 | 76.481 | 76.4842 |
-| tt_125C_1v80_10y_dp50 | A-Y | 1.5 | 0.0005 | cell_fall | 17.4811 | 17.5542 | 17.5216 | 17.505 | 17.5006 |
-| tt_125C_1v80_10y_dp50 | A-Y | 1.5 | 0.0005 | rise_transition | 119.793 | 119.696 | 119.671 | 119.692 | 119.714 |
-| tt_125C_1v80_10y_dp50 | A-Y | 1.5 | 0.0005 | fall_transition | 115.204 | 115.244 | 115.212 | 115.188 | 115.149 |
-| tt_125C_1v80_10y_dp50 | A-Y | 1.5 | 1.38154 | cell_rise | 1431.7 | 1432.71 | 1432.94 | 1432.89 | 1432.89 |
-| tt_125C_1v80_10y_dp50 | A-Y | 1.5 | 1.38154 | cell_fall | 1544.86 | 1545.77 | 1546.1 | 1546.13 | 1546.14 |
-| tt_125C_1v80_10y_dp50 | A-Y | 1.5 | 1.38154 | rise_transition | 1232.96 | 1220.79 | 1218.33 | 1217.74 | 1217.57 |
-| tt_125C_1v80_10y_dp50 | A-Y | 1.5 | 1.38154 | fall_transition | 1405.95 | 1398.51 | 1395.42 | 1394.57 | 1394.45 |
-| tt_125C_1v80_10y_dp50 | A-Y | 0.122474 | 0.0005 | cell_rise | 26.7119 | 26.7124 | 26.713 | 26.7142 | 26.717 |
-| tt_125C_1v80_10y_dp50 | A-Y | 0.122474 | 0.0005 | cell_fall | 25.2102 | 25.2128 | 25.2136 | 25.2178 | 25.2257 |
-| tt_125C_1v80_10y_dp50 | A-Y | 0.122474 | 0.0005 | rise_transition | 21.1566 | 21.1464 | 21.1424 | 21.1398 | 21.1354 |
-| tt_125C_1v80_10y_dp50 | A-Y | 0.122474 | 0.0005 | fall_transition | 18.0341 | 18.021 | 18.0158 | 18.0124 | 18.0143 |
+| Corner | Arc | Slew (ns) | Load (pF) | Table | reference | divisor 10 | divisor 20 | divisor 40 |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | A-Y | 0.01 | 0.0005 | cell_rise | 11.0726 | 11.074 | 11.0729 | 11.0725 |
+| tt_025C_1v80 | A-Y | 0.01 | 0.0005 | cell_fall | 11.623 | 11.6245 | 11.6254 | 11.6249 |
+| tt_025C_1v80 | A-Y | 0.01 | 0.0005 | rise_transition | 4.96373 | 4.96404 | 4.96463 | 4.96368 |
+| tt_025C_1v80 | A-Y | 0.01 | 0.0005 | fall_transition | 4.32051 | 4.33236 | 4.32339 | 4.32099 |
+| tt_025C_1v80 | A-Y | 0.01 | 1.38154 | cell_rise | 860.217 | 860.365 | 860.355 | 860.196 |
+| tt_025C_1v80 | A-Y | 0.01 | 1.38154 | cell_fall | 900.693 | 901.032 | 900.702 | 900.706 |
+| tt_025C_1v80 | A-Y | 0.01 | 1.38154 | rise_transition | 1212.09 | 1213.67 | 1212.29 | 1212.03 |
+| tt_025C_1v80 | A-Y | 0.01 | 1.38154 | fall_transition | 1172.19 | 1173.8 | 1172.43 | 1172.19 |
+| tt_025C_1v80 | A-Y | 1.5 | 0.0005 | cell_rise | 153.883 | 153.88 | 153.881 | 153.882 |
+| tt_025C_1v80 | A-Y | 1.5 | 0.0005 | cell_fall | -23.2415 | -23.1984 | -23.2111 | -23.2285 |
+| tt_025C_1v80 | A-Y | 1.5 | 0.0005 | rise_transition | 113.477 | 113.424 | 113.453 | 113.467 |
+| tt_025C_1v80 | A-Y | 1.5 | 0.0005 | fall_transition | 103.767 | 103.735 | 103.728 | 103.75 |
+| tt_025C_1v80 | A-Y | 1.5 | 1.38154 | cell_rise | 1558.63 | 1558.8 | 1558.58 | 1558.59 |
+| tt_025C_1v80 | A-Y | 1.5 | 1.38154 | cell_fall | 1469.02 | 1468.94 | 1468.9 | 1468.97 |
+| tt_025C_1v80 | A-Y | 1.5 | 1.38154 | rise_transition | 1244.34 | 1247.06 | 1245.1 | 1244.54 |
+| tt_025C_1v80 | A-Y | 1.5 | 1.38154 | fall_transition | 1229.8 | 1232.64 | 1230.37 | 1230.06 |
+| tt_025C_1v80 | A-Y | 0.122474 | 0.0262825 | cell_rise | 75.1167 | 75.1096 | 75.1137 | 75.1161 |
+| tt_025C_1v80 | A-Y | 0.122474 | 0.0262825 | cell_fall | 63.8954 | 63.8852 | 63.8923 | 63.8949 |
+| tt_025C_1v80 | A-Y | 0.122474 | 0.0262825 | rise_transition | 44.0474 | 44.0725 | 44.0647 | 44.052 |
+| tt_025C_1v80 | A-Y | 0.122474 | 0.0262825 | fall_transition | 43.6665 | 43.6853 | 43.6788 | 43.67 |
+| tt_025C_1v80 | A-Y | 0.01 | 0.0262825 | cell_rise | 28.5114 | 28.5246 | 28.5106 | 28.5098 |
+| tt_025C_1v80 | A-Y | 0.01 | 0.0262825 | cell_fall | 30.501 | 30.5026 | 30.5011 | 30.5001 |
+| tt_025C_1v80 | A-Y | 0.01 | 0.0262825 | rise_transition | 27.5363 | 27.5931 | 27.5474 | 27.5387 |
+| tt_025C_1v80 | A-Y | 0.01 | 0.0262825 | fall_transition | 26.1078 | 26.1769 | 26.1239 | 26.11 |
+| tt_025C_1v80 | A-Y | 1.5 | 0.0262825 | cell_rise | 300.395 | 300.396 | 300.397 | 300.395 |
+| tt_025C_1v80 | A-Y | 1.5 | 0.0262825 | cell_fall | 119.61 | 119.61 | 119.612 | 119.624 |
+| tt_025C_1v80 | A-Y | 1.5 | 0.0262825 | rise_transition | 206.614 | 206.621 | 206.612 | 206.602 |
+| tt_025C_1v80 | A-Y | 1.5 | 0.0262825 | fall_transition | 199.056 | 199.067 | 199.058 | 199.053 |
+| tt_125C_1v80_10y_dp50 | A-Y | 0.01 | 0.0005 | cell_rise | 10.4969 | 10.4996 | 10.4976 | 10.497 |
+| tt_125C_1v80_10y_dp50 | A-Y | 0.01 | 0.0005 | cell_fall | 12.7882 | 12.7911 | 12.7897 | 12.7909 |
+| tt_125C_1v80_10y_dp50 | A-Y | 0.01 | 0.0005 | rise_transition | 5.10516 | 5.11254 | 5.1058 | 5.10503 |
+| tt_125C_1v80_10y_dp50 | A-Y | 0.01 | 0.0005 | fall_transition | 4.98668 | 4.99122 | 4.99005 | 4.98747 |
+| tt_125C_1v80_10y_dp50 | A-Y | 0.01 | 1.38154 | cell_rise | 806.713 | 807.487 | 806.915 | 806.706 |
+| tt_125C_1v80_10y_dp50 | A-Y | 0.01 | 1.38154 | cell_fall | 1014.94 | 1015.24 | 1014.95 | 1014.94 |
+| tt_125C_1v80_10y_dp50 | A-Y | 0.01 | 1.38154 | rise_transition | 1153.99 | 1156.1 | 1154.23 | 1154 |
+| tt_125C_1v80_10y_dp50 | A-Y | 0.01 | 1.38154 | fall_transition | 1344.5 | 1345.19 | 1344.53 | 1344.15 |
+| tt_125C_1v80_10y_dp50 | A-Y | 1.5 | 0.0005 | cell_rise | 76.4871 | 76.4803 | 76.4838 | 76.4857 |
+| tt_125C_1v80_10y_dp50 | A-Y | 1.5 | 0.0005 | cell_fall | 17.4835 | 17.5066 | 17.4997 | 17.4917 |
+| tt_125C_1v80_10y_dp50 | A-Y | 1.5 | 0.0005 | rise_transition | 119.739 | 119.69 | 119.711 | 119.727 |
+| tt_125C_1v80_10y_dp50 | A-Y | 1.5 | 0.0005 | fall_transition | 115.184 | 115.192 | 115.16 | 115.167 |
+| tt_125C_1v80_10y_dp50 | A-Y | 1.5 | 1.38154 | cell_rise | 1432.88 | 1432.79 | 1432.9 | 1432.87 |
+| tt_125C_1v80_10y_dp50 | A-Y | 1.5 | 1.38154 | cell_fall | 1546.14 | 1545.88 | 1546.06 | 1546.11 |
+| tt_125C_1v80_10y_dp50 | A-Y | 1.5 | 1.38154 | rise_transition | 1217.51 | 1219.54 | 1217.88 | 1217.71 |
+| tt_125C_1v80_10y_dp50 | A-Y | 1.5 | 1.38154 | fall_transition | 1394.4 | 1397.08 | 1395.02 | 1394.48 |
+| tt_125C_1v80_10y_dp50 | A-Y | 0.122474 | 0.0262825 | cell_rise | 64.9737 | 64.9671 | 64.971 | 64.9733 |
+| tt_125C_1v80_10y_dp50 | A-Y | 0.122474 | 0.0262825 | cell_fall | 65.4785 | 65.4721 | 65.4759 | 65.4785 |
+| tt_125C_1v80_10y_dp50 | A-Y | 0.122474 | 0.0262825 | rise_transition | 46.8188 | 46.8777 | 46.8389 | 46.8232 |
+| tt_125C_1v80_10y_dp50 | A-Y | 0.122474 | 0.0262825 | fall_transition | 47.3543 | 47.4129 | 47.3715 | 47.3577 |
+| tt_125C_1v80_10y_dp50 | A-Y | 0.01 | 0.0262825 | cell_rise | 26.8953 | 26.9118 | 26.8973 | 26.8939 |
+| tt_125C_1v80_10y_dp50 | A-Y | 0.01 | 0.0262825 | cell_fall | 34.2299 | 34.2368 | 34.2295 | 34.2292 |
+| tt_125C_1v80_10y_dp50 | A-Y | 0.01 | 0.0262825 | rise_transition | 26.5851 | 26.6352 | 26.5975 | 26.5859 |
+| tt_125C_1v80_10y_dp50 | A-Y | 0.01 | 0.0262825 | fall_transition | 29.9745 | 30.0377 | 29.9902 | 29.976 |
+| tt_125C_1v80_10y_dp50 | A-Y | 1.5 | 0.0262825 | cell_rise | 195.922 | 195.919 | 195.916 | 195.923 |
+| tt_125C_1v80_10y_dp50 | A-Y | 1.5 | 0.0262825 | cell_fall | 137.479 | 137.472 | 137.493 | 137.489 |
+| tt_125C_1v80_10y_dp50 | A-Y | 1.5 | 0.0262825 | rise_transition | 201.911 | 201.936 | 201.896 | 201.894 |
+| tt_125C_1v80_10y_dp50 | A-Y | 1.5 | 0.0262825 | fall_transition | 201.445 | 201.47 | 201.466 | 201.451 |
