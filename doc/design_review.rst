@@ -238,8 +238,8 @@ is marked simulated, the reviewer ran it in ngspice 45 on the kit's tt models.
 
 The repair of bad inputs (a cache that checks itself, runs that stop at the
 first failure, inputs checked where they enter, no silent loss of a cell)
-changes the runner, the cache entry and the Liberty file names, so it was
-reviewed before it was finished. Two reviewers read it. The first was to be
+changes the runner, the cache entry and the Liberty file names, so two
+reviewers read it while it was being built. The first was to be
 given the requirements and the plan, but its brief held the requirements
 only, so it read the requirements against the code as it stood during the
 change, built that code in a folder of its own and ran the cases marked ran.

@@ -192,7 +192,7 @@ TEST(CellDecksArc, DelayBeforeInputMovesFails) {
     // The value of the changed cache entry
     EXPECT_NE(arc_error(with(1, "delay_s", "-1.10729e-11")).find("delay -0.0110729 ns"), std::string::npos);
 
-    // Ten times the slew allows ten times the lead
+    // At point 1 the slew and so the earliest crossing are ten times point 0's
     EXPECT_NO_THROW(read_arc_lines(settings(), inverter_deck(), with(2, "delay_s", "-8.33e-11"), "d"));
     EXPECT_NE(arc_error(with(2, "delay_s", "-8.34e-11")).find("point 1"), std::string::npos);
 }
