@@ -4,9 +4,10 @@
 KELD      := build/cmake/keld
 JOBS      ?= $(shell nproc)
 APT_DEPS  := build-essential cmake pkg-config libeigen3-dev libgtest-dev libtomlplusplus-dev \
-             libcli11-dev libssl-dev
+             libcli11-dev libssl-dev nlohmann-json3-dev python3-matplotlib
 
-.PHONY: deps configure build test sample library checks step-study robustness fault-build pending clean
+.PHONY: deps configure build test sample library library-reports map map-ci liberty-samples checks sense-build \
+        step-study robustness fault-build pending clean
 
 # Debian packages (run as root, as CI does)
 deps:
@@ -29,16 +30,46 @@ test: build
 sample: build
 	$(KELD) characterise --sample -j $(JOBS)
 
-# Every built cell at every corner
+# Every built cell at every corner, each file mapped with the design that
+# its cells build (adder4 for the whole library)
 library: build
 	$(KELD) characterise -j $(JOBS)
+	for lib in build/liberty/keld__*.lib; do $(MAKE) --no-print-directory map LIB=$$lib || exit 1; done
 
-# Own checks on the CI sample
-checks: build
+# Sign-off of the whole library, its report, the kit comparison and its
+# histograms, written under build/ and copied on purpose to reports/
+library-reports: build
+	signoff run signoff/keld_library.toml | tee build/signoff_library.log
+	$(KELD) report library --signoff build/signoff/keld_library --out build/reports
+	scripts/plot.py build/signoff/keld_library/models/reference.tt_025C_1v80.csv \
+	    build/reports/kit_comparison
+	mkdir -p reports/kit_comparison
+	cp build/reports/library.md build/reports/kit_comparison.md reports/
+	cp build/reports/kit_comparison/*.png reports/kit_comparison/
+
+# Yosys mapping of every Liberty that CI writes
+map-ci:
+	for lib in build/liberty/sample/keld__*.lib build/liberty/clkinv_8/keld__*.lib; do \
+	    $(MAKE) --no-print-directory map LIB=$$lib || exit 1; done
+
+# Committed Liberty samples of what CI builds, copied on purpose; the
+# sign-off's rebuilt check compares them with CI's files
+liberty-samples:
+	scripts/copy_liberty.sh build/liberty/sample liberty/sample "make sample"
+	scripts/copy_liberty.sh build/liberty/clkinv_8 liberty/clkinv_8 "make sense-build"
+
+# Own checks on the CI sample; the sense check reads the clkinv_8 set
+checks: build sense-build
 	$(KELD) check model
 	$(KELD) check stress
 	$(KELD) check netlist --sample
-	$(KELD) check sense --liberty build/liberty/sample
+	$(KELD) check sense --liberty build/liberty/clkinv_8
+
+# clkinv_8 at the two 125 C corners of the sense check, on the kit's grid,
+# which holds the point that the check reads. The files go to
+# build/liberty/clkinv_8, which the fault builds rewrite.
+sense-build:
+	$(KELD) characterise --cells clkinv_8 --corners tt_125C_1v80 tt_125C_1v80_10y_dp50 --passes 0 -j $(JOBS)
 
 # Step study, written under build/ and copied on purpose to the committed report
 step-study: build
@@ -51,13 +82,17 @@ robustness: build
 	JOBS=$(JOBS) scripts/robustness.sh
 	cp build/reports/robustness.md reports/robustness.md
 
-# Build of a fault copy: keld and the sample at the two 125 C corners of the
-# sense check, on the kit's grid, which holds the point that the check reads.
-# The files replace those of the copy's build/liberty/sample, which the sense
-# check reads on the clean copy too.
+# Build of a fault copy: keld and clkinv_8 alone, as the clean copy's sense
+# check read it, so that the faults' command reads the rebuilt files
 fault-build: configure
 	cmake --build build/cmake -j $(JOBS) --target keld
-	$(KELD) characterise --sample --corners tt_125C_1v80 tt_125C_1v80_10y_dp50 --passes 0 -j $(JOBS)
+	$(MAKE) sense-build
+
+# Yosys mapping of one Liberty, written to build/map/FOLDER/NAME (the
+# Liberty's folder and its name less .lib)
+map:
+	@[ -n "$(LIB)" ] || { echo "map: give LIB=path/to/file.lib" >&2; exit 1; }
+	scripts/map_design.sh "$(LIB)" "build/map/$(notdir $(patsubst %/,%,$(dir $(LIB))))/$(basename $(notdir $(LIB)))"
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

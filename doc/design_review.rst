@@ -11,8 +11,10 @@ covers it. Section 2 holds the eight findings of the plan's first review,
 section 3 the cases of the second review of the plan, and section 4 the
 findings of the review made for the first cell, clkinv_8, with the changes it
 brought (a stress temperature of its own, edge probes in the grid check, the
-pilot step and the settling check). A finding whose part is not built yet says
-so and stands in signoff/pending under the key given.
+pilot step and the settling check). Section 5 holds the review of the
+bad-input repair, and section 6 findings 12, 9 and 13 of the review of the
+changed plan. A finding whose part is not built yet says so and stands in
+signoff/pending under the key given.
 
 2. First review of the plan
 ===========================
@@ -364,9 +366,12 @@ and 4.6.
 6. Review of the changed plan
 =============================
 
-The finding below is finding 12 of the KELD design review, section 4,
-restated with the study that covers it. It came with the repair of the cost
-of a point, which changed the deck's window and step rule.
+The findings below are findings 12, 9 and 13 of the KELD design review,
+section 4, restated with the study or CI step that covers each. Finding 12
+came with the repair of the cost of a point, which changed the deck's window
+and step rule, and findings 9 and 13 with the four other combinational
+cells, which brought the designs for Yosys and the committed copies of the
+library's reports.
 
 .. list-table::
    :header-rows: 1
@@ -390,4 +395,37 @@ of a point, which changed the deck's window and step rule.
      - CellDecksArc.SettleJustPastLimitFails (1.79 and 1.81 mV) and
        reports/step_study.md, whose every point, the reference's included,
        met the limit.
-
+   * - 9
+     - The CI libraries could not be mapped
+     - high
+     - No CI library holds fa_1, and ABC's Liberty mapper needs a buffer and
+       a two-input gate that none of the cells is (on a copy of a KELD
+       Liberty cut to clkinv_8 and mux2i_1 it stops with "Library with only
+       2 cell classes cannot be used", and on the five built cells with
+       "ABC failed with status B").
+     - Fixed. Yosys maps through ``synth -noabc`` and, where nor4_4 is
+       needed, ``abc -g NOR,MUX,NMUX``, then the techmap rules in
+       designs/techmap place each generic gate on a library cell (doc/mapping.rst).
+       scripts/map_design.sh picks the design that a Liberty's cells build
+       (adder4, mux_bus or inv_chain) and fails on any Yosys error or
+       warning and on any cell that is not the library's.
+     - The "Yosys mapping" stage of .ci/run (``make map-ci``), which maps
+       every Liberty that CI writes (the sample's three files with mux_bus,
+       the clkinv_8 set's two with inv_chain); ``make library``, which maps
+       adder4 with each of the six library files; tests/map_test.sh in
+       ``make test``.
+   * - 13
+     - Generated files were written into committed folders
+     - low
+     - A run on the sample that wrote reports/*.md or a Liberty sample in a
+       tracked folder would overwrite the committed full-library versions
+       with sample-only content.
+     - Fixed. Every run writes under build/. reports/library.md,
+       reports/kit_comparison.md with its histograms and the Liberty samples
+       in liberty/ are copies made on purpose by ``make library-reports`` and
+       ``make liberty-samples``, and each copy names the target that made it
+       and the run.
+     - The "tracked paths" stage of .ci/run, which fails when ``git status
+       --porcelain --untracked-files=all`` lists any file after the run, and
+       the sign-off's rebuilt check of the liberty/ samples against CI's
+       files.

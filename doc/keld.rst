@@ -149,12 +149,17 @@ input waveform (the PWL vector), the load capacitor and the side sources'
 DC values with ``alter``, reads each back and prints it, and runs no
 ``reset``, so the circuit is built once a deck. No value is set with
 ``alterparam``. A value that does not read back as planned fails the deck
-and names the point. Each point is one transient with a rising and then a
-falling straight ramp on the related pin, whose 20% to 80% time is the slew.
-Each ramp is written as 20 PWL segments, so that its breakpoints resolve it
-whatever the step. Delay is
-measured from 50% of the input to 50% of the output, and transition from 20%
-to 80% of the output.
+and names the point. Each point is two transients, one with a rising and one
+with a falling straight ramp on the related pin, whose 20% to 80% time is the
+slew. Each transient starts from its own DC operating point, with the pin at
+the ramp's first level, so that every internal node starts settled, as in a
+cell that has been idle. When the falling edge followed the rising one in a
+single transient, the series PMOS nodes of nor4_4 were left part-way, and
+A-Y rise at 0.282 ns and 0.5 fF read 203.7 ps against 224.5 ps from a settled
+start (CellDecksRealNgspice.SecondEdgeStartsSettled). Each ramp is written
+as 20 PWL segments after a pre-roll of 20 ps, so that its breakpoints
+resolve it whatever the step. Delay is measured from 50% of the input to 50%
+of the output, and transition from 20% to 80% of the output.
 
 Points are grouped by side state and load and run in rising slew. Each group
 begins with a pilot at the kit's smallest slew, whose output edge is guessed
@@ -162,12 +167,18 @@ from the load (5 ps and the default maximum transition in proportion to the
 load over the pin's max_capacitance) and which runs again with a finer step
 when its own output edge is shorter than the guess. Each point's shorter
 output edge over the step divisor sets the maximum step of the next point in
-the group. The gap from one input edge to the next is 0.05 ns, the ramp, two
-delays and four longer output edges of the point before. The output edge
-lengthens with the input slew, so the estimate errs towards a finer step.
-Before each input edge the output must be within 0.1% of VDD of its rail. A
-point whose output is not doubles its window, up to five runs a point, and a
-run that still misses fails. The step divisor, 20, was fixed by the step
+the group. The window after each input edge is 0.05 ns, the ramp, two delays
+and four longer output edges of the point before. The output edge lengthens
+with the input slew, so the estimate errs towards a finer step. Each edge's
+output must start within 0.1% of VDD of one rail (read 10 ps into the
+pre-roll) and end within 0.1% of VDD of the other. A point whose output does
+not end there runs both edges again with its window doubled, up to five runs
+a point, and a run that still misses fails. A side state that does not move
+the output fails its start check. The rail is checked before the edges are
+measured, because a multi-stage arc can outlast the pilot's first window
+(a2bb2o_2 A1_N-X takes 131 ps at the smallest slew and load), and a
+measurement on an output that never crossed fails in ngspice
+(CellDecksRealNgspice.MultiStagePilotDoublesItsWindow). The step divisor, 20, was fixed by the step
 study in reports/step_study.md against a reference at divisor 160 with the
 step also held under the ramp and ``.option reltol=1e-4``.
 
@@ -204,10 +215,9 @@ points (window over step). The planner checks every transient known before
 a deck runs (each pilot's first run and every capacitance run) and fails the
 run before any deck starts. The arc deck checks every later transient before
 it starts, so a point whose window has doubled or whose step was refined
-cannot run past the limit. At the step divisor of 20 the first run of
-clkinv_8's pilot at its largest load plans 22,352 points
-(CellDecksTimePoints.PilotMatchesHandCalculation), and its fifth run with
-the window doubled four times would plan 357,632.
+cannot run past the limit. At the step divisor of 20 each edge of the first
+run of clkinv_8's pilot at its largest load plans 81 points
+(CellDecksTimePoints.PilotMatchesHandCalculation).
 
 A characterisation that fails puts back every file that it replaced
 (netlists, α tables, Liberty files and the refinement report) as it was, so
@@ -222,9 +232,41 @@ bilinear interpolation misses a probe by more than 3% or 1.2 ps, the midpoint
 of its interval is inserted into that table's index (a centre inserts on both
 axes, an edge probe on its own axis), and the probes of the refined grid are
 simulated. The check runs twice at most. After the second insertion every new
-grid point is an earlier probe, so no further run is needed. Each table entry
-is the largest value over the arc's side states, for delay and slew
-separately.
+grid point is an earlier probe, so no further run is needed.
+
+Arcs are read from the kit's timing groups. A pin whose function is
+non-unate in the related pin (mux2i_1 S to Y, fa_1 A, B and CIN to SUM) is
+written as the kit writes it, as two groups with the same related_pin, one
+positive_unate and one negative_unate, and the kit must give both. A cell
+with two outputs (fa_1 COUT and SUM) carries the groups of each. The side
+states of a group are every assignment of the other inputs under which the
+related pin moves the output with the group's sense, and every one is
+simulated at every point. Each table entry is the largest value over the
+group's side states, for delay and slew separately. The side states of each
+cell are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Groups
+     - Side states
+   * - clkinv_8
+     - A-Y negative
+     - 1
+   * - nor4_4
+     - A, B, C and D to Y, negative
+     - 1 each
+   * - a2bb2o_2
+     - A1_N and A2_N to X negative, B1 and B2 to X positive
+     - 3 each
+   * - mux2i_1
+     - A0 and A1 to Y negative (2 each), S to Y negative and positive (1 each)
+     - 6 in all
+   * - fa_1
+     - A, B and CIN to COUT positive (2 each), to SUM positive and negative
+       (2 each)
+     - 18 in all
 
 Interpolation is bilinear inside the grid and linear outside it, as in
 OpenSTA.

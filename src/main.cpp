@@ -11,6 +11,7 @@
 #include "char/commands.h"
 #include "check/commands.h"
 #include "netlist/commands.h"
+#include "report/commands.h"
 #include "stress/commands.h"
 
 int main(int argc, char** argv) {
@@ -22,6 +23,7 @@ int main(int argc, char** argv) {
         keld::add_characterise_command(app),
         keld::add_netlists_command(app),
         keld::add_study_command(app),
+        keld::add_report_library_command(app),
     };
     CLI::App* check = app.add_subcommand("check", "KELD's own checks");
     check->require_subcommand(1);

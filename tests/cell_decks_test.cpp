@@ -4,6 +4,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <cstdlib>
 #include <filesystem>
 #include <string>
 #include <vector>
@@ -15,6 +16,7 @@
 #include "kit/spice_reader.h"
 #include "netlist/netlist_writer.h"
 #include "sim/cell_decks.h"
+#include "sim/measure.h"
 #include "sim/runner.h"
 #include "test_support.h"
 
@@ -91,20 +93,21 @@ ArcDeck inverter_deck(double pilot_load_pf = 0.0005) {
     return deck;
 }
 
-// Two lines a point: the input rise gives an output fall, then the reverse.
+// Two lines a point, each edge from its own operating point: the input rise
+// gives an output fall, then the reverse.
 // The read-back fields follow the planned ramp (slew over 0.6) and VDD.
 std::vector<std::string> good_lines() {
-    const std::string read_0 = " runs=2 time_points=1425 pwl_values=86 ramp_s=1.66667e-11 high_v=1.8";
-    const std::string read_1 = " runs=1 time_points=1819 pwl_values=86 ramp_s=1.66667e-10 high_v=1.8";
+    const std::string read_0 = " runs=2 time_points=1425 pwl_values=44 ramp_s=1.66667e-11 high_v=1.8";
+    const std::string read_1 = " runs=1 time_points=1819 pwl_values=44 ramp_s=1.66667e-10 high_v=1.8";
     return {
         "KELD arc=A-Y point=0 state=0 slew_s=1e-11 load_f=5e-16 edge=fall delay_s=1.10729e-11 "
-        "transition_s=1.5e-11 settle_v=0 step_s=8e-13" + read_0,
+        "transition_s=1.5e-11 start_v=1.8 settle_v=0 step_s=8e-13" + read_0,
         "KELD arc=A-Y point=0 state=0 slew_s=1e-11 load_f=5e-16 edge=rise delay_s=1.3e-11 "
-        "transition_s=1.8e-11 settle_v=1.8 step_s=8e-13" + read_0,
+        "transition_s=1.8e-11 start_v=0 settle_v=1.8 step_s=8e-13" + read_0,
         "KELD arc=A-Y point=1 state=0 slew_s=1e-10 load_f=5e-16 edge=fall delay_s=2.1e-11 "
-        "transition_s=2.5e-11 settle_v=0 step_s=8e-13" + read_1,
+        "transition_s=2.5e-11 start_v=1.8 settle_v=0 step_s=8e-13" + read_1,
         "KELD arc=A-Y point=1 state=0 slew_s=1e-10 load_f=5e-16 edge=rise delay_s=2.3e-11 "
-        "transition_s=2.8e-11 settle_v=1.8 step_s=8e-13" + read_1,
+        "transition_s=2.8e-11 start_v=0 settle_v=1.8 step_s=8e-13" + read_1,
     };
 }
 
@@ -149,13 +152,29 @@ TEST(CellDecksArc, SettleJustPastLimitFails) {
     EXPECT_NE(arc_error(with(2, "settle_v", "-0.00181")).find("settled at -0.00181 V"), std::string::npos);
 }
 
+TEST(CellDecksArc, StartJustPastLimitFails) {
+    // Each edge starts from its operating point on the other rail, within 1.8 mV
+    EXPECT_NO_THROW(read_arc_lines(settings(), inverter_deck(), with(0, "start_v", "1.79821"), "d"));
+    EXPECT_NO_THROW(read_arc_lines(settings(), inverter_deck(), with(1, "start_v", "0.00179"), "d"));
+    const auto message = arc_error(with(1, "start_v", "0.00181"));
+    EXPECT_NE(message.find("deck tt/inv/deck0, point 0 (slew 0.01 ns, load 0.0005 pF): output rise started at "
+                           "0.00181 V, not within 0.1% of VDD of the other rail (0 V)"),
+              std::string::npos)
+        << message;
+    EXPECT_NE(arc_error(with(2, "start_v", "1.79819")).find("point 1 (slew 0.1 ns"), std::string::npos);
+
+    // A state that does not move the output starts and ends on one rail
+    EXPECT_NE(arc_error(with(0, "start_v", "0")).find("output fall started at 0 V"), std::string::npos);
+    EXPECT_NE(arc_error(with(3, "start_v", "")).find("start_v"), std::string::npos);
+}
+
 TEST(CellDecksArc, WaveformMustReadBackAsPlanned) {
     // The ramp within 1e-5 of the slew over 0.6, every PWL value there, the high level at VDD
     EXPECT_NO_THROW(read_arc_lines(settings(), inverter_deck(), with(0, "ramp_s", "1.66668e-11"), "d"));
     EXPECT_NE(arc_error(with(0, "ramp_s", "1.6667e-11")).find("point 0 (slew 0.01 ns, load 0.0005 pF): the input "
                                                              "ramp read back is 1.6667e-11 s, not 1.666666667e-11 s"),
               std::string::npos);
-    EXPECT_NE(arc_error(with(2, "pwl_values", "10")).find("the input waveform read back holds 10 values, not 86"),
+    EXPECT_NE(arc_error(with(2, "pwl_values", "10")).find("the input waveform read back holds 10 values, not 44"),
               std::string::npos);
     EXPECT_NE(arc_error(with(1, "high_v", "0")).find("the input waveform read back reaches 0 V, not 1.8 V"),
               std::string::npos);
@@ -226,30 +245,30 @@ TEST(CellDecksArc, MissingOrGarbledLinesFail) {
 
 TEST(CellDecksTimePoints, PilotMatchesHandCalculation) {
     // At the largest load the edge is guessed at 5 ps + 1.5 ns. The gap is 0.05 ns, one ramp (0.0166667 ns)
-    // and four edges, the window 0.1 ns and two gaps, the step the edge over 20:
-    // (0.1 + 2 * (0.05 + 0.0166667 + 6.02)) ns / 75.25 ps = 163.101
+    // and four edges, the transient a 0.02 ns pre-roll and the gap, the step the edge over 20:
+    // (0.02 + 0.05 + 0.0166667 + 6.02) ns / 75.25 ps = 81.1517
     const ArcDeck deck = inverter_deck(1.38154);
-    EXPECT_NEAR(pilot_time_points(settings(), deck, deck.points[0]), 163.101, 0.001);
+    EXPECT_NEAR(pilot_time_points(settings(), deck, deck.points[0]), 81.1517, 0.001);
 
     // Held under the ramp as well, the step is 0.833333 ps
     DeckSettings reference = settings();
     reference.step_from_ramp = true;
-    EXPECT_NEAR(pilot_time_points(reference, deck, deck.points[0]), 14728.0, 0.5);
+    EXPECT_NEAR(pilot_time_points(reference, deck, deck.points[0]), 7328.0, 0.5);
 }
 
 TEST(CellDecksTimePoints, PilotPastLimitFailsBeforeRunning) {
-    // A pilot slew of about 83.07 ns at the smallest load plans a million points
+    // A pilot slew of about 166.23 ns at the smallest load plans a million points
     const DeckSettings deck_settings = settings();
     ArcDeck under = inverter_deck();
     ArcDeck over  = inverter_deck();
-    under.points  = {{0, 83.0, 0.0005, true}};
-    over.points   = {{0, 83.2, 0.0005, true}};
+    under.points  = {{0, 166.2, 0.0005, true}};
+    over.points   = {{0, 166.3, 0.0005, true}};
     ASSERT_LT(pilot_time_points(deck_settings, under, under.points[0]), max_time_points);
     ASSERT_GT(pilot_time_points(deck_settings, over, over.points[0]), max_time_points);
 
     EXPECT_NO_THROW(arc_deck_job(deck_settings, under, "tt/inv/under"));
     const auto message = run_error_of([&] { arc_deck_job(deck_settings, over, "tt/inv/over"); });
-    EXPECT_NE(message.find("deck tt/inv/over, point 0 (slew 83.2 ns, load 0.0005 pF): its first transient plans "),
+    EXPECT_NE(message.find("deck tt/inv/over, point 0 (slew 166.3 ns, load 0.0005 pF): its first transient plans "),
               std::string::npos)
         << message;
     EXPECT_NE(message.find("outside 1 to the limit of 1000000"), std::string::npos) << message;
@@ -352,7 +371,7 @@ TEST(CellDecksRealNgspice, DeckStopsTransientOverLimit) {
     deck.timing_sense    = "negative_unate";
     deck.side_states     = {PinState{}};
     deck.largest_load_pf = 1.38154;
-    deck.points          = {{0, 0.01, 0.0005, true}, {0, 100.0, 0.0005, false}};
+    deck.points          = {{0, 0.01, 0.0005, true}, {0, 300.0, 0.0005, false}};
     const DeckJob job = arc_deck_job(guard_settings, deck, "tt_025C_1v80/clkinv_8/A-Y/guard");
 
     RunnerOptions run;
@@ -362,10 +381,105 @@ TEST(CellDecksRealNgspice, DeckStopsTransientOverLimit) {
     run.jobs      = 1;
     run.progress  = false;
     const std::string message = run_error_of([&] { run_decks({job}, run); });
-    EXPECT_EQ(message.rfind("deck tt_025C_1v80/clkinv_8/A-Y/guard, point 1 (slew 100 ns, load 0.0005 pF): ", 0),
+    EXPECT_EQ(message.rfind("deck tt_025C_1v80/clkinv_8/A-Y/guard, point 1 (slew 300 ns, load 0.0005 pF): ", 0),
               0u)
         << message;
     EXPECT_NE(message.find("Error: KELD point 1 run 1 plans"), std::string::npos) << message;
     EXPECT_NE(message.find("over the limit of 1000000"), std::string::npos) << message;
     EXPECT_FALSE(fs::exists(build.cache() + "/" + cache_key(job, kit.model_lib, ngspice_version_line("ngspice"))));
+}
+
+// a2bb2o_2 A1_N-X is two stages long: at the smallest slew and load its
+// 131 ps delay outlasts the pilot's first window, so the output has not
+// reached its rail before the input falls again. The window must double
+// before any edge is measured, because a measurement on the short window
+// fails in ngspice and fails the run.
+TEST(CellDecksRealNgspice, MultiStagePilotDoublesItsWindow) {
+    namespace fs = std::filesystem;
+    const KitPaths kit = kit_paths();
+    const std::string cell = "sky130_fd_sc_hd__a2bb2o_2";
+    const KitLibrary library = read_liberty(kit.liberty_tt, {cell});
+    const Subckt netlist = read_subckt(kit.spice, cell);
+    const BuildPaths build{scratch_folder("cell_decks_multi_stage")};
+    fs::remove_all(build.root);
+    const std::string netlist_path = build.netlist("tt_025C_1v80", cell);
+    write_fresh_netlist(netlist_path, netlist, {"fresh netlist for the multi-stage pilot test"});
+
+    const DeckSettings settings = deck_settings(1.8, 20, library.header, kit, KELD_SOURCE_DIR, build);
+    ArcDeck deck;
+    deck.cell            = {cell, 25.0, netlist_path, &netlist, &library.cells.at(cell)};
+    deck.related_pin     = "A1_N";
+    deck.output          = "X";
+    deck.timing_sense    = "negative_unate";
+    deck.side_states     = {PinState{{"A2_N", 0}, {"B1", 0}, {"B2", 0}}};
+    deck.largest_load_pf = library.cells.at(cell).find_pin("X")->max_capacitance;
+    deck.points          = {{0, 0.01, 0.0005, true}};
+    const DeckJob job = arc_deck_job(settings, deck, "tt_025C_1v80/a2bb2o_2/A1_N-X/pilot");
+
+    RunnerOptions run;
+    run.cache_dir = build.cache();
+    run.run_dir   = build.run();
+    run.model_lib = kit.model_lib;
+    run.jobs      = 1;
+    run.progress  = false;
+    const std::vector<DeckResult> results = run_decks({job}, run);
+    ASSERT_EQ(results.size(), 1u);
+    ASSERT_EQ(results[0].lines.size(), 2u);
+    const MeasureLine line = parse_measure_lines(results[0].lines, job.name).front();
+    EXPECT_GT(line.number("runs"), 1.0) << results[0].lines[0];
+    EXPECT_GT(line.number("delay_s"), 5e-11) << results[0].lines[0];
+}
+
+// The second edge of a point starts from its own operating point. nor4_4
+// A-Y rise at 0.282311 ns and 0.5 fF read 203.7 ps when A fell one window
+// after it rose, because the series PMOS nodes were left part-way, against
+// 224.5 ps from a settled start. The independent deck in tests/cases/sim
+// runs that edge alone at a 0.1 ps step.
+TEST(CellDecksRealNgspice, SecondEdgeStartsSettled) {
+    namespace fs = std::filesystem;
+    const KitPaths kit = kit_paths();
+    const std::string cell = "sky130_fd_sc_hd__nor4_4";
+    const KitLibrary library = read_liberty(kit.liberty_tt, {cell});
+    const Subckt netlist = read_subckt(kit.spice, cell);
+    const BuildPaths build{scratch_folder("cell_decks_settled")};
+    fs::remove_all(build.root);
+    const std::string netlist_path = build.netlist("tt_025C_1v80", cell);
+    write_fresh_netlist(netlist_path, netlist, {"fresh netlist for the settled-start test"});
+
+    // Direct run of the edge alone
+    std::string direct = read_file_bytes(std::string(KELD_SOURCE_DIR) + "/tests/cases/sim/nor4_4_a_fall.sp");
+    direct.replace(direct.find("@MODEL_LIB@"), 11, kit.model_lib);
+    direct.replace(direct.find("@NETLIST@"), 9, fs::absolute(netlist_path).string());
+    const std::string direct_path = build.root + "/direct.sp";
+    replace_file(direct_path, direct);
+    const std::string log_path = build.root + "/direct.log";
+    ASSERT_EQ(std::system(("cd '" + build.root + "' && ngspice -b direct.sp > direct.log 2>&1").c_str()), 0);
+    const std::string log = read_file_bytes(log_path);
+    const std::size_t at = log.find("DIRECT delay_s=");
+    ASSERT_NE(at, std::string::npos) << log;
+    const double direct_delay = std::stod(log.substr(at + 15));
+    ASSERT_GT(direct_delay, 2e-10) << log;
+
+    // The deck: its pilot, then the point
+    const DeckSettings settings = deck_settings(1.8, 20, library.header, kit, KELD_SOURCE_DIR, build);
+    ArcDeck deck;
+    deck.cell            = {cell, 25.0, netlist_path, &netlist, &library.cells.at(cell)};
+    deck.related_pin     = "A";
+    deck.output          = "Y";
+    deck.timing_sense    = "negative_unate";
+    deck.side_states     = {PinState{{"B", 0}, {"C", 0}, {"D", 0}}};
+    deck.largest_load_pf = library.cells.at(cell).find_pin("Y")->max_capacitance;
+    deck.points          = {{0, 0.01, 0.0005, true}, {0, 0.282311, 0.0005, false}};
+    const DeckJob job = arc_deck_job(settings, deck, "tt_025C_1v80/nor4_4/A-Y/settled");
+    RunnerOptions run;
+    run.cache_dir = build.cache();
+    run.run_dir   = build.run();
+    run.model_lib = kit.model_lib;
+    run.jobs      = 1;
+    run.progress  = false;
+    const std::vector<DeckResult> results = run_decks({job}, run);
+    const std::vector<ArcMeasure> measures = read_arc_deck(settings, deck, results.at(0));
+    ASSERT_EQ(measures.size(), 4u);
+    ASSERT_TRUE(measures[3].rise);
+    EXPECT_NEAR(measures[3].value.delay_ns * 1e-9, direct_delay, 0.005 * direct_delay);
 }

@@ -45,10 +45,11 @@ const std::set<std::string> arc_keys = {
     "SIDE_READ",       "PIN",             "OUT",             "ARC",
     "PORTS",           "CELL",            "SLEW_SPAN",       "SLEWS",
     "LOADS",           "STATES",          "PILOTS",          "N_POINTS",
-    "DIVISOR",         "TRANS_PER_LOAD",  "MEASURES",        "EDGE_AFTER_RISE",
-    "EDGE_AFTER_FALL", "RAIL_AFTER_RISE", "RAIL_AFTER_FALL", "SETTLE_LIMIT",
-    "MAX_RUNS",        "MAX_TIME_POINTS", "OPTIONS",         "RAMP_SEGMENTS",
-    "WINDOW_BASE",     "WINDOW_EDGES",    "STEP_FROM_RAMP",
+    "DIVISOR",         "TRANS_PER_LOAD",  "MEASURES_RISE",   "MEASURES_FALL",
+    "EDGE_AFTER_RISE", "EDGE_AFTER_FALL", "RAIL_AFTER_RISE", "RAIL_AFTER_FALL",
+    "SETTLE_LIMIT",    "MAX_RUNS",        "MAX_TIME_POINTS", "OPTIONS",
+    "RAMP_SEGMENTS",   "WINDOW_BASE",     "WINDOW_EDGES",    "STEP_FROM_RAMP",
+    "PREROLL",         "START_AT",
 };
 
 const std::set<std::string> cap_keys = {

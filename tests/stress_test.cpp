@@ -481,17 +481,26 @@ TEST(StressCheck, KitCasesPass) {
     ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT is not set, so the kit cannot be read";
 
     std::ostringstream out;
-    const int status = keld::run_check_stress({case_path("clkinv_8.toml"), case_path("nor4_4.toml")}, out);
+    const int status = keld::run_check_stress({case_path("clkinv_8.toml"), case_path("nor4_4.toml"),
+                                               case_path("a2bb2o_2.toml"), case_path("mux2i_1.toml"),
+                                               case_path("fa_1.toml")},
+                                              out);
     EXPECT_EQ(status, 0) << out.str();
 
-    // 12 PMOS in clkinv_8, 16 in nor4_4, two cases each
+    // PMOS: 12 in clkinv_8, 16 in nor4_4, 7 in a2bb2o_2, 5 in mux2i_1 and
+    // 14 in fa_1, two cases each
     const std::string report = out.str();
     std::size_t passes = 0;
     for (std::size_t at = report.find("limit exact  pass"); at != std::string::npos;
          at = report.find("limit exact  pass", at + 1))
         ++passes;
-    EXPECT_EQ(passes, 56u) << report;
+    EXPECT_EQ(passes, 108u) << report;
     EXPECT_NE(report.find("sky130_fd_sc_hd__nor4_4 mixed X7  expected 0.875  computed 0.875"), std::string::npos)
+        << report;
+
+    // An internal node of a multi-stage cell: X19's gate is !COUT
+    EXPECT_NE(report.find("sky130_fd_sc_hd__fa_1 mixed X19  expected 0.2265625  computed 0.2265625"),
+              std::string::npos)
         << report;
 }
 

@@ -31,6 +31,22 @@ std::vector<ArcPlan> plan_arcs(const LibCell& kit_cell) {
             arc.timing_type  = group.timing_type;
             arc.side_states  = side_states(pin.function, group.related_pin, inputs, group.timing_sense,
                                            pin.three_state);
+            if (arc.side_states.empty())
+                throw InputError(where + ": no side state makes the output follow " + group.related_pin + " as " +
+                                 group.timing_sense);
+
+            // A non-unate pin is written as two groups, one of each sense
+            if (sense == "non_unate") {
+                const std::string other =
+                    group.timing_sense == "positive_unate" ? "negative_unate" : "positive_unate";
+                bool paired = false;
+                for (const auto& twin : pin.timing)
+                    paired = paired || (twin.related_pin == group.related_pin && twin.timing_sense == other);
+                if (!paired)
+                    throw InputError(where + ": the function " + pin.function + " is non_unate in " +
+                                     group.related_pin + ", but the kit gives no " + other + " group beside its " +
+                                     group.timing_sense + " one");
+            }
 
             // One index for all four tables
             auto table = group.tables.find("cell_rise");

@@ -3,7 +3,9 @@
 // ---------------------------------------------------------------------------
 #include "char/characterise.h"
 
+#include <chrono>
 #include <filesystem>
+#include <iomanip>
 #include <iostream>
 #include <map>
 #include <memory>
@@ -117,13 +119,60 @@ Work plan_work(const LibraryConfig& config, const KitInputs& kit, const std::vec
 }
 
 // ---------------------------------------------------------------------------
+// Cost
+// ---------------------------------------------------------------------------
+
+// ngspice work of one cell at one corner, summed over the run's decks
+struct Cost {
+    int decks        = 0;
+    int cache_hits   = 0;
+    std::size_t points = 0;
+    double cpu_seconds = 0.0;
+};
+
+// Keyed by corner, then cell
+using CostTable = std::map<std::pair<std::string, std::string>, Cost>;
+
+void add_cost(CostTable& table, const std::string& corner, const std::string& cell, std::size_t points,
+              const DeckResult& result) {
+    Cost& cost = table[{corner, cell}];
+    cost.decks += 1;
+    cost.cache_hits += result.cache_hit ? 1 : 0;
+    cost.points += points;
+    cost.cpu_seconds += result.cpu_seconds;
+}
+
+std::string cost_text(const CostTable& table, double wall_seconds, unsigned workers) {
+    std::ostringstream out;
+    out << "# ngspice processor time of this run by corner and cell; a cache hit costs 0 s\n";
+    out << "# workers " << workers << ", wall time of the run " << std::fixed << std::setprecision(1) << wall_seconds
+        << " s\n";
+    out << std::left << std::setw(24) << "corner" << std::setw(28) << "cell" << std::right << std::setw(7) << "decks"
+        << std::setw(7) << "hits" << std::setw(9) << "points" << std::setw(12) << "cpu_s" << "\n";
+    Cost total;
+    for (const auto& [key, cost] : table) {
+        out << std::left << std::setw(24) << key.first << std::setw(28) << key.second << std::right << std::setw(7)
+            << cost.decks << std::setw(7) << cost.cache_hits << std::setw(9) << cost.points << std::setw(12)
+            << cost.cpu_seconds << "\n";
+        total.decks += cost.decks;
+        total.cache_hits += cost.cache_hits;
+        total.points += cost.points;
+        total.cpu_seconds += cost.cpu_seconds;
+    }
+    out << std::left << std::setw(52) << "total" << std::right << std::setw(7) << total.decks << std::setw(7)
+        << total.cache_hits << std::setw(9) << total.points << std::setw(12) << total.cpu_seconds << "\n";
+    return out.str();
+}
+
+// ---------------------------------------------------------------------------
 // Passes
 // ---------------------------------------------------------------------------
 
 // Runs the decks of one pass, with the capacitance decks in the first.
 // Returns false when the pass has nothing left to run.
 bool run_pass(Work& work, int pass, const CharacteriseOptions& options, const LibraryConfig& config,
-              const DeckSettings& settings, const RunnerOptions& runner, std::vector<std::string>& report) {
+              const DeckSettings& settings, const RunnerOptions& runner, std::vector<std::string>& report,
+              CostTable& costs) {
     std::vector<DeckPlan> plans;
     for (auto& arc : work.arcs) {
         std::vector<GridPoint> needed = points_needed(*arc, pass, options.max_passes, report);
@@ -151,10 +200,17 @@ bool run_pass(Work& work, int pass, const CharacteriseOptions& options, const Li
     RunnerOptions pass_runner = runner;
     pass_runner.label = "pass " + std::to_string(pass);
     std::vector<DeckResult> results = run_decks(jobs, pass_runner);
-    for (std::size_t i = 0; i < plans.size(); ++i) store_arc_results(settings, plans[i], results[i]);
+    for (std::size_t i = 0; i < plans.size(); ++i) {
+        store_arc_results(settings, plans[i], results[i]);
+        add_cost(costs, plans[i].work->corner->name, plans[i].work->cell.cell, plans[i].deck.points.size(),
+                 results[i]);
+    }
     if (pass == 0)
-        for (std::size_t i = 0; i < work.caps.size(); ++i)
-            work.caps[i]->measured = read_cap_deck(settings, work.caps[i]->deck, results[plans.size() + i]);
+        for (std::size_t i = 0; i < work.caps.size(); ++i) {
+            const DeckResult& result = results[plans.size() + i];
+            work.caps[i]->measured = read_cap_deck(settings, work.caps[i]->deck, result);
+            add_cost(costs, work.caps[i]->corner->name, work.caps[i]->deck.cell.cell, 1, result);
+        }
     return true;
 }
 
@@ -220,6 +276,10 @@ std::string refinement_report_path(const CharacteriseOptions& options) {
                                                             : options.library_set + "/refinement.txt");
 }
 
+std::string cost_report_path(const CharacteriseOptions& options) {
+    return options.build.report(options.library_set.empty() ? "cost.txt" : options.library_set + "/cost.txt");
+}
+
 RunnerOptions runner_options(const KitPaths& kit, const CharacteriseOptions& options) {
     RunnerOptions runner;
     runner.ngspice   = options.ngspice;
@@ -238,19 +298,25 @@ std::vector<std::string> characterise(const LibraryConfig& config, const std::ve
         deck_settings(config.vdd, config.step_divisor, kit.library.header, kit.paths, options.root, options.build);
     const RunnerOptions runner = runner_options(kit.paths, options);
     OutputGuard guard;
+    const auto start = std::chrono::steady_clock::now();
     try {
         Work work = plan_work(config, kit, cells, corners, options.build, guard);
 
         // run passes
         std::vector<std::string> report;
+        CostTable costs;
         for (int pass = 0; pass <= options.max_passes; ++pass)
-            if (!run_pass(work, pass, options, config, settings, runner, report)) break;
+            if (!run_pass(work, pass, options, config, settings, runner, report, costs)) break;
 
         // write
         write_libraries(work, config, kit, cells, corners, options, guard);
         const std::string report_path = refinement_report_path(options);
         guard.keep(report_path);
         replace_file(report_path, joined_lines(report));
+        const std::string cost_path = cost_report_path(options);
+        guard.keep(cost_path);
+        const double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+        replace_file(cost_path, cost_text(costs, wall, worker_count(options.jobs)));
         return report;
     } catch (...) {
         guard.restore();

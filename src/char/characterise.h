@@ -35,6 +35,9 @@ std::vector<std::string> characterise(const LibraryConfig& config, const std::ve
 std::string liberty_path(const CharacteriseOptions& options, const std::string& corner);
 std::string refinement_report_path(const CharacteriseOptions& options);
 
+// ngspice processor time by corner and cell, beside the refinement report
+std::string cost_report_path(const CharacteriseOptions& options);
+
 // Runner settings of a characterisation
 RunnerOptions runner_options(const KitPaths& kit, const CharacteriseOptions& options);
 

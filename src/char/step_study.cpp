@@ -79,17 +79,17 @@ std::string report_text(const std::string& cell, const std::vector<std::string>&
 
     // Method
     report << "## 1. Method\n\n";
-    report << "Each point's input is written as a PWL source whose every ramp is split into " << ramp_segments
-           << " segments, so that the breakpoints resolve the ramp whatever the step. The gap from one input edge "
-              "to the next is "
+    report << "Each point is two transients, a rising and a falling input edge, each from its own DC operating "
+              "point. Each input is written as a PWL source whose ramp is split into "
+           << ramp_segments
+           << " segments, so that the breakpoints resolve the ramp whatever the step. The window after the edge is "
            << spice_number(window_base_s * 1e9) << " ns, the ramp, two delays and " << window_edges
            << " longer output edges of the point simulated before it at the same load, and the maximum step is that "
               "point's shorter output edge over the step divisor. The pilot at the smallest slew guesses its edge "
-              "from the load and runs again with a finer step when its own edge is shorter. The output must be "
+              "from the load and runs again with a finer step when its own edge is shorter. The output must end "
               "within "
            << percent_text(settle_share)
-           << " of VDD of its rail before each edge, or the window doubles. Points are changed with alter and no "
-              "reset.\n\n";
+           << " of VDD of its rail, or the window doubles. Points are changed with alter and no reset.\n\n";
     report << "The reference uses the same deck at divisor " << candidates.front().divisor
            << ", with the step also held under the ramp over the divisor and `.option reltol="
            << spice_number(reference_reltol)

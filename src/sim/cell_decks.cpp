@@ -181,10 +181,10 @@ std::string measure_lines(const DeckSettings& settings, const ArcDeck& deck, boo
     double second = output_rise ? upper : lower;
     std::string suffix = input_rise ? "rise" : "fall";
     std::ostringstream out;
-    out << "    meas tran d_in_" << suffix << " trig v(" << deck.related_pin << ") val=" << spice_number(in_trip)
+    out << "      meas tran d_in_" << suffix << " trig v(" << deck.related_pin << ") val=" << spice_number(in_trip)
         << " " << in_edge << "=1 targ v(" << deck.output << ") val=" << spice_number(out_trip) << " " << out_edge
         << "=1\n";
-    out << "    meas tran t_in_" << suffix << " trig v(" << deck.output << ") val=" << spice_number(first) << " "
+    out << "      meas tran t_in_" << suffix << " trig v(" << deck.output << ") val=" << spice_number(first) << " "
         << out_edge << "=1 targ v(" << deck.output << ") val=" << spice_number(second) << " " << out_edge << "=1";
     return out.str();
 }
@@ -249,7 +249,10 @@ DeckJob arc_deck_job(const DeckSettings& settings, const ArcDeck& deck, const st
         {"N_POINTS", std::to_string(deck.points.size())},
         {"DIVISOR", std::to_string(settings.step_divisor)},
         {"TRANS_PER_LOAD", spice_number(trans_per_load)},
-        {"MEASURES", measure_lines(settings, deck, true) + "\n" + measure_lines(settings, deck, false)},
+        {"MEASURES_RISE", measure_lines(settings, deck, true)},
+        {"MEASURES_FALL", measure_lines(settings, deck, false)},
+        {"PREROLL", spice_number(preroll_s)},
+        {"START_AT", spice_number(start_at_s)},
         {"EDGE_AFTER_RISE", negative ? "fall" : "rise"},
         {"EDGE_AFTER_FALL", negative ? "rise" : "fall"},
         {"RAIL_AFTER_RISE", spice_number(negative ? 0.0 : settings.vdd)},
@@ -286,7 +289,7 @@ double pilot_time_points(const DeckSettings& settings, const ArcDeck& deck, cons
     double edge_guess = 5e-12 + trans_per_load * point.load_pf * 1e-12;
     double gap        = window_base_s + ramp + window_edges * edge_guess;
     double step_edge  = settings.step_from_ramp ? std::min(ramp, edge_guess) : edge_guess;
-    return (1e-10 + 2 * gap) / (step_edge / settings.step_divisor);
+    return (preroll_s + gap) / (step_edge / settings.step_divisor);
 }
 
 std::string point_label(const ArcDeck& deck, const DeckPoint& point) {
@@ -338,17 +341,23 @@ std::vector<ArcMeasure> read_arc_lines(const DeckSettings& settings, const ArcDe
         // The waveform, load and side sources as planned
         const double ramp_s = point.slew_ns * 1e-9 / settings.slew_span;
         check_readback(line, name, index, label, vdd, deck.side_states[static_cast<std::size_t>(point.state)]);
-        if (line.number("pwl_values") != 2.0 * (2 * ramp_segments + 3))
+        if (line.number("pwl_values") != 2.0 * (ramp_segments + 2))
             point_fault(name, index, label, "the input waveform read back holds " + line.word("pwl_values") +
-                                                " values, not " + std::to_string(2 * (2 * ramp_segments + 3)));
+                                                " values, not " + std::to_string(2 * (ramp_segments + 2)));
         if (!(std::fabs(line.number("ramp_s") - ramp_s) <= ramp_tolerance * ramp_s))
             point_fault(name, index, label, "the input ramp read back is " + line.word("ramp_s") + " s, not " +
                                                 spice_number(ramp_s) + " s");
 
-        // Settled before the edge
+        // Started on one rail, settled on the other
         const bool rise    = edge == "rise";
+        const double start  = line.number("start_v");
         const double settle = line.number("settle_v");
         const double rail   = rise ? vdd : 0.0;
+        const double before = rise ? 0.0 : vdd;
+        if (std::fabs(start - before) > settle_share * vdd)
+            point_fault(name, index, label, "output " + edge + " started at " + spice_number(start) +
+                                                " V, not within " + percent_text(settle_share) +
+                                                " of VDD of the other rail (" + spice_number(before) + " V)");
         if (std::fabs(settle - rail) > settle_share * vdd)
             point_fault(name, index, label, "output " + edge + " settled at " + spice_number(settle) +
                                                 " V, not within " + percent_text(settle_share) +

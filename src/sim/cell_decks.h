@@ -19,16 +19,21 @@ namespace keld {
 // Limits
 // ---------------------------------------------------------------------------
 
-// The output must sit within this share of VDD of its rail before each
-// edge. A deck doubles a point's window, up to its run count, to get there.
+// The output must start within this share of VDD of one rail and end
+// within it of the other. A deck doubles a point's window, up to its run
+// count, to get there.
 inline constexpr double settle_share       = 0.001;
 inline constexpr int    max_runs_per_point = 5;
 
-// Window and step of an arc point. The gap from one input edge to the next
-// is window_base_s, the ramp, two delays and window_edges output edges of
-// the point before (or the pilot's guess); the step is the shorter output
-// edge over the step divisor, and each ramp is written as ramp_segments
-// PWL segments so that its breakpoints resolve it.
+// Window and step of an arc point. Each edge is one transient from its DC
+// operating point: a pre-roll of preroll_s, the ramp, then a window of
+// window_base_s, the ramp, two delays and window_edges output edges of the
+// point before (or the pilot's guess). The output's starting level is read
+// at start_at_s. The step is the shorter output edge over the step divisor,
+// and each ramp is written as ramp_segments PWL segments so that its
+// breakpoints resolve it.
+inline constexpr double preroll_s     = 2e-11;
+inline constexpr double start_at_s    = 1e-11;
 inline constexpr double window_base_s = 5e-11;
 inline constexpr int    window_edges  = 4;
 inline constexpr int    ramp_segments = 20;

@@ -578,6 +578,10 @@ std::string cache_key(const DeckJob& job, const std::string& model_lib,
                   [&](const std::string& path) { return file_digest(job, path); });
 }
 
+unsigned worker_count(unsigned jobs) {
+    return std::max(1u, jobs != 0 ? jobs : std::thread::hardware_concurrency());
+}
+
 std::vector<DeckResult> run_decks(const std::vector<DeckJob>& jobs, const RunnerOptions& options) {
     if (jobs.empty()) return {};
     for (const auto& job : jobs)
@@ -597,9 +601,7 @@ std::vector<DeckResult> run_decks(const std::vector<DeckJob>& jobs, const Runner
         }));
     }
 
-    unsigned workers = options.jobs != 0 ? options.jobs : std::thread::hardware_concurrency();
-    workers = std::max(1u, workers);
-    workers = static_cast<unsigned>(std::min<std::size_t>(workers, jobs.size()));
+    const unsigned workers = static_cast<unsigned>(std::min<std::size_t>(worker_count(options.jobs), jobs.size()));
 
     std::error_code error;
     for (const auto& folder : {options.cache_dir, options.run_dir}) {

@@ -73,6 +73,9 @@ struct RunnerOptions {
 // CACHE/aside/KEY.N, named in a notice, and the deck runs again.
 std::vector<DeckResult> run_decks(const std::vector<DeckJob>& jobs, const RunnerOptions& options);
 
+// Workers of a pool given -j jobs: jobs, or one per core for 0
+unsigned worker_count(unsigned jobs);
+
 // "sha256 HEX" of the KELD lines as stored in lines.txt
 std::string lines_digest(const std::string& lines_text);
 

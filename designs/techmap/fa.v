@@ -1,0 +1,26 @@
+// ---------------------------------------------------------------------------
+// fa.v  Full adders from extract_fa on fa_1
+// ---------------------------------------------------------------------------
+// X is the carry and Y the sum of $fa, one fa_1 per bit.
+module \$fa (A, B, C, X, Y);
+    parameter WIDTH = 1;
+
+    input  [WIDTH-1:0] A;
+    input  [WIDTH-1:0] B;
+    input  [WIDTH-1:0] C;
+    output [WIDTH-1:0] X;
+    output [WIDTH-1:0] Y;
+
+    genvar i;
+    generate
+        for (i = 0; i < WIDTH; i = i + 1) begin : slice
+            sky130_fd_sc_hd__fa_1 adder (
+                .A    (A[i]),
+                .B    (B[i]),
+                .CIN  (C[i]),
+                .COUT (X[i]),
+                .SUM  (Y[i])
+            );
+        end
+    endgenerate
+endmodule

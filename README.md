@@ -35,7 +35,7 @@ The repository is laid out by stage, as described in doc/keld.rst. The assumed a
 A cell is added by listing its full kit name (sky130_fd_sc_hd__nand2_2, for example) in library.cells of library.toml. The next `make library` characterises it at every corner. A new cell must meet the following conditions, and `keld characterise` stops with a message naming the cell when one is not met.
 
 1. The kit must hold the cell's transistor netlist and its cell in the tt Liberty, because the pins, functions, arcs and index grids are read from them.
-2. Every arc must be combinational and positive or negative unate, and its sense must follow the cell's function.
+2. Every timing group must be combinational and positive or negative unate, and its sense must follow the cell's function. A pin that is non-unate in the function needs one group of each sense, as the kit writes it, and every group needs at least one side state that moves the output with its sense.
 3. The switch-level evaluation of the netlist must agree with the Liberty function in every input state. At the aged corners the α of every PMOS comes from this stress analysis, with every input at the scenario's data probability.
 
 `make checks` compares α with the cases in tests/cases/stress only for the cells that have a case file there. A cell that KELD cannot build yet is left out of library.cells and stands in signoff/pending with its reason.
