@@ -345,6 +345,15 @@ TEST(CellDecksJob, JobCarriesChecksAndLabels) {
     EXPECT_THROW(job.check_values(with(0, "settle_v", "0.0091")), RunError);
 }
 
+TEST(CellDecksJob, DeckAimsUnderTheSettleLimit) {
+    // 90% of 1.8 mV: a level of 1.79820 V, which the reader fails as printed,
+    // makes the deck double its window
+    const DeckJob job = arc_deck_job(settings(), inverter_deck(), "tt/inv/deck0");
+    EXPECT_NE(job.text.find("if miss > 0.00162\n"), std::string::npos);
+    EXPECT_EQ(job.text.find("0.0018"), std::string::npos);
+    EXPECT_NE(arc_error(with(1, "settle_v", "1.7982")).find("settled at 1.7982 V"), std::string::npos);
+}
+
 // ---------------------------------------------------------------------------
 // The arc deck's own guard, in ngspice with the kit's models
 // ---------------------------------------------------------------------------

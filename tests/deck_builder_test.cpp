@@ -47,7 +47,7 @@ const std::set<std::string> arc_keys = {
     "LOADS",           "STATES",          "PILOTS",          "N_POINTS",
     "DIVISOR",         "TRANS_PER_LOAD",  "MEASURES_RISE",   "MEASURES_FALL",
     "EDGE_AFTER_RISE", "EDGE_AFTER_FALL", "RAIL_AFTER_RISE", "RAIL_AFTER_FALL",
-    "SETTLE_LIMIT",    "MAX_RUNS",        "MAX_TIME_POINTS", "OPTIONS",
+    "SETTLE_TARGET",   "MAX_RUNS",        "MAX_TIME_POINTS", "OPTIONS",
     "RAMP_SEGMENTS",   "WINDOW_BASE",     "WINDOW_EDGES",    "STEP_FROM_RAMP",
     "PREROLL",         "START_AT",
 };

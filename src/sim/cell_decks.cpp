@@ -257,7 +257,7 @@ DeckJob arc_deck_job(const DeckSettings& settings, const ArcDeck& deck, const st
         {"EDGE_AFTER_FALL", negative ? "rise" : "fall"},
         {"RAIL_AFTER_RISE", spice_number(negative ? 0.0 : settings.vdd)},
         {"RAIL_AFTER_FALL", spice_number(negative ? settings.vdd : 0.0)},
-        {"SETTLE_LIMIT", spice_number(settle_share * settings.vdd)},
+        {"SETTLE_TARGET", spice_number(settle_target * settle_share * settings.vdd)},
         {"MAX_RUNS", std::to_string(max_runs_per_point)},
         {"MAX_TIME_POINTS", spice_number(max_time_points)},
         {"OPTIONS", options_text(settings)},

@@ -25,6 +25,11 @@ namespace keld {
 inline constexpr double settle_share       = 0.001;
 inline constexpr int    max_runs_per_point = 5;
 
+// The deck doubles a window while the output misses this share of the
+// limit, so that a level it accepts stays inside the limit when printed to
+// six digits
+inline constexpr double settle_target = 0.9;
+
 // Window and step of an arc point. Each edge is one transient from its DC
 // operating point: a pre-roll of preroll_s, the ramp, then a window of
 // window_base_s, the ramp, two delays and window_edges output edges of the

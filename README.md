@@ -11,20 +11,32 @@ The two commands below set up a fresh Debian machine (as root) and run the main 
 | Install what is needed, build, characterise the default sample and write its Liberty | `make deps sample` |
 | Run the unit tests | `make test` |
 
-The sample is the CI sample of library.toml. Its Liberty files are written to build/liberty/sample/keld__CORNER.lib (section 4) and its netlists to build/netlists/CORNER/CELL.sp. Other targets are `make library` (every built cell at every corner), `make checks` (KELD's own checks on the sample) `make step-study` (the step study, written to build/reports/step_study.md and copied on purpose to reports/step_study.md) and `make robustness` (bad inputs tried on the built keld with ngspice, written to build/reports/robustness.md and copied on purpose to reports/robustness.md).
+The sample is the CI sample of library.toml (clkinv_8 and mux2i_1 at tt_025C_1v80, tt_125C_1v80 and tt_125C_1v80_10y_dp50). Its Liberty files are written to build/liberty/sample/keld__CORNER.lib (section 4) and its netlists to build/netlists/CORNER/CELL.sp. The other targets are listed below. Every run writes under build/, and a committed copy is made only by the targets marked as copying.
+
+| Target | What it does |
+|---|---|
+| `make library` | every cell of library.cells at every corner, written to build/liberty/keld__CORNER.lib, each file then mapped by Yosys (adder4) |
+| `make library-reports` | `signoff run signoff/keld_library.toml` on the library, then build/reports/library.md, build/reports/kit_comparison.md and its histograms, copied to reports/ |
+| `make checks` | KELD's own checks on the sample, with the clkinv_8 set of `make sense-build` for the sense check |
+| `make map LIB=FILE` | Yosys maps the design that the Liberty's cells build into build/map/FOLDER/NAME (doc/mapping.rst) |
+| `make map-ci` | `make map` on every Liberty that CI writes |
+| `make liberty-samples` | copies the sample's and the clkinv_8 set's Liberty files to liberty/ |
+| `make step-study` | the step study, written to build/reports/step_study.md and copied to reports/ |
+| `make robustness` | bad inputs tried on the built keld with ngspice, written to build/reports/robustness.md and copied to reports/ |
 
 ## 2. Tools
 
-KELD needs the following programs on the machine, besides the Debian packages that `make deps` installs (CMake, Eigen, GoogleTest, toml++, CLI11 and OpenSSL).
+KELD needs the following programs on the machine, besides the Debian packages that `make deps` installs (CMake, Eigen, GoogleTest, toml++, CLI11, OpenSSL, nlohmann/json and Python's matplotlib).
 
 | Tool | Use |
 |---|---|
 | ngspice 45 | every simulation, one thread a run |
 | the sky130A kit under $PDK_ROOT | transistor netlists, the tt Liberty header and index grids, the combined device models |
 | OpenSTA (`sta`) | reads the written Liberty in the tests |
+| Yosys 0.69 | maps designs/ onto every written Liberty (scripts/map_design.sh) |
 | `signoff` | the project's sign-off of the written Liberty against fresh ngspice runs |
 
-The sign-off is run as `signoff run signoff/keld.toml` after `make sample`. Only its last line SIGNOFF PASS means signed off. What is not built or not met yet stands in signoff/pending, one row each with its reason, and CI prints that list.
+The sign-off is run as `signoff run signoff/keld.toml` after `make sample` and `make checks` (the CI sample, with the committed Liberty samples in liberty/ compared with CI's files), and as `signoff run signoff/keld_library.toml` after `make library` (every cell at every corner). Only its last line SIGNOFF PASS means signed off. What is not built or not met yet stands in signoff/pending, one row each with its reason, and CI prints that list.
 
 ## 3. Layout
 
