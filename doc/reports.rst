@@ -120,7 +120,9 @@ when both take the same entries by the same definition.
 The histograms are linked as kit_comparison/CELL.png and
 kit_comparison/library.png, relative to the report. Each shows the signed
 error (own_ps − kit_ps) / \|kit_ps\| × 100 of the same entries in 60 bins
-over the whole range. They are drawn by::
+from −100% to +100%. Entries where the kit's value is near zero (a negative
+or tiny delay at a slow input) reach errors of over 1000%, so they are
+counted in the title and not drawn. They are drawn by::
 
     scripts/plot.py build/signoff/keld_library/models/reference.tt_025C_1v80.csv build/reports/kit_comparison
 

@@ -17,6 +17,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 HEADER        = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
 TIMING_TABLES = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
 BINS          = 60
+# Entries where the kit's value is near zero (a negative or tiny delay at a
+# slow input) give errors of over 1000% and would squeeze the rest into one
+# bar, so the axis is held to this span and the entries outside it are counted
+SPAN_PCT      = 100.0
 
 
 # ---------------------------------------------------------------------------
@@ -54,9 +58,13 @@ def signed_errors(path):
 
 def draw(values, title, path):
     figure, axes = plt.subplots(figsize=(6.4, 4.0))
-    axes.hist(values, bins=BINS, color="tab:blue", edgecolor="white", linewidth=0.4)
+    shown = [value for value in values if -SPAN_PCT <= value <= SPAN_PCT]
+    outside = len(values) - len(shown)
+    axes.hist(shown, bins=BINS, range=(-SPAN_PCT, SPAN_PCT), color="tab:blue", edgecolor="white", linewidth=0.4)
     axes.axvline(0.0, color="black", linewidth=0.8)
-    axes.set_title(f"{title}\n{len(values)} delay and slew entries", fontsize=10)
+    axes.set_xlim(-SPAN_PCT, SPAN_PCT)
+    axes.set_title(f"{title}\n{len(values)} delay and slew entries, {outside} outside ±{SPAN_PCT:.0f}% not drawn",
+                   fontsize=10)
     axes.set_xlabel("(own_ps - kit_ps) / |kit_ps| (%)")
     axes.set_ylabel("entries")
     figure.tight_layout()
