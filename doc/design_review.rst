@@ -429,3 +429,61 @@ library's reports.
        --porcelain --untracked-files=all`` lists any file after the run, and
        the sign-off's rebuilt check of the liberty/ samples against CI's
        files.
+
+7. Review of the single-edge deck
+=================================
+
+A sign-off run of the four new cells at tt_025C_1v80 found the second edge
+of every point fast, so each point became two transients, each from its own
+DC operating point. That changes the plan's section on decks and runs, and
+one reviewer, given only the requirements and the plan of the change, was
+set to hunt for cases where the new deck reads fast, fails to run or costs
+too much, in ngspice 45. The finding that started the change and the two
+found while it was built are below. The reviewer had not reported when this
+table was last written, and its review stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 7 25 24 22
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - 7.1
+     - The second edge of a point started from nodes left part-way
+     - high
+     - Signed off on the kit's grid at tt_025C_1v80: nor4_4 A-Y rise at
+       0.282 ns and 0.5 fF read 203.7 ps against 224.6 ps, the greatest of
+       the sign-off's ngspice values, and 224.5 ps from a direct run that
+       starts from the operating point. Other second edges read 1 to 4%
+       fast (mux2i_1 A0-Y rise slew, fa_1 B-SUM fall).
+     - Fixed. Each edge is its own transient from its own DC operating
+       point, after a 20 ps pre-roll, with its start level read and checked
+       against the other rail.
+     - CellDecksRealNgspice.SecondEdgeStartsSettled against the independent
+       deck tests/cases/sim/nor4_4_a_fall.sp; CellDecksArc.StartJustPastLimitFails;
+       reports/library.md, whose on-grid delays of nor4_4 lie within 0.5% of
+       the sign-off's greatest value.
+   * - 7.2
+     - A multi-stage pilot measured its edges on a window too short
+     - high
+     - a2bb2o_2 A1_N-X at 0.01 ns and 0.5 fF: the 131 ps delay outlasts the
+       pilot's first window, and the delay measurement on the short window
+       failed in ngspice, which failed the run before the window could
+       double.
+     - Fixed. The settle check runs before the edge measurements, which
+       run only on a settled window or on the last run.
+     - CellDecksRealNgspice.MultiStagePilotDoublesItsWindow
+   * - 7.3
+     - A level accepted at the settle limit failed when printed
+     - medium
+     - Seen in make library: nor4_4 D-Y rise at tt_025C_1v80_10y_dp50,
+       0.0531 ns and 0.5 fF, ended at a level that the deck took as within
+       1.8 mV of VDD and that ngspice printed as 1.7982 V, 1.8000 mV off,
+       which the reader failed.
+     - Fixed. The deck doubles a window while the output misses 90% of the
+       limit, and the reader keeps the limit.
+     - CellDecksJob.DeckAimsUnderTheSettleLimit

@@ -178,9 +178,18 @@ the output fails its start check. The rail is checked before the edges are
 measured, because a multi-stage arc can outlast the pilot's first window
 (a2bb2o_2 A1_N-X takes 131 ps at the smallest slew and load), and a
 measurement on an output that never crossed fails in ngspice
-(CellDecksRealNgspice.MultiStagePilotDoublesItsWindow). The step divisor, 20, was fixed by the step
-study in reports/step_study.md against a reference at divisor 160 with the
-step also held under the ramp and ``.option reltol=1e-4``.
+(CellDecksRealNgspice.MultiStagePilotDoublesItsWindow). The deck doubles
+a window while the output misses 90% of that limit, because ngspice prints
+six digits and a level of 1.79820 V accepted at the limit itself prints as
+1.7982, which the reader fails (CellDecksJob.DeckAimsUnderTheSettleLimit).
+
+The step divisor, 20, was fixed by the step study of clkinv_8 in
+reports/step_study.md against a reference at divisor 160 with the step also
+held under the ramp and ``.option reltol=1e-4``. The same study of fa_1
+(reports/step_study_fa_1.md) finds divisor 20 up to 0.312% from its
+reference (aged 125 C, B-SUM cell_fall at 0.01 ns and 0.15565 pF), over the
+study's 0.2%, and chooses 40. The library still runs at 20, and the miss
+stands in signoff/pending.
 
 The runner keeps one worker per core (``-j N``), one run folder per worker
 and one thread per ngspice run, and a lock on build/run refuses a second keld

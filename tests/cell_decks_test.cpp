@@ -358,80 +358,81 @@ TEST(CellDecksJob, DeckAimsUnderTheSettleLimit) {
 // The arc deck's own guard, in ngspice with the kit's models
 // ---------------------------------------------------------------------------
 
+namespace {
+
+// One kit cell with its fresh netlist in a scratch build folder, and a
+// runner of one worker there
+struct RealCell {
+    KitPaths kit;
+    KitLibrary library;
+    Subckt netlist;
+    BuildPaths build;
+    std::string netlist_path;
+    DeckSettings settings;
+    RunnerOptions run;
+
+    RealCell(const std::string& cell, const std::string& folder)
+        : kit(kit_paths()),
+          library(read_liberty(kit.liberty_tt, {cell})),
+          netlist(read_subckt(kit.spice, cell)),
+          build{scratch_folder(folder)} {
+        std::filesystem::remove_all(build.root);
+        netlist_path = build.netlist("tt_025C_1v80", cell);
+        write_fresh_netlist(netlist_path, netlist, {"fresh netlist for the test " + folder});
+        settings      = deck_settings(1.8, 20, library.header, kit, KELD_SOURCE_DIR, build);
+        run.cache_dir = build.cache();
+        run.run_dir   = build.run();
+        run.model_lib = kit.model_lib;
+        run.jobs      = 1;
+        run.progress  = false;
+    }
+
+    ArcDeck deck(const std::string& related_pin, const std::string& output, const PinState& side) const {
+        const LibCell& kit_cell = library.cells.begin()->second;
+        ArcDeck arc;
+        arc.cell            = {kit_cell.name, 25.0, netlist_path, &netlist, &kit_cell};
+        arc.related_pin     = related_pin;
+        arc.output          = output;
+        arc.timing_sense    = "negative_unate";
+        arc.side_states     = {side};
+        arc.largest_load_pf = kit_cell.find_pin(output)->max_capacitance;
+        return arc;
+    }
+};
+
+}  // namespace
+
 // A point after the pilot with a far larger slew plans a window that far
 // longer at the pilot's step; the planner checks only pilots, so the deck
 // must stop it itself
 TEST(CellDecksRealNgspice, DeckStopsTransientOverLimit) {
-    namespace fs = std::filesystem;
-    const KitPaths kit = kit_paths();
-    const std::string cell = "sky130_fd_sc_hd__clkinv_8";
-    const KitLibrary library = read_liberty(kit.liberty_tt, {cell});
-    const Subckt netlist = read_subckt(kit.spice, cell);
-    const BuildPaths build{scratch_folder("cell_decks_guard")};
-    fs::remove_all(build.root);
-    const std::string netlist_path = build.netlist("tt_025C_1v80", cell);
-    write_fresh_netlist(netlist_path, netlist, {"fresh netlist for the deck guard test"});
+    const RealCell real("sky130_fd_sc_hd__clkinv_8", "cell_decks_guard");
+    ArcDeck deck = real.deck("A", "Y", PinState{});
+    deck.points  = {{0, 0.01, 0.0005, true}, {0, 300.0, 0.0005, false}};
+    const DeckJob job = arc_deck_job(real.settings, deck, "tt_025C_1v80/clkinv_8/A-Y/guard");
 
-    const DeckSettings guard_settings = deck_settings(1.8, 20, library.header, kit, KELD_SOURCE_DIR, build);
-    ArcDeck deck;
-    deck.cell            = {cell, 25.0, netlist_path, &netlist, &library.cells.at(cell)};
-    deck.related_pin     = "A";
-    deck.output          = "Y";
-    deck.timing_sense    = "negative_unate";
-    deck.side_states     = {PinState{}};
-    deck.largest_load_pf = 1.38154;
-    deck.points          = {{0, 0.01, 0.0005, true}, {0, 300.0, 0.0005, false}};
-    const DeckJob job = arc_deck_job(guard_settings, deck, "tt_025C_1v80/clkinv_8/A-Y/guard");
-
-    RunnerOptions run;
-    run.cache_dir = build.cache();
-    run.run_dir   = build.run();
-    run.model_lib = kit.model_lib;
-    run.jobs      = 1;
-    run.progress  = false;
-    const std::string message = run_error_of([&] { run_decks({job}, run); });
+    const std::string message = run_error_of([&] { run_decks({job}, real.run); });
     EXPECT_EQ(message.rfind("deck tt_025C_1v80/clkinv_8/A-Y/guard, point 1 (slew 300 ns, load 0.0005 pF): ", 0),
               0u)
         << message;
     EXPECT_NE(message.find("Error: KELD point 1 run 1 plans"), std::string::npos) << message;
     EXPECT_NE(message.find("over the limit of 1000000"), std::string::npos) << message;
-    EXPECT_FALSE(fs::exists(build.cache() + "/" + cache_key(job, kit.model_lib, ngspice_version_line("ngspice"))));
+    EXPECT_FALSE(std::filesystem::exists(real.build.cache() + "/" +
+                                         cache_key(job, real.kit.model_lib, ngspice_version_line("ngspice"))));
 }
 
 // a2bb2o_2 A1_N-X is two stages long: at the smallest slew and load its
 // 131 ps delay outlasts the pilot's first window, so the output has not
-// reached its rail before the input falls again. The window must double
-// before any edge is measured, because a measurement on the short window
-// fails in ngspice and fails the run.
+// reached its rail at the window's end. The window must double before any
+// edge is measured, because a measurement on the short window fails in
+// ngspice and fails the run.
 TEST(CellDecksRealNgspice, MultiStagePilotDoublesItsWindow) {
-    namespace fs = std::filesystem;
-    const KitPaths kit = kit_paths();
-    const std::string cell = "sky130_fd_sc_hd__a2bb2o_2";
-    const KitLibrary library = read_liberty(kit.liberty_tt, {cell});
-    const Subckt netlist = read_subckt(kit.spice, cell);
-    const BuildPaths build{scratch_folder("cell_decks_multi_stage")};
-    fs::remove_all(build.root);
-    const std::string netlist_path = build.netlist("tt_025C_1v80", cell);
-    write_fresh_netlist(netlist_path, netlist, {"fresh netlist for the multi-stage pilot test"});
+    const RealCell real("sky130_fd_sc_hd__a2bb2o_2", "cell_decks_multi_stage");
+    ArcDeck deck = real.deck("A1_N", "X", PinState{{"A2_N", 0}, {"B1", 0}, {"B2", 0}});
+    deck.points  = {{0, 0.01, 0.0005, true}};
+    const DeckJob job = arc_deck_job(real.settings, deck, "tt_025C_1v80/a2bb2o_2/A1_N-X/pilot");
 
-    const DeckSettings settings = deck_settings(1.8, 20, library.header, kit, KELD_SOURCE_DIR, build);
-    ArcDeck deck;
-    deck.cell            = {cell, 25.0, netlist_path, &netlist, &library.cells.at(cell)};
-    deck.related_pin     = "A1_N";
-    deck.output          = "X";
-    deck.timing_sense    = "negative_unate";
-    deck.side_states     = {PinState{{"A2_N", 0}, {"B1", 0}, {"B2", 0}}};
-    deck.largest_load_pf = library.cells.at(cell).find_pin("X")->max_capacitance;
-    deck.points          = {{0, 0.01, 0.0005, true}};
-    const DeckJob job = arc_deck_job(settings, deck, "tt_025C_1v80/a2bb2o_2/A1_N-X/pilot");
-
-    RunnerOptions run;
-    run.cache_dir = build.cache();
-    run.run_dir   = build.run();
-    run.model_lib = kit.model_lib;
-    run.jobs      = 1;
-    run.progress  = false;
-    const std::vector<DeckResult> results = run_decks({job}, run);
+    const std::vector<DeckResult> results = run_decks({job}, real.run);
     ASSERT_EQ(results.size(), 1u);
     ASSERT_EQ(results[0].lines.size(), 2u);
     const MeasureLine line = parse_measure_lines(results[0].lines, job.name).front();
@@ -445,49 +446,26 @@ TEST(CellDecksRealNgspice, MultiStagePilotDoublesItsWindow) {
 // 224.5 ps from a settled start. The independent deck in tests/cases/sim
 // runs that edge alone at a 0.1 ps step.
 TEST(CellDecksRealNgspice, SecondEdgeStartsSettled) {
-    namespace fs = std::filesystem;
-    const KitPaths kit = kit_paths();
-    const std::string cell = "sky130_fd_sc_hd__nor4_4";
-    const KitLibrary library = read_liberty(kit.liberty_tt, {cell});
-    const Subckt netlist = read_subckt(kit.spice, cell);
-    const BuildPaths build{scratch_folder("cell_decks_settled")};
-    fs::remove_all(build.root);
-    const std::string netlist_path = build.netlist("tt_025C_1v80", cell);
-    write_fresh_netlist(netlist_path, netlist, {"fresh netlist for the settled-start test"});
+    const RealCell real("sky130_fd_sc_hd__nor4_4", "cell_decks_settled");
 
     // Direct run of the edge alone
     std::string direct = read_file_bytes(std::string(KELD_SOURCE_DIR) + "/tests/cases/sim/nor4_4_a_fall.sp");
-    direct.replace(direct.find("@MODEL_LIB@"), 11, kit.model_lib);
-    direct.replace(direct.find("@NETLIST@"), 9, fs::absolute(netlist_path).string());
-    const std::string direct_path = build.root + "/direct.sp";
-    replace_file(direct_path, direct);
-    const std::string log_path = build.root + "/direct.log";
-    ASSERT_EQ(std::system(("cd '" + build.root + "' && ngspice -b direct.sp > direct.log 2>&1").c_str()), 0);
-    const std::string log = read_file_bytes(log_path);
+    direct.replace(direct.find("@MODEL_LIB@"), 11, real.kit.model_lib);
+    direct.replace(direct.find("@NETLIST@"), 9, std::filesystem::absolute(real.netlist_path).string());
+    replace_file(real.build.root + "/direct.sp", direct);
+    ASSERT_EQ(std::system(("cd '" + real.build.root + "' && ngspice -b direct.sp > direct.log 2>&1").c_str()), 0);
+    const std::string log = read_file_bytes(real.build.root + "/direct.log");
     const std::size_t at = log.find("DIRECT delay_s=");
     ASSERT_NE(at, std::string::npos) << log;
     const double direct_delay = std::stod(log.substr(at + 15));
     ASSERT_GT(direct_delay, 2e-10) << log;
 
     // The deck: its pilot, then the point
-    const DeckSettings settings = deck_settings(1.8, 20, library.header, kit, KELD_SOURCE_DIR, build);
-    ArcDeck deck;
-    deck.cell            = {cell, 25.0, netlist_path, &netlist, &library.cells.at(cell)};
-    deck.related_pin     = "A";
-    deck.output          = "Y";
-    deck.timing_sense    = "negative_unate";
-    deck.side_states     = {PinState{{"B", 0}, {"C", 0}, {"D", 0}}};
-    deck.largest_load_pf = library.cells.at(cell).find_pin("Y")->max_capacitance;
-    deck.points          = {{0, 0.01, 0.0005, true}, {0, 0.282311, 0.0005, false}};
-    const DeckJob job = arc_deck_job(settings, deck, "tt_025C_1v80/nor4_4/A-Y/settled");
-    RunnerOptions run;
-    run.cache_dir = build.cache();
-    run.run_dir   = build.run();
-    run.model_lib = kit.model_lib;
-    run.jobs      = 1;
-    run.progress  = false;
-    const std::vector<DeckResult> results = run_decks({job}, run);
-    const std::vector<ArcMeasure> measures = read_arc_deck(settings, deck, results.at(0));
+    ArcDeck deck = real.deck("A", "Y", PinState{{"B", 0}, {"C", 0}, {"D", 0}});
+    deck.points  = {{0, 0.01, 0.0005, true}, {0, 0.282311, 0.0005, false}};
+    const DeckJob job = arc_deck_job(real.settings, deck, "tt_025C_1v80/nor4_4/A-Y/settled");
+    const std::vector<DeckResult> results = run_decks({job}, real.run);
+    const std::vector<ArcMeasure> measures = read_arc_deck(real.settings, deck, results.at(0));
     ASSERT_EQ(measures.size(), 4u);
     ASSERT_TRUE(measures[3].rise);
     EXPECT_NEAR(measures[3].value.delay_ns * 1e-9, direct_delay, 0.005 * direct_delay);

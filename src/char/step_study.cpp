@@ -72,7 +72,7 @@ struct Outcome {
 // ---------------------------------------------------------------------------
 
 std::string report_text(const std::string& cell, const std::vector<std::string>& corners,
-                        const std::vector<Outcome>& outcomes, int chosen, const std::string& rows) {
+                        const std::vector<Outcome>& outcomes, int chosen, int configured, const std::string& rows) {
     const std::string limit = percent_text(step_settled_share);
     std::ostringstream report;
     report << "# Step study of " << short_name(cell) << "\n\n";
@@ -114,8 +114,11 @@ std::string report_text(const std::string& cell, const std::vector<std::string>&
                << " |\n";
     }
     report << "\n";
-    if (chosen)
+    if (chosen == configured)
         report << "The divisor chosen is " << chosen << ". library.toml holds it as step_divisor.\n\n";
+    else if (chosen)
+        report << "The divisor chosen is " << chosen << ". library.toml holds " << configured
+               << " as step_divisor, so the characterisation runs at a divisor that this study does not choose.\n\n";
     else
         report << "No divisor lies within " << limit << " of the reference.\n\n";
 
@@ -224,7 +227,7 @@ int run_step_study(const LibraryConfig& config, const std::string& cell, const s
     }
 
     // report and verdict
-    replace_file(report_path, report_text(cell, corners, outcomes, chosen, rows.str()));
+    replace_file(report_path, report_text(cell, corners, outcomes, chosen, config.step_divisor, rows.str()));
     const std::string limit = percent_text(step_settled_share);
     for (std::size_t c = 0; c < candidates.size(); ++c)
         out << label_of(candidates[c]) << ": largest difference " << 100 * outcomes[c].largest << "%  limit "

@@ -1,25 +1,155 @@
 # Runtime of KELD
 
 The figures below were measured on this project's machine (8 cores, Intel
-Xeon at 2.00 GHz, 24 GiB). Times are wall-clock, and core-seconds are the
+Xeon at 2.00 GHz, 24 GiB). Times are wall-clock. Core-seconds are either the
 user and system time that `/usr/bin/time -v` gives for keld and every ngspice
-it ran. The specification's limit for CI is 60 minutes; the architecture
+it ran, or the ngspice processor time that keld writes to
+build/reports/cost.txt (build/reports/SET/cost.txt for a set), by corner and
+cell. The specification's limit for CI is 60 minutes, and the architecture
 budgets under 45 minutes on 2 cores.
 
 ## 1. Runs that made the figures
 
+The runs below made the figures of sections 2 to 5. Each point is two
+transients, a rising and a falling input edge, each from its own DC
+operating point (doc/keld.rst, section 5).
+
+| Run | What was run |
+|---|---|
+| CI-2c | `.ci/run` on a clean clone of commit b9ab225, with an empty HOME, limited to cores 0 and 1 by `taskset`, on 2026-12-20 from 11:09:36 to 11:42:03 UTC. LIB-8c ran on cores 2 to 7 at the same time, and a design review's ngspice runs (at most two at a time) were not held to any cores. |
+| LIB-8c | `keld characterise -j 8` (the characterisation of `make library`) at commit b9ab225 in the project's checkout with an empty cache, from 10:06:01 to 11:58:32 UTC. Its eight workers could use all 8 cores until 11:08 and cores 2 to 7 after, when CI-2c took cores 0 and 1, and the design review's runs shared the machine throughout. |
+| LIB-2c-25C | `keld characterise --corners tt_025C_1v80 -j 2`, the library's five cells at one corner, in the clean clone of CI-2c (commit b9ab225) with its cache removed, limited to cores 0 and 1, from 11:44:27 to 12:50:10 UTC. LIB-8c (to 11:58), a CI run and a step study on cores 2 to 7 and the design review's runs shared the machine. |
+
+## 2. CI on 2 cores, by stage
+
+The stages of CI-2c are below. The run ended SIGNOFF PASS (liberty 30/30,
+logic 6/6, arcs 132/132, reference 1/1, faults 2/2) with 375 unit tests
+passed.
+
+| Stage | Start (UTC) | Time | Budget (architecture, Continuous integration) |
+|---|---|---|---|
+| install (`make deps`) | 11:09:36 | 4 s | 3 min |
+| build and unit tests (`make test`, 375 tests) | 11:09:40 | 4 min 56 s | 4 min |
+| CI sample characterisation (`make sample`) | 11:14:36 | 21 min 30 s | 22 min |
+| own checks (`make checks`, with the clkinv_8 set of `make sense-build`) | 11:36:06 | 30 s | 5 min (with Yosys) |
+| Yosys mapping (`make map-ci`, five files) | 11:36:36 | 1 s | |
+| `signoff run signoff/keld.toml`, of which the two fault builds 316 s | 11:36:37 | 5 min 26 s | 8 min |
+| whole run (`time` of `.ci/run`) | | 32 min 27 s | under 45 min |
+
+The install stage found every Debian package present, so 4 s is the cost of
+`apt-get update` and a check. The build and unit tests took 56 s over their
+stage budget, of which 43 s were the tests (three of them run ngspice on the
+kit's cells). The whole run holds the 45-minute budget with 12.5 minutes to
+spare.
+
+## 3. The CI sample
+
+The CI sample is the architecture's sample less ebufn_2, which comes with
+its own issue: clkinv_8 and mux2i_1 at tt_025C_1v80, tt_125C_1v80 and
+tt_125C_1v80_10y_dp50, with no corner cut. CI-2c's build/reports/sample/cost.txt
+gives its cost by corner and cell below (94 decks, 2 workers, 1288.9 s of
+keld's own wall time).
+
+| Corner | clkinv_8 decks | clkinv_8 core-seconds | mux2i_1 decks | mux2i_1 core-seconds |
+|---|---|---|---|---|
+| tt_025C_1v80 | 6 | 174.7 | 26 | 609.4 |
+| tt_125C_1v80 | 6 | 147.3 | 25 | 549.1 |
+| tt_125C_1v80_10y_dp50 | 6 | 168.4 | 25 | 627.7 |
+| whole sample | 18 | 490.4 | 76 | 1786.2 |
+
+The sample stage took 21 min 30 s against its budget of 22 minutes, so the
+sample holds with no room for ebufn_2. When ebufn_2 joins, the cut that the
+architecture's section on continuous integration allows (mux2i_1 and ebufn_2
+at tt_025C_1v80, with ebufn_2 also at tt_125C_1v80_10y_dp50 and its fresh
+twin) is to be measured then. The fault builds characterise clkinv_8 alone
+at the two 125 C corners on the kit's grid (`make sense-build`), and the
+sense check reads those files, so the faults' cost does not grow with the
+sample.
+
+## 4. make library on the full core count, by cell and corner
+
+LIB-8c characterised every cell at every corner in 6750 s (1 h 52 min 30 s)
+of wall time, with 35,569 s of user time and 1,104 s of system time. Its
+build/reports/cost.txt gives the ngspice processor time below, in
+core-seconds, 36,430 in all. The 15 capacitance decks of tt_025C_1v80 were
+cache hits left by an earlier trial run of the same decks, so that corner's
+figures lack them (about 1 core-second each).
+
+| Cell | tt_025C_1v80 | tt_085C_1v80 | tt_125C_1v80 | tt_025C_1v80_10y_dp50 | tt_085C_1v80_10y_dp50 | tt_125C_1v80_10y_dp50 | All corners |
+|---|---|---|---|---|---|---|---|
+| clkinv_8 | 153 | 145 | 123 | 173 | 168 | 159 | 922 |
+| nor4_4 | 1553 | 1561 | 1434 | 2121 | 1835 | 1840 | 10344 |
+| a2bb2o_2 | 865 | 718 | 639 | 1075 | 961 | 689 | 4947 |
+| mux2i_1 | 614 | 520 | 563 | 662 | 593 | 796 | 3748 |
+| fa_1 | 2559 | 2433 | 2236 | 2973 | 2868 | 3402 | 16470 |
+| all cells | 5742 | 5377 | 4994 | 7004 | 6426 | 6886 | 36430 |
+
+The cost of a point differs by cell as below. A point is both edges at one
+side state, slew and load. The points include the probes between grid
+points and the points that the first refinement pass added. The second pass
+inserted only earlier probes, so it ran no deck.
+
+| Cell | Side states a corner | Decks | Points | Core-seconds a point |
+|---|---|---|---|---|
+| clkinv_8 | 1 | 36 | 3108 | 0.296 |
+| nor4_4 | 4 | 144 | 12750 | 0.811 |
+| a2bb2o_2 | 12 | 140 | 14541 | 0.340 |
+| mux2i_1 | 6 | 152 | 15378 | 0.244 |
+| fa_1 | 18 | 259 | 27714 | 0.594 |
+
+fa_1 takes 45% of the library's time, because it has 18 side states at
+each corner and its transients are the slowest but one. nor4_4 costs the
+most a point (it has 32 devices). The aged corners cost 20% (85 C), 22%
+(25 C) and 38% (125 C) more than their fresh twins.
+
+## 5. make library on 2 cores
+
+LIB-2c-25C characterised the five cells at tt_025C_1v80 on 2 cores in
+3943 s of keld's own wall time (1 h 5 min 43 s for the command, 6806 s of
+user and 210 s of system time). Its cost.txt and LIB-8c's give the
+core-seconds of that corner below. The same decks ran in both; LIB-8c's
+capacitance decks were cache hits.
+
+| Cell | LIB-2c-25C core-seconds | LIB-8c core-seconds | Ratio |
+|---|---|---|---|
+| clkinv_8 | 182.2 | 153.1 | 1.19 |
+| nor4_4 | 2026.2 | 1552.6 | 1.31 |
+| a2bb2o_2 | 1223.7 | 864.6 | 1.42 |
+| mux2i_1 | 644.2 | 613.5 | 1.05 |
+| fa_1 | 2917.1 | 2558.6 | 1.14 |
+| all cells | 6993.4 | 5742.4 | 1.22 |
+
+The 2-core run took 1.22 times LIB-8c's core-seconds for the same decks.
+Both runs shared the machine with other runs (section 1), so neither is the
+cost on an idle machine. The 2-core run's wall time is 0.564 of its
+core-seconds (3943 s for 6993), close to the half that two busy workers
+give.
+
+The whole of `make library` was not run on 2 cores. At LIB-2c-25C's
+0.564 s of wall time per core-second, the 36,430 core-seconds of LIB-8c
+would take about 5 h 42 min on 2 cores, and at LIB-2c-25C's own core cost,
+1.22 times LIB-8c's, about 7 hours. The full run on 2 cores stands in
+signoff/pending. LIB-8c's 6750 s on 8 workers (6 cores for its last 50
+minutes) is 0.185 of its core-seconds.
+
+## 6. Earlier runs: the cost of a point
+
+The runs below were made on the deck of the cost repair, which ran both
+edges of a point in one transient, on clkinv_8 alone. They fixed the use of
+`alter` without `reset`, the PWL ramps and 150 points a deck, which the
+single-edge deck keeps.
+
 | Run | What was run |
 |---|---|
 | SAMPLE-OLD | `keld characterise --sample -j 2` of commit f129386 (alterparam and reset between points, settle limit 0.5% of VDD, 45 points a deck), in a fresh clone with an empty cache, limited to 2 cores by `taskset -c 0,1`, on 2026-12-20 from 05:06 UTC with no other run on the machine. |
-| SAMPLE-NEW | The same for this change (alter, no reset, the window and step of reports/step_study.md, settle limit 0.1% of VDD, 150 points a deck), on cores 0 and 1 right after SAMPLE-OLD ended, with no other run on the machine. |
-| DECK-SIZE | The same for this change with points_per_deck 45, 90, 150 and 300, the four runs at once on cores 0-1, 2-3, 4-5 and 6-7, from 04:58 UTC. |
-| CI-2c | `.ci/run` on a clean clone of commit 64951fa, with an empty HOME, limited to 2 cores, on 2026-12-20 from 00:01:51 UTC (the stage table of section 5). |
+| SAMPLE-NEW | The same for the cost repair (alter, no reset, the window and step of the step study, settle limit 0.1% of VDD, 150 points a deck), on cores 0 and 1 right after SAMPLE-OLD ended, with no other run on the machine. |
+| DECK-SIZE | The same with points_per_deck 45, 90, 150 and 300, the four runs at once on cores 0-1, 2-3, 4-5 and 6-7, from 04:58 UTC. |
 
-The progress line counts measurement lines, two a transient (rising and
-falling edge) and two a state of a capacitance deck, and the transients
-below are counted from them. A deck is one model load.
+In these runs the progress line counted measurement lines, two a transient
+(rising and falling edge) and two a state of a capacitance deck, and the
+transients below are counted from them. A deck is one model load.
 
-## 2. Side by side
+### 6.1 Side by side
 
 The table below gives SAMPLE-OLD and SAMPLE-NEW by pass. Both ran the same
 1530 transients, because both refinement passes inserted the same points
@@ -46,12 +176,13 @@ rise_transition entry, 0.030364 to 0.0303801 ns). The pin capacitances are
 equal to every printed digit. The grids are those of the kit and of the
 same insertions.
 
-SAMPLE-OLD took 1210 core-seconds where CI-2c's sample stage took about
+SAMPLE-OLD took 1210 core-seconds where the sample stage of the CI run of
+commit 64951fa took about
 915 for the same work on another day, so the machine's speed varied between
 those runs by about a third. The two runs above ran one after the other with
 nothing else on the machine, and their ratio is the figure that counts.
 
-## 3. Points a deck
+### 6.2 Points a deck
 
 The DECK-SIZE runs below fixed points_per_deck at 150. They ran four at once,
 so each is slower than it would be alone (SAMPLE-NEW, alone, took 472
@@ -66,58 +197,10 @@ core-seconds where the 150-point run took 364).
 
 A least-squares line through the four runs gives 7.75 core-seconds a model
 load and 0.147 core-seconds a transient (225 core-seconds for the 1530
-transients), against about 7 s and 0.36 s for the decks of CI-2c. 300 points
+transients), against about 7 s and 0.36 s for the decks of the CI run of
+commit 64951fa. 300 points
 a deck saves 34 more core-seconds, but each pass then holds as few decks as
 the CI sample has corners and sides, so the last deck of a pass runs alone
 and the wall time grows. 150 gives the shortest wall time on 2 cores and is
 the value in library.toml.
 
-## 4. Projection for the next cells
-
-The architecture's CI sample is clkinv_8, mux2i_1 and ebufn_2 at the three
-corners of the sample: 10 side-state sets a corner (clkinv_8 1, mux2i_1 6,
-ebufn_2 3) and six input pins (1, 3 and 2). The projection assumes that every
-set costs what clkinv_8's set costs (510 transients a corner over both passes
-and five arc decks at 150 points) and that a transient of the larger cells
-costs what one of clkinv_8 costs. Neither cell has been simulated yet, and
-both have more devices, so the figures are more likely low than high. They
-are given at the costs of section 3 and, in brackets, scaled by 1.29 to
-SAMPLE-NEW's whole run (472.3 against 365 core-seconds from the line).
-
-| Sample | Set-corners | Transients | Model loads | Core-seconds | On 2 cores |
-|---|---|---|---|---|---|
-| today: clkinv_8 at 3 corners | 3 | 1530 | 18 | 365 (472 measured) | 3.0 min (4.0 min measured) |
-| architecture: all three cells at 3 corners | 30 | 15300 | 150 + 18 = 168 | 3550 (4590) | 30 min (38 min) |
-| proposed: clkinv_8 at 3 corners, mux2i_1 and ebufn_2 at tt_025C_1v80 | 12 | 6120 | 60 + 8 = 68 | 1430 (1840) | 12 min (15 min) |
-
-The whole architecture sample does not fit the 22-minute stage budget. The
-proposed cut keeps clkinv_8 at its three corners, which the sense check and
-the faults need, and adds mux2i_1 and ebufn_2 at tt_025C_1v80, the corner at
-which the sign-off compares with the kit's tables. It needs a sample whose
-corners can differ by cell in library.toml. The fault builds would then
-characterise clkinv_8 alone at the two 125 C corners on the kit's grid (four
-decks and 98 transients, about 45 core-seconds a fault besides rebuilding
-keld), so the signoff stage stays near CI-2c's 3 minutes and the other
-cells' arcs checks add their own simulations. With the 2 minutes of the build
-and unit tests, .ci/run would take about 20 to 25 minutes on 2 cores, under
-45. The cut is made and measured when mux2i_1 and ebufn_2 join the sample.
-
-## 5. CI on 2 cores, by stage (CI-2c)
-
-The stages of CI-2c, on commit 64951fa before the repairs, are below. They
-remain the last timed CI run on 2 cores. The sample stage now costs about
-half of its figure (section 2).
-
-| Stage | Start (UTC) | Time | Budget (architecture, Continuous integration) |
-|---|---|---|---|
-| install (`make deps`) | 00:01:51 | 8 s | 3 min |
-| build and unit tests (`make test`, 276 tests) | 00:01:59 | 2 min 4 s | 4 min |
-| CI sample characterisation (`make sample`) | 00:04:03 | 7 min 55 s | 22 min |
-| own checks (`make checks`) | 00:11:58 | 1 s | 5 min |
-| signoff/pending printed | 00:11:59 | under 1 s | |
-| `signoff run signoff/keld.toml`, of which the two fault builds 165 s | 00:11:59 | 2 min 51 s | 8 min |
-| whole run (`time` of `.ci/run`) | | 12 min 59 s | under 45 min |
-
-The install stage found every Debian package already present, so 8 s is the
-cost of `apt-get update` and a check; on a fresh machine it also downloads
-and unpacks the packages, which was not timed.
