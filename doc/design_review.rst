@@ -12,8 +12,8 @@ section 3 the cases of the second review of the plan, and section 4 the
 findings of the review made for the first cell, clkinv_8, with the changes it
 brought (a stress temperature of its own, edge probes in the grid check, the
 pilot step and the settling check). Section 5 holds the review of the
-bad-input repair, and section 6 findings 12, 9 and 13 of the review of the
-changed plan. A finding whose part is not built yet says so and stands in
+bad-input repair, section 6 findings 12, 9 and 13 of the review of the
+changed plan, and section 7 the review of the single-edge deck. A finding whose part is not built yet says so and stands in
 signoff/pending under the key given.
 
 2. First review of the plan
@@ -438,9 +438,14 @@ of every point fast, so each point became two transients, each from its own
 DC operating point. That changes the plan's section on decks and runs, and
 one reviewer, given only the requirements and the plan of the change, was
 set to hunt for cases where the new deck reads fast, fails to run or costs
-too much, in ngspice 45. The finding that started the change and the two
-found while it was built are below. The reviewer had not reported when this
-table was last written, and its review stands in signoff/pending.
+too much, in ngspice 45. Rows 7.1 to 7.3 are the finding that started the
+change and two found while it was built. Rows 7.4 to 7.9 are the reviewer's,
+who simulated 2816 transients of nor4_4, mux2i_1, fa_1 and a2bb2o_2 from the
+operating point and after earlier edges (0.01 and 1.5 ns, smallest and
+largest kit loads, fresh and aged at 25 and 125 C) and reasoned the
+clkinv_8 and ebufn_2 disable cases. Its report came after the library of
+reports/library.md was made, so rows 7.4 and 7.5 are not fixed yet and stand
+in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -487,3 +492,67 @@ table was last written, and its review stands in signoff/pending.
      - Fixed. The deck doubles a window while the output misses 90% of the
        limit, and the reader keeps the limit.
      - CellDecksJob.DeckAimsUnderTheSettleLimit
+   * - 7.4
+     - The operating point is not the slowest start for the rise
+       transition of nor4_4's series-PMOS arcs
+     - high
+     - Simulated by the reviewer: nor4_4 A-Y rise at 1.5 ns and 0.5 fF,
+       fresh 25 C, reads a 178.7 ps transition from the operating point and
+       197.3 ps (+10.4%) after an earlier edge one old window before, still
+       +5.4% after 30 ns; C or D falling 0.5 ns before gives +13.3%. Aged
+       25 C A-Y +10.9%, B-Y +6.6%; at 125 C +1.6 to +2.8%. At the sign-off's
+       point (0.282 ns, 0.5 fF) +3.6%. Delay stays slowest from the
+       operating point (a history slows it by at most 0.41%, fa_1 CIN-COUT),
+       and other cells' slews move by at most 2.1% and 0.61 ps.
+     - Not fixed yet. The reviewer's fix is to read each edge a second time
+       after the return edge one old window later and keep the greater
+       delay and the greater transition. It needs a library run of about
+       two hours and came after this session's library run. The sign-off
+       passed all 1146 items of the library, whose sampled points did not
+       reach the worst case.
+     - keld-own:method:history_start_slew in signoff/pending
+   * - 7.5
+     - The operating point cannot start an enable arc of ebufn_2
+     - high (ebufn_2)
+     - Simulated by the reviewer: ebufn_2 TE_B to Z at 25 C, 10 ps, 0.5 fF
+       with A = 1 starts Z at 1.345 V, not 0 V, so there is no 50% crossing
+       to measure; with A = 0 at 0.448 V.
+     - Not fixed; ebufn_2 is not built. Its enable deck must hold Z at the
+       other rail through the operating point and release it at t = 0.
+     - keld-own:cell:sky130_fd_sc_hd__ebufn_2 in signoff/pending, for the
+       three-state issue
+   * - 7.6
+     - A state that does not move the output passed the settle check and
+       printed zeros
+     - low
+     - The reviewer ran a copy of a generated fa_1 A-COUT deck with the
+       non-sensitising state B = CIN = 0: both lines printed a delay and a
+       transition of 0, and the pilot refined its step to 0.
+     - The reader rejects such lines by the start check (the output must
+       start within 0.1% of VDD of the other rail), which is in doc/keld.rst.
+       The step refinement after a failed measurement is not guarded in the
+       deck; the run fails at the reader.
+     - CellDecksArc.StartJustPastLimitFails ("output fall started at 0 V")
+   * - 7.7
+     - The pilot's step refinement can follow the fifth run
+     - low
+     - In the same copy, one point reported six runs (twelve transients).
+     - Not changed. The run count stays bounded at six; the limit of five
+       runs bounds the window doublings, and one refinement can follow.
+     - reasoned only
+   * - 7.8
+     - The level of an isolated stack node depends on gmin
+     - low
+     - Simulated by the reviewer: nor4_4 A-Y rise at 0.282 ns and 0.5 fF,
+       a_27_297# at 0.542 V with the default gmin and 0.433 V with 1e-15;
+       the delay goes from 224.5 to 228.2 ps (+1.6%).
+     - No change. Every deck and the step study's reference keep ngspice's
+       default gmin, as the sign-off's runs do.
+     - the deck templates, which set no gmin
+   * - 7.9
+     - A 0.1 ns pre-roll after an operating point wastes time points
+     - low
+     - Simulated by the reviewer: clkinv_8 at 10 ps and 0.5 fF, 2090 time
+       points against 1619 for the two-edge transient.
+     - Fixed before the review: the pre-roll is 20 ps, which gives 1350.
+     - reports/runtime.md (LIB-8c)

@@ -156,7 +156,10 @@ the ramp's first level, so that every internal node starts settled, as in a
 cell that has been idle. When the falling edge followed the rising one in a
 single transient, the series PMOS nodes of nor4_4 were left part-way, and
 A-Y rise at 0.282 ns and 0.5 fF read 203.7 ps against 224.5 ps from a settled
-start (CellDecksRealNgspice.SecondEdgeStartsSettled). Each ramp is written
+start (CellDecksRealNgspice.SecondEdgeStartsSettled). The operating point
+gives the slowest delay, but not always the slowest transition: the design
+review (doc/design_review.rst, row 7.4) found nor4_4's rise transitions up
+to 10.9% slower after an earlier edge, which stands in signoff/pending. Each ramp is written
 as 20 PWL segments after a pre-roll of 20 ps, so that its breakpoints
 resolve it whatever the step. Delay is measured from 50% of the input to 50%
 of the output, and transition from 20% to 80% of the output.
