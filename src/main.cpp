@@ -8,8 +8,8 @@
 
 #include "ageing/commands.h"
 #include "base/command.h"
-#include "char/commands.h"
 #include "check/commands.h"
+#include "flow/commands.h"
 #include "netlist/commands.h"
 #include "report/commands.h"
 #include "stress/commands.h"

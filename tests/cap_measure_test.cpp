@@ -6,7 +6,7 @@
 #include <filesystem>
 
 #include "base/files.h"
-#include "sim/cell_decks.h"
+#include "sim/cap_deck.h"
 #include "sim/deck_builder.h"
 #include "sim/measure.h"
 #include "sim/runner.h"

@@ -15,7 +15,9 @@
 #include "kit/liberty_reader.h"
 #include "kit/spice_reader.h"
 #include "netlist/netlist_writer.h"
-#include "sim/cell_decks.h"
+#include "sim/cap_deck.h"
+#include "sim/comb_deck.h"
+#include "sim/deck_kinds.h"
 #include "sim/measure.h"
 #include "sim/runner.h"
 #include "test_support.h"
@@ -76,17 +78,19 @@ DeckSettings settings() {
     result.header       = &header;
     result.slew_span    = 0.6;
     result.run_dir      = scratch_folder("cell_decks/run");
-    result.arc_template = read_file_bytes(std::string(KELD_SOURCE_DIR) + "/decks/comb_arc.sp");
-    result.cap_template = read_file_bytes(std::string(KELD_SOURCE_DIR) + "/decks/pin_cap.sp");
+    result.templates[DeckKind::combinational] =
+        read_file_bytes(std::string(KELD_SOURCE_DIR) + "/decks/comb_arc.sp");
+    result.templates[DeckKind::pin_capacitance] =
+        read_file_bytes(std::string(KELD_SOURCE_DIR) + "/decks/pin_cap.sp");
     return result;
 }
 
-ArcDeck inverter_deck(double pilot_load_pf = 0.0005) {
-    ArcDeck deck;
+DeckPlan inverter_deck(double pilot_load_pf = 0.0005) {
+    DeckPlan deck;
     deck.cell            = {"sky130_fd_sc_hd__clkinv_8", 25.0, "/tmp/clkinv_8.sp", &subckt, &kit_cell};
     deck.related_pin     = "A";
     deck.output          = "Y";
-    deck.timing_sense    = "negative_unate";
+    deck.timing_sense    = TimingSense::negative_unate;
     deck.side_states     = {PinState{}};
     deck.largest_load_pf = 1.38154;
     deck.points          = {{0, 0.01, pilot_load_pf, true}, {0, 0.1, pilot_load_pf, false}};
@@ -121,7 +125,7 @@ std::vector<std::string> with(std::size_t line, const std::string& key, const st
 }
 
 std::string arc_error(const std::vector<std::string>& lines) {
-    return run_error_of([&] { read_arc_lines(settings(), inverter_deck(), lines, "tt/inv/deck0"); });
+    return run_error_of([&] { read_comb_lines(settings(), inverter_deck(), lines, "tt/inv/deck0"); });
 }
 
 }  // namespace
@@ -131,7 +135,7 @@ std::string arc_error(const std::vector<std::string>& lines) {
 // ---------------------------------------------------------------------------
 
 TEST(CellDecksArc, GoodLinesAreRead) {
-    const auto measures = read_arc_lines(settings(), inverter_deck(), good_lines(), "tt/inv/deck0");
+    const auto measures = read_comb_lines(settings(), inverter_deck(), good_lines(), "tt/inv/deck0");
     ASSERT_EQ(measures.size(), 4u);
     EXPECT_FALSE(measures[0].rise);
     EXPECT_NEAR(measures[0].value.delay_ns, 0.0110729, 1e-12);
@@ -141,8 +145,8 @@ TEST(CellDecksArc, GoodLinesAreRead) {
 
 TEST(CellDecksArc, SettleJustPastLimitFails) {
     // 0.1% of 1.8 V is 1.8 mV, on either side of either rail
-    EXPECT_NO_THROW(read_arc_lines(settings(), inverter_deck(), with(0, "settle_v", "0.00179"), "d"));
-    EXPECT_NO_THROW(read_arc_lines(settings(), inverter_deck(), with(1, "settle_v", "1.79821"), "d"));
+    EXPECT_NO_THROW(read_comb_lines(settings(), inverter_deck(), with(0, "settle_v", "0.00179"), "d"));
+    EXPECT_NO_THROW(read_comb_lines(settings(), inverter_deck(), with(1, "settle_v", "1.79821"), "d"));
     const auto message = arc_error(with(0, "settle_v", "0.00181"));
     EXPECT_NE(message.find("deck tt/inv/deck0, point 0 (slew 0.01 ns, load 0.0005 pF): output fall settled at "
                            "0.00181 V, not within 0.1% of VDD of its rail (0 V)"),
@@ -154,8 +158,8 @@ TEST(CellDecksArc, SettleJustPastLimitFails) {
 
 TEST(CellDecksArc, StartJustPastLimitFails) {
     // Each edge starts from its operating point on the other rail, within 1.8 mV
-    EXPECT_NO_THROW(read_arc_lines(settings(), inverter_deck(), with(0, "start_v", "1.79821"), "d"));
-    EXPECT_NO_THROW(read_arc_lines(settings(), inverter_deck(), with(1, "start_v", "0.00179"), "d"));
+    EXPECT_NO_THROW(read_comb_lines(settings(), inverter_deck(), with(0, "start_v", "1.79821"), "d"));
+    EXPECT_NO_THROW(read_comb_lines(settings(), inverter_deck(), with(1, "start_v", "0.00179"), "d"));
     const auto message = arc_error(with(1, "start_v", "0.00181"));
     EXPECT_NE(message.find("deck tt/inv/deck0, point 0 (slew 0.01 ns, load 0.0005 pF): output rise started at "
                            "0.00181 V, not within 0.1% of VDD of the other rail (0 V)"),
@@ -170,7 +174,7 @@ TEST(CellDecksArc, StartJustPastLimitFails) {
 
 TEST(CellDecksArc, WaveformMustReadBackAsPlanned) {
     // The ramp within 1e-5 of the slew over 0.6, every PWL value there, the high level at VDD
-    EXPECT_NO_THROW(read_arc_lines(settings(), inverter_deck(), with(0, "ramp_s", "1.66668e-11"), "d"));
+    EXPECT_NO_THROW(read_comb_lines(settings(), inverter_deck(), with(0, "ramp_s", "1.66668e-11"), "d"));
     EXPECT_NE(arc_error(with(0, "ramp_s", "1.6667e-11")).find("point 0 (slew 0.01 ns, load 0.0005 pF): the input "
                                                              "ramp read back is 1.6667e-11 s, not 1.666666667e-11 s"),
               std::string::npos);
@@ -182,26 +186,26 @@ TEST(CellDecksArc, WaveformMustReadBackAsPlanned) {
 }
 
 TEST(CellDecksArc, SideSourcesMustReadBack) {
-    ArcDeck deck = inverter_deck();
+    DeckPlan deck = inverter_deck();
     deck.side_states = {PinState{{"B", 1}}};
     auto lines = good_lines();
     for (auto& line : lines) line += " side_B=1.8";
-    EXPECT_NO_THROW(read_arc_lines(settings(), deck, lines, "d"));
+    EXPECT_NO_THROW(read_comb_lines(settings(), deck, lines, "d"));
     lines[2].replace(lines[2].find("side_B=1.8"), 10, "side_B=0");
-    const auto message = run_error_of([&] { read_arc_lines(settings(), deck, lines, "tt/inv/side"); });
+    const auto message = run_error_of([&] { read_comb_lines(settings(), deck, lines, "tt/inv/side"); });
     EXPECT_NE(message.find("point 1 (side B=1, slew 0.1 ns, load 0.0005 pF): side source B read back at 0 V, not "
                            "1.8 V"),
               std::string::npos)
         << message;
     lines[2].replace(lines[2].find("side_B=0"), 8, "side_B=1.8");
     lines.back().erase(lines.back().find(" side_B="));
-    EXPECT_NE(run_error_of([&] { read_arc_lines(settings(), deck, lines, "d"); }).find("no key 'side_B'"),
+    EXPECT_NE(run_error_of([&] { read_comb_lines(settings(), deck, lines, "d"); }).find("no key 'side_B'"),
               std::string::npos);
 }
 
 TEST(CellDecksArc, DelayBeforeInputMovesFails) {
     // The input at 0.01 ns slew crosses 50% 0.5 * 0.01 / 0.6 = 0.0083333 ns after it starts
-    EXPECT_NO_THROW(read_arc_lines(settings(), inverter_deck(), with(0, "delay_s", "-8.33e-12"), "d"));
+    EXPECT_NO_THROW(read_comb_lines(settings(), inverter_deck(), with(0, "delay_s", "-8.33e-12"), "d"));
     const auto message = arc_error(with(0, "delay_s", "-8.34e-12"));
     EXPECT_NE(message.find("point 0 (slew 0.01 ns, load 0.0005 pF): output fall delay -0.00834 ns crosses "
                            "before the input began to move (-0.008333333333 ns)"),
@@ -212,14 +216,14 @@ TEST(CellDecksArc, DelayBeforeInputMovesFails) {
     EXPECT_NE(arc_error(with(1, "delay_s", "-1.10729e-11")).find("delay -0.0110729 ns"), std::string::npos);
 
     // At point 1 the slew and so the earliest crossing are ten times point 0's
-    EXPECT_NO_THROW(read_arc_lines(settings(), inverter_deck(), with(2, "delay_s", "-8.33e-11"), "d"));
+    EXPECT_NO_THROW(read_comb_lines(settings(), inverter_deck(), with(2, "delay_s", "-8.33e-11"), "d"));
     EXPECT_NE(arc_error(with(2, "delay_s", "-8.34e-11")).find("point 1"), std::string::npos);
 }
 
 TEST(CellDecksArc, TransitionMustBePositive) {
     EXPECT_NE(arc_error(with(1, "transition_s", "0")).find("output rise transition 0 ns is not positive"),
               std::string::npos);
-    EXPECT_NO_THROW(read_arc_lines(settings(), inverter_deck(), with(1, "transition_s", "1e-15"), "d"));
+    EXPECT_NO_THROW(read_comb_lines(settings(), inverter_deck(), with(1, "transition_s", "1e-15"), "d"));
 }
 
 TEST(CellDecksArc, LineNotThePlannedPointFails) {
@@ -247,7 +251,7 @@ TEST(CellDecksTimePoints, PilotMatchesHandCalculation) {
     // At the largest load the edge is guessed at 5 ps + 1.5 ns. The gap is 0.05 ns, one ramp (0.0166667 ns)
     // and four edges, the transient a 0.02 ns pre-roll and the gap, the step the edge over 20:
     // (0.02 + 0.05 + 0.0166667 + 6.02) ns / 75.25 ps = 81.1517
-    const ArcDeck deck = inverter_deck(1.38154);
+    const DeckPlan deck = inverter_deck(1.38154);
     EXPECT_NEAR(pilot_time_points(settings(), deck, deck.points[0]), 81.1517, 0.001);
 
     // Held under the ramp as well, the step is 0.833333 ps
@@ -259,15 +263,15 @@ TEST(CellDecksTimePoints, PilotMatchesHandCalculation) {
 TEST(CellDecksTimePoints, PilotPastLimitFailsBeforeRunning) {
     // A pilot slew of about 166.23 ns at the smallest load plans a million points
     const DeckSettings deck_settings = settings();
-    ArcDeck under = inverter_deck();
-    ArcDeck over  = inverter_deck();
+    DeckPlan under = inverter_deck();
+    DeckPlan over  = inverter_deck();
     under.points  = {{0, 166.2, 0.0005, true}};
     over.points   = {{0, 166.3, 0.0005, true}};
     ASSERT_LT(pilot_time_points(deck_settings, under, under.points[0]), max_time_points);
     ASSERT_GT(pilot_time_points(deck_settings, over, over.points[0]), max_time_points);
 
-    EXPECT_NO_THROW(arc_deck_job(deck_settings, under, "tt/inv/under"));
-    const auto message = run_error_of([&] { arc_deck_job(deck_settings, over, "tt/inv/over"); });
+    EXPECT_NO_THROW(comb_deck_job(deck_settings, under, "tt/inv/under"));
+    const auto message = run_error_of([&] { comb_deck_job(deck_settings, over, "tt/inv/over"); });
     EXPECT_NE(message.find("deck tt/inv/over, point 0 (slew 166.3 ns, load 0.0005 pF): its first transient plans "),
               std::string::npos)
         << message;
@@ -275,57 +279,58 @@ TEST(CellDecksTimePoints, PilotPastLimitFailsBeforeRunning) {
 }
 
 TEST(CellDecksTimePoints, ZeroOrNegativeSlewOrLoadFails) {
-    ArcDeck zero = inverter_deck();
+    DeckPlan zero = inverter_deck();
     zero.points[1].slew_ns = 0.0;
-    EXPECT_NE(run_error_of([&] { arc_deck_job(settings(), zero, "tt/inv/zero"); })
+    EXPECT_NE(run_error_of([&] { comb_deck_job(settings(), zero, "tt/inv/zero"); })
                   .find("deck tt/inv/zero, point 1 (slew 0 ns, load 0.0005 pF): the slew is not positive"),
               std::string::npos);
-    ArcDeck negative = inverter_deck();
+    DeckPlan negative = inverter_deck();
     negative.points[0].slew_ns = -0.01;
-    EXPECT_NE(run_error_of([&] { arc_deck_job(settings(), negative, "tt/inv/negative"); }).find("slew -0.01 ns"),
+    EXPECT_NE(run_error_of([&] { comb_deck_job(settings(), negative, "tt/inv/negative"); }).find("slew -0.01 ns"),
               std::string::npos);
-    ArcDeck no_load = inverter_deck(0.0);
-    EXPECT_NE(run_error_of([&] { arc_deck_job(settings(), no_load, "tt/inv/no_load"); })
+    DeckPlan no_load = inverter_deck(0.0);
+    EXPECT_NE(run_error_of([&] { comb_deck_job(settings(), no_load, "tt/inv/no_load"); })
                   .find("the load is not positive"),
               std::string::npos);
 }
 
+// A pin capacitance plan: one point per side state, all at one slew and load
+DeckPlan cap_plan(const std::vector<PinState>& states, double slew_ns) {
+    DeckPlan deck;
+    deck.kind        = DeckKind::pin_capacitance;
+    deck.cell        = inverter_deck().cell;
+    deck.related_pin = "A";
+    deck.side_states = states;
+    for (std::size_t k = 0; k < states.size(); ++k) deck.points.push_back({static_cast<int>(k), slew_ns, 0.0005, false});
+    return deck;
+}
+
 TEST(CellDecksTimePoints, CapacitanceDeckPastLimitFails) {
-    CapDeck deck;
-    deck.cell    = inverter_deck().cell;
-    deck.pin     = "A";
-    deck.states  = {PinState{}};
-    deck.load_pf = 0.0005;
-    deck.slew_ns = 0.1;
+    DeckPlan deck = cap_plan({PinState{}}, 0.1);
     EXPECT_NO_THROW(cap_deck_job(settings(), deck, "tt/inv/cap_A"));
-    deck.slew_ns = 0.0;
+    deck = cap_plan({PinState{}}, 0.0);
     const auto message = run_error_of([&] { cap_deck_job(settings(), deck, "tt/inv/cap_A"); });
     EXPECT_NE(message.find("deck tt/inv/cap_A, point 0 (pin A, slew 0 ns, load 0.0005 pF): the slew is not positive"),
               std::string::npos)
         << message;
 
     // A slow ramp at the step cap of 20 ps over 20: (0.1 + 2 * (1 + 2 * ramp)) ns over 1 ps, a million at 149.69 ns
-    deck.slew_ns = 149.6;
+    deck = cap_plan({PinState{}}, 149.6);
     EXPECT_NO_THROW(cap_deck_job(settings(), deck, "tt/inv/cap_A"));
-    deck.slew_ns = 149.8;
+    deck = cap_plan({PinState{}}, 149.8);
     EXPECT_NE(run_error_of([&] { cap_deck_job(settings(), deck, "tt/inv/cap_A"); }).find("its transient plans"),
               std::string::npos);
 }
 
 TEST(CellDecksCapacitance, SideSourcesMustReadBack) {
-    CapDeck deck;
-    deck.cell    = inverter_deck().cell;
-    deck.pin     = "A";
-    deck.states  = {PinState{{"B", 0}}, PinState{{"B", 1}}};
-    deck.load_pf = 0.0005;
-    deck.slew_ns = 0.1;
+    const DeckPlan deck = cap_plan({PinState{{"B", 0}}, PinState{{"B", 1}}}, 0.1);
     std::vector<std::string> lines = {
         "KELD pin=A state=0 edge=rise charge_c=-3.2e-14 side_B=0",
         "KELD pin=A state=0 edge=fall charge_c=3.2e-14 side_B=0",
         "KELD pin=A state=1 edge=rise charge_c=-3.3e-14 side_B=1.8",
         "KELD pin=A state=1 edge=fall charge_c=3.3e-14 side_B=1.8",
     };
-    const PinCapacitance read = read_cap_lines(settings(), deck, lines, "d");
+    const PinCapacitance read = largest_capacitance(read_cap_lines(settings(), deck, lines, "d"));
     EXPECT_NEAR(read.rise_pf, 3.3e-14 / 1.8 * 1e12, 1e-12);
     lines[3] = "KELD pin=A state=1 edge=fall charge_c=3.3e-14 side_B=0";
     const auto message = run_error_of([&] { read_cap_lines(settings(), deck, lines, "tt/inv/cap_A"); });
@@ -336,7 +341,7 @@ TEST(CellDecksCapacitance, SideSourcesMustReadBack) {
 }
 
 TEST(CellDecksJob, JobCarriesChecksAndLabels) {
-    const DeckJob job = arc_deck_job(settings(), inverter_deck(), "tt/inv/deck0");
+    const DeckJob job = comb_deck_job(settings(), inverter_deck(), "tt/inv/deck0");
     ASSERT_EQ(job.point_labels.size(), 2u);
     EXPECT_EQ(job.point_labels[1], "slew 0.1 ns, load 0.0005 pF");
     EXPECT_EQ(job.planned_lines, 4u);
@@ -348,7 +353,7 @@ TEST(CellDecksJob, JobCarriesChecksAndLabels) {
 TEST(CellDecksJob, DeckAimsUnderTheSettleLimit) {
     // 90% of 1.8 mV: a level of 1.79820 V, which the reader fails as printed,
     // makes the deck double its window
-    const DeckJob job = arc_deck_job(settings(), inverter_deck(), "tt/inv/deck0");
+    const DeckJob job = comb_deck_job(settings(), inverter_deck(), "tt/inv/deck0");
     EXPECT_NE(job.text.find("if miss > 0.00162\n"), std::string::npos);
     EXPECT_EQ(job.text.find("0.0018"), std::string::npos);
     EXPECT_NE(arc_error(with(1, "settle_v", "1.7982")).find("settled at 1.7982 V"), std::string::npos);
@@ -387,13 +392,13 @@ struct RealCell {
         run.progress  = false;
     }
 
-    ArcDeck deck(const std::string& related_pin, const std::string& output, const PinState& side) const {
+    DeckPlan deck(const std::string& related_pin, const std::string& output, const PinState& side) const {
         const LibCell& kit_cell = library.cells.begin()->second;
-        ArcDeck arc;
+        DeckPlan arc;
         arc.cell            = {kit_cell.name, 25.0, netlist_path, &netlist, &kit_cell};
         arc.related_pin     = related_pin;
         arc.output          = output;
-        arc.timing_sense    = "negative_unate";
+        arc.timing_sense    = TimingSense::negative_unate;
         arc.side_states     = {side};
         arc.largest_load_pf = kit_cell.find_pin(output)->max_capacitance;
         return arc;
@@ -407,9 +412,9 @@ struct RealCell {
 // must stop it itself
 TEST(CellDecksRealNgspice, DeckStopsTransientOverLimit) {
     const RealCell real("sky130_fd_sc_hd__clkinv_8", "cell_decks_guard");
-    ArcDeck deck = real.deck("A", "Y", PinState{});
+    DeckPlan deck = real.deck("A", "Y", PinState{});
     deck.points  = {{0, 0.01, 0.0005, true}, {0, 300.0, 0.0005, false}};
-    const DeckJob job = arc_deck_job(real.settings, deck, "tt_025C_1v80/clkinv_8/A-Y/guard");
+    const DeckJob job = comb_deck_job(real.settings, deck, "tt_025C_1v80/clkinv_8/A-Y/guard");
 
     const std::string message = run_error_of([&] { run_decks({job}, real.run); });
     EXPECT_EQ(message.rfind("deck tt_025C_1v80/clkinv_8/A-Y/guard, point 1 (slew 300 ns, load 0.0005 pF): ", 0),
@@ -428,9 +433,9 @@ TEST(CellDecksRealNgspice, DeckStopsTransientOverLimit) {
 // ngspice and fails the run.
 TEST(CellDecksRealNgspice, MultiStagePilotDoublesItsWindow) {
     const RealCell real("sky130_fd_sc_hd__a2bb2o_2", "cell_decks_multi_stage");
-    ArcDeck deck = real.deck("A1_N", "X", PinState{{"A2_N", 0}, {"B1", 0}, {"B2", 0}});
+    DeckPlan deck = real.deck("A1_N", "X", PinState{{"A2_N", 0}, {"B1", 0}, {"B2", 0}});
     deck.points  = {{0, 0.01, 0.0005, true}};
-    const DeckJob job = arc_deck_job(real.settings, deck, "tt_025C_1v80/a2bb2o_2/A1_N-X/pilot");
+    const DeckJob job = comb_deck_job(real.settings, deck, "tt_025C_1v80/a2bb2o_2/A1_N-X/pilot");
 
     const std::vector<DeckResult> results = run_decks({job}, real.run);
     ASSERT_EQ(results.size(), 1u);
@@ -461,11 +466,11 @@ TEST(CellDecksRealNgspice, SecondEdgeStartsSettled) {
     ASSERT_GT(direct_delay, 2e-10) << log;
 
     // The deck: its pilot, then the point
-    ArcDeck deck = real.deck("A", "Y", PinState{{"B", 0}, {"C", 0}, {"D", 0}});
+    DeckPlan deck = real.deck("A", "Y", PinState{{"B", 0}, {"C", 0}, {"D", 0}});
     deck.points  = {{0, 0.01, 0.0005, true}, {0, 0.282311, 0.0005, false}};
-    const DeckJob job = arc_deck_job(real.settings, deck, "tt_025C_1v80/nor4_4/A-Y/settled");
+    const DeckJob job = comb_deck_job(real.settings, deck, "tt_025C_1v80/nor4_4/A-Y/settled");
     const std::vector<DeckResult> results = run_decks({job}, real.run);
-    const std::vector<ArcMeasure> measures = read_arc_deck(real.settings, deck, results.at(0));
+    const std::vector<DeckMeasure> measures = read_deck(real.settings, deck, results.at(0));
     ASSERT_EQ(measures.size(), 4u);
     ASSERT_TRUE(measures[3].rise);
     EXPECT_NEAR(measures[3].value.delay_ns * 1e-9, direct_delay, 0.005 * direct_delay);

@@ -25,7 +25,8 @@
 #include "kit/spice_reader.h"
 #include "netlist/corner_netlist.h"
 #include "netlist/netlist_writer.h"
-#include "sim/cell_decks.h"
+#include "flow/wiring.h"
+#include "sim/cap_deck.h"
 #include "test_support.h"
 
 namespace {
@@ -219,8 +220,9 @@ TEST(CharPlanArcs, KitInverterHasOneArc) {
 
     const ArcPlan& arc = arcs.front();
     EXPECT_EQ(arc.name(), "A-Y");
-    EXPECT_EQ(arc.timing_sense, "negative_unate");
-    EXPECT_EQ(arc.timing_type, "combinational");
+    EXPECT_EQ(arc.timing_sense, TimingSense::negative_unate);
+    EXPECT_EQ(arc.timing_type, TimingType::combinational);
+    EXPECT_EQ(arc.deck_kind, DeckKind::combinational);
     ASSERT_EQ(arc.side_states.size(), 1u);
     EXPECT_TRUE(arc.side_states.front().empty());
 
@@ -416,7 +418,7 @@ TEST_F(CharCopiedKit, FunctionCheckedBeforeAnyNetlist) {
     const LibraryConfig config = test_library();
     const CharacteriseOptions options = stand_in_options("copied_kit");
     const std::string message =
-        error_of([&] { characterise(config, {clkinv}, {"tt_025C_1v80", "tt_125C_1v80_10y_dp50"}, options); });
+        error_of([&] { characterise_and_write(config, {clkinv}, {"tt_025C_1v80", "tt_125C_1v80_10y_dp50"}, options); });
     EXPECT_NE(message.find("sky130_fd_sc_hd.spice:5"), std::string::npos) << message;
     EXPECT_NE(message.find("joined to both 1 and 0"), std::string::npos) << message;
     EXPECT_FALSE(std::filesystem::exists(options.build.netlists()));
@@ -435,7 +437,7 @@ TEST(CharCharacterise, FailedRunPutsBackReplacedFiles) {
     replace_file(fresh, "* netlist of an earlier run\n");
     replace_file(options.build.liberty("tt_025C_1v80"), "/* Liberty of an earlier run */\n");
 
-    EXPECT_THROW(characterise(config, {clkinv}, {"tt_025C_1v80", "tt_125C_1v80_10y_dp50"}, options), RunError);
+    EXPECT_THROW(characterise_and_write(config, {clkinv}, {"tt_025C_1v80", "tt_125C_1v80_10y_dp50"}, options), RunError);
     EXPECT_EQ(read_file_bytes(fresh), "* netlist of an earlier run\n");
     EXPECT_FALSE(std::filesystem::exists(aged));
     EXPECT_FALSE(std::filesystem::exists(alpha));

@@ -250,10 +250,10 @@ TEST(KitLiberty, ReadsNonUnatePair) {
     EXPECT_EQ(y->timing[0].related_pin, "A0");
     EXPECT_EQ(y->timing[0].tables.size(), 2u);
     EXPECT_EQ(y->timing[1].related_pin, "S");
-    EXPECT_EQ(y->timing[1].timing_sense, "negative_unate");
+    EXPECT_EQ(y->timing[1].timing_sense, keld::TimingSense::negative_unate);
     EXPECT_EQ(y->timing[2].related_pin, "S");
-    EXPECT_EQ(y->timing[2].timing_sense, "positive_unate");
-    EXPECT_EQ(y->timing[2].timing_type, "combinational");
+    EXPECT_EQ(y->timing[2].timing_sense, keld::TimingSense::positive_unate);
+    EXPECT_EQ(y->timing[2].timing_type, keld::TimingType::combinational);
 
     const auto& rise = y->timing[0].tables.at("cell_rise");
     EXPECT_EQ(rise.name, "cell_rise");
@@ -276,10 +276,10 @@ TEST(KitLiberty, ReadsThreeStatePin) {
     EXPECT_EQ(z->capacitance, 0.002754);
 
     ASSERT_EQ(z->timing.size(), 3u);
-    EXPECT_EQ(z->timing[1].timing_type, "three_state_enable");
-    EXPECT_EQ(z->timing[1].timing_sense, "negative_unate");
+    EXPECT_EQ(z->timing[1].timing_type, keld::TimingType::three_state_enable);
+    EXPECT_EQ(z->timing[1].timing_sense, keld::TimingSense::negative_unate);
     const auto& disable = z->timing[2];
-    EXPECT_EQ(disable.timing_type, "three_state_disable");
+    EXPECT_EQ(disable.timing_type, keld::TimingType::three_state_disable);
     EXPECT_EQ(disable.tables.size(), 3u);
 
     const auto& scalar = disable.tables.at("rise_transition");
@@ -420,7 +420,7 @@ TEST(KitLiberty, TableAtItsShapeIsRead) {
     const auto kit = keld::read_liberty(path, {"inv"});
     const auto& table = kit.cells.at("inv").pins[1].timing[0].tables.at("cell_rise");
     EXPECT_EQ(table.values, (std::vector<std::vector<double>>{{1, 2, 3}, {4, 5, 6}}));
-    EXPECT_EQ(kit.cells.at("inv").pins[1].timing[0].timing_type, "combinational");
+    EXPECT_EQ(kit.cells.at("inv").pins[1].timing[0].timing_type, keld::TimingType::combinational);
 }
 
 TEST(KitLiberty, RowBeyondIndex1Fails) {
@@ -597,8 +597,8 @@ TEST(KitFile, ReadsClkinv8AndNor4FromLiberty) {
 
     ASSERT_EQ(y.timing.size(), 1u);
     EXPECT_EQ(y.timing[0].related_pin, "A");
-    EXPECT_EQ(y.timing[0].timing_sense, "negative_unate");
-    EXPECT_EQ(y.timing[0].timing_type, "combinational");
+    EXPECT_EQ(y.timing[0].timing_sense, keld::TimingSense::negative_unate);
+    EXPECT_EQ(y.timing[0].timing_type, keld::TimingType::combinational);
     EXPECT_EQ(y.timing[0].tables.size(), 4u);
     const auto& rise = y.timing[0].tables.at("cell_rise");
     ASSERT_EQ(rise.index_1.size(), 7u);
@@ -613,7 +613,7 @@ TEST(KitFile, ReadsClkinv8AndNor4FromLiberty) {
     ASSERT_EQ(nor_y->timing.size(), 4u);
     for (std::size_t i = 0; i < 4; ++i) {
         EXPECT_EQ(nor_y->timing[i].related_pin, std::string(1, static_cast<char>('A' + i)));
-        EXPECT_EQ(nor_y->timing[i].timing_sense, "negative_unate");
+        EXPECT_EQ(nor_y->timing[i].timing_sense, keld::TimingSense::negative_unate);
     }
 }
 

@@ -134,8 +134,8 @@ keld::LibCell sample_cell() {
 
     keld::TimingGroup data;
     data.related_pin  = "A";
-    data.timing_sense = "positive_unate";
-    data.timing_type  = "combinational";
+    data.timing_sense = keld::TimingSense::positive_unate;
+    data.timing_type  = keld::TimingType::combinational;
     add_table(data, grid_table("cell_rise", slews, loads, 0.05));
     add_table(data, grid_table("cell_fall", {0.01, 0.055, 0.1, 1.5}, loads, -0.0229377));
     add_table(data, grid_table("rise_transition", slews, {0.0005, 0.00525, 0.01, 0.1254372}, 0.02));
@@ -143,15 +143,15 @@ keld::LibCell sample_cell() {
 
     keld::TimingGroup enable;
     enable.related_pin  = "TE_B";
-    enable.timing_sense = "negative_unate";
-    enable.timing_type  = "three_state_enable";
+    enable.timing_sense = keld::TimingSense::negative_unate;
+    enable.timing_type  = keld::TimingType::three_state_enable;
     for (const char* name : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
         add_table(enable, grid_table(name, slews, loads, 0.08));
 
     keld::TimingGroup disable;
     disable.related_pin  = "TE_B";
-    disable.timing_sense = "positive_unate";
-    disable.timing_type  = "three_state_disable";
+    disable.timing_sense = keld::TimingSense::positive_unate;
+    disable.timing_type  = keld::TimingType::three_state_disable;
     add_table(disable, grid_table("cell_rise", slews, {0.0032537, 0.0226425, 0.128191}, 0.06));
     add_table(disable, grid_table("cell_fall", slews, {0.0032537, 0.0226425, 0.128191}, 0.07));
     add_table(disable, scalar_table("rise_transition"));

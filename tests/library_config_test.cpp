@@ -203,4 +203,12 @@ TEST(LibraryConfig, ZeroStepDivisorThrows) {
     EXPECT_NE(message.find("library.step_divisor"), std::string::npos) << message;
 }
 
+// A setting left out is an error naming it, never a default
+TEST(LibraryConfig, MissingStepSettingsThrow) {
+    const std::string divisor = read_error("no_step_divisor.toml");
+    EXPECT_NE(divisor.find("no_step_divisor.toml: library.step_divisor: missing"), std::string::npos) << divisor;
+    const std::string points = read_error("no_points_per_deck.toml");
+    EXPECT_NE(points.find("no_points_per_deck.toml: library.points_per_deck: missing"), std::string::npos) << points;
+}
+
 }  // namespace

@@ -189,22 +189,22 @@ TEST(StressFunction, EnumerationLimit) {
 // ---------------------------------------------------------------------------
 
 TEST(StressArc, SenseFromFunction) {
-    EXPECT_EQ(keld::sense_from_function("(!A)", "A", {"A"}), "negative_unate");
+    EXPECT_EQ(keld::sense_from_function("(!A)", "A", {"A"}), keld::TimingSense::negative_unate);
 
     for (const std::string pin : {"A", "B", "C", "D"})
-        EXPECT_EQ(keld::sense_from_function("(!A&!B&!C&!D)", pin, {"A", "B", "C", "D"}), "negative_unate");
+        EXPECT_EQ(keld::sense_from_function("(!A&!B&!C&!D)", pin, {"A", "B", "C", "D"}), keld::TimingSense::negative_unate);
 
     const std::vector<std::string> a2bb2o = {"A1_N", "A2_N", "B1", "B2"};
-    EXPECT_EQ(keld::sense_from_function("(B1&B2) | (!A1_N&!A2_N)", "A1_N", a2bb2o), "negative_unate");
-    EXPECT_EQ(keld::sense_from_function("(B1&B2) | (!A1_N&!A2_N)", "B2", a2bb2o), "positive_unate");
+    EXPECT_EQ(keld::sense_from_function("(B1&B2) | (!A1_N&!A2_N)", "A1_N", a2bb2o), keld::TimingSense::negative_unate);
+    EXPECT_EQ(keld::sense_from_function("(B1&B2) | (!A1_N&!A2_N)", "B2", a2bb2o), keld::TimingSense::positive_unate);
 
     const std::vector<std::string> mux = {"A0", "A1", "S"};
-    EXPECT_EQ(keld::sense_from_function("(!A0&!S) | (!A1&S)", "A0", mux), "negative_unate");
-    EXPECT_EQ(keld::sense_from_function("(!A0&!S) | (!A1&S)", "S", mux), "non_unate");
+    EXPECT_EQ(keld::sense_from_function("(!A0&!S) | (!A1&S)", "A0", mux), keld::TimingSense::negative_unate);
+    EXPECT_EQ(keld::sense_from_function("(!A0&!S) | (!A1&S)", "S", mux), keld::TimingSense::non_unate);
 
-    EXPECT_EQ(keld::sense_from_function("(A&!B) | (!A&B)", "A", {"A", "B"}), "non_unate");
-    EXPECT_EQ(keld::sense_from_function("A^B", "B", {"A", "B"}), "non_unate");
-    EXPECT_EQ(keld::sense_from_function("(A)", "A", {"A", "TE_B"}), "positive_unate");
+    EXPECT_EQ(keld::sense_from_function("(A&!B) | (!A&B)", "A", {"A", "B"}), keld::TimingSense::non_unate);
+    EXPECT_EQ(keld::sense_from_function("A^B", "B", {"A", "B"}), keld::TimingSense::non_unate);
+    EXPECT_EQ(keld::sense_from_function("(A)", "A", {"A", "TE_B"}), keld::TimingSense::positive_unate);
 }
 
 TEST(StressArc, SenseNeedsDependenceAndKnownPins) {
@@ -216,34 +216,34 @@ TEST(StressArc, SenseNeedsDependenceAndKnownPins) {
 
 TEST(StressArc, Nor4SideStates) {
     const std::vector<std::string> inputs = {"A", "B", "C", "D"};
-    const auto states = keld::side_states("(!A&!B&!C&!D)", "A", inputs, "negative_unate");
+    const auto states = keld::side_states("(!A&!B&!C&!D)", "A", inputs, keld::TimingSense::negative_unate);
     ASSERT_EQ(states.size(), 1u);
     EXPECT_EQ(states[0], (PinState{{"B", 0}, {"C", 0}, {"D", 0}}));
 
-    EXPECT_THROW(keld::side_states("(!A&!B&!C&!D)", "A", inputs, "positive_unate"), InputError);
+    EXPECT_THROW(keld::side_states("(!A&!B&!C&!D)", "A", inputs, keld::TimingSense::positive_unate), InputError);
 }
 
 TEST(StressArc, Mux2iSelectBothSenses) {
     const std::vector<std::string> inputs = {"A0", "A1", "S"};
     const std::string function = "(!A0&!S) | (!A1&S)";
 
-    const auto positive = keld::side_states(function, "S", inputs, "positive_unate");
+    const auto positive = keld::side_states(function, "S", inputs, keld::TimingSense::positive_unate);
     ASSERT_EQ(positive.size(), 1u);
     EXPECT_EQ(positive[0], (PinState{{"A0", 1}, {"A1", 0}}));
 
-    const auto negative = keld::side_states(function, "S", inputs, "negative_unate");
+    const auto negative = keld::side_states(function, "S", inputs, keld::TimingSense::negative_unate);
     ASSERT_EQ(negative.size(), 1u);
     EXPECT_EQ(negative[0], (PinState{{"A0", 0}, {"A1", 1}}));
 
-    EXPECT_THROW(keld::side_states(function, "S", inputs, "non_unate"), InputError);
+    EXPECT_THROW(keld::side_states(function, "S", inputs, keld::TimingSense::non_unate), InputError);
 }
 
 TEST(StressArc, SideStatesOfOrCoverEveryZeroSide) {
-    const auto states = keld::side_states("(A) | (B) | (C)", "B", {"A", "B", "C"}, "positive_unate");
+    const auto states = keld::side_states("(A) | (B) | (C)", "B", {"A", "B", "C"}, keld::TimingSense::positive_unate);
     ASSERT_EQ(states.size(), 1u);
     EXPECT_EQ(states[0], (PinState{{"A", 0}, {"C", 0}}));
 
-    const auto xor_states = keld::side_states("A^B^C", "A", {"A", "B", "C"}, "positive_unate");
+    const auto xor_states = keld::side_states("A^B^C", "A", {"A", "B", "C"}, keld::TimingSense::positive_unate);
     ASSERT_EQ(xor_states.size(), 2u);
     EXPECT_EQ(xor_states[0], (PinState{{"B", 0}, {"C", 0}}));
     EXPECT_EQ(xor_states[1], (PinState{{"B", 1}, {"C", 1}}));
@@ -251,14 +251,14 @@ TEST(StressArc, SideStatesOfOrCoverEveryZeroSide) {
 
 TEST(StressArc, ThreeStateLeavesOutFloatingStates) {
     const std::vector<std::string> inputs = {"A", "TE_B"};
-    EXPECT_EQ(keld::side_states("(A)", "A", inputs, "positive_unate").size(), 2u);
+    EXPECT_EQ(keld::side_states("(A)", "A", inputs, keld::TimingSense::positive_unate).size(), 2u);
 
-    const auto driven = keld::side_states("(A)", "A", inputs, "positive_unate", "(TE_B)");
+    const auto driven = keld::side_states("(A)", "A", inputs, keld::TimingSense::positive_unate, "(TE_B)");
     ASSERT_EQ(driven.size(), 1u);
     EXPECT_EQ(driven[0], (PinState{{"TE_B", 0}}));
-    EXPECT_EQ(keld::sense_from_function("(A)", "A", inputs, "(TE_B)"), "positive_unate");
+    EXPECT_EQ(keld::sense_from_function("(A)", "A", inputs, "(TE_B)"), keld::TimingSense::positive_unate);
 
-    EXPECT_THROW(keld::side_states("(A)", "A", inputs, "positive_unate", "(EN)"), InputError);
+    EXPECT_THROW(keld::side_states("(A)", "A", inputs, keld::TimingSense::positive_unate, "(EN)"), InputError);
     EXPECT_THROW(keld::sense_from_function("(A)", "A", inputs, "(TE_B|!TE_B)"), InputError);
 }
 

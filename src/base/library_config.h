@@ -30,9 +30,10 @@ struct LibraryConfig {
     std::string path;
     std::string kit;
     std::string parameters;
-    double vdd                  = 1.8;
-    int step_divisor            = 10;
-    int points_per_deck         = 45;
+    // No setting has a default here: the reader requires each one
+    double vdd                  = 0.0;
+    int step_divisor            = 0;
+    int points_per_deck         = 0;
     std::vector<std::string> cells;
     std::vector<Corner> corners;
     std::vector<std::string> sample_cells;

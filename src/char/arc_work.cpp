@@ -77,18 +77,21 @@ ArcWork arc_work(const DeckCell& cell, const Corner& corner, const ArcPlan& arc)
 CapWork cap_work(const DeckCell& cell, const Corner& corner, const std::string& pin,
                  const std::vector<ArcPlan>& arcs) {
     CapWork work;
-    work.corner       = &corner;
-    work.deck.cell    = cell;
-    work.deck.pin     = pin;
-    work.deck.slew_ns = arcs.front().index_1[arcs.front().index_1.size() / 2];
-    work.deck.load_pf = arcs.front().index_2.front();
+    work.corner           = &corner;
+    work.deck.kind        = DeckKind::pin_capacitance;
+    work.deck.cell        = cell;
+    work.deck.related_pin = pin;
+    const double slew_ns  = arcs.front().index_1[arcs.front().index_1.size() / 2];
+    const double load_pf  = arcs.front().index_2.front();
     for (const auto& arc : arcs)
         if (arc.related_pin == pin) {
-            work.deck.states = arc.side_states;
+            work.deck.side_states = arc.side_states;
             break;
         }
-    if (work.deck.states.empty())
+    if (work.deck.side_states.empty())
         throw InputError(cell.cell + ": input " + pin + " drives no arc, so it has no side state");
+    for (std::size_t state = 0; state < work.deck.side_states.size(); ++state)
+        work.deck.points.push_back({static_cast<int>(state), slew_ns, load_pf, false});
     return work;
 }
 
@@ -96,7 +99,7 @@ CapWork cap_work(const DeckCell& cell, const Corner& corner, const std::string& 
 // Decks of an arc
 // ---------------------------------------------------------------------------
 
-std::vector<DeckPlan> plan_decks(ArcWork& work, const std::vector<GridPoint>& needed, int points_per_deck) {
+std::vector<DeckPlan> plan_decks(const ArcWork& work, const std::vector<GridPoint>& needed, int points_per_deck) {
     std::map<std::pair<int, long long>, std::set<long long>> groups;
     std::map<long long, double> slew_of, load_of;
     double pilot_slew = work.arc.index_1.front();
@@ -111,7 +114,8 @@ std::vector<DeckPlan> plan_decks(ArcWork& work, const std::vector<GridPoint>& ne
     PointKey pilot_key = point_key(0, pilot_slew, 0);
     slew_of[pilot_key.slew_ticks] = pilot_slew;
 
-    ArcDeck empty;
+    DeckPlan empty;
+    empty.kind            = work.arc.deck_kind;
     empty.cell            = work.cell;
     empty.related_pin     = work.arc.related_pin;
     empty.output          = work.arc.output;
@@ -120,28 +124,28 @@ std::vector<DeckPlan> plan_decks(ArcWork& work, const std::vector<GridPoint>& ne
     empty.largest_load_pf = work.arc.index_2.back();
 
     std::vector<DeckPlan> decks;
-    DeckPlan current{&work, empty};
+    DeckPlan current = empty;
     for (auto& [group, slews] : groups) {
         std::vector<DeckPoint> points;
         points.push_back({group.first, pilot_slew, load_of[group.second], true});
         for (long long slew : slews)
             if (slew != pilot_key.slew_ticks)
                 points.push_back({group.first, slew_of[slew], load_of[group.second], false});
-        if (!current.deck.points.empty() &&
-            current.deck.points.size() + points.size() > static_cast<std::size_t>(points_per_deck)) {
+        if (!current.points.empty() &&
+            current.points.size() + points.size() > static_cast<std::size_t>(points_per_deck)) {
             decks.push_back(current);
-            current.deck.points.clear();
+            current.points.clear();
         }
-        current.deck.points.insert(current.deck.points.end(), points.begin(), points.end());
+        current.points.insert(current.points.end(), points.begin(), points.end());
     }
-    if (!current.deck.points.empty()) decks.push_back(current);
+    if (!current.points.empty()) decks.push_back(current);
     return decks;
 }
 
-void store_arc_results(const DeckSettings& settings, const DeckPlan& plan, const DeckResult& result) {
-    for (const auto& measure : read_arc_deck(settings, plan.deck, result)) {
-        const DeckPoint& point = plan.deck.points[measure.point];
-        PointResult& stored = plan.work->results[point_key(point.state, point.slew_ns, point.load_pf)];
+void store_arc_results(ArcWork& work, const DeckPlan& plan, const std::vector<DeckMeasure>& measures) {
+    for (const auto& measure : measures) {
+        const DeckPoint& point = plan.points[measure.point];
+        PointResult& stored = work.results[point_key(point.state, point.slew_ns, point.load_pf)];
         (measure.rise ? stored.rise : stored.fall) = measure.value;
     }
 }

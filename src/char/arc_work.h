@@ -11,7 +11,7 @@
 #include "char/arcs.h"
 #include "char/refine.h"
 #include "char/tables.h"
-#include "sim/cell_decks.h"
+#include "sim/deck_plan.h"
 
 namespace keld {
 
@@ -32,16 +32,16 @@ struct ArcWork {
 // The kit's index on every table
 ArcWork arc_work(const DeckCell& cell, const Corner& corner, const ArcPlan& arc);
 
-// One input pin of one cell at one corner
+// One input pin of one cell at one corner, as a pin capacitance deck
 struct CapWork {
-    CapDeck deck;
+    DeckPlan deck;
     const Corner* corner = nullptr;
     PinCapacitance measured;
 };
 
-// At the middle slew of the first arc's index and its smallest load, under
-// the side states of the first arc that the pin drives. Throws InputError
-// for an input that drives no arc.
+// At the middle slew of the first arc's index and its smallest load, one
+// point under each side state of the first arc that the pin drives. Throws
+// InputError for an input that drives no arc.
 CapWork cap_work(const DeckCell& cell, const Corner& corner, const std::string& pin,
                  const std::vector<ArcPlan>& arcs);
 
@@ -49,17 +49,12 @@ CapWork cap_work(const DeckCell& cell, const Corner& corner, const std::string& 
 // Decks of an arc
 // ---------------------------------------------------------------------------
 
-struct DeckPlan {
-    ArcWork* work = nullptr;
-    ArcDeck deck;
-};
-
 // Groups of (state, load), each led by its pilot at the kit's smallest slew,
-// packed into decks of about points_per_deck points
-std::vector<DeckPlan> plan_decks(ArcWork& work, const std::vector<GridPoint>& needed, int points_per_deck);
+// packed into decks of about points_per_deck points, of the arc's deck kind
+std::vector<DeckPlan> plan_decks(const ArcWork& work, const std::vector<GridPoint>& needed, int points_per_deck);
 
-// Stores every measured edge of the deck in its arc's results
-void store_arc_results(const DeckSettings& settings, const DeckPlan& plan, const DeckResult& result);
+// Stores every measured edge of a deck of the arc in its results
+void store_arc_results(ArcWork& work, const DeckPlan& plan, const std::vector<DeckMeasure>& measures);
 
 // ---------------------------------------------------------------------------
 // Passes

@@ -6,26 +6,30 @@
 #include <string>
 #include <vector>
 
+#include "base/arc_kind.h"
 #include "kit/cell.h"
+#include "sim/deck_plan.h"
 #include "stress/logic_function.h"
 
 namespace keld {
 
-// One timing group of the kit, with the side states that sensitise it
+// One timing group of the kit, with the side states that sensitise it and
+// the deck kind that measures it
 struct ArcPlan {
     std::string output;
     std::string related_pin;
-    std::string timing_sense;        // positive_unate or negative_unate
-    std::string timing_type;         // combinational
+    TimingSense timing_sense = TimingSense::positive_unate;   // positive_unate or negative_unate
+    TimingType timing_type   = TimingType::combinational;
+    DeckKind deck_kind       = DeckKind::combinational;
     std::vector<PinState> side_states;
     std::vector<double> index_1;     // kit slews, ns
     std::vector<double> index_2;     // kit loads, pF
-    std::string name() const { return related_pin + "-" + output; }
+    std::string name() const { return arc_name(related_pin, output); }
 };
 
-// Every timing group of the kit cell. A timing type that KELD cannot build
-// yet, or a sense that disagrees with the function, throws InputError naming
-// the cell and the arc.
+// Every timing group of the kit cell, planned by its timing type. A timing
+// type that KELD cannot build yet, or a sense that disagrees with the
+// function, throws InputError naming the cell and the arc.
 std::vector<ArcPlan> plan_arcs(const LibCell& kit_cell);
 
 }  // namespace keld

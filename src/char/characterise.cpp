@@ -4,28 +4,17 @@
 #include "char/characterise.h"
 
 #include <chrono>
-#include <filesystem>
 #include <iomanip>
-#include <iostream>
-#include <map>
-#include <memory>
-#include <optional>
+#include <sstream>
 
-#include "ageing/nbti.h"
-#include "base/files.h"
 #include "base/names.h"
-#include "base/text.h"
-#include "char/arc_work.h"
 #include "kit/liberty_reader.h"
 #include "kit/spice_reader.h"
-#include "liberty/cell_model.h"
-#include "liberty/writer.h"
-#include "netlist/corner_netlist.h"
+#include "sim/cap_deck.h"
+#include "sim/deck_kinds.h"
 #include "stress/switch_level.h"
 
 namespace keld {
-
-namespace fs = std::filesystem;
 
 namespace {
 
@@ -33,15 +22,79 @@ namespace {
 // Plan
 // ---------------------------------------------------------------------------
 
-// Kit files, cells and the assumed parameter set, read once
-struct KitInputs {
-    KitPaths paths;
-    KitLibrary library;
-    NbtiParams params;
-    std::map<std::string, Subckt> subckts;
-};
+// Plans the arcs and input capacitances of every cell at every corner
+void plan_work(Characterisation& run, const LibraryConfig& config, const KitInputs& kit,
+               const std::vector<std::string>& cells, const std::vector<std::string>& corners,
+               const CornerNetlists& netlists) {
+    for (const auto& corner_name : corners) {
+        const Corner& corner = config.corner(corner_name);
+        for (const auto& cell : cells) {
+            const LibCell& kit_cell = kit.library.cells.at(cell);
+            const auto netlist = netlists.find({corner.name, cell});
+            if (netlist == netlists.end())
+                throw InputError("characterise: no netlist of " + cell + " at " + corner.name + " was written");
+            DeckCell deck_cell{cell, corner.temperature_c, netlist->second, &kit.subckts.at(cell), &kit_cell};
+            std::vector<ArcPlan> arcs = plan_arcs(kit_cell);
+            for (const auto& arc : arcs)
+                run.arcs.push_back(std::make_unique<ArcWork>(arc_work(deck_cell, corner, arc)));
+            for (const auto& pin : kit_cell.input_pins())
+                run.caps.push_back(std::make_unique<CapWork>(cap_work(deck_cell, corner, pin, arcs)));
+        }
+    }
+}
 
-KitInputs read_inputs(const LibraryConfig& config, const std::vector<std::string>& cells) {
+// ---------------------------------------------------------------------------
+// Passes
+// ---------------------------------------------------------------------------
+
+// Runs the decks of one pass, with the capacitance decks in the first.
+// Returns false when the pass has nothing left to run.
+bool run_pass(Characterisation& run, int pass, const CharacteriseOptions& options, const LibraryConfig& config,
+              const DeckSettings& settings, const RunnerOptions& runner) {
+    std::vector<PlannedDeck> decks;
+
+    // Decks are numbered within their arc, so that a deck's text and cache
+    // key do not depend on which other cells and corners run
+    for (auto& arc : run.arcs) {
+        std::vector<GridPoint> needed = points_needed(*arc, pass, options.max_passes, run.refinement);
+        if (needed.empty()) continue;
+        int number = 0;
+        for (auto& plan : plan_decks(*arc, needed, config.points_per_deck)) {
+            ArcWork* work = arc.get();
+            decks.push_back({plan, &settings,
+                             arc->corner->name + "/" + short_name(arc->cell.cell) + "/" + arc->arc.name() + "/pass" +
+                                 std::to_string(pass) + "/deck" + std::to_string(number++),
+                             arc->corner->name,
+                             [work](const DeckPlan& done, const std::vector<DeckMeasure>& measures) {
+                                 store_arc_results(*work, done, measures);
+                             }});
+        }
+    }
+    if (pass == 0)
+        for (auto& cap : run.caps) {
+            CapWork* work = cap.get();
+            decks.push_back({cap->deck, &settings,
+                             cap->corner->name + "/" + short_name(cap->deck.cell.cell) + "/cap_" +
+                                 cap->deck.related_pin,
+                             cap->corner->name, [work](const DeckPlan&, const std::vector<DeckMeasure>& measures) {
+                                 work->measured = largest_capacitance(measures);
+                             }});
+        }
+    if (decks.empty()) return false;
+
+    RunnerOptions pass_runner = runner;
+    pass_runner.label = "pass " + std::to_string(pass);
+    run_plans(decks, pass_runner, &run.costs);
+    return true;
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// Inputs
+// ---------------------------------------------------------------------------
+
+KitInputs read_kit_inputs(const LibraryConfig& config, const std::vector<std::string>& cells) {
     KitInputs kit;
     kit.paths   = kit_paths();
     kit.library = read_liberty(kit.paths.liberty_tt, cells);
@@ -57,89 +110,61 @@ KitInputs read_inputs(const LibraryConfig& config, const std::vector<std::string
     return kit;
 }
 
-// Files that a run replaces, put back as they were when the run fails, so
-// that a failed run leaves neither new netlists beside an old Liberty nor a
-// part of a library set
-class OutputGuard {
-public:
-    OutputGuard() = default;
-    OutputGuard(const OutputGuard&) = delete;
-    OutputGuard& operator=(const OutputGuard&) = delete;
+// ---------------------------------------------------------------------------
+// Characterisation
+// ---------------------------------------------------------------------------
 
-    void keep(const std::string& path) {
-        if (kept_.count(path)) return;
-        std::error_code error;
-        if (fs::is_regular_file(path, error)) kept_[path] = read_file_bytes(path);
-        else kept_[path] = std::nullopt;
+Characterisation characterise(const LibraryConfig& config, const KitInputs& kit, const std::vector<std::string>& cells,
+                              const std::vector<std::string>& corners, const CornerNetlists& netlists,
+                              const CharacteriseOptions& options) {
+    const auto start = std::chrono::steady_clock::now();
+    const DeckSettings settings =
+        deck_settings(config.vdd, config.step_divisor, kit.library.header, kit.paths, options.root, options.build);
+    const RunnerOptions runner = runner_options(kit.paths, options);
+
+    Characterisation run;
+    plan_work(run, config, kit, cells, corners, netlists);
+    for (int pass = 0; pass <= options.max_passes; ++pass)
+        if (!run_pass(run, pass, options, config, settings, runner)) break;
+    run.wall_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    return run;
+}
+
+CellMeasures cell_measures(const Characterisation& run, const Corner& corner, const std::string& cell) {
+    CellMeasures measures;
+    for (const auto& cap : run.caps)
+        if (cap->corner == &corner && cap->deck.cell.cell == cell)
+            measures.capacitance[cap->deck.related_pin] = cap->measured;
+
+    for (const auto& arc : run.arcs) {
+        if (arc->corner != &corner || arc->cell.cell != cell) continue;
+        TimingGroup group;
+        group.related_pin  = arc->arc.related_pin;
+        group.timing_sense = arc->arc.timing_sense;
+        group.timing_type  = arc->arc.timing_type;
+        for (const char* table : table_names)
+            group.tables[table] = measured_table(arc->results, arc->arc.side_states.size(), table,
+                                                 arc->index_1.at(table), arc->index_2.at(table));
+        measures.timing[arc->arc.output].push_back(group);
     }
-
-    // Called while an exception is under way, so it throws nothing
-    void restore() noexcept {
-        for (const auto& [path, bytes] : kept_) {
-            try {
-                if (bytes) replace_file(path, *bytes);
-                else fs::remove(path);
-            } catch (const std::exception& error) {
-                std::cerr << "keld characterise: cannot restore " << path << ": " << error.what() << "\n";
-            }
-        }
-    }
-
-private:
-    std::map<std::string, std::optional<std::string>> kept_;
-};
-
-// Work items hold their deck plans by address, so each is allocated once
-struct Work {
-    std::vector<std::unique_ptr<ArcWork>> arcs;
-    std::vector<std::unique_ptr<CapWork>> caps;
-};
-
-// Writes every corner netlist and plans its arcs and input capacitances
-Work plan_work(const LibraryConfig& config, const KitInputs& kit, const std::vector<std::string>& cells,
-               const std::vector<std::string>& corners, const BuildPaths& build, OutputGuard& guard) {
-    Work work;
-    for (const auto& corner_name : corners) {
-        const Corner& corner = config.corner(corner_name);
-        for (const auto& cell : cells) {
-            const LibCell& kit_cell = kit.library.cells.at(cell);
-            const Subckt& subckt    = kit.subckts.at(cell);
-            guard.keep(build.netlist(corner.name, cell));
-            if (corner.aged()) guard.keep(build.stress_table(corner.scenario->name, cell));
-            DeckCell deck_cell{cell, corner.temperature_c,
-                               write_corner_netlist(config, corner, subckt, kit_cell, build), &subckt, &kit_cell};
-            std::vector<ArcPlan> arcs = plan_arcs(kit_cell);
-            for (const auto& arc : arcs)
-                work.arcs.push_back(std::make_unique<ArcWork>(arc_work(deck_cell, corner, arc)));
-            for (const auto& pin : kit_cell.input_pins())
-                work.caps.push_back(std::make_unique<CapWork>(cap_work(deck_cell, corner, pin, arcs)));
-        }
-    }
-    return work;
+    return measures;
 }
 
 // ---------------------------------------------------------------------------
-// Cost
+// Paths and settings
 // ---------------------------------------------------------------------------
 
-// ngspice work of one cell at one corner, summed over the run's decks
-struct Cost {
-    int decks        = 0;
-    int cache_hits   = 0;
-    std::size_t points = 0;
-    double cpu_seconds = 0.0;
-};
+std::string liberty_path(const CharacteriseOptions& options, const std::string& corner) {
+    return options.build.liberty(corner, options.library_set);
+}
 
-// Keyed by corner, then cell
-using CostTable = std::map<std::pair<std::string, std::string>, Cost>;
+std::string refinement_report_path(const CharacteriseOptions& options) {
+    return options.build.report(options.library_set.empty() ? "refinement.txt"
+                                                            : options.library_set + "/refinement.txt");
+}
 
-void add_cost(CostTable& table, const std::string& corner, const std::string& cell, std::size_t points,
-              const DeckResult& result) {
-    Cost& cost = table[{corner, cell}];
-    cost.decks += 1;
-    cost.cache_hits += result.cache_hit ? 1 : 0;
-    cost.points += points;
-    cost.cpu_seconds += result.cpu_seconds;
+std::string cost_report_path(const CharacteriseOptions& options) {
+    return options.build.report(options.library_set.empty() ? "cost.txt" : options.library_set + "/cost.txt");
 }
 
 std::string cost_text(const CostTable& table, double wall_seconds, unsigned workers) {
@@ -164,122 +189,6 @@ std::string cost_text(const CostTable& table, double wall_seconds, unsigned work
     return out.str();
 }
 
-// ---------------------------------------------------------------------------
-// Passes
-// ---------------------------------------------------------------------------
-
-// Runs the decks of one pass, with the capacitance decks in the first.
-// Returns false when the pass has nothing left to run.
-bool run_pass(Work& work, int pass, const CharacteriseOptions& options, const LibraryConfig& config,
-              const DeckSettings& settings, const RunnerOptions& runner, std::vector<std::string>& report,
-              CostTable& costs) {
-    std::vector<DeckPlan> plans;
-    for (auto& arc : work.arcs) {
-        std::vector<GridPoint> needed = points_needed(*arc, pass, options.max_passes, report);
-        if (needed.empty()) continue;
-        for (auto& deck : plan_decks(*arc, needed, config.points_per_deck)) plans.push_back(deck);
-    }
-
-    // Decks are numbered within their arc, so that a deck's text and cache
-    // key do not depend on which other cells and corners run
-    std::vector<DeckJob> jobs;
-    std::map<const ArcWork*, int> numbers;
-    for (const auto& plan : plans) {
-        const ArcWork& arc = *plan.work;
-        std::string name = arc.corner->name + "/" + short_name(arc.cell.cell) + "/" + arc.arc.name() + "/pass" +
-                           std::to_string(pass) + "/deck" + std::to_string(numbers[&arc]++);
-        jobs.push_back(arc_deck_job(settings, plan.deck, name));
-    }
-    if (pass == 0)
-        for (const auto& cap : work.caps)
-            jobs.push_back(cap_deck_job(settings, cap->deck,
-                                        cap->corner->name + "/" + short_name(cap->deck.cell.cell) + "/cap_" +
-                                            cap->deck.pin));
-    if (jobs.empty()) return false;
-
-    RunnerOptions pass_runner = runner;
-    pass_runner.label = "pass " + std::to_string(pass);
-    std::vector<DeckResult> results = run_decks(jobs, pass_runner);
-    for (std::size_t i = 0; i < plans.size(); ++i) {
-        store_arc_results(settings, plans[i], results[i]);
-        add_cost(costs, plans[i].work->corner->name, plans[i].work->cell.cell, plans[i].deck.points.size(),
-                 results[i]);
-    }
-    if (pass == 0)
-        for (std::size_t i = 0; i < work.caps.size(); ++i) {
-            const DeckResult& result = results[plans.size() + i];
-            work.caps[i]->measured = read_cap_deck(settings, work.caps[i]->deck, result);
-            add_cost(costs, work.caps[i]->corner->name, work.caps[i]->deck.cell.cell, 1, result);
-        }
-    return true;
-}
-
-// ---------------------------------------------------------------------------
-// Write
-// ---------------------------------------------------------------------------
-
-// One cell at one corner from its work items
-LibCell written_cell(const Work& work, const Corner& corner, const std::string& cell, const LibCell& kit_cell,
-                     const LibHeader& header) {
-    std::map<std::string, PinCapacitance> capacitance;
-    for (const auto& cap : work.caps)
-        if (cap->corner == &corner && cap->deck.cell.cell == cell) capacitance[cap->deck.pin] = cap->measured;
-
-    std::map<std::string, std::vector<TimingGroup>> timing;
-    for (const auto& arc : work.arcs) {
-        if (arc->corner != &corner || arc->cell.cell != cell) continue;
-        TimingGroup group;
-        group.related_pin  = arc->arc.related_pin;
-        group.timing_sense = arc->arc.timing_sense;
-        group.timing_type  = arc->arc.timing_type;
-        for (const char* table : table_names)
-            group.tables[table] = measured_table(arc->results, arc->arc.side_states.size(), table,
-                                                 arc->index_1.at(table), arc->index_2.at(table));
-        timing[arc->arc.output].push_back(group);
-    }
-    return measured_cell(kit_cell, capacitance, timing, header.default_max_transition);
-}
-
-// Every corner's text is made before the first file is replaced
-void write_libraries(const Work& work, const LibraryConfig& config, const KitInputs& kit,
-                     const std::vector<std::string>& cells, const std::vector<std::string>& corners,
-                     const CharacteriseOptions& options, OutputGuard& guard) {
-    const LibHeader& header = kit.library.header;
-    std::vector<std::pair<std::string, std::string>> files;
-    for (const auto& corner_name : corners) {
-        const Corner& corner = config.corner(corner_name);
-        std::vector<LibCell> written;
-        for (const auto& cell : cells)
-            written.push_back(written_cell(work, corner, cell, kit.library.cells.at(cell), header));
-        files.emplace_back(liberty_path(options, corner.name),
-                           format_liberty(corner_header(config, corner, header, kit.params, options.build), header,
-                                          written));
-    }
-    for (const auto& [path, text] : files) {
-        guard.keep(path);
-        replace_file(path, text);
-    }
-}
-
-}  // namespace
-
-// ---------------------------------------------------------------------------
-// Characterisation
-// ---------------------------------------------------------------------------
-
-std::string liberty_path(const CharacteriseOptions& options, const std::string& corner) {
-    return options.build.liberty(corner, options.library_set);
-}
-
-std::string refinement_report_path(const CharacteriseOptions& options) {
-    return options.build.report(options.library_set.empty() ? "refinement.txt"
-                                                            : options.library_set + "/refinement.txt");
-}
-
-std::string cost_report_path(const CharacteriseOptions& options) {
-    return options.build.report(options.library_set.empty() ? "cost.txt" : options.library_set + "/cost.txt");
-}
-
 RunnerOptions runner_options(const KitPaths& kit, const CharacteriseOptions& options) {
     RunnerOptions runner;
     runner.ngspice   = options.ngspice;
@@ -288,40 +197,6 @@ RunnerOptions runner_options(const KitPaths& kit, const CharacteriseOptions& opt
     runner.model_lib = kit.model_lib;
     runner.jobs      = options.jobs;
     return runner;
-}
-
-std::vector<std::string> characterise(const LibraryConfig& config, const std::vector<std::string>& cells,
-                                      const std::vector<std::string>& corners, const CharacteriseOptions& options) {
-    // plan
-    const KitInputs kit = read_inputs(config, cells);
-    const DeckSettings settings =
-        deck_settings(config.vdd, config.step_divisor, kit.library.header, kit.paths, options.root, options.build);
-    const RunnerOptions runner = runner_options(kit.paths, options);
-    OutputGuard guard;
-    const auto start = std::chrono::steady_clock::now();
-    try {
-        Work work = plan_work(config, kit, cells, corners, options.build, guard);
-
-        // run passes
-        std::vector<std::string> report;
-        CostTable costs;
-        for (int pass = 0; pass <= options.max_passes; ++pass)
-            if (!run_pass(work, pass, options, config, settings, runner, report, costs)) break;
-
-        // write
-        write_libraries(work, config, kit, cells, corners, options, guard);
-        const std::string report_path = refinement_report_path(options);
-        guard.keep(report_path);
-        replace_file(report_path, joined_lines(report));
-        const std::string cost_path = cost_report_path(options);
-        guard.keep(cost_path);
-        const double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-        replace_file(cost_path, cost_text(costs, wall, worker_count(options.jobs)));
-        return report;
-    } catch (...) {
-        guard.restore();
-        throw;
-    }
 }
 
 }  // namespace keld

@@ -3,16 +3,43 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
+#include <map>
+#include <memory>
 #include <string>
+#include <utility>
 #include <vector>
 
+#include "ageing/nbti.h"
 #include "base/build_paths.h"
 #include "base/library_config.h"
+#include "char/arc_work.h"
 #include "char/refine.h"
+#include "char/run_plans.h"
+#include "kit/cell.h"
 #include "kit/kit_paths.h"
 #include "sim/runner.h"
 
 namespace keld {
+
+// ---------------------------------------------------------------------------
+// Inputs
+// ---------------------------------------------------------------------------
+
+// Kit files, cells and the assumed parameter set, read once
+struct KitInputs {
+    KitPaths paths;
+    KitLibrary library;
+    NbtiParams params;
+    std::map<std::string, Subckt> subckts;
+};
+
+// Reads the kit's Liberty and netlists of the cells and the parameter file,
+// and checks every cell's function against its netlist before any netlist
+// is written. Throws InputError naming the cell.
+KitInputs read_kit_inputs(const LibraryConfig& config, const std::vector<std::string>& cells);
+
+// Netlist of each (corner, cell), as the netlist writer wrote it
+using CornerNetlists = std::map<std::pair<std::string, std::string>, std::string>;
 
 struct CharacteriseOptions {
     std::string root = ".";              // project root; decks are found from here
@@ -23,12 +50,39 @@ struct CharacteriseOptions {
     std::string library_set;             // empty: library.toml's cells; else the subset's folder name
 };
 
-// Characterises the cells at the corners and writes their netlists, α
-// tables, one Liberty file per corner and the refinement report under the
-// build folder. When any step fails, every file that the run replaced is put
-// back as it was. Returns the refinement report lines.
-std::vector<std::string> characterise(const LibraryConfig& config, const std::vector<std::string>& cells,
-                                      const std::vector<std::string>& corners, const CharacteriseOptions& options);
+// ---------------------------------------------------------------------------
+// Characterisation
+// ---------------------------------------------------------------------------
+
+// Work items of a run, with their measured tables, the refinement report
+// lines and the ngspice cost. Work items hold their deck plans by address,
+// so each is allocated once.
+struct Characterisation {
+    std::vector<std::unique_ptr<ArcWork>> arcs;
+    std::vector<std::unique_ptr<CapWork>> caps;
+    std::vector<std::string> refinement;
+    CostTable costs;
+    double wall_seconds = 0.0;
+};
+
+// Plans the arcs and input capacitances of the cells at the corners, runs
+// the passes and returns the measured work. Writes no file but the runner's
+// cache.
+Characterisation characterise(const LibraryConfig& config, const KitInputs& kit, const std::vector<std::string>& cells,
+                              const std::vector<std::string>& corners, const CornerNetlists& netlists,
+                              const CharacteriseOptions& options);
+
+// Measured timing groups of each output and capacitance of each input of one
+// cell at one corner, in the kit's arc order
+struct CellMeasures {
+    std::map<std::string, PinCapacitance> capacitance;
+    std::map<std::string, std::vector<TimingGroup>> timing;
+};
+CellMeasures cell_measures(const Characterisation& run, const Corner& corner, const std::string& cell);
+
+// ---------------------------------------------------------------------------
+// Paths and settings
+// ---------------------------------------------------------------------------
 
 // Liberty file of a corner and the refinement report, in the library set's
 // own folder when the run is not on library.toml's cells
@@ -37,6 +91,7 @@ std::string refinement_report_path(const CharacteriseOptions& options);
 
 // ngspice processor time by corner and cell, beside the refinement report
 std::string cost_report_path(const CharacteriseOptions& options);
+std::string cost_text(const CostTable& table, double wall_seconds, unsigned workers);
 
 // Runner settings of a characterisation
 RunnerOptions runner_options(const KitPaths& kit, const CharacteriseOptions& options);

@@ -13,13 +13,11 @@
 #include "base/names.h"
 #include "base/text.h"
 #include "char/arc_work.h"
-#include "char/characterise.h"
-#include "kit/liberty_reader.h"
-#include "kit/spice_reader.h"
-#include "netlist/corner_netlist.h"
+#include "char/run_plans.h"
+#include "sim/comb_deck.h"
 #include "sim/deck_builder.h"
+#include "sim/deck_kinds.h"
 #include "sim/measure.h"
-#include "stress/switch_level.h"
 
 namespace keld {
 
@@ -135,58 +133,57 @@ std::string report_text(const std::string& cell, const std::vector<std::string>&
 
 }  // namespace
 
-int run_step_study(const LibraryConfig& config, const std::string& cell, const std::vector<std::string>& corners,
+int run_step_study(const LibraryConfig& config, const KitInputs& kit, const std::string& cell,
+                   const std::vector<std::string>& corners, const CornerNetlists& netlists,
                    const std::string& report_path, unsigned jobs, std::ostream& out) {
     // kit
-    KitPaths kit = kit_paths();
-    KitLibrary library = read_liberty(kit.liberty_tt, {cell});
     config.require_cell(cell);
-    Subckt subckt = read_subckt(kit.spice, cell);
-    const LibCell& kit_cell = library.cells.at(cell);
-    const LibHeader& header = library.header;
-    check_agreement(subckt, kit_cell);
+    const LibCell& kit_cell = kit.library.cells.at(cell);
+    const LibHeader& header = kit.library.header;
 
     CharacteriseOptions options;
     options.jobs = jobs;
-    RunnerOptions runner = runner_options(kit, options);
+    RunnerOptions runner = runner_options(kit.paths, options);
     runner.label = "step study";
     std::vector<DeckSettings> settings;
     for (const auto& candidate : candidates) {
-        settings.push_back(deck_settings(config.vdd, candidate.divisor, header, kit, options.root, options.build));
+        settings.push_back(deck_settings(config.vdd, candidate.divisor, header, kit.paths, options.root,
+                                         options.build));
         settings.back().step_from_ramp = candidate.reference;
         settings.back().reltol         = candidate.reference ? reference_reltol : 0.0;
     }
 
     // one work item per corner, arc and candidate
     std::vector<std::unique_ptr<ArcWork>> works;
-    std::vector<DeckJob> jobs_list;
-    std::vector<DeckPlan> plans;
+    std::vector<PlannedDeck> decks;
     std::vector<std::size_t> candidate_of;
     for (const auto& corner_name : corners) {
         const Corner& corner = config.corner(corner_name);
-        DeckCell deck_cell{cell, corner.temperature_c,
-                           write_corner_netlist(config, corner, subckt, kit_cell, options.build), &subckt, &kit_cell};
+        const auto netlist = netlists.find({corner.name, cell});
+        if (netlist == netlists.end())
+            throw InputError("step study: no netlist of " + cell + " at " + corner.name + " was written");
+        DeckCell deck_cell{cell, corner.temperature_c, netlist->second, &kit.subckts.at(cell), &kit_cell};
         for (const auto& arc : plan_arcs(kit_cell)) {
             const std::vector<GridPoint> points = study_points(arc);
             for (std::size_t c = 0; c < candidates.size(); ++c) {
                 works.push_back(std::make_unique<ArcWork>(arc_work(deck_cell, corner, arc)));
-                for (auto& deck : plan_decks(*works.back(), points, 1000)) {
+                ArcWork* work = works.back().get();
+                for (auto& plan : plan_decks(*work, points, 1000)) {
                     std::string name = corner.name + "/" + short_name(cell) + "/" + arc.name() + "/step_" +
                                        (candidates[c].reference ? "reference" : "divisor") +
                                        std::to_string(candidates[c].divisor);
-                    jobs_list.push_back(arc_deck_job(settings[c], deck.deck, name));
-                    plans.push_back(deck);
+                    decks.push_back({plan, &settings[c], name, corner.name,
+                                     [work](const DeckPlan& done, const std::vector<DeckMeasure>& measures) {
+                                         store_arc_results(*work, done, measures);
+                                     }});
                     candidate_of.push_back(c);
                 }
             }
         }
     }
-    std::vector<DeckResult> results = run_decks(jobs_list, runner);
+    std::vector<DeckResult> results = run_plans(decks, runner);
     std::vector<Outcome> outcomes(candidates.size());
-    for (std::size_t i = 0; i < plans.size(); ++i) {
-        store_arc_results(settings[candidate_of[i]], plans[i], results[i]);
-        outcomes[candidate_of[i]].time_points += time_points_of(results[i]);
-    }
+    for (std::size_t i = 0; i < decks.size(); ++i) outcomes[candidate_of[i]].time_points += time_points_of(results[i]);
 
     // difference from the reference, over every corner, arc, point and table
     std::ostringstream rows;

@@ -8,6 +8,7 @@
 #include <vector>
 
 #include "base/library_config.h"
+#include "char/characterise.h"
 
 namespace keld {
 
@@ -22,7 +23,8 @@ inline constexpr double step_settled_share = 0.002;
 // fewest time points within the share of the reference. Returns non-zero
 // when no divisor is within it or when another divisor than the
 // configuration's is chosen.
-int run_step_study(const LibraryConfig& config, const std::string& cell, const std::vector<std::string>& corners,
+int run_step_study(const LibraryConfig& config, const KitInputs& kit, const std::string& cell,
+                   const std::vector<std::string>& corners, const CornerNetlists& netlists,
                    const std::string& report_path, unsigned jobs, std::ostream& out);
 
 }  // namespace keld

@@ -9,7 +9,7 @@
 #include <vector>
 
 #include "kit/cell.h"
-#include "sim/cell_decks.h"
+#include "sim/deck_plan.h"
 
 namespace keld {
 

@@ -4,8 +4,11 @@
 #pragma once
 
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
+
+#include "base/arc_kind.h"
 
 namespace keld {
 
@@ -47,8 +50,10 @@ struct Table {
 
 struct TimingGroup {
     std::string related_pin;
-    std::string timing_sense;         // positive_unate, negative_unate, non_unate
-    std::string timing_type;          // combinational, three_state_enable, three_state_disable
+    std::optional<TimingSense> timing_sense;   // none where the kit gives none (clock arcs)
+    TimingType  timing_type = TimingType::combinational;
+    std::string other_type;                    // the kit's name of a timing_type read as other
+    std::string timing_type_text() const { return timing_type == TimingType::other ? other_type : liberty_name(timing_type); }
     std::map<std::string, Table> tables;       // keyed by Table::name
 };
 

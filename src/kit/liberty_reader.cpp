@@ -233,17 +233,24 @@ private:
 
     TimingGroup timing(const Group& group, const std::string& pin_context) const {
         TimingGroup timing;
+        const Attribute* sense = nullptr;
+        const Attribute* type  = nullptr;
         for (const auto& attribute : group.attributes) {
             if (attribute.name == "related_pin") timing.related_pin = simple(attribute);
-            if (attribute.name == "timing_sense") timing.timing_sense = simple(attribute);
-            if (attribute.name == "timing_type") timing.timing_type = simple(attribute);
+            if (attribute.name == "timing_sense") sense = &attribute;
+            if (attribute.name == "timing_type") type = &attribute;
         }
         if (timing.related_pin.empty())
             throw InputError(where(path_, group.line) + "timing group of " + pin_context +
                              " has no related_pin");
-        if (timing.timing_type.empty()) timing.timing_type = "combinational";
-
         const std::string context = pin_context + " related_pin " + timing.related_pin;
+
+        // Kinds, read once; Liberty's default timing_type is combinational
+        if (sense) timing.timing_sense = timing_sense_named(simple(*sense), where(path_, sense->line) + context);
+        if (type) {
+            timing.timing_type = timing_type_named(simple(*type), where(path_, type->line) + context);
+            if (timing.timing_type == TimingType::other) timing.other_type = simple(*type);
+        }
         for (const auto& child : group.groups) {
             if (!is_table_name(child.name)) continue;
             if (timing.tables.count(child.name) > 0)

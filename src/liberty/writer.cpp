@@ -234,8 +234,9 @@ void write_timing(std::ostringstream& out, const TimingGroup& timing, const std:
     Block body(out, 4);
     group.open("timing", "");
     body.attribute("related_pin", required(timing.related_pin, where + " related_pin"));
-    body.attribute("timing_sense", required(timing.timing_sense, where + " timing_sense"));
-    body.attribute("timing_type", required(timing.timing_type, where + " timing_type"));
+    if (!timing.timing_sense) throw InputError(where + " has no timing_sense");
+    body.attribute("timing_sense", quoted(liberty_name(*timing.timing_sense), where + " timing_sense"));
+    body.attribute("timing_type", required(timing.timing_type_text(), where + " timing_type"));
     for (const auto& [key, table] : timing.tables) write_table(out, key, table, where);
     group.close();
 }
@@ -284,7 +285,8 @@ void write_pin(std::ostringstream& out, const LibCell& cell, const Pin& pin,
         const TimingGroup& timing = pin.timing[k];
         const std::string timing_where = where + " timing group " + std::to_string(k + 1) +
                                          " (related_pin " + timing.related_pin + ", " +
-                                         timing.timing_sense + ", " + timing.timing_type + ")";
+                                         (timing.timing_sense ? liberty_name(*timing.timing_sense) : "no timing_sense") + ", " +
+                                         timing.timing_type_text() + ")";
         if (!cell.find_pin(timing.related_pin))
             throw InputError(timing_where + ": the cell has no pin " + timing.related_pin);
         write_timing(out, timing, timing_where);

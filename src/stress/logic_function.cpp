@@ -265,7 +265,7 @@ std::vector<Toggle> toggles(const std::string& function, const std::string& rela
 
 }  // namespace
 
-std::string sense_from_function(const std::string& function, const std::string& related_pin,
+TimingSense sense_from_function(const std::string& function, const std::string& related_pin,
                                 const std::vector<std::string>& inputs, const std::string& three_state) {
     bool positive = false;
     bool negative = false;
@@ -274,21 +274,19 @@ std::string sense_from_function(const std::string& function, const std::string& 
         if (toggle.before == 1 && toggle.after == 0) negative = true;
     }
 
-    if (positive && negative) return "non_unate";
-    if (positive) return "positive_unate";
-    if (negative) return "negative_unate";
+    if (positive && negative) return TimingSense::non_unate;
+    if (positive) return TimingSense::positive_unate;
+    if (negative) return TimingSense::negative_unate;
     throw InputError("function \"" + function + "\" does not depend on related pin " + related_pin);
 }
 
 std::vector<PinState> side_states(const std::string& function, const std::string& related_pin,
-                                  const std::vector<std::string>& inputs, const std::string& sense,
+                                  const std::vector<std::string>& inputs, TimingSense sense,
                                   const std::string& three_state) {
-    int wanted_after = 0;
-    if (sense == "positive_unate")
-        wanted_after = 1;
-    else if (sense != "negative_unate")
-        throw InputError("side states need positive_unate or negative_unate, not \"" + sense + "\" (arc " +
+    if (sense == TimingSense::non_unate)
+        throw InputError("side states need positive_unate or negative_unate, not \"non_unate\" (arc " +
                          related_pin + " of function \"" + function + "\")");
+    const int wanted_after = sense == TimingSense::positive_unate ? 1 : 0;
 
     std::vector<PinState> states;
     for (const auto& toggle : toggles(function, related_pin, inputs, three_state))
@@ -296,7 +294,7 @@ std::vector<PinState> side_states(const std::string& function, const std::string
 
     if (states.empty())
         throw InputError("related pin " + related_pin + " never toggles function \"" + function + "\" with sense " +
-                         sense);
+                         liberty_name(sense));
     return states;
 }
 

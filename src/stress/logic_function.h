@@ -8,6 +8,8 @@
 #include <string>
 #include <vector>
 
+#include "base/arc_kind.h"
+
 namespace keld {
 
 // Pin name to 0 or 1
@@ -65,13 +67,13 @@ private:
 // positive_unate, negative_unate or non_unate. States in which a given
 // three_state expression is 1 at either level of related_pin are left out,
 // because the output floats there.
-std::string sense_from_function(const std::string& function, const std::string& related_pin,
+TimingSense sense_from_function(const std::string& function, const std::string& related_pin,
                                 const std::vector<std::string>& inputs, const std::string& three_state = "");
 
 // A non_unate arc is asked once per timing group, with that group's
 // positive_unate or negative_unate sense.
 std::vector<PinState> side_states(const std::string& function, const std::string& related_pin,
-                                  const std::vector<std::string>& inputs, const std::string& sense,
+                                  const std::vector<std::string>& inputs, TimingSense sense,
                                   const std::string& three_state = "");
 
 }  // namespace keld

@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// commands.h  Characterisation and step study commands
+// commands.h  Commands that wire the stages together
 // ---------------------------------------------------------------------------
 #pragma once
 
@@ -7,10 +7,10 @@
 
 namespace keld {
 
-// keld characterise
+// keld characterise: netlists, characterisation, Liberty and reports
 Command add_characterise_command(CLI::App& app);
 
-// keld study step
+// keld study step: netlists and the step divisor study
 Command add_study_command(CLI::App& app);
 
 }  // namespace keld

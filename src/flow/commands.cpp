@@ -1,7 +1,7 @@
 // ---------------------------------------------------------------------------
-// commands.cpp  Characterisation and step study commands
+// commands.cpp  Commands that wire the stages together
 // ---------------------------------------------------------------------------
-#include "char/commands.h"
+#include "flow/commands.h"
 
 #include <iostream>
 #include <memory>
@@ -12,6 +12,7 @@
 #include "base/names.h"
 #include "char/characterise.h"
 #include "char/step_study.h"
+#include "flow/wiring.h"
 
 namespace keld {
 
@@ -31,6 +32,10 @@ std::string subset_notice(const CheckedSelection& run, const BuildPaths& build) 
 }
 
 }  // namespace
+
+// ---------------------------------------------------------------------------
+// keld characterise
+// ---------------------------------------------------------------------------
 
 Command add_characterise_command(CLI::App& app) {
     struct State {
@@ -55,13 +60,18 @@ Command add_characterise_command(CLI::App& app) {
                 options.library_set = run.chosen.library_set;
                 if (!options.library_set.empty()) std::cerr << subset_notice(run, options.build) << "\n";
 
-                for (const auto& line : characterise(run.config, run.chosen.cells, run.chosen.corners, options))
+                for (const auto& line :
+                     characterise_and_write(run.config, run.chosen.cells, run.chosen.corners, options))
                     std::cout << line << "\n";
                 for (const auto& corner : run.chosen.corners)
                     std::cout << "wrote " << options.build.liberty(corner, options.library_set) << "\n";
                 return 0;
             }};
 }
+
+// ---------------------------------------------------------------------------
+// keld study step
+// ---------------------------------------------------------------------------
 
 Command add_study_command(CLI::App& app) {
     struct State {
@@ -82,9 +92,16 @@ Command add_study_command(CLI::App& app) {
     command->add_option("-j,--jobs", state->jobs, "workers (default: every core)");
 
     return {command, [state] {
-                LibraryConfig config = read_checked_config(state->config_path);
-                return run_step_study(config, full_cell_name(state->cell), state->corners, state->report,
-                                      state->jobs, std::cout);
+                const LibraryConfig config = read_checked_config(state->config_path);
+                const std::string cell = full_cell_name(state->cell);
+                config.require_cell(cell);
+                const KitInputs kit = read_kit_inputs(config, {cell});
+
+                // The study's netlists are the library's own, written as characterise writes them
+                FileGuard guard;
+                const CornerNetlists netlists = write_netlists(config, kit, {cell}, state->corners, BuildPaths(), guard);
+                return run_step_study(config, kit, cell, state->corners, netlists, state->report, state->jobs,
+                                      std::cout);
             }};
 }
 

@@ -1,0 +1,32 @@
+// ---------------------------------------------------------------------------
+// file_guard.h  Files a run replaces, put back on failure
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <optional>
+#include <string>
+
+namespace keld {
+
+// A run keeps each file before it first replaces it, and puts every kept
+// file back as it was when the run fails, so that a failed run leaves
+// neither new netlists beside an old Liberty nor a part of a library set.
+class FileGuard {
+public:
+    FileGuard() = default;
+    FileGuard(const FileGuard&) = delete;
+    FileGuard& operator=(const FileGuard&) = delete;
+
+    // Keeps the file's bytes, or that it was absent; a second call keeps nothing new
+    void keep(const std::string& path);
+
+    // Called while an exception is under way, so it throws nothing. Each file
+    // that cannot be put back is named on stderr after `who`.
+    void restore(const std::string& who) noexcept;
+
+private:
+    std::map<std::string, std::optional<std::string>> kept_;
+};
+
+}  // namespace keld

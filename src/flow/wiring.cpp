@@ -1,0 +1,81 @@
+// ---------------------------------------------------------------------------
+// wiring.cpp  Stages run in order, from netlists to Liberty
+// ---------------------------------------------------------------------------
+#include "flow/wiring.h"
+
+#include "base/files.h"
+#include "base/text.h"
+#include "liberty/cell_model.h"
+#include "liberty/writer.h"
+#include "netlist/corner_netlist.h"
+#include "sim/runner.h"
+
+namespace keld {
+
+namespace {
+
+// Every corner's text before the first file is replaced
+void write_libraries(const Characterisation& run, const LibraryConfig& config, const KitInputs& kit,
+                     const std::vector<std::string>& cells, const std::vector<std::string>& corners,
+                     const CharacteriseOptions& options, FileGuard& guard) {
+    const LibHeader& header = kit.library.header;
+    std::vector<std::pair<std::string, std::string>> files;
+    for (const auto& corner_name : corners) {
+        const Corner& corner = config.corner(corner_name);
+        std::vector<LibCell> written;
+        for (const auto& cell : cells) {
+            const CellMeasures measures = cell_measures(run, corner, cell);
+            written.push_back(measured_cell(kit.library.cells.at(cell), measures.capacitance, measures.timing,
+                                            header.default_max_transition));
+        }
+        files.emplace_back(liberty_path(options, corner.name),
+                           format_liberty(corner_header(config, corner, header, kit.params, options.build), header,
+                                          written));
+    }
+    for (const auto& [path, text] : files) {
+        guard.keep(path);
+        replace_file(path, text);
+    }
+}
+
+}  // namespace
+
+CornerNetlists write_netlists(const LibraryConfig& config, const KitInputs& kit, const std::vector<std::string>& cells,
+                              const std::vector<std::string>& corners, const BuildPaths& build, FileGuard& guard) {
+    CornerNetlists netlists;
+    for (const auto& corner_name : corners) {
+        const Corner& corner = config.corner(corner_name);
+        for (const auto& cell : cells) {
+            guard.keep(build.netlist(corner.name, cell));
+            if (corner.aged()) guard.keep(build.stress_table(corner.scenario->name, cell));
+            netlists[{corner.name, cell}] =
+                write_corner_netlist(config, corner, kit.subckts.at(cell), kit.library.cells.at(cell), build);
+        }
+    }
+    return netlists;
+}
+
+std::vector<std::string> characterise_and_write(const LibraryConfig& config, const std::vector<std::string>& cells,
+                                                const std::vector<std::string>& corners,
+                                                const CharacteriseOptions& options) {
+    const KitInputs kit = read_kit_inputs(config, cells);
+    FileGuard guard;
+    try {
+        const CornerNetlists netlists = write_netlists(config, kit, cells, corners, options.build, guard);
+        const Characterisation run = characterise(config, kit, cells, corners, netlists, options);
+
+        write_libraries(run, config, kit, cells, corners, options, guard);
+        const std::string report_path = refinement_report_path(options);
+        guard.keep(report_path);
+        replace_file(report_path, joined_lines(run.refinement));
+        const std::string cost_path = cost_report_path(options);
+        guard.keep(cost_path);
+        replace_file(cost_path, cost_text(run.costs, run.wall_seconds, worker_count(options.jobs)));
+        return run.refinement;
+    } catch (...) {
+        guard.restore("keld characterise");
+        throw;
+    }
+}
+
+}  // namespace keld

@@ -1,0 +1,28 @@
+// ---------------------------------------------------------------------------
+// wiring.h  Stages run in order, from netlists to Liberty
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "base/file_guard.h"
+#include "base/library_config.h"
+#include "char/characterise.h"
+
+namespace keld {
+
+// Writes the netlist of every cell at every corner (and at an aged corner
+// its α table), keeping each file in the guard before it is replaced
+CornerNetlists write_netlists(const LibraryConfig& config, const KitInputs& kit, const std::vector<std::string>& cells,
+                              const std::vector<std::string>& corners, const BuildPaths& build, FileGuard& guard);
+
+// Netlists, characterisation, one Liberty file per corner, the refinement
+// report and the cost report. When any step fails, every file that the run
+// replaced is put back as it was. Every corner's Liberty text is made before
+// the first Liberty file is replaced. Returns the refinement report lines.
+std::vector<std::string> characterise_and_write(const LibraryConfig& config, const std::vector<std::string>& cells,
+                                                const std::vector<std::string>& corners,
+                                                const CharacteriseOptions& options);
+
+}  // namespace keld

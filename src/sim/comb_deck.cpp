@@ -1,0 +1,214 @@
+// ---------------------------------------------------------------------------
+// comb_deck.cpp  Combinational arc deck kind
+// ---------------------------------------------------------------------------
+#include "sim/comb_deck.h"
+
+#include <algorithm>
+#include <cmath>
+#include <map>
+#include <sstream>
+
+#include "base/errors.h"
+#include "base/text.h"
+#include "sim/deck_builder.h"
+#include "sim/deck_text.h"
+#include "sim/measure.h"
+
+namespace keld {
+
+namespace {
+
+// The ramp is read back exactly and printed with six digits
+constexpr double ramp_tolerance = 1e-5;
+
+// ---------------------------------------------------------------------------
+// Measurements
+// ---------------------------------------------------------------------------
+
+std::string measure_lines(const DeckSettings& settings, const DeckPlan& plan, bool input_rise) {
+    const LibHeader& header = *settings.header;
+    double vdd = settings.vdd;
+    bool output_rise = output_rises(plan.timing_sense, input_rise);
+    std::string in_edge  = input_rise ? "rise" : "fall";
+    std::string out_edge = output_rise ? "rise" : "fall";
+    double in_trip  = vdd * (input_rise ? header.input_threshold_pct_rise : header.input_threshold_pct_fall) / 100;
+    double out_trip = vdd * (output_rise ? header.output_threshold_pct_rise : header.output_threshold_pct_fall) / 100;
+    double lower = vdd * (output_rise ? header.slew_lower_threshold_pct_rise : header.slew_lower_threshold_pct_fall) / 100;
+    double upper = vdd * (output_rise ? header.slew_upper_threshold_pct_rise : header.slew_upper_threshold_pct_fall) / 100;
+    double first  = output_rise ? lower : upper;
+    double second = output_rise ? upper : lower;
+    std::string suffix = input_rise ? "rise" : "fall";
+    std::ostringstream out;
+    out << "      meas tran d_in_" << suffix << " trig v(" << plan.related_pin << ") val=" << spice_number(in_trip)
+        << " " << in_edge << "=1 targ v(" << plan.output << ") val=" << spice_number(out_trip) << " " << out_edge
+        << "=1\n";
+    out << "      meas tran t_in_" << suffix << " trig v(" << plan.output << ") val=" << spice_number(first) << " "
+        << out_edge << "=1 targ v(" << plan.output << ") val=" << spice_number(second) << " " << out_edge << "=1";
+    return out.str();
+}
+
+// Output edge per unit load of the pilot's guess: the largest load is taken
+// to give about the library's default maximum transition
+double transition_per_load(const DeckSettings& settings, const DeckPlan& plan) {
+    const Pin* output  = plan.cell.kit_cell->find_pin(plan.output);
+    double max_load_pf = output && output->max_capacitance > 0 ? output->max_capacitance : plan.largest_load_pf;
+    return settings.header->default_max_transition * 1e-9 / (max_load_pf * 1e-12);
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// Deck
+// ---------------------------------------------------------------------------
+
+DeckJob comb_deck_job(const DeckSettings& settings, const DeckPlan& plan, const std::string& name) {
+    std::vector<double> slews, loads, states, pilots;
+    for (const auto& point : plan.points) {
+        slews.push_back(point.slew_ns * 1e-9);
+        loads.push_back(point.load_pf * 1e-12);
+        states.push_back(point.state);
+        pilots.push_back(point.pilot ? 1 : 0);
+    }
+
+    const bool negative = plan.timing_sense == TimingSense::negative_unate;
+    std::map<std::string, std::string> values =
+        common_values(settings, plan.cell, plan.side_states, plan.related_pin, name);
+    values.insert({
+        {"OUT",             plan.output},
+        {"ARC",             plan.arc_name()},
+        {"SLEWS",           spice_list(slews)},
+        {"LOADS",           spice_list(loads)},
+        {"STATES",          spice_list(states)},
+        {"PILOTS",          spice_list(pilots)},
+        {"N_POINTS",        std::to_string(plan.points.size())},
+        {"DIVISOR",         std::to_string(settings.step_divisor)},
+        {"TRANS_PER_LOAD",  spice_number(transition_per_load(settings, plan))},
+        {"MEASURES_RISE",   measure_lines(settings, plan, true)},
+        {"MEASURES_FALL",   measure_lines(settings, plan, false)},
+        {"PREROLL",         spice_number(preroll_s)},
+        {"START_AT",        spice_number(start_at_s)},
+        {"EDGE_AFTER_RISE", negative ? "fall" : "rise"},
+        {"EDGE_AFTER_FALL", negative ? "rise" : "fall"},
+        {"RAIL_AFTER_RISE", spice_number(negative ? 0.0 : settings.vdd)},
+        {"RAIL_AFTER_FALL", spice_number(negative ? settings.vdd : 0.0)},
+        {"SETTLE_TARGET",   spice_number(settle_target * settle_share * settings.vdd)},
+        {"MAX_RUNS",        std::to_string(max_runs_per_point)},
+        {"MAX_TIME_POINTS", spice_number(max_time_points)},
+        {"OPTIONS",         options_text(settings)},
+        {"RAMP_SEGMENTS",   std::to_string(ramp_segments)},
+        {"WINDOW_BASE",     spice_number(window_base_s)},
+        {"WINDOW_EDGES",    std::to_string(window_edges)},
+        {"STEP_FROM_RAMP",  settings.step_from_ramp ? "1" : "0"},
+    });
+
+    std::vector<std::string> labels;
+    for (std::size_t k = 0; k < plan.points.size(); ++k) {
+        const DeckPoint& point = plan.points[k];
+        labels.push_back(point_label(plan, point));
+        check_positive(point.slew_ns, point.load_pf, name, k, labels.back());
+        if (!point.pilot) continue;
+        check_time_points(pilot_time_points(settings, plan, point), name, k, labels.back(), "its first transient");
+    }
+    const std::string text =
+        fill_template(settings.templates.at(DeckKind::combinational), values, "decks/comb_arc.sp");
+    return job_of(settings, plan.cell, name, text, std::move(labels), 2,
+                  [plan, name](const DeckSettings& light, const std::vector<std::string>& lines) {
+                      read_comb_lines(light, plan, lines, name);
+                  });
+}
+
+double pilot_time_points(const DeckSettings& settings, const DeckPlan& plan, const DeckPoint& point) {
+    double ramp       = point.slew_ns * 1e-9 / settings.slew_span;
+    double edge_guess = 5e-12 + transition_per_load(settings, plan) * point.load_pf * 1e-12;
+    double gap        = window_base_s + ramp + window_edges * edge_guess;
+    double step_edge  = settings.step_from_ramp ? std::min(ramp, edge_guess) : edge_guess;
+    return (preroll_s + gap) / (step_edge / settings.step_divisor);
+}
+
+std::string point_label(const DeckPlan& plan, const DeckPoint& point) {
+    const PinState empty;
+    const PinState& side = point.state >= 0 && static_cast<std::size_t>(point.state) < plan.side_states.size()
+                               ? plan.side_states[static_cast<std::size_t>(point.state)]
+                               : empty;
+    return side_label(side) + "slew " + spice_number(point.slew_ns) + " ns, load " + spice_number(point.load_pf) +
+           " pF";
+}
+
+// ---------------------------------------------------------------------------
+// Lines
+// ---------------------------------------------------------------------------
+
+std::vector<DeckMeasure> read_comb_lines(const DeckSettings& settings, const DeckPlan& plan,
+                                         const std::vector<std::string>& lines, const std::string& name) {
+    const double vdd = settings.vdd;
+    const LibHeader& header = *settings.header;
+    check_line_count(lines, 2 * plan.points.size(), name);
+    std::vector<MeasureLine> parsed = parse_measure_lines(lines, name);
+    std::vector<DeckMeasure> measures;
+    for (std::size_t i = 0; i < parsed.size(); ++i) {
+        const MeasureLine& line = parsed[i];
+        const std::size_t index = i / 2;
+        const DeckPoint& point  = plan.points[index];
+        const std::string label = point_label(plan, point);
+        const bool input_rise   = i % 2 == 0;
+
+        // The planned point, in order
+        double number  = line.number("point");
+        double slew_ns = line.number("slew_s") * 1e9;
+        double load_pf = line.number("load_f") * 1e12;
+        if (number != static_cast<double>(index))
+            point_fault(name, index, label, "KELD line " + std::to_string(i + 1) + " is for point " +
+                                                line.word("point"));
+        if (line.number("state") != point.state || std::fabs(slew_ns - point.slew_ns) > 1e-5 * point.slew_ns ||
+            std::fabs(load_pf - point.load_pf) > 1e-5 * point.load_pf)
+            point_fault(name, index, label, "KELD line " + std::to_string(i + 1) + " (state " + line.word("state") +
+                                                ", slew " + spice_number(slew_ns) + " ns, load " +
+                                                spice_number(load_pf) + " pF) is not the planned point");
+        const std::string edge     = line.word("edge");
+        const std::string expected = output_rises(plan.timing_sense, input_rise) ? "rise" : "fall";
+        if (edge != expected)
+            point_fault(name, index, label, "KELD line " + std::to_string(i + 1) + " holds output edge " + edge +
+                                                ", not " + expected);
+
+        // The waveform, load and side sources as planned
+        const double ramp_s = point.slew_ns * 1e-9 / settings.slew_span;
+        check_readback(line, name, index, label, vdd, plan.side_states[static_cast<std::size_t>(point.state)]);
+        if (line.number("pwl_values") != 2.0 * (ramp_segments + 2))
+            point_fault(name, index, label, "the input waveform read back holds " + line.word("pwl_values") +
+                                                " values, not " + std::to_string(2 * (ramp_segments + 2)));
+        if (!(std::fabs(line.number("ramp_s") - ramp_s) <= ramp_tolerance * ramp_s))
+            point_fault(name, index, label, "the input ramp read back is " + line.word("ramp_s") + " s, not " +
+                                                spice_number(ramp_s) + " s");
+
+        // Started on one rail, settled on the other
+        const bool rise     = edge == "rise";
+        const double start  = line.number("start_v");
+        const double settle = line.number("settle_v");
+        const double rail   = rise ? vdd : 0.0;
+        const double before = rise ? 0.0 : vdd;
+        if (std::fabs(start - before) > settle_share * vdd)
+            point_fault(name, index, label, "output " + edge + " started at " + spice_number(start) +
+                                                " V, not within " + percent_text(settle_share) +
+                                                " of VDD of the other rail (" + spice_number(before) + " V)");
+        if (std::fabs(settle - rail) > settle_share * vdd)
+            point_fault(name, index, label, "output " + edge + " settled at " + spice_number(settle) +
+                                                " V, not within " + percent_text(settle_share) +
+                                                " of VDD of its rail (" + spice_number(rail) + " V)");
+
+        // Positive transition, crossing after the input began to move
+        EdgeResult value{line.number("delay_s") * 1e9, line.number("transition_s") * 1e9};
+        if (!(value.transition_ns > 0))
+            point_fault(name, index, label, "output " + edge + " transition " + spice_number(value.transition_ns) +
+                                                " ns is not positive");
+        const double trip = (input_rise ? header.input_threshold_pct_rise : header.input_threshold_pct_fall) / 100;
+        const double earliest_ns = -trip * point.slew_ns / settings.slew_span;
+        if (!(value.delay_ns > earliest_ns))
+            point_fault(name, index, label, "output " + edge + " delay " + spice_number(value.delay_ns) +
+                                                " ns crosses before the input began to move (" +
+                                                spice_number(earliest_ns) + " ns)");
+        measures.push_back({index, rise, value, 0.0});
+    }
+    return measures;
+}
+
+}  // namespace keld

@@ -1,0 +1,156 @@
+// ---------------------------------------------------------------------------
+// deck_text.cpp  Template values and line checks of every kind
+// ---------------------------------------------------------------------------
+#include "sim/deck_text.h"
+
+#include <cmath>
+#include <filesystem>
+
+#include "base/errors.h"
+#include "base/names.h"
+#include "base/text.h"
+#include "sim/deck_builder.h"
+
+namespace fs = std::filesystem;
+
+namespace keld {
+
+namespace {
+
+struct SideText {
+    std::string sources, vectors, alter, read;
+};
+
+// Side inputs are DC sources that each state sets with alter and reads back
+SideText side_text(const std::vector<PinState>& states, const std::string& vdd) {
+    SideText text;
+    if (states.empty() || states.front().empty()) {
+        text.sources = "* no side inputs";
+        text.vectors = "* no side inputs";
+        text.alter   = "  * no side inputs";
+        return text;
+    }
+    for (const auto& [pin, value] : states.front()) {
+        (void)value;
+        const std::string source = "vside_" + lower(pin);
+        text.sources += (text.sources.empty() ? "" : "\n") + std::string("VSIDE_") + pin + " " + pin + " 0 DC 0";
+        std::string list;
+        for (const auto& state : states) list += (list.empty() ? "" : " ") + std::to_string(state.at(pin));
+        text.vectors += (text.vectors.empty() ? "" : "\n") + std::string("compose s_") + pin + " values " + list + " 0";
+        text.alter += (text.alter.empty() ? "" : "\n") + std::string("  let v_") + pin + " = s_" + pin + "[st]*" + vdd +
+                      "\n  alter @" + source + "[dc] = v_" + pin + "\n  let side_read_" + pin + " = @" + source +
+                      "[dc]";
+        text.read += " side_" + pin + "=$&side_read_" + pin;
+    }
+    return text;
+}
+
+std::string ports_text(const Subckt& subckt) {
+    std::string out;
+    for (const auto& port : subckt.ports) out += (out.empty() ? "" : " ") + deck_net(port);
+    return out;
+}
+
+// Decks name their netlist relative to a worker's run folder, so that a copy
+// of the project elsewhere hits the same cache entries
+std::string netlist_path(const DeckSettings& settings, const std::string& netlist) {
+    return fs::relative(fs::absolute(netlist), fs::absolute(settings.run_dir + "/w0")).string();
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// Template values
+// ---------------------------------------------------------------------------
+
+std::map<std::string, std::string> common_values(const DeckSettings& settings, const DeckCell& cell,
+                                                 const std::vector<PinState>& states, const std::string& pin,
+                                                 const std::string& name) {
+    SideText side = side_text(states, spice_number(settings.vdd));
+    return {
+        {"DECK",          name},
+        {"MODEL_LIB",     settings.model_lib},
+        {"NETLIST",       netlist_path(settings, cell.netlist)},
+        {"VDD",           spice_number(settings.vdd)},
+        {"TEMP",          spice_number(cell.temperature_c)},
+        {"SIDE_SOURCES",  side.sources},
+        {"STATE_VECTORS", side.vectors},
+        {"SIDE_ALTER",    side.alter},
+        {"SIDE_READ",     side.read},
+        {"PIN",           pin},
+        {"PORTS",         ports_text(*cell.subckt)},
+        {"CELL",          cell.cell},
+        {"SLEW_SPAN",     spice_number(settings.slew_span)},
+    };
+}
+
+std::string options_text(const DeckSettings& settings) {
+    return settings.reltol > 0 ? ".option reltol=" + spice_number(settings.reltol) : "* ngspice's default tolerances";
+}
+
+// ---------------------------------------------------------------------------
+// Jobs
+// ---------------------------------------------------------------------------
+
+DeckJob job_of(const DeckSettings& settings, const DeckCell& cell, const std::string& name, std::string text,
+               std::vector<std::string> point_labels, std::size_t lines_per_point, ValueCheck check) {
+    DeckJob job;
+    job.name = name;
+    job.text = std::move(text);
+    job.included_files = {cell.netlist};
+    if (!settings.kit_version_file.empty()) job.included_files.push_back(settings.kit_version_file);
+    job.planned_lines   = lines_per_point * point_labels.size();
+    job.point_labels    = std::move(point_labels);
+    job.lines_per_point = lines_per_point;
+
+    DeckSettings light = settings;
+    light.templates.clear();
+    job.check_values = [light, check = std::move(check)](const std::vector<std::string>& lines) { check(light, lines); };
+    return job;
+}
+
+// ---------------------------------------------------------------------------
+// Checks
+// ---------------------------------------------------------------------------
+
+void point_fault(const std::string& name, std::size_t index, const std::string& label, const std::string& cause) {
+    throw RunError("deck " + name + ", point " + std::to_string(index) + " (" + label + "): " + cause);
+}
+
+std::string side_label(const PinState& state) { return state.empty() ? "" : "side " + format_state(state) + ", "; }
+
+void check_positive(double slew_ns, double load_pf, const std::string& name, std::size_t index,
+                    const std::string& label) {
+    if (!(slew_ns > 0 && std::isfinite(slew_ns))) point_fault(name, index, label, "the slew is not positive");
+    if (!(load_pf > 0 && std::isfinite(load_pf))) point_fault(name, index, label, "the load is not positive");
+}
+
+void check_time_points(double planned, const std::string& name, std::size_t index, const std::string& label,
+                       const std::string& what) {
+    if (planned > 0 && planned <= max_time_points) return;
+    const std::string count = std::isfinite(planned) ? spice_number(planned) : std::string("unbounded");
+    point_fault(name, index, label,
+                what + " plans " + count + " time points (window over step), outside 1 to the limit of " +
+                    spice_number(max_time_points));
+}
+
+void check_readback(const MeasureLine& line, const std::string& name, std::size_t index, const std::string& label,
+                    double vdd, const PinState& state) {
+    if (line.fields.count("high_v") && std::fabs(line.number("high_v") - vdd) > 1e-9)
+        point_fault(name, index, label, "the input waveform read back reaches " + line.word("high_v") + " V, not " +
+                                            spice_number(vdd) + " V");
+    for (const auto& [pin, value] : state) {
+        const double level = line.number("side_" + pin);
+        if (std::fabs(level - value * vdd) > 1e-9)
+            point_fault(name, index, label, "side source " + pin + " read back at " + line.word("side_" + pin) +
+                                                " V, not " + spice_number(value * vdd) + " V");
+    }
+}
+
+void check_line_count(const std::vector<std::string>& lines, std::size_t planned, const std::string& name) {
+    if (lines.size() != planned)
+        throw RunError("deck " + name + ": " + std::to_string(lines.size()) + " KELD lines, " +
+                       std::to_string(planned) + " planned");
+}
+
+}  // namespace keld
