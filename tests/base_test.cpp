@@ -104,6 +104,14 @@ TEST(BaseText, LinesSplitAndJoin) {
     EXPECT_EQ(joined_lines({"a", "b"}), "a\nb\n");
 }
 
+TEST(BaseText, SplitKeepsEmptyFieldsAtBothEnds) {
+    using Fields = std::vector<std::string>;
+    EXPECT_EQ(split_on(",a,,b,", ','), (Fields{"", "a", "", "b", ""}));
+    EXPECT_EQ(split_on("cell/corner/delay", '/'), (Fields{"cell", "corner", "delay"}));
+    EXPECT_EQ(split_on("", ','), (Fields{""}));
+    EXPECT_EQ(split_on(",", ','), (Fields{"", ""}));
+}
+
 TEST(BaseNames, CellRailAndTableNames) {
     EXPECT_EQ(full_cell_name("clkinv_8"), "sky130_fd_sc_hd__clkinv_8");
     EXPECT_EQ(full_cell_name("sky130_fd_sc_hd__clkinv_8"), "sky130_fd_sc_hd__clkinv_8");

@@ -46,6 +46,19 @@ inline std::vector<std::string> split_lines(const std::string& text) {
     return lines;
 }
 
+// Fields between separators; an empty field at either end is kept, so
+// ",a," gives "", "a" and ""
+inline std::vector<std::string> split_on(const std::string& text, char separator) {
+    std::vector<std::string> fields;
+    std::size_t begin = 0;
+    for (;;) {
+        const std::size_t end = text.find(separator, begin);
+        fields.push_back(text.substr(begin, end == std::string::npos ? std::string::npos : end - begin));
+        if (end == std::string::npos) return fields;
+        begin = end + 1;
+    }
+}
+
 // Each line followed by a line end
 inline std::string joined_lines(const std::vector<std::string>& lines) {
     std::string text;

@@ -13,6 +13,7 @@
 #include <set>
 
 #include "base/files.h"
+#include "base/names.h"
 #include "base/text.h"
 
 namespace keld {
@@ -23,19 +24,7 @@ namespace {
 
 const char* const csv_header = "cell,arc,timing_type,table,index,own_ps,kit_ps";
 
-const std::set<std::string> timing_tables     = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
 const std::set<std::string> constraint_tables = {"rise_constraint", "fall_constraint"};
-
-std::vector<std::string> split_fields(const std::string& line) {
-    std::vector<std::string> fields;
-    std::size_t begin = 0;
-    while (true) {
-        const std::size_t end = line.find(',', begin);
-        fields.push_back(line.substr(begin, end - begin));
-        if (end == std::string::npos) return fields;
-        begin = end + 1;
-    }
-}
 
 double number_of(const std::string& text) {
     // Hexadecimal, infinite and NaN texts are refused, because strtod takes them
@@ -86,7 +75,7 @@ KitMedian median_entry(const std::string& cell, const std::vector<const KitEntry
 // Values
 // ---------------------------------------------------------------------------
 
-bool KitEntry::timing() const { return timing_tables.count(table) > 0; }
+bool KitEntry::timing() const { return is_table_name(table); }
 
 double kit_error_pct(double own_ps, double kit_ps) { return 100.0 * std::abs(own_ps - kit_ps) / std::abs(kit_ps); }
 
@@ -149,7 +138,7 @@ ReferenceTable read_reference_csv(const std::string& path) {
 
     for (std::size_t at = 1; at < lines.size(); ++at) {
         const std::string place = path + ":" + std::to_string(at + 1) + ": ";
-        const std::vector<std::string> fields = split_fields(lines[at]);
+        const std::vector<std::string> fields = split_on(lines[at], ',');
         if (fields.size() != 7 || lines[at].find('"') != std::string::npos)
             throw InputError(place + "unparsed line, not seven plain fields: " + lines[at]);
         for (std::size_t field = 0; field < 5; ++field)
@@ -159,7 +148,7 @@ ReferenceTable read_reference_csv(const std::string& path) {
         entry.cell  = fields[0];
         entry.arc   = fields[1];
         entry.table = fields[3];
-        if (!timing_tables.count(entry.table) && !constraint_tables.count(entry.table))
+        if (!is_table_name(entry.table) && !constraint_tables.count(entry.table))
             throw InputError(place + "unparsed line, unknown table " + entry.table);
         try {
             entry.own_ps = number_of(fields[5]);

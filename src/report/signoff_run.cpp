@@ -9,6 +9,7 @@
 #include <nlohmann/json.hpp>
 
 #include "base/files.h"
+#include "base/text.h"
 #include "base/toml_input.h"
 
 namespace keld {
@@ -49,17 +50,6 @@ std::string text_member(const std::string& path, const Json& object, const std::
     return value.get<std::string>();
 }
 
-std::vector<std::string> split_name(const std::string& name) {
-    std::vector<std::string> parts;
-    std::size_t begin = 0;
-    while (true) {
-        const std::size_t end = name.find('/', begin);
-        parts.push_back(name.substr(begin, end - begin));
-        if (end == std::string::npos) return parts;
-        begin = end + 1;
-    }
-}
-
 ArcItem read_item(const std::string& path, const Json& entry) {
     ArcItem item;
     item.name   = text_member(path, entry, "name", "an item of checks.arcs");
@@ -67,7 +57,7 @@ ArcItem read_item(const std::string& path, const Json& entry) {
     if (entry.contains("text") && entry.at("text").is_string()) item.text = entry.at("text").get<std::string>();
 
     // CELL/CORNER/KIND/ARC[/EDGE][/between]
-    std::vector<std::string> parts = split_name(item.name);
+    std::vector<std::string> parts = split_on(item.name, '/');
     if (parts.size() < 3) return item;
     item.cell   = parts[0];
     item.corner = parts[1];

@@ -5,7 +5,6 @@
 
 #include <algorithm>
 #include <cerrno>
-#include <cstdlib>
 #include <cstring>
 #include <filesystem>
 #include <iostream>
@@ -17,16 +16,14 @@
 #include <fcntl.h>
 #include <signal.h>
 #include <sys/file.h>
-#include <sys/resource.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
 #include "base/errors.h"
 #include "base/files.h"
 #include "base/hash.h"
+#include "base/process.h"
 #include "base/text.h"
-
-extern char** environ;
 
 namespace keld {
 
@@ -35,130 +32,15 @@ namespace fs = std::filesystem;
 namespace {
 
 // ---------------------------------------------------------------------------
-// Child processes
+// ngspice program
 // ---------------------------------------------------------------------------
 
-struct Child {
-    std::string program;                       // absolute path
-    std::vector<std::string> arguments;        // after the program name
-    std::string folder;                        // working directory, empty: inherited
-    int output = -1;                           // takes stdout and stderr
-    std::vector<std::string> environment;
-};
-
-std::vector<char*> pointers_to(std::vector<std::string>& strings) {
-    std::vector<char*> pointers;
-    for (auto& text : strings) pointers.push_back(text.data());
-    pointers.push_back(nullptr);
-    return pointers;
-}
-
-// Absolute program path, given or found on PATH
-std::string resolve_program(const std::string& name) {
-    if (name.empty()) throw RunError("ngspice program name is empty");
-    if (name.find('/') != std::string::npos) {
-        const std::string path = fs::absolute(name).string();
-        if (access(path.c_str(), X_OK) != 0)
-            throw RunError("ngspice program " + name + " is not an executable file");
-        return path;
-    }
-
-    const char* search = std::getenv("PATH");
-    const std::string folders = search ? search : "";
-    std::size_t begin = 0;
-    while (begin <= folders.size()) {
-        std::size_t end = folders.find(':', begin);
-        if (end == std::string::npos) end = folders.size();
-        const std::string folder = end > begin ? folders.substr(begin, end - begin) : ".";
-        const fs::path candidate = fs::path(folder) / name;
-        std::error_code error;
-        if (fs::is_regular_file(candidate, error) && access(candidate.c_str(), X_OK) == 0)
-            return fs::absolute(candidate).string();
-        begin = end + 1;
-    }
-    throw RunError("ngspice program " + name + " is not on PATH");
-}
-
-// Starts the child and returns its id. The child only calls async-signal-safe
-// functions between fork and exec, because other workers hold library locks.
-pid_t start_child(Child child) {
-    std::vector<std::string> argument_strings = {child.program};
-    argument_strings.insert(argument_strings.end(), child.arguments.begin(), child.arguments.end());
-    auto arguments   = pointers_to(argument_strings);
-    auto environment = pointers_to(child.environment);
-
-    const int input = open("/dev/null", O_RDONLY | O_CLOEXEC);
-    if (input < 0) throw RunError("cannot open /dev/null: " + std::string(std::strerror(errno)));
-    int report[2];
-    if (pipe2(report, O_CLOEXEC) != 0) {
-        close(input);
-        throw RunError("cannot create a pipe: " + std::string(std::strerror(errno)));
-    }
-
-    const pid_t pid = fork();
-    if (pid == 0) {
-        int failure[2] = {0, 0};
-        if (!child.folder.empty() && chdir(child.folder.c_str()) != 0) {
-            failure[0] = 1;
-        } else if (dup2(input, 0) < 0 || dup2(child.output, 1) < 0 || dup2(child.output, 2) < 0) {
-            failure[0] = 2;
-        } else {
-            execve(child.program.c_str(), arguments.data(), environment.data());
-            failure[0] = 3;
-        }
-        failure[1] = errno;
-        ssize_t written = write(report[1], failure, sizeof failure);
-        (void)written;
-        _exit(127);
-    }
-
-    const int fork_error = errno;
-    close(input);
-    close(report[1]);
-    if (pid < 0) {
-        close(report[0]);
-        throw RunError("cannot fork: " + std::string(std::strerror(fork_error)));
-    }
-
-    // A report means the child never reached the program
-    int failure[2] = {0, 0};
-    ssize_t got = 0;
-    do {
-        got = read(report[0], failure, sizeof failure);
-    } while (got < 0 && errno == EINTR);
-    close(report[0]);
-    if (got == static_cast<ssize_t>(sizeof failure)) {
-        int status = 0;
-        while (waitpid(pid, &status, 0) < 0 && errno == EINTR) {}
-        const std::string cause = std::strerror(failure[1]);
-        if (failure[0] == 1) throw RunError("cannot enter folder " + child.folder + ": " + cause);
-        if (failure[0] == 2) throw RunError("cannot redirect the output of " + child.program + ": " + cause);
-        throw RunError("cannot start " + child.program + ": " + cause);
-    }
-    return pid;
-}
-
-// Exit status, and the child's processor time in seconds through cpu_seconds
-int wait_child(pid_t pid, double* cpu_seconds = nullptr) {
-    int status = 0;
-    struct rusage usage {};
-    while (wait4(pid, &status, 0, &usage) < 0) {
-        if (errno != EINTR)
-            throw RunError("cannot wait for process " + std::to_string(pid) + ": " +
-                           std::strerror(errno));
-    }
-    if (cpu_seconds)
-        *cpu_seconds = static_cast<double>(usage.ru_utime.tv_sec + usage.ru_stime.tv_sec) +
-                       1e-6 * static_cast<double>(usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
-    return status;
-}
+std::string resolve_program(const std::string& name) { return find_program(name, "ngspice program"); }
 
 std::vector<std::string> environment_for_ngspice() {
     std::vector<std::string> environment;
-    for (char** entry = environ; entry && *entry; ++entry) {
-        const std::string text = *entry;
-        if (text.rfind("OMP_NUM_THREADS=", 0) != 0) environment.push_back(text);
-    }
+    for (const auto& entry : process_environment())
+        if (!starts_with(entry, "OMP_NUM_THREADS=")) environment.push_back(entry);
     environment.push_back("OMP_NUM_THREADS=1");
     return environment;
 }
@@ -538,31 +420,9 @@ std::string ngspice_version_line(const std::string& ngspice) {
     const std::string program = resolve_program(ngspice);
 
     for (const char* option : {"-v", "--version"}) {
-        int output[2];
-        if (pipe2(output, O_CLOEXEC) != 0)
-            throw RunError("cannot create a pipe: " + std::string(std::strerror(errno)));
-        pid_t pid = -1;
-        try {
-            pid = start_child({program, {option}, "", output[1], environment_for_ngspice()});
-        } catch (...) {
-            close(output[0]);
-            close(output[1]);
-            throw;
-        }
-        close(output[1]);
-
-        std::string text;
-        char buffer[4096];
-        for (;;) {
-            const ssize_t got = read(output[0], buffer, sizeof buffer);
-            if (got > 0) text.append(buffer, static_cast<std::size_t>(got));
-            else if (got == 0 || errno != EINTR) break;
-        }
-        close(output[0]);
-        const int status = wait_child(pid);
-        if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) continue;
-
-        for (const auto& line : split_lines(text)) {
+        const ProgramResult result = run_program(program, {option}, {"", environment_for_ngspice()});
+        if (!result.succeeded()) continue;
+        for (const auto& line : split_lines(result.output)) {
             if (line.find("ngspice-") != std::string::npos) return trim(line);
         }
     }
