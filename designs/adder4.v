@@ -1,10 +1,11 @@
 // ---------------------------------------------------------------------------
 // adder4.v  4-bit adder with multiplexed output and flags
 // ---------------------------------------------------------------------------
-// The full adders are placed on fa_1 after extract_fa, the output
-// multiplexer on mux2i_1 and clkinv_8, and the zero and overflow logic on
-// nor4_4 and clkinv_8, all by techmap. The equal-sign term of the overflow
-// flag is a2bb2o_2, instantiated below because no generic gate places it.
+// The full adders are placed on the full-adder cell after extract_fa, the
+// output multiplexer on the mux2i and inverter cells, and the zero and
+// overflow logic on the nor4 and inverter cells, all by techmap. The
+// equal-sign term of the overflow flag is a2bb2o_2, instantiated below
+// because no generic gate places it.
 // The three-state output bus needs ebufn_2 and is left out until that cell
 // is built.
 module adder4 (a, b, cin, sel, y, cout, zero, overflow);

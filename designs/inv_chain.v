@@ -1,11 +1,11 @@
 // ---------------------------------------------------------------------------
 // inv_chain.v  Chain of eight inverters
 // ---------------------------------------------------------------------------
-// Placed by techmap on clkinv_8, with no cell instantiated. Each inverter is
-// its own inv_chain_stage, which synth leaves as a level of hierarchy and the
-// script flattens only after techmap. An even chain is logically a wire, so
-// in one module the optimiser would remove every stage (the keep attribute
-// does not stop opt_expr from folding two inverters).
+// Placed by techmap on the inverter cell, with no cell instantiated. Each
+// inverter is its own inv_chain_stage, which synth leaves as a level of
+// hierarchy and the script flattens only after techmap. An even chain is
+// logically a wire, so in one module the optimiser would remove every stage
+// (the keep attribute does not stop opt_expr from folding two inverters).
 module inv_chain (a, y);
     parameter STAGES = 8;
 

@@ -1,9 +1,9 @@
 // ---------------------------------------------------------------------------
 // mux_bus.v  Four-input multiplexer of 4-bit words
 // ---------------------------------------------------------------------------
-// Placed by techmap on clkinv_8 and mux2i_1, with no cell instantiated. The
-// three-state output onto a shared bus needs ebufn_2 and is left out until
-// that cell is built.
+// Placed by techmap on the mux2i and inverter cells, with no cell
+// instantiated. The three-state output onto a shared bus needs ebufn_2 and
+// is left out until that cell is built.
 module mux_bus (a, b, c, d, sel, y);
     input  [3:0] a;
     input  [3:0] b;

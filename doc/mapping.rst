@@ -7,35 +7,39 @@ Yosys mapping of KELD Liberty
 
 Every Liberty that KELD writes is mapped by Yosys 0.69 with one of three small
 combinational designs in designs/. The designs are tried in the order of the
-table below, and the first whose needed cells all stand in the Liberty is
-mapped. A Liberty without clkinv_8 therefore builds no design and fails.
+table below, and the first whose needs the Liberty meets is mapped. A design
+needs the library cells that it instantiates by name and a cell for each
+gate of section 2 that its generic gates are placed on. Both are found from
+the design itself as described in section 4. The table gives what that
+search finds with the five built cells.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 44 26 18
+   :widths: 12 36 30 22
 
    * - Design
      - Function
-     - Needed cells
-     - Instantiated
+     - Generic gates after synthesis
+     - Needs
    * - adder4
      - 4-bit ripple-carry sum of a, b and cin. Output y is the sum when sel
        is high and operand a when it is low. Flags cout, zero and overflow
        (signed).
-     - clkinv_8, nor4_4, a2bb2o_2, mux2i_1, fa_1
-     - a2bb2o_2
+     - ``$fa``, ``$_MUX_``, ``$_NOT_``, and ``$_AND_``, ``$_OR_`` and
+       ``$_XOR_`` for ABC
+     - full_adder, mux2i, inverter, nor4, and a2bb2o_2 by name
    * - mux_bus
      - Four-input multiplexer of 4-bit words a to d, selected by sel[1:0]
-     - clkinv_8, mux2i_1
-     - none
+     - ``$_MUX_``
+     - mux2i, inverter
    * - inv_chain
      - Eight inverters in series from a to y
-     - clkinv_8
-     - none
+     - ``$_NOT_``
+     - inverter
 
-Every cell that is not instantiated is placed by the techmap rules of
-section 2. In adder4, a2bb2o_2 forms the equal-sign term of the overflow flag
-(X is true when a[3] and b[3] are equal) and is read from the Liberty with
+A Liberty without an inverter therefore builds no design and fails. In
+adder4, a2bb2o_2 forms the equal-sign term of the overflow flag (X is true
+when a[3] and b[3] are equal) and is read from the Liberty with
 ``read_liberty -lib``.
 
 The adder is written as one full-adder equation per bit, so that extract_fa
@@ -51,12 +55,69 @@ keep attribute.
 The three-state outputs of mux_bus (onto a shared bus) and of adder4 (its
 output bus) need ebufn_2 and are left out until that cell is built.
 
-2. Techmap rules
+2. Cells found by function
+==========================
+
+The cell placed for each gate is found among the Liberty's own cells by its
+pin directions and truth table. Neither its name nor the spelling of its
+function string is used, so "(!A&!B&!C&!D)" and "!(A+B+C+D)" describe the
+same NOR. The gates are the modules of designs/gates.v, listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 34 26
+
+   * - Gate
+     - Inputs, outputs
+     - Function
+     - Placed for
+   * - inverter
+     - A, Y
+     - Y = !A
+     - ``$_NOT_``, and after mux2i in ``$_MUX_``
+   * - nor4
+     - A, B, C, D, Y
+     - Y = !(A | B | C | D)
+     - ``$_NOR_``
+   * - mux2i
+     - A0, A1, S, Y
+     - Y = !(S ? A1 : A0)
+     - ``$_MUX_`` and ``$_NMUX_``
+   * - full_adder
+     - A, B, CIN, COUT, SUM
+     - COUT is the majority of the inputs, SUM = A ^ B ^ CIN
+     - ``$fa``
+
+A cell is compared with a gate only when it has no inout pin and exactly as
+many input and output pins as the gate. Pin directions are read by
+``read_liberty -lib``. The functions are read by ``read_liberty`` without
+-lib, which builds each cell's logic from its function attribute, and
+``eval -table`` writes the truth table of each such cell and of each gate.
+Every assignment of the cell's pins to the gate's ports is tried, with the
+pins taken in the order of their names, and the first under which every
+output agrees on every row is kept. The pins of a symmetric gate are thus
+assigned in name order (nor4_4 A to D on nor4 A to D).
+
+Where several cells implement one gate, the cell whose name sorts first in
+byte order is placed, whatever the order of the Liberty. The script's line
+for that gate lists every cell that implements it.
+
+Every cell's function is read, whether or not the cell is compared. A
+function that Yosys cannot read (a syntax error, an unknown pin, an output
+without function) stops the script with a message that names the cell. A
+cell whose output eval cannot evaluate, such as a three-state output, is
+placed for no gate.
+
+3. Techmap rules
 ================
 
-Each rule is one file in designs/techmap. A rule is passed to techmap only
-when the design's needed cells include every cell that it places. The rules
-are listed below.
+Each rule is one file in designs/techmap and names no cell. It writes each
+cell as a macro of the gate's name in capitals (```MUX2I``) and each pin as
+the gate's name and port (```MUX2I_A0`` is the pin found for A0). For every
+rule whose gates all have a cell, the script writes a copy into rules/ of the
+output folder with each macro replaced by the name found. The macros are
+never defined for Yosys. A macro that names no gate or port of
+designs/gates.v is an error. The rules are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -67,19 +128,22 @@ are listed below.
      - Placed on
    * - not.v
      - ``$_NOT_``
-     - clkinv_8
+     - inverter
    * - nor.v
      - ``$_NOR_``
-     - nor4_4, with C and D tied low
+     - nor4, with C and D tied low
    * - mux.v
      - ``$_MUX_``
-     - mux2i_1 followed by clkinv_8
+     - mux2i followed by inverter
    * - nmux.v
      - ``$_NMUX_``
-     - mux2i_1
+     - mux2i
    * - fa.v
      - ``$fa`` from ``extract_fa -fa``
-     - one fa_1 per bit (X on COUT, Y on SUM)
+     - one full_adder per bit (X on COUT, Y on SUM)
+
+A written rule is passed to techmap only when the design's needed cells
+include every cell that it places.
 
 ABC's Liberty mapper (``abc -liberty``) and dfflibmap are not used. None of
 the five cells is the buffer or two-input gate that ABC's mapper expects. Run
@@ -89,28 +153,64 @@ is not available", and on the five-cell file it stopped with "ABC failed with
 status B". The designs hold no flip-flop, so dfflibmap would have nothing to
 map.
 
-3. Mapping flow
+4. Needs of a design
+====================
+
+The needs of each design tried are found in two Yosys runs, whose scripts,
+logs and stat output are kept in probe/ of the output folder:
+
+#. DESIGN_instances runs ``read_verilog``, ``hierarchy -top``,
+   ``flatten -noscopeinfo`` and stat without the Liberty. Every cell type
+   without a leading $ is a cell instantiated by name, and it is needed. One
+   that the Liberty lacks is reported as lacking, not as a Yosys error.
+#. DESIGN_gates runs ``read_liberty -lib``, ``read_verilog``,
+   ``hierarchy -check``, ``synth -noabc``, ``extract_fa -fa``,
+   ``opt_clean``, ``flatten -noscopeinfo`` and stat. It runs only when every
+   instantiated cell is in the Liberty.
+
+Each generic type that the second run lists is needed as follows:
+
+* A type with a rule of its own needs the cells of that rule.
+* A gate type of ``abc -g`` without a rule of its own (``$_AND_``,
+  ``$_OR_``, ``$_XOR_``) is left to ABC. It needs the ``$_NOT_`` rule and
+  every written rule of a two-input gate, which with the five cells is the
+  ``$_NOR_`` rule.
+* Any other type has no rule and is lacking.
+
+A design whose needs are all met is mapped. Otherwise the next design is
+tried, and a Liberty that builds none fails with what each design lacks.
+
+5. Mapping flow
 ===============
 
-The script writes its Yosys commands to map.ys in the output folder and runs
-them in this order:
+Before any design is tried, two Yosys runs read the Liberty:
+
+#. liberty.ys lists the cells and their input and output pins with
+   ``read_liberty -lib`` and ``select -list``, and then the ports of the
+   gates of designs/gates.v.
+#. functions.ys reads the Liberty with ``read_liberty`` and writes the truth
+   tables of the cells compared and of the gates into tables.txt.
+
+The script then writes its mapping commands to map.ys in the output folder
+and runs them in this order:
 
 #. ``read_liberty -lib LIBERTY``
 #. ``read_verilog DESIGN``
 #. ``hierarchy -check -top TOP``
 #. ``synth -noabc -top TOP``
-#. ``extract_fa -fa`` and ``opt_clean``, when fa_1 is needed
-#. ``abc -script SCRIPT -g NOR``, with MUX and NMUX added when mux2i_1 is
-   needed, only when nor4_4 is needed
-#. ``techmap`` with one ``-map`` per rule
+#. ``extract_fa -fa`` and ``opt_clean``, when the ``$fa`` rule is passed
+#. ``abc -script SCRIPT -g GATES``, when a rule of a two-input gate is
+   passed
+#. ``techmap`` with one ``-map`` per rule passed, from rules/
 #. ``flatten -noscopeinfo``, ``hierarchy -top TOP`` and ``opt_clean``
 #. ``tee -q -o stat.txt stat``
 #. ``write_verilog -noattr TOP.v``
 #. ``select -assert-none`` of all cells less each cell of the Liberty
 
-ABC gate mapping runs only when nor4_4 is needed, because ABC's mapper needs a
-two-input gate. With MUX and NMUX alone, ``&nf`` stops on an assertion and
-``map`` reports "Could not match both phases of AIG node". Without nor4_4 the
+GATES lists the ``abc -g`` types of the rules passed, two-input gates first,
+which with the five cells is NOR,MUX,NMUX. ABC runs only with a two-input
+gate, because with MUX and NMUX alone ``&nf`` stops on an assertion and
+``map`` reports "Could not match both phases of AIG node". Without nor4 the
 multiplexers that synth leaves are placed by the ``$_MUX_`` rule alone.
 
 SCRIPT is ABC's default gate script less scorr and dretime::
@@ -122,22 +222,25 @@ warns "The network is combinational", which the warning check would reject.
 Plain flatten leaves ``$scopeinfo`` cells, which the cell check would reject,
 so -noscopeinfo is given.
 
-The cells of the Liberty are listed by Yosys itself, from
-``read_liberty -lib`` and ``select -list =A:blackbox``, in a first run with
-its own log. The script parses neither Liberty nor netlist text. Cell counts
-are read from the output of stat.
+The cells, pins and truth tables are listed by Yosys itself. The script
+parses no Liberty or netlist text, only the lists, tables and stat output
+that Yosys writes. A line of tables.txt of no known form fails the run.
 
-4. Judgement
+6. Judgement
 ============
 
-The script exits with status 0, and prints one line, only when every check
-below passes::
+The script exits with status 0 only when every check below passes. It then
+prints one line for each gate whose cell is needed, and a last line with the
+cell counts::
 
+    map: gate GATE on CELL (PORT=PIN ...)
+    map: gate GATE on CELL (PORT=PIN ...), first by name of CELL, CELL
     map: LIBERTY  design DESIGN  cells CELL COUNT, CELL COUNT, ...
 
-Cell names in that line are given without the prefix
-``sky130_fd_sc_hd__``. Every other outcome exits with status 1 and one
-message on standard error, as listed below.
+The second form is printed where several cells implement the gate. Cell
+names in these lines are given without the prefix ``sky130_fd_sc_hd__``.
+Every other outcome exits with status 1 and one message on standard error,
+as listed below.
 
 .. list-table::
    :header-rows: 1
@@ -151,15 +254,25 @@ message on standard error, as listed below.
      - Liberty file is missing
    * - LIBERTY is a regular, readable file
      - Liberty is not a readable file
+   * - designs/gates.v exists
+     - reference gates are missing
+   * - designs/techmap holds a rule
+     - no techmap rule
    * - Yosys reads the Liberty without error
      - Yosys failed reading, with the first ERROR lines
    * - The Liberty holds a cell
      - Liberty holds no cell
+   * - Yosys reads every cell's function
+     - function of cell CELL cannot be read
+   * - Every line of tables.txt is parsed and every table is complete
+     - truth tables not read
+   * - Each rule holds one module, and each macro names a gate or port
+     - rule holds not exactly one module, names no gate
    * - The cells build a design
-     - build no design, with each design's needed cells
+     - build no design, with what each design lacks
    * - Yosys maps without error
      - Yosys failed mapping, with the first ERROR lines
-   * - No line of either log contains "Warning"
+   * - No line of any log contains "Warning"
      - Yosys warned, with every such line and its number
    * - Each Yosys run ends within MAP_TIME_LIMIT seconds (300 by default)
      - Yosys timed out
@@ -170,19 +283,31 @@ message on standard error, as listed below.
    * - Every needed cell is placed at least once
      - is needed but not placed
 
-Constants, such as the tied inputs of nor4_4, are written as constant
+Constants, such as the tied inputs of nor4, are written as constant
 connections and pass the cell check. The output folder holds these files:
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 75
+   :widths: 30 70
 
    * - File
      - Contents
    * - liberty.ys, liberty.log
-     - Yosys commands and log of the run that lists the Liberty's cells
-   * - liberty_cells.txt
-     - Output of ``select -list``
+     - Yosys commands and log of the run that lists cells, pins and gates
+   * - liberty_cells.txt, liberty_inputs.txt, liberty_outputs.txt
+     - Cells of the Liberty and their input and output pins
+   * - gate_inputs.txt, gate_outputs.txt
+     - Ports of the gates of designs/gates.v
+   * - functions.ys, functions.log
+     - Yosys commands and log of the run that reads the functions
+   * - tables.txt
+     - Truth tables of the cells compared and of the gates
+   * - gates.txt
+     - Each cell that implements a gate, with its pins (GATE CELL PORT=PIN)
+   * - rules/
+     - Techmap rules written for the Liberty
+   * - probe/
+     - Scripts, logs and stat output of the runs of section 4
    * - map.ys, yosys.log
      - Yosys commands and log of the mapping
    * - stat.txt
@@ -190,26 +315,28 @@ connections and pass the cell check. The output folder holds these files:
    * - TOP.v
      - Mapped netlist (adder4.v, mux_bus.v or inv_chain.v)
 
-5. Use
+7. Use
 ======
 
 The script is run as ``scripts/map_design.sh LIBERTY OUTDIR [DESIGN]``. A
 third argument, a Verilog file whose top module is named as the file, takes
-the place of the picked design, and its needed cells are then every cell of
-the Liberty (the tests use it). ``make map LIB=path/to/file.lib`` runs the
-script into build/map/FOLDER/NAME, where FOLDER is the name of the
-Liberty's folder and NAME the file name less .lib, so the sample's
+the place of the picked design (the tests use it). Its needed cells are then
+every cell of the Liberty, no search of section 4 is made, and every written
+rule is passed. ``make map LIB=path/to/file.lib`` runs the script into
+build/map/FOLDER/NAME, where FOLDER is the name of the Liberty's folder and
+NAME the file name less .lib, so the sample's
 build/liberty/sample/keld__tt_025C_1v80.lib maps into
 build/map/sample/keld__tt_025C_1v80 and the library's own file into
 build/map/liberty/keld__tt_025C_1v80.
 
-6. Results
+8. Results
 ==========
 
 The table below gives the mappings of a five-cell Liberty that KELD wrote at
 tt_025C_1v80, on the kit's grid without refinement, and of two copies of it
-cut down to clkinv_8 and mux2i_1 and to clkinv_8 alone. Neither log of any
-run held a warning.
+cut down to clkinv_8 and mux2i_1 and to clkinv_8 alone. These runs were made
+with cell names listed in the script, before cells were found by function.
+Neither log of any run held a warning.
 
 .. list-table::
    :header-rows: 1
@@ -239,13 +366,22 @@ Liberty (``read_liberty`` without -lib), and ``miter -equiv -flatten
 any of the three. The same proof on the adder4 netlist with one multiplexer
 input moved from a[2] to a[1] failed.
 
-7. Tests
+That five-cell Liberty is not in the repository and was not mapped again.
+With cells found by function, the script gave the same design and counts as
+before on the committed Liberty samples (mux_bus on the three files of
+liberty/sample, inv_chain on the two of liberty/clkinv_8). On five_cells.lib,
+no_fa.lib, inverter.lib and nor_mux.lib of the tests it wrote netlists
+identical to those of the script with listed names.
+
+9. Tests
 ========
 
 tests/map_test.sh is registered with CTest as map_test, so make test runs it.
 It writes only to a mktemp folder, which it removes when every case passes.
 Its Liberty files in tests/cases/map hold cells with pins, directions and
-functions only. The cases and their expected outcomes are listed below.
+functions only, and each says in its first comment how it was made. A case
+that maps also proves its netlist equal to its design, with the miter and sat
+of section 8. The cases and their expected outcomes are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -271,10 +407,55 @@ functions only. The cases and their expected outcomes are listed below.
      - inv_chain with clkinv_8 8
    * - nor_mux
      - clkinv_8, nor4_4 and mux2i_1
-     - mux_bus with mux2i_1 12, through ABC
+     - mux_bus with mux2i_1 12, without ABC because mux_bus needs no nor4
+   * - five_spelled
+     - The five cells with every function written another way
+     - adder4 with fa_1 4
+   * - no_a2bb2o
+     - The five cells less a2bb2o_2, which adder4 instantiates
+     - mux_bus with mux2i_1 12
    * - inverted_mux
      - inverted_mux.v on clkinv_8, nor4_4 and mux2i_1
      - clkinv_8 1, so the ``$_NMUX_`` rule placed the multiplexer
+   * - renamed_inverter
+     - clkinv_8 renamed myinv_2
+     - inv_chain with myinv_2 8
+   * - false_and_true_inverter
+     - clkinv_8 with function (A), and myinv_2 with (!A)
+     - inv_chain with myinv_2 8
+   * - inverter_ebufn
+     - clkinv_8 and ebufn_2 with its three_state attribute
+     - inv_chain with clkinv_8 8
+   * - two_inverters, two_inverters_reversed
+     - clkinv_8 and a copy named bufinv_8, listed in both orders
+     - inv_chain with bufinv_8 8, first by name of bufinv_8, clkinv_8
+   * - swapped_mux
+     - clkinv_8 and mymux2i_1, whose function passes A1 when S is low
+     - mux_bus with mymux2i_1 12 and A0=A1 A1=A0
+   * - nor_three_inputs
+     - The five cells, with D left out of the function of nor4_4
+     - mux_bus with mux2i_1 12
+   * - wrong_carry
+     - The five cells, with the carry of fa_1 changed to (A&B)
+     - mux_bus with mux2i_1 12
+   * - mux_not_inverting
+     - clkinv_8 and mux2i_1 whose function is not inverted
+     - inv_chain with clkinv_8 8
+   * - false_inverter
+     - clkinv_8 with function (A)
+     - inv_chain lacks inverter
+   * - inverter_two_inputs
+     - clkinv_8 with an unused input B
+     - inv_chain lacks inverter
+   * - three_state_inverter
+     - clkinv_8 with Y made three-state by A
+     - inv_chain lacks inverter
+   * - garbled_function
+     - myinv_2 whose function lacks its closing parenthesis
+     - function of cell sky130_fd_sc_hd__myinv_2 cannot be read
+   * - no_function
+     - clkinv_8 without a function on Y
+     - function of cell sky130_fd_sc_hd__clkinv_8 cannot be read
    * - missing_liberty
      - A path that does not exist
      - Liberty file is missing
@@ -323,5 +504,14 @@ functions only. The cases and their expected outcomes are listed below.
    * - statistics_missing
      - A yosys that runs Yosys and then deletes stat.txt
      - no statistics
+   * - tables_garbled
+     - A yosys that adds the line "1 0 1" to tables.txt
+     - truth tables not read
+   * - gates_missing
+     - A copy of the script and designs without designs/gates.v
+     - reference gates are missing
+   * - unknown_macro
+     - A copy whose not.v names the port ```INVERTER_IN``
+     - names no gate
 
-All 24 cases passed with ``ctest -R map_test`` in build/cmake.
+All 43 cases passed with ``ctest -R map_test`` in build/cmake.

@@ -8,6 +8,7 @@ set -uo pipefail
 cd "$(dirname "$0")/.."
 
 script=$PWD/scripts/map_design.sh
+designs=$PWD/designs
 cases=$PWD/tests/cases/map
 work=$(mktemp -d "${TMPDIR:-/tmp}/keld_map_test.XXXXXX") || { echo "map_test: no scratch folder" >&2; exit 1; }
 
@@ -25,10 +26,21 @@ miss() {
 # Case runners
 # ---------------------------------------------------------------------------
 
-# Case name, Liberty, design picked, netlist count that must appear, and a
-# design file given in place of the pick
+# Design and netlist read with the cell functions of the Liberty and proven
+# equal by a miter
+prove() {
+    local liberty=$1 design_file=$2 top=$3 folder=$4
+    yosys -q -l "$folder/proof.log" -p "read_liberty \"$liberty\"; read_verilog \"$folder/$top.v\";
+        rename $top netlist; read_verilog \"$design_file\"; proc;
+        miter -equiv -flatten -make_assert $top netlist miter; hierarchy -top miter;
+        sat -verify -prove-asserts miter" > /dev/null 2>&1
+}
+
+# Case name, Liberty, design picked, netlist count that must appear, a design
+# file given in place of the pick and a text that must also appear. The
+# netlist must be proven equal to its design.
 expect_map() {
-    local name=$1 liberty=$2 design=$3 count=$4 design_file=${5:-} output status
+    local name=$1 liberty=$2 design=$3 count=$4 design_file=${5:-} text=${6:-} output status
     total=$((total + 1))
     output=$("$script" "$liberty" "$work/$name" ${design_file:+"$design_file"} 2>&1)
     status=$?
@@ -38,8 +50,12 @@ expect_map() {
         miss "$name" "design $design not picked: $output"
     elif ! grep -qE "(cells |, )$count(,|$)" <<< "$output"; then
         miss "$name" "no count '$count': $output"
+    elif [ -n "$text" ] && ! grep -qF -- "$text" <<< "$output"; then
+        miss "$name" "text '$text' missing: $output"
     elif [ ! -s "$work/$name/$design.v" ] || [ ! -s "$work/$name/yosys.log" ]; then
         miss "$name" "netlist or log missing under $work/$name"
+    elif ! prove "$liberty" "${design_file:-$designs/$design.v}" "$design" "$work/$name"; then
+        miss "$name" "netlist not proven equal to its design (log $work/$name/proof.log)"
     else
         echo "pass  $name: $output"
     fi
@@ -74,9 +90,44 @@ expect_map mux_cells     "$cases/mux_cells.lib"     mux_bus   "mux2i_1 12"
 expect_map no_mux        "$cases/no_mux.lib"        inv_chain "clkinv_8 8"
 expect_map inverter      "$cases/inverter.lib"      inv_chain "clkinv_8 8"
 expect_map nor_mux       "$cases/nor_mux.lib"       mux_bus   "mux2i_1 12"
+expect_map five_spelled  "$cases/five_spelled.lib"  adder4    "fa_1 4"
+expect_map no_a2bb2o     "$cases/no_a2bb2o.lib"     mux_bus   "mux2i_1 12"
 
 # One inverter only, so the inverted multiplexer is on the $_NMUX_ rule
 expect_map inverted_mux  "$cases/nor_mux.lib"       inverted_mux "clkinv_8 1" "$cases/inverted_mux.v"
+
+# ---------------------------------------------------------------------------
+# Cells found by function
+# ---------------------------------------------------------------------------
+expect_map renamed_inverter        "$cases/renamed_inverter.lib"        inv_chain "myinv_2 8"
+expect_map false_and_true_inverter "$cases/false_and_true_inverter.lib" inv_chain "myinv_2 8"
+expect_map inverter_ebufn          "$cases/inverter_ebufn.lib"          inv_chain "clkinv_8 8"
+
+# Both orders of the file, the same cell picked by name
+expect_map two_inverters          "$cases/two_inverters.lib"          inv_chain "bufinv_8 8" "" \
+    "gate inverter on bufinv_8 (A=A Y=Y), first by name of bufinv_8, clkinv_8"
+expect_map two_inverters_reversed "$cases/two_inverters_reversed.lib" inv_chain "bufinv_8 8" "" \
+    "gate inverter on bufinv_8 (A=A Y=Y), first by name of bufinv_8, clkinv_8"
+
+# Data pins exchanged, so the rule connects A0 to pin A1
+expect_map swapped_mux "$cases/swapped_mux.lib" mux_bus "mymux2i_1 12" "" \
+    "gate mux2i on mymux2i_1 (A0=A1 A1=A0 S=S Y=Y)"
+
+# One gate's function just wrong, so the next design is picked
+expect_map nor_three_inputs  "$cases/nor_three_inputs.lib"  mux_bus   "mux2i_1 12"
+expect_map wrong_carry       "$cases/wrong_carry.lib"       mux_bus   "mux2i_1 12"
+expect_map mux_not_inverting "$cases/mux_not_inverting.lib" inv_chain "clkinv_8 8"
+
+expect_failure false_inverter "inv_chain lacks inverter" \
+    "$script" "$cases/false_inverter.lib" OUT
+expect_failure inverter_two_inputs "inv_chain lacks inverter" \
+    "$script" "$cases/inverter_two_inputs.lib" OUT
+expect_failure three_state_inverter "inv_chain lacks inverter" \
+    "$script" "$cases/three_state_inverter.lib" OUT
+expect_failure garbled_function "function of cell sky130_fd_sc_hd__myinv_2 cannot be read" \
+    "$script" "$cases/garbled_function.lib" OUT
+expect_failure no_function "function of cell sky130_fd_sc_hd__clkinv_8 cannot be read" \
+    "$script" "$cases/no_function.lib" OUT
 
 # ---------------------------------------------------------------------------
 # Failures
@@ -142,6 +193,32 @@ expect_failure yosys_time_out "Yosys timed out after 1 s" \
     env PATH="$work/slow:$bare_path" MAP_TIME_LIMIT=1 "$script" "$cases/inverter.lib" OUT
 expect_failure statistics_missing "no statistics of inv_chain" \
     env PATH="$work/no_stat:$bare_path" "$script" "$cases/inverter.lib" OUT
+
+# A yosys that adds a line of no known form to the truth tables
+mkdir -p "$work/added_line"
+printf '#!/bin/sh\n"%s" "$@"\nstatus=$?\ncase "$4" in *functions.ys) echo "1 0 1" >> "$(dirname "$4")/tables.txt" ;; esac\nexit $status\n' \
+    "$real_yosys" > "$work/added_line/yosys"
+chmod 755 "$work/added_line/yosys"
+expect_failure tables_garbled "truth tables not read" \
+    env PATH="$work/added_line:$bare_path" "$script" "$cases/inverter.lib" OUT
+
+# ---------------------------------------------------------------------------
+# Failures of the reference gates and rules
+# ---------------------------------------------------------------------------
+
+# Copies of the script and designs, one without gates.v and one whose
+# inverter rule names a port that the inverter gate lacks
+for copy in no_gates bad_macro; do
+    mkdir -p "$work/$copy/scripts"
+    cp "$script" "$work/$copy/scripts/"
+    cp -r "$designs" "$work/$copy/designs"
+done
+rm "$work/no_gates/designs/gates.v"
+sed -i 's/`INVERTER_A(/`INVERTER_IN(/' "$work/bad_macro/designs/techmap/not.v"
+expect_failure gates_missing "reference gates are missing" \
+    "$work/no_gates/scripts/map_design.sh" "$cases/inverter.lib" OUT
+expect_failure unknown_macro "macro \`INVERTER_IN names no gate" \
+    "$work/bad_macro/scripts/map_design.sh" "$cases/inverter.lib" OUT
 
 # ---------------------------------------------------------------------------
 # Result

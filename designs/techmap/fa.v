@@ -1,7 +1,9 @@
 // ---------------------------------------------------------------------------
-// fa.v  Full adders from extract_fa on fa_1
+// fa.v  Full adders from extract_fa on the full-adder cell
 // ---------------------------------------------------------------------------
-// X is the carry and Y the sum of $fa, one fa_1 per bit.
+// map_design.sh fills in each cell and pin name, as found in the Liberty for
+// the gate of designs/gates.v. X is the carry and Y the sum of $fa, one
+// cell per bit.
 module \$fa (A, B, C, X, Y);
     parameter WIDTH = 1;
 
@@ -14,12 +16,12 @@ module \$fa (A, B, C, X, Y);
     genvar i;
     generate
         for (i = 0; i < WIDTH; i = i + 1) begin : slice
-            sky130_fd_sc_hd__fa_1 adder (
-                .A    (A[i]),
-                .B    (B[i]),
-                .CIN  (C[i]),
-                .COUT (X[i]),
-                .SUM  (Y[i])
+            `FULL_ADDER adder (
+                .`FULL_ADDER_A    (A[i]),
+                .`FULL_ADDER_B    (B[i]),
+                .`FULL_ADDER_CIN  (C[i]),
+                .`FULL_ADDER_COUT (X[i]),
+                .`FULL_ADDER_SUM  (Y[i])
             );
         end
     endgenerate

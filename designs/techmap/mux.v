@@ -1,6 +1,8 @@
 // ---------------------------------------------------------------------------
-// mux.v  Multiplexer on mux2i_1 and clkinv_8
+// mux.v  Multiplexer on the mux2i and inverter cells
 // ---------------------------------------------------------------------------
+// map_design.sh fills in each cell and pin name, as found in the Liberty for
+// the gate of designs/gates.v.
 module \$_MUX_ (A, B, S, Y);
     input  A;
     input  B;
@@ -9,6 +11,6 @@ module \$_MUX_ (A, B, S, Y);
 
     wire   inverted;
 
-    sky130_fd_sc_hd__mux2i_1  select (.A0(A), .A1(B), .S(S), .Y(inverted));
-    sky130_fd_sc_hd__clkinv_8 restore (.A(inverted), .Y(Y));
+    `MUX2I select (.`MUX2I_A0(A), .`MUX2I_A1(B), .`MUX2I_S(S), .`MUX2I_Y(inverted));
+    `INVERTER restore (.`INVERTER_A(inverted), .`INVERTER_Y(Y));
 endmodule

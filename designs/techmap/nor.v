@@ -1,17 +1,19 @@
 // ---------------------------------------------------------------------------
-// nor.v  Two-input NOR on nor4_4
+// nor.v  Two-input NOR on the nor4 cell
 // ---------------------------------------------------------------------------
-// Inputs C and D are tied low, which leaves Y = !(A | B).
+// map_design.sh fills in each cell and pin name, as found in the Liberty for
+// the gate of designs/gates.v. Inputs C and D are tied low, which leaves
+// Y = !(A | B).
 module \$_NOR_ (A, B, Y);
     input  A;
     input  B;
     output Y;
 
-    sky130_fd_sc_hd__nor4_4 _TECHMAP_REPLACE_ (
-        .A (A),
-        .B (B),
-        .C (1'b0),
-        .D (1'b0),
-        .Y (Y)
+    `NOR4 _TECHMAP_REPLACE_ (
+        .`NOR4_A (A),
+        .`NOR4_B (B),
+        .`NOR4_C (1'b0),
+        .`NOR4_D (1'b0),
+        .`NOR4_Y (Y)
     );
 endmodule

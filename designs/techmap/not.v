@@ -1,9 +1,11 @@
 // ---------------------------------------------------------------------------
-// not.v  Inverter on clkinv_8
+// not.v  Inverter on the inverter cell
 // ---------------------------------------------------------------------------
+// map_design.sh fills in each cell and pin name, as found in the Liberty for
+// the gate of designs/gates.v.
 module \$_NOT_ (A, Y);
     input  A;
     output Y;
 
-    sky130_fd_sc_hd__clkinv_8 _TECHMAP_REPLACE_ (.A(A), .Y(Y));
+    `INVERTER _TECHMAP_REPLACE_ (.`INVERTER_A(A), .`INVERTER_Y(Y));
 endmodule

@@ -1,0 +1,7 @@
+/* Mapping case: clkinv_8 of inverter.lib with its name changed to myinv_2 */
+library ("map_renamed_inverter") {
+    cell ("sky130_fd_sc_hd__myinv_2") {
+        pin ("A") { direction : "input"; }
+        pin ("Y") { direction : "output"; function : "(!A)"; }
+    }
+}
