@@ -456,3 +456,24 @@ TEST(CharCharacterise, SubsetHasItsOwnFolder) {
 }
 
 }  // namespace
+
+namespace {
+
+using namespace keld;
+
+// Two cells of unequal cost, each row as run and the total their sum
+TEST(CharCost, TableGivesEachRowAndTheTotal) {
+    CostTable table;
+    table[{"tt_025C_1v80", "sky130_fd_sc_hd__clkinv_8"}] = Cost{3, 1, 40, 12.25};
+    table[{"tt_025C_1v80", "sky130_fd_sc_hd__mux2i_1"}]  = Cost{5, 0, 90, 30.0};
+    const std::string text = cost_text(table, 61.04, 2);
+    EXPECT_NE(text.find("The run had 2 workers and took 61.0 s of wall time."), std::string::npos) << text;
+    EXPECT_NE(text.find("| Corner | Cell | Decks | Cache hits | Points | ngspice cpu (s) |\n|---|---|---|---|---|---|\n"),
+              std::string::npos)
+        << text;
+    EXPECT_NE(text.find("| tt_025C_1v80 | sky130_fd_sc_hd__clkinv_8 | 3 | 1 | 40 | 12.2 |\n"), std::string::npos) << text;
+    EXPECT_NE(text.find("| tt_025C_1v80 | sky130_fd_sc_hd__mux2i_1 | 5 | 0 | 90 | 30.0 |\n"), std::string::npos) << text;
+    EXPECT_NE(text.find("| total |  | 8 | 1 | 130 | 42.2 |\n"), std::string::npos) << text;
+}
+
+}  // namespace

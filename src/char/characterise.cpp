@@ -7,6 +7,7 @@
 #include <iomanip>
 #include <sstream>
 
+#include "base/markdown.h"
 #include "base/names.h"
 #include "kit/liberty_reader.h"
 #include "kit/spice_reader.h"
@@ -164,28 +165,34 @@ std::string refinement_report_path(const CharacteriseOptions& options) {
 }
 
 std::string cost_report_path(const CharacteriseOptions& options) {
-    return options.build.report(options.library_set.empty() ? "cost.txt" : options.library_set + "/cost.txt");
+    return options.build.report(options.library_set.empty() ? "cost.md" : options.library_set + "/cost.md");
 }
 
 std::string cost_text(const CostTable& table, double wall_seconds, unsigned workers) {
-    std::ostringstream out;
-    out << "# ngspice processor time of this run by corner and cell; a cache hit costs 0 s\n";
-    out << "# workers " << workers << ", wall time of the run " << std::fixed << std::setprecision(1) << wall_seconds
-        << " s\n";
-    out << std::left << std::setw(24) << "corner" << std::setw(28) << "cell" << std::right << std::setw(7) << "decks"
-        << std::setw(7) << "hits" << std::setw(9) << "points" << std::setw(12) << "cpu_s" << "\n";
+    auto fixed = [](double value) {
+        std::ostringstream text;
+        text << std::fixed << std::setprecision(1) << value;
+        return text.str();
+    };
+    MarkdownTable rows({"Corner", "Cell", "Decks", "Cache hits", "Points", "ngspice cpu (s)"});
     Cost total;
     for (const auto& [key, cost] : table) {
-        out << std::left << std::setw(24) << key.first << std::setw(28) << key.second << std::right << std::setw(7)
-            << cost.decks << std::setw(7) << cost.cache_hits << std::setw(9) << cost.points << std::setw(12)
-            << cost.cpu_seconds << "\n";
+        rows.add_row({key.first, key.second, std::to_string(cost.decks), std::to_string(cost.cache_hits),
+                      std::to_string(cost.points), fixed(cost.cpu_seconds)});
         total.decks += cost.decks;
         total.cache_hits += cost.cache_hits;
         total.points += cost.points;
         total.cpu_seconds += cost.cpu_seconds;
     }
-    out << std::left << std::setw(52) << "total" << std::right << std::setw(7) << total.decks << std::setw(7)
-        << total.cache_hits << std::setw(9) << total.points << std::setw(12) << total.cpu_seconds << "\n";
+    rows.add_row({"total", "", std::to_string(total.decks), std::to_string(total.cache_hits),
+                  std::to_string(total.points), fixed(total.cpu_seconds)});
+
+    std::ostringstream out;
+    out << "# ngspice cost of a characterisation\n\n";
+    out << "The table below gives the ngspice processor time of this run by corner and cell, summed over its decks, "
+           "as the runner read it from each finished ngspice. A cache hit costs 0 s. The run had "
+        << workers << " workers and took " << fixed(wall_seconds) << " s of wall time.\n\n";
+    out << rows.text();
     return out.str();
 }
 

@@ -10,6 +10,7 @@
 #include <sstream>
 
 #include "base/files.h"
+#include "base/markdown.h"
 #include "base/names.h"
 #include "base/text.h"
 #include "char/arc_work.h"
@@ -59,6 +60,13 @@ double time_points_of(const DeckResult& result) {
     return total;
 }
 
+// A number as a stream writes it by default, six significant digits
+std::string stream_text(double value) {
+    std::ostringstream text;
+    text << value;
+    return text.str();
+}
+
 struct Outcome {
     double largest = 0.0;           // largest relative difference from the reference
     std::string where;
@@ -70,7 +78,7 @@ struct Outcome {
 // ---------------------------------------------------------------------------
 
 std::string report_text(const std::string& cell, const std::vector<std::string>& corners,
-                        const std::vector<Outcome>& outcomes, int chosen, int configured, const std::string& rows) {
+                        const std::vector<Outcome>& outcomes, int chosen, int configured, const MarkdownTable& values) {
     const std::string limit = percent_text(step_settled_share);
     std::ostringstream report;
     report << "# Step study of " << short_name(cell) << "\n\n";
@@ -102,15 +110,16 @@ std::string report_text(const std::string& cell, const std::vector<std::string>&
     report << "## 2. Candidates\n\n";
     report << "The table below gives each divisor's largest difference from the reference and the time points "
               "that ngspice computed over every run of every point studied.\n\n";
-    report << "| Deck | Largest difference | At | Time points | Share of the reference's |\n|---|---|---|---|---|\n";
+    MarkdownTable candidate_table({"Deck", "Largest difference", "At", "Time points", "Share of the reference's"});
     for (std::size_t c = 0; c < candidates.size(); ++c) {
         char difference[32], share[32];
         std::snprintf(difference, sizeof difference, "%.3f%%", 100 * outcomes[c].largest);
         std::snprintf(share, sizeof share, "%.1f%%", 100 * outcomes[c].time_points / outcomes.front().time_points);
-        report << "| " << label_of(candidates[c]) << " | " << (candidates[c].reference ? "" : difference) << " | "
-               << outcomes[c].where << " | " << static_cast<long long>(outcomes[c].time_points) << " | " << share
-               << " |\n";
+        candidate_table.add_row({label_of(candidates[c]), candidates[c].reference ? "" : difference,
+                                 outcomes[c].where, std::to_string(static_cast<long long>(outcomes[c].time_points)),
+                                 share});
     }
+    report << candidate_table.text();
     report << "\n";
     if (chosen == configured)
         report << "The divisor chosen is " << chosen << ". library.toml holds it as step_divisor.\n\n";
@@ -123,11 +132,7 @@ std::string report_text(const std::string& cell, const std::vector<std::string>&
     // Values
     report << "## 3. Values\n\n";
     report << "The values below are in ps, made by `keld study step`.\n\n";
-    report << "| Corner | Arc | Slew (ns) | Load (pF) | Table";
-    for (const auto& candidate : candidates) report << " | " << label_of(candidate);
-    report << " |\n|---|---|---|---|---";
-    for (std::size_t c = 0; c < candidates.size(); ++c) report << "|---";
-    report << "|\n" << rows;
+    report << values.text();
     return report.str();
 }
 
@@ -186,7 +191,9 @@ int run_step_study(const LibraryConfig& config, const KitInputs& kit, const std:
     for (std::size_t i = 0; i < decks.size(); ++i) outcomes[candidate_of[i]].time_points += time_points_of(results[i]);
 
     // difference from the reference, over every corner, arc, point and table
-    std::ostringstream rows;
+    std::vector<std::string> columns = {"Corner", "Arc", "Slew (ns)", "Load (pF)", "Table"};
+    for (const auto& candidate : candidates) columns.push_back(label_of(candidate));
+    MarkdownTable values(columns);
     for (std::size_t base = 0; base < works.size(); base += candidates.size()) {
         const ArcWork& reference = *works[base];
         const ArcPlan& arc = reference.arc;
@@ -195,20 +202,20 @@ int run_step_study(const LibraryConfig& config, const KitInputs& kit, const std:
                 std::ostringstream where;
                 where << reference.corner->name << " " << arc.name() << " " << table << " at " << slew << " ns, "
                       << load << " pF";
-                rows << "| " << reference.corner->name << " | " << arc.name() << " | " << slew << " | " << load
-                     << " | " << table;
+                std::vector<std::string> row = {reference.corner->name, arc.name(), stream_text(slew),
+                                                stream_text(load), table};
                 const double exact = table_entry(reference.results, arc.side_states.size(), table, slew, load);
                 for (std::size_t c = 0; c < candidates.size(); ++c) {
                     const double value =
                         table_entry(works[base + c]->results, arc.side_states.size(), table, slew, load);
-                    rows << " | " << spice_number(value * 1000).substr(0, 8);
+                    row.push_back(spice_number(value * 1000).substr(0, 8));
                     const double difference = std::fabs(value / exact - 1);
                     if (difference > outcomes[c].largest) {
                         outcomes[c].largest = difference;
                         outcomes[c].where   = where.str();
                     }
                 }
-                rows << " |\n";
+                values.add_row(row);
             }
     }
 
@@ -224,7 +231,7 @@ int run_step_study(const LibraryConfig& config, const KitInputs& kit, const std:
     }
 
     // report and verdict
-    replace_file(report_path, report_text(cell, corners, outcomes, chosen, config.step_divisor, rows.str()));
+    replace_file(report_path, report_text(cell, corners, outcomes, chosen, config.step_divisor, values));
     const std::string limit = percent_text(step_settled_share);
     for (std::size_t c = 0; c < candidates.size(); ++c)
         out << label_of(candidates[c]) << ": largest difference " << 100 * outcomes[c].largest << "%  limit "
