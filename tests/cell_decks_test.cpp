@@ -101,8 +101,8 @@ DeckPlan inverter_deck(double pilot_load_pf = 0.0005) {
 // gives an output fall, then the reverse.
 // The read-back fields follow the planned ramp (slew over 0.6) and VDD.
 std::vector<std::string> good_lines() {
-    const std::string read_0 = " runs=2 time_points=1425 pwl_values=44 ramp_s=1.66667e-11 high_v=1.8";
-    const std::string read_1 = " runs=1 time_points=1819 pwl_values=44 ramp_s=1.66667e-10 high_v=1.8";
+    const std::string read_0 = " runs=2 time_points=1425 pwl_values=44 ramp_s=1.66667e-11 high_v=1.8 before=0";
+    const std::string read_1 = " runs=1 time_points=1819 pwl_values=44 ramp_s=1.66667e-10 high_v=1.8 before=0";
     return {
         "KELD arc=A-Y point=0 state=0 slew_s=1e-11 load_f=5e-16 edge=fall delay_s=1.10729e-11 "
         "transition_s=1.5e-11 start_v=1.8 settle_v=0 step_s=8e-13" + read_0,
@@ -189,7 +189,7 @@ TEST(CellDecksArc, SideSourcesMustReadBack) {
     DeckPlan deck = inverter_deck();
     deck.side_states = {PinState{{"B", 1}}};
     auto lines = good_lines();
-    for (auto& line : lines) line += " side_B=1.8";
+    for (auto& line : lines) line += " side_B=1.8 side_from_B=1.8";
     EXPECT_NO_THROW(read_comb_lines(settings(), deck, lines, "d"));
     lines[2].replace(lines[2].find("side_B=1.8"), 10, "side_B=0");
     const auto message = run_error_of([&] { read_comb_lines(settings(), deck, lines, "tt/inv/side"); });
@@ -200,6 +200,38 @@ TEST(CellDecksArc, SideSourcesMustReadBack) {
     lines[2].replace(lines[2].find("side_B=0"), 8, "side_B=1.8");
     lines.back().erase(lines.back().find(" side_B="));
     EXPECT_NE(run_error_of([&] { read_comb_lines(settings(), deck, lines, "d"); }).find("no key 'side_B'"),
+              std::string::npos);
+}
+
+// A point that plans an edge of side input B first starts with B at the
+// other level; a flat B, or an earlier edge that the deck did not run, fails
+TEST(CellDecksArc, EarlierEdgeMustReadBackAsPlanned) {
+    DeckPlan deck = inverter_deck();
+    deck.side_states     = {PinState{{"B", 1}}};
+    deck.points[1].before = "B";
+    auto lines = good_lines();
+    for (std::size_t i = 0; i < lines.size(); ++i) {
+        lines[i] += i < 2 ? " side_B=1.8 side_from_B=1.8" : " side_B=1.8 side_from_B=0";
+        if (i >= 2) lines[i].replace(lines[i].find("before=0"), 8, "before=2");
+    }
+    EXPECT_NO_THROW(read_comb_lines(settings(), deck, lines, "d"));
+
+    auto flat = lines;
+    flat[3].replace(flat[3].find("side_from_B=0"), 13, "side_from_B=1.8");
+    const auto message = run_error_of([&] { read_comb_lines(settings(), deck, flat, "tt/inv/side"); });
+    EXPECT_NE(message.find("point 1 (after an edge of B, side B=1, slew 0.1 ns, load 0.0005 pF): side source B "
+                           "starts at 1.8 V, not 0 V"),
+              std::string::npos)
+        << message;
+
+    auto skipped = lines;
+    skipped[2].replace(skipped[2].find("before=2"), 8, "before=0");
+    EXPECT_NE(run_error_of([&] { read_comb_lines(settings(), deck, skipped, "d"); }).find("ran earlier edge 0, not 2"),
+              std::string::npos);
+
+    deck.points[1].before = "Q";
+    EXPECT_NE(run_error_of([&] { read_comb_lines(settings(), deck, lines, "d"); })
+                  .find("the earlier edge of Q is on no input of the arc"),
               std::string::npos);
 }
 
@@ -246,37 +278,6 @@ TEST(CellDecksArc, MissingOrGarbledLinesFail) {
 // ---------------------------------------------------------------------------
 // Time points
 // ---------------------------------------------------------------------------
-
-TEST(CellDecksTimePoints, PilotMatchesHandCalculation) {
-    // At the largest load the edge is guessed at 5 ps + 1.5 ns. The gap is 0.05 ns, one ramp (0.0166667 ns)
-    // and four edges, the transient a 0.02 ns pre-roll and the gap, the step the edge over 20:
-    // (0.02 + 0.05 + 0.0166667 + 6.02) ns / 75.25 ps = 81.1517
-    const DeckPlan deck = inverter_deck(1.38154);
-    EXPECT_NEAR(pilot_time_points(settings(), deck, deck.points[0]), 81.1517, 0.001);
-
-    // Held under the ramp as well, the step is 0.833333 ps
-    DeckSettings reference = settings();
-    reference.step_from_ramp = true;
-    EXPECT_NEAR(pilot_time_points(reference, deck, deck.points[0]), 7328.0, 0.5);
-}
-
-TEST(CellDecksTimePoints, PilotPastLimitFailsBeforeRunning) {
-    // A pilot slew of about 166.23 ns at the smallest load plans a million points
-    const DeckSettings deck_settings = settings();
-    DeckPlan under = inverter_deck();
-    DeckPlan over  = inverter_deck();
-    under.points  = {{0, 166.2, 0.0005, true}};
-    over.points   = {{0, 166.3, 0.0005, true}};
-    ASSERT_LT(pilot_time_points(deck_settings, under, under.points[0]), max_time_points);
-    ASSERT_GT(pilot_time_points(deck_settings, over, over.points[0]), max_time_points);
-
-    EXPECT_NO_THROW(comb_deck_job(deck_settings, under, "tt/inv/under"));
-    const auto message = run_error_of([&] { comb_deck_job(deck_settings, over, "tt/inv/over"); });
-    EXPECT_NE(message.find("deck tt/inv/over, point 0 (slew 166.3 ns, load 0.0005 pF): its first transient plans "),
-              std::string::npos)
-        << message;
-    EXPECT_NE(message.find("outside 1 to the limit of 1000000"), std::string::npos) << message;
-}
 
 TEST(CellDecksTimePoints, ZeroOrNegativeSlewOrLoadFails) {
     DeckPlan zero = inverter_deck();
@@ -407,9 +408,30 @@ struct RealCell {
 
 }  // namespace
 
+// The window and step rule is the deck's alone, so its count is checked in
+// ngspice. A pilot at 166.3 ns and 0.5 fF guesses its edge at 5 ps + 1.5 ns
+// x 0.5 fF / 1.38154 pF = 5.54287 ps. Its first transient runs a 0.02 ns
+// pre-roll and a gap of 0.05 ns, one ramp (166.3 / 0.6 ns) and four edges,
+// at a step of the edge over 20: 1,000,417 time points, just past the limit.
+TEST(CellDecksRealNgspice, PilotJustPastLimitStopsBeforeItsTransient) {
+    const RealCell real("sky130_fd_sc_hd__clkinv_8", "cell_decks_pilot_limit");
+    DeckPlan deck = real.deck("A", "Y", PinState{});
+    deck.points   = {{0, 166.3, 0.0005, true}};
+    const DeckJob job = comb_deck_job(real.settings, deck, "tt_025C_1v80/clkinv_8/A-Y/pilot_limit");
+
+    const double edge    = 5e-12 + 1.5e-9 / 1.38154e-12 * 0.5e-15;
+    const double planned = (2e-11 + 5e-11 + 166.3e-9 / 0.6 + 4 * edge) / (edge / 20);
+    ASSERT_GT(planned, 1000000.0);
+    ASSERT_LT(planned, 1000500.0);
+    const std::string message = run_error_of([&] { run_decks({job}, real.run); });
+    const std::string said    = "Error: KELD point 0 run 1 plans ";
+    const std::size_t at      = message.find(said);
+    ASSERT_NE(at, std::string::npos) << message;
+    EXPECT_NEAR(std::stod(message.substr(at + said.size())), planned, 1e-5 * planned) << message;
+}
+
 // A point after the pilot with a far larger slew plans a window that far
-// longer at the pilot's step; the planner checks only pilots, so the deck
-// must stop it itself
+// longer at the pilot's step, and the deck must stop it itself
 TEST(CellDecksRealNgspice, DeckStopsTransientOverLimit) {
     const RealCell real("sky130_fd_sc_hd__clkinv_8", "cell_decks_guard");
     DeckPlan deck = real.deck("A", "Y", PinState{});
@@ -474,4 +496,35 @@ TEST(CellDecksRealNgspice, SecondEdgeStartsSettled) {
     ASSERT_EQ(measures.size(), 4u);
     ASSERT_TRUE(measures[3].rise);
     EXPECT_NEAR(measures[3].value.delay_ns * 1e-9, direct_delay, 0.005 * direct_delay);
+}
+
+// A plan over the combinational kind runs an earlier edge before the measured
+// one. nor4_4's series PMOS keep charge from an earlier edge, so its Y rise
+// transition at 1.5 ns and 0.5 fF reads longer after a return edge of A, and
+// after D falls into its state, than from the operating point (178.7 ps
+// against about 197 ps and 200 ps in the study of direct runs that the
+// method issue gives).
+TEST(CellDecksRealNgspice, EarlierEdgeRunsBeforeTheMeasuredEdge) {
+    const RealCell real("sky130_fd_sc_hd__nor4_4", "cell_decks_earlier_edge");
+    DeckPlan deck = real.deck("A", "Y", PinState{{"B", 0}, {"C", 0}, {"D", 0}});
+    deck.points   = {{0, 0.01, 0.0005, true}, {0, 1.5, 0.0005, false}, {0, 1.5, 0.0005, false, "A"},
+                     {0, 1.5, 0.0005, false, "D"}};
+    const DeckJob job = comb_deck_job(real.settings, deck, "tt_025C_1v80/nor4_4/A-Y/earlier_edge");
+    const std::vector<DeckResult> results = run_decks({job}, real.run);
+    const std::vector<MeasureLine> lines  = parse_measure_lines(results.at(0).lines, job.name);
+    ASSERT_EQ(lines.size(), 8u);
+
+    // The falling input edge of each point gives the Y rise
+    EXPECT_EQ(lines[3].number("before"), 0.0);
+    EXPECT_EQ(lines[5].number("before"), 1.0);
+    EXPECT_EQ(lines[5].number("pwl_values"), 86.0);
+    EXPECT_EQ(lines[7].number("before"), 4.0);
+    EXPECT_EQ(lines[7].number("side_from_D"), 1.8);
+    EXPECT_EQ(lines[7].number("side_D"), 0.0);
+    const double settled  = lines[3].number("transition_s");
+    const double returned = lines[5].number("transition_s");
+    const double side     = lines[7].number("transition_s");
+    EXPECT_GT(returned, 1.05 * settled) << results[0].lines[3] << "\n" << results[0].lines[5];
+    EXPECT_GT(side, 1.05 * settled) << results[0].lines[3] << "\n" << results[0].lines[7];
+    EXPECT_NO_THROW(read_deck(real.settings, deck, results.at(0)));
 }

@@ -49,7 +49,7 @@ const std::set<std::string> arc_keys = {
     "EDGE_AFTER_RISE", "EDGE_AFTER_FALL", "RAIL_AFTER_RISE", "RAIL_AFTER_FALL",
     "SETTLE_TARGET",   "MAX_RUNS",        "MAX_TIME_POINTS", "OPTIONS",
     "RAMP_SEGMENTS",   "WINDOW_BASE",     "WINDOW_EDGES",    "STEP_FROM_RAMP",
-    "PREROLL",         "START_AT",
+    "PREROLL",         "START_AT",        "BEFORE",          "BEFORE_SETTLE",
 };
 
 const std::set<std::string> cap_keys = {

@@ -150,6 +150,21 @@ void store_arc_results(ArcWork& work, const DeckPlan& plan, const std::vector<De
     }
 }
 
+std::vector<PlannedDeck> arc_decks(ArcWork& work, const std::vector<GridPoint>& needed, int points_per_deck,
+                                   const DeckSettings& settings, const std::string& run) {
+    std::vector<PlannedDeck> decks;
+    ArcWork* target = &work;
+    int number = 0;
+    for (auto& plan : plan_decks(work, needed, points_per_deck))
+        decks.push_back({plan, &settings,
+                         work.corner->name + "/" + short_name(work.cell.cell) + "/" + work.arc.name() + "/" + run +
+                             "/deck" + std::to_string(number++),
+                         work.corner->name, [target](const DeckPlan& done, const std::vector<DeckMeasure>& measures) {
+                             store_arc_results(*target, done, measures);
+                         }});
+    return decks;
+}
+
 // ---------------------------------------------------------------------------
 // Passes
 // ---------------------------------------------------------------------------

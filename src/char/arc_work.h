@@ -10,6 +10,7 @@
 #include "base/library_config.h"
 #include "char/arcs.h"
 #include "char/refine.h"
+#include "char/run_plans.h"
 #include "char/tables.h"
 #include "sim/deck_plan.h"
 
@@ -55,6 +56,13 @@ std::vector<DeckPlan> plan_decks(const ArcWork& work, const std::vector<GridPoin
 
 // Stores every measured edge of a deck of the arc in its results
 void store_arc_results(ArcWork& work, const DeckPlan& plan, const std::vector<DeckMeasure>& measures);
+
+// The decks of plan_decks at the settings given, each storing into the work
+// item. Decks are named CORNER/CELL/ARC/RUN/deckN, numbered within their arc
+// and run, so that a deck's text and cache key do not depend on which other
+// cells and corners run.
+std::vector<PlannedDeck> arc_decks(ArcWork& work, const std::vector<GridPoint>& needed, int points_per_deck,
+                                   const DeckSettings& settings, const std::string& run);
 
 // ---------------------------------------------------------------------------
 // Passes

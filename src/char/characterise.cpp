@@ -54,22 +54,11 @@ bool run_pass(Characterisation& run, int pass, const CharacteriseOptions& option
               const DeckSettings& settings, const RunnerOptions& runner) {
     std::vector<PlannedDeck> decks;
 
-    // Decks are numbered within their arc, so that a deck's text and cache
-    // key do not depend on which other cells and corners run
     for (auto& arc : run.arcs) {
         std::vector<GridPoint> needed = points_needed(*arc, pass, options.max_passes, run.refinement);
         if (needed.empty()) continue;
-        int number = 0;
-        for (auto& plan : plan_decks(*arc, needed, config.points_per_deck)) {
-            ArcWork* work = arc.get();
-            decks.push_back({plan, &settings,
-                             arc->corner->name + "/" + short_name(arc->cell.cell) + "/" + arc->arc.name() + "/pass" +
-                                 std::to_string(pass) + "/deck" + std::to_string(number++),
-                             arc->corner->name,
-                             [work](const DeckPlan& done, const std::vector<DeckMeasure>& measures) {
-                                 store_arc_results(*work, done, measures);
-                             }});
-        }
+        for (auto& deck : arc_decks(*arc, needed, config.points_per_deck, settings, "pass" + std::to_string(pass)))
+            decks.push_back(std::move(deck));
     }
     if (pass == 0)
         for (auto& cap : run.caps) {

@@ -172,15 +172,10 @@ int run_step_study(const LibraryConfig& config, const KitInputs& kit, const std:
             const std::vector<GridPoint> points = study_points(arc);
             for (std::size_t c = 0; c < candidates.size(); ++c) {
                 works.push_back(std::make_unique<ArcWork>(arc_work(deck_cell, corner, arc)));
-                ArcWork* work = works.back().get();
-                for (auto& plan : plan_decks(*work, points, 1000)) {
-                    std::string name = corner.name + "/" + short_name(cell) + "/" + arc.name() + "/step_" +
-                                       (candidates[c].reference ? "reference" : "divisor") +
-                                       std::to_string(candidates[c].divisor);
-                    decks.push_back({plan, &settings[c], name, corner.name,
-                                     [work](const DeckPlan& done, const std::vector<DeckMeasure>& measures) {
-                                         store_arc_results(*work, done, measures);
-                                     }});
+                const std::string run = std::string("step_") + (candidates[c].reference ? "reference" : "divisor") +
+                                        std::to_string(candidates[c].divisor);
+                for (auto& deck : arc_decks(*works.back(), points, config.points_per_deck, settings[c], run)) {
+                    decks.push_back(std::move(deck));
                     candidate_of.push_back(c);
                 }
             }

@@ -37,22 +37,79 @@ std::string measure_lines(const DeckSettings& settings, const DeckPlan& plan, bo
     double upper = vdd * (output_rise ? header.slew_upper_threshold_pct_rise : header.slew_upper_threshold_pct_fall) / 100;
     double first  = output_rise ? lower : upper;
     double second = output_rise ? upper : lower;
-    std::string suffix = input_rise ? "rise" : "fall";
     std::ostringstream out;
-    out << "      meas tran d_in_" << suffix << " trig v(" << plan.related_pin << ") val=" << spice_number(in_trip)
+    out << "          meas tran d_in trig v(" << plan.related_pin << ") val=" << spice_number(in_trip)
         << " " << in_edge << "=1 targ v(" << plan.output << ") val=" << spice_number(out_trip) << " " << out_edge
         << "=1\n";
-    out << "      meas tran t_in_" << suffix << " trig v(" << plan.output << ") val=" << spice_number(first) << " "
+    out << "          meas tran t_in trig v(" << plan.output << ") val=" << spice_number(first) << " "
         << out_edge << "=1 targ v(" << plan.output << ") val=" << spice_number(second) << " " << out_edge << "=1";
     return out.str();
 }
 
-// Output edge per unit load of the pilot's guess: the largest load is taken
-// to give about the library's default maximum transition
+// Output edge per unit load of the pilot's guess, the one input that the
+// deck's window rule takes from keld: the largest load is taken to give
+// about the library's default maximum transition
 double transition_per_load(const DeckSettings& settings, const DeckPlan& plan) {
     const Pin* output  = plan.cell.kit_cell->find_pin(plan.output);
     double max_load_pf = output && output->max_capacitance > 0 ? output->max_capacitance : plan.largest_load_pf;
     return settings.header->default_max_transition * 1e-9 / (max_load_pf * 1e-12);
+}
+
+// Side inputs of the arc deck are PWL sources, flat at their state's level,
+// or one ramp into it when the point plans that side input's edge first
+struct SideText {
+    std::string sources, alter, read;
+};
+
+SideText side_text(const DeckPlan& plan, const std::string& vdd) {
+    SideText text;
+    if (plan.side_states.empty() || plan.side_states.front().empty()) {
+        text.sources = "* no side inputs";
+        text.alter   = "  * no side inputs";
+        return text;
+    }
+    int index = 1;    // p_before code of the side input before the first
+    for (const auto& [pin, value] : plan.side_states.front()) {
+        (void)value;
+        const std::string source = "vside_" + lower(pin);
+        const std::string level  = "v_" + pin;
+        text.sources += (text.sources.empty() ? "" : "\n") + std::string("VSIDE_") + pin + " " + pin + " 0 PWL(0 0)";
+        std::string& alter = text.alter;
+        alter += (alter.empty() ? "" : "\n") + std::string("  let ") + level + " = s_" + pin + "[st]*" + vdd + "\n";
+        alter += "  if before = " + std::to_string(++index) + "\n";
+        alter += "    let pws    = vector(6)\n";
+        alter += "    let pws[1] = " + vdd + " - " + level + "\n";
+        alter += "    let pws[2] = " + spice_number(preroll_s) + "\n";
+        alter += "    let pws[3] = " + vdd + " - " + level + "\n";
+        alter += "    let pws[4] = " + spice_number(preroll_s) + " + ramp\n";
+        alter += "    let pws[5] = " + level + "\n";
+        alter += "  else\n";
+        alter += "    let pws    = vector(2)\n";
+        alter += "    let pws[1] = " + level + "\n";
+        alter += "  end\n";
+        alter += "  alter @" + source + "[pwl] = pws\n";
+        alter += "  let pws_read = @" + source + "[pwl]\n";
+        alter += "  let side_from_" + pin + " = pws_read[1]\n";
+        alter += "  let side_read_" + pin + " = pws_read[length(pws_read) - 1]";
+        text.read += " side_" + pin + "=$&side_read_" + pin + " side_from_" + pin + "=$&side_from_" + pin;
+    }
+    return text;
+}
+
+// The earlier edge of each point as the deck's p_before codes it: 0 none,
+// 1 the related pin, j + 1 the j-th side input in the state's pin order
+double before_code(const DeckPlan& plan, const DeckPoint& point, const std::string& name, std::size_t index,
+                   const std::string& label) {
+    if (point.before.empty()) return 0;
+    if (point.before == plan.related_pin) return 1;
+    int code = 1;
+    if (!plan.side_states.empty())
+        for (const auto& [pin, value] : plan.side_states.front()) {
+            (void)value;
+            ++code;
+            if (pin == point.before) return code;
+        }
+    point_fault(name, index, label, "the earlier edge of " + point.before + " is on no input of the arc");
 }
 
 }  // namespace
@@ -62,14 +119,20 @@ double transition_per_load(const DeckSettings& settings, const DeckPlan& plan) {
 // ---------------------------------------------------------------------------
 
 DeckJob comb_deck_job(const DeckSettings& settings, const DeckPlan& plan, const std::string& name) {
-    std::vector<double> slews, loads, states, pilots;
-    for (const auto& point : plan.points) {
+    std::vector<std::string> labels;
+    std::vector<double> slews, loads, states, pilots, before;
+    for (std::size_t k = 0; k < plan.points.size(); ++k) {
+        const DeckPoint& point = plan.points[k];
+        labels.push_back(point_label(plan, point));
+        check_positive(point.slew_ns, point.load_pf, name, k, labels.back());
         slews.push_back(point.slew_ns * 1e-9);
         loads.push_back(point.load_pf * 1e-12);
         states.push_back(point.state);
         pilots.push_back(point.pilot ? 1 : 0);
+        before.push_back(before_code(plan, point, name, k, labels.back()));
     }
 
+    const SideText side = side_text(plan, spice_number(settings.vdd));
     const bool negative = plan.timing_sense == TimingSense::negative_unate;
     std::map<std::string, std::string> values =
         common_values(settings, plan.cell, plan.side_states, plan.related_pin, name);
@@ -99,16 +162,12 @@ DeckJob comb_deck_job(const DeckSettings& settings, const DeckPlan& plan, const 
         {"WINDOW_BASE",     spice_number(window_base_s)},
         {"WINDOW_EDGES",    std::to_string(window_edges)},
         {"STEP_FROM_RAMP",  settings.step_from_ramp ? "1" : "0"},
+        {"BEFORE",          spice_list(before)},
+        {"BEFORE_SETTLE",   spice_number(before_settle_s)},
     });
-
-    std::vector<std::string> labels;
-    for (std::size_t k = 0; k < plan.points.size(); ++k) {
-        const DeckPoint& point = plan.points[k];
-        labels.push_back(point_label(plan, point));
-        check_positive(point.slew_ns, point.load_pf, name, k, labels.back());
-        if (!point.pilot) continue;
-        check_time_points(pilot_time_points(settings, plan, point), name, k, labels.back(), "its first transient");
-    }
+    values["SIDE_SOURCES"] = side.sources;
+    values["SIDE_ALTER"]   = side.alter;
+    values["SIDE_READ"]    = side.read;
     const std::string text =
         fill_template(settings.templates.at(DeckKind::combinational), values, "decks/comb_arc.sp");
     return job_of(settings, plan.cell, name, text, std::move(labels), 2,
@@ -117,21 +176,14 @@ DeckJob comb_deck_job(const DeckSettings& settings, const DeckPlan& plan, const 
                   });
 }
 
-double pilot_time_points(const DeckSettings& settings, const DeckPlan& plan, const DeckPoint& point) {
-    double ramp       = point.slew_ns * 1e-9 / settings.slew_span;
-    double edge_guess = 5e-12 + transition_per_load(settings, plan) * point.load_pf * 1e-12;
-    double gap        = window_base_s + ramp + window_edges * edge_guess;
-    double step_edge  = settings.step_from_ramp ? std::min(ramp, edge_guess) : edge_guess;
-    return (preroll_s + gap) / (step_edge / settings.step_divisor);
-}
-
 std::string point_label(const DeckPlan& plan, const DeckPoint& point) {
     const PinState empty;
     const PinState& side = point.state >= 0 && static_cast<std::size_t>(point.state) < plan.side_states.size()
                                ? plan.side_states[static_cast<std::size_t>(point.state)]
                                : empty;
-    return side_label(side) + "slew " + spice_number(point.slew_ns) + " ns, load " + spice_number(point.load_pf) +
-           " pF";
+    const std::string after = point.before.empty() ? "" : "after an edge of " + point.before + ", ";
+    return after + side_label(side) + "slew " + spice_number(point.slew_ns) + " ns, load " +
+           spice_number(point.load_pf) + " pF";
 }
 
 // ---------------------------------------------------------------------------
@@ -170,12 +222,25 @@ std::vector<DeckMeasure> read_comb_lines(const DeckSettings& settings, const Dec
             point_fault(name, index, label, "KELD line " + std::to_string(i + 1) + " holds output edge " + edge +
                                                 ", not " + expected);
 
-        // The waveform, load and side sources as planned
+        // The earlier edge, waveform, load and side sources as planned
+        const double code = before_code(plan, point, name, index, label);
+        if (line.number("before") != code)
+            point_fault(name, index, label, "KELD line " + std::to_string(i + 1) + " ran earlier edge " +
+                                                line.word("before") + ", not " + spice_number(code));
+        const PinState& state = plan.side_states[static_cast<std::size_t>(point.state)];
+        check_readback(line, name, index, label, vdd, state);
+        for (const auto& [pin, value] : state) {
+            const double from = pin == point.before ? (1 - value) * vdd : value * vdd;
+            if (std::fabs(line.number("side_from_" + pin) - from) > 1e-9)
+                point_fault(name, index, label, "side source " + pin + " starts at " +
+                                                    line.word("side_from_" + pin) + " V, not " + spice_number(from) +
+                                                    " V");
+        }
         const double ramp_s = point.slew_ns * 1e-9 / settings.slew_span;
-        check_readback(line, name, index, label, vdd, plan.side_states[static_cast<std::size_t>(point.state)]);
-        if (line.number("pwl_values") != 2.0 * (ramp_segments + 2))
+        const int pwl_values = 2 * (ramp_segments + 2) + (code == 1 ? 2 * (ramp_segments + 1) : 0);
+        if (line.number("pwl_values") != pwl_values)
             point_fault(name, index, label, "the input waveform read back holds " + line.word("pwl_values") +
-                                                " values, not " + std::to_string(2 * (ramp_segments + 2)));
+                                                " values, not " + std::to_string(pwl_values));
         if (!(std::fabs(line.number("ramp_s") - ramp_s) <= ramp_tolerance * ramp_s))
             point_fault(name, index, label, "the input ramp read back is " + line.word("ramp_s") + " s, not " +
                                                 spice_number(ramp_s) + " s");

@@ -38,17 +38,20 @@ inline constexpr double window_base_s = 5e-11;
 inline constexpr int    window_edges  = 4;
 inline constexpr int    ramp_segments = 20;
 
+// An earlier edge that a point plans (DeckPoint::before) runs one ramp after
+// the pre-roll and settles this long before the measured edge begins
+inline constexpr double before_settle_s = 1e-9;
+
 // ---------------------------------------------------------------------------
 // Deck
 // ---------------------------------------------------------------------------
 
-// Two lines a point, the rising and the falling input edge. Throws RunError
-// naming the deck, point and count when a pilot's first transient plans
-// more than max_time_points.
+// Two lines a point, the rising and the falling input edge. The window and
+// step rule of every transient is the deck's own, and the deck stops a
+// transient that plans more than max_time_points before it runs. Throws
+// RunError naming the deck and point for a slew or load that is not
+// positive and for an earlier edge on no input of the arc.
 DeckJob comb_deck_job(const DeckSettings& settings, const DeckPlan& plan, const std::string& name);
-
-// Time points of a pilot's first transient, as the deck plans it
-double pilot_time_points(const DeckSettings& settings, const DeckPlan& plan, const DeckPoint& point);
 
 // Every line must be the planned point in order, started on one rail and
 // settled on the other within the limit, with a positive transition and with

@@ -37,12 +37,15 @@ struct DeckCell {
 };
 
 // One point of a deck: a side state, an input slew and a load. A pilot
-// leads the points of its load and state.
+// leads the points of its load and state. A point may plan an earlier edge
+// that settles before the measured one: a return edge of the related pin,
+// or an edge of one side input into its state. The tables never plan one.
 struct DeckPoint {
     int state;
     double slew_ns;
     double load_pf;
     bool pilot;
+    std::string before = "";            // empty, the related pin or a side input
 };
 
 // One deck: the points of one timing group, or the side states of one input
