@@ -301,9 +301,12 @@ and 4.6.
        points at divisor 20 and, with its window doubled four times,
        357,632; a refined step has no floor.
      - Fixed. The arc deck checks every transient against 1,000,000 time
-       points before it starts, and the planner checks every transient it
-       knows before any deck starts.
+       points before it starts, and the planner checks the capacitance
+       deck's transient before any deck starts. Since the deck-kinds repair
+       the arc deck's window rule lives in the deck alone, so the planner no
+       longer checks a pilot's first transient and the deck stops it.
      - CellDecksRealNgspice.DeckStopsTransientOverLimit,
+       CellDecksRealNgspice.PilotJustPastLimitStopsBeforeItsTransient,
        CellDecksTimePoints.*.
    * - 4.5
      - Two keld runs in one build folder mixed their results
@@ -556,3 +559,91 @@ in signoff/pending.
        points against 1619 for the two-edge transient.
      - Fixed before the review: the pre-roll is 20 ps, which gives 1350.
      - reports/runtime.md (LIB-8c)
+
+8. Review of the start-state and deck-kind changes
+==================================================
+
+The plan's sections on decks, start states, arc and deck kinds and the
+library's cost changed after the five combinational cells were signed off.
+One reviewer, given only the requirements and the changed plan, worked cases
+through the changed sections in ngspice 45. The findings below are findings
+14 to 18 of the KELD design review, section 5, each with the issue that
+builds its fix and the test or run that covers it or will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 7 25 24 22
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - 14
+     - A three-state edge cannot start from the operating point
+     - high
+     - With TE_B high, ebufn_2's Z floats to 1.345 V (A = 1) and 0.448 V
+       (A = 0) at 25 C, past its 50% point, so the enable delay has no
+       crossing to measure. With the 10 kΩ of the disable arc in place, the
+       driven level is 1.03 V and 0.25 V, and a start checked against the
+       rail fails by 773 and 250 mV.
+     - To be fixed by the three-state issue. The start follows the timing
+       type: an enable edge starts with Z held at the other rail by a
+       conductance released in the pre-roll, a disable edge from the driven
+       level that the deck prints.
+     - Not built. The three-state issue's start-level tests (an enable start
+       whose hold was not released fails, a disable start that does not read
+       back its printed level fails).
+   * - 15
+     - Derate and history decks would each need the three-state start
+     - medium
+     - ebufn_2 three_state_enable rise at the reference point from a derate
+       template of its own starts at 1.3447 V and fails.
+     - Fixed by the deck-kinds repair. A deck kind is an arc kind or the pin
+       capacitance, one template and one entry each in the table of
+       src/sim/deck_kinds.cpp; the step study, the derate table and the
+       history study are plans over the kinds (points, an alter schedule of
+       the offset sources, earlier edges). The earlier edges are built; the
+       offset schedule comes with the derate issue.
+     - CellDecksRealNgspice.EarlierEdgeRunsBeforeTheMeasuredEdge (nor4_4 A-Y
+       rise transition 178.7 ps from the operating point, 198.5 ps after a
+       return edge of A and 200.2 ps after D falls first);
+       DeckKinds.UnknownKindNameFailsNamed and DeckKinds.UnbuiltKindFailsNamed.
+   * - 16
+     - A disable check on the characterisation's template agrees with
+       itself
+     - medium
+     - A load change that never took effect gave 122.6574 ps at 1 and
+       20 fF (finding 10 of the KELD design review, section 4). The same fault in the
+       disable template makes a flat table, a check on that template reads
+       0% error, and equal deck text even hits the cache.
+     - To be fixed by the three-state issue. An own check that gives direct
+       values for what the sign-off does not simulate runs a hand-written
+       deck with its own meas lines, never a characterisation template, as
+       "KELD, Kit for End-of-Life Derates", section 5, states.
+     - Not built. ``keld check disable`` and its unit test of the RC decay
+       against a hand calculation.
+   * - 17
+     - The history row would wait on a check that cannot see it
+     - medium
+     - The path deck starts from the operating point, so no cell on it sees
+       an earlier edge; 12% on nor4_4's 0.36 ns edge at 18.5 fF moves the
+       next clkinv_8's delay by about 3.5 ps, inside the 10% band of the
+       path check.
+     - To be fixed by the method issue. reports/history.md gives the
+       figures, and the Liberty header and datasheets state the start
+       convention and each cell's largest history figure; the row leaves
+       signoff/pending once they do.
+     - Not built. ``keld study history`` and reports/history.md.
+   * - 18
+     - A 2-core time is not core-seconds over two
+     - low
+     - One corner took 3943 s on 2 cores against 5742 core-seconds on 8
+       (1.37 times the quotient); the same sample cost 915 and 1210
+       core-seconds on two days.
+     - To be fixed by the method issue. reports/runtime.md records
+       core-seconds on the whole machine with the processor and the other
+       load, states the factor with any 2-core estimate, and compares costs
+       as ratios within one run.
+     - Not built. reports/runtime.md as the method issue remakes it.

@@ -36,29 +36,41 @@ includes between stages form no cycle, and src/base includes no stage.
    * - Netlist writer
      - src/netlist
      - build/netlists/CORNER/CELL.sp
-   * - Decks and runner
+   * - Deck kinds and runner
      - src/sim, decks/
-     - arc and capacitance deck text, build/cache/KEY/ (deck, ngspice log,
+     - deck text of each kind, build/cache/KEY/ (deck, ngspice log,
        measurement lines and their digest), build/cache/aside/ for entries
        set aside
    * - Arcs, tables, refinement and passes
      - src/char
-     - NLDM tables with refined indexes, build/reports/refinement.txt (or
-       build/reports/SET/refinement.txt for a set), and the step study's
+     - NLDM tables with refined indexes and the step study's
        build/reports/step_study.md
    * - Liberty model and writer
      - src/liberty
-     - build/liberty/keld__CORNER.lib, build/liberty/SET/keld__CORNER.lib
+     - Liberty text of each corner
    * - Table interpolation
      - src/timing
      - nothing of its own
    * - Own checks
      - src/check, src/ageing, src/stress
      - one line per item, exit status
+   * - Reports of a sign-off run
+     - src/report
+     - build/reports/library.md and build/reports/kit_comparison.md, read
+       from the sign-off's report.json and reference CSV
+   * - Commands that wire the stages
+     - src/flow
+     - build/liberty/keld__CORNER.lib (build/liberty/SET/ for a set),
+       build/reports/refinement.txt and build/reports/cost.md (under
+       build/reports/SET/ for a set), through the stages above
 
-Each stage offers the commands that it owns in its commands.cpp
-(``keld characterise`` and ``keld study step`` from src/char, for example),
-and src/main.cpp only registers them and dispatches the one chosen. Every
+Each stage offers the commands that it owns in its commands.cpp, and
+src/main.cpp only registers them and dispatches the one chosen. A command
+that runs several stages in order lives in src/flow: ``keld characterise``
+writes the netlists (stage 4), characterises (stages 5 to 7) and calls the
+Liberty writer (stage 8), and ``keld study step`` writes the netlists of its
+corners and runs the study. src/char includes no writer of stage 4 or 8.
+Every
 file is written through one routine, which writes a temporary file beside
 the target, syncs it and renames it into place, so a failed run leaves no
 partial file.
@@ -143,6 +155,53 @@ instance's α and ΔVth. The sign-off simulates exactly these files.
 5. Decks and measurement
 ========================
 
+An arc's timing type (combinational, three_state_enable,
+three_state_disable, or other for a type KELD does not characterise) and its
+sense are enums, read once by the kit reader from the kit's timing group. Arc
+planning switches on the timing type in one place and gives each arc its
+deck kind. A deck kind is an arc kind or the pin capacitance. Each built kind
+is one entry in the table of src/sim/deck_kinds.cpp, which names its template
+in decks/, the number of lines a point prints, the function that fills the
+template from a deck plan and the function that reads and checks its lines,
+with its start rule. The runner knows no kind. The built kinds are listed
+below; the enable and disable kinds have no entry yet, and a plan of either
+fails naming the kind.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Template
+     - Lines a point
+     - Start
+   * - combinational
+     - decks/comb_arc.sp
+     - 2 (rising and falling input edge)
+     - the DC operating point of the state before the edge, or an earlier
+       edge that the plan sets
+   * - pin_capacitance
+     - decks/pin_cap.sp
+     - 2 (rising and falling input edge)
+     - the DC operating point
+
+Plan, run and store is one function, run_plans in src/char, used by the
+characterisation and the step study: each planned deck names its plan, its
+settings and where its measures go. A study is a plan over the kinds, never a
+kind of its own. A point of the combinational kind can set an earlier edge,
+a return edge of the related pin or an edge of one side input into its state,
+which runs one ramp after the pre-roll and settles 1 ns before the measured
+edge. The tables never set one. nor4_4 A-Y at 1.5 ns and 0.5 fF reads a rise
+transition of 178.7 ps from the operating point, 198.5 ps after a return edge
+of A and 200.2 ps after D falls first
+(CellDecksRealNgspice.EarlierEdgeRunsBeforeTheMeasuredEdge).
+
+An own check that gives direct values for what the sign-off does not
+simulate runs a deck written by hand for that check, with its own ``meas``
+lines, and never a characterisation template, so that a fault in a template
+cannot agree with itself. A load change that never took effect once read
+122.6574 ps at both 1 fF and 20 fF, and a check on the same template would
+have read no error (the KELD design review, section 4, finding 10).
+
 A deck covers part of one arc of one cell at one corner. It loads the kit's
 combined model library once and loops over its points. Each point sets the
 input waveform (the PWL vector), the load capacitor and the side sources'
@@ -158,8 +217,8 @@ single transient, the series PMOS nodes of nor4_4 were left part-way, and
 A-Y rise at 0.282 ns and 0.5 fF read 203.7 ps against 224.5 ps from a settled
 start (CellDecksRealNgspice.SecondEdgeStartsSettled). The operating point
 gives the slowest delay, but not always the slowest transition: the design
-review (doc/design_review.rst, row 7.4) found nor4_4's rise transitions up
-to 10.9% slower after an earlier edge, which stands in signoff/pending. Each ramp is written
+review (row 7.4) found nor4_4's rise transitions up to 10.9% slower after an
+earlier edge, which stands in signoff/pending. Each ramp is written
 as 20 PWL segments after a pre-roll of 20 ps, so that its breakpoints
 resolve it whatever the step. Delay is measured from 50% of the input to 50%
 of the output, and transition from 20% to 80% of the output.
@@ -167,8 +226,10 @@ of the output, and transition from 20% to 80% of the output.
 Points are grouped by side state and load and run in rising slew. Each group
 begins with a pilot at the kit's smallest slew, whose output edge is guessed
 from the load (5 ps and the default maximum transition in proportion to the
-load over the pin's max_capacitance) and which runs again with a finer step
-when its own output edge is shorter than the guess. Each point's shorter
+load over the pin's max_capacitance, the one input of the rule that keld
+gives the deck) and which runs again with a finer step when its own output
+edge is shorter than the guess. The window and step rule lives in the deck
+template alone. Each point's shorter
 output edge over the step divisor sets the maximum step of the next point in
 the group. The window after each input edge is 0.05 ns, the ramp, two delays
 and four longer output edges of the point before. The output edge lengthens
@@ -223,13 +284,13 @@ same result lines, and the value checks pass. Any other entry is moved to
 build/cache/aside/KEY.N, named in a notice, and its deck runs again.
 
 Runs are bounded by counts. No transient may plan more than 1,000,000 time
-points (window over step). The planner checks every transient known before
-a deck runs (each pilot's first run and every capacitance run) and fails the
-run before any deck starts. The arc deck checks every later transient before
-it starts, so a point whose window has doubled or whose step was refined
-cannot run past the limit. At the step divisor of 20 each edge of the first
-run of clkinv_8's pilot at its largest load plans 81 points
-(CellDecksTimePoints.PilotMatchesHandCalculation).
+points (window over step). The planner checks the capacitance deck's
+transient before any deck starts. The arc deck checks every transient before
+it starts, the pilot's first included, so a point whose window has doubled
+or whose step was refined cannot run past the limit. A pilot at 166.3 ns and
+0.5 fF plans 1,000,417 points at divisor 20, as a hand calculation gives, and
+the deck stops before its transient
+(CellDecksRealNgspice.PilotJustPastLimitStopsBeforeItsTransient).
 
 A characterisation that fails puts back every file that it replaced
 (netlists, α tables, Liberty files and the refinement report) as it was, so

@@ -318,7 +318,9 @@ connections and pass the cell check. The output folder holds these files:
 7. Use
 ======
 
-The script is run as ``scripts/map_design.sh LIBERTY OUTDIR [DESIGN]``. A
+The script is run as ``scripts/map_design.sh LIBERTY OUTDIR [DESIGN]``. It
+sources scripts/map_helpers.sh (Yosys runs and text helpers) and matches
+truth tables with scripts/match_gates.awk, which must lie beside it. A
 third argument, a Verilog file whose top module is named as the file, takes
 the place of the picked design (the tests use it). Its needed cells are then
 every cell of the Liberty, no search of section 4 is made, and every written

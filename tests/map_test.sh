@@ -210,7 +210,7 @@ expect_failure tables_garbled "truth tables not read" \
 # inverter rule names a port that the inverter gate lacks
 for copy in no_gates bad_macro; do
     mkdir -p "$work/$copy/scripts"
-    cp "$script" "$work/$copy/scripts/"
+    cp "$script" "$PWD/scripts/map_helpers.sh" "$PWD/scripts/match_gates.awk" "$work/$copy/scripts/"
     cp -r "$designs" "$work/$copy/designs"
 done
 rm "$work/no_gates/designs/gates.v"

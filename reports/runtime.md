@@ -4,8 +4,8 @@ The figures below were measured on this project's machine (8 cores, Intel
 Xeon at 2.00 GHz, 24 GiB). Times are wall-clock. Core-seconds are either the
 user and system time that `/usr/bin/time -v` gives for keld and every ngspice
 it ran, or the ngspice processor time that keld writes to
-build/reports/cost.txt (build/reports/SET/cost.txt for a set), by corner and
-cell. The specification's limit for CI is 60 minutes, and the architecture
+build/reports/cost.md (build/reports/SET/cost.md for a set; cost.txt before
+the deck-kinds repair), by corner and cell. The specification's limit for CI is 60 minutes, and the architecture
 budgets under 45 minutes on 2 cores.
 
 ## 1. Runs that made the figures
