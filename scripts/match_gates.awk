@@ -18,26 +18,18 @@ function row_of(bits,    i, row) {
     return row
 }
 
-function assign_inputs(g, c, port,    pin) {
-    if (port > inputs[g]) return assign_outputs(g, c, 1)
-    for (pin = 1; pin <= inputs[c]; pin++) {
-        if (input_used[pin]) continue
-        input_used[pin] = 1
-        input_pin[port] = pin
-        if (assign_inputs(g, c, port + 1)) { input_used[pin] = 0; return 1 }
-        input_used[pin] = 0
-    }
-    return 0
-}
-
-function assign_outputs(g, c, port,    pin) {
-    if (port > outputs[g]) return same_table(g, c)
-    for (pin = 1; pin <= outputs[c]; pin++) {
-        if (output_used[pin]) continue
-        output_used[pin] = 1
-        output_pin[port] = pin
-        if (assign_outputs(g, c, port + 1)) { output_used[pin] = 0; return 1 }
-        output_used[pin] = 0
+# Side 1 assigns the cell's inputs to the gate's input ports, side 2 its
+# outputs; the first assignment under which the tables are equal is kept in
+# chosen[side, port]
+function assign(g, c, side, port,    pin, ports) {
+    ports = side == 1 ? inputs[g] : outputs[g]
+    if (port > ports) return side == 1 ? assign(g, c, 2, 1) : same_table(g, c)
+    for (pin = 1; pin <= ports; pin++) {
+        if (used[side, pin]) continue
+        used[side, pin] = 1
+        chosen[side, port] = pin
+        if (assign(g, c, side, port + 1)) { used[side, pin] = 0; return 1 }
+        used[side, pin] = 0
     }
     return 0
 }
@@ -46,11 +38,11 @@ function same_table(g, c,    row, port, bits, cell_bits) {
     for (row = 0; row < 2 ^ inputs[g]; row++) {
         bits = ""
         for (port = inputs[g] - 1; port >= 0; port--) bits = bits int(row / 2 ^ port) % 2
-        for (port = 1; port <= inputs[g]; port++) cell_bit[input_pin[port]] = substr(bits, port, 1)
+        for (port = 1; port <= inputs[g]; port++) cell_bit[chosen[1, port]] = substr(bits, port, 1)
         cell_bits = ""
         for (port = 1; port <= inputs[c]; port++) cell_bits = cell_bits cell_bit[port]
         for (port = 1; port <= outputs[g]; port++)
-            if (value[g, row, output_name[g, port]] != value[c, row_of(cell_bits), output_name[c, output_pin[port]]])
+            if (value[g, row, output_name[g, port]] != value[c, row_of(cell_bits), output_name[c, chosen[2, port]]])
                 return 0
     }
     return 1
@@ -124,10 +116,10 @@ END {
         for (c = 1; c <= count; c++) {
             if (kind[c] != "cell" || broken[c]) continue
             if (inputs[c] != inputs[g] || outputs[c] != outputs[g]) continue
-            if (!assign_inputs(g, c, 1)) continue
+            if (!assign(g, c, 1, 1)) continue
             line = name[g] " " name[c]
-            for (i = 1; i <= inputs[g]; i++) line = line " " input_name[g, i] "=" input_name[c, input_pin[i]]
-            for (i = 1; i <= outputs[g]; i++) line = line " " output_name[g, i] "=" output_name[c, output_pin[i]]
+            for (i = 1; i <= inputs[g]; i++) line = line " " input_name[g, i] "=" input_name[c, chosen[1, i]]
+            for (i = 1; i <= outputs[g]; i++) line = line " " output_name[g, i] "=" output_name[c, chosen[2, i]]
             print line
         }
     }

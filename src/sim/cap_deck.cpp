@@ -92,8 +92,7 @@ double capacitance_from_charge(double charge_c, const std::string& edge, double 
 
 std::vector<DeckMeasure> read_cap_lines(const DeckSettings& settings, const DeckPlan& plan,
                                         const std::vector<std::string>& lines, const std::string& name) {
-    check_line_count(lines, 2 * plan.points.size(), name);
-    std::vector<MeasureLine> parsed = parse_measure_lines(lines, name);
+    const std::vector<MeasureLine> parsed = planned_lines(lines, 2 * plan.points.size(), name);
     std::vector<DeckMeasure> measures;
     for (std::size_t i = 0; i < parsed.size(); ++i) {
         const MeasureLine& line    = parsed[i];

@@ -194,8 +194,7 @@ std::vector<DeckMeasure> read_comb_lines(const DeckSettings& settings, const Dec
                                          const std::vector<std::string>& lines, const std::string& name) {
     const double vdd = settings.vdd;
     const LibHeader& header = *settings.header;
-    check_line_count(lines, 2 * plan.points.size(), name);
-    std::vector<MeasureLine> parsed = parse_measure_lines(lines, name);
+    const std::vector<MeasureLine> parsed = planned_lines(lines, 2 * plan.points.size(), name);
     std::vector<DeckMeasure> measures;
     for (std::size_t i = 0; i < parsed.size(); ++i) {
         const MeasureLine& line = parsed[i];

@@ -147,10 +147,12 @@ void check_readback(const MeasureLine& line, const std::string& name, std::size_
     }
 }
 
-void check_line_count(const std::vector<std::string>& lines, std::size_t planned, const std::string& name) {
+std::vector<MeasureLine> planned_lines(const std::vector<std::string>& lines, std::size_t planned,
+                                       const std::string& name) {
     if (lines.size() != planned)
         throw RunError("deck " + name + ": " + std::to_string(lines.size()) + " KELD lines, " +
                        std::to_string(planned) + " planned");
+    return parse_measure_lines(lines, name);
 }
 
 }  // namespace keld

@@ -63,7 +63,8 @@ void check_time_points(double planned, const std::string& name, std::size_t inde
 void check_readback(const MeasureLine& line, const std::string& name, std::size_t index, const std::string& label,
                     double vdd, const PinState& state);
 
-// The KELD line count of a deck
-void check_line_count(const std::vector<std::string>& lines, std::size_t planned, const std::string& name);
+// A deck's KELD lines, parsed, once their count is the planned one
+std::vector<MeasureLine> planned_lines(const std::vector<std::string>& lines, std::size_t planned,
+                                       const std::string& name);
 
 }  // namespace keld
