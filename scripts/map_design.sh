@@ -81,11 +81,14 @@ stat_file=$outdir/stat.txt
 old_files=("$liberty_script" "$liberty_log" "$liberty_cells" "$liberty_inputs" "$liberty_outputs"
            "$gate_inputs" "$gate_outputs" "$functions_script" "$functions_log" "$tables"
            "$gates_found" "$map_script" "$map_log" "$stat_file")
+# A failed mapping must leave no netlist that an earlier run mapped
 for candidate in "${design_order[@]}"; do
+    old_files+=("$outdir/$candidate.v")
     for suffix in instances.ys instances.log instances.txt gates.ys gates.log gates.txt; do
         old_files+=("$probe_dir/${candidate}_$suffix")
     done
 done
+[ -z "$design_file" ] || old_files+=("$outdir/$(basename "$design_file" .v).v")
 for template in "${templates[@]}"; do old_files+=("$rules_out/${template##*/}"); done
 rm -f "${old_files[@]}"
 mkdir -p "$probe_dir" "$rules_out" || fail "$outdir: cannot make the probe and rule folders"

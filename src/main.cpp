@@ -8,6 +8,7 @@
 
 #include "ageing/commands.h"
 #include "base/command.h"
+#include "base/stop.h"
 #include "check/commands.h"
 #include "flow/commands.h"
 #include "netlist/commands.h"
@@ -15,6 +16,14 @@
 #include "stress/commands.h"
 
 int main(int argc, char** argv) {
+    // Before any other thread starts, so that every thread inherits the mask
+    try {
+        keld::start_stop_signals();
+    } catch (const std::exception& error) {
+        std::cerr << "keld: " << error.what() << "\n";
+        return 1;
+    }
+
     CLI::App app{"KELD, Kit for End-of-Life Derates"};
     app.require_subcommand(1);
 

@@ -133,15 +133,28 @@ TEST(BaseBuildPaths, EveryPathUnderTheRoot) {
               "out/netlists/tt_025C_1v80/sky130_fd_sc_hd__clkinv_8.sp");
     EXPECT_EQ(build.stress_table("10y_dp50", "x"), "out/stress/10y_dp50/x.csv");
     EXPECT_EQ(build.liberty("tt_025C_1v80"), "out/liberty/keld__tt_025C_1v80.lib");
-    EXPECT_EQ(build.liberty("tt_025C_1v80", ""), "out/liberty/keld__tt_025C_1v80.lib");
-    EXPECT_EQ(build.liberty("tt_025C_1v80", "sample"), "out/liberty/sample/keld__tt_025C_1v80.lib");
-    EXPECT_EQ(build.liberty("tt_125C_1v80_10y_dp50", "nand2_2+o21ai_1"),
-              "out/liberty/nand2_2+o21ai_1/keld__tt_125C_1v80_10y_dp50.lib");
     EXPECT_EQ(build.liberty_folder(), "out/liberty");
     EXPECT_EQ(liberty_file("elsewhere", "tt_085C_1v80"), "elsewhere/keld__tt_085C_1v80.lib");
     EXPECT_EQ(build.report("refinement.txt"), "out/reports/refinement.txt");
+    EXPECT_EQ(build.set_report("refinement.txt"), "out/reports/refinement.txt");
     EXPECT_EQ(build.cache(), "out/cache");
     EXPECT_EQ(build.run(), "out/run");
+}
+
+// A set's netlists and stress tables lie beside its Liberty, never in the
+// library's folders; the cache and the run lock are shared
+TEST(BaseBuildPaths, SetOwnsItsNetlistsAndStress) {
+    const BuildPaths sample{"out", "sample"};
+    EXPECT_EQ(sample.liberty("tt_025C_1v80"), "out/liberty/sample/keld__tt_025C_1v80.lib");
+    EXPECT_EQ(sample.netlist("tt_125C_1v80_10y_dp50", "sky130_fd_sc_hd__clkinv_8"),
+              "out/liberty/sample/netlists/tt_125C_1v80_10y_dp50/sky130_fd_sc_hd__clkinv_8.sp");
+    EXPECT_EQ(sample.stress_table("10y_dp50", "x"), "out/liberty/sample/stress/10y_dp50/x.csv");
+    EXPECT_EQ(sample.set_report("cost.md"), "out/reports/sample/cost.md");
+    EXPECT_EQ(sample.cache(), "out/cache");
+    EXPECT_EQ(sample.run(), "out/run");
+    const BuildPaths pair{"out", "nand2_2+o21ai_1"};
+    EXPECT_EQ(pair.liberty("tt_125C_1v80_10y_dp50"), "out/liberty/nand2_2+o21ai_1/keld__tt_125C_1v80_10y_dp50.lib");
+    EXPECT_NE(pair.netlist("tt_025C_1v80", "x"), BuildPaths{"out"}.netlist("tt_025C_1v80", "x"));
 }
 
 // ---------------------------------------------------------------------------

@@ -14,11 +14,13 @@
 #include "base/build_paths.h"
 #include "base/errors.h"
 #include "base/files.h"
+#include "base/hash.h"
 #include "base/library_config.h"
 #include "char/arcs.h"
 #include "char/characterise.h"
 #include "char/tables.h"
 #include "check/netlist_check.h"
+#include "flow/wiring.h"
 #include "kit/cell.h"
 #include "kit/kit_paths.h"
 #include "kit/liberty_reader.h"
@@ -26,6 +28,7 @@
 #include "netlist/corner_netlist.h"
 #include "netlist/netlist_writer.h"
 #include "flow/wiring.h"
+#include "liberty/cell_model.h"
 #include "sim/cap_deck.h"
 #include "test_support.h"
 
@@ -450,7 +453,7 @@ TEST(CharCharacterise, SubsetHasItsOwnFolder) {
     options.build = BuildPaths{"b"};
     EXPECT_EQ(liberty_path(options, "tt_025C_1v80"), "b/liberty/keld__tt_025C_1v80.lib");
     EXPECT_EQ(refinement_report_path(options), "b/reports/refinement.txt");
-    options.library_set = "o21ai_1";
+    options.build.set = "o21ai_1";
     EXPECT_EQ(liberty_path(options, "tt_025C_1v80"), "b/liberty/o21ai_1/keld__tt_025C_1v80.lib");
     EXPECT_EQ(refinement_report_path(options), "b/reports/o21ai_1/refinement.txt");
 }
@@ -474,6 +477,28 @@ TEST(CharCost, TableGivesEachRowAndTheTotal) {
     EXPECT_NE(text.find("| tt_025C_1v80 | sky130_fd_sc_hd__clkinv_8 | 3 | 1 | 40 | 12.2 |\n"), std::string::npos) << text;
     EXPECT_NE(text.find("| tt_025C_1v80 | sky130_fd_sc_hd__mux2i_1 | 5 | 0 | 90 | 30.0 |\n"), std::string::npos) << text;
     EXPECT_NE(text.find("| total |  | 8 | 1 | 130 | 42.2 |\n"), std::string::npos) << text;
+}
+
+}  // namespace
+
+namespace {
+
+using namespace keld;
+
+// The header names the set's netlist folder and the kit netlist with its
+// SHA-256, so that a changed kit netlist shows in every Liberty written from it
+TEST(CharCornerHeader, NamesTheKitNetlistAndItsHash) {
+    const LibraryConfig config = test_library();
+    const NbtiParams params    = read_nbti_params(config.parameters);
+    const std::string kit_netlist = cases + "../netlist/clkinv_8_drain_renamed.sp";
+    const LibertyCorner header = corner_header(config, config.corner("tt_025C_1v80"), LibHeader{}, params,
+                                               BuildPaths{"b", "clkinv_8"}, kit_netlist);
+    std::string text;
+    for (const auto& line : header.comment_lines) text += line + "\n";
+    EXPECT_NE(text.find("ngspice runs of b/liberty/clkinv_8/netlists/tt_025C_1v80,"), std::string::npos) << text;
+    EXPECT_NE(text.find("written from the kit netlist " + kit_netlist + ",\nSHA-256 " + sha256_file(kit_netlist) + "."),
+              std::string::npos)
+        << text;
 }
 
 }  // namespace

@@ -220,6 +220,20 @@ expect_failure gates_missing "reference gates are missing" \
 expect_failure unknown_macro "macro \`INVERTER_IN names no gate" \
     "$work/bad_macro/scripts/map_design.sh" "$cases/inverter.lib" OUT
 
+# A failed mapping into a folder that an earlier mapping filled leaves no
+# netlist of that earlier run
+total=$((total + 1))
+"$script" "$cases/inverter.lib" "$work/stale" > /dev/null 2>&1
+if [ ! -s "$work/stale/inv_chain.v" ]; then
+    miss stale_netlist "the first mapping wrote no inv_chain.v"
+elif output=$("$script" "$cases/garbled.lib" "$work/stale" 2>&1); then
+    miss stale_netlist "the garbled Liberty mapped: $output"
+elif compgen -G "$work/stale/*.v" > /dev/null; then
+    miss stale_netlist "a netlist of the earlier mapping stays: $(echo "$work"/stale/*.v)"
+else
+    echo "pass  stale_netlist: no netlist left after: $output"
+fi
+
 # ---------------------------------------------------------------------------
 # Result
 # ---------------------------------------------------------------------------

@@ -5,6 +5,7 @@
 
 #include <functional>
 #include <ostream>
+#include <string>
 #include <vector>
 
 #include <CLI/CLI.hpp>
@@ -19,7 +20,12 @@ struct Command {
 };
 
 // Runs the command that the parsed line chose. An exception is printed after
-// "keld: " and gives status 1.
+// "keld: " and gives status 1, or 128 plus the signal's number for a
+// StopError. The notes added while the exception was under way (files that
+// could not be put back) follow its line, so the first line names the fault.
 int dispatch(const std::vector<Command>& commands, std::ostream& errors);
+
+// A line printed after the error that ends the command
+void add_error_note(const std::string& note);
 
 }  // namespace keld

@@ -4,6 +4,7 @@
 #pragma once
 
 #include <stdexcept>
+#include <string>
 
 namespace keld {
 
@@ -17,6 +18,14 @@ struct InputError : std::runtime_error {
 // names the deck and the cause.
 struct RunError : std::runtime_error {
     using std::runtime_error::runtime_error;
+};
+
+// A run stopped by a signal (SIGINT, SIGTERM or SIGHUP). keld exits with
+// 128 plus the signal's number, as a shell reports a process it ended.
+struct StopError : std::runtime_error {
+    StopError(int signal_number, const std::string& message)
+        : std::runtime_error(message), signal(signal_number) {}
+    int signal;
 };
 
 }  // namespace keld

@@ -18,12 +18,15 @@ public:
     FileGuard(const FileGuard&) = delete;
     FileGuard& operator=(const FileGuard&) = delete;
 
-    // Keeps the file's bytes, or that it was absent; a second call keeps nothing new
+    // Keeps the file's bytes, or that it was absent; a second call keeps
+    // nothing new. Throws StopError once a stop signal has arrived, so that
+    // no file is replaced after it.
     void keep(const std::string& path);
 
     // Called while an exception is under way, so it throws nothing. Each file
-    // that cannot be put back is named on stderr after `who`.
-    void restore(const std::string& who) noexcept;
+    // that cannot be put back is added as an error note, printed after the
+    // error that ended the run.
+    void restore() noexcept;
 
 private:
     std::map<std::string, std::optional<std::string>> kept_;

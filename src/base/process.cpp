@@ -9,9 +9,13 @@
 #include <filesystem>
 
 #include <fcntl.h>
+#include <signal.h>
+#include <sys/prctl.h>
 #include <sys/resource.h>
 #include <sys/wait.h>
 #include <unistd.h>
+
+#include "base/stop.h"
 
 extern char** environ;
 
@@ -88,9 +92,17 @@ pid_t start_child(const ChildStart& child) {
         throw RunError("cannot create a pipe: " + error_text(pipe_error));
     }
 
-    const pid_t pid = fork();
+    // The child takes no stop signal mask of keld's, and dies with the thread
+    // that started it, so no ngspice outlives a keld that was killed
+    const pid_t parent = getpid();
+    const pid_t pid    = fork();
     if (pid == 0) {
         int failure[2] = {0, 0};
+        sigset_t none;
+        sigemptyset(&none);
+        sigprocmask(SIG_SETMASK, &none, nullptr);
+        prctl(PR_SET_PDEATHSIG, SIGKILL);
+        if (getppid() != parent) _exit(127);
         if (!child.folder.empty() && chdir(child.folder.c_str()) != 0) {
             failure[0] = 1;
         } else if (dup2(input, 0) < 0 || dup2(child.output, 1) < 0 || dup2(child.output, 2) < 0) {
@@ -112,6 +124,7 @@ pid_t start_child(const ChildStart& child) {
         close(report[0]);
         throw RunError("cannot fork: " + error_text(fork_error));
     }
+    register_child(pid);
 
     // A report means the child never reached the program
     int failure[2] = {0, 0};
@@ -123,6 +136,7 @@ pid_t start_child(const ChildStart& child) {
     if (got == static_cast<ssize_t>(sizeof failure)) {
         int status = 0;
         while (waitpid(pid, &status, 0) < 0 && errno == EINTR) {}
+        forget_child(pid);
         const std::string cause = error_text(failure[1]);
         if (failure[0] == 1) throw RunError("cannot enter folder " + child.folder + ": " + cause);
         if (failure[0] == 2) throw RunError("cannot redirect the output of " + child.program + ": " + cause);
@@ -138,6 +152,7 @@ int wait_child(pid_t pid, double* cpu_seconds) {
         if (errno != EINTR)
             throw RunError("cannot wait for process " + std::to_string(pid) + ": " + error_text(errno));
     }
+    forget_child(pid);
     if (cpu_seconds)
         *cpu_seconds = static_cast<double>(usage.ru_utime.tv_sec + usage.ru_stime.tv_sec) +
                        1e-6 * static_cast<double>(usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);

@@ -10,6 +10,7 @@
 #include "base/markdown.h"
 #include "base/names.h"
 #include "kit/liberty_reader.h"
+#include "kit/net_check.h"
 #include "kit/spice_reader.h"
 #include "sim/cap_deck.h"
 #include "sim/deck_kinds.h"
@@ -95,8 +96,11 @@ KitInputs read_kit_inputs(const LibraryConfig& config, const std::vector<std::st
         kit.subckts[cell] = read_subckt(kit.paths.spice, cell);
     }
 
-    // Every cell's function before any netlist is written
-    for (const auto& cell : cells) check_agreement(kit.subckts.at(cell), kit.library.cells.at(cell));
+    // Every cell's nets and function before any netlist is written, at every corner alike
+    for (const auto& cell : cells) {
+        check_nets(kit.subckts.at(cell));
+        check_agreement(kit.subckts.at(cell), kit.library.cells.at(cell));
+    }
     return kit;
 }
 
@@ -145,16 +149,15 @@ CellMeasures cell_measures(const Characterisation& run, const Corner& corner, co
 // ---------------------------------------------------------------------------
 
 std::string liberty_path(const CharacteriseOptions& options, const std::string& corner) {
-    return options.build.liberty(corner, options.library_set);
+    return options.build.liberty(corner);
 }
 
 std::string refinement_report_path(const CharacteriseOptions& options) {
-    return options.build.report(options.library_set.empty() ? "refinement.txt"
-                                                            : options.library_set + "/refinement.txt");
+    return options.build.set_report("refinement.txt");
 }
 
 std::string cost_report_path(const CharacteriseOptions& options) {
-    return options.build.report(options.library_set.empty() ? "cost.md" : options.library_set + "/cost.md");
+    return options.build.set_report("cost.md");
 }
 
 std::string cost_text(const CostTable& table, double wall_seconds, unsigned workers) {

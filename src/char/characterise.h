@@ -47,7 +47,6 @@ struct CharacteriseOptions {
     unsigned jobs = 0;                   // 0: every core
     int max_passes = kRefineMaxPasses;   // grid checks with insertion; 0 keeps the kit grid, unprobed
     std::string ngspice = "ngspice";
-    std::string library_set;             // empty: library.toml's cells; else the subset's folder name
 };
 
 // ---------------------------------------------------------------------------
@@ -84,8 +83,8 @@ CellMeasures cell_measures(const Characterisation& run, const Corner& corner, co
 // Paths and settings
 // ---------------------------------------------------------------------------
 
-// Liberty file of a corner and the refinement report, in the library set's
-// own folder when the run is not on library.toml's cells
+// Liberty file of a corner and the refinement report, in the set's own
+// folder when the run is not on library.toml's cells (options.build.set)
 std::string liberty_path(const CharacteriseOptions& options, const std::string& corner);
 std::string refinement_report_path(const CharacteriseOptions& options);
 

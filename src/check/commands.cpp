@@ -18,8 +18,10 @@ Command add_check_netlist_command(CLI::App& check) {
     const char* const help = "offset sources of every aged netlist";
     return add_selection_command(check, "netlist", help, [](const Selection& selection) {
         const CheckedSelection run = read_checked_selection(selection);
-        return run_check_netlist(
-            aged_netlist_expectations(run.config, run.chosen.cells, run.chosen.corners, BuildPaths()), std::cout);
+        BuildPaths build;
+        build.set = run.chosen.library_set;
+        return run_check_netlist(aged_netlist_expectations(run.config, run.chosen.cells, run.chosen.corners, build),
+                                 std::cout);
     });
 }
 

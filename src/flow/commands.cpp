@@ -10,25 +10,32 @@
 
 #include "ageing/scenario.h"
 #include "base/names.h"
+#include "base/run_lock.h"
 #include "char/characterise.h"
 #include "char/step_study.h"
 #include "flow/wiring.h"
+#include "sim/temperature_probe.h"
 
 namespace keld {
 
 namespace {
 
+// The folder of the step study's netlists, under build/liberty as every set's
+const char* const step_study_set = "step_study";
+
 // Where a subset's Liberty goes, and that the library's own files stay
 std::string subset_notice(const CheckedSelection& run, const BuildPaths& build) {
     const std::set<std::string> cells(run.chosen.cells.begin(), run.chosen.cells.end());
     std::string kept;
+    BuildPaths library = build;
+    library.set.clear();
     for (const auto& corner : run.chosen.corners)
-        kept += (kept.empty() ? "" : ", ") + build.liberty(corner);
+        kept += (kept.empty() ? "" : ", ") + library.liberty(corner);
     const bool one = run.chosen.corners.size() == 1;
     return "keld characterise: the selection (" + std::to_string(cells.size()) + " of the " +
            std::to_string(run.config.cells.size()) + " cells of " + run.config.path +
-           "'s library.cells) is written as set " + run.chosen.library_set + " to " + build.liberty_folder() + "/" +
-           run.chosen.library_set + "/; " + kept + (one ? " is left as it is" : " are left as they are");
+           "'s library.cells) is written as set " + build.set + " to " + build.owner() + "/ with its netlists; " +
+           kept + (one ? " is left as it is" : " are left as they are");
 }
 
 }  // namespace
@@ -57,14 +64,14 @@ Command add_characterise_command(CLI::App& app) {
                 CharacteriseOptions options;
                 options.jobs        = state->jobs;
                 options.max_passes  = state->passes;
-                options.library_set = run.chosen.library_set;
-                if (!options.library_set.empty()) std::cerr << subset_notice(run, options.build) << "\n";
+                options.build.set   = run.chosen.library_set;
+                if (!options.build.set.empty()) std::cerr << subset_notice(run, options.build) << "\n";
 
                 for (const auto& line :
                      characterise_and_write(run.config, run.chosen.cells, run.chosen.corners, options))
                     std::cout << line << "\n";
                 for (const auto& corner : run.chosen.corners)
-                    std::cout << "wrote " << options.build.liberty(corner, options.library_set) << "\n";
+                    std::cout << "wrote " << options.build.liberty(corner) << "\n";
                 return 0;
             }};
 }
@@ -96,10 +103,16 @@ Command add_study_command(CLI::App& app) {
                 const std::string cell = full_cell_name(state->cell);
                 config.require_cell(cell);
                 const KitInputs kit = read_kit_inputs(config, {cell});
+                std::vector<Corner> chosen;
+                for (const auto& corner : state->corners) chosen.push_back(config.corner(corner));
+                check_corner_temperatures(kit.paths, kit.subckts, chosen, "ngspice");
 
-                // The study's netlists are the library's own, written as characterise writes them
+                // The study's netlists are a set of its own, so that it replaces no run's files
+                BuildPaths build;
+                build.set = step_study_set;
+                const RunLock lock(build.run());
                 FileGuard guard;
-                const CornerNetlists netlists = write_netlists(config, kit, {cell}, state->corners, BuildPaths(), guard);
+                const CornerNetlists netlists = write_netlists(config, kit, {cell}, state->corners, build, guard);
                 return run_step_study(config, kit, cell, state->corners, netlists, state->report, state->jobs,
                                       std::cout);
             }};

@@ -4,11 +4,13 @@
 #include "flow/wiring.h"
 
 #include "base/files.h"
+#include "base/run_lock.h"
 #include "base/text.h"
 #include "liberty/cell_model.h"
 #include "liberty/writer.h"
 #include "netlist/corner_netlist.h"
 #include "sim/runner.h"
+#include "sim/temperature_probe.h"
 
 namespace keld {
 
@@ -29,7 +31,7 @@ void write_libraries(const Characterisation& run, const LibraryConfig& config, c
                                             header.default_max_transition));
         }
         files.emplace_back(liberty_path(options, corner.name),
-                           format_liberty(corner_header(config, corner, header, kit.params, options.build), header,
+                           format_liberty(corner_header(config, corner, header, kit.params, options.build, kit.paths.spice), header,
                                           written));
     }
     for (const auto& [path, text] : files) {
@@ -58,7 +60,13 @@ CornerNetlists write_netlists(const LibraryConfig& config, const KitInputs& kit,
 std::vector<std::string> characterise_and_write(const LibraryConfig& config, const std::vector<std::string>& cells,
                                                 const std::vector<std::string>& corners,
                                                 const CharacteriseOptions& options) {
+    // Inputs, netlist checks and temperatures first, then the lock, then the first file
     const KitInputs kit = read_kit_inputs(config, cells);
+    std::vector<Corner> chosen;
+    for (const auto& corner : corners) chosen.push_back(config.corner(corner));
+    check_corner_temperatures(kit.paths, kit.subckts, chosen, options.ngspice);
+    const RunLock lock(options.build.run());
+
     FileGuard guard;
     try {
         const CornerNetlists netlists = write_netlists(config, kit, cells, corners, options.build, guard);
@@ -73,7 +81,7 @@ std::vector<std::string> characterise_and_write(const LibraryConfig& config, con
         replace_file(cost_path, cost_text(run.costs, run.wall_seconds, worker_count(options.jobs)));
         return run.refinement;
     } catch (...) {
-        guard.restore("keld characterise");
+        guard.restore();
         throw;
     }
 }

@@ -17,10 +17,14 @@ namespace keld {
 CornerNetlists write_netlists(const LibraryConfig& config, const KitInputs& kit, const std::vector<std::string>& cells,
                               const std::vector<std::string>& corners, const BuildPaths& build, FileGuard& guard);
 
-// Netlists, characterisation, one Liberty file per corner, the refinement
-// report and the cost report. When any step fails, every file that the run
-// replaced is put back as it was. Every corner's Liberty text is made before
-// the first Liberty file is replaced. Returns the refinement report lines.
+// Kit inputs and netlist checks, the corners' temperatures checked in
+// ngspice, the run lock, then netlists, characterisation, one Liberty file
+// per corner, the refinement report and the cost report, all in the set's
+// own folders (options.build.set). Nothing is written before the lock is
+// held. When any step fails or a stop signal arrives, every file that the
+// run replaced is put back as it was. Every corner's Liberty text is made
+// before the first Liberty file is replaced. Returns the refinement report
+// lines.
 std::vector<std::string> characterise_and_write(const LibraryConfig& config, const std::vector<std::string>& cells,
                                                 const std::vector<std::string>& corners,
                                                 const CharacteriseOptions& options);

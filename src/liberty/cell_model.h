@@ -22,8 +22,9 @@ namespace keld {
 LibCell measured_cell(const LibCell& kit_cell, const std::map<std::string, PinCapacitance>& capacitance,
                       const std::map<std::string, std::vector<TimingGroup>>& timing, double default_max_transition);
 
-// Name, conditions and header comment of one corner's Liberty file
+// Name, conditions and header comment of one corner's Liberty file, which
+// names the set's netlist folder and the kit netlist file with its SHA-256
 LibertyCorner corner_header(const LibraryConfig& config, const Corner& corner, const LibHeader& header,
-                            const NbtiParams& params, const BuildPaths& build);
+                            const NbtiParams& params, const BuildPaths& build, const std::string& kit_netlist);
 
 }  // namespace keld

@@ -15,7 +15,7 @@
 
 #include <fcntl.h>
 #include <signal.h>
-#include <sys/file.h>
+#include <sched.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
@@ -23,6 +23,8 @@
 #include "base/files.h"
 #include "base/hash.h"
 #include "base/process.h"
+#include "base/run_lock.h"
+#include "base/stop.h"
 #include "base/text.h"
 
 namespace keld {
@@ -160,31 +162,6 @@ void store_entry(const fs::path& entry, unsigned worker, const std::string& deck
     throw RunError("cannot store cache entry " + entry.string() + ": " + error.message());
 }
 
-// One keld run at a time in a run folder: a second would remove the first's
-// worker folders and read its logs. The lock ends with the process.
-class RunLock {
-public:
-    explicit RunLock(const std::string& run_dir) {
-        const std::string path = run_dir + "/.lock";
-        descriptor_ = ::open(path.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0644);
-        if (descriptor_ < 0) throw RunError("keld run: cannot open " + path + ": " + std::strerror(errno));
-        if (::flock(descriptor_, LOCK_EX | LOCK_NB) != 0) {
-            const int error_number = errno;
-            ::close(descriptor_);
-            if (error_number == EWOULDBLOCK)
-                throw RunError("keld run: another keld run is using " + run_dir + " (" + path +
-                               " is locked); wait for it to end or give this run its own build folder");
-            throw RunError("keld run: cannot lock " + path + ": " + std::strerror(error_number));
-        }
-    }
-    ~RunLock() { ::close(descriptor_); }
-    RunLock(const RunLock&) = delete;
-    RunLock& operator=(const RunLock&) = delete;
-
-private:
-    int descriptor_ = -1;
-};
-
 // ---------------------------------------------------------------------------
 // Pool
 // ---------------------------------------------------------------------------
@@ -204,6 +181,7 @@ public:
         for (auto& thread : threads) thread.join();
 
         if (options_.progress && terminal_ && finished_ > 0) std::cerr << "\n" << std::flush;
+        throw_if_stopped();
         if (failed_) throw RunError(failure_);
 
         std::vector<DeckResult> results;
@@ -217,7 +195,7 @@ private:
             std::size_t index = 0;
             {
                 std::lock_guard<std::mutex> lock(mutex_);
-                if (failed_ || next_ == jobs_.size()) return;
+                if (failed_ || next_ == jobs_.size() || stop_signal() != 0) return;
                 index = next_++;
             }
 
@@ -338,6 +316,10 @@ private:
                 point_text(job, errors.empty() || errors.front().number == 0
                                     ? keld_lines_of(log_text).size()
                                     : keld_lines_before(log_text, errors.front().number));
+            if (WIFSIGNALED(status) && is_stop_signal(WTERMSIG(status))) {
+                stop_for_signal(WTERMSIG(status));
+                throw_if_stopped();
+            }
             if (WIFSIGNALED(status))
                 throw RunError(deck_point + ": ngspice ended by signal " + std::to_string(WTERMSIG(status)) +
                                first_error(errors) + where);
@@ -439,7 +421,13 @@ std::string cache_key(const DeckJob& job, const std::string& model_lib,
 }
 
 unsigned worker_count(unsigned jobs) {
-    return std::max(1u, jobs != 0 ? jobs : std::thread::hardware_concurrency());
+    if (jobs != 0) return jobs;
+
+    // The cores this process may run on (taskset, a container's cpuset), not the machine's
+    cpu_set_t allowed;
+    CPU_ZERO(&allowed);
+    if (sched_getaffinity(0, sizeof allowed, &allowed) == 0) return std::max(1, CPU_COUNT(&allowed));
+    return std::max(1u, std::thread::hardware_concurrency());
 }
 
 std::vector<DeckResult> run_decks(const std::vector<DeckJob>& jobs, const RunnerOptions& options) {
@@ -463,12 +451,11 @@ std::vector<DeckResult> run_decks(const std::vector<DeckJob>& jobs, const Runner
 
     const unsigned workers = static_cast<unsigned>(std::min<std::size_t>(worker_count(options.jobs), jobs.size()));
 
-    std::error_code error;
-    for (const auto& folder : {options.cache_dir, options.run_dir}) {
-        fs::create_directories(folder, error);
-        if (error) throw RunError("keld run: cannot create folder " + folder + ": " + error.message());
-    }
+    throw_if_stopped();
     const RunLock lock(options.run_dir);
+    std::error_code error;
+    fs::create_directories(options.cache_dir, error);
+    if (error) throw RunError("keld run: cannot create folder " + options.cache_dir + ": " + error.message());
 
     // Entries left half stored by a run that was stopped
     fs::remove_all(fs::path(options.cache_dir) / ".incoming", error);

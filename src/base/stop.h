@@ -1,0 +1,44 @@
+// ---------------------------------------------------------------------------
+// stop.h  Signals that stop a run, and the children they end
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <string>
+
+#include <sys/types.h>
+
+#include "base/errors.h"
+
+namespace keld {
+
+// Blocks SIGINT, SIGTERM and SIGHUP in the calling thread, which must be
+// the only one, so that every later thread inherits the mask, and starts a
+// thread that waits for them. On the first such signal it records it and
+// kills every child that is still running; the run stops at its next check,
+// puts back what it replaced and exits with 128 plus the signal's number.
+void start_stop_signals();
+
+// The signal that stopped the run, 0 while none has
+int stop_signal();
+
+// Throws StopError naming the signal once one has arrived
+void throw_if_stopped();
+
+// "SIGTERM" for 15, and so on
+std::string signal_name(int signal_number);
+
+// Every started child is registered until it is reaped. A child registered
+// after a stop signal is killed at once.
+void register_child(pid_t pid);
+void forget_child(pid_t pid);
+
+// Records a stop by the signal and kills every registered child, as the
+// waiting thread does
+void stop_for_signal(int signal_number);
+
+// True for SIGINT, SIGTERM and SIGHUP. A child ended by one of them is taken
+// as a stop of the whole run: Ctrl-C reaches keld's children with keld, and
+// a child may be reaped before keld's own thread has taken the signal.
+bool is_stop_signal(int signal_number);
+
+}  // namespace keld
