@@ -58,9 +58,7 @@ void stop_for_signal(int signal_number) {
 
 int stop_signal() { return stopped_by.load(); }
 
-bool is_stop_signal(int signal_number) {
-    return signal_number == SIGINT || signal_number == SIGTERM || signal_number == SIGHUP;
-}
+bool is_group_stop_signal(int signal_number) { return signal_number == SIGINT || signal_number == SIGHUP; }
 
 void throw_if_stopped() {
     const int signal_number = stop_signal();

@@ -36,9 +36,10 @@ void forget_child(pid_t pid);
 // waiting thread does
 void stop_for_signal(int signal_number);
 
-// True for SIGINT, SIGTERM and SIGHUP. A child ended by one of them is taken
-// as a stop of the whole run: Ctrl-C reaches keld's children with keld, and
-// a child may be reaped before keld's own thread has taken the signal.
-bool is_stop_signal(int signal_number);
+// True for SIGINT and SIGHUP, which a terminal sends to keld's whole process
+// group. A child ended by one of them is taken as a stop of the run, because
+// it may be reaped before keld's own thread has taken the signal. A child
+// ended by SIGTERM alone was stopped on its own, and its deck fails.
+bool is_group_stop_signal(int signal_number);
 
 }  // namespace keld
