@@ -28,14 +28,14 @@ includes between stages form no cycle, and src/base includes no stage.
      - cell models in memory (devices, pins, functions, arcs, index grids, header)
    * - Stress analysis
      - src/stress
-     - build/stress/SCENARIO/CELL.csv
+     - build/stress/SCENARIO/CELL.csv, or build/liberty/SET/stress/ for a set
    * - Ageing model
      - src/ageing
      - ΔVth per PMOS, start-up checks of library.toml, the scenario lines of
        netlist and Liberty headers
    * - Netlist writer
      - src/netlist
-     - build/netlists/CORNER/CELL.sp
+     - build/netlists/CORNER/CELL.sp, or build/liberty/SET/netlists/ for a set
    * - Deck kinds and runner
      - src/sim, decks/
      - deck text of each kind, build/cache/KEY/ (deck, ngspice log,
@@ -134,6 +134,12 @@ netlist. The outputs must equal the Liberty function in every state, and a
 net driven to both rails, or a PMOS gate that floats, is an error. With
 independent inputs, α of a PMOS is the total probability of the states in
 which its gate is low. The transistor stacking effect is not modelled.
+
+Every net of a cell's kit netlist that is not a port must join two device
+terminals or more, and every gate must be reached by a port or by a device's
+drain or source. A renamed drain or a floating gate is an error naming the
+netlist file, the cell, the net and the device, at every corner alike and
+before any ngspice runs.
 
 The function check runs for every chosen cell at every corner, fresh or aged,
 before any netlist is written, so a kit netlist that disagrees with its
@@ -282,6 +288,9 @@ when every file is there, the deck text equals the deck about to run, the
 digest matches the lines, the log passes the checks of a fresh run with the
 same result lines, and the value checks pass. Any other entry is moved to
 build/cache/aside/KEY.N, named in a notice, and its deck runs again.
+The digest guards against a corrupted entry, not against a forger: an entry
+whose lines, log and digest were all edited to agree is accepted, and no
+check of KELD's tells it from a real one.
 
 Runs are bounded by counts. No transient may plan more than 1,000,000 time
 points (window over step). The planner checks the capacitance deck's
@@ -293,8 +302,28 @@ the deck stops before its transient
 (CellDecksRealNgspice.PilotJustPastLimitStopsBeforeItsTransient).
 
 A characterisation that fails puts back every file that it replaced
-(netlists, α tables, Liberty files and the refinement report) as it was, so
-no new netlist stands beside an older Liberty.
+(netlists, α tables, Liberty files and the reports) as it was, and removes
+each file that did not exist before, so no new netlist stands beside an
+older Liberty. The error that ended the run is printed first, and any file
+that could not be put back is named after it.
+
+Before it writes anything, a run checks the kit netlist of every chosen cell
+(section 3), runs one short ngspice deck in a scratch folder outside the
+build folder that solves the operating point of one device of each model at
+every chosen corner's temperature, and then takes the lock on build/run, so a
+corner that the device models refuse (999 C fails BSIM4's parameter check) is
+named with its corner, a refused run changes no file, and no empty folder is
+left. A second keld run in the same build folder is refused by the lock.
+
+SIGINT, SIGTERM and SIGHUP stop a run. A thread of keld's own waits for them
+and kills every ngspice that keld started; the run then stops at its next
+check, puts back its files as a failed run does, names the signal and exits
+with 128 plus the signal's number. An ngspice that ends by SIGINT or SIGHUP,
+which a terminal sends to keld's whole process group, stops the run in the
+same way, because it can be reaped before keld's thread has taken the
+signal. Each ngspice is started so that it dies with the keld thread that
+started it, so none outlives a keld that was killed. With no ``-j``, keld
+runs one worker per core that the process may run on (its CPU affinity).
 
 6. Tables and refinement
 ========================
@@ -359,16 +388,21 @@ The deck reproduces a 25 fF linear test cell to 0.5%
 ==========
 
 Each corner is one file, build/liberty/keld__CORNER.lib, whose library name is
-the file name. Only a run on every cell of library.cells writes these files.
-A run given ``--sample`` writes build/liberty/sample/, and one given
-``--cells`` writes a folder named by the short cell names, sorted and joined
-by +, so that a subset never replaces the library's
-files. Units, thresholds, the slew derate, nominal process and
+the file name. Only a run on every cell of library.cells writes these files
+and the netlists and stress tables in build/netlists and build/stress. A run
+given ``--sample`` writes build/liberty/sample/, and one given ``--cells`` a
+folder named by the short cell names, sorted and joined by +; each such set
+folder holds the set's Liberty files and beside them its own netlists/ and
+stress/, so that no run replaces another set's files. The sign-off
+configuration of the sample reads the sample's netlists, and the library's
+reads build/netlists. The step study's netlists are a set of their own,
+build/liberty/step_study/. Units, thresholds, the slew derate, nominal process and
 voltage, the voltage map and each cell's area, pins, pg_pins, function and
 timing-group strings are carried from the kit's tt Liberty. The operating
 conditions and nom_temperature carry the corner's temperature. An aged file
 names its scenario, the stress and timing temperatures and the parameter file
-with its hash. Each file is written to a temporary name and renamed, so a
+with its hash. Every file names the folder of the netlists that were run and
+the kit netlist file that they were written from, with its SHA-256. Each file is written to a temporary name and renamed, so a
 failed run leaves no partial Liberty.
 
 9. Own checks
