@@ -86,9 +86,13 @@ TEST(TemperatureProbe, CleanLogPasses) { EXPECT_NO_THROW(read_temperature_probe_
 // An error is charged to the corner whose section holds it, in either order
 TEST(TemperatureProbe, RefusedCornerIsNamed) {
     std::string log = clean_log;
-    log.insert(log.find("KELD probe end"), "Fatal error: detected during BSIM4v5.5.0 parameter checking for\n");
+    log.insert(log.find("KELD probe end"), "Fatal error: detected during BSIM4v5.5.0 parameter checking for\n"
+                                           "    model xp:phighvt_model.40 of device instance m.xp\n");
     const std::string hot = error_of([&] { read_temperature_probe_log(log, two_corners()); });
     EXPECT_NE(hot.find("corner tt_999C_1v80: the kit's device models refuse its temperature of 999 C"),
+              std::string::npos)
+        << hot;
+    EXPECT_NE(hot.find("parameter checking for model xp:phighvt_model.40 of device instance m.xp)"),
               std::string::npos)
         << hot;
 

@@ -34,7 +34,7 @@ std::map<std::string, Held> held;
 RunLock::RunLock(const std::string& run_dir) {
     std::error_code error;
     fs::create_directories(run_dir, error);
-    if (error) throw RunError("keld run: cannot create folder " + run_dir + ": " + error.message());
+    if (error) throw RunError("cannot create folder " + run_dir + ": " + error.message());
     key_ = fs::weakly_canonical(run_dir, error).string();
     if (error) key_ = fs::absolute(run_dir).string();
 
@@ -47,16 +47,16 @@ RunLock::RunLock(const std::string& run_dir) {
     if (entry.descriptor < 0) {
         const int error_number = errno;
         held.erase(key_);
-        throw RunError("keld run: cannot open " + path + ": " + std::strerror(error_number));
+        throw RunError("cannot open " + path + ": " + std::strerror(error_number));
     }
     if (::flock(entry.descriptor, LOCK_EX | LOCK_NB) != 0) {
         const int error_number = errno;
         ::close(entry.descriptor);
         held.erase(key_);
         if (error_number == EWOULDBLOCK)
-            throw RunError("keld run: another keld run is using " + run_dir + " (" + path +
+            throw RunError("another keld run is using " + run_dir + " (" + path +
                            " is locked); wait for it to end or give this run its own build folder");
-        throw RunError("keld run: cannot lock " + path + ": " + std::strerror(error_number));
+        throw RunError("cannot lock " + path + ": " + std::strerror(error_number));
     }
 }
 

@@ -455,11 +455,11 @@ std::vector<DeckResult> run_decks(const std::vector<DeckJob>& jobs, const Runner
     const RunLock lock(options.run_dir);
     std::error_code error;
     fs::create_directories(options.cache_dir, error);
-    if (error) throw RunError("keld run: cannot create folder " + options.cache_dir + ": " + error.message());
+    if (error) throw RunError("cannot create folder " + options.cache_dir + ": " + error.message());
 
     // Entries left half stored by a run that was stopped
     fs::remove_all(fs::path(options.cache_dir) / ".incoming", error);
-    if (error) throw RunError("keld run: cannot clear " + options.cache_dir + "/.incoming: " + error.message());
+    if (error) throw RunError("cannot clear " + options.cache_dir + "/.incoming: " + error.message());
     return Pool(jobs, options, std::move(keys), program).run(workers);
 }
 

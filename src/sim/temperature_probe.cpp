@@ -93,8 +93,9 @@ void read_temperature_probe_log(const std::string& log, const std::vector<Corner
     std::size_t next = 0;
     const Corner* current = nullptr;
     bool ended = false;
-    for (const auto& line : split_lines(log)) {
-        const std::string text = trim(line);
+    const std::vector<std::string> lines = split_lines(log);
+    for (std::size_t number = 0; number < lines.size(); ++number) {
+        const std::string text = trim(lines[number]);
         if (starts_with(text, probe_marker)) {
             if (next >= corners.size() || text.find(std::string("=") + corners[next].name + " ") == std::string::npos)
                 throw RunError("temperature probe: log line '" + text + "' is not the corner planned next");
@@ -107,8 +108,13 @@ void read_temperature_probe_log(const std::string& log, const std::vector<Corner
         }
         if (!is_error_line(text)) continue;
         if (!current) throw RunError("temperature probe: ngspice failed before any corner: " + text);
+
+        // ngspice continues a model check's message on an indented line
+        std::string said = text;
+        if (number + 1 < lines.size() && !lines[number + 1].empty() && is_blank(lines[number + 1].front()))
+            said += " " + trim(lines[number + 1]);
         throw InputError("corner " + current->name + ": the kit's device models refuse its temperature of " +
-                         spice_number(current->temperature_c) + " C (ngspice: " + text + ")");
+                         spice_number(current->temperature_c) + " C (ngspice: " + said + ")");
     }
     if (next != corners.size() || !ended)
         throw RunError("temperature probe: the log holds " + std::to_string(next) + " of " +
