@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
@@ -477,29 +478,92 @@ TEST(StressKit, ReleaseCellsAgreeWithTheirFunctions) {
     }
 }
 
+TEST(StressKit, Ebufn2FloatsExactlyWhileTeBIsHigh) {
+    ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT is not set, so the kit cannot be read";
+    const auto kit = keld::kit_paths();
+
+    const std::string name    = "sky130_fd_sc_hd__ebufn_2";
+    const auto        netlist = keld::read_subckt(kit.spice, name);
+    const auto        library = keld::read_liberty(kit.liberty_tt, {name});
+    const auto&       cell    = library.cells.at(name);
+    const keld::SwitchNetwork network(netlist);
+
+    // Z and the inner nets per state
+    struct Row {
+        int   a;
+        int   te_b;
+        Logic z;
+        Logic inverted_a;
+        Logic inverted_te_b;
+    };
+    const std::vector<Row> table = {
+        {0, 0, Logic::zero,     Logic::one,  Logic::one},
+        {1, 0, Logic::one,      Logic::zero, Logic::one},
+        {0, 1, Logic::floating, Logic::one,  Logic::zero},
+        {1, 1, Logic::floating, Logic::zero, Logic::zero},
+    };
+    for (const auto& row : table) {
+        const PinState    state  = {{"A", row.a}, {"TE_B", row.te_b}};
+        const auto        values = network.evaluate(state);
+        const std::string label  = keld::format_state(state);
+        EXPECT_EQ(values.at("Z"), row.z) << label;
+        EXPECT_EQ(values.at("a_27_47#"), row.inverted_a) << label;
+        EXPECT_EQ(values.at("a_214_47#"), row.inverted_te_b) << label;
+    }
+
+    const auto z =
+        std::find_if(cell.pins.begin(), cell.pins.end(), [](const keld::Pin& pin) { return pin.name == "Z"; });
+    ASSERT_NE(z, cell.pins.end());
+    EXPECT_EQ(z->function, "(A)");
+    EXPECT_EQ(z->three_state, "(TE_B)");
+    EXPECT_NO_THROW(keld::check_agreement(netlist, cell));
+}
+
+TEST(StressKit, Ebufn2AgainstInvertedThreeStateFails) {
+    ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT is not set, so the kit cannot be read";
+    const auto kit = keld::kit_paths();
+
+    const std::string name    = "sky130_fd_sc_hd__ebufn_2";
+    const auto        netlist = keld::read_subckt(kit.spice, name);
+    auto              cell    = keld::read_liberty(kit.liberty_tt, {name}).cells.at(name);
+    for (auto& pin : cell.pins)
+        if (pin.name == "Z") pin.three_state = "(!TE_B)";
+
+    // The first state, A=0 TE_B=0, drives Z where "(!TE_B)" says it floats
+    const std::string message = thrown_message([&] { keld::check_agreement(netlist, cell); });
+    EXPECT_NE(message.find("output Z is 0 in state A=0 TE_B=0"), std::string::npos) << message;
+    EXPECT_NE(message.find("three_state \"(!TE_B)\" says it floats"), std::string::npos) << message;
+    EXPECT_THROW(keld::pmos_alpha(netlist, cell, {{"A", 0.5}, {"TE_B", 0.5}}), InputError);
+}
+
 TEST(StressCheck, KitCasesPass) {
     ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT is not set, so the kit cannot be read";
 
     std::ostringstream out;
     const int status = keld::run_check_stress({case_path("clkinv_8.toml"), case_path("nor4_4.toml"),
                                                case_path("a2bb2o_2.toml"), case_path("mux2i_1.toml"),
-                                               case_path("fa_1.toml")},
+                                               case_path("fa_1.toml"), case_path("ebufn_2.toml")},
                                               out);
     EXPECT_EQ(status, 0) << out.str();
 
     // PMOS: 12 in clkinv_8, 16 in nor4_4, 7 in a2bb2o_2, 5 in mux2i_1 and
-    // 14 in fa_1, two cases each
+    // 14 in fa_1, two cases each, and 6 in ebufn_2, five cases
     const std::string report = out.str();
     std::size_t passes = 0;
     for (std::size_t at = report.find("limit exact  pass"); at != std::string::npos;
          at = report.find("limit exact  pass", at + 1))
         ++passes;
-    EXPECT_EQ(passes, 108u) << report;
+    EXPECT_EQ(passes, 138u) << report;
     EXPECT_NE(report.find("sky130_fd_sc_hd__nor4_4 mixed X7  expected 0.875  computed 0.875"), std::string::npos)
         << report;
 
     // An internal node of a multi-stage cell: X19's gate is !COUT
     EXPECT_NE(report.find("sky130_fd_sc_hd__fa_1 mixed X19  expected 0.2265625  computed 0.2265625"),
+              std::string::npos)
+        << report;
+
+    // A three-state cell: X4's gate is !A, so α = DP(A), exact at 0.1
+    EXPECT_NE(report.find("sky130_fd_sc_hd__ebufn_2 a_dp10 X4  expected 0.1  computed 0.1  limit exact  pass"),
               std::string::npos)
         << report;
 }
@@ -509,6 +573,18 @@ TEST(StressCheck, WrongAlphaFails) {
     EXPECT_NE(keld::run_check_stress({case_path("bad/nor4_4_wrong_alpha.toml")}, out), 0);
     EXPECT_NE(out.str().find("mixed X7  expected 0.125  computed 0.875  limit exact  fail"), std::string::npos)
         << out.str();
+}
+
+TEST(StressCheck, SwappedAlphaOfThreeStateFails) {
+    ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT is not set, so the kit cannot be read";
+
+    std::ostringstream out;
+    EXPECT_NE(keld::run_check_stress({case_path("bad/ebufn_2_inverted_alpha.toml")}, out), 0);
+    const std::string report = out.str();
+    EXPECT_NE(report.find("a_dp10 X3  expected 0.1  computed 0.9  limit exact  fail"), std::string::npos) << report;
+    EXPECT_NE(report.find("a_dp10 X4  expected 0.9  computed 0.1  limit exact  fail"), std::string::npos) << report;
+    EXPECT_NE(report.find("a_dp10 X8  expected 0.9  computed 0.1  limit exact  fail"), std::string::npos) << report;
+    EXPECT_NE(report.find("stress: 6 items, 3 failed"), std::string::npos) << report;
 }
 
 TEST(StressCheck, MissingAndExtraInstancesFail) {
