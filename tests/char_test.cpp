@@ -82,8 +82,8 @@ constexpr double load_pf = 0.0262825;
 
 PointResult point(double rise_delay, double rise_transition, double fall_delay, double fall_transition) {
     PointResult result;
-    result.rise = {rise_delay, rise_transition};
-    result.fall = {fall_delay, fall_transition};
+    result.rise = EdgeResult{rise_delay, rise_transition};
+    result.fall = EdgeResult{fall_delay, fall_transition};
     return result;
 }
 
@@ -249,12 +249,25 @@ TEST(CharPlanArcs, SenseAgainstFunctionThrows) {
     EXPECT_NE(message.find("negative_unate"), std::string::npos) << message;
 }
 
-TEST(CharPlanArcs, ThreeStateEnableNotBuilt) {
+// The enable arc is planned by the three_state expression: TE_B's fall
+// enables, and A's level gives the edge
+TEST(CharPlanArcs, ThreeStateEnableIsPlanned) {
     LibCell cell = case_cell("three_state.lib", "sky130_fd_sc_hd__ebufn_1");
-    std::string message = error_of([&] { plan_arcs(cell); });
-    EXPECT_NE(message.find("sky130_fd_sc_hd__ebufn_1 TE_B-Z"), std::string::npos) << message;
-    EXPECT_NE(message.find("three_state_enable"), std::string::npos) << message;
-    EXPECT_NE(message.find("not built yet"), std::string::npos) << message;
+    const std::vector<ArcPlan> arcs = plan_arcs(cell);
+    ASSERT_EQ(arcs.size(), 2u);
+    EXPECT_EQ(arcs[0].deck_kind, DeckKind::combinational);
+    EXPECT_EQ(arcs[1].name(), "TE_B-Z");
+    EXPECT_EQ(arcs[1].deck_kind, DeckKind::three_state_enable);
+    EXPECT_EQ(arcs[1].timing_sense, TimingSense::negative_unate);
+    ASSERT_EQ(arcs[1].side_states.size(), 2u);
+    EXPECT_EQ(arcs[1].driven_levels, (std::vector<int>{0, 1}));
+
+    // A kit sense that the three_state expression contradicts
+    cell.pins.back().timing.back().timing_sense = TimingSense::positive_unate;
+    const std::string message = error_of([&] { plan_arcs(cell); });
+    EXPECT_NE(message.find("sky130_fd_sc_hd__ebufn_1 TE_B-Z: the kit says positive_unate but the three_state"),
+              std::string::npos)
+        << message;
 }
 
 // ---------------------------------------------------------------------------

@@ -107,14 +107,15 @@ TEST(DeckKinds, UnknownKindNameFailsNamed) {
     EXPECT_NE(message.find("combinational"), std::string::npos) << message;
 }
 
-TEST(DeckKinds, UnbuiltKindFailsNamed) {
-    const std::string message = input_error_of([] { deck_kind(DeckKind::three_state_disable); });
-    EXPECT_NE(message.find("deck kind three_state_disable is not built yet"), std::string::npos) << message;
-    DeckPlan plan;
-    plan.kind = DeckKind::three_state_enable;
-    DeckSettings settings;
-    const std::string job = input_error_of([&] { deck_job(settings, plan, "tt/ebufn_2/TE_B-Z"); });
-    EXPECT_NE(job.find("deck kind three_state_enable is not built yet"), std::string::npos) << job;
+// Every kind of the enum has an entry; a value outside it fails named
+TEST(DeckKinds, EveryKindIsBuilt) {
+    for (DeckKind kind : {DeckKind::combinational, DeckKind::three_state_enable, DeckKind::three_state_disable,
+                          DeckKind::pin_capacitance})
+        EXPECT_EQ(deck_kind(kind).kind, kind);
+    EXPECT_EQ(deck_kind(DeckKind::three_state_disable).lines_per_point, 1u);
+    EXPECT_EQ(deck_kind(DeckKind::three_state_disable).tables, (std::vector<std::string>{"cell_rise", "cell_fall"}));
+    const std::string message = input_error_of([] { deck_kind(static_cast<DeckKind>(99)); });
+    EXPECT_NE(message.find("deck kind out of range"), std::string::npos) << message;
 }
 
 }  // namespace

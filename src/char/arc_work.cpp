@@ -9,6 +9,7 @@
 #include "base/errors.h"
 #include "base/names.h"
 #include "base/text.h"
+#include "sim/deck_kinds.h"
 
 namespace keld {
 
@@ -67,7 +68,7 @@ ArcWork arc_work(const DeckCell& cell, const Corner& corner, const ArcPlan& arc)
     work.cell   = cell;
     work.corner = &corner;
     work.arc    = arc;
-    for (const char* table : table_names) {
+    for (const auto& table : deck_kind(arc.deck_kind).tables) {
         work.index_1[table] = arc.index_1;
         work.index_2[table] = arc.index_2;
     }
@@ -90,6 +91,26 @@ CapWork cap_work(const DeckCell& cell, const Corner& corner, const std::string& 
         }
     if (work.deck.side_states.empty())
         throw InputError(cell.cell + ": input " + pin + " drives no arc, so it has no side state");
+    for (std::size_t state = 0; state < work.deck.side_states.size(); ++state)
+        work.deck.points.push_back({static_cast<int>(state), slew_ns, load_pf, false});
+    return work;
+}
+
+CapWork three_state_cap_work(const DeckCell& cell, const Corner& corner, const Pin& output,
+                             const std::vector<ArcPlan>& arcs) {
+    CapWork work;
+    work.corner           = &corner;
+    work.deck.kind        = DeckKind::pin_capacitance;
+    work.deck.cell        = cell;
+    work.deck.related_pin = output.name;
+    const double slew_ns  = arcs.front().index_1[arcs.front().index_1.size() / 2];
+    const double load_pf  = arcs.front().index_2.front();
+    const LogicFunction disabled(output.three_state);
+    for (const auto& state : enumerate_states(cell.kit_cell->input_pins()))
+        if (disabled.evaluate(state) == 1) work.deck.side_states.push_back(state);
+    if (work.deck.side_states.empty())
+        throw InputError(cell.cell + ": output " + output.name + " has a three_state expression " +
+                         output.three_state + " that no input state makes true");
     for (std::size_t state = 0; state < work.deck.side_states.size(); ++state)
         work.deck.points.push_back({static_cast<int>(state), slew_ns, load_pf, false});
     return work;
@@ -121,6 +142,7 @@ std::vector<DeckPlan> plan_decks(const ArcWork& work, const std::vector<GridPoin
     empty.output          = work.arc.output;
     empty.timing_sense    = work.arc.timing_sense;
     empty.side_states     = work.arc.side_states;
+    empty.driven_levels   = work.arc.driven_levels;
     empty.largest_load_pf = work.arc.index_2.back();
 
     std::vector<DeckPlan> decks;
@@ -183,7 +205,8 @@ std::vector<GridPoint> points_needed(ArcWork& work, int pass, int max_passes, st
         if (max_passes > 0)
             for (const auto& probe : grid_probes(work.arc.index_1, work.arc.index_2)) needed.push_back(probe.point);
     } else {
-        for (const char* table : table_names) refine_table(work, table, pass, pass == max_passes, needed, report);
+        for (const auto& table : deck_kind(work.arc.deck_kind).tables)
+            refine_table(work, table, pass, pass == max_passes, needed, report);
     }
 
     // Drop points already simulated in every state

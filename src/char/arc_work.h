@@ -46,6 +46,13 @@ struct CapWork {
 CapWork cap_work(const DeckCell& cell, const Corner& corner, const std::string& pin,
                  const std::vector<ArcPlan>& arcs);
 
+// A three-state output with its driver off: one point under each input
+// state in which the three_state expression is true, at the middle slew of
+// the first arc's index. Throws InputError for an expression that no state
+// makes true.
+CapWork three_state_cap_work(const DeckCell& cell, const Corner& corner, const Pin& output,
+                             const std::vector<ArcPlan>& arcs);
+
 // ---------------------------------------------------------------------------
 // Decks of an arc
 // ---------------------------------------------------------------------------

@@ -66,6 +66,46 @@ ArcPlan combinational_arc(const LibCell& kit_cell, const Pin& pin, const TimingG
     return arc;
 }
 
+// ---------------------------------------------------------------------------
+// Three-state arcs
+// ---------------------------------------------------------------------------
+
+// An enable arc measures both edges on the kit's index; a disable arc its
+// delays only, since its transitions are written as scalar zero, as the kit
+// writes them
+ArcPlan three_state_arc_plan(const LibCell& kit_cell, const Pin& pin, const TimingGroup& group,
+                             const std::string& where) {
+    const bool enable = group.timing_type == TimingType::three_state_enable;
+    if (!group.timing_sense) throw InputError(where + ": the kit gives no timing_sense");
+    const ThreeStateArc sides =
+        three_state_arc(pin.function, pin.three_state, group.related_pin, kit_cell.input_pins(), enable);
+    if (sides.sense != *group.timing_sense)
+        throw InputError(where + ": the kit says " + liberty_name(*group.timing_sense) + " but the three_state " +
+                         pin.three_state + " gives " + liberty_name(sides.sense));
+
+    ArcPlan arc;
+    arc.output       = pin.name;
+    arc.related_pin  = group.related_pin;
+    arc.timing_sense = sides.sense;
+    arc.timing_type  = group.timing_type;
+    arc.deck_kind    = enable ? DeckKind::three_state_enable : DeckKind::three_state_disable;
+    for (const auto& side : sides.sides) {
+        arc.side_states.push_back(side.others);
+        arc.driven_levels.push_back(side.driven_level);
+    }
+
+    // The delay tables give the index
+    auto table = group.tables.find("cell_rise");
+    auto other = group.tables.find("cell_fall");
+    if (table == group.tables.end() || other == group.tables.end() || table->second.index_1.size() < 2 ||
+        table->second.index_2.size() < 2 || other->second.index_1 != table->second.index_1 ||
+        other->second.index_2 != table->second.index_2)
+        throw InputError(where + ": the kit gives no two-dimensional cell_rise and cell_fall on one index");
+    arc.index_1 = table->second.index_1;
+    arc.index_2 = table->second.index_2;
+    return arc;
+}
+
 }  // namespace
 
 // ---------------------------------------------------------------------------
@@ -86,8 +126,8 @@ std::vector<ArcPlan> plan_arcs(const LibCell& kit_cell) {
                     break;
                 case TimingType::three_state_enable:
                 case TimingType::three_state_disable:
-                    throw InputError(where + ": timing_type " + liberty_name(group.timing_type) +
-                                     " is not built yet");
+                    arcs.push_back(three_state_arc_plan(kit_cell, pin, group, where));
+                    break;
                 case TimingType::other:
                     throw InputError(where + ": timing_type " + group.other_type +
                                      " is not one that KELD characterises");

@@ -22,6 +22,7 @@ struct ArcPlan {
     TimingType timing_type   = TimingType::combinational;
     DeckKind deck_kind       = DeckKind::combinational;
     std::vector<PinState> side_states;
+    std::vector<int> driven_levels;  // three-state arcs: the level that each side state drives
     std::vector<double> index_1;     // kit slews, ns
     std::vector<double> index_2;     // kit loads, pF
     std::string name() const { return arc_name(related_pin, output); }

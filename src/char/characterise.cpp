@@ -41,6 +41,10 @@ void plan_work(Characterisation& run, const LibraryConfig& config, const KitInpu
                 run.arcs.push_back(std::make_unique<ArcWork>(arc_work(deck_cell, corner, arc)));
             for (const auto& pin : kit_cell.input_pins())
                 run.caps.push_back(std::make_unique<CapWork>(cap_work(deck_cell, corner, pin, arcs)));
+            for (const auto& pin : kit_cell.pins)
+                if (pin.direction == "output" && !pin.three_state.empty())
+                    run.caps.push_back(
+                        std::make_unique<CapWork>(three_state_cap_work(deck_cell, corner, pin, arcs)));
         }
     }
 }
@@ -136,9 +140,15 @@ CellMeasures cell_measures(const Characterisation& run, const Corner& corner, co
         group.related_pin  = arc->arc.related_pin;
         group.timing_sense = arc->arc.timing_sense;
         group.timing_type  = arc->arc.timing_type;
-        for (const char* table : table_names)
+        // A table that the kind does not measure is scalar zero, as the kit writes a disable arc's transitions
+        for (const char* table : table_names) {
+            if (!arc->index_1.count(table)) {
+                group.tables[table] = Table{table, "", {}, {}, {{0.0}}};
+                continue;
+            }
             group.tables[table] = measured_table(arc->results, arc->arc.side_states.size(), table,
                                                  arc->index_1.at(table), arc->index_2.at(table));
+        }
         measures.timing[arc->arc.output].push_back(group);
     }
     return measures;

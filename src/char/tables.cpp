@@ -14,9 +14,11 @@ namespace keld {
 
 namespace {
 
-double value_of(const PointResult& point, const std::string& table) {
-    const EdgeResult& edge = is_rise_table(table) ? point.rise : point.fall;
-    return is_delay_table(table) ? edge.delay_ns : edge.transition_ns;
+// The value of the table's edge, none when the state does not give that edge
+std::optional<double> value_of(const PointResult& point, const std::string& table) {
+    const std::optional<EdgeResult>& edge = is_rise_table(table) ? point.rise : point.fall;
+    if (!edge) return std::nullopt;
+    return is_delay_table(table) ? edge->delay_ns : edge->transition_ns;
 }
 
 }  // namespace
@@ -38,7 +40,12 @@ double table_entry(const ArcResults& results, std::size_t state_count, const std
                     << " ns, load " << load_pf << " pF";
             throw InputError(message.str());
         }
-        largest = std::max(largest, value_of(found->second, table));
+        if (const auto value = value_of(found->second, table)) largest = std::max(largest, *value);
+    }
+    if (largest == -INFINITY) {
+        std::ostringstream message;
+        message << table << ": no side state gives its edge at slew " << slew_ns << " ns, load " << load_pf << " pF";
+        throw InputError(message.str());
     }
     return largest;
 }

@@ -5,6 +5,7 @@
 
 #include <cstddef>
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -32,16 +33,18 @@ struct PointKey {
 };
 PointKey point_key(int state, double slew_ns, double load_pf);
 
-// Output rise and fall at one point
+// Output rise and fall at one point. A combinational state gives both; a
+// state of a three-state arc gives the one edge that its driven level makes.
 struct PointResult {
-    EdgeResult rise;
-    EdgeResult fall;
+    std::optional<EdgeResult> rise;
+    std::optional<EdgeResult> fall;
 };
 
 using ArcResults = std::map<PointKey, PointResult>;
 
-// Largest value over side states at (slew, load) of one table. Throws
-// InputError when a state was not simulated there.
+// Largest value over the side states that give the table's edge at (slew,
+// load). Throws InputError when a state was not simulated there, or when no
+// state gives the edge.
 double table_entry(const ArcResults& results, std::size_t state_count, const std::string& table,
                    double slew_ns, double load_pf);
 

@@ -39,7 +39,8 @@ LibCell measured_cell(const LibCell& kit_cell, const std::map<std::string, PinCa
         if (groups != timing.end())
             for (const auto& group : groups->second) {
                 for (const auto& [name, table] : group.tables)
-                    pin.max_capacitance = std::max(pin.max_capacitance, table.index_2.back());
+                    if (!table.index_2.empty())
+                        pin.max_capacitance = std::max(pin.max_capacitance, table.index_2.back());
                 pin.timing.push_back(group);
             }
         if (pin.direction == "input") pin.max_transition = default_max_transition;

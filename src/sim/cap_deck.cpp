@@ -49,9 +49,11 @@ DeckJob cap_deck_job(const DeckSettings& settings, const DeckPlan& plan, const s
     double ramp = slew / settings.slew_span;
     double gap  = 1e-9 + 2 * ramp;
     double step = std::min(ramp, 20e-12) / settings.step_divisor;
+    // Every other output is loaded; a three-state output measured with its
+    // driver off carries no load of its own
     std::string loads;
     for (const auto& pin : plan.cell.kit_cell->pins)
-        if (pin.direction == "output")
+        if (pin.direction == "output" && pin.name != plan.related_pin)
             loads += (loads.empty() ? "" : "\n") + std::string("CLOAD_") + pin.name + " " + pin.name + " 0 " +
                      spice_number(first.load_pf * 1e-12);
     std::vector<double> states;

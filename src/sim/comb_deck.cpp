@@ -18,9 +18,6 @@ namespace keld {
 
 namespace {
 
-// The ramp is read back exactly and printed with six digits
-constexpr double ramp_tolerance = 1e-5;
-
 // ---------------------------------------------------------------------------
 // Measurements
 // ---------------------------------------------------------------------------
@@ -44,15 +41,6 @@ std::string measure_lines(const DeckSettings& settings, const DeckPlan& plan, bo
     out << "          meas tran t_in trig v(" << plan.output << ") val=" << spice_number(first) << " "
         << out_edge << "=1 targ v(" << plan.output << ") val=" << spice_number(second) << " " << out_edge << "=1";
     return out.str();
-}
-
-// Output edge per unit load of the pilot's guess, the one input that the
-// deck's window rule takes from keld: the largest load is taken to give
-// about the library's default maximum transition
-double transition_per_load(const DeckSettings& settings, const DeckPlan& plan) {
-    const Pin* output  = plan.cell.kit_cell->find_pin(plan.output);
-    double max_load_pf = output && output->max_capacitance > 0 ? output->max_capacitance : plan.largest_load_pf;
-    return settings.header->default_max_transition * 1e-9 / (max_load_pf * 1e-12);
 }
 
 // Side inputs of the arc deck are PWL sources, flat at their state's level,
@@ -176,16 +164,6 @@ DeckJob comb_deck_job(const DeckSettings& settings, const DeckPlan& plan, const 
                   });
 }
 
-std::string point_label(const DeckPlan& plan, const DeckPoint& point) {
-    const PinState empty;
-    const PinState& side = point.state >= 0 && static_cast<std::size_t>(point.state) < plan.side_states.size()
-                               ? plan.side_states[static_cast<std::size_t>(point.state)]
-                               : empty;
-    const std::string after = point.before.empty() ? "" : "after an edge of " + point.before + ", ";
-    return after + side_label(side) + "slew " + spice_number(point.slew_ns) + " ns, load " +
-           spice_number(point.load_pf) + " pF";
-}
-
 // ---------------------------------------------------------------------------
 // Lines
 // ---------------------------------------------------------------------------
@@ -204,22 +182,8 @@ std::vector<DeckMeasure> read_comb_lines(const DeckSettings& settings, const Dec
         const bool input_rise   = i % 2 == 0;
 
         // The planned point, in order
-        double number  = line.number("point");
-        double slew_ns = line.number("slew_s") * 1e9;
-        double load_pf = line.number("load_f") * 1e12;
-        if (number != static_cast<double>(index))
-            point_fault(name, index, label, "KELD line " + std::to_string(i + 1) + " is for point " +
-                                                line.word("point"));
-        if (line.number("state") != point.state || std::fabs(slew_ns - point.slew_ns) > 1e-5 * point.slew_ns ||
-            std::fabs(load_pf - point.load_pf) > 1e-5 * point.load_pf)
-            point_fault(name, index, label, "KELD line " + std::to_string(i + 1) + " (state " + line.word("state") +
-                                                ", slew " + spice_number(slew_ns) + " ns, load " +
-                                                spice_number(load_pf) + " pF) is not the planned point");
-        const std::string edge     = line.word("edge");
-        const std::string expected = output_rises(plan.timing_sense, input_rise) ? "rise" : "fall";
-        if (edge != expected)
-            point_fault(name, index, label, "KELD line " + std::to_string(i + 1) + " holds output edge " + edge +
-                                                ", not " + expected);
+        check_planned_point(line, i + 1, index, point, output_rises(plan.timing_sense, input_rise) ? "rise" : "fall",
+                            name, label);
 
         // The earlier edge, waveform, load and side sources as planned
         const double code = before_code(plan, point, name, index, label);
@@ -235,17 +199,12 @@ std::vector<DeckMeasure> read_comb_lines(const DeckSettings& settings, const Dec
                                                     line.word("side_from_" + pin) + " V, not " + spice_number(from) +
                                                     " V");
         }
-        const double ramp_s = point.slew_ns * 1e-9 / settings.slew_span;
         const int pwl_values = 2 * (ramp_segments + 2) + (code == 1 ? 2 * (ramp_segments + 1) : 0);
-        if (line.number("pwl_values") != pwl_values)
-            point_fault(name, index, label, "the input waveform read back holds " + line.word("pwl_values") +
-                                                " values, not " + std::to_string(pwl_values));
-        if (!(std::fabs(line.number("ramp_s") - ramp_s) <= ramp_tolerance * ramp_s))
-            point_fault(name, index, label, "the input ramp read back is " + line.word("ramp_s") + " s, not " +
-                                                spice_number(ramp_s) + " s");
+        check_ramp_readback(line, pwl_values, point.slew_ns, settings.slew_span, name, index, label);
 
         // Started on one rail, settled on the other
-        const bool rise     = edge == "rise";
+        const std::string edge = line.word("edge");
+        const bool rise        = edge == "rise";
         const double start  = line.number("start_v");
         const double settle = line.number("settle_v");
         const double rail   = rise ? vdd : 0.0;

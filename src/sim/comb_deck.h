@@ -60,7 +60,4 @@ DeckJob comb_deck_job(const DeckSettings& settings, const DeckPlan& plan, const 
 std::vector<DeckMeasure> read_comb_lines(const DeckSettings& settings, const DeckPlan& plan,
                                          const std::vector<std::string>& lines, const std::string& name);
 
-// "side B=1, slew 0.01 ns, load 0.0005 pF"
-std::string point_label(const DeckPlan& plan, const DeckPoint& point);
-
 }  // namespace keld

@@ -9,6 +9,7 @@
 #include "base/files.h"
 #include "sim/cap_deck.h"
 #include "sim/comb_deck.h"
+#include "sim/three_state_decks.h"
 
 namespace fs = std::filesystem;
 
@@ -19,9 +20,16 @@ namespace keld {
 // ---------------------------------------------------------------------------
 
 const std::vector<DeckKindEntry>& deck_kinds() {
+    const std::vector<std::string> both_edges = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
     static const std::vector<DeckKindEntry> table = {
-        {DeckKind::combinational,   "combinational",   "decks/comb_arc.sp", 2, comb_deck_job, read_comb_lines},
-        {DeckKind::pin_capacitance, "pin_capacitance", "decks/pin_cap.sp",  2, cap_deck_job,  read_cap_lines},
+        {DeckKind::combinational,       "combinational",       "decks/comb_arc.sp",    2, comb_deck_job,
+         read_comb_lines,               both_edges},
+        {DeckKind::three_state_enable,  "three_state_enable",  "decks/enable_arc.sp",  1, enable_deck_job,
+         read_enable_lines,             both_edges},
+        {DeckKind::three_state_disable, "three_state_disable", "decks/disable_arc.sp", 1, disable_deck_job,
+         read_disable_lines,            {"cell_rise", "cell_fall"}},
+        {DeckKind::pin_capacitance,     "pin_capacitance",     "decks/pin_cap.sp",     2, cap_deck_job,
+         read_cap_lines,                {}},
     };
     return table;
 }

@@ -23,6 +23,7 @@ struct DeckKindEntry {
     DeckJob (*job)(const DeckSettings& settings, const DeckPlan& plan, const std::string& name);
     std::vector<DeckMeasure> (*read)(const DeckSettings& settings, const DeckPlan& plan,
                                      const std::vector<std::string>& lines, const std::string& name);
+    std::vector<std::string> tables;    // the Liberty tables it measures; an arc's others are scalar zero
 };
 
 // Every built kind, in table order

@@ -57,6 +57,7 @@ struct DeckPlan {
     std::string output;                 // the arc's output; empty for the pin capacitance
     TimingSense timing_sense = TimingSense::positive_unate;
     std::vector<PinState> side_states;
+    std::vector<int> driven_levels;     // three-state kinds: the level each side state drives
     double largest_load_pf = 0.0;       // the arc's largest index load
     std::vector<DeckPoint> points;
     std::string arc_name() const { return keld::arc_name(related_pin, output); }

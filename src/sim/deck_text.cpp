@@ -84,6 +84,12 @@ std::map<std::string, std::string> common_values(const DeckSettings& settings, c
     };
 }
 
+double transition_per_load(const DeckSettings& settings, const DeckPlan& plan) {
+    const Pin* output  = plan.cell.kit_cell->find_pin(plan.output);
+    double max_load_pf = output && output->max_capacitance > 0 ? output->max_capacitance : plan.largest_load_pf;
+    return settings.header->default_max_transition * 1e-9 / (max_load_pf * 1e-12);
+}
+
 std::string options_text(const DeckSettings& settings) {
     return settings.reltol > 0 ? ".option reltol=" + spice_number(settings.reltol) : "* ngspice's default tolerances";
 }
@@ -145,6 +151,46 @@ void check_readback(const MeasureLine& line, const std::string& name, std::size_
             point_fault(name, index, label, "side source " + pin + " read back at " + line.word("side_" + pin) +
                                                 " V, not " + spice_number(value * vdd) + " V");
     }
+}
+
+void check_planned_point(const MeasureLine& line, std::size_t line_number, std::size_t index, const DeckPoint& point,
+                         const std::string& edge, const std::string& name, const std::string& label) {
+    const double slew_ns = line.number("slew_s") * 1e9;
+    const double load_pf = line.number("load_f") * 1e12;
+    if (line.number("point") != static_cast<double>(index))
+        point_fault(name, index, label, "KELD line " + std::to_string(line_number) + " is for point " +
+                                            line.word("point"));
+    if (line.number("state") != point.state || std::fabs(slew_ns - point.slew_ns) > 1e-5 * point.slew_ns ||
+        std::fabs(load_pf - point.load_pf) > 1e-5 * point.load_pf)
+        point_fault(name, index, label, "KELD line " + std::to_string(line_number) + " (state " +
+                                            line.word("state") + ", slew " + spice_number(slew_ns) + " ns, load " +
+                                            spice_number(load_pf) + " pF) is not the planned point");
+    if (line.word("edge") != edge)
+        point_fault(name, index, label, "KELD line " + std::to_string(line_number) + " holds output edge " +
+                                            line.word("edge") + ", not " + edge);
+}
+
+void check_ramp_readback(const MeasureLine& line, double pwl_values, double slew_ns, double slew_span,
+                         const std::string& name, std::size_t index, const std::string& label) {
+    // The ramp is read back exactly and printed with six digits
+    constexpr double ramp_tolerance = 1e-5;
+    const double ramp_s = slew_ns * 1e-9 / slew_span;
+    if (line.number("pwl_values") != pwl_values)
+        point_fault(name, index, label, "the input waveform read back holds " + line.word("pwl_values") +
+                                            " values, not " + spice_number(pwl_values));
+    if (!(std::fabs(line.number("ramp_s") - ramp_s) <= ramp_tolerance * ramp_s))
+        point_fault(name, index, label, "the input ramp read back is " + line.word("ramp_s") + " s, not " +
+                                            spice_number(ramp_s) + " s");
+}
+
+std::string point_label(const DeckPlan& plan, const DeckPoint& point) {
+    const PinState empty;
+    const PinState& side = point.state >= 0 && static_cast<std::size_t>(point.state) < plan.side_states.size()
+                               ? plan.side_states[static_cast<std::size_t>(point.state)]
+                               : empty;
+    const std::string after = point.before.empty() ? "" : "after an edge of " + point.before + ", ";
+    return after + side_label(side) + "slew " + spice_number(point.slew_ns) + " ns, load " +
+           spice_number(point.load_pf) + " pF";
 }
 
 std::vector<MeasureLine> planned_lines(const std::vector<std::string>& lines, std::size_t planned,

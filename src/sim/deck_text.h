@@ -26,6 +26,11 @@ std::map<std::string, std::string> common_values(const DeckSettings& settings, c
                                                  const std::vector<PinState>& states, const std::string& pin,
                                                  const std::string& name);
 
+// Output edge per unit load (s/F) of a pilot's guess, the one input of the
+// arc decks' window rule that keld gives them: the largest load is taken to
+// give about the library's default maximum transition
+double transition_per_load(const DeckSettings& settings, const DeckPlan& plan);
+
 // The step study's reference tightens the relative tolerance; a run keeps ngspice's
 std::string options_text(const DeckSettings& settings);
 
@@ -62,6 +67,19 @@ void check_time_points(double planned, const std::string& name, std::size_t inde
 // the input waveform, where the line holds one, at VDD
 void check_readback(const MeasureLine& line, const std::string& name, std::size_t index, const std::string& label,
                     double vdd, const PinState& state);
+
+// Line `line_number` (1-based) must be of point `index` at its planned state,
+// slew and load, and hold the output edge expected
+void check_planned_point(const MeasureLine& line, std::size_t line_number, std::size_t index, const DeckPoint& point,
+                         const std::string& edge, const std::string& name, const std::string& label);
+
+// The input ramp read back: its value count, its length (the slew over the
+// slew span) within the printing's six digits
+void check_ramp_readback(const MeasureLine& line, double pwl_values, double slew_ns, double slew_span,
+                         const std::string& name, std::size_t index, const std::string& label);
+
+// "side B=1, slew 0.01 ns, load 0.0005 pF"
+std::string point_label(const DeckPlan& plan, const DeckPoint& point);
 
 // A deck's KELD lines, parsed, once their count is the planned one
 std::vector<MeasureLine> planned_lines(const std::vector<std::string>& lines, std::size_t planned,

@@ -3,6 +3,8 @@
 // ---------------------------------------------------------------------------
 #include "stress/logic_function.h"
 
+#include <algorithm>
+
 #include <cctype>
 #include <set>
 
@@ -296,6 +298,42 @@ std::vector<PinState> side_states(const std::string& function, const std::string
         throw InputError("related pin " + related_pin + " never toggles function \"" + function + "\" with sense " +
                          liberty_name(sense));
     return states;
+}
+
+ThreeStateArc three_state_arc(const std::string& function, const std::string& three_state,
+                              const std::string& related_pin, const std::vector<std::string>& inputs, bool enable) {
+    const std::string arc = std::string(enable ? "three_state_enable" : "three_state_disable") + " arc of " +
+                            related_pin + " (function \"" + function + "\", three_state \"" + three_state + "\")";
+    if (three_state.empty()) throw InputError(arc + ": the output has no three_state expression");
+    const LogicFunction output(function);
+    const LogicFunction disabled(three_state);
+
+    std::vector<std::string> others;
+    for (const auto& pin : inputs)
+        if (pin != related_pin) others.push_back(pin);
+    if (std::find(inputs.begin(), inputs.end(), related_pin) == inputs.end())
+        throw InputError(arc + ": " + related_pin + " is no input of the cell");
+
+    ThreeStateArc result;
+    bool rise_seen = false, fall_seen = false;
+    for (const auto& state : enumerate_states(others)) {
+        PinState low = state, high = state;
+        low[related_pin]  = 0;
+        high[related_pin] = 1;
+        const int off_low = disabled.evaluate(low), off_high = disabled.evaluate(high);
+        if (off_low == off_high) continue;
+
+        // Enabling goes from off to on, disabling from on to off
+        const bool on_rise   = enable ? off_low == 1 : off_low == 0;
+        const PinState& on   = off_low == 0 ? low : high;
+        (on_rise ? rise_seen : fall_seen) = true;
+        result.sides.push_back({state, output.evaluate(on)});
+    }
+    if (result.sides.empty()) throw InputError(arc + ": no state of the other inputs lets " + related_pin + " switch it");
+    if (rise_seen && fall_seen)
+        throw InputError(arc + ": " + related_pin + " switches it on a rise in some states and a fall in others");
+    result.sense = rise_seen ? TimingSense::positive_unate : TimingSense::negative_unate;
+    return result;
 }
 
 }  // namespace keld

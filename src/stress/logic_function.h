@@ -76,4 +76,27 @@ std::vector<PinState> side_states(const std::string& function, const std::string
                                   const std::vector<std::string>& inputs, TimingSense sense,
                                   const std::string& three_state = "");
 
+// ---------------------------------------------------------------------------
+// Three-state arcs
+// ---------------------------------------------------------------------------
+
+// One side state of a three_state_enable or three_state_disable arc, with
+// the level that the function drives while the output is enabled
+struct ThreeStateSide {
+    PinState others;
+    int driven_level = 0;
+};
+
+struct ThreeStateArc {
+    TimingSense sense = TimingSense::positive_unate;   // positive when the related pin's rise makes the change
+    std::vector<ThreeStateSide> sides;
+};
+
+// Every assignment of the other inputs under which one edge of the related
+// pin turns the three_state expression from 1 to 0 (enable) or from 0 to 1
+// (disable). Throws InputError naming the arc when no assignment does, or
+// when the edge that does it differs between assignments.
+ThreeStateArc three_state_arc(const std::string& function, const std::string& three_state,
+                              const std::string& related_pin, const std::vector<std::string>& inputs, bool enable);
+
 }  // namespace keld
