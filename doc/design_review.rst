@@ -588,13 +588,16 @@ builds its fix and the test or run that covers it or will cover it.
        crossing to measure. With the 10 kΩ of the disable arc in place, the
        driven level is 1.03 V and 0.25 V, and a start checked against the
        rail fails by 773 and 250 mV.
-     - To be fixed by the three-state issue. The start follows the timing
-       type: an enable edge starts with Z held at the other rail by a
-       conductance released in the pre-roll, a disable edge from the driven
-       level that the deck prints.
-     - Not built. The three-state issue's start-level tests (an enable start
-       whose hold was not released fails, a disable start that does not read
-       back its printed level fails).
+     - Fixed by the three-state issue. The start follows the timing type: an
+       enable edge starts with Z held at the other rail by a 1 mS
+       conductance released between 2 and 8 ps, before the edge at 20 ps,
+       and the deck prints the hold's control at 15 ps; a disable edge
+       starts from the driven level that the deck prints, and its threshold
+       is that level moved by 0.18 V.
+     - ThreeStateDecks.EnableHoldNotReleasedFails,
+       ThreeStateDecks.EnableStartJustPastLimitFails,
+       ThreeStateDecks.DisableThresholdMustFollowThePrintedLevel; the
+       sign-off's arcs check of ebufn_2's enable tables.
    * - 15
      - Derate and history decks would each need the three-state start
      - medium

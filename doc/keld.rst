@@ -169,9 +169,8 @@ deck kind. A deck kind is an arc kind or the pin capacitance. Each built kind
 is one entry in the table of src/sim/deck_kinds.cpp, which names its template
 in decks/, the number of lines a point prints, the function that fills the
 template from a deck plan and the function that reads and checks its lines,
-with its start rule. The runner knows no kind. The built kinds are listed
-below; the enable and disable kinds have no entry yet, and a plan of either
-fails naming the kind.
+with its start rule, and the Liberty tables that the kind measures. The
+runner knows no kind. The kinds are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -185,6 +184,17 @@ fails naming the kind.
      - 2 (rising and falling input edge)
      - the DC operating point of the state before the edge, or an earlier
        edge that the plan sets
+   * - three_state_enable
+     - decks/enable_arc.sp
+     - 1 (the enabling edge)
+     - the DC operating point with the output off and held at the rail
+       opposite its final level by a 1 mS conductance, released between 2
+       and 8 ps, before the edge at 20 ps
+   * - three_state_disable
+     - decks/disable_arc.sp
+     - 1 (the disabling edge)
+     - the level that the DC operating point drives with 10 kΩ to the
+       opposite rail, read 1 ps before the edge and printed
    * - pin_capacitance
      - decks/pin_cap.sp
      - 2 (rising and falling input edge)
@@ -200,6 +210,27 @@ edge. The tables never set one. nor4_4 A-Y at 1.5 ns and 0.5 fF reads a rise
 transition of 178.7 ps from the operating point, 198.5 ps after a return edge
 of A and 200.2 ps after D falls first
 (CellDecksRealNgspice.EarlierEdgeRunsBeforeTheMeasuredEdge).
+
+A three-state arc's side states are the assignments of the other inputs
+under which the related pin's edge turns the three_state expression off
+(enable) or on (disable), each with the level that the function drives. For
+ebufn_2, TE_B's fall enables and its rise disables, A = 1 gives the enable's
+cell_rise and the disable's cell_fall (1 to Z), and A = 0 the other tables.
+An enable point must start within 0.1% of VDD of the rail opposite its final
+level with the hold released, and settle on its final level. A disable
+point's delay runs from TE_B's 50% point to Z moving 0.18 V (10% of VDD) from
+its printed driven level; the reader requires the threshold to be that printed level moved by
+0.18 V, the level to lie on its own side of VDD/2, and Z to have moved past
+the threshold by the window's end. With a slow input the driver weakens
+before TE_B reaches its 50% point, so a disable delay can be negative, as
+the kit's own table is at slow slews. A run of ``keld characterise --cells
+ebufn_2 --corners tt_025C_1v80 --passes 0`` printed driven levels of 1.027 V
+for 1 to Z and 0.250 V for 0 to Z, and a 1-to-Z delay of -0.780 ns at 1.5 ns
+and the smallest load. Its transitions are written as scalar zero, as the
+kit writes them. Each Liberty file that holds a three-state cell states
+these definitions in its header. The output's capacitance is the pin
+capacitance deck run on Z with the driver off, under every input state in
+which three_state is true, with no load on Z.
 
 An own check that gives direct values for what the sign-off does not
 simulate runs a deck written by hand for that check, with its own ``meas``

@@ -30,9 +30,10 @@ void write_libraries(const Characterisation& run, const LibraryConfig& config, c
             written.push_back(measured_cell(kit.library.cells.at(cell), measures.capacitance, measures.timing,
                                             header.default_max_transition));
         }
-        files.emplace_back(liberty_path(options, corner.name),
-                           format_liberty(corner_header(config, corner, header, kit.params, options.build, kit.paths.spice), header,
-                                          written));
+        LibertyCorner liberty = corner_header(config, corner, header, kit.params, options.build, kit.paths.spice);
+        if (has_three_state_output(written))
+            for (const auto& line : three_state_header_lines()) liberty.comment_lines.push_back(line);
+        files.emplace_back(liberty_path(options, corner.name), format_liberty(liberty, header, written));
     }
     for (const auto& [path, text] : files) {
         guard.keep(path);

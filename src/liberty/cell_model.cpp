@@ -67,4 +67,19 @@ LibertyCorner corner_header(const LibraryConfig& config, const Corner& corner, c
     return liberty;
 }
 
+bool has_three_state_output(const std::vector<LibCell>& cells) {
+    for (const auto& cell : cells)
+        for (const auto& pin : cell.pins)
+            if (pin.direction == "output" && !pin.three_state.empty()) return true;
+    return false;
+}
+
+std::vector<std::string> three_state_header_lines() {
+    return {"Three-state arcs: an enable edge starts with the output held at the rail opposite its final",
+            "level by a conductance released in the pre-roll. A disable edge starts from the level that the",
+            "operating point drives with 10 kOhm to the opposite rail; its delay runs from the enable pin's",
+            "50% point to the output moving 10% of VDD from that level. cell_rise is 0 to Z, cell_fall 1 to Z,",
+            "and a disable arc's transitions are scalar zero, as the kit writes them."};
+}
+
 }  // namespace keld

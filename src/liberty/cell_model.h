@@ -27,4 +27,10 @@ LibCell measured_cell(const LibCell& kit_cell, const std::map<std::string, PinCa
 LibertyCorner corner_header(const LibraryConfig& config, const Corner& corner, const LibHeader& header,
                             const NbtiParams& params, const BuildPaths& build, const std::string& kit_netlist);
 
+// True when a cell has an output with a three_state expression
+bool has_three_state_output(const std::vector<LibCell>& cells);
+
+// Header lines that define the three-state arcs as KELD measures them
+std::vector<std::string> three_state_header_lines();
+
 }  // namespace keld
