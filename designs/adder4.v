@@ -1,24 +1,25 @@
 // ---------------------------------------------------------------------------
-// adder4.v  4-bit adder with multiplexed output and flags
+// adder4.v  4-bit adder with a multiplexed three-state bus and flags
 // ---------------------------------------------------------------------------
 // The full adders are placed on the full-adder cell after extract_fa, the
-// output multiplexer on the mux2i and inverter cells, and the zero and
-// overflow logic on the nor4 and inverter cells, all by techmap. The
-// equal-sign term of the overflow flag is a2bb2o_2, instantiated below
-// because no generic gate places it.
-// The three-state output bus needs ebufn_2 and is left out until that cell
-// is built.
-module adder4 (a, b, cin, sel, y, cout, zero, overflow);
+// output multiplexer on the mux2i and inverter cells, the bus drivers on the
+// three-state buffer and inverter cells, and the zero and overflow logic on
+// the nor4 and inverter cells, all by techmap. The equal-sign term of the
+// overflow flag is a2bb2o_2, instantiated below because no generic gate
+// places it.
+module adder4 (a, b, cin, sel, oe, y, cout, zero, overflow);
     input  [3:0] a;
     input  [3:0] b;
     input        cin;
     input        sel;
+    input        oe;
     output [3:0] y;
     output       cout;
     output       zero;
     output       overflow;
 
     wire   [3:0] sum;
+    wire   [3:0] selected;
     wire   [4:0] carry;
     wire         same_sign;
 
@@ -37,7 +38,15 @@ module adder4 (a, b, cin, sel, y, cout, zero, overflow);
     endgenerate
 
     // Output multiplexer, sum or operand a
-    assign y = sel ? sum : a;
+    assign selected = sel ? sum : a;
+
+    // Bus drivers, y floating while oe is low. As in mux_bus, bufif1 avoids
+    // the frontend's tri-state warning on "oe ? selected : 4'bz".
+    generate
+        for (i = 0; i < 4; i = i + 1) begin : bus
+            bufif1 driver (y[i], selected[i], oe);
+        end
+    endgenerate
 
     // Flags
     assign zero = ~|sum;

@@ -3,8 +3,8 @@
 // ---------------------------------------------------------------------------
 // A library cell stands in for a gate when its pins match the gate's ports in
 // direction and number and its truth table matches under some assignment of
-// pins to ports. The rules in techmap name each gate and port as a macro, in
-// capitals (`MUX2I, `MUX2I_A0).
+// pins to ports. A floating output is a z in the table. The rules in techmap
+// name each gate and port as a macro, in capitals (`MUX2I, `MUX2I_A0).
 module inverter (A, Y);
     input  A;
     output Y;
@@ -40,4 +40,14 @@ module full_adder (A, B, CIN, COUT, SUM);
 
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     assign SUM  = A ^ B ^ CIN;
+endmodule
+
+module tbuf_n (A, E_N, Y);
+    input  A;
+    input  E_N;
+    output Y;
+
+    // Y floats while E_N is high. The primitive is read without the
+    // tri-state warning that "assign Y = E_N ? 1'bz : A" draws.
+    bufif0 driver (Y, A, E_N);
 endmodule

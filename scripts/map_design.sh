@@ -8,6 +8,7 @@ project=$(cd "$(dirname "$0")/.." && pwd)
 designs_dir=$project/designs
 rules_dir=$designs_dir/techmap
 gates_file=$designs_dir/gates.v
+three_state_map=$designs_dir/three_state.v
 
 # Left out of the cell names that the script prints
 prefix=sky130_fd_sc_hd__
@@ -22,7 +23,7 @@ fail() { echo "map_design: $*" >&2; exit 1; }
 # ---------------------------------------------------------------------------
 
 # Designs in the order tried
-design_order=(adder4 mux_bus inv_chain)
+design_order=(adder4 mux_bus tbuf_chain inv_chain)
 
 # Gate types of abc -g. A generic gate of these without a rule of its own is
 # left to ABC, which then needs the rules of $_NOT_ and of a two-input gate.
@@ -56,6 +57,7 @@ if [ -n "$design_file" ]; then
     [ -f "$design_file" ] && [ -r "$design_file" ] || fail "$design_file: design is not a readable file"
 fi
 [ -f "$gates_file" ] || fail "$gates_file: reference gates are missing"
+[ -f "$three_state_map" ] || fail "$three_state_map: three-state map is missing"
 templates=("$rules_dir"/*.v)
 [ -f "${templates[0]}" ] || fail "$rules_dir: no techmap rule"
 mkdir -p "$outdir" || fail "$outdir: cannot make the output folder"
@@ -134,7 +136,8 @@ done
 # ---------------------------------------------------------------------------
 
 # Every cell's function is read, but a cell is evaluated only when it has no
-# inout and its pin counts are a gate's
+# inout and its pin counts are a gate's. Three-state outputs are first mapped
+# so that eval gives z while they float.
 declare -A shape=()
 for gate in $gates; do
     count_words "${gate_inputs_of[$gate]}"
@@ -144,6 +147,7 @@ for gate in $gates; do
 done
 {
     echo "read_liberty \"$liberty\""
+    echo "techmap -map \"$three_state_map\""
     for cell in $cells; do
         [ -z "${cell_inouts[$cell]:-}" ] || continue
         count_words "${cell_inputs[$cell]:-}"
@@ -181,8 +185,7 @@ check_log "$functions_log" "$yosys_status" "reading the functions of $liberty"
 # Each cell is tried on each gate with its pin counts, under every assignment
 # of its pins to the gate's ports, in the order of the pin names. The first
 # assignment under which the tables are equal is written as "GATE CELL
-# PORT=PIN ...". A cell that Yosys could not evaluate (a three-state output)
-# stands in for no gate.
+# PORT=PIN ...". A cell that Yosys could not evaluate stands in for no gate.
 found=$(awk -f "$project/scripts/match_gates.awk" "$tables") || fail "$tables: truth tables not read: $found"
 sort -k1,1 -k2,2 <<< "$found" | grep -v '^$' > "$gates_found"
 
@@ -316,6 +319,8 @@ design_needs() {
         echo "read_liberty -lib \"$liberty\""
         echo "read_verilog \"$file\""
         echo "hierarchy -check -top $candidate"
+        echo "proc"
+        echo "tribuf"
         echo "synth -noabc -top $candidate"
         echo "extract_fa -fa"
         echo "opt_clean"
@@ -432,6 +437,8 @@ for cell in $cells; do foreign+=" t:$cell %d"; done
     echo "read_liberty -lib \"$liberty\""
     echo "read_verilog \"$design_file\""
     echo "hierarchy -check -top $design"
+    echo "proc"
+    echo "tribuf"
     echo "synth -noabc -top $design"
     if [[ $passed == *' $fa '* ]]; then
         echo "extract_fa -fa"
@@ -441,6 +448,7 @@ for cell in $cells; do foreign+=" t:$cell %d"; done
     [ -z "$maps" ] || echo "techmap$maps"
     echo "flatten -noscopeinfo"
     echo "hierarchy -top $design"
+    echo "opt_merge -share_all"
     echo "opt_clean"
     echo "tee -q -o \"$stat_file\" stat"
     echo "write_verilog -noattr \"$netlist\""

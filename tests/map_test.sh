@@ -10,6 +10,7 @@ cd "$(dirname "$0")/.."
 script=$PWD/scripts/map_design.sh
 designs=$PWD/designs
 cases=$PWD/tests/cases/map
+proof_parts=(enable value)
 work=$(mktemp -d "${TMPDIR:-/tmp}/keld_map_test.XXXXXX") || { echo "map_test: no scratch folder" >&2; exit 1; }
 
 # Others may pass through the folder, for the unreadable case run as nobody
@@ -27,13 +28,18 @@ miss() {
 # ---------------------------------------------------------------------------
 
 # Design and netlist read with the cell functions of the Liberty and proven
-# equal by a miter
+# equal by a miter, once with every three-state buffer replaced by its enable
+# and once by its value while driven. Sets proof_part to the part that failed.
 prove() {
     local liberty=$1 design_file=$2 top=$3 folder=$4
-    yosys -q -l "$folder/proof.log" -p "read_liberty \"$liberty\"; read_verilog \"$folder/$top.v\";
-        rename $top netlist; read_verilog \"$design_file\"; proc;
-        miter -equiv -flatten -make_assert $top netlist miter; hierarchy -top miter;
-        sat -verify -prove-asserts miter" > /dev/null 2>&1
+    for proof_part in "${proof_parts[@]}"; do
+        yosys -q -l "$folder/proof_$proof_part.log" -p "read_liberty \"$liberty\";
+            read_verilog \"$folder/$top.v\"; rename $top netlist; read_verilog \"$design_file\";
+            proc; tribuf; techmap -map \"$cases/proof_$proof_part.v\";
+            select -assert-none t:\$tribuf t:\$_TBUF_;
+            miter -equiv -flatten -make_assert $top netlist miter; hierarchy -top miter;
+            sat -verify -prove-asserts miter" > /dev/null 2>&1 || return 1
+    done
 }
 
 # Case name, Liberty, design picked, netlist count that must appear, a design
@@ -55,7 +61,7 @@ expect_map() {
     elif [ ! -s "$work/$name/$design.v" ] || [ ! -s "$work/$name/yosys.log" ]; then
         miss "$name" "netlist or log missing under $work/$name"
     elif ! prove "$liberty" "${design_file:-$designs/$design.v}" "$design" "$work/$name"; then
-        miss "$name" "netlist not proven equal to its design (log $work/$name/proof.log)"
+        miss "$name" "netlist not proven equal to its design (log $work/$name/proof_$proof_part.log)"
     else
         echo "pass  $name: $output"
     fi
@@ -83,15 +89,29 @@ expect_failure() {
 # ---------------------------------------------------------------------------
 # Designs picked
 # ---------------------------------------------------------------------------
-expect_map five_cells    "$cases/five_cells.lib"    adder4    "fa_1 4"
-expect_map five_reversed "$cases/five_reversed.lib" adder4    "fa_1 4"
-expect_map no_fa         "$cases/no_fa.lib"         mux_bus   "mux2i_1 12"
-expect_map mux_cells     "$cases/mux_cells.lib"     mux_bus   "mux2i_1 12"
+
+# One inverter drives the enables of every three-state buffer
+expect_map six_cells       "$cases/six_cells.lib"       adder4     "fa_1 4" "" \
+    "gate tbuf_n on ebufn_2 (A=A E_N=TE_B Y=Z)"
+expect_map six_reversed    "$cases/six_reversed.lib"    adder4     "fa_1 4"     "" "clkinv_8 10, ebufn_2 4"
+expect_map six_spelled     "$cases/six_spelled.lib"     adder4     "fa_1 4"     "" "clkinv_8 10, ebufn_2 4"
+expect_map no_fa_ebufn     "$cases/no_fa_ebufn.lib"     mux_bus    "mux2i_1 12"
+expect_map mux_ebufn       "$cases/mux_ebufn.lib"       mux_bus    "mux2i_1 12" "" "clkinv_8 13, ebufn_2 4"
+expect_map no_mux_ebufn    "$cases/no_mux_ebufn.lib"    tbuf_chain "ebufn_2 1"
+expect_map inverter_ebufn  "$cases/inverter_ebufn.lib"  tbuf_chain "ebufn_2 1"  "" "clkinv_8 9"
+expect_map nor_mux_ebufn   "$cases/nor_mux_ebufn.lib"   mux_bus    "mux2i_1 12"
+expect_map no_a2bb2o_ebufn "$cases/no_a2bb2o_ebufn.lib" mux_bus    "mux2i_1 12"
+
+# Without ebufn_2 neither adder4 nor mux_bus is built
+expect_map five_cells    "$cases/five_cells.lib"    inv_chain "clkinv_8 8"
+expect_map five_reversed "$cases/five_reversed.lib" inv_chain "clkinv_8 8"
+expect_map no_fa         "$cases/no_fa.lib"         inv_chain "clkinv_8 8"
+expect_map mux_cells     "$cases/mux_cells.lib"     inv_chain "clkinv_8 8"
 expect_map no_mux        "$cases/no_mux.lib"        inv_chain "clkinv_8 8"
 expect_map inverter      "$cases/inverter.lib"      inv_chain "clkinv_8 8"
-expect_map nor_mux       "$cases/nor_mux.lib"       mux_bus   "mux2i_1 12"
-expect_map five_spelled  "$cases/five_spelled.lib"  adder4    "fa_1 4"
-expect_map no_a2bb2o     "$cases/no_a2bb2o.lib"     mux_bus   "mux2i_1 12"
+expect_map nor_mux       "$cases/nor_mux.lib"       inv_chain "clkinv_8 8"
+expect_map five_spelled  "$cases/five_spelled.lib"  inv_chain "clkinv_8 8"
+expect_map no_a2bb2o     "$cases/no_a2bb2o.lib"     inv_chain "clkinv_8 8"
 
 # One inverter only, so the inverted multiplexer is on the $_NMUX_ rule
 expect_map inverted_mux  "$cases/nor_mux.lib"       inverted_mux "clkinv_8 1" "$cases/inverted_mux.v"
@@ -99,9 +119,10 @@ expect_map inverted_mux  "$cases/nor_mux.lib"       inverted_mux "clkinv_8 1" "$
 # ---------------------------------------------------------------------------
 # Cells found by function
 # ---------------------------------------------------------------------------
-expect_map renamed_inverter        "$cases/renamed_inverter.lib"        inv_chain "myinv_2 8"
-expect_map false_and_true_inverter "$cases/false_and_true_inverter.lib" inv_chain "myinv_2 8"
-expect_map inverter_ebufn          "$cases/inverter_ebufn.lib"          inv_chain "clkinv_8 8"
+expect_map renamed_inverter        "$cases/renamed_inverter.lib"        inv_chain  "myinv_2 8"
+expect_map false_and_true_inverter "$cases/false_and_true_inverter.lib" inv_chain  "myinv_2 8"
+expect_map renamed_ebufn           "$cases/renamed_ebufn.lib"           tbuf_chain "mybuf_2 1" "" \
+    "gate tbuf_n on mybuf_2 (A=A E_N=TE_B Y=Z)"
 
 # Both orders of the file, the same cell picked by name
 expect_map two_inverters          "$cases/two_inverters.lib"          inv_chain "bufinv_8 8" "" \
@@ -110,13 +131,25 @@ expect_map two_inverters_reversed "$cases/two_inverters_reversed.lib" inv_chain 
     "gate inverter on bufinv_8 (A=A Y=Y), first by name of bufinv_8, clkinv_8"
 
 # Data pins exchanged, so the rule connects A0 to pin A1
-expect_map swapped_mux "$cases/swapped_mux.lib" mux_bus "mymux2i_1 12" "" \
+expect_map swapped_mux_ebufn "$cases/swapped_mux_ebufn.lib" mux_bus   "mymux2i_1 12" "" \
     "gate mux2i on mymux2i_1 (A0=A1 A1=A0 S=S Y=Y)"
+expect_map swapped_mux       "$cases/swapped_mux.lib"       inv_chain "clkinv_8 8"
 
 # One gate's function just wrong, so the next design is picked
-expect_map nor_three_inputs  "$cases/nor_three_inputs.lib"  mux_bus   "mux2i_1 12"
-expect_map wrong_carry       "$cases/wrong_carry.lib"       mux_bus   "mux2i_1 12"
-expect_map mux_not_inverting "$cases/mux_not_inverting.lib" inv_chain "clkinv_8 8"
+expect_map nor_three_inputs_ebufn  "$cases/nor_three_inputs_ebufn.lib"  mux_bus    "mux2i_1 12"
+expect_map wrong_carry_ebufn       "$cases/wrong_carry_ebufn.lib"       mux_bus    "mux2i_1 12"
+expect_map mux_not_inverting_ebufn "$cases/mux_not_inverting_ebufn.lib" tbuf_chain "ebufn_2 1"
+expect_map nor_three_inputs        "$cases/nor_three_inputs.lib"        inv_chain  "clkinv_8 8"
+expect_map wrong_carry             "$cases/wrong_carry.lib"             inv_chain  "clkinv_8 8"
+expect_map mux_not_inverting       "$cases/mux_not_inverting.lib"       inv_chain  "clkinv_8 8"
+
+# Three-state cells that are no tbuf_n: enabled by a high TE_B, inverting,
+# and floating only when A is also high
+expect_map active_high_ebufn "$cases/active_high_ebufn.lib" inv_chain "clkinv_8 8"
+expect_map inverting_ebufn   "$cases/inverting_ebufn.lib"   inv_chain "clkinv_8 8"
+expect_map enable_with_data  "$cases/enable_with_data.lib"  inv_chain "clkinv_8 8"
+expect_failure active_high_placed 'cells outside the Liberty: $_TBUF_ (1)' \
+    "$script" "$cases/active_high_ebufn.lib" OUT "$designs/tbuf_chain.v"
 
 expect_failure false_inverter "inv_chain lacks inverter" \
     "$script" "$cases/false_inverter.lib" OUT
@@ -128,6 +161,8 @@ expect_failure garbled_function "function of cell sky130_fd_sc_hd__myinv_2 canno
     "$script" "$cases/garbled_function.lib" OUT
 expect_failure no_function "function of cell sky130_fd_sc_hd__clkinv_8 cannot be read" \
     "$script" "$cases/no_function.lib" OUT
+expect_failure garbled_three_state "function of cell sky130_fd_sc_hd__ebufn_2 cannot be read" \
+    "$script" "$cases/garbled_three_state.lib" OUT
 
 # ---------------------------------------------------------------------------
 # Failures
@@ -206,19 +241,52 @@ expect_failure tables_garbled "truth tables not read" \
 # Failures of the reference gates and rules
 # ---------------------------------------------------------------------------
 
-# Copies of the script and designs, one without gates.v and one whose
-# inverter rule names a port that the inverter gate lacks
-for copy in no_gates bad_macro; do
+# Copies of the script and designs, one without gates.v, one without the
+# three-state map and one whose inverter rule names a port that the inverter
+# gate lacks
+for copy in no_gates no_three_state bad_macro; do
     mkdir -p "$work/$copy/scripts"
     cp "$script" "$PWD/scripts/map_helpers.sh" "$PWD/scripts/match_gates.awk" "$work/$copy/scripts/"
     cp -r "$designs" "$work/$copy/designs"
 done
-rm "$work/no_gates/designs/gates.v"
+rm "$work/no_gates/designs/gates.v" "$work/no_three_state/designs/three_state.v"
 sed -i 's/`INVERTER_A(/`INVERTER_IN(/' "$work/bad_macro/designs/techmap/not.v"
 expect_failure gates_missing "reference gates are missing" \
     "$work/no_gates/scripts/map_design.sh" "$cases/inverter.lib" OUT
+expect_failure three_state_missing "three-state map is missing" \
+    "$work/no_three_state/scripts/map_design.sh" "$cases/inverter.lib" OUT
 expect_failure unknown_macro "macro \`INVERTER_IN names no gate" \
     "$work/bad_macro/scripts/map_design.sh" "$cases/inverter.lib" OUT
+
+# ---------------------------------------------------------------------------
+# Proof of a wrong netlist
+# ---------------------------------------------------------------------------
+
+# Case name, the proof part that must fail and a sed script that spoils the
+# adder4 netlist of case six_cells. The enable part must fail first, or the
+# value part alone.
+expect_proof_failure() {
+    local name=$1 part=$2 edit=$3 netlist=$work/six_cells/adder4.v
+    total=$((total + 1))
+    mkdir -p "$work/$name"
+    if [ ! -s "$netlist" ]; then
+        miss "$name" "case six_cells left no netlist"
+    elif ! sed -E "$edit" "$netlist" > "$work/$name/adder4.v" || cmp -s "$netlist" "$work/$name/adder4.v"; then
+        miss "$name" "the netlist was not changed"
+    elif prove "$cases/six_cells.lib" "$designs/adder4.v" adder4 "$work/$name"; then
+        miss "$name" "the changed netlist was proven equal to adder4"
+    elif [ "$proof_part" != "$part" ]; then
+        miss "$name" "the $proof_part proof failed, not the $part proof"
+    elif ! grep -q "model found: FAIL" "$work/$name/proof_$part.log"; then
+        miss "$name" "the $part proof stopped without a counterexample (log $work/$name/proof_$part.log)"
+    else
+        echo "pass  $name: the $part proof failed (log $work/$name/proof_$part.log)"
+    fi
+}
+
+# Enables driven by oe itself, and bus bits 0 and 1 exchanged
+expect_proof_failure enable_not_inverted enable 's/\.TE_B\([^)]*\)/.TE_B(oe)/'
+expect_proof_failure bus_bits_exchanged  value  's/\.Z\(y\[0\]\)/.Z(y_swap)/; s/\.Z\(y\[1\]\)/.Z(y[0])/; s/y_swap/y[1]/'
 
 # A failed mapping into a folder that an earlier mapping filled leaves no
 # netlist of that earlier run

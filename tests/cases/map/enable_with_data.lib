@@ -1,0 +1,16 @@
+/*
+ * Mapping case: inverter_ebufn.lib with the three_state of ebufn_2
+ * changed to (TE_B&A), so that Z floats only when A is also high
+ */
+library ("map_enable_with_data") {
+    cell ("sky130_fd_sc_hd__clkinv_8") {
+        pin ("A") { direction : "input"; }
+        pin ("Y") { direction : "output"; function : "(!A)"; }
+    }
+
+    cell ("sky130_fd_sc_hd__ebufn_2") {
+        pin ("A") { direction : "input"; }
+        pin ("TE_B") { direction : "input"; }
+        pin ("Z") { direction : "output"; function : "(A)"; three_state : "(TE_B&A)"; }
+    }
+}
