@@ -430,6 +430,22 @@ it cannot read.
    * - ``keld check sense``
      - clkinv_8 A-Y aged over fresh at 125 C, smallest slew, load 0.0262825 pF
      - rise ratio above 1.01, fall ratio within 1% of 1
+   * - ``keld check disable``
+     - cell_rise and cell_fall of every three_state_disable table, fresh and
+       aged, on and between grid points, against direct ngspice runs
+     - 5% of the direct delay or 2 ps, whichever is larger
+
+The disable check compares cell_rise (0 to Z) and cell_fall (1 to Z) of each
+written disable table, at an interior grid entry and at the midpoint of the
+interval above it, with runs of decks/check_disable.sp on the netlist that
+the characterisation ran. That deck is written by hand for the check, with
+its own ``meas`` lines, and shares no template with the characterisation. It
+holds Z at its driven level with 10 kΩ to the opposite rail and measures from
+TE_B's 50% point to Z moving 10% of VDD away from that level, which on a
+linear stand-in cell gives 9.635 ps and 96.35 ps at 5 fF and 50 fF, as
+R C ln(V0 / (V0 − 0.18 V)) does
+(DisableCheckRealNgspice.RcDecayMatchesHandCalculation). A selection without
+a three-state cell fails, because it leaves nothing to judge.
 
 10. Sign-off and CI
 ===================

@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// commands.cpp  Netlist and sense check commands
+// commands.cpp  Netlist, sense and disable check commands
 // ---------------------------------------------------------------------------
 #include "check/commands.h"
 
@@ -9,6 +9,7 @@
 
 #include "ageing/scenario.h"
 #include "base/build_paths.h"
+#include "check/disable_check.h"
 #include "check/netlist_check.h"
 #include "check/sense_check.h"
 
@@ -40,6 +41,16 @@ Command add_check_sense_command(CLI::App& check) {
                 read_checked_config(state->config_path);
                 return run_check_sense_on_libraries(state->liberty_folder, std::cout);
             }};
+}
+
+Command add_check_disable_command(CLI::App& check) {
+    const char* const help = "three_state_disable tables against direct ngspice runs";
+    return add_selection_command(check, "disable", help, [](const Selection& selection) {
+        const CheckedSelection run = read_checked_selection(selection);
+        BuildPaths build;
+        build.set = run.chosen.library_set;
+        return run_check_disable(disable_check_setup(run.config, run.chosen, build), std::cout);
+    });
 }
 
 }  // namespace keld

@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// commands.h  Netlist and sense check commands
+// commands.h  Netlist, sense and disable check commands
 // ---------------------------------------------------------------------------
 #pragma once
 
@@ -7,8 +7,9 @@
 
 namespace keld {
 
-// keld check netlist and keld check sense, under the check command
+// keld check netlist, sense and disable, under the check command
 Command add_check_netlist_command(CLI::App& check);
 Command add_check_sense_command(CLI::App& check);
+Command add_check_disable_command(CLI::App& check);
 
 }  // namespace keld
