@@ -63,6 +63,7 @@ checks: build sense-build
 	$(KELD) check model
 	$(KELD) check stress
 	$(KELD) check netlist --sample
+	$(KELD) check disable --sample
 	$(KELD) check sense --liberty build/liberty/clkinv_8
 
 # clkinv_8 at the two 125 C corners of the sense check, on the kit's grid,
