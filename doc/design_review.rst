@@ -621,12 +621,17 @@ builds its fix and the test or run that covers it or will cover it.
        20 fF (finding 10 of the KELD design review, section 4). The same fault in the
        disable template makes a flat table, a check on that template reads
        0% error, and equal deck text even hits the cache.
-     - To be fixed by the three-state issue. An own check that gives direct
-       values for what the sign-off does not simulate runs a hand-written
-       deck with its own meas lines, never a characterisation template, as
-       "KELD, Kit for End-of-Life Derates", section 5, states.
-     - Not built. ``keld check disable`` and its unit test of the RC decay
-       against a hand calculation.
+     - Fixed by the three-state issue. ``keld check disable`` runs
+       decks/check_disable.sp, written by hand with its own meas lines, its
+       own ramp start, step rule and window, and shares no template with the
+       characterisation, as "KELD, Kit for End-of-Life Derates", section 5,
+       states. A 20 kΩ pull, the pull on the wrong rail, a 20% threshold, a
+       load that never changed and a 30% trip point, each tried in a copy of
+       the deck, failed its RC test.
+     - DisableCheckRealNgspice.RcDecayMatchesHandCalculation (9.6350 and
+       96.3496 ps at 5 and 50 fF against the hand figure
+       R·C·ln(V0 / (V0 − 0.18 V)) from 1.027 V); ``keld check disable`` on
+       the CI sample in ``make checks``.
    * - 17
      - The history row would wait on a check that cannot see it
      - medium

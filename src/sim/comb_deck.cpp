@@ -106,9 +106,9 @@ double before_code(const DeckPlan& plan, const DeckPoint& point, const std::stri
 // Deck
 // ---------------------------------------------------------------------------
 
-DeckJob comb_deck_job(const DeckSettings& settings, const DeckPlan& plan, const std::string& name) {
-    std::vector<std::string> labels;
-    std::vector<double> slews, loads, states, pilots, before;
+std::map<std::string, std::string> arc_values(const DeckSettings& settings, const DeckPlan& plan,
+                                              const std::string& name, std::vector<std::string>& labels) {
+    std::vector<double> slews, loads, states, pilots;
     for (std::size_t k = 0; k < plan.points.size(); ++k) {
         const DeckPoint& point = plan.points[k];
         labels.push_back(point_label(plan, point));
@@ -117,11 +117,7 @@ DeckJob comb_deck_job(const DeckSettings& settings, const DeckPlan& plan, const 
         loads.push_back(point.load_pf * 1e-12);
         states.push_back(point.state);
         pilots.push_back(point.pilot ? 1 : 0);
-        before.push_back(before_code(plan, point, name, k, labels.back()));
     }
-
-    const SideText side = side_text(plan, spice_number(settings.vdd));
-    const bool negative = plan.timing_sense == TimingSense::negative_unate;
     std::map<std::string, std::string> values =
         common_values(settings, plan.cell, plan.side_states, plan.related_pin, name);
     values.insert({
@@ -133,16 +129,7 @@ DeckJob comb_deck_job(const DeckSettings& settings, const DeckPlan& plan, const 
         {"PILOTS",          spice_list(pilots)},
         {"N_POINTS",        std::to_string(plan.points.size())},
         {"DIVISOR",         std::to_string(settings.step_divisor)},
-        {"TRANS_PER_LOAD",  spice_number(transition_per_load(settings, plan))},
-        {"MEASURES_RISE",   measure_lines(settings, plan, true)},
-        {"MEASURES_FALL",   measure_lines(settings, plan, false)},
         {"PREROLL",         spice_number(preroll_s)},
-        {"START_AT",        spice_number(start_at_s)},
-        {"EDGE_AFTER_RISE", negative ? "fall" : "rise"},
-        {"EDGE_AFTER_FALL", negative ? "rise" : "fall"},
-        {"RAIL_AFTER_RISE", spice_number(negative ? 0.0 : settings.vdd)},
-        {"RAIL_AFTER_FALL", spice_number(negative ? settings.vdd : 0.0)},
-        {"SETTLE_TARGET",   spice_number(settle_target * settle_share * settings.vdd)},
         {"MAX_RUNS",        std::to_string(max_runs_per_point)},
         {"MAX_TIME_POINTS", spice_number(max_time_points)},
         {"OPTIONS",         options_text(settings)},
@@ -150,6 +137,29 @@ DeckJob comb_deck_job(const DeckSettings& settings, const DeckPlan& plan, const 
         {"WINDOW_BASE",     spice_number(window_base_s)},
         {"WINDOW_EDGES",    std::to_string(window_edges)},
         {"STEP_FROM_RAMP",  settings.step_from_ramp ? "1" : "0"},
+    });
+    return values;
+}
+
+DeckJob comb_deck_job(const DeckSettings& settings, const DeckPlan& plan, const std::string& name) {
+    std::vector<std::string> labels;
+    std::map<std::string, std::string> values = arc_values(settings, plan, name, labels);
+    std::vector<double> before;
+    for (std::size_t k = 0; k < plan.points.size(); ++k)
+        before.push_back(before_code(plan, plan.points[k], name, k, labels[k]));
+
+    const SideText side = side_text(plan, spice_number(settings.vdd));
+    const bool negative = plan.timing_sense == TimingSense::negative_unate;
+    values.insert({
+        {"TRANS_PER_LOAD",  spice_number(transition_per_load(settings, plan))},
+        {"MEASURES_RISE",   measure_lines(settings, plan, true)},
+        {"MEASURES_FALL",   measure_lines(settings, plan, false)},
+        {"START_AT",        spice_number(start_at_s)},
+        {"EDGE_AFTER_RISE", negative ? "fall" : "rise"},
+        {"EDGE_AFTER_FALL", negative ? "rise" : "fall"},
+        {"RAIL_AFTER_RISE", spice_number(negative ? 0.0 : settings.vdd)},
+        {"RAIL_AFTER_FALL", spice_number(negative ? settings.vdd : 0.0)},
+        {"SETTLE_TARGET",   spice_number(settle_target * settle_share * settings.vdd)},
         {"BEFORE",          spice_list(before)},
         {"BEFORE_SETTLE",   spice_number(before_settle_s)},
     });

@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -45,6 +46,13 @@ inline constexpr double before_settle_s = 1e-9;
 // ---------------------------------------------------------------------------
 // Deck
 // ---------------------------------------------------------------------------
+
+// Values that every arc kind's template holds: the kit, cell and side
+// inputs, the point lists, and the window, step and run limits. One label a
+// point is added to labels; a slew or load that is not positive throws
+// RunError naming the deck and point.
+std::map<std::string, std::string> arc_values(const DeckSettings& settings, const DeckPlan& plan,
+                                              const std::string& name, std::vector<std::string>& labels);
 
 // Two lines a point, the rising and the falling input edge. The window and
 // step rule of every transient is the deck's own, and the deck stops a

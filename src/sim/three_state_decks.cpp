@@ -36,47 +36,46 @@ int level_of(const DeckPlan& plan, const DeckPoint& point, const std::string& na
     return level;
 }
 
-// Points, side vectors and the waveform values of both kinds
+// The arc kinds' shared values, the driven level of each side state and the
+// edge's first level
 std::map<std::string, std::string> shared_values(const DeckSettings& settings, const DeckPlan& plan,
                                                  const std::string& name, std::vector<std::string>& labels) {
     if (plan.timing_sense == TimingSense::non_unate) throw RunError("deck " + name + ": a non_unate three-state arc");
-    std::vector<double> slews, loads, states, pilots, levels;
+    std::map<std::string, std::string> values = arc_values(settings, plan, name, labels);
     for (std::size_t k = 0; k < plan.points.size(); ++k) {
-        const DeckPoint& point = plan.points[k];
-        labels.push_back(point_label(plan, point));
-        check_positive(point.slew_ns, point.load_pf, name, k, labels.back());
-        level_of(plan, point, name, k, labels.back());
-        if (!point.before.empty()) point_fault(name, k, labels.back(), "a three-state point plans no earlier edge");
-        slews.push_back(point.slew_ns * 1e-9);
-        loads.push_back(point.load_pf * 1e-12);
-        states.push_back(point.state);
-        pilots.push_back(point.pilot ? 1 : 0);
+        level_of(plan, plan.points[k], name, k, labels[k]);
+        if (!plan.points[k].before.empty())
+            point_fault(name, k, labels[k], "a three-state point plans no earlier edge");
     }
+    std::vector<double> levels;
     for (int level : plan.driven_levels) levels.push_back(level);
-
-    std::map<std::string, std::string> values =
-        common_values(settings, plan.cell, plan.side_states, plan.related_pin, name);
     values.insert({
-        {"OUT",             plan.output},
-        {"ARC",             plan.arc_name()},
-        {"SLEWS",           spice_list(slews)},
-        {"LOADS",           spice_list(loads)},
-        {"STATES",          spice_list(states)},
-        {"PILOTS",          spice_list(pilots)},
-        {"LEVELS",          spice_list(levels)},
-        {"N_POINTS",        std::to_string(plan.points.size())},
-        {"DIVISOR",         std::to_string(settings.step_divisor)},
-        {"EDGE_FROM",       input_rises(plan) ? "0" : "1"},
-        {"PREROLL",         spice_number(preroll_s)},
-        {"MAX_RUNS",        std::to_string(max_runs_per_point)},
-        {"MAX_TIME_POINTS", spice_number(max_time_points)},
-        {"OPTIONS",         options_text(settings)},
-        {"RAMP_SEGMENTS",   std::to_string(ramp_segments)},
-        {"WINDOW_BASE",     spice_number(window_base_s)},
-        {"WINDOW_EDGES",    std::to_string(window_edges)},
-        {"STEP_FROM_RAMP",  settings.step_from_ramp ? "1" : "0"},
+        {"LEVELS",    spice_list(levels)},
+        {"EDGE_FROM", input_rises(plan) ? "0" : "1"},
     });
     return values;
+}
+
+// One line of either kind, checked for its point, edge and waveform; the
+// edge of a side state driving 1 is given
+struct ThreeStateLine {
+    const MeasureLine& line;
+    const DeckPoint& point;
+    std::string label;
+    int level;
+    std::string edge;
+};
+
+ThreeStateLine checked_line(const DeckSettings& settings, const DeckPlan& plan, const MeasureLine& line,
+                            std::size_t index, const std::string& edge_from_one, const std::string& name) {
+    const DeckPoint& point  = plan.points[index];
+    const std::string label = point_label(plan, point);
+    const int level         = level_of(plan, point, name, index, label);
+    const std::string edge  = level == 1 ? edge_from_one : edge_from_one == "rise" ? "fall" : "rise";
+    check_planned_point(line, index + 1, index, point, edge, name, label);
+    check_readback(line, name, index, label, settings.vdd, plan.side_states[static_cast<std::size_t>(point.state)]);
+    check_ramp_readback(line, 2.0 * (ramp_segments + 2), point.slew_ns, settings.slew_span, name, index, label);
+    return {line, point, label, level, edge};
 }
 
 // Delay from the related pin's threshold to the output's, and for the
@@ -111,12 +110,6 @@ void check_delay(const DeckSettings& settings, const DeckPlan& plan, const Measu
         point_fault(name, index, label, "output " + line.word("edge") + " delay " + spice_number(delay_ns) +
                                             " ns crosses before the input began to move (" +
                                             spice_number(earliest_ns) + " ns)");
-}
-
-void check_waveform(const DeckSettings& settings, const MeasureLine& line, const DeckPoint& point,
-                    const PinState& state, const std::string& name, std::size_t index, const std::string& label) {
-    check_readback(line, name, index, label, settings.vdd, state);
-    check_ramp_readback(line, 2.0 * (ramp_segments + 2), point.slew_ns, settings.slew_span, name, index, label);
 }
 
 }  // namespace
@@ -154,14 +147,7 @@ std::vector<DeckMeasure> read_enable_lines(const DeckSettings& settings, const D
     const std::vector<MeasureLine> parsed = planned_lines(lines, plan.points.size(), name);
     std::vector<DeckMeasure> measures;
     for (std::size_t index = 0; index < parsed.size(); ++index) {
-        const MeasureLine& line = parsed[index];
-        const DeckPoint& point  = plan.points[index];
-        const std::string label = point_label(plan, point);
-        const int level         = level_of(plan, point, name, index, label);
-        const std::string edge  = level == 1 ? "rise" : "fall";
-        check_planned_point(line, index + 1, index, point, edge, name, label);
-        check_waveform(settings, line, point, plan.side_states[static_cast<std::size_t>(point.state)], name, index,
-                       label);
+        const auto [line, point, label, level, edge] = checked_line(settings, plan, parsed[index], index, "rise", name);
 
         // Held at the other rail, released before the edge, settled on the final level
         const double held = (1 - level) * vdd;
@@ -224,14 +210,7 @@ std::vector<DeckMeasure> read_disable_lines(const DeckSettings& settings, const 
     const std::vector<MeasureLine> parsed = planned_lines(lines, plan.points.size(), name);
     std::vector<DeckMeasure> measures;
     for (std::size_t index = 0; index < parsed.size(); ++index) {
-        const MeasureLine& line = parsed[index];
-        const DeckPoint& point  = plan.points[index];
-        const std::string label = point_label(plan, point);
-        const int level         = level_of(plan, point, name, index, label);
-        const std::string edge  = level == 1 ? "fall" : "rise";
-        check_planned_point(line, index + 1, index, point, edge, name, label);
-        check_waveform(settings, line, point, plan.side_states[static_cast<std::size_t>(point.state)], name, index,
-                       label);
+        const auto [line, point, label, level, edge] = checked_line(settings, plan, parsed[index], index, "fall", name);
 
         // Pulled to the other rail, driven on its own side, moved past the threshold
         const double pull = (1 - level) * vdd;

@@ -25,7 +25,7 @@ The two commands below set up a Debian machine that has the tools of section 1 a
 | Install the Debian packages, build, characterise the CI sample and write its Liberty | `make deps sample` |
 | Build and run the unit tests | `make test` |
 
-`make deps` installs CMake, a C++17 compiler, Eigen, GoogleTest, toml++, CLI11, OpenSSL, nlohmann/json and Python's matplotlib. The sample is the CI sample of library.toml (clkinv_8 and mux2i_1 at tt_025C_1v80, tt_125C_1v80 and tt_125C_1v80_10y_dp50). From an empty cache, `make sample` took 21 min 30 s on 2 cores (the run CI-2c of reports/runtime.md) and 3 min 57 s on 6 of the machine's 8 cores (the sample stage of a CI run of a clean clone, taken with `taskset -c 0-5`). A later run reuses the cache under build/cache and takes seconds. `JOBS=N` sets the number of ngspice workers of any target (`make sample JOBS=2`); without it, every core that the process may run on is used.
+`make deps` installs CMake, a C++17 compiler, Eigen, GoogleTest, toml++, CLI11, OpenSSL, nlohmann/json and Python's matplotlib. The sample is the CI sample of library.toml (clkinv_8, mux2i_1 and ebufn_2 at tt_025C_1v80, tt_125C_1v80 and tt_125C_1v80_10y_dp50). From an empty cache, `make sample` took 21 min 30 s on 2 cores (the run CI-2c of reports/runtime.md) and 3 min 57 s on 6 of the machine's 8 cores (the sample stage of a CI run of a clean clone, taken with `taskset -c 0-5`). A later run reuses the cache under build/cache and takes seconds. `JOBS=N` sets the number of ngspice workers of any target (`make sample JOBS=2`); without it, every core that the process may run on is used.
 
 The sample's files are written to a folder of their own, build/liberty/sample/: its Liberty files keld__CORNER.lib, and beside them its netlists (netlists/CORNER/CELL.sp) and stress tables (stress/SCENARIO/CELL.csv). Every run writes under build/, and a committed copy is made only by the targets marked as copying in the table below.
 
@@ -52,6 +52,7 @@ The targets call the program build/cmake/keld, whose commands and main options a
 | `keld check model` | slope of the ageing model, zero at α = 0, rise with α | `--config` |
 | `keld check stress` | α against the hand-enumerated cases in tests/cases/stress | `--config` |
 | `keld check netlist` | every offset source of every aged netlist of a set | `--sample`, `--cells`, `--corners` |
+| `keld check disable` | every three_state_disable table of a set against direct runs of a deck written for the check | `--sample`, `--cells`, `--corners` |
 | `keld check sense` | clkinv_8 A-Y aged over fresh at 125 C | `--liberty FOLDER` |
 
 ## 3. Tools and sign-off
@@ -79,7 +80,7 @@ A run stopped by Ctrl-C, SIGTERM or SIGHUP kills every ngspice that it started, 
 A cell is added by listing its full kit name (sky130_fd_sc_hd__nand2_2, for example) in library.cells of library.toml. The next `make library` characterises it at every corner, and `keld characterise --cells nand2_2` then accepts it. A new cell must meet the following conditions, and `keld characterise` stops with a message naming the cell when one is not met.
 
 1. The kit must hold the cell's transistor netlist and its cell in the tt Liberty, because the pins, functions, arcs and index grids are read from them.
-2. Every timing group must be combinational and positive or negative unate, and its sense must follow the cell's function. A pin that is non-unate in the function needs one group of each sense, as the kit writes it, and every group needs at least one side state that moves the output with its sense.
+2. Every timing group must be combinational, three_state_enable or three_state_disable, and positive or negative unate. A combinational group's sense must follow the cell's function, and a three-state group's the pin's three_state expression. A pin that is non-unate in the function needs one group of each sense, as the kit writes it, and every group needs at least one side state that moves the output with its sense.
 3. Every net of the netlist that is not a port must join two device terminals or more, and every gate must be reached by a port or a device's drain or source.
 4. The switch-level evaluation of the netlist must agree with the Liberty function in every input state. At the aged corners the α of every PMOS comes from this stress analysis, with every input at the scenario's data probability.
 
