@@ -231,7 +231,8 @@ is marked simulated, the reviewer ran it in ngspice 45 on the kit's tt models.
      - No change to the method, which the sign-off's charge over swing
        matches (17.98 fF against 17.96 to 17.98 fF at tt_025C_1v80 in the
        ``signoff run signoff/keld.toml`` of the CI sample). The
-       Liberty header states that both are equal by method.
+       Liberty header states that an input's two values agree but for
+       leakage; a three-state output's, taken with the driver off, differ.
      - CapMeasure.LinearCellMatchesHandCalculation and the sign-off's arcs
        check.
 

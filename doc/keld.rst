@@ -411,9 +411,12 @@ Input capacitance is the charge that the input source delivers over a whole
 ramp, divided by the swing, at the middle slew of the kit's index, with each
 output loaded by the smallest index load. The largest value over the pin's
 side states is written. Because the charge runs between the same two
-settled states on either edge, rise and fall capacitance are equal by method.
-The deck reproduces a 25 fF linear test cell to 0.5%
-(CapMeasure.LinearCellMatchesHandCalculation).
+settled states on either edge, an input's rise and fall capacitance agree but
+for leakage. A three-state output's capacitance is taken the same way on the
+output with its driver off (ebufn_2's Z with TE_B high), with no load on it,
+and its two values differ (3.18 and 2.99 fF for Z at tt_025C_1v80 in the CI
+sample of ``make sample``). The deck reproduces a 25 fF linear test cell to
+0.5% (CapMeasure.LinearCellMatchesHandCalculation).
 
 8. Liberty
 ==========

@@ -61,8 +61,9 @@ LibertyCorner corner_header(const LibraryConfig& config, const Corner& corner, c
                                  corner.name + ",",
                              "written from the kit netlist " + kit_netlist + ",",
                              "SHA-256 " + sha256_file(kit_netlist) + ".",
-                             "Pin capacitance is the charge that a whole input edge draws, over the swing, so",
-                             "rise_capacitance and fall_capacitance are equal by method."};
+                             "Pin capacitance is the charge that a whole edge draws, over the swing. An input's",
+                             "rise and fall edges run between the same two settled states, so its two values agree",
+                             "but for leakage; a three-state output's are taken on the output with its driver off."};
     for (const auto& line : scenario_lines(config, corner, params)) liberty.comment_lines.push_back(line);
     return liberty;
 }
