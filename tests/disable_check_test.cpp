@@ -216,7 +216,7 @@ TEST(DisableCheck, KitThreeStateWithoutWrittenGroupFails) {
 
 TEST(DisableCheck, ValueCheckHoldsLinesToTheirPoints) {
     const DisableDeck deck = stand_in_deck({point_at("cell_fall", 0.01, 0.05), point_at("cell_rise", 0.01, 0.05)});
-    const DeckJob job = disable_deck_job(deck, read_file_bytes(source_dir + "/" + disable_template), vdd,
+    const DeckJob job = check_disable_job(deck, read_file_bytes(source_dir + "/" + disable_template), vdd,
                                          empty_models(), {});
     ASSERT_EQ(job.planned_lines, 2u);
     const std::string fall = "KELD arc=TE_B-Z point=0 edge=fall slew_s=1E-11 high_v=1.8 load_f=5E-14 data_v=1.8 "
@@ -259,7 +259,7 @@ TEST(DisableCheckRealNgspice, RcDecayMatchesHandCalculation) {
     fs::remove_all(folder);
     const DisableDeck deck = stand_in_deck({point_at("cell_fall", 0.001, 0.005), point_at("cell_fall", 0.01, 0.05),
                                             point_at("cell_rise", 0.001, 0.005), point_at("cell_rise", 0.01, 0.05)});
-    const DeckJob job = disable_deck_job(deck, read_file_bytes(source_dir + "/" + disable_template), vdd,
+    const DeckJob job = check_disable_job(deck, read_file_bytes(source_dir + "/" + disable_template), vdd,
                                          empty_models(), {});
     const std::vector<MeasureLine> lines =
         parse_measure_lines(run_decks({job}, runner_in(folder)).front().lines, job.name);

@@ -340,7 +340,7 @@ DisableJudgement judge_disable(double table_ns, double direct_ns) {
 // Decks
 // ---------------------------------------------------------------------------
 
-DeckJob disable_deck_job(const DisableDeck& deck, const std::string& template_text, double vdd,
+DeckJob check_disable_job(const DisableDeck& deck, const std::string& template_text, double vdd,
                          const std::string& model_lib, const std::vector<std::string>& cache_inputs) {
     if (deck.points.empty()) throw InputError("deck " + deck.name + ": no points");
     std::vector<double> slews, loads, levels, pulls;
@@ -415,7 +415,7 @@ int run_check_disable(const DisableCheckSetup& setup, std::ostream& out) {
     // direct runs
     std::vector<DeckJob> jobs;
     for (const auto& deck : decks)
-        jobs.push_back(disable_deck_job(deck, setup.template_text, setup.vdd, setup.runner.model_lib,
+        jobs.push_back(check_disable_job(deck, setup.template_text, setup.vdd, setup.runner.model_lib,
                                         setup.cache_inputs));
     std::vector<DeckResult> results;
     if (!jobs.empty()) {

@@ -71,7 +71,7 @@ struct DisableDeck {
 // holds each line to its planned point, and the driven level between the
 // rails and on its own side of VDD/2. Throws InputError for a deck without
 // points or a point that is not positive.
-DeckJob disable_deck_job(const DisableDeck& deck, const std::string& template_text, double vdd,
+DeckJob check_disable_job(const DisableDeck& deck, const std::string& template_text, double vdd,
                          const std::string& model_lib, const std::vector<std::string>& cache_inputs);
 
 // ---------------------------------------------------------------------------
