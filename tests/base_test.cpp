@@ -206,6 +206,28 @@ TEST(BaseSelection, CornersAloneKeepTheLibrary) {
     EXPECT_EQ(resolve_selection(three_cells(), selection).library_set, "");
 }
 
+// The sample's cut: a cell of [sample.corners_of] runs at its listed
+// corners only, the others at every chosen corner
+TEST(BaseSelection, SampleCutLimitsACellToItsCorners) {
+    LibraryConfig config      = three_cells();
+    config.sample_corners     = {"tt_025C_1v80", "tt_125C_1v80"};
+    config.sample_corners_of  = {{"sky130_fd_sc_hd__o21ai_1", {"tt_025C_1v80"}}};
+    Selection selection;
+    selection.sample = true;
+    const Chosen chosen = resolve_selection(config, selection);
+    EXPECT_EQ(chosen.cells_at("tt_025C_1v80"),
+              (std::vector<std::string>{"sky130_fd_sc_hd__o21ai_1", "sky130_fd_sc_hd__clkinv_8"}));
+    EXPECT_EQ(chosen.cells_at("tt_125C_1v80"), std::vector<std::string>{"sky130_fd_sc_hd__clkinv_8"});
+
+    // A cut does not reach a run that is not the sample's
+    EXPECT_EQ(resolve_selection(config, Selection{}).cells_at("tt_125C_1v80").size(), 3u);
+
+    // A corner that the cut leaves empty is refused
+    config.sample_cells      = {"sky130_fd_sc_hd__o21ai_1"};
+    const std::string empty = error_of([&] { resolve_selection(config, selection); });
+    EXPECT_NE(empty.find("no chosen cell runs at corner tt_125C_1v80"), std::string::npos) << empty;
+}
+
 TEST(BaseSelection, SampleIsNamedSample) {
     Selection selection;
     selection.sample = true;

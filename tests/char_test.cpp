@@ -392,6 +392,14 @@ TEST(CharCornerNetlist, FolderAtNetlistPathIsNamed) {
 // characterise on a copied kit
 // ---------------------------------------------------------------------------
 
+// clkinv_8 at a fresh and an aged corner
+Chosen two_corners_of_clkinv() {
+    Chosen chosen;
+    chosen.cells   = {clkinv};
+    chosen.corners = {"tt_025C_1v80", "tt_125C_1v80_10y_dp50"};
+    return chosen;
+}
+
 // A characterisation in a scratch build folder whose ngspice is the runner
 // tests' stand-in
 CharacteriseOptions stand_in_options(const std::string& name) {
@@ -434,7 +442,7 @@ TEST_F(CharCopiedKit, FunctionCheckedBeforeAnyNetlist) {
     const LibraryConfig config = test_library();
     const CharacteriseOptions options = stand_in_options("copied_kit");
     const std::string message =
-        error_of([&] { characterise_and_write(config, {clkinv}, {"tt_025C_1v80", "tt_125C_1v80_10y_dp50"}, options); });
+        error_of([&] { characterise_and_write(config, two_corners_of_clkinv(), options); });
     EXPECT_NE(message.find("sky130_fd_sc_hd.spice:5"), std::string::npos) << message;
     EXPECT_NE(message.find("joined to both 1 and 0"), std::string::npos) << message;
     EXPECT_FALSE(std::filesystem::exists(options.build.netlists()));
@@ -453,7 +461,7 @@ TEST(CharCharacterise, FailedRunPutsBackReplacedFiles) {
     replace_file(fresh, "* netlist of an earlier run\n");
     replace_file(options.build.liberty("tt_025C_1v80"), "/* Liberty of an earlier run */\n");
 
-    EXPECT_THROW(characterise_and_write(config, {clkinv}, {"tt_025C_1v80", "tt_125C_1v80_10y_dp50"}, options), RunError);
+    EXPECT_THROW(characterise_and_write(config, two_corners_of_clkinv(), options), RunError);
     EXPECT_EQ(read_file_bytes(fresh), "* netlist of an earlier run\n");
     EXPECT_FALSE(std::filesystem::exists(aged));
     EXPECT_FALSE(std::filesystem::exists(alpha));

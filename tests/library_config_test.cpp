@@ -203,6 +203,17 @@ TEST(LibraryConfig, ZeroStepDivisorThrows) {
     EXPECT_NE(message.find("library.step_divisor"), std::string::npos) << message;
 }
 
+// A sample cut names cells and corners of the sample only
+TEST(LibraryConfig, SampleCutOutsideTheSampleThrows) {
+    const std::string cell = read_error("sample_cut_unknown_cell.toml");
+    EXPECT_NE(cell.find("sample.corners_of.sky130_fd_sc_hd__mux2i_1: is not a cell of sample.cells"),
+              std::string::npos)
+        << cell;
+    const std::string corner = read_error("sample_cut_unknown_corner.toml");
+    EXPECT_NE(corner.find("lists tt_125C_1v80_10y_dp50, which is not a corner of sample.corners"), std::string::npos)
+        << corner;
+}
+
 // A setting left out is an error naming it, never a default
 TEST(LibraryConfig, MissingStepSettingsThrow) {
     const std::string divisor = read_error("no_step_divisor.toml");

@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #include "base/library_config.h"
 
+#include <algorithm>
 #include <cmath>
 #include <set>
 
@@ -149,11 +150,30 @@ LibraryConfig read_library_config(const std::string& path) {
     // sample
     const toml::table* sample = root.get_as<toml::table>("sample");
     if (!sample) fail(path, "sample", "missing");
-    reject_unknown_keys(path, *sample, {"cells", "corners"}, "sample.");
+    reject_unknown_keys(path, *sample, {"cells", "corners", "corners_of"}, "sample.");
     config.sample_cells   = names(*sample, "cells", path, "sample.");
     config.sample_corners = names(*sample, "corners", path, "sample.");
     for (const auto& cell : config.sample_cells) config.require_cell(cell);
     for (const auto& corner : config.sample_corners) config.corner(corner);
+
+    // cells run at some of the sample's corners only
+    if (const toml::node* node = sample->get("corners_of")) {
+        const toml::table* table = node->as_table();
+        if (!table) fail(path, "sample.corners_of", "not a table");
+        for (const auto& [key, value] : *table) {
+            const std::string cell(key.str());
+            const std::string where = "sample.corners_of.";
+            (void)value;
+            if (std::find(config.sample_cells.begin(), config.sample_cells.end(), cell) == config.sample_cells.end())
+                fail(path, where + cell, "is not a cell of sample.cells");
+            const std::vector<std::string> corners = names(*table, cell, path, where);
+            for (const auto& corner : corners)
+                if (std::find(config.sample_corners.begin(), config.sample_corners.end(), corner) ==
+                    config.sample_corners.end())
+                    fail(path, where + cell, "lists " + corner + ", which is not a corner of sample.corners");
+            config.sample_corners_of[cell] = corners;
+        }
+    }
     return config;
 }
 

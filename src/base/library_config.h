@@ -38,6 +38,8 @@ struct LibraryConfig {
     std::vector<Corner> corners;
     std::vector<std::string> sample_cells;
     std::vector<std::string> sample_corners;
+    // A sample cell run at some of the sample's corners only ([sample.corners_of])
+    std::map<std::string, std::vector<std::string>> sample_corners_of;
 
     // Throws InputError naming the corner or cell and where it would be listed.
     const Corner& corner(const std::string& name) const;

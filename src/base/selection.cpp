@@ -38,6 +38,17 @@ std::string selection_name(const Selection& selection, std::size_t index) {
 
 }  // namespace
 
+std::vector<std::string> Chosen::cells_at(const std::string& corner) const {
+    std::vector<std::string> at;
+    for (const auto& cell : cells) {
+        const auto limited = corners_of.find(cell);
+        if (limited == corners_of.end() ||
+            std::find(limited->second.begin(), limited->second.end(), corner) != limited->second.end())
+            at.push_back(cell);
+    }
+    return at;
+}
+
 Chosen resolve_selection(const LibraryConfig& config, const Selection& selection) {
     Chosen chosen;
     chosen.cells = selection.sample ? config.sample_cells : config.cells;
@@ -62,6 +73,16 @@ Chosen resolve_selection(const LibraryConfig& config, const Selection& selection
             if (chosen.corners[i] == chosen.corners[j])
                 throw InputError("corner " + chosen.corners[i] + " is chosen twice");
     for (const auto& corner : chosen.corners) config.corner(corner);
+
+    // the sample's cut, for the sample's cells
+    if (selection.sample)
+        for (const auto& [cell, corners] : config.sample_corners_of)
+            if (std::find(chosen.cells.begin(), chosen.cells.end(), cell) != chosen.cells.end())
+                chosen.corners_of[cell] = corners;
+    for (const auto& corner : chosen.corners)
+        if (chosen.cells_at(corner).empty())
+            throw InputError(config.path + ": no chosen cell runs at corner " + corner +
+                             " ([sample.corners_of] leaves it empty)");
 
     // library set, from the options alone, so that a reader of the sample or
     // of a cell's files finds them whatever library.cells lists

@@ -4,6 +4,7 @@
 #pragma once
 
 #include <functional>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -34,11 +35,20 @@ struct Chosen {
     std::vector<std::string> cells;     // full names
     std::vector<std::string> corners;
     std::string library_set;            // empty for library.cells
+
+    // A cell run at some of the corners only (the sample's cut); every
+    // other cell runs at every chosen corner
+    std::map<std::string, std::vector<std::string>> corners_of;
+
+    // The chosen cells that run at the corner, in the order chosen
+    std::vector<std::string> cells_at(const std::string& corner) const;
 };
 
 // Cells and corners named on the command line, else the sample, else every
-// one of the configuration. Throws InputError naming the configuration for
-// a cell or corner that it does not list, and for one chosen twice.
+// one of the configuration. A sample cell of [sample.corners_of] runs at its
+// listed corners only. Throws InputError naming the configuration for a cell
+// or corner that it does not list, for one chosen twice, and for a chosen
+// corner at which no chosen cell runs.
 //
 // The library set follows the options alone: none for a run without --cells
 // and --sample, "sample" for --sample, and for --cells the short cell names

@@ -25,12 +25,11 @@ namespace {
 // ---------------------------------------------------------------------------
 
 // Plans the arcs and input capacitances of every cell at every corner
-void plan_work(Characterisation& run, const LibraryConfig& config, const KitInputs& kit,
-               const std::vector<std::string>& cells, const std::vector<std::string>& corners,
+void plan_work(Characterisation& run, const LibraryConfig& config, const KitInputs& kit, const Chosen& chosen,
                const CornerNetlists& netlists) {
-    for (const auto& corner_name : corners) {
+    for (const auto& corner_name : chosen.corners) {
         const Corner& corner = config.corner(corner_name);
-        for (const auto& cell : cells) {
+        for (const auto& cell : chosen.cells_at(corner_name)) {
             const LibCell& kit_cell = kit.library.cells.at(cell);
             const auto netlist = netlists.find({corner.name, cell});
             if (netlist == netlists.end())
@@ -112,16 +111,15 @@ KitInputs read_kit_inputs(const LibraryConfig& config, const std::vector<std::st
 // Characterisation
 // ---------------------------------------------------------------------------
 
-Characterisation characterise(const LibraryConfig& config, const KitInputs& kit, const std::vector<std::string>& cells,
-                              const std::vector<std::string>& corners, const CornerNetlists& netlists,
-                              const CharacteriseOptions& options) {
+Characterisation characterise(const LibraryConfig& config, const KitInputs& kit, const Chosen& chosen,
+                              const CornerNetlists& netlists, const CharacteriseOptions& options) {
     const auto start = std::chrono::steady_clock::now();
     const DeckSettings settings =
         deck_settings(config.vdd, config.step_divisor, kit.library.header, kit.paths, options.root, options.build);
     const RunnerOptions runner = runner_options(kit.paths, options);
 
     Characterisation run;
-    plan_work(run, config, kit, cells, corners, netlists);
+    plan_work(run, config, kit, chosen, netlists);
     for (int pass = 0; pass <= options.max_passes; ++pass)
         if (!run_pass(run, pass, options, config, settings, runner)) break;
     run.wall_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();

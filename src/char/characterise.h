@@ -12,6 +12,7 @@
 #include "ageing/nbti.h"
 #include "base/build_paths.h"
 #include "base/library_config.h"
+#include "base/selection.h"
 #include "char/arc_work.h"
 #include "char/refine.h"
 #include "char/run_plans.h"
@@ -64,12 +65,11 @@ struct Characterisation {
     double wall_seconds = 0.0;
 };
 
-// Plans the arcs and input capacitances of the cells at the corners, runs
-// the passes and returns the measured work. Writes no file but the runner's
+// Plans the arcs and input capacitances of each chosen cell at the corners
+// that it runs at, runs the passes and returns the measured work. Writes no file but the runner's
 // cache.
-Characterisation characterise(const LibraryConfig& config, const KitInputs& kit, const std::vector<std::string>& cells,
-                              const std::vector<std::string>& corners, const CornerNetlists& netlists,
-                              const CharacteriseOptions& options);
+Characterisation characterise(const LibraryConfig& config, const KitInputs& kit, const Chosen& chosen,
+                              const CornerNetlists& netlists, const CharacteriseOptions& options);
 
 // Measured timing groups of each output and capacitance of each input of one
 // cell at one corner, in the kit's arc order

@@ -21,8 +21,11 @@ Command add_check_netlist_command(CLI::App& check) {
         const CheckedSelection run = read_checked_selection(selection);
         BuildPaths build;
         build.set = run.chosen.library_set;
-        return run_check_netlist(aged_netlist_expectations(run.config, run.chosen.cells, run.chosen.corners, build),
-                                 std::cout);
+        std::vector<NetlistExpectation> expected;
+        for (const auto& corner : run.chosen.corners)
+            for (auto& item : aged_netlist_expectations(run.config, run.chosen.cells_at(corner), {corner}, build))
+                expected.push_back(std::move(item));
+        return run_check_netlist(expected, std::cout);
     });
 }
 

@@ -269,7 +269,7 @@ void plan_corner(const DisableCheckSetup& setup, const DisableCorner& corner, st
                  std::set<std::string>& three_state, std::ostream& out, Tally& tally) {
     KitLibrary library;
     try {
-        library = read_liberty(corner.liberty, setup.cells);
+        library = read_liberty(corner.liberty, corner.cells);
         check_header(library.header, corner.liberty);
     } catch (const InputError& error) {
         if (setup.kit_three_state.empty()) input_fault(out, tally, corner.name, error.what());
@@ -278,7 +278,7 @@ void plan_corner(const DisableCheckSetup& setup, const DisableCorner& corner, st
         return;
     }
 
-    for (const auto& name : setup.cells) {
+    for (const auto& name : corner.cells) {
         const LibCell& cell = library.cells.at(name);
         const std::string where = corner.liberty + ": " + name;
         bool has_group = false;
@@ -463,7 +463,8 @@ DisableCheckSetup disable_check_setup(const LibraryConfig& config, const Chosen&
 
     for (const auto& name : chosen.corners) {
         const Corner& corner = config.corner(name);
-        setup.corners.push_back({name, corner.temperature_c, build.liberty(name), build.netlists() + "/" + name});
+        setup.corners.push_back(
+            {name, corner.temperature_c, build.liberty(name), build.netlists() + "/" + name, chosen.cells_at(name)});
     }
 
     // The kit's release file keys the cache where the kit has one

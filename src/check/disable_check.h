@@ -84,6 +84,7 @@ struct DisableCorner {
     double temperature_c = 25.0;
     std::string liberty;
     std::string netlists;
+    std::vector<std::string> cells;           // the chosen cells that run at this corner
 };
 
 struct DisableCheckSetup {

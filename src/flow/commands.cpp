@@ -67,8 +67,7 @@ Command add_characterise_command(CLI::App& app) {
                 options.build.set   = run.chosen.library_set;
                 if (!options.build.set.empty()) std::cerr << subset_notice(run, options.build) << "\n";
 
-                for (const auto& line :
-                     characterise_and_write(run.config, run.chosen.cells, run.chosen.corners, options))
+                for (const auto& line : characterise_and_write(run.config, run.chosen, options))
                     std::cout << line << "\n";
                 for (const auto& corner : run.chosen.corners)
                     std::cout << "wrote " << options.build.liberty(corner) << "\n";
@@ -112,7 +111,10 @@ Command add_study_command(CLI::App& app) {
                 build.set = step_study_set;
                 const RunLock lock(build.run());
                 FileGuard guard;
-                const CornerNetlists netlists = write_netlists(config, kit, {cell}, state->corners, build, guard);
+                Chosen study;
+                study.cells   = {cell};
+                study.corners = state->corners;
+                const CornerNetlists netlists = write_netlists(config, kit, study, build, guard);
                 return run_step_study(config, kit, cell, state->corners, netlists, state->report, state->jobs,
                                       std::cout);
             }};

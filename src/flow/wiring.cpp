@@ -18,14 +18,13 @@ namespace {
 
 // Every corner's text before the first file is replaced
 void write_libraries(const Characterisation& run, const LibraryConfig& config, const KitInputs& kit,
-                     const std::vector<std::string>& cells, const std::vector<std::string>& corners,
-                     const CharacteriseOptions& options, FileGuard& guard) {
+                     const Chosen& chosen, const CharacteriseOptions& options, FileGuard& guard) {
     const LibHeader& header = kit.library.header;
     std::vector<std::pair<std::string, std::string>> files;
-    for (const auto& corner_name : corners) {
+    for (const auto& corner_name : chosen.corners) {
         const Corner& corner = config.corner(corner_name);
         std::vector<LibCell> written;
-        for (const auto& cell : cells) {
+        for (const auto& cell : chosen.cells_at(corner_name)) {
             const CellMeasures measures = cell_measures(run, corner, cell);
             written.push_back(measured_cell(kit.library.cells.at(cell), measures.capacitance, measures.timing,
                                             header.default_max_transition));
@@ -43,12 +42,12 @@ void write_libraries(const Characterisation& run, const LibraryConfig& config, c
 
 }  // namespace
 
-CornerNetlists write_netlists(const LibraryConfig& config, const KitInputs& kit, const std::vector<std::string>& cells,
-                              const std::vector<std::string>& corners, const BuildPaths& build, FileGuard& guard) {
+CornerNetlists write_netlists(const LibraryConfig& config, const KitInputs& kit, const Chosen& chosen,
+                              const BuildPaths& build, FileGuard& guard) {
     CornerNetlists netlists;
-    for (const auto& corner_name : corners) {
+    for (const auto& corner_name : chosen.corners) {
         const Corner& corner = config.corner(corner_name);
-        for (const auto& cell : cells) {
+        for (const auto& cell : chosen.cells_at(corner_name)) {
             guard.keep(build.netlist(corner.name, cell));
             if (corner.aged()) guard.keep(build.stress_table(corner.scenario->name, cell));
             netlists[{corner.name, cell}] =
@@ -58,22 +57,21 @@ CornerNetlists write_netlists(const LibraryConfig& config, const KitInputs& kit,
     return netlists;
 }
 
-std::vector<std::string> characterise_and_write(const LibraryConfig& config, const std::vector<std::string>& cells,
-                                                const std::vector<std::string>& corners,
+std::vector<std::string> characterise_and_write(const LibraryConfig& config, const Chosen& chosen,
                                                 const CharacteriseOptions& options) {
     // Inputs, netlist checks and temperatures first, then the lock, then the first file
-    const KitInputs kit = read_kit_inputs(config, cells);
-    std::vector<Corner> chosen;
-    for (const auto& corner : corners) chosen.push_back(config.corner(corner));
-    check_corner_temperatures(kit.paths, kit.subckts, chosen, options.ngspice);
+    const KitInputs kit = read_kit_inputs(config, chosen.cells);
+    std::vector<Corner> temperatures;
+    for (const auto& corner : chosen.corners) temperatures.push_back(config.corner(corner));
+    check_corner_temperatures(kit.paths, kit.subckts, temperatures, options.ngspice);
     const RunLock lock(options.build.run());
 
     FileGuard guard;
     try {
-        const CornerNetlists netlists = write_netlists(config, kit, cells, corners, options.build, guard);
-        const Characterisation run = characterise(config, kit, cells, corners, netlists, options);
+        const CornerNetlists netlists = write_netlists(config, kit, chosen, options.build, guard);
+        const Characterisation run = characterise(config, kit, chosen, netlists, options);
 
-        write_libraries(run, config, kit, cells, corners, options, guard);
+        write_libraries(run, config, kit, chosen, options, guard);
         const std::string report_path = refinement_report_path(options);
         guard.keep(report_path);
         replace_file(report_path, joined_lines(run.refinement));

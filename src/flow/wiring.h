@@ -8,14 +8,16 @@
 
 #include "base/file_guard.h"
 #include "base/library_config.h"
+#include "base/selection.h"
 #include "char/characterise.h"
 
 namespace keld {
 
-// Writes the netlist of every cell at every corner (and at an aged corner
-// its α table), keeping each file in the guard before it is replaced
-CornerNetlists write_netlists(const LibraryConfig& config, const KitInputs& kit, const std::vector<std::string>& cells,
-                              const std::vector<std::string>& corners, const BuildPaths& build, FileGuard& guard);
+// Writes the netlist of every chosen cell at each corner that it runs at
+// (and at an aged corner its α table), keeping each file in the guard
+// before it is replaced
+CornerNetlists write_netlists(const LibraryConfig& config, const KitInputs& kit, const Chosen& chosen,
+                              const BuildPaths& build, FileGuard& guard);
 
 // Kit inputs and netlist checks, the corners' temperatures checked in
 // ngspice, the run lock, then netlists, characterisation, one Liberty file
@@ -25,8 +27,7 @@ CornerNetlists write_netlists(const LibraryConfig& config, const KitInputs& kit,
 // run replaced is put back as it was. Every corner's Liberty text is made
 // before the first Liberty file is replaced. Returns the refinement report
 // lines.
-std::vector<std::string> characterise_and_write(const LibraryConfig& config, const std::vector<std::string>& cells,
-                                                const std::vector<std::string>& corners,
+std::vector<std::string> characterise_and_write(const LibraryConfig& config, const Chosen& chosen,
                                                 const CharacteriseOptions& options);
 
 }  // namespace keld

@@ -32,14 +32,12 @@ Command add_netlists_command(CLI::App& app) {
             check_agreement(subckts.at(cell), library.cells.at(cell));
         }
         const RunLock lock(build.run());
-        for (const auto& cell : run.chosen.cells) {
-            const Subckt& subckt = subckts.at(cell);
-            for (const auto& corner : run.chosen.corners)
+        for (const auto& corner : run.chosen.corners)
+            for (const auto& cell : run.chosen.cells_at(corner))
                 std::cout << "wrote "
-                          << write_corner_netlist(run.config, run.config.corner(corner), subckt,
+                          << write_corner_netlist(run.config, run.config.corner(corner), subckts.at(cell),
                                                   library.cells.at(cell), build)
                           << "\n";
-        }
         return 0;
     });
 }

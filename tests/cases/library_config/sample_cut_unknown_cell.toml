@@ -1,0 +1,31 @@
+# ---------------------------------------------------------------------------
+# sample_cut_unknown_cell.toml  Sample cut naming a cell outside the sample
+# ---------------------------------------------------------------------------
+[library]
+kit             = "sky130hd"
+parameters      = "params/nbti_assumed.toml"
+vdd             = 1.8
+step_divisor    = 10
+points_per_deck = 45
+cells           = ["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__mux2i_1"]
+
+[scenario.10y_dp50]
+years                = 10
+data_probability     = 0.5
+stress_temperature_c = 125
+
+[[corner]]
+name          = "tt_025C_1v80"
+temperature_c = 25
+
+[[corner]]
+name          = "tt_125C_1v80_10y_dp50"
+temperature_c = 125
+scenario      = "10y_dp50"
+
+[sample]
+cells   = ["sky130_fd_sc_hd__clkinv_8"]
+corners = ["tt_025C_1v80", "tt_125C_1v80_10y_dp50"]
+
+[sample.corners_of]
+"sky130_fd_sc_hd__mux2i_1" = ["tt_025C_1v80"]
