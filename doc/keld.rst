@@ -484,11 +484,19 @@ a three-state cell fails, because it leaves nothing to judge.
 10. Sign-off and CI
 ===================
 
-``signoff run signoff/keld.toml`` judges the written Liberty against fresh
-ngspice runs of the same netlists, on and between grid points, against the
-kit's tt tables at 25 C, and through two planted faults (the shift on the
-NMOS gates, and the offset's sign inverted), each of which must fail the
-sense check on clkinv_8 A-Y rise. Only its last line SIGNOFF PASS means signed
-off. .ci/run installs the Debian packages, builds, runs the unit tests,
-characterises the CI sample, runs the own checks, prints signoff/pending and
-runs the sign-off. Its measured cost is in reports/runtime.md.
+The CI sample is clkinv_8 and ebufn_2 at tt_025C_1v80, tt_125C_1v80 and
+tt_125C_1v80_10y_dp50, and mux2i_1 at tt_025C_1v80 only: the whole sample
+overran its 22 minutes on 2 cores, and the cut is the one that the
+architecture gives ([sample.corners_of] in library.toml). The sign-off judges
+every listed cell at every corner of one configuration, so the sample has
+two. ``signoff run signoff/keld.toml`` judges the tt_025C_1v80 file of the
+three cells against fresh ngspice runs of the same netlists, on and between
+grid points, against the kit's tt tables at 25 C, compares the committed
+Liberty samples with CI's files, and runs two planted faults (the shift on
+the NMOS gates, and the offset's sign inverted), each of which must fail the
+sense check on clkinv_8 A-Y rise. ``signoff run signoff/keld_125c.toml``
+judges the two 125 C files of clkinv_8 and ebufn_2, fresh and aged. Only a
+last line SIGNOFF PASS means signed off. .ci/run installs the Debian
+packages, builds, runs the unit tests, characterises the CI sample, runs the
+own checks, maps every written Liberty, prints signoff/pending and runs both
+sign-offs. Its measured cost is in reports/runtime.md.

@@ -25,7 +25,7 @@ The two commands below set up a Debian machine that has the tools of section 1 a
 | Install the Debian packages, build, characterise the CI sample and write its Liberty | `make deps sample` |
 | Build and run the unit tests | `make test` |
 
-`make deps` installs CMake, a C++17 compiler, Eigen, GoogleTest, toml++, CLI11, OpenSSL, nlohmann/json and Python's matplotlib. The sample is the CI sample of library.toml (clkinv_8, mux2i_1 and ebufn_2 at tt_025C_1v80, tt_125C_1v80 and tt_125C_1v80_10y_dp50). From an empty cache, `make sample` took 21 min 30 s on 2 cores (the run CI-2c of reports/runtime.md) and 3 min 57 s on 6 of the machine's 8 cores (the sample stage of a CI run of a clean clone, taken with `taskset -c 0-5`). A later run reuses the cache under build/cache and takes seconds. `JOBS=N` sets the number of ngspice workers of any target (`make sample JOBS=2`); without it, every core that the process may run on is used.
+`make deps` installs CMake, a C++17 compiler, Eigen, GoogleTest, toml++, CLI11, OpenSSL, nlohmann/json and Python's matplotlib. The sample is the CI sample of library.toml: clkinv_8 and ebufn_2 at tt_025C_1v80, tt_125C_1v80 and tt_125C_1v80_10y_dp50, and mux2i_1 at tt_025C_1v80 only, because the whole sample overran its budget on 2 cores ([sample.corners_of] in library.toml, reports/runtime.md). From an empty cache, `make sample` took 21 min 30 s on 2 cores (the run CI-2c of reports/runtime.md) and 3 min 57 s on 6 of the machine's 8 cores (the sample stage of a CI run of a clean clone, taken with `taskset -c 0-5`). A later run reuses the cache under build/cache and takes seconds. `JOBS=N` sets the number of ngspice workers of any target (`make sample JOBS=2`); without it, every core that the process may run on is used.
 
 The sample's files are written to a folder of their own, build/liberty/sample/: its Liberty files keld__CORNER.lib, and beside them its netlists (netlists/CORNER/CELL.sp) and stress tables (stress/SCENARIO/CELL.csv). Every run writes under build/, and a committed copy is made only by the targets marked as copying in the table below.
 
@@ -57,7 +57,7 @@ The targets call the program build/cmake/keld, whose commands and main options a
 
 ## 3. Tools and sign-off
 
-The sign-off is run as `signoff run signoff/keld.toml` after `make sample` and `make checks` (the CI sample, whose netlists it reads from build/liberty/sample/netlists, with the committed Liberty samples in liberty/ compared with CI's files), and as `signoff run signoff/keld_library.toml` after `make library` (every cell at every corner, with the netlists in build/netlists). Only its last line SIGNOFF PASS means signed off. What is not built or not met yet stands in signoff/pending, one row each with its reason, and CI prints that list.
+The sign-off is run as `signoff run signoff/keld.toml` and `signoff run signoff/keld_125c.toml` after `make sample` and `make checks` (the CI sample at tt_025C_1v80 with its three cells, and at the two 125 C corners with clkinv_8 and ebufn_2, whose netlists it reads from build/liberty/sample/netlists; the first also compares the committed Liberty samples in liberty/ with CI's files and runs the planted faults), and as `signoff run signoff/keld_library.toml` after `make library` (every cell at every corner, with the netlists in build/netlists). Only its last line SIGNOFF PASS means signed off. What is not built or not met yet stands in signoff/pending, one row each with its reason, and CI prints that list.
 
 ## 4. Runs, sets and interruptions
 
