@@ -3,10 +3,10 @@
 * check_disable.sp  Direct three_state_disable delays for the own check
 * ---------------------------------------------------------------------------
 * keld check disable compares the written three_state_disable tables, fresh
-* and aged, with the delays that this deck measures. The deck is written by
-* hand for the check, with its own meas lines, and shares no template with
-* the characterisation, so that a fault in a characterisation template
-* cannot agree with itself.
+* and aged, with the delays that this deck measures. The deck is written for
+* the check alone, with its own meas lines, and shares no template with the
+* characterisation, so that a fault in a characterisation template cannot
+* agree with itself.
 .lib "{{MODEL_LIB}}" tt
 .include "{{NETLIST}}"
 .temp {{TEMP}}

@@ -623,7 +623,7 @@ builds its fix and the test or run that covers it or will cover it.
        disable template makes a flat table, a check on that template reads
        0% error, and equal deck text even hits the cache.
      - Fixed by the three-state issue. ``keld check disable`` runs
-       decks/check_disable.sp, written by hand with its own meas lines, its
+       decks/check_disable.sp, written for the check alone with its own meas lines, its
        own ramp start, step rule and window, and shares no template with the
        characterisation, as "KELD, Kit for End-of-Life Derates", section 5,
        states. A 20 kΩ pull, the pull on the wrong rail, a 20% threshold, a

@@ -233,7 +233,7 @@ capacitance deck run on Z with the driver off, under every input state in
 which three_state is true, with no load on Z.
 
 An own check that gives direct values for what the sign-off does not
-simulate runs a deck written by hand for that check, with its own ``meas``
+simulate runs a deck written for that check alone, with its own ``meas``
 lines, and never a characterisation template, so that a fault in a template
 cannot agree with itself. A load change that never took effect once read
 122.6574 ps at both 1 fF and 20 fF, and a check on the same template would
@@ -472,7 +472,7 @@ it cannot read.
 The disable check compares cell_rise (0 to Z) and cell_fall (1 to Z) of each
 written disable table, at an interior grid entry and at the midpoint of the
 interval above it, with runs of decks/check_disable.sp on the netlist that
-the characterisation ran. That deck is written by hand for the check, with
+the characterisation ran. That deck is written for the check alone, with
 its own ``meas`` lines, and shares no template with the characterisation. It
 holds Z at its driven level with 10 kΩ to the opposite rail and measures from
 TE_B's 50% point to Z moving 10% of VDD away from that level, which on a

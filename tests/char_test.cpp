@@ -520,6 +520,15 @@ TEST(CharCornerHeader, NamesTheKitNetlistAndItsHash) {
     EXPECT_NE(text.find("written from the kit netlist " + kit_netlist + ",\nSHA-256 " + sha256_file(kit_netlist) + "."),
               std::string::npos)
         << text;
+
+    // Under the kit's root the path is written from $PDK_ROOT, so no machine's folder is named
+    const LibertyCorner rooted = corner_header(config, config.corner("tt_025C_1v80"), LibHeader{}, params,
+                                               BuildPaths{"b", "clkinv_8"}, kit_netlist, source_dir + "/tests/cases");
+    std::string rooted_text;
+    for (const auto& line : rooted.comment_lines) rooted_text += line + "\n";
+    EXPECT_NE(rooted_text.find("written from the kit netlist $PDK_ROOT/char/../netlist/clkinv_8_drain_renamed.sp,"),
+              std::string::npos)
+        << rooted_text;
 }
 
 }  // namespace

@@ -29,7 +29,8 @@ void write_libraries(const Characterisation& run, const LibraryConfig& config, c
             written.push_back(measured_cell(kit.library.cells.at(cell), measures.capacitance, measures.timing,
                                             header.default_max_transition));
         }
-        LibertyCorner liberty = corner_header(config, corner, header, kit.params, options.build, kit.paths.spice);
+        LibertyCorner liberty = corner_header(config, corner, header, kit.params, options.build, kit.paths.spice,
+                                              kit.paths.pdk_root);
         if (has_three_state_output(written))
             for (const auto& line : three_state_header_lines()) liberty.comment_lines.push_back(line);
         files.emplace_back(liberty_path(options, corner.name), format_liberty(liberty, header, written));

@@ -23,9 +23,12 @@ LibCell measured_cell(const LibCell& kit_cell, const std::map<std::string, PinCa
                       const std::map<std::string, std::vector<TimingGroup>>& timing, double default_max_transition);
 
 // Name, conditions and header comment of one corner's Liberty file, which
-// names the set's netlist folder and the kit netlist file with its SHA-256
+// names the set's netlist folder and the kit netlist file with its SHA-256;
+// a kit path under pdk_root is written from $PDK_ROOT, so that the header
+// names no folder of one machine
 LibertyCorner corner_header(const LibraryConfig& config, const Corner& corner, const LibHeader& header,
-                            const NbtiParams& params, const BuildPaths& build, const std::string& kit_netlist);
+                            const NbtiParams& params, const BuildPaths& build, const std::string& kit_netlist,
+                            const std::string& pdk_root = "");
 
 // True when a cell has an output with a three_state expression
 bool has_three_state_output(const std::vector<LibCell>& cells);
