@@ -60,7 +60,7 @@ DisableCheckSetup setup_of(const std::string& liberty, const std::string& name,
     DisableCheckSetup setup;
     setup.cells           = {stand_in};
     setup.kit_three_state = {stand_in};
-    for (const auto& corner : corners) setup.corners.push_back({corner, 25.0, cases + "/" + liberty, cases});
+    for (const auto& corner : corners) setup.corners.push_back({corner, 25.0, cases + "/" + liberty, cases, {stand_in}});
     setup.vdd           = vdd;
     setup.template_text = read_file_bytes(source_dir + "/" + disable_template);
     setup.runner        = runner_in(folder);
@@ -194,6 +194,7 @@ TEST(DisableCheck, NoThreeStateCellFails) {
     DisableCheckSetup setup = setup_of("plain.lib", "plain");
     setup.cells           = {"keld_linear_buf"};
     setup.kit_three_state = {};
+    for (auto& corner : setup.corners) corner.cells = setup.cells;
     std::string report;
     EXPECT_NE(run(setup, report), 0) << report;
     EXPECT_NE(report.find("no chosen cell has a three-state output (keld_linear_buf)"), std::string::npos) << report;
@@ -204,6 +205,7 @@ TEST(DisableCheck, KitThreeStateWithoutWrittenGroupFails) {
     DisableCheckSetup setup = setup_of("plain.lib", "plain_kit");
     setup.cells           = {"keld_linear_buf"};
     setup.kit_three_state = {"keld_linear_buf"};
+    for (auto& corner : setup.corners) corner.cells = setup.cells;
     std::string report;
     EXPECT_NE(run(setup, report), 0) << report;
     EXPECT_EQ(lines_with(report, {"plain.lib", "keld_linear_buf", "no three_state_disable group", "fail"}).size(), 1u)
