@@ -19,6 +19,9 @@ operating point (doc/keld.rst, section 5).
 | CI-2c | `.ci/run` on a clean clone of commit b9ab225, with an empty HOME, limited to cores 0 and 1 by `taskset`, on 2026-12-20 from 11:09:36 to 11:42:03 UTC. LIB-8c ran on cores 2 to 7 at the same time, and a design review's ngspice runs (at most two at a time) were not held to any cores. |
 | LIB-8c | `keld characterise -j 8` (the characterisation of `make library`) at commit b9ab225 in the project's checkout with an empty cache, from 10:06:01 to 11:58:32 UTC. Its eight workers could use all 8 cores until 11:08 and cores 2 to 7 after, when CI-2c took cores 0 and 1, and the design review's runs shared the machine throughout. |
 | LIB-2c-25C | `keld characterise --corners tt_025C_1v80 -j 2`, the library's five cells at one corner, in the clean clone of CI-2c (commit b9ab225) with its cache removed, limited to cores 0 and 1, from 11:44:27 to 12:50:10 UTC. LIB-8c (to 11:58), a CI run and a step study on cores 2 to 7 and the design review's runs shared the machine. |
+| CI-2c-EBUF | `.ci/run` on a clean clone of commit d62d683, whose sample adds ebufn_2 to clkinv_8 and mux2i_1 at all three corners, with an empty HOME, limited to cores 6 and 7 by `taskset`, on 2026-12-20 from 17:16:41 to 17:50:32 UTC. LIB-6c ran on the other cores. |
+| CI-2c-CUT | The same for commit 542ae02, whose sample runs mux2i_1 at tt_025C_1v80 only, from 18:06:44 to 18:29:59 UTC, on cores 6 and 7. LIB-6c ran on cores 0 to 5 until 18:22. |
+| LIB-6c | `keld characterise -j 6` (the characterisation of `make library`, six cells at six corners) at commit 87f4736 in a fresh clone with an empty cache, from 16:59:37 UTC for 4973 s. Its workers could use every core for the first minutes and were held to cores 0 to 5 after, while CI-2c-EBUF and CI-2c-CUT ran on cores 6 and 7 and other builds and tests shared the machine. |
 
 ## 2. CI on 2 cores, by stage
 
@@ -58,13 +61,53 @@ keld's own wall time).
 | whole sample | 18 | 490.4 | 76 | 1786.2 |
 
 The sample stage took 21 min 30 s against its budget of 22 minutes, so the
-sample holds with no room for ebufn_2. When ebufn_2 joins, the cut that the
-architecture's section on continuous integration allows (mux2i_1 and ebufn_2
-at tt_025C_1v80, with ebufn_2 also at tt_125C_1v80_10y_dp50 and its fresh
-twin) is to be measured then. The fault builds characterise clkinv_8 alone
-at the two 125 C corners on the kit's grid (`make sense-build`), and the
-sense check reads those files, so the faults' cost does not grow with the
-sample.
+sample held with no room for ebufn_2. The fault builds characterise clkinv_8
+alone at the two 125 C corners on the kit's grid (`make sense-build`), and
+the sense check reads those files, so the faults' cost does not grow with
+the sample.
+
+### 3.1 The sample with ebufn_2, and its cut
+
+With ebufn_2 at all three corners beside clkinv_8 and mux2i_1, CI-2c-EBUF's
+sample stage took 22 min 16 s (17:21:56 to 17:44:12), over its budget of 22
+minutes, so the sample takes the cut that the architecture's section on
+continuous integration gives: mux2i_1 runs at tt_025C_1v80 only, and
+ebufn_2 at tt_025C_1v80 and at tt_125C_1v80_10y_dp50 with its fresh twin
+([sample.corners_of] in library.toml). The 125 C files then hold clkinv_8
+and ebufn_2 and map the inverter chain with a three-state output, and the
+sign-off of the sample has two configurations, signoff/keld.toml at the kit
+reference and signoff/keld_125c.toml at the 125 C corners. The ngspice
+processor time of both samples, from each run's
+build/reports/sample/cost.md, is below in core-seconds.
+
+| Corner | clkinv_8 | mux2i_1, whole | mux2i_1, cut | ebufn_2 |
+|---|---|---|---|---|
+| tt_025C_1v80 | 133.0 and 117.3 | 515.9 | 481.0 | 223.4 and 217.0 |
+| tt_125C_1v80 | 110.4 and 117.5 | 436.6 | not run | 289.2 and 265.0 |
+| tt_125C_1v80_10y_dp50 | 130.0 and 108.8 | 483.7 | not run | 255.7 and 250.8 |
+| whole sample | 2578.0 in 150 decks (CI-2c-EBUF) | | 1557.3 in 100 decks (CI-2c-CUT) | |
+
+Each pair is CI-2c-EBUF's figure, then CI-2c-CUT's. The stages of CI-2c-CUT
+are below; the run ended SIGNOFF PASS for both configurations (keld:
+liberty 13/13, rebuilt 5/5, logic 3/3, reference 1/1, arcs 62/62, faults
+2/2; keld-125c: liberty 20/20, logic 4/4, arcs 54/54) with 454 unit tests
+passed.
+
+| Stage | CI-2c-EBUF | CI-2c-CUT | Budget |
+|---|---|---|---|
+| build and unit tests | 5 min 12 s | 4 min 42 s | 4 min |
+| CI sample characterisation | 22 min 16 s | 13 min 28 s | 22 min |
+| own checks, Yosys mapping | 48 s | 36 s | 5 min |
+| sign-off (with the two fault builds) | 5 min 32 s | 4 min 25 s | 8 min |
+| whole run | 33 min 51 s | 23 min 14 s | under 45 min |
+
+The cut saved 1020.7 of 2578.0 ngspice core-seconds (40%) and 8 min 48 s of
+the stage's wall time. The build and unit tests stay over their own stage
+budget, as in CI-2c, and the whole run holds its budget with 21 minutes to
+spare. Since the repair of runs that own their files, the sample and the
+clkinv_8 set of the sense check write netlists of their own, so their
+decks no longer share cache entries; `make sense-build` now runs its
+clkinv_8 decks anew within the own checks stage.
 
 ## 4. make library on the full core count, by cell and corner
 
@@ -101,6 +144,28 @@ fa_1 takes 45% of the library's time, because it has 18 side states at
 each corner and its transients are the slowest but one. nor4_4 costs the
 most a point (it has 32 devices). The aged corners cost 20% (85 C), 22%
 (25 C) and 38% (125 C) more than their fresh twins.
+
+### 4.1 The library with ebufn_2
+
+LIB-6c characterised the six cells at every corner with the deck of the
+deck-kinds repair, in 4973 s of keld's own wall time on 6 workers. Its
+build/reports/cost.md gives the ngspice processor time below, in
+core-seconds, 28,815 in all over 841 decks. Its workers shared the machine
+with the CI runs and builds of section 1, so its figures are not those of
+an idle machine and are not compared with LIB-8c's.
+
+| Cell | tt_025C_1v80 | tt_085C_1v80 | tt_125C_1v80 | tt_025C_1v80_10y_dp50 | tt_085C_1v80_10y_dp50 | tt_125C_1v80_10y_dp50 | All corners |
+|---|---|---|---|---|---|---|---|
+| clkinv_8 | 132 | 115 | 110 | 111 | 135 | 110 | 712 |
+| nor4_4 | 1308 | 1180 | 1072 | 1396 | 1398 | 1099 | 7452 |
+| a2bb2o_2 | 642 | 529 | 481 | 812 | 738 | 569 | 3770 |
+| mux2i_1 | 401 | 420 | 434 | 524 | 444 | 503 | 2727 |
+| fa_1 | 2047 | 2064 | 1923 | 2291 | 2232 | 2138 | 12694 |
+| ebufn_2 | 220 | 255 | 238 | 226 | 254 | 267 | 1459 |
+| all cells | 4749 | 4562 | 4258 | 5358 | 5202 | 4686 | 28815 |
+
+ebufn_2 costs 5% of the library: its enable and disable arcs have one
+transient a point, and its combinational arc one side state.
 
 ## 5. make library on 2 cores
 
