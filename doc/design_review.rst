@@ -411,13 +411,14 @@ library's reports.
        needed, ``abc -g NOR,MUX,NMUX``, then the techmap rules in
        designs/techmap place each generic gate on a library cell (doc/mapping.rst).
        scripts/map_design.sh picks the design that a Liberty's cells build
-       (adder4, mux_bus or inv_chain) and fails on any Yosys error or
-       warning and on any cell that is not the library's.
+       (adder4, mux_bus, tbuf_chain or inv_chain), finding its cells by
+       function, and fails on any Yosys error or warning and on any cell
+       that is not the library's.
      - The "Yosys mapping" stage of .ci/run (``make map-ci``), which maps
-       every Liberty that CI writes (the sample's three files with mux_bus,
-       the clkinv_8 set's two with inv_chain); ``make library``, which maps
-       adder4 with each of the six library files; tests/map_test.sh in
-       ``make test``.
+       every Liberty that CI writes (the sample's tt_025C_1v80 file with
+       mux_bus, its two 125 C files with tbuf_chain, the clkinv_8 set's two
+       with inv_chain); ``make library``, which maps adder4 with each of the
+       six library files; tests/map_test.sh in ``make test``.
    * - 13
      - Generated files were written into committed folders
      - low
