@@ -224,10 +224,10 @@ header_kit=$(grep -m1 -o 'written from the kit netlist [^ ,]*' "$base_lib" | sed
 header_sum=$(grep -A1 'written from the kit netlist' "$base_lib" | grep -m1 -o 'SHA-256 [0-9a-f]\{64\}' | cut -c9-)
 if [ -z "$header_kit" ] || [ -z "$header_sum" ]; then
     note_row "The base run's Liberty header does not name the kit netlist and its SHA-256."
-elif [ "$header_kit" = "$PDK_ROOT/$kit_spice" ] && [ "$header_sum" = "$(sha256sum < "$PDK_ROOT/$kit_spice" | cut -c1-64)" ]; then
+elif [ "$header_kit" = "\$PDK_ROOT/$kit_spice" ] && [ "$header_sum" = "$(sha256sum < "$PDK_ROOT/$kit_spice" | cut -c1-64)" ]; then
     note_row "The base run's Liberty header names the kit netlist PDK_ROOT/$kit_spice and a SHA-256 that equals the file's."
 else
-    note_row "The base run's Liberty header names the kit netlist ${header_kit/#$PDK_ROOT/PDK_ROOT} with a SHA-256 that is not the file's (${header_sum:0:12}...)."
+    note_row "The base run's Liberty header names the kit netlist $header_kit with a SHA-256 that is not the file's (${header_sum:0:12}...)."
 fi
 
 # r7: a corner that the device models refuse
