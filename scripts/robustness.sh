@@ -38,7 +38,8 @@ unrun=()
 # ---------------------------------------------------------------------------
 
 # Decks and parameters linked; library.toml with clkinv_8 and the corner only,
-# plus the cells given. library.cells may span several lines.
+# plus the cells given. library.cells may span several lines. The sample's
+# cut of other cells ([sample.corners_of]) is left out with them.
 make_root() {
     local root=$1 extra=${2:-}
     mkdir -p "$root"
@@ -46,6 +47,8 @@ make_root() {
     ln -s "$project/params" "$root/params"
     awk -v cells="\"$cell\"$extra" -v sample_cells="\"$cell\"" -v corners="\"$corner\"" '
         open            { open = ($0 !~ /\]/); next }
+        /^\[/           { cut = ($0 == "[sample.corners_of]") }
+        cut             { next }
         /^cells = /     { print "cells = [" cells "]"; open = ($0 !~ /\]/); next }
         /^cells   = /   { print "cells   = [" sample_cells "]"; next }
         /^corners = /   { print "corners = [" corners "]"; next }
