@@ -340,9 +340,11 @@ that could not be put back is named after it.
 
 Before it writes anything, a run checks the kit netlist of every chosen cell
 (section 3), runs one short ngspice deck in a scratch folder outside the
-build folder that solves the operating point of one device of each model at
-every chosen corner's temperature, and then takes the lock on build/run, so a
-corner that the device models refuse (999 C fails BSIM4's parameter check) is
+build folder that solves the operating point of one device of each model and
+size that the chosen cells use (BSIM4 checks its parameters per size, so one
+size of a model can refuse a temperature that another accepts) at every chosen
+corner's temperature, and then takes the lock on build/run, so a corner that
+the device models refuse (999 C fails BSIM4's parameter check) is
 named with its corner, a refused run changes no file, and no empty folder is
 left. A second keld run in the same build folder is refused by the lock.
 

@@ -127,4 +127,37 @@ TEST(TemperatureProbe, DeckHoldsEachModelAndCorner) {
     EXPECT_NE(deck.find("option temp=999\nop\n"), std::string::npos) << deck;
 }
 
+// Every size of a model is probed, not only its first: a2bb2o_2 lists a PMOS
+// of 1 um before its PMOS of 0.64 um, and operating points of one device each
+// in ngspice, from 300 C to 999 C, found BSIM4's check refusing the 0.64 um
+// PMOS from 440 C and the 1 um PMOS only from 600 C (at the temperatures
+// 300, 350, 400, 420, 440, 460, 480, 500, 550, 600, 700, 800 and 999 C)
+TEST(TemperatureProbe, DeckHoldsEachSizeOfAModel) {
+    const std::string a2bb2o = "sky130_fd_sc_hd__a2bb2o_2";
+    const std::map<std::string, Subckt> cells = {{a2bb2o, read_subckt(kit_paths().spice, a2bb2o)}};
+    const std::string deck = temperature_probe_deck("/models.lib", cells, two_corners());
+    EXPECT_NE(deck.find("sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("sky130_fd_pr__pfet_01v8_hvt w=640000u l=150000u"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("sky130_fd_pr__nfet_01v8 w=420000u l=150000u"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("sky130_fd_pr__nfet_01v8 w=650000u l=150000u"), std::string::npos) << deck;
+    EXPECT_EQ(deck.find("XPROBE5"), std::string::npos) << deck;
+}
+
+// The probe in ngspice: a2bb2o_2 at 400 C passes and at 500 C is refused,
+// with the corner named
+TEST(TemperatureProbeRealNgspice, SecondSizeRefusesTheHotCorner) {
+    const std::string a2bb2o = "sky130_fd_sc_hd__a2bb2o_2";
+    const std::map<std::string, Subckt> cells = {{a2bb2o, read_subckt(kit_paths().spice, a2bb2o)}};
+    std::vector<Corner> corners = two_corners();
+    corners[1].name          = "tt_400C_1v80";
+    corners[1].temperature_c = 400;
+    EXPECT_NO_THROW(check_corner_temperatures(kit_paths(), cells, corners, "ngspice"));
+    corners[1].name          = "tt_500C_1v80";
+    corners[1].temperature_c = 500;
+    const std::string message = error_of([&] { check_corner_temperatures(kit_paths(), cells, corners, "ngspice"); });
+    EXPECT_NE(message.find("corner tt_500C_1v80: the kit's device models refuse its temperature of 500 C"),
+              std::string::npos)
+        << message;
+}
+
 }  // namespace

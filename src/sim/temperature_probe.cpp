@@ -60,13 +60,15 @@ std::string temperature_probe_deck(const std::string& model_lib, const std::map<
     deck << "VDD vdd 0 1.8\n";
     deck << "VMID mid 0 0.9\n";
 
-    // One device of each model, at the size of its first use; a PMOS from the
-    // supply, an NMOS from ground, each into a resistor
-    std::set<std::string> models;
+    // One device of each model and size that the cells use: BSIM4 checks its
+    // parameters per size bin, so one size of a model can pass a temperature
+    // that another size of it refuses. A PMOS from the supply, an NMOS from
+    // ground, each into a resistor
+    std::set<std::pair<std::string, std::string>> sizes;
     int number = 0;
     for (const auto& [cell, subckt] : subckts)
         for (const auto& device : subckt.devices) {
-            if (!models.insert(device.model).second) continue;
+            if (!sizes.insert({device.model, device.params}).second) continue;
             const std::string drain = "d" + std::to_string(++number);
             const std::string rail  = device.is_pfet() ? "vdd" : "0";
             deck << "XPROBE" << number << " " << drain << " mid " << rail << " " << rail << " " << device.model

@@ -15,8 +15,8 @@ namespace keld {
 
 // Runs one short ngspice deck in a scratch folder under TMPDIR (or /tmp)
 // that loads the kit's model library and, at each corner's temperature,
-// solves the operating point of one device of every model that the cells
-// use, at that device's own size. Throws InputError naming the corner, its
+// solves the operating point of one device of every model and size (the
+// kit's parameters verbatim) that the cells use. Throws InputError naming the corner, its
 // temperature and ngspice's first error line for a temperature that the
 // models refuse, and RunError when ngspice cannot run or its log cannot be
 // read. Writes nothing under the build folder and removes its scratch folder.
