@@ -350,11 +350,17 @@ left. A second keld run in the same build folder is refused by the lock.
 
 SIGINT, SIGTERM and SIGHUP stop a run. A thread of keld's own waits for them
 and kills every ngspice that keld started; the run then stops at its next
-check, puts back its files as a failed run does, names the signal and exits
-with 128 plus the signal's number. An ngspice that ends by SIGINT or SIGHUP,
-which a terminal sends to keld's whole process group, stops the run in the
-same way, because it can be reaped before keld's thread has taken the
-signal. Each ngspice is started so that it dies with the keld thread that
+check, puts back its files as a failed run does, names the signal and ends
+by that same signal, so that a shell loop or make that ran it stops too (a
+shell reports 128 plus the signal's number: 130 for Ctrl-C, 143 for
+SIGTERM). A stop signal that keld was started with ignored stays ignored, by
+keld and by its ngspice: under nohup, SIGHUP changes nothing. An ngspice that
+ends by SIGINT or SIGHUP, which a terminal sends to keld's whole process
+group, stops the run in the same way, and so does an ngspice that ends by any
+signal while a stop signal still waits for keld's thread (a SIGTERM sent to
+the whole group), because the ngspice can be reaped before that thread has
+taken the signal. A child is forgotten before it is reaped, so a stop never
+kills a process id that the kernel may have handed on. Each ngspice is started so that it dies with the keld thread that
 started it, so none outlives a keld that was killed. With no ``-j``, keld
 runs one worker per core that the process may run on (its CPU affinity).
 

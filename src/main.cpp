@@ -41,5 +41,15 @@ int main(int argc, char** argv) {
         commands.push_back(add(*check));
 
     CLI11_PARSE(app, argc, argv);
-    return keld::dispatch(commands, std::cerr);
+    const int status = keld::dispatch(commands, std::cerr);
+
+    // A run stopped by a signal ends by that signal, once its files are put
+    // back, so that a shell loop or make that ran it stops too
+    const int signal_number = keld::stop_signal();
+    if (signal_number != 0 && status == 128 + signal_number) {
+        std::cerr.flush();
+        std::cout.flush();
+        keld::end_by_stop_signal(signal_number);
+    }
+    return status;
 }

@@ -155,8 +155,8 @@ std::string set_netlist(const ScratchProject& project, const std::string& corner
 // ---------------------------------------------------------------------------
 
 // Runs keld until its stand-ins sleep, stops it with the signal, and checks
-// that it names the signal, exits with 128 plus its number, leaves no
-// ngspice running and puts back the files it replaced
+// that it names the signal, ends by that signal once it has put back the
+// files it replaced, and leaves no ngspice running
 void stop_while_running(const std::string& name, int signal_number, bool to_group, const std::string& signal_text) {
     ScratchProject project(name);
     const std::string netlist = set_netlist(project, "tt_025C_1v80");
@@ -176,8 +176,8 @@ void stop_while_running(const std::string& name, int signal_number, bool to_grou
 
     ASSERT_EQ(::kill(to_group ? -keld : keld, signal_number), 0);
     const int status = project.finish(keld);
-    ASSERT_TRUE(WIFEXITED(status)) << read_file_bytes(project.output);
-    EXPECT_EQ(WEXITSTATUS(status), 128 + signal_number);
+    ASSERT_TRUE(WIFSIGNALED(status)) << read_file_bytes(project.output);
+    EXPECT_EQ(WTERMSIG(status), signal_number);
     const auto lines = project.lines();
     ASSERT_FALSE(lines.empty());
     bool named = false;
@@ -193,6 +193,42 @@ TEST(RunControl, TermStopsNgspiceAndPutsBackFiles) { stop_while_running("term", 
 
 TEST(RunControl, InterruptToTheGroupStopsNgspiceAndPutsBackFiles) {
     stop_while_running("interrupt", SIGINT, true, "SIGINT");
+}
+
+// A SIGTERM to the whole group ends the stand-in too, possibly before keld's
+// own thread has taken its SIGTERM; the run is still a stop, not a failed deck
+TEST(RunControl, TermToTheGroupIsAStopNotAFailedDeck) {
+    stop_while_running("term_group", SIGTERM, true, "SIGTERM");
+}
+
+// Under nohup, SIGHUP is ignored and stays so: the run goes on, and a later
+// SIGTERM is the one that stops it. Linux hands sigwait the lowest pending
+// signal first, so a taken SIGHUP would be named before SIGTERM.
+TEST(RunControl, HangupIgnoredUnderNohupStaysIgnored) {
+    ScratchProject project("nohup");
+    const int out = ::open(project.output.c_str(), O_WRONLY | O_CREAT | O_TRUNC | O_CLOEXEC, 0644);
+    ASSERT_GE(out, 0);
+    ChildStart child;
+    child.program   = find_program("nohup");
+    child.arguments = {keld_binary()};
+    child.arguments.insert(child.arguments.end(), one_corner.begin(), one_corner.end());
+    child.folder      = project.root;
+    child.output      = out;
+    child.environment = project.environment;
+    const pid_t keld  = start_child(child);
+    ::close(out);
+    const std::vector<pid_t> sleepers = project.sleepers(1);
+    ASSERT_FALSE(sleepers.empty()) << read_file_bytes(project.output);
+
+    ASSERT_EQ(::kill(keld, SIGHUP), 0);
+    ASSERT_EQ(::kill(keld, SIGTERM), 0);
+    const int status = project.finish(keld);
+    const std::string said = read_file_bytes(project.output);
+    ASSERT_TRUE(WIFSIGNALED(status)) << said;
+    EXPECT_EQ(WTERMSIG(status), SIGTERM) << said;
+    EXPECT_NE(said.find("stopped by SIGTERM"), std::string::npos) << said;
+    EXPECT_EQ(said.find("SIGHUP"), std::string::npos) << said;
+    for (pid_t pid : project.sleepers(1)) EXPECT_FALSE(alive(pid)) << "stand-in " << pid << " still runs";
 }
 
 // ---------------------------------------------------------------------------

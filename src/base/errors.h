@@ -20,8 +20,8 @@ struct RunError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
-// A run stopped by a signal (SIGINT, SIGTERM or SIGHUP). keld exits with
-// 128 plus the signal's number, as a shell reports a process it ended.
+// A run stopped by a signal (SIGINT, SIGTERM or SIGHUP). Its command returns
+// 128 plus the signal's number, and keld then ends by the signal itself.
 struct StopError : std::runtime_error {
     StopError(int signal_number, const std::string& message)
         : std::runtime_error(message), signal(signal_number) {}

@@ -134,9 +134,10 @@ pid_t start_child(const ChildStart& child) {
     } while (got < 0 && errno == EINTR);
     close(report[0]);
     if (got == static_cast<ssize_t>(sizeof failure)) {
+        // Forgotten before it is reaped, so that no stop kills a reused pid
+        forget_child(pid);
         int status = 0;
         while (waitpid(pid, &status, 0) < 0 && errno == EINTR) {}
-        forget_child(pid);
         const std::string cause = error_text(failure[1]);
         if (failure[0] == 1) throw RunError("cannot enter folder " + child.folder + ": " + cause);
         if (failure[0] == 2) throw RunError("cannot redirect the output of " + child.program + ": " + cause);
@@ -145,14 +146,22 @@ pid_t start_child(const ChildStart& child) {
     return pid;
 }
 
+// The child is waited for without being reaped, forgotten, and only then
+// reaped, so that a stop signal never kills its pid after the kernel may
+// have given it to another process
 int wait_child(pid_t pid, double* cpu_seconds) {
+    siginfo_t ended {};
+    while (waitid(P_PID, static_cast<id_t>(pid), &ended, WEXITED | WNOWAIT) < 0) {
+        if (errno != EINTR)
+            throw RunError("cannot wait for process " + std::to_string(pid) + ": " + error_text(errno));
+    }
+    forget_child(pid);
     int status = 0;
     struct rusage usage {};
     while (wait4(pid, &status, 0, &usage) < 0) {
         if (errno != EINTR)
             throw RunError("cannot wait for process " + std::to_string(pid) + ": " + error_text(errno));
     }
-    forget_child(pid);
     if (cpu_seconds)
         *cpu_seconds = static_cast<double>(usage.ru_utime.tv_sec + usage.ru_stime.tv_sec) +
                        1e-6 * static_cast<double>(usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);

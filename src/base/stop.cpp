@@ -20,14 +20,12 @@ std::atomic<int> stopped_by{0};
 std::mutex children_mutex;
 std::set<pid_t> children;
 
-sigset_t stop_set() {
-    sigset_t set;
-    sigemptyset(&set);
-    sigaddset(&set, SIGINT);
-    sigaddset(&set, SIGTERM);
-    sigaddset(&set, SIGHUP);
-    return set;
-}
+const int stop_signals[] = {SIGINT, SIGTERM, SIGHUP};
+
+// The stop signals that keld takes: a signal that keld was started with
+// ignored (SIGHUP under nohup, SIGINT in a shell's background job) stays
+// ignored, by keld and by the ngspice it starts
+sigset_t taken_set;
 
 }  // namespace
 
@@ -36,7 +34,14 @@ sigset_t stop_set() {
 // ---------------------------------------------------------------------------
 
 void start_stop_signals() {
-    const sigset_t set = stop_set();
+    sigemptyset(&taken_set);
+    for (int signal_number : stop_signals) {
+        struct sigaction inherited {};
+        if (sigaction(signal_number, nullptr, &inherited) != 0)
+            throw RunError("cannot read the handling of " + signal_name(signal_number) + ": " + std::strerror(errno));
+        if (inherited.sa_handler != SIG_IGN) sigaddset(&taken_set, signal_number);
+    }
+    const sigset_t set = taken_set;
     const int error = pthread_sigmask(SIG_BLOCK, &set, nullptr);
     if (error != 0) throw RunError(std::string("cannot block the stop signals: ") + std::strerror(error));
 
@@ -49,6 +54,8 @@ void start_stop_signals() {
     }).detach();
 }
 
+bool is_stop_signal_taken(int signal_number) { return sigismember(&taken_set, signal_number) == 1; }
+
 void stop_for_signal(int signal_number) {
     int none = 0;
     stopped_by.compare_exchange_strong(none, signal_number);
@@ -59,6 +66,34 @@ void stop_for_signal(int signal_number) {
 int stop_signal() { return stopped_by.load(); }
 
 bool is_group_stop_signal(int signal_number) { return signal_number == SIGINT || signal_number == SIGHUP; }
+
+void take_child_signal(int signal_number) {
+    if (signal_number == 0) return;
+    if (is_group_stop_signal(signal_number) && is_stop_signal_taken(signal_number)) {
+        stop_for_signal(signal_number);
+        return;
+    }
+    sigset_t pending;
+    if (sigpending(&pending) != 0) return;
+    for (int stop : stop_signals)
+        if (is_stop_signal_taken(stop) && sigismember(&pending, stop) == 1) {
+            stop_for_signal(stop);
+            return;
+        }
+}
+
+void end_by_stop_signal(int signal_number) {
+    if (!is_stop_signal_taken(signal_number)) return;
+    struct sigaction default_action {};
+    default_action.sa_handler = SIG_DFL;
+    sigemptyset(&default_action.sa_mask);
+    if (sigaction(signal_number, &default_action, nullptr) != 0) return;
+    sigset_t one;
+    sigemptyset(&one);
+    sigaddset(&one, signal_number);
+    if (pthread_sigmask(SIG_UNBLOCK, &one, nullptr) != 0) return;
+    ::raise(signal_number);
+}
 
 void throw_if_stopped() {
     const int signal_number = stop_signal();

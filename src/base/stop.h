@@ -15,8 +15,18 @@ namespace keld {
 // the only one, so that every later thread inherits the mask, and starts a
 // thread that waits for them. On the first such signal it records it and
 // kills every child that is still running; the run stops at its next check,
-// puts back what it replaced and exits with 128 plus the signal's number.
+// puts back what it replaced and ends by the same signal
+// (end_by_stop_signal). A stop signal that keld was started with ignored
+// (SIGHUP under nohup) is left ignored.
 void start_stop_signals();
+
+// True for a stop signal that start_stop_signals took
+bool is_stop_signal_taken(int signal_number);
+
+// Ends keld by the stop signal, with its default action, once the run has
+// put back its files and printed its lines; returns only when the signal
+// was not taken or its action cannot be set
+void end_by_stop_signal(int signal_number);
 
 // The signal that stopped the run, 0 while none has
 int stop_signal();
@@ -41,5 +51,12 @@ void stop_for_signal(int signal_number);
 // it may be reaped before keld's own thread has taken the signal. A child
 // ended by SIGTERM alone was stopped on its own, and its deck fails.
 bool is_group_stop_signal(int signal_number);
+
+// Takes the signal that ended a child (0 for none) as a stop of the run
+// when it is a group stop signal that keld takes, or when a stop signal
+// that keld takes is still pending for keld's own thread: a SIGTERM to
+// keld's whole group may end ngspice before that thread has taken its own.
+// A child ended by any other signal is left to fail its deck.
+void take_child_signal(int signal_number);
 
 }  // namespace keld

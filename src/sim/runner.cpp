@@ -316,8 +316,8 @@ private:
                 point_text(job, errors.empty() || errors.front().number == 0
                                     ? keld_lines_of(log_text).size()
                                     : keld_lines_before(log_text, errors.front().number));
-            if (WIFSIGNALED(status) && is_group_stop_signal(WTERMSIG(status))) {
-                stop_for_signal(WTERMSIG(status));
+            if (WIFSIGNALED(status)) {
+                take_child_signal(WTERMSIG(status));
                 throw_if_stopped();
             }
             if (WIFSIGNALED(status))

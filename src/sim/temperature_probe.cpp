@@ -136,7 +136,7 @@ void check_corner_temperatures(const KitPaths& kit, const std::map<std::string, 
     ProgramOptions options;
     options.folder = folder.path();
     const ProgramResult result = run_program(ngspice, {"-b", "-o", "probe.log", "probe.sp"}, options);
-    if (is_group_stop_signal(result.signal)) stop_for_signal(result.signal);
+    take_child_signal(result.signal);
     throw_if_stopped();
     std::error_code missing;
     const std::string log_path = folder.path() + "/probe.log";
