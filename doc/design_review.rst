@@ -13,8 +13,11 @@ findings of the review made for the first cell, clkinv_8, with the changes it
 brought (a stress temperature of its own, edge probes in the grid check, the
 pilot step and the settling check). Section 5 holds the review of the
 bad-input repair, section 6 findings 12, 9 and 13 of the review of the
-changed plan, and section 7 the review of the single-edge deck. A finding whose part is not built yet says so and stands in
-signoff/pending under the key given.
+changed plan, section 7 the review of the single-edge deck, section 8 the
+review of the start-state and deck-kind changes, and section 9 the review of
+the set folders, stop signals, three-state arcs and the sample's cut. A
+finding whose part is not built yet says so and stands in signoff/pending
+under the key given.
 
 2. First review of the plan
 ===========================
@@ -657,3 +660,184 @@ builds its fix and the test or run that covers it or will cover it.
        load, states the factor with any 2-core estimate, and compares costs
        as ratios within one run.
      - Not built. reports/runtime.md as the method issue remakes it.
+
+9. Review of set folders, stop signals, three-state arcs and the cut
+====================================================================
+
+The plan for the files that a run owns, stopping a run, ebufn_2's
+three-state arcs and the CI sample's cut changed four parts of the
+architecture. One reviewer, given only the requirements and that plan, read
+the sources and ran cases in ngspice and on the built keld; its seventeen
+findings are below, each with what was run here after it. The reviewer also
+measured, and found sound: an enable start within 0.61 µV of its rail, the
+release of the hold against a hold kept to the edge within 0.0003%, a
+disable's driven level at 19 ps equal to its operating point, Z's
+capacitance with the driver off (2.54, 3.18 and 2.97 fF at 25 C), the net
+check on all 437 cells of the kit netlist, and the sense check's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 7 25 24 22
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - The third planted fault of the specification (α taken as DP) is not
+       in the sign-off's fault list
+     - medium
+     - signoff/keld.toml runs two faults.
+     - No fix yet: the fault is caught by the derate check, which comes with
+       the derates; ``keld check stress`` already fails on it.
+     - Not built; stands in signoff/pending as
+       keld-own:fault:alpha_taken_as_dp.
+   * - 2
+     - The committed Liberty samples were thought to be compared at 25 C
+       only
+     - none
+     - None: the [[rebuilt]] entries of signoff/keld.toml name all five
+       committed files, the 125 C ones included.
+     - No fix needed.
+     - The sign-off's rebuilt check, 5/5 items in CI.
+   * - 3
+     - The probe's log could put an error under the wrong corner
+     - low
+     - The reviewer's run joined ngspice's standard error to its output, in
+       which the echo lines and error lines are not kept in order.
+     - No fix needed: keld runs ngspice with ``-o probe.log``, which keeps
+       the echo lines and errors in order, and reads that file.
+     - TemperatureProbe.RefusedCornerIsNamed,
+       RunControl.TemperatureTheModelsRefuseIsNamed.
+   * - 4
+     - The probe solved one device of each model, at the size of its first
+       use
+     - medium
+     - Operating points of one device each with the kit's combined model
+       library, at 300 to 999 C, refused the 0.64 µm PMOS from 440 C and
+       the 1 µm PMOS only from 600 C. a2bb2o_2 lists its 1 µm PMOS first,
+       so its 500 C corner passed the probe and failed later in a deck.
+     - Fixed: the probe deck holds one device of each model and size.
+     - TemperatureProbe.DeckHoldsEachSizeOfAModel and
+       TemperatureProbeRealNgspice.SecondSizeRefusesTheHotCorner (a2bb2o_2
+       at 400 C passes, at 500 C is refused); both fail on the earlier
+       probe.
+   * - 5
+     - A run killed by SIGKILL leaves new netlists beside the earlier
+       Liberty
+     - medium
+     - The set's netlists are written before the decks and its Liberty at
+       the end; SIGKILL or the out-of-memory killer leaves no process to put
+       them back. Cache entries are whole, since each is stored by a rename.
+     - Not fixed: it needs the files of a run published as one set, a
+       larger change than this issue's.
+     - Stands in signoff/pending as keld-own:run:killed_run_mixed_files.
+   * - 6
+     - Files that no set owns yet
+     - low
+     - Tcl derates, SDF and derate reports will be written per corner
+       without a set folder.
+     - No fix now: none of them is built. Each is to be written under the
+       set's folder when it is built; reports are already per set.
+     - The pending rows of those outputs.
+   * - 7
+     - A SIGHUP that keld was started with ignored (nohup) still stopped
+       the run
+     - medium
+     - ``nohup keld characterise ...`` then SIGHUP and SIGTERM: the
+       earlier build printed "stopped by SIGHUP".
+     - Fixed: a stop signal whose inherited action is to ignore it is left
+       ignored, by keld and by its ngspice.
+     - RunControl.HangupIgnoredUnderNohupStaysIgnored, which fails on the
+       earlier build in each of five runs.
+   * - 8
+     - A stop could kill a process id after its child was reaped
+     - low
+     - wait_child reaped with wait4 and only then forgot the pid, so the stop
+       thread could kill a pid that the kernel had handed on. Found by
+       reading; not reproduced.
+     - Fixed: the child is waited for without being reaped (waitid with
+       WNOWAIT), forgotten, then reaped; a child that failed to start is
+       forgotten before it is reaped.
+     - The stop-signal cases of RunControl; no test makes the race happen.
+   * - 9
+     - A SIGTERM to the whole group could fail a deck instead of stopping
+       the run
+     - medium
+     - ngspice ended by SIGTERM can be reaped before keld's own thread
+       takes its SIGTERM; the deck then failed with "ngspice ended by signal
+       15". Not seen in five runs of the earlier build.
+     - Fixed: a child ended by any signal while a stop signal still waits
+       for keld's thread is taken as a stop. A window remains between that
+       thread taking the signal and recording it.
+     - RunControl.TermToTheGroupIsAStopNotAFailedDeck.
+   * - 10
+     - keld exited with 128 plus the signal's number instead of ending by
+       the signal
+     - medium
+     - SIGINT to the group of ``bash -c 'for i in 1 2; do keld
+       characterise ...; done'`` with the sleeping ngspice stand-in: the
+       earlier build's loop went on to its second run after status 130,
+       since bash takes a child that exits after SIGINT as one that handled
+       it; this build's loop stopped.
+     - Fixed: once the files are put back and its lines are printed, keld
+       ends by the same signal with its default action.
+     - RunControl.TermStopsNgspiceAndPutsBackFiles and
+       RunControl.InterruptToTheGroupStopsNgspiceAndPutsBackFiles now
+       require the wait status to name the signal.
+   * - 11
+     - The run lock and a second holder in the same process
+     - none
+     - None: the lock is counted within the process and its file is opened
+       with O_CLOEXEC, so no ngspice holds it.
+     - No fix needed.
+     - RunControl.LockIsTakenBeforeAnyFile.
+   * - 12
+     - The disable definition was said to match the kit's table
+     - low
+     - The kit's cell_fall of ebufn_2's disable arc is nearly flat in load,
+       so it is measured another way; only its sign at slow slews agrees.
+     - Fixed in doc/keld.rst, section 5: the kit's disable tables are not
+       compared, and the sign-off's kit comparison holds no disable
+       entries.
+     - None needed beyond the text.
+   * - 13
+     - Enable delays can be negative at slow slews
+     - low
+     - The reviewer read -39.4 ps (fresh, 125 C, 1.5 ns, 0.5 fF); 0.5 fF is
+       below the enable tables' smallest load of 3.25 fF.
+     - Not reproduced in the written tables: no entry of an enable table
+       in the six Liberty files of LIB-6c is negative; their negative
+       entries are all disable cell_fall (83 to 112 a corner, least
+       -0.806 ns at tt_025C_1v80_10y_dp50).
+     - Read from build/liberty of LIB-6c's tree.
+   * - 14
+     - The sample's cut
+     - none
+     - None: the cut was measured, CI-2c-EBUF against CI-2c-CUT.
+     - No fix needed.
+     - reports/runtime.md, section 3.1.
+   * - 15
+     - mux2i_1's S-Y arcs are never aged in CI
+     - low
+     - The cut keeps mux2i_1 at tt_025C_1v80 only.
+     - Accepted: the architecture's cut keeps mux2i_1 at the kit
+       reference; the library run ages it at the three aged corners.
+     - The library sign-off (signoff/keld_library.toml).
+   * - 16
+     - The sample and the clkinv_8 set no longer share cache entries
+     - low
+     - Since each set names its own netlists, ``make sense-build`` runs its
+       clkinv_8 decks anew; the own checks stage took 36 s in CI-2c-CUT
+       against 48 s in CI-2c-EBUF.
+     - Accepted: a set's decks must read its own netlists.
+     - reports/runtime.md, section 3.1.
+   * - 17
+     - The disable check's mapping of tables to side states
+     - none
+     - None: the check maps cell_rise to A = 0 by itself, not through the
+       characterisation's plan.
+     - No fix needed.
+     - DisableCheckRealNgspice.* and ``keld check disable`` in CI.

@@ -222,10 +222,14 @@ point's delay runs from TE_B's 50% point to Z moving 0.18 V (10% of VDD) from
 its printed driven level; the reader requires the threshold to be that printed level moved by
 0.18 V, the level to lie on its own side of VDD/2, and Z to have moved past
 the threshold by the window's end. With a slow input the driver weakens
-before TE_B reaches its 50% point, so a disable delay can be negative, as
-the kit's own table is at slow slews. A run of ``keld characterise --cells
-ebufn_2 --corners tt_025C_1v80 --passes 0`` printed driven levels of 1.027 V
-for 1 to Z and 0.250 V for 0 to Z, and a 1-to-Z delay of -0.780 ns at 1.5 ns
+before TE_B reaches its 50% point, so a disable delay can be negative. The
+kit's own cell_fall table of this arc at tt_025C_1v80 is negative at its two
+slowest slews too (-0.104 ns at 1.5 ns and its smallest load), but it is
+nearly flat in load, which KELD's 0.18 V definition is not, and the kit's
+file does not state its own definition; KELD's disable tables are therefore
+not compared with the kit's, and the sign-off's kit comparison holds no
+disable entries. A run of ``keld characterise --cells ebufn_2 --corners
+tt_025C_1v80 --passes 0`` printed driven levels of 1.027 V for 1 to Z and 0.250 V for 0 to Z, and a 1-to-Z delay of -0.780 ns at 1.5 ns
 and the smallest load. Its transitions are written as scalar zero, as the
 kit writes them. Each Liberty file that holds a three-state cell states
 these definitions in its header. The output's capacitance is the pin
@@ -350,19 +354,22 @@ left. A second keld run in the same build folder is refused by the lock.
 
 SIGINT, SIGTERM and SIGHUP stop a run. A thread of keld's own waits for them
 and kills every ngspice that keld started; the run then stops at its next
-check, puts back its files as a failed run does, names the signal and ends
-by that same signal, so that a shell loop or make that ran it stops too (a
-shell reports 128 plus the signal's number: 130 for Ctrl-C, 143 for
-SIGTERM). A stop signal that keld was started with ignored stays ignored, by
-keld and by its ngspice: under nohup, SIGHUP changes nothing. An ngspice that
+check, puts back its files as a failed run does, names the signal and ends by
+that same signal, so that a shell loop that ran it stops too (a shell reports
+128 plus the signal's number: 130 for Ctrl-C, 143 for SIGTERM). A stop signal
+that keld was started with ignored stays ignored, by keld and by its ngspice:
+under nohup, SIGHUP changes nothing, and a command that a shell without job
+control starts in the background (``keld ... &`` in a script) ignores SIGINT
+unless it is started through ``env --default-signal=INT``. An ngspice that
 ends by SIGINT or SIGHUP, which a terminal sends to keld's whole process
 group, stops the run in the same way, and so does an ngspice that ends by any
 signal while a stop signal still waits for keld's thread (a SIGTERM sent to
 the whole group), because the ngspice can be reaped before that thread has
 taken the signal. A child is forgotten before it is reaped, so a stop never
-kills a process id that the kernel may have handed on. Each ngspice is started so that it dies with the keld thread that
-started it, so none outlives a keld that was killed. With no ``-j``, keld
-runs one worker per core that the process may run on (its CPU affinity).
+kills a process id that the kernel may have handed on. Each ngspice is started
+so that it dies with the keld thread that started it, so none outlives a keld
+that was killed. With no ``-j``, keld runs one worker per core that the
+process may run on (its CPU affinity).
 
 6. Tables and refinement
 ========================

@@ -73,7 +73,7 @@ A set whose joined name would be longer than 100 characters is named "cells-" an
 
 One keld run at a time may use a build folder. A run takes the lock build/run/.lock before it writes anything, and a second run is refused with a message naming the lock. Before the lock, every run checks the kit netlist of each cell (a floating gate or a net that touches one device terminal and no port is an error naming the net and the device) and runs ngspice once at every chosen corner's temperature, so that a temperature that the device models refuse is named with its corner before any folder is made.
 
-A run stopped by Ctrl-C, SIGTERM or SIGHUP kills every ngspice that it started, puts back every netlist, stress table, Liberty file and report that it replaced (a file that did not exist before is removed), names the signal and ends by that same signal, which a shell reports as 128 plus its number (130 for Ctrl-C, 143 for SIGTERM), so a shell loop or make that ran it stops too. Under nohup, SIGHUP is left ignored. The cache keeps the entries of the decks that finished, and no entry of a deck that did not: an entry is stored whole by a rename. A failed run puts back its files in the same way, and its first line names the fault, before any file that could not be put back.
+A run stopped by Ctrl-C, SIGTERM or SIGHUP kills every ngspice that it started, puts back every netlist, stress table, Liberty file and report that it replaced (a file that did not exist before is removed), names the signal and ends by that same signal, which a shell reports as 128 plus its number (130 for Ctrl-C, 143 for SIGTERM), so a shell loop that ran it stops too. A signal that keld was started with ignored stays ignored: SIGHUP under nohup, and SIGINT for `keld ... &` in a script, unless started through `env --default-signal=INT`. The cache keeps the entries of the decks that finished, and no entry of a deck that did not: an entry is stored whole by a rename. A failed run puts back its files in the same way, and its first line names the fault, before any file that could not be put back.
 
 ## 5. Adding a cell
 
