@@ -68,10 +68,12 @@ Each stage offers the commands that it owns in its commands.cpp, and
 src/main.cpp only registers them and dispatches the one chosen. A command
 that runs several stages in order lives in src/flow: ``keld characterise``
 writes the netlists (stage 4), characterises (stages 5 to 7) and calls the
-Liberty writer (stage 8), and ``keld study step`` writes the netlists of its
-corners and runs the study. src/char includes no writer of stage 4 or 8.
-Every
-file is written through one routine, which writes a temporary file beside
+Liberty writer (stage 8), ``keld study step`` writes the netlists of its
+corners and runs the study, and ``keld netlists`` checks the kit inputs as
+``keld characterise`` does and writes the netlists alone. Each of the three
+keeps every file before it replaces it and puts them all back when it fails
+or is stopped. src/char includes no writer of stage 4 or 8. Every file is
+written through one routine, which writes a temporary file beside
 the target, syncs it and renames it into place, so a failed run leaves no
 partial file.
 

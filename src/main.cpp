@@ -11,7 +11,6 @@
 #include "base/stop.h"
 #include "check/commands.h"
 #include "flow/commands.h"
-#include "netlist/commands.h"
 #include "report/commands.h"
 #include "stress/commands.h"
 
@@ -44,7 +43,7 @@ int main(int argc, char** argv) {
     const int status = keld::dispatch(commands, std::cerr);
 
     // A run stopped by a signal ends by that signal, once its files are put
-    // back, so that a shell loop or make that ran it stops too
+    // back, so that a shell loop that ran it stops too
     const int signal_number = keld::stop_signal();
     if (signal_number != 0 && status == 128 + signal_number) {
         std::cerr.flush();

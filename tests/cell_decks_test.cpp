@@ -30,21 +30,7 @@ using namespace keld;
 // An inverter arc with two points, as the planner gives it
 // ---------------------------------------------------------------------------
 
-LibHeader thresholds() {
-    LibHeader header;
-    header.input_threshold_pct_rise      = 50;
-    header.input_threshold_pct_fall      = 50;
-    header.output_threshold_pct_rise     = 50;
-    header.output_threshold_pct_fall     = 50;
-    header.slew_lower_threshold_pct_rise = 20;
-    header.slew_upper_threshold_pct_rise = 80;
-    header.slew_lower_threshold_pct_fall = 20;
-    header.slew_upper_threshold_pct_fall = 80;
-    header.default_max_transition        = 1.5;
-    return header;
-}
-
-const LibHeader header = thresholds();
+const LibHeader header = deck_test_header();
 
 LibCell inverter() {
     LibCell cell;

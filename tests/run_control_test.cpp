@@ -301,6 +301,40 @@ TEST(RunControl, FirstLineNamesTheFileThatCannotBeWritten) {
     EXPECT_FALSE(fs::exists(project.pids)) << "ngspice ran a deck";
 }
 
+// keld netlists keeps what it replaces: the first corner's netlist is put
+// back when the second corner's cannot be written
+TEST(RunControl, NetlistsCommandPutsBackWhenALaterFileFails) {
+    ScratchProject project("netlists_put_back");
+    const std::string first = set_netlist(project, "tt_025C_1v80");
+    replace_file(first, "* netlist of an earlier run\n");
+    fs::create_directories(set_netlist(project, "tt_125C_1v80") + "/in_the_way");
+    const int status = project.finish(
+        project.start({"netlists", "--cells", "clkinv_8", "--corners", "tt_025C_1v80", "tt_125C_1v80"}));
+    const std::string said = read_file_bytes(project.output);
+    EXPECT_TRUE(WIFEXITED(status) && WEXITSTATUS(status) == 1) << said;
+    EXPECT_NE(said.find("tt_125C_1v80/" + clkinv + ".sp: cannot be written"), std::string::npos) << said;
+    EXPECT_EQ(read_file_bytes(first), "* netlist of an earlier run\n");
+}
+
+// keld study step puts back its set's netlists when it is stopped
+TEST(RunControl, StudyStoppedPutsBackItsNetlists) {
+    ScratchProject project("study_stop");
+    const std::string netlist =
+        project.path("build/liberty/step_study/netlists/tt_025C_1v80/" + clkinv + ".sp");
+    replace_file(netlist, "* study netlist of an earlier run\n");
+    const pid_t keld =
+        project.start({"study", "step", "--cell", "clkinv_8", "--corners", "tt_025C_1v80", "-j", "2"});
+    ASSERT_FALSE(project.sleepers(1).empty()) << read_file_bytes(project.output);
+    EXPECT_NE(read_file_bytes(netlist), "* study netlist of an earlier run\n");
+    ASSERT_EQ(::kill(keld, SIGTERM), 0);
+    const int status = project.finish(keld);
+    const std::string said = read_file_bytes(project.output);
+    ASSERT_TRUE(WIFSIGNALED(status)) << said;
+    EXPECT_EQ(WTERMSIG(status), SIGTERM) << said;
+    EXPECT_EQ(read_file_bytes(netlist), "* study netlist of an earlier run\n");
+    for (pid_t pid : project.sleepers(1)) EXPECT_FALSE(alive(pid)) << "stand-in " << pid << " still runs";
+}
+
 // ---------------------------------------------------------------------------
 // Netlist checks and temperatures, before any ngspice
 // ---------------------------------------------------------------------------

@@ -10,8 +10,25 @@
 #include <gtest/gtest.h>
 
 #include "base/errors.h"
+#include "kit/cell.h"
 
 namespace keld {
+
+// The kit's thresholds and largest transition, set out in full so that a
+// deck test does not lean on LibHeader's defaults
+inline LibHeader deck_test_header() {
+    LibHeader header;
+    header.input_threshold_pct_rise      = 50;
+    header.input_threshold_pct_fall      = 50;
+    header.output_threshold_pct_rise     = 50;
+    header.output_threshold_pct_fall     = 50;
+    header.slew_lower_threshold_pct_rise = 20;
+    header.slew_upper_threshold_pct_rise = 80;
+    header.slew_lower_threshold_pct_fall = 20;
+    header.slew_upper_threshold_pct_fall = 80;
+    header.default_max_transition        = 1.5;
+    return header;
+}
 
 // A scratch folder of this test process, so that test runs of two checkouts
 // at once never share one

@@ -21,17 +21,7 @@ using namespace keld;
 // A buffer whose Z follows A while TE_B is low
 // ---------------------------------------------------------------------------
 
-LibHeader thresholds() {
-    LibHeader header;
-    header.slew_lower_threshold_pct_rise = 20;
-    header.slew_upper_threshold_pct_rise = 80;
-    header.slew_lower_threshold_pct_fall = 20;
-    header.slew_upper_threshold_pct_fall = 80;
-    header.default_max_transition        = 1.5;
-    return header;
-}
-
-const LibHeader header = thresholds();
+const LibHeader header = deck_test_header();
 
 LibCell buffer() {
     LibCell cell;

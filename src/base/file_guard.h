@@ -32,4 +32,17 @@ private:
     std::map<std::string, std::optional<std::string>> kept_;
 };
 
+// Runs body with a guard of its own; when body throws (a failure or a stop
+// signal), every file that it kept is put back before the error goes on
+template <typename Body>
+auto run_guarded(Body body) {
+    FileGuard guard;
+    try {
+        return body(guard);
+    } catch (...) {
+        guard.restore();
+        throw;
+    }
+}
+
 }  // namespace keld

@@ -469,8 +469,7 @@ DisableCheckSetup disable_check_setup(const LibraryConfig& config, const Chosen&
 
     // The kit's release file keys the cache where the kit has one
     setup.template_text = read_file_bytes(disable_template);
-    const std::string release = kit.pdk_root + "/sky130A/.config/nodeinfo.json";
-    if (fs::exists(release)) setup.cache_inputs.push_back(release);
+    if (!kit.version_file.empty()) setup.cache_inputs.push_back(kit.version_file);
 
     setup.runner.cache_dir = build.cache();
     setup.runner.run_dir   = build.run();

@@ -110,14 +110,36 @@ Command add_study_command(CLI::App& app) {
                 BuildPaths build;
                 build.set = step_study_set;
                 const RunLock lock(build.run());
-                FileGuard guard;
                 Chosen study;
                 study.cells   = {cell};
                 study.corners = state->corners;
-                const CornerNetlists netlists = write_netlists(config, kit, study, build, guard);
-                return run_step_study(config, kit, cell, state->corners, netlists, state->report, state->jobs,
-                                      std::cout);
+                return run_guarded([&](FileGuard& guard) {
+                    const CornerNetlists netlists = write_netlists(config, kit, study, build, guard);
+                    return run_step_study(config, kit, cell, state->corners, netlists, state->report, state->jobs,
+                                          std::cout);
+                });
             }};
+}
+
+// ---------------------------------------------------------------------------
+// keld netlists
+// ---------------------------------------------------------------------------
+
+Command add_netlists_command(CLI::App& app) {
+    const char* const help = "write fresh and aged netlists only";
+    return add_selection_command(app, "netlists", help, [](const Selection& selection) {
+        const CheckedSelection run = read_checked_selection(selection);
+        BuildPaths build;
+        build.set = run.chosen.library_set;
+        const KitInputs kit = read_kit_inputs(run.config, run.chosen.cells);
+        const RunLock lock(build.run());
+        const CornerNetlists netlists =
+            run_guarded([&](FileGuard& guard) { return write_netlists(run.config, kit, run.chosen, build, guard); });
+        for (const auto& corner : run.chosen.corners)
+            for (const auto& cell : run.chosen.cells_at(corner))
+                std::cout << "wrote " << netlists.at({corner, cell}) << "\n";
+        return 0;
+    });
 }
 
 }  // namespace keld

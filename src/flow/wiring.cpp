@@ -67,8 +67,7 @@ std::vector<std::string> characterise_and_write(const LibraryConfig& config, con
     check_corner_temperatures(kit.paths, kit.subckts, temperatures, options.ngspice);
     const RunLock lock(options.build.run());
 
-    FileGuard guard;
-    try {
+    return run_guarded([&](FileGuard& guard) {
         const CornerNetlists netlists = write_netlists(config, kit, chosen, options.build, guard);
         const Characterisation run = characterise(config, kit, chosen, netlists, options);
 
@@ -80,10 +79,7 @@ std::vector<std::string> characterise_and_write(const LibraryConfig& config, con
         guard.keep(cost_path);
         replace_file(cost_path, cost_text(run.costs, run.wall_seconds, worker_count(options.jobs)));
         return run.refinement;
-    } catch (...) {
-        guard.restore();
-        throw;
-    }
+    });
 }
 
 }  // namespace keld

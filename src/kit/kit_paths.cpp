@@ -40,6 +40,11 @@ KitPaths kit_paths() {
     require_file(paths.spice);
     require_file(paths.liberty_tt);
     require_file(paths.model_lib);
+
+    // The kit's release file keys the cache where the kit has one
+    const std::string version_file = paths.pdk_root + "/sky130A/.config/nodeinfo.json";
+    std::error_code error;
+    if (std::filesystem::is_regular_file(version_file, error)) paths.version_file = version_file;
     return paths;
 }
 

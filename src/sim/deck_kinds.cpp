@@ -3,15 +3,11 @@
 // ---------------------------------------------------------------------------
 #include "sim/deck_kinds.h"
 
-#include <filesystem>
-
 #include "base/errors.h"
 #include "base/files.h"
 #include "sim/cap_deck.h"
 #include "sim/comb_deck.h"
 #include "sim/three_state_decks.h"
-
-namespace fs = std::filesystem;
 
 namespace keld {
 
@@ -94,8 +90,7 @@ DeckSettings deck_settings(double vdd, int step_divisor, const LibHeader& header
         settings.templates[entry.kind] = read_file_bytes(root + "/" + entry.template_file);
     settings.slew_span    = (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100.0;
     settings.run_dir      = build.run();
-    const std::string version_file = kit.pdk_root + "/sky130A/.config/nodeinfo.json";
-    settings.kit_version_file = fs::exists(version_file) ? version_file : std::string();
+    settings.kit_version_file = kit.version_file;
     return settings;
 }
 
