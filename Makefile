@@ -7,7 +7,7 @@ APT_DEPS  := build-essential cmake pkg-config libeigen3-dev libgtest-dev libtoml
              libcli11-dev libssl-dev nlohmann-json3-dev python3-matplotlib
 
 .PHONY: deps configure build test sample library library-reports map map-ci liberty-samples checks sense-build \
-        step-study robustness fault-build pending clean
+        derates derate-reports step-study robustness fault-build fault-build-derates pending clean
 
 # Debian packages (run as root, as CI does)
 deps:
@@ -58,13 +58,34 @@ liberty-samples:
 	scripts/copy_liberty.sh build/liberty/sample liberty/sample "make sample"
 	scripts/copy_liberty.sh build/liberty/clkinv_8 liberty/clkinv_8 "make sense-build"
 
-# Own checks on the CI sample; the sense check reads the clkinv_8 set
-checks: build sense-build
+# Own checks on the CI sample; the sense check reads the clkinv_8 set. The
+# derate Tcl of the sample's aged corner is read by OpenSTA beside the fresh
+# Liberty of its twin.
+checks: build sense-build derates
 	$(KELD) check model
 	$(KELD) check stress
 	$(KELD) check netlist --sample
 	$(KELD) check disable --sample
 	$(KELD) check sense --liberty build/liberty/clkinv_8
+	$(KELD) check derates --sample
+	scripts/read_derate_tcl.sh build/liberty/sample/keld__tt_125C_1v80.lib \
+	    build/liberty/sample/tcl/derates_tt_125C_1v80_10y_dp50.tcl
+
+# Derate decks, tables, scalar classes and Tcl of the sample's aged corner,
+# and of the clkinv_8 set, which the fault build of alpha_taken_as_dp rewrites
+derates: build
+	$(KELD) derates --sample -j $(JOBS)
+	$(KELD) derates --cells clkinv_8 --corners tt_125C_1v80 tt_125C_1v80_10y_dp50 -j $(JOBS)
+
+# Derates of every library cell at the three aged corners, their check, and
+# the model checks, written under build/ and copied on purpose to reports/
+derate-reports: build
+	$(KELD) derates -j $(JOBS)
+	$(KELD) check derates --report build/reports/derate_check.md
+	$(KELD) report derates --check build/reports/derate_check.md --out build/reports/derates.md
+	$(KELD) check model --report build/reports/model.md
+	scripts/copy_report.sh build/reports/derates.md reports/derates.md "make derate-reports"
+	scripts/copy_report.sh build/reports/model.md reports/model.md "make derate-reports"
 
 # clkinv_8 at the two 125 C corners of the sense check, on the kit's grid,
 # which holds the point that the check reads. The files go to
@@ -93,6 +114,11 @@ robustness: build
 fault-build: configure
 	cmake --build build/cmake -j $(JOBS) --target keld
 	$(MAKE) sense-build
+
+# Build of the alpha_taken_as_dp fault copy: keld, the clkinv_8 set and its
+# derates, which the derate check reads
+fault-build-derates: fault-build
+	$(KELD) derates --cells clkinv_8 --corners tt_125C_1v80 tt_125C_1v80_10y_dp50 -j $(JOBS)
 
 # Yosys mapping of one Liberty, written to build/map/FOLDER/NAME (the
 # Liberty's folder and its name less .lib)

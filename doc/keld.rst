@@ -456,8 +456,88 @@ with its hash. Every file names the folder of the netlists that were run and
 the kit netlist file that they were written from, with its SHA-256. Each file is written to a temporary name and renamed, so a
 failed run leaves no partial Liberty.
 
-9. Own checks
-=============
+9. Derates
+==========
+
+9.1 Derate decks. The derate stage (``keld derates``) runs, for every chosen
+aged corner and every cell at it, one deck a timing group at the corner's
+temperature. Each deck is a plan over the arc's own deck kind (combinational,
+three_state_enable or three_state_disable), so each edge starts as section 5
+gives for its timing type. Its points are the arc's reference point, the
+middle entry of the arc's kit index in slew and in load (for clkinv_8,
+0.122474 ns and 0.0262825 pF), under every side state and every offset set.
+The netlist is the cell's offset netlist (SET/derates/netlists/CELL.sp), the
+kit subcircuit with a 0 V source on every PMOS gate. The plan carries an
+offset schedule: set 0 is fresh (every source at 0 V), and each further set
+holds the ΔVth of every PMOS for one scenario, from the stress analysis with
+every input at the scenario's data probability and the ageing model at the
+stress temperature of the aged corners (125 C). Before each point the deck
+sets every source with ``alter v.xdut.vxN_age dc = ...`` and reads it back
+with ``@v.xdut.vxN_age[dc]`` into the point's line, and the reader fails a
+deck whose read-back value differs from its set's (an ``alterparam`` without
+a reset leaves the old value, design review finding 10). A plan without a
+schedule fills the offset placeholders of the templates with nothing, so the
+characterisation's deck text and cache keys are unchanged. The scenarios are
+the table's 77 (lifetimes 1, 2, 3, 5, 7, 10 and 15 years by DP 0, 0.01, 0.05,
+0.1, 0.25, 0.5, 0.75, 0.9, 0.95, 0.99 and 1) and any aged corner's scenario
+that is not among them. The first point of each side state is its pilot.
+
+9.2 Scalar derates. An arc class is a cell's timing type and output edge. Its
+scalar derate at an aged corner is the largest aged-over-fresh delay ratio
+of its arcs and side states at the aged corner's scenario, against set 0 at
+the same temperature. A class whose fresh delay is under 20 ps at any of its
+arcs and states (three_state_disable) gets the largest absolute shift in ps
+instead. Beside each scalar the least and greatest ratio of the written
+Liberty tables (the aged corner's against its fresh twin's, cell_rise or
+cell_fall of the class's groups, at the index values common to both files)
+over the entries whose fresh delay is at least 20 ps is given as its
+spread. The classes of an aged corner are written to
+SET/derates/CORNER/classes.tsv.
+
+9.3 Derate tables. For each cell at each aged corner's temperature and each
+output edge, the table gives the largest reference-point ratio of the cell's
+ratio classes for every scenario of 9.1, in SET/derates/FRESH_CORNER/CELL.tsv
+(the fresh corner at that temperature names it). The file names the cell,
+the temperatures, its axes, the parameter file with its hash and the line
+that the parameters are assumed, and each entry names the arc and state that
+give it with both delays. ``keld derate --cell C --corner K --years Y --dp P``
+reads the table at the temperature of corner K by bilinear interpolation
+whose weights are taken in lifetime^n and, in data probability, in DP^n
+within an interval below 0.5 and in (1 − DP)^n within an interval above it
+(n of the parameter file); DP 0.5 is an entry, so no interval straddles it.
+``--simulate`` adds the direct ratio of a derate deck of set 0 and that
+scenario on the set's offset netlist, through the runner and its cache. A
+lifetime that is not positive, a DP outside [0, 1], a scenario outside the
+table's axes and a scenario outside the model's range each stop the command
+with a message naming it. The worst derate over data probabilities at one
+lifetime is the greatest reading over the DP entries, and of equal readings
+the first.
+
+9.4 Tcl for OpenSTA. SET/tcl/derates_CORNER.tcl is read beside the fresh
+Liberty of the aged corner's twin. OpenSTA holds one cell_delay factor per
+library cell, early or late and edge, and in OpenSTA 3.1 the edge of
+``set_timing_derate -cell_delay -rise`` is the input edge of an arc (on an
+inverter it scales the falling output). The file therefore gives each cell
+and input edge one ``set_timing_derate -late -cell_delay`` command with the
+largest ratio over the ratio classes whose output edge that input edge
+reaches through the cell's arcs (the other edge for a negative unate arc,
+both for a non-unate one). Its header says so, names the class that gives
+each factor, and lists each class without a ratio with its shift, which
+OpenSTA cannot exempt from the factor of its input edge.
+scripts/read_derate_tcl.sh reads the file into OpenSTA with the Liberty and
+fails on any error or warning.
+
+9.5 First-order reference. Beside each scalar the derate report prints the
+relation of the Johnson counter paper, section III.B,
+Δtpd = α·ΔVth/(VGS − Vth0)·tpd0, where α is the velocity saturation index of
+the alpha-power law. α and Vth0 are fitted (Eigen) to an ngspice DC sweep of
+the kit's pfet_01v8_hvt at the size of the cell's widest PMOS
+(decks/pfet_sweep.sp, |VDS| = VDD) at the corner's temperature, with
+VGS = VDD, tpd0 the class's fresh delay and ΔVth the largest shift of the
+cell's PMOS. The relation gates nothing.
+
+10. Own checks
+==============
 
 The checks below cover what the sign-off does not judge. Each prints one line
 per item with its figure and limit, and exits non-zero on a miss or an input
@@ -498,7 +578,7 @@ R C ln(V0 / (V0 − 0.18 V)) does
 (DisableCheckRealNgspice.RcDecayMatchesHandCalculation). A selection without
 a three-state cell fails, because it leaves nothing to judge.
 
-10. Sign-off and CI
+11. Sign-off and CI
 ===================
 
 The CI sample is clkinv_8 and ebufn_2 at tt_025C_1v80, tt_125C_1v80 and

@@ -10,6 +10,7 @@
 #include "base/command.h"
 #include "base/stop.h"
 #include "check/commands.h"
+#include "derate/commands.h"
 #include "flow/commands.h"
 #include "report/commands.h"
 #include "stress/commands.h"
@@ -31,8 +32,13 @@ int main(int argc, char** argv) {
         keld::add_characterise_command(app),
         keld::add_netlists_command(app),
         keld::add_study_command(app),
-        keld::add_report_library_command(app),
+        keld::add_derates_command(app),
+        keld::add_derate_command(app),
     };
+    CLI::App* report = app.add_subcommand("report", "reports of sign-off and derate runs");
+    report->require_subcommand(1);
+    for (auto add : {keld::add_report_library_command, keld::add_report_derates_command})
+        commands.push_back(add(*report));
     CLI::App* check = app.add_subcommand("check", "KELD's own checks");
     check->require_subcommand(1);
     for (auto add : {keld::add_check_model_command, keld::add_check_stress_command, keld::add_check_netlist_command,

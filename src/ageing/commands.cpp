@@ -12,10 +12,17 @@
 namespace keld {
 
 Command add_check_model_command(CLI::App& check) {
-    auto params_path = std::make_shared<std::string>("params/nbti_assumed.toml");
+    struct State {
+        std::string params_path = "params/nbti_assumed.toml";
+        std::string report_path;
+    };
+    auto state = std::make_shared<State>();
     CLI::App* command = check.add_subcommand("model", "NBTI model slope, zero and rise in alpha");
-    command->add_option("--params", *params_path)->capture_default_str();
-    return {command, [params_path] { return run_check_model(*params_path, std::cout); }};
+    command->add_option("--params", state->params_path)->capture_default_str();
+    command->add_option("--report", state->report_path, "also write the results as a Markdown report");
+    return {command, [state] {
+                return run_check_model(state->params_path, std::cout, state->report_path, "keld check model --report");
+            }};
 }
 
 }  // namespace keld

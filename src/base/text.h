@@ -4,9 +4,13 @@
 #pragma once
 
 #include <cctype>
+#include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <string>
 #include <vector>
+
+#include "base/errors.h"
 
 namespace keld {
 
@@ -64,6 +68,17 @@ inline std::string joined_lines(const std::vector<std::string>& lines) {
     std::string text;
     for (const auto& line : lines) text += line + "\n";
     return text;
+}
+
+// A finite decimal number filling the whole text. Hexadecimal, infinite and
+// NaN texts are refused, because strtod takes them. Throws InputError.
+inline double plain_number(const std::string& text) {
+    if (text.empty() || is_blank(text.front()) || text.find_first_of("xXnNiI") != std::string::npos)
+        throw InputError("'" + text + "' is no number");
+    char* end = nullptr;
+    const double value = std::strtod(text.c_str(), &end);
+    if (end != text.c_str() + text.size() || !std::isfinite(value)) throw InputError("'" + text + "' is no number");
+    return value;
 }
 
 // ---------------------------------------------------------------------------

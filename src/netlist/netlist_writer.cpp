@@ -103,6 +103,31 @@ void write_fresh_netlist(const std::string& path, const Subckt& cell,
     replace_file(path, text.str());
 }
 
+namespace {
+
+// Devices with renamed PMOS gates, then one offset source a PMOS,
+// V(aged gate) - V(gate) = +dvth
+void write_offset_devices(std::ostringstream& text, const Subckt& cell,
+                          const std::map<std::string, InstanceAgeing>& per_pmos) {
+    write_ports(text, cell);
+    std::ostringstream sources;
+    for (const auto& device : cell.devices) {
+        if (!device.is_pfet()) {
+            write_device(text, device, device.gate);
+            continue;
+        }
+        const std::string node = aged_gate_node(device.name);
+        write_device(text, device, node);
+        sources << offset_source_name(device.name) << ' ' << node << ' ' << device.gate << ' '
+                << format_number(per_pmos.at(device.name).dvth_v) << '\n';
+    }
+
+    text << sources.str();
+    text << ".ends\n";
+}
+
+}  // namespace
+
 // ---------------------------------------------------------------------------
 // Aged netlist
 // ---------------------------------------------------------------------------
@@ -124,23 +149,20 @@ void write_aged_netlist(const std::string& path, const Subckt& cell,
              << format_number(ageing.dvth_v) << '\n';
     }
 
-    // devices with renamed PMOS gates
-    write_ports(text, cell);
-    std::ostringstream sources;
-    for (const auto& device : cell.devices) {
-        if (!device.is_pfet()) {
-            write_device(text, device, device.gate);
-            continue;
-        }
-        const std::string node = aged_gate_node(device.name);
-        write_device(text, device, node);
-        sources << offset_source_name(device.name) << ' ' << node << ' ' << device.gate << ' '
-                << format_number(per_pmos.at(device.name).dvth_v) << '\n';
-    }
+    write_offset_devices(text, cell, per_pmos);
+    replace_file(path, text.str());
+}
 
-    // gate offsets, V(aged gate) - V(gate) = +dvth
-    text << sources.str();
-    text << ".ends\n";
+void write_offset_netlist(const std::string& path, const Subckt& cell, const std::vector<std::string>& header_lines) {
+    std::map<std::string, InstanceAgeing> zero;
+    for (const auto& device : cell.devices)
+        if (device.is_pfet()) zero[device.name] = InstanceAgeing{0.0, 0.0};
+    check_entries(path, cell, zero);
+
+    std::ostringstream text;
+    write_header(text, path, header_lines);
+    text << "* Every gate offset source is 0 V here; a deck sets each one with alter.\n";
+    write_offset_devices(text, cell, zero);
     replace_file(path, text.str());
 }
 

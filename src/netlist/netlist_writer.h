@@ -30,6 +30,11 @@ void write_aged_netlist(const std::string& path, const Subckt& cell,
                         const std::map<std::string, InstanceAgeing>& per_pmos,
                         const std::vector<std::string>& header_lines);
 
+// The kit subcircuit with a 0 V gate offset source on every PMOS, for decks
+// that set each source with alter. Throws InputError when the file cannot
+// be written.
+void write_offset_netlist(const std::string& path, const Subckt& cell, const std::vector<std::string>& header_lines);
+
 // Node and source names of an aged PMOS instance (X3 gives X3_aged_gate, VX3_age)
 std::string aged_gate_node(const std::string& instance);
 std::string offset_source_name(const std::string& instance);

@@ -26,16 +26,6 @@ const char* const csv_header = "cell,arc,timing_type,table,index,own_ps,kit_ps";
 
 const std::set<std::string> constraint_tables = {"rise_constraint", "fall_constraint"};
 
-double number_of(const std::string& text) {
-    // Hexadecimal, infinite and NaN texts are refused, because strtod takes them
-    if (text.empty() || is_blank(text.front()) || text.find_first_of("xXnNiI") != std::string::npos)
-        throw InputError("'" + text + "' is no number");
-    char* end = nullptr;
-    const double value = std::strtod(text.c_str(), &end);
-    if (end != text.c_str() + text.size() || !std::isfinite(value)) throw InputError("'" + text + "' is no number");
-    return value;
-}
-
 // Least and greatest |own - kit| / |kit| in % with each value anywhere
 // within half a digit unit of its printed text
 std::pair<double, double> rounding_range(double own, double kit, double own_unit, double kit_unit) {
@@ -90,12 +80,12 @@ double median_of(std::vector<double> values) {
 }
 
 double last_digit_unit(const std::string& text) {
-    number_of(text);
+    plain_number(text);
     const std::size_t mark = text.find_first_of("eE");
     const std::string mantissa = text.substr(0, mark);
     const std::size_t point = mantissa.find('.');
     const int decimals = point == std::string::npos ? 0 : static_cast<int>(mantissa.size() - point - 1);
-    const int exponent = mark == std::string::npos ? 0 : static_cast<int>(number_of(text.substr(mark + 1)));
+    const int exponent = mark == std::string::npos ? 0 : static_cast<int>(plain_number(text.substr(mark + 1)));
     return std::pow(10.0, exponent - decimals);
 }
 
@@ -151,8 +141,8 @@ ReferenceTable read_reference_csv(const std::string& path) {
         if (!is_table_name(entry.table) && !constraint_tables.count(entry.table))
             throw InputError(place + "unparsed line, unknown table " + entry.table);
         try {
-            entry.own_ps = number_of(fields[5]);
-            entry.kit_ps = number_of(fields[6]);
+            entry.own_ps = plain_number(fields[5]);
+            entry.kit_ps = plain_number(fields[6]);
             const auto range =
                 rounding_range(entry.own_ps, entry.kit_ps, last_digit_unit(fields[5]), last_digit_unit(fields[6]));
             entry.least_pct    = range.first;

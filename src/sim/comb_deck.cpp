@@ -138,6 +138,7 @@ std::map<std::string, std::string> arc_values(const DeckSettings& settings, cons
         {"WINDOW_EDGES",    std::to_string(window_edges)},
         {"STEP_FROM_RAMP",  settings.step_from_ramp ? "1" : "0"},
     });
+    for (const auto& [key, text] : offset_values(plan, name)) values.insert({key, text});
     return values;
 }
 
@@ -202,6 +203,7 @@ std::vector<DeckMeasure> read_comb_lines(const DeckSettings& settings, const Dec
                                                 line.word("before") + ", not " + spice_number(code));
         const PinState& state = plan.side_states[static_cast<std::size_t>(point.state)];
         check_readback(line, name, index, label, vdd, state);
+        check_offset_readback(line, plan, point, name, index, label);
         for (const auto& [pin, value] : state) {
             const double from = pin == point.before ? (1 - value) * vdd : value * vdd;
             if (std::fabs(line.number("side_from_" + pin) - from) > 1e-9)

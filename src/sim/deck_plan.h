@@ -40,12 +40,14 @@ struct DeckCell {
 // leads the points of its load and state. A point may plan an earlier edge
 // that settles before the measured one: a return edge of the related pin,
 // or an edge of one side input into its state. The tables never plan one.
+// A derate plan gives each point one set of its offset schedule.
 struct DeckPoint {
     int state;
     double slew_ns;
     double load_pf;
     bool pilot;
     std::string before = "";            // empty, the related pin or a side input
+    int offsets = -1;                   // index into DeckPlan::offset_sets; -1 without a schedule
 };
 
 // One deck: the points of one timing group, or the side states of one input
@@ -60,6 +62,12 @@ struct DeckPlan {
     std::vector<int> driven_levels;     // three-state kinds: the level each side state drives
     double largest_load_pf = 0.0;       // the arc's largest index load
     std::vector<DeckPoint> points;
+
+    // Offset schedule of a derate plan: the PMOS instances of the netlist's
+    // gate offset sources, and sets of their voltages (one value an
+    // instance), each set with alter before the points that name it
+    std::vector<std::string> offset_instances;
+    std::vector<std::vector<double>> offset_sets;
     std::string arc_name() const { return keld::arc_name(related_pin, output); }
 };
 

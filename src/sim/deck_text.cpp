@@ -63,6 +63,49 @@ std::string netlist_path(const DeckSettings& settings, const std::string& netlis
 // Template values
 // ---------------------------------------------------------------------------
 
+std::map<std::string, std::string> offset_values(const DeckPlan& plan, const std::string& name) {
+    std::map<std::string, std::string> values = {{"OFFSET_VECTORS", ""}, {"OFFSET_ALTER", ""}, {"OFFSET_READ", ""}};
+    if (plan.offset_sets.empty() && plan.offset_instances.empty()) {
+        for (std::size_t k = 0; k < plan.points.size(); ++k)
+            if (plan.points[k].offsets >= 0)
+                point_fault(name, k, point_label(plan, plan.points[k]), "names an offset set, but the plan has none");
+        return values;
+    }
+    if (plan.offset_instances.empty() || plan.offset_sets.empty())
+        throw InputError(name + ": an offset schedule needs its instances and at least one set");
+    std::vector<double> chosen;
+    for (std::size_t k = 0; k < plan.points.size(); ++k) {
+        const int set = plan.points[k].offsets;
+        if (set < 0 || static_cast<std::size_t>(set) >= plan.offset_sets.size())
+            point_fault(name, k, point_label(plan, plan.points[k]), "names no set of the offset schedule");
+        chosen.push_back(set);
+    }
+    std::string& vectors = values["OFFSET_VECTORS"];
+    std::string& alter   = values["OFFSET_ALTER"];
+    std::string& read    = values["OFFSET_READ"];
+    vectors = "\ncompose p_offsets values " + spice_list(chosen) + " 0";
+    alter   = "\n  let offset_set = p_offsets[k]";
+    read    = " offsets=$&offset_set";
+    for (std::size_t i = 0; i < plan.offset_instances.size(); ++i) {
+        const std::string& instance = plan.offset_instances[i];
+        const std::string tag       = lower(instance);
+        std::vector<double> column;
+        for (const auto& set : plan.offset_sets) {
+            if (set.size() != plan.offset_instances.size())
+                throw InputError(name + ": an offset set holds " + std::to_string(set.size()) + " values for " +
+                                 std::to_string(plan.offset_instances.size()) + " instances");
+            column.push_back(set[i]);
+        }
+        const std::string source = "v.xdut.v" + tag + "_age";
+        vectors += "\ncompose o_" + tag + " values " + spice_list(column) + " 0";
+        alter += "\n  let offset_now = o_" + tag + "[offset_set]";
+        alter += "\n  alter " + source + " dc = offset_now";
+        alter += "\n  let offset_read_" + tag + " = @" + source + "[dc]";
+        read += " offset_" + instance + "=$&offset_read_" + tag;
+    }
+    return values;
+}
+
 std::map<std::string, std::string> common_values(const DeckSettings& settings, const DeckCell& cell,
                                                  const std::vector<PinState>& states, const std::string& pin,
                                                  const std::string& name) {
@@ -150,6 +193,28 @@ void check_readback(const MeasureLine& line, const std::string& name, std::size_
         if (std::fabs(level - value * vdd) > 1e-9)
             point_fault(name, index, label, "side source " + pin + " read back at " + line.word("side_" + pin) +
                                                 " V, not " + spice_number(value * vdd) + " V");
+    }
+}
+
+void check_offset_readback(const MeasureLine& line, const DeckPlan& plan, const DeckPoint& point,
+                           const std::string& name, std::size_t index, const std::string& label) {
+    if (point.offsets < 0) {
+        if (line.fields.count("offsets"))
+            point_fault(name, index, label, "the line holds offsets that the plan did not set");
+        return;
+    }
+    if (line.number("offsets") != point.offsets)
+        point_fault(name, index, label, "ran offset set " + line.word("offsets") + ", not " +
+                                            std::to_string(point.offsets));
+    const std::vector<double>& set = plan.offset_sets.at(static_cast<std::size_t>(point.offsets));
+    for (std::size_t i = 0; i < plan.offset_instances.size(); ++i) {
+        const std::string key = "offset_" + plan.offset_instances[i];
+        const double read     = line.number(key);
+
+        // ngspice prints six significant digits
+        if (std::fabs(read - set[i]) > 1e-5 * std::fabs(set[i]) + 1e-12)
+            point_fault(name, index, label, "offset source of " + plan.offset_instances[i] + " read back at " +
+                                                line.word(key) + " V, not the set's " + spice_number(set[i]) + " V");
     }
 }
 

@@ -34,6 +34,14 @@ double transition_per_load(const DeckSettings& settings, const DeckPlan& plan);
 // The step study's reference tightens the relative tolerance; a run keeps ngspice's
 std::string options_text(const DeckSettings& settings);
 
+// OFFSET_VECTORS, OFFSET_ALTER and OFFSET_READ of an arc template: the
+// plan's offset schedule, each point's set altered on the flattened source
+// names (v.xdut.vx0_age) and read back into its line. Each is empty for a
+// plan without a schedule, so that such a deck's text is unchanged. Throws
+// InputError naming the deck for a point without a set, a set of the wrong
+// size or a value that is not finite.
+std::map<std::string, std::string> offset_values(const DeckPlan& plan, const std::string& name);
+
 // ---------------------------------------------------------------------------
 // Jobs
 // ---------------------------------------------------------------------------
@@ -67,6 +75,11 @@ void check_time_points(double planned, const std::string& name, std::size_t inde
 // the input waveform, where the line holds one, at VDD
 void check_readback(const MeasureLine& line, const std::string& name, std::size_t index, const std::string& label,
                     double vdd, const PinState& state);
+
+// Every offset source read back at the value of the point's set, and the
+// set's number; a plan without a schedule wants no offset fields
+void check_offset_readback(const MeasureLine& line, const DeckPlan& plan, const DeckPoint& point,
+                           const std::string& name, std::size_t index, const std::string& label);
 
 // Line `line_number` (1-based) must be of point `index` at its planned state,
 // slew and load, and hold the output edge expected

@@ -1,0 +1,114 @@
+// ---------------------------------------------------------------------------
+// commands.cpp  Derate commands
+// ---------------------------------------------------------------------------
+#include "derate/commands.h"
+
+#include <cmath>
+#include <cstdio>
+#include <iostream>
+#include <memory>
+
+#include "ageing/scenario.h"
+#include "base/names.h"
+#include "base/selection.h"
+#include "derate/derate_stage.h"
+
+namespace keld {
+
+namespace {
+
+std::string fixed(double value, int digits) {
+    char buffer[40];
+    std::snprintf(buffer, sizeof buffer, "%.*f", digits, value);
+    return buffer;
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// keld derates
+// ---------------------------------------------------------------------------
+
+Command add_derates_command(CLI::App& app) {
+    struct State {
+        Selection selection;
+        unsigned jobs = 0;
+    };
+    auto state = std::make_shared<State>();
+    CLI::App* command =
+        app.add_subcommand("derates", "derate tables, scalar class derates and Tcl of the chosen aged corners");
+    add_selection(*command, state->selection);
+    command->add_option("-j,--jobs", state->jobs, "workers (default: every core)");
+
+    return {command, [state] {
+                const CheckedSelection run = read_checked_selection(state->selection);
+                DerateOptions options;
+                options.jobs      = state->jobs;
+                options.build.set = run.chosen.library_set;
+                for (const auto& line : derate_and_write(run.config, run.chosen, options)) std::cout << line << "\n";
+                return 0;
+            }};
+}
+
+// ---------------------------------------------------------------------------
+// keld derate
+// ---------------------------------------------------------------------------
+
+Command add_derate_command(CLI::App& app) {
+    struct State {
+        std::string config_path = "library.toml";
+        std::string cell;
+        std::string corner;
+        std::string set;
+        double years       = 0.0;
+        double probability = -1.0;
+        bool simulate      = false;
+    };
+    auto state = std::make_shared<State>();
+    CLI::App* command = app.add_subcommand("derate", "read a derate table at a lifetime and data probability");
+    command->add_option("--cell", state->cell, "cell, short or full name")->required();
+    command->add_option("--corner", state->corner, "a corner at the table's temperature")->required();
+    command->add_option("--years", state->years, "lifetime in years")->required();
+    command->add_option("--dp", state->probability, "data probability on every input")->required();
+    command->add_option("--set", state->set, "the set whose tables are read (default: the library's)");
+    command->add_option("--config", state->config_path)->capture_default_str();
+    command->add_flag("--simulate", state->simulate, "add the direct ratio of a derate deck at this scenario");
+
+    return {command, [state] {
+                const LibraryConfig config = read_checked_config(state->config_path);
+                const std::string cell = full_cell_name(state->cell);
+                config.require_cell(cell);
+                const Corner& corner = config.corner(state->corner);
+                const Corner& twin   = corner.aged() ? fresh_twin(config, corner) : corner;
+                const std::string scenario =
+                    fixed(state->years, 3) + " years at DP " + fixed(state->probability, 4);
+                if (!(state->years > 0) || !std::isfinite(state->years))
+                    throw InputError("keld derate: the lifetime of " + scenario + " is not positive");
+                if (!(state->probability >= 0 && state->probability <= 1))
+                    throw InputError("keld derate: the data probability of " + scenario + " lies outside [0, 1]");
+
+                DerateOptions options;
+                options.build.set = state->set;
+                const std::string path = derate_table_path(options.build, twin.name, cell);
+                for (const auto& table : read_derate_file(path)) {
+                    const double reading = read_derate(table, state->years, state->probability);
+                    std::cout << short_name(cell) << " " << table.edge << " at " << twin.name << ", " << scenario
+                              << ": table reading " << fixed(reading, 4) << " (" << path << ")\n";
+                }
+                if (!state->simulate) return 0;
+                const auto direct =
+                    simulate_derate(config, cell, corner, {state->years, state->probability}, options);
+                for (const auto& table : read_derate_file(path)) {
+                    const double reading = read_derate(table, state->years, state->probability);
+                    const auto found = direct.find(table.edge);
+                    if (found == direct.end())
+                        throw InputError("keld derate: the direct run gave no ratio of edge " + table.edge);
+                    std::cout << short_name(cell) << " " << table.edge << " at " << twin.name << ", " << scenario
+                              << ": direct ratio " << fixed(found->second, 4) << ", reading less direct "
+                              << fixed(reading - found->second, 4) << "\n";
+                }
+                return 0;
+            }};
+}
+
+}  // namespace keld
