@@ -73,7 +73,7 @@ checks: build sense-build derates
 
 # Derate decks, tables, scalar classes and Tcl of the sample's aged corner,
 # and of the clkinv_8 set, which the fault build of alpha_taken_as_dp rewrites
-derates: build
+derates: build sense-build
 	$(KELD) derates --sample -j $(JOBS)
 	$(KELD) derates --cells clkinv_8 --corners tt_125C_1v80 tt_125C_1v80_10y_dp50 -j $(JOBS)
 

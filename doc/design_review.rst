@@ -136,11 +136,14 @@ because it held for the plan.
      - medium
      - A user reading the released table at DP 0.97 had no defined rule, and
        linear interpolation misses by 0.022 at DP 0.95.
-     - Not built yet. The derate table will be read by interpolation in
-       lifetime^n, in DP^n below DP 0.5 and in (1 − DP)^n above it, and its
-       lookups checked against direct ratios at unsampled scenarios.
-     - signoff/pending: keld-own:output:derate_table and
-       keld-own:check:derates.
+     - Fixed. ``keld derate`` reads the table by interpolation in
+       lifetime^n, in DP^n below DP 0.5 and in (1 − DP)^n above it, and
+       ``keld check derates`` compares readings at 6 y DP 0.97, 4 y DP 0.03,
+       12 y DP 0.4 and 1.5 y DP 0.7 with direct ratios of its own decks.
+     - DerateTable.ReadsOffTheGridInBothAxes, ReadsInTheLastIntervalOfEachAxis
+       and ReadsEachSideOfHalf; ``keld check derates`` in ``make checks`` on
+       the CI sample and in ``make derate-reports`` on the library
+       (reports/derates.md, section 3).
 
 4. Review of the first cell
 ===========================
@@ -206,9 +209,11 @@ is marked simulated, the reviewer ran it in ngspice 45 on the kit's tt models.
      - medium
      - Computed from the clkinv_8 refinement: the middle of the 11-point slew
        index is 0.2024 ns, not the kit's 0.1225 ns.
-     - Not built yet. The reference point will be the kit's middle index
-       values (0.122474 ns, 0.0262825 pF), as the sense check uses.
-     - signoff/pending: keld-own:output:derate_scalar.
+     - Fixed. The reference point of an arc is the middle entry of its kit
+       index in slew and in load (0.122474 ns, 0.0262825 pF for clkinv_8),
+       read from the kit's tt Liberty, so refinement cannot move it.
+     - ClassDerate.ReferencePointIsTheMiddleEntry; the reference points
+       printed in build/derates/CORNER/classes.tsv and reports/derates.md.
    * - 3.6
      - The slope limit held only for a hot enough stress
      - low

@@ -486,8 +486,12 @@ that is not among them. The first point of each side state is its pilot.
 scalar derate at an aged corner is the largest aged-over-fresh delay ratio
 of its arcs and side states at the aged corner's scenario, against set 0 at
 the same temperature. A class whose fresh delay is under 20 ps at any of its
-arcs and states (three_state_disable) gets the largest absolute shift in ps
-instead. Beside each scalar the least and greatest ratio of the written
+arcs and states gets the shift of greatest magnitude, with its sign, in ps
+instead, and so does every three_state_disable class. A disable delay is
+mostly the 10 kΩ pull resistor's decay through the load, which ageing barely
+moves: at 125 C ebufn_2's 0-to-Z class is 63.8 ps fresh, over the floor,
+with a ratio of 0.996, and its 1-to-Z class 4.2 ps. The disable check judges
+the aged disable tables against direct runs, which bounds the shift. Beside each scalar the least and greatest ratio of the written
 Liberty tables (the aged corner's against its fresh twin's, cell_rise or
 cell_fall of the class's groups, at the index values common to both files)
 over the entries whose fresh delay is at least 20 ps is given as its
@@ -505,13 +509,19 @@ reads the table at the temperature of corner K by bilinear interpolation
 whose weights are taken in lifetime^n and, in data probability, in DP^n
 within an interval below 0.5 and in (1 − DP)^n within an interval above it
 (n of the parameter file); DP 0.5 is an entry, so no interval straddles it.
-``--simulate`` adds the direct ratio of a derate deck of set 0 and that
-scenario on the set's offset netlist, through the runner and its cache. A
+It also prints the factor of each input edge as OpenSTA takes it (9.4).
+``--simulate`` adds the ratio of a derate deck of set 0 and that scenario on
+the set's offset netlist, through the runner and its cache. That deck shares
+the template and the stress analysis with the table, so it checks the
+reading rule; the check of 9.6 is the independent one. A
 lifetime that is not positive, a DP outside [0, 1], a scenario outside the
 table's axes and a scenario outside the model's range each stop the command
 with a message naming it. The worst derate over data probabilities at one
 lifetime is the greatest reading over the DP entries, and of equal readings
-the first.
+the first. It covers one DP on every input, as the table does; inputs at
+different data probabilities can stress a cell harder (ebufn_2's pull-up
+devices on !A and on TE_B age most with A at DP 1 and TE_B at DP 0), and no
+table of KELD covers them.
 
 9.4 Tcl for OpenSTA. SET/tcl/derates_CORNER.tcl is read beside the fresh
 Liberty of the aged corner's twin. OpenSTA holds one cell_delay factor per
@@ -520,10 +530,19 @@ library cell, early or late and edge, and in OpenSTA 3.1 the edge of
 inverter it scales the falling output). The file therefore gives each cell
 and input edge one ``set_timing_derate -late -cell_delay`` command with the
 largest ratio over the ratio classes whose output edge that input edge
-reaches through the cell's arcs (the other edge for a negative unate arc,
-both for a non-unate one). Its header says so, names the class that gives
-each factor, and lists each class without a ratio with its shift, which
-OpenSTA cannot exempt from the factor of its input edge.
+reaches through the cell's arcs, by each arc's timing sense (the same edge
+for a positive unate arc, the other for a negative unate one, both for a
+non-unate cell; ebufn_2's enable arcs start on TE_B falling and its disable
+arcs on TE_B rising). Its header says so, names the class that gives each
+factor with the spread of its table ratios, and lists each class without a
+ratio with its shift, which OpenSTA cannot exempt from the factor of its
+input edge. The factors are late ones and are written as measured, so a
+factor under 1 shortens late delays; no early factor is written, and hold
+paths are not derated by the file. A factor is the ratio at the reference
+point: away from it the ratio spreads (clkinv_8 rise at 125 C from 1.04 to
+1.65 over the entries of at least 20 ps), so a path far from the reference
+point ages more than its factor says, and the aged corner's Liberty is the
+model that holds every entry.
 scripts/read_derate_tcl.sh reads the file into OpenSTA with the Liberty and
 fails on any error or warning.
 

@@ -165,3 +165,22 @@ TEST(DerateStage, AgedCornerNeedsAFreshTwinAndOneStressTemperature) {
     chosen.corners = {"tt_125C_1v80_10y_dp50"};
     EXPECT_EQ(stress_temperature(config, chosen), 125);
 }
+
+// A cold aged corner takes its scenario's stress temperature, not its own:
+// at 10 years and α 0.5 the shift is about 40 mV stressed at 125 C and
+// about 8.8 mV at 25 C, so offsets taken at the timing temperature differ
+TEST(DerateStage, ColdAgedCornerKeepsTheStressTemperature) {
+    LibraryConfig config;
+    config.corners = {Corner{"tt_025C_1v80", 25, std::nullopt},
+                      Corner{"tt_025C_1v80_10y_dp50", 25, Scenario{"10y_dp50", 10, 0.5, 125}}};
+    Chosen chosen;
+    chosen.corners = {"tt_025C_1v80", "tt_025C_1v80_10y_dp50"};
+    EXPECT_EQ(stress_temperature(config, chosen), 125);
+
+    const Inverter cell;
+    const LibCell& kit_cell = cell.library.cells.at(clkinv);
+    const double hot  = offset_schedule(cell.netlist, kit_cell, cell.params, 125, {{10, 0.5}}).sets[1][0];
+    const double cold = offset_schedule(cell.netlist, kit_cell, cell.params, 25, {{10, 0.5}}).sets[1][0];
+    EXPECT_NEAR(hot, 0.040, 0.001);
+    EXPECT_NEAR(cold, 0.0088, 0.0005);
+}

@@ -18,6 +18,7 @@
 #include "base/text.h"
 #include "derate/class_derate.h"
 #include "derate/tcl_writer.h"
+#include "kit/kit_paths.h"
 #include "kit/liberty_reader.h"
 #include "test_support.h"
 
@@ -219,8 +220,8 @@ TEST(DerateTcl, OneCommandPerCellAndInputEdgeWithTheLargestRatio) {
     EXPECT_NE(text.find("library " + kLibrary + "."), std::string::npos) << text;
     EXPECT_NE(text.find("one cell_delay factor per library cell and edge"), std::string::npos) << text;
     EXPECT_NE(text.find("input edge of an arc"), std::string::npos) << text;
-    const std::regex fall_source("#   keld_sample_einv +fall +1\\.0712 +combinational +rise +A-Z +-\n");
-    const std::regex rise_source("#   keld_sample_einv +rise +1\\.0133 +combinational +fall +A-Z +-\n");
+    const std::regex fall_source("#   keld_sample_einv +fall +1\\.0712 +combinational +rise +A-Z +- +[^\n]*\n");
+    const std::regex rise_source("#   keld_sample_einv +rise +1\\.0133 +combinational +fall +A-Z +- +[^\n]*\n");
     EXPECT_TRUE(std::regex_search(text, fall_source)) << text;
     EXPECT_TRUE(std::regex_search(text, rise_source)) << text;
 
@@ -254,7 +255,7 @@ TEST(DerateTcl, LargestWinsInBothOrders) {
     const std::string before = einv_text(classes);
     EXPECT_EQ(after, before);
     EXPECT_NE(after.find(command("fall", "1.0713")), std::string::npos) << after;
-    const std::regex source("#   keld_sample_einv +fall +1\\.0713 +three_state_enable +rise +TE_B-Z +-\n");
+    const std::regex source("#   keld_sample_einv +fall +1\\.0713 +three_state_enable +rise +TE_B-Z +- +[^\n]*\n");
     EXPECT_TRUE(std::regex_search(after, source)) << after;
 
     // Equal ratios name the combinational class either way
@@ -263,7 +264,7 @@ TEST(DerateTcl, LargestWinsInBothOrders) {
     const std::string tie = einv_text(classes);
     std::reverse(classes.begin(), classes.end());
     EXPECT_EQ(einv_text(classes), tie);
-    const std::regex tie_source("#   keld_sample_einv +fall +1\\.0712 +combinational +rise +A-Z +-\n");
+    const std::regex tie_source("#   keld_sample_einv +fall +1\\.0712 +combinational +rise +A-Z +- +[^\n]*\n");
     EXPECT_TRUE(std::regex_search(tie, tie_source)) << tie;
 }
 
@@ -494,4 +495,42 @@ TEST(DerateTcl, ReaderScriptFailsWithoutSta) {
         read_derates(case_file("fresh_einv.lib"), tcl, environment_with("PATH", tools));
     EXPECT_EQ(result.exit_status, 1) << result.output;
     EXPECT_NE(result.output.find("sta is not on PATH"), std::string::npos) << result.output;
+}
+
+// ---------------------------------------------------------------------------
+// A non-unate kit cell
+// ---------------------------------------------------------------------------
+
+// mux2i_1's S is non-unate (two groups of S-Y, one of each sense), so either
+// input edge reaches both output edges and each command takes the larger
+// ratio, 1.0579 of the rise class, whichever class comes first
+TEST(DerateTcl, NonUnateKitCellTakesTheLargerRatioOnBothEdges) {
+    const keld::KitLibrary kit = keld::read_liberty(keld::kit_paths().liberty_tt, {"sky130_fd_sc_hd__mux2i_1"});
+    ClassDerate rise, fall;
+    for (ClassDerate* item : {&rise, &fall}) {
+        item->cell         = "sky130_fd_sc_hd__mux2i_1";
+        item->corner       = "tt_125C_1v80_10y_dp50";
+        item->fresh_corner = "tt_125C_1v80";
+        item->timing_type  = TimingType::combinational;
+        item->has_ratio    = true;
+        item->arc          = "S-Y";
+        item->state        = "A0=0,A1=1";
+    }
+    rise.edge  = "rise";
+    rise.ratio = 1.0579;
+    fall.edge  = "fall";
+    fall.ratio = 1.0257;
+    for (const auto& order : {std::vector<ClassDerate>{rise, fall}, std::vector<ClassDerate>{fall, rise}}) {
+        const std::string text = keld::derate_tcl_text(order, {kit.cells.at("sky130_fd_sc_hd__mux2i_1")},
+                                                 "tt_125C_1v80_10y_dp50", "keld__tt_125C_1v80", "derate_tcl_test");
+        EXPECT_NE(text.find("set_timing_derate -late -cell_delay -rise 1.0579 [get_lib_cells "
+                            "keld__tt_125C_1v80/sky130_fd_sc_hd__mux2i_1]"),
+                  std::string::npos)
+            << text;
+        EXPECT_NE(text.find("set_timing_derate -late -cell_delay -fall 1.0579 [get_lib_cells "
+                            "keld__tt_125C_1v80/sky130_fd_sc_hd__mux2i_1]"),
+                  std::string::npos)
+            << text;
+        EXPECT_EQ(text.find("1.0257 [get_lib_cells"), std::string::npos) << text;
+    }
 }

@@ -252,6 +252,28 @@ TEST(ClassDerate, NegativeAndNearZeroFreshDelayGiveAShift) {
     EXPECT_NEAR(classes[1].shift_ps, 0.7, 1e-9);
 }
 
+// Shifts of -3 and +2 ps in both orders: the class's figure is -3 ps
+TEST(ClassDerate, ShiftOfGreatestMagnitudeInBothOrders) {
+    const ReferenceDelay faster{"TE_B-Z", "A=1", TimingType::three_state_disable, "fall", 0.010, 0.007};
+    const ReferenceDelay slower{"TE_B-Z", "A=0", TimingType::three_state_disable, "fall", 0.005, 0.007};
+    for (const auto& order : {std::vector<ReferenceDelay>{faster, slower}, std::vector<ReferenceDelay>{slower, faster}}) {
+        const std::vector<ClassDerate> classes = class_derates("ebufn_2", order);
+        ASSERT_EQ(classes.size(), 1u);
+        EXPECT_FALSE(classes[0].has_ratio);
+        EXPECT_NEAR(classes[0].shift_ps, -3.0, 1e-9);
+        EXPECT_EQ(classes[0].state, "A=1");
+    }
+}
+
+// ebufn_2's 0-to-Z disable delay at 125 C is 63.8 ps, over the floor, and
+// its class still gives a shift
+TEST(ClassDerate, DisableClassGivesAShiftOverTheFloor) {
+    const auto classes =
+        class_derates("ebufn_2", {{"TE_B-Z", "A=0", TimingType::three_state_disable, "rise", 0.0638, 0.06354}});
+    EXPECT_FALSE(classes[0].has_ratio);
+    EXPECT_NEAR(classes[0].shift_ps, -0.26, 1e-9);
+}
+
 TEST(ClassDerate, FloorOfTwentyPicoseconds) {
     const auto at_floor    = class_derates("c", {{"A-Y", "-", TimingType::combinational, "rise", 0.020, 0.021}});
     const auto under_floor = class_derates("c", {{"A-Y", "-", TimingType::combinational, "rise", 0.0199999, 0.021}});

@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// commands.cpp  Netlist, sense and disable check commands
+// commands.cpp  Netlist, sense, disable and derate check commands
 // ---------------------------------------------------------------------------
 #include "check/commands.h"
 
@@ -9,6 +9,8 @@
 
 #include "ageing/scenario.h"
 #include "base/build_paths.h"
+#include "base/run_lock.h"
+#include "check/derate_check.h"
 #include "check/disable_check.h"
 #include "check/netlist_check.h"
 #include "check/sense_check.h"
@@ -54,6 +56,26 @@ Command add_check_disable_command(CLI::App& check) {
         build.set = run.chosen.library_set;
         return run_check_disable(disable_check_setup(run.config, run.chosen, build), std::cout);
     });
+}
+
+Command add_check_derates_command(CLI::App& check) {
+    struct State {
+        Selection selection;
+        std::string report;
+    };
+    auto state = std::make_shared<State>();
+    CLI::App* command = check.add_subcommand("derates", "derate tables and class derates against direct ngspice runs");
+    add_selection(*command, state->selection);
+    command->add_option("--report", state->report, "also write the items as a Markdown table to this file");
+    return {command, [state] {
+                const CheckedSelection run = read_checked_selection(state->selection);
+                BuildPaths build;
+                build.set = run.chosen.library_set;
+
+                // the check writes its own netlists under the set's folder
+                const RunLock lock(build.run());
+                return run_check_derates(derate_check_setup(run.config, run.chosen, build), std::cout, state->report);
+            }};
 }
 
 }  // namespace keld

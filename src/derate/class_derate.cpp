@@ -71,8 +71,9 @@ std::vector<ClassDerate> class_derates(const std::string& cell, const std::vecto
         if (delay.fresh_ns < derate_ratio_floor_ns) below_floor[index] = true;
 
         // the largest ratio and the largest shift, each with its arc and state
+        // the shift of greatest magnitude, with its sign
         const double shift_ps = (delay.aged_ns - delay.fresh_ns) * 1000;
-        if (shift_ps > found->shift_ps) found->shift_ps = shift_ps;
+        if (std::isinf(found->shift_ps) || std::fabs(shift_ps) > std::fabs(found->shift_ps)) found->shift_ps = shift_ps;
         const double ratio = delay.fresh_ns > 0 ? delay.aged_ns / delay.fresh_ns : -INFINITY;
         if (ratio > found->ratio || found->arc.empty()) {
             found->ratio    = ratio;
@@ -84,7 +85,9 @@ std::vector<ClassDerate> class_derates(const std::string& cell, const std::vecto
     }
     for (std::size_t i = 0; i < classes.size(); ++i) {
         ClassDerate& item = classes[i];
-        item.has_ratio = !below_floor[i];
+        // A disable delay is the pull resistor's decay through the load, which
+        // ageing barely moves, so the class gives its shift whatever its size
+        item.has_ratio = !below_floor[i] && item.timing_type != TimingType::three_state_disable;
         if (!item.has_ratio) {
             // the figure is the largest shift; name the arc that gives it
             for (const auto& delay : delays)

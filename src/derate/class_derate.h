@@ -49,7 +49,7 @@ struct ClassDerate {
     double reference_load_pf = 0.0;
     bool has_ratio = false;             // false: shift_ps holds the class's figure
     double ratio    = 0.0;              // largest over the class's arcs and side states
-    double shift_ps = 0.0;              // largest absolute shift, aged less fresh
+    double shift_ps = 0.0;              // shift of greatest magnitude, aged less fresh, with its sign
     std::string arc;                    // the arc and state that give the figure
     std::string state;
     double fresh_ns = 0.0;
@@ -60,8 +60,9 @@ struct ClassDerate {
 };
 
 // The classes of one cell from its reference delays, in the order met. A
-// class with a fresh delay under 20 ps at any of its arcs and states gets
-// the largest absolute shift. Throws InputError for a delay that is not
+// class with a fresh delay under 20 ps at any of its arcs and states, and
+// every three_state_disable class, gets the shift of greatest magnitude,
+// with its sign. Throws InputError for a delay that is not
 // finite, an empty list, or a ratio class whose largest-ratio entry has a
 // fresh delay that is not positive.
 std::vector<ClassDerate> class_derates(const std::string& cell, const std::vector<ReferenceDelay>& delays);

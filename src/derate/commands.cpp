@@ -6,12 +6,16 @@
 #include <cmath>
 #include <cstdio>
 #include <iostream>
+#include <map>
 #include <memory>
 
 #include "ageing/scenario.h"
 #include "base/names.h"
 #include "base/selection.h"
+#include "char/arcs.h"
 #include "derate/derate_stage.h"
+#include "kit/kit_paths.h"
+#include "kit/liberty_reader.h"
 
 namespace keld {
 
@@ -21,6 +25,23 @@ std::string fixed(double value, int digits) {
     char buffer[40];
     std::snprintf(buffer, sizeof buffer, "%.*f", digits, value);
     return buffer;
+}
+
+// The reading of each input edge, as OpenSTA's set_timing_derate -cell_delay
+// takes it: the greatest reading of the output edges that the input edge
+// reaches through the cell's arcs
+std::map<std::string, double> input_edge_factors(const std::string& cell, const std::map<std::string, double>& by_output) {
+    const KitLibrary kit = read_liberty(kit_paths().liberty_tt, {cell});
+    std::map<std::string, double> factors;
+    for (const auto& arc : plan_arcs(kit.cells.at(cell)))
+        for (const bool input_rise : {true, false}) {
+            const std::string output = output_rises(arc.timing_sense, input_rise) ? "rise" : "fall";
+            const auto reading = by_output.find(output);
+            if (reading == by_output.end()) continue;
+            const std::string input = input_rise ? "rise" : "fall";
+            if (!factors.count(input) || reading->second > factors[input]) factors[input] = reading->second;
+        }
+    return factors;
 }
 
 }  // namespace
@@ -72,7 +93,8 @@ Command add_derate_command(CLI::App& app) {
     command->add_option("--dp", state->probability, "data probability on every input")->required();
     command->add_option("--set", state->set, "the set whose tables are read (default: the library's)");
     command->add_option("--config", state->config_path)->capture_default_str();
-    command->add_flag("--simulate", state->simulate, "add the direct ratio of a derate deck at this scenario");
+    command->add_flag("--simulate", state->simulate,
+                      "add the ratio of a derate deck run at this scenario, through the cache");
 
     return {command, [state] {
                 const LibraryConfig config = read_checked_config(state->config_path);
@@ -90,21 +112,28 @@ Command add_derate_command(CLI::App& app) {
                 DerateOptions options;
                 options.build.set = state->set;
                 const std::string path = derate_table_path(options.build, twin.name, cell);
+                std::map<std::string, double> readings;
                 for (const auto& table : read_derate_file(path)) {
-                    const double reading = read_derate(table, state->years, state->probability);
-                    std::cout << short_name(cell) << " " << table.edge << " at " << twin.name << ", " << scenario
-                              << ": table reading " << fixed(reading, 4) << " (" << path << ")\n";
+                    readings[table.edge] = read_derate(table, state->years, state->probability);
+                    std::cout << short_name(cell) << " output " << table.edge << " at " << twin.name << ", "
+                              << scenario << ": table reading " << fixed(readings[table.edge], 4) << " (" << path
+                              << ")\n";
                 }
+                for (const auto& [edge, factor] : input_edge_factors(cell, readings))
+                    std::cout << short_name(cell) << " input " << edge << ": OpenSTA factor "
+                              << "(set_timing_derate -late -cell_delay -" << edge << ") " << fixed(factor, 4) << "\n";
                 if (!state->simulate) return 0;
-                const auto direct =
+
+                // The same derate deck at this scenario alone: a check of the reading rule, not of the
+                // stress analysis, whose α both share (keld check derates takes α from its own cases)
+                const auto simulated =
                     simulate_derate(config, cell, corner, {state->years, state->probability}, options);
-                for (const auto& table : read_derate_file(path)) {
-                    const double reading = read_derate(table, state->years, state->probability);
-                    const auto found = direct.find(table.edge);
-                    if (found == direct.end())
-                        throw InputError("keld derate: the direct run gave no ratio of edge " + table.edge);
-                    std::cout << short_name(cell) << " " << table.edge << " at " << twin.name << ", " << scenario
-                              << ": direct ratio " << fixed(found->second, 4) << ", reading less direct "
+                for (const auto& [edge, reading] : readings) {
+                    const auto found = simulated.find(edge);
+                    if (found == simulated.end())
+                        throw InputError("keld derate: the derate deck gave no ratio of output edge " + edge);
+                    std::cout << short_name(cell) << " output " << edge << " at " << twin.name << ", " << scenario
+                              << ": simulated ratio " << fixed(found->second, 4) << ", reading less simulated "
                               << fixed(reading - found->second, 4) << "\n";
                 }
                 return 0;

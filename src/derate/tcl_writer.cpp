@@ -119,6 +119,14 @@ std::string shift_text(double shift_ps) {
     return buffer;
 }
 
+// "0.428 to 1.000 over 150 entries"
+std::string spread_text(const ClassDerate& derate) {
+    char buffer[80];
+    std::snprintf(buffer, sizeof buffer, "%.3f to %.3f over %d entries", derate.spread_low, derate.spread_high,
+                  derate.spread_entries);
+    return buffer;
+}
+
 struct Factor {
     std::string cell;
     std::string input_edge;
@@ -237,14 +245,23 @@ std::string derate_tcl_text(const std::vector<ClassDerate>& classes, const std::
         << "# combinational arc, the other edge for a negative_unate one, both edges for\n"
         << "# non_unate, and the enabling or disabling edge of a three-state arc.\n"
         << "# A cell and edge that no ratio class reaches gets no command. The factors\n"
-        << "# are late ones, so they scale the cell delays of max paths only.\n"
+        << "# are late ones, so they scale the cell delays of max paths only. A factor\n"
+        << "# under 1 (an output edge that ages faster) shortens late delays as measured,\n"
+        << "# and no early factor is written, so hold paths are not derated here.\n"
+        << "#\n"
+        << "# Each factor is the class's ratio at the reference point, the middle entry\n"
+        << "# of the arc's kit index in slew and load. Away from it the ratio of the\n"
+        << "# written tables spreads over the range given (entries whose fresh delay is\n"
+        << "# at least 20 ps), so a path far from the reference point ages more or less\n"
+        << "# than its factor says; the aged corner's own Liberty holds every entry.\n"
         << "#\n"
         << "# Factors (aged over fresh delay at the reference point) and their classes:\n";
-    std::vector<std::vector<std::string>> rows = {{"cell", "input edge", "factor", "timing type", "output edge", "arc", "state"}};
+    std::vector<std::vector<std::string>> rows = {
+        {"cell", "input edge", "factor", "timing type", "output edge", "arc", "state", "table spread"}};
     for (const Factor& factor : factors)
         rows.push_back({factor.cell, factor.input_edge, exact_decimal(factor.source->ratio),
                         liberty_name(factor.source->timing_type), factor.source->edge, factor.source->arc,
-                        factor.source->state});
+                        factor.source->state, spread_text(*factor.source)});
     out << comment_table(rows);
 
     out << "#\n# Cells and input edges without a command:\n";
@@ -257,7 +274,7 @@ std::string derate_tcl_text(const std::vector<ClassDerate>& classes, const std::
     }
 
     out << "#\n"
-        << "# Classes without a ratio, with their largest absolute shift. OpenSTA takes\n"
+        << "# Classes without a ratio, with their shift of greatest magnitude. OpenSTA takes\n"
         << "# no derate for them, and it scales their arcs by the cell's factor for\n"
         << "# their input edge where the cell has one:\n";
     rows = {{"cell", "timing type", "output edge", "shift", "arc", "state"}};

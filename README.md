@@ -22,7 +22,7 @@ The two commands below set up a Debian machine that has the tools of section 1 a
 
 | Purpose | Command |
 |---|---|
-| Install the Debian packages, build, characterise the CI sample and write its Liberty | `make deps sample` |
+| Install the Debian packages, build, characterise the CI sample and write its Liberty, then its derate tables, scalar derates and OpenSTA Tcl | `make deps sample derates` |
 | Build and run the unit tests | `make test` |
 
 `make deps` installs CMake, a C++17 compiler, Eigen, GoogleTest, toml++, CLI11, OpenSSL, nlohmann/json and Python's matplotlib. The sample is the CI sample of library.toml: clkinv_8 and ebufn_2 at tt_025C_1v80, tt_125C_1v80 and tt_125C_1v80_10y_dp50, and mux2i_1 at tt_025C_1v80 only, because the whole sample overran its budget on 2 cores ([sample.corners_of] in library.toml, reports/runtime.md). From an empty cache, `make sample` took 13 min 28 s on 2 cores (the sample stage of the run CI-2c-CUT of reports/runtime.md), and the whole of .ci/run 23 min 14 s. A later run reuses the cache under build/cache and takes seconds. `JOBS=N` sets the number of ngspice workers of any target (`make sample JOBS=2`); without it, every core that the process may run on is used.
@@ -34,7 +34,9 @@ The sample's files are written to a folder of their own, build/liberty/sample/: 
 | `make build` | configures build/cmake and builds keld and its unit tests |
 | `make library` | every cell of library.cells at every corner, written to build/liberty/keld__CORNER.lib with the netlists in build/netlists, each Liberty then mapped by Yosys (adder4) |
 | `make library-reports` | `signoff run signoff/keld_library.toml` on the library, then build/reports/library.md, build/reports/kit_comparison.md and its histograms, copied to reports/ |
-| `make checks` | KELD's own checks on the sample, with the clkinv_8 set of `make sense-build` for the sense check |
+| `make checks` | KELD's own checks on the sample, with the clkinv_8 set of `make sense-build` for the sense check and the derates of `make derates`, whose Tcl OpenSTA reads beside the fresh Liberty |
+| `make derates` | derate decks, tables, scalar class derates and OpenSTA Tcl of the sample's aged corner and of the clkinv_8 set |
+| `make derate-reports` | derates of every library cell at the three aged corners, their check and the model checks, written to build/reports/derates.md and model.md and copied to reports/ |
 | `make map LIB=FILE` | Yosys maps the design that the Liberty's cells build into build/map/FOLDER/NAME (doc/mapping.rst) |
 | `make map-ci` | `make map` on every Liberty that CI writes |
 | `make liberty-samples` | copies the sample's and the clkinv_8 set's Liberty files to liberty/ |
@@ -48,12 +50,16 @@ The targets call the program build/cmake/keld, whose commands and main options a
 | `keld characterise` | netlists, ngspice runs and one Liberty file a corner | `--sample`, `--cells C...`, `--corners K...`, `--passes N` (grid refinement passes, 0 to 2), `-j N`, `--config FILE` |
 | `keld netlists` | the fresh and aged netlists and stress tables only | `--sample`, `--cells`, `--corners`, `--config` |
 | `keld study step` | the step divisor study of one cell | `--cell C`, `--corners K...`, `--report FILE`, `-j N` |
+| `keld derates` | derate decks of the chosen aged corners, then each cell's derate table, the scalar class derates and the OpenSTA Tcl file of each aged corner | `--sample`, `--cells`, `--corners`, `-j N` |
+| `keld derate` | one reading of a derate table by its interpolation rule, and with `--simulate` the direct ratio of a derate deck at that scenario | `--cell C`, `--corner K`, `--years Y`, `--dp P`, `--set SET`, `--simulate` |
 | `keld report library` | library.md and kit_comparison.md from a sign-off run | `--config`, `--signoff FOLDER`, `--out FOLDER` |
-| `keld check model` | slope of the ageing model, zero at α = 0, rise with α | `--config` |
+| `keld report derates` | derates.md from the derate files of a set, the first-order reference and the derate check's report | `--sample`, `--cells`, `--corners`, `--check FILE`, `--out FILE` |
+| `keld check model` | slope of the ageing model, zero at α = 0, rise with α | `--config`, `--report FILE` |
 | `keld check stress` | α against the hand-enumerated cases in tests/cases/stress | `--config` |
 | `keld check netlist` | every offset source of every aged netlist of a set | `--sample`, `--cells`, `--corners` |
 | `keld check disable` | every three_state_disable table of a set against direct runs of a deck written for the check | `--sample`, `--cells`, `--corners` |
 | `keld check sense` | clkinv_8 A-Y aged over fresh at 125 C | `--liberty FOLDER` |
+| `keld check derates` | derate table entries, scalar class derates and table readings against direct runs of decks written for the check, on aged netlists whose α comes from tests/cases/derates | `--sample`, `--cells`, `--corners`, `--report FILE` |
 
 ## 3. Tools and sign-off
 
@@ -68,6 +74,8 @@ Only a run on the whole of library.cells writes the library's own files. A run g
 | neither `--sample` nor `--cells` (`make library`) | build/liberty/keld__CORNER.lib | build/netlists, build/stress |
 | `--sample` (`make sample`) | build/liberty/sample/keld__CORNER.lib | build/liberty/sample/netlists, build/liberty/sample/stress |
 | `--cells nor4_4 clkinv_8` | build/liberty/clkinv_8+nor4_4/keld__CORNER.lib | build/liberty/clkinv_8+nor4_4/netlists and stress |
+
+The derates of a set lie beside its netlists in the same folder (build/ for the library): derates/FRESH_CORNER/CELL.tsv holds a cell's derate table at that corner's temperature, derates/AGED_CORNER/classes.tsv the scalar class derates, derates/netlists the offset netlists of the derate decks, and tcl/derates_AGED_CORNER.tcl the file that OpenSTA sources after the fresh twin's Liberty. `keld derates` reads the set's Liberty files of each aged corner and its fresh twin, so it runs after `keld characterise` on the same selection.
 
 A set whose joined name would be longer than 100 characters is named "cells-" and the first 12 digits of its SHA-256. `keld study step` writes its netlists to build/liberty/step_study/netlists. `--cells` takes only cells that library.cells lists; a cell of the kit that is not listed there is added first as section 5 describes.
 
