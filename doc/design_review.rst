@@ -846,3 +846,179 @@ check on all 437 cells of the kit netlist, and the sense check's figures.
        characterisation's plan.
      - No fix needed.
      - DisableCheckRealNgspice.* and ``keld check disable`` in CI.
+
+10. Review of the derate plan
+=============================
+
+The derates of release 1 bring findings 10 and 11 of the KELD design review,
+section 4, which are restated first with what covers them. Row 10.1 was found
+while the Tcl file was built, by running OpenSTA on one-cell paths. One reviewer, given only the requirements and the derate plan (doc/keld.rst,
+section 9, and the plan of the derate check and of CI), then read the plan
+and the built tables, ran its own ngspice decks and two OpenSTA scripts, and
+did not run keld; its twelve findings are rows 10.2 to 10.13. The reviewer
+also found sound: the α = DP fault failing at DP 0.1 by 0.023 (1.0548
+against 1.0781), the reference-point ratios of clkinv_8 rise (1.0711) and
+ebufn_2 enable rise (1.0576) in decks of its own, the table following
+α^n·t^n to about 0.1%, deck noise under 1e-4 (ratios of 0.99993 at DP 1,
+where every offset is 0 V), and the floor of 20 ps, which no combinational
+class comes near (least reference-point delay 44.6 ps).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 7 25 24 22
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - 10
+     - The derate deck's ``alterparam`` never took effect
+     - high
+     - Without ``reset``, ``alterparam`` edits only the stored deck, so a
+       table made that way reads 1.000 everywhere.
+     - Fixed. A derate plan's offset schedule sets every source with
+       ``alter v.xdut.vxN_age dc = ...`` and reads it back with
+       ``@v.xdut.vxN_age[dc]`` into each point's line, and the reader fails
+       a deck whose value differs from its set's.
+     - OffsetScheduleRealNgspice.AlterChangesTheOffsetsBetweenSets (clkinv_8
+       rise grows at 40 and 80 mV), DeckWhoseOffsetsStayFails (the same deck
+       with its alter lines made comments fails at the first aged set),
+       OffsetSchedule.OffsetsThatDidNotChangeFailTheDeck; ``keld check
+       derates`` against decks of its own.
+   * - 11
+     - The Tcl file could not hold a derate per arc class
+     - medium
+     - OpenSTA keeps one cell_delay factor per library cell and edge, so a
+       second command for ebufn_2 replaces the first.
+     - Fixed. Each cell and edge takes the largest ratio over the classes
+       that reach it, and the header says so and names the class.
+     - DerateTcl.* (the one-cell OpenSTA path against the fresh delay times
+       the factor, computed by hand, to 1e-4 ns);
+       scripts/read_derate_tcl.sh in ``make checks``.
+   * - 10.1
+     - OpenSTA picks a cell_delay factor by the arc's input edge
+     - high
+     - In OpenSTA 3.1, ``set_timing_derate -late -cell_delay -rise 1.5`` on
+       an inverter took a falling-output path from 0.0385 to 0.05775 ns and
+       left the rising output at 0.0505 ns, so a factor written per output
+       edge lands on the other arcs of every negative unate cell.
+     - Fixed. The Tcl gives each cell and input edge the largest ratio of
+       the classes whose output edge that input reaches through the cell's
+       arcs, by timing sense. ``keld derate`` prints the input-edge factors
+       beside its output-edge readings.
+     - DerateTcl.* (writing per output edge fails three of them, among them
+       the OpenSTA path test), DerateTcl.NonUnateKitCellTakesTheLargerRatioOnBothEdges.
+   * - 10.2
+     - The factor at the reference point understates ageing over much of a
+       table
+     - high
+     - Computed from the sample: clkinv_8 rise at 125 C has a factor of
+       1.0711, while at 1.5 ns and 0.5 fF its delay goes from 46.5 to
+       76.5 ps; 56 of its 137 entries of at least 20 ps exceed the factor by
+       more than 0.01, and 48 of 108 of ebufn_2's enable rise class.
+     - Not changed. The specification and the architecture define the scalar
+       at the reference point with its spread beside it, and the aged
+       corner's Liberty holds every entry. The spread is now printed in the
+       Tcl header beside each factor as well as in classes.tsv and the
+       report, with a sentence that a path far from the reference point ages
+       more than its factor says.
+     - The Tcl header and reports/derates.md, section 1 (spread column).
+   * - 10.3
+     - A late factor can be under 1, and no early factor is written
+     - medium
+     - clkinv_8's rising-input factor is 0.99528, which shortens late
+       delays; its falling output at 1.5 ns and 0.5 fF drops from 40.8 to
+       17.5 ps aged, which no early factor shows.
+     - Stated, not changed. The factor is written as measured, and the Tcl
+       header and doc/keld.rst, section 9.4, say that a factor under 1
+       shortens late delays and that hold paths are not derated by the file.
+     - The Tcl header; doc/keld.rst, section 9.4.
+   * - 10.4
+     - The table is by output edge, OpenSTA by input edge
+     - medium
+     - clkinv_8 at 10 y and DP 0.1 reads 1.0781 rise and 0.9949 fall; given
+       as -rise and -fall they scale the wrong arcs.
+     - Fixed. ``keld derate`` prints each input edge's OpenSTA factor from
+       the readings (clkinv_8 at 10 y, DP 0.1: input fall 1.0781, input rise
+       0.9949).
+     - A run of ``keld derate --cell clkinv_8 --corner
+       tt_125C_1v80_10y_dp50 --years 10 --dp 0.1 --set clkinv_8`` at commit
+       03d37e8.
+   * - 10.5
+     - The check's readings could not tell the reading rule from a linear one
+     - medium
+     - Computed: at the four readings the two rules differ by at most 0.002;
+       at 10 y and DP 0.999 clkinv_8 reads 1.0262 by the rule and 1.0037
+       linearly, against 1.0263 from the model.
+     - Fixed. The check also reads 10 y at DP 0.001, 0.995 and 0.999.
+     - ``keld check derates`` on the sample in CI and on the library
+       (reports/derates.md, section 3).
+   * - 10.6
+     - The floor of 20 ps split the disable classes
+     - medium
+     - ebufn_2's 0-to-Z disable class is 62.2 to 63.8 ps fresh (ratio
+       0.9959 at 125 C), its 1-to-Z class −6.5 to 4.2 ps, so one had a ratio
+       that no deck of the check could time.
+     - Fixed otherwise than proposed: every three_state_disable class gives
+       its shift, because its delay is mostly the pull resistor's decay
+       through the load, which ageing barely moves; the derate check prints
+       each as not judged with that reason, and ``keld check disable``
+       judges the aged disable tables against direct runs.
+     - ClassDerate.DisableClassGivesAShiftOverTheFloor; ``keld check
+       disable`` in CI.
+   * - 10.7
+     - CI cannot see ageing evaluated at the timing temperature
+     - low
+     - Its only derate temperature, 125 C, equals the stress temperature;
+       stressed at 25 C the shift at 10 y and α 0.5 would be 8.78 mV, not
+       39.98 mV.
+     - A unit test instead of a 25 C table in CI; the library run derates at
+       25 and 85 C.
+     - DerateStage.ColdAgedCornerKeepsTheStressTemperature;
+       ``make derate-reports``.
+   * - 10.8
+     - The worst over DP covers one DP on every input only
+     - low
+     - Estimated from the sample table: ebufn_2 with A at DP 1 and TE_B at
+       DP 0 reaches about 1.064 against 1.0578 at the best common DP.
+     - Stated in doc/keld.rst, section 9.3: the tables and the worst over DP
+       take one DP on every input, as the specification's tables do.
+     - doc/keld.rst, section 9.3.
+   * - 10.9
+     - The shift was the largest signed one
+     - low
+     - Read in the code: a class whose shifts are all negative would report
+       the smallest.
+     - Fixed. The class gives the shift of greatest magnitude, with its sign.
+     - ClassDerate.ShiftOfGreatestMagnitudeInBothOrders.
+   * - 10.10
+     - ``--simulate`` was called a direct ratio
+     - low
+     - Reasoned: it runs the same template with the same α as the table, so
+       under the α = DP fault it agrees with the table.
+     - Fixed. It prints a simulated ratio, and doc/keld.rst, section 9.3,
+       says that it checks the reading rule and that ``keld check derates``
+       is the independent check.
+     - doc/keld.rst, section 9.3.
+   * - 10.11
+     - The plan's edge rule was wrong for three-state arcs
+     - low
+     - Read in the plan text; the code and the Tcl header were right.
+     - Fixed in doc/keld.rst, section 9.4.
+     - DerateTcl.* (the enable path in OpenSTA).
+   * - 10.12
+     - No non-unate cell's Tcl mapping is tried
+     - low
+     - mux2i_1 runs at 25 C only in CI.
+     - A unit test on mux2i_1's kit arcs.
+     - DerateTcl.NonUnateKitCellTakesTheLargerRatioOnBothEdges.
+   * - 10.13
+     - The derates had no line in the CI budget
+     - low
+     - Estimated: about 936 derate transients and 110 in the check, 3 to 4
+       minutes on 2 cores, each deck loading the model library in about 6 s.
+     - Measured in the 2-core CI run of reports/runtime.md. The check keeps
+       one deck a netlist.
+     - reports/runtime.md, section 3.

@@ -616,3 +616,28 @@ TEST(DerateCheckRealNgspice, Clkinv8RatioHoldsAtAFinerStep) {
         EXPECT_NEAR(ratio, ratio_fine, 1e-4) << edge;
     }
 }
+
+// ---------------------------------------------------------------------------
+// Report
+// ---------------------------------------------------------------------------
+
+// The fault's table: 28 items, 27 passed, the largest difference the failed
+// entry's, and that entry in the table of items that did not pass
+TEST(DerateCheck, ReportCountsItemsAndListsTheMiss) {
+    const auto items = derate_items(clkinv, aged, corner_scenario,
+                                    {hand_table("rise", 1.055, {{{10.0, 0.1}, 1.031}}), hand_table("fall", 0.995)},
+                                    {hand_class(TimingType::combinational, "rise", 1.055),
+                                     hand_class(TimingType::combinational, "fall", 0.995)},
+                                    hand_direct(1.055, 0.995));
+    const std::string report = derate_check_report(items, {"ebufn_2 tt_125C_1v80_10y_dp50: no classes file"});
+    EXPECT_NE(report.find("judged 28 items, of which 27 passed"), std::string::npos) << report;
+    EXPECT_NE(report.find("| clkinv_8 | tt_125C_1v80_10y_dp50 | 28 | 27 | 0 | -0.0240 | table entry rise at 10 y, "
+                          "DP 0.1 (1.0310 against 1.0550) |"),
+              std::string::npos)
+        << report;
+    EXPECT_NE(report.find("| fail | clkinv_8 | tt_125C_1v80_10y_dp50 | rise | table entry | 10 y, DP 0.1 | 1.0310 | "
+                          "1.0550 |"),
+              std::string::npos)
+        << report;
+    EXPECT_NE(report.find("- ebufn_2 tt_125C_1v80_10y_dp50: no classes file"), std::string::npos) << report;
+}

@@ -184,3 +184,28 @@ TEST(DerateStage, ColdAgedCornerKeepsTheStressTemperature) {
     EXPECT_NEAR(hot, 0.040, 0.001);
     EXPECT_NEAR(cold, 0.0088, 0.0005);
 }
+
+// ---------------------------------------------------------------------------
+// Input edges
+// ---------------------------------------------------------------------------
+
+// Readings of 1.07 rise and 1.02 fall: clkinv_8 (negative unate) puts the
+// rise reading on its falling input; mux2i_1 (S non-unate) puts the larger
+// on both; ebufn_2's A-Z is positive unate and its enable arcs start on TE_B
+// falling, so its falling input takes the larger of both readings
+TEST(DerateStage, InputEdgeFactorsFollowTheSense) {
+    const KitPaths kit = kit_paths();
+    const KitLibrary library = read_liberty(kit.liberty_tt, {clkinv, "sky130_fd_sc_hd__mux2i_1", "sky130_fd_sc_hd__ebufn_2"});
+    for (const auto& readings : {std::map<std::string, double>{{"rise", 1.07}, {"fall", 1.02}},
+                                 std::map<std::string, double>{{"fall", 1.02}, {"rise", 1.07}}}) {
+        const auto inverter = input_edge_factors(library.cells.at(clkinv), readings);
+        EXPECT_EQ(inverter.at("fall"), 1.07);
+        EXPECT_EQ(inverter.at("rise"), 1.02);
+        const auto mux = input_edge_factors(library.cells.at("sky130_fd_sc_hd__mux2i_1"), readings);
+        EXPECT_EQ(mux.at("fall"), 1.07);
+        EXPECT_EQ(mux.at("rise"), 1.07);
+        const auto buffer = input_edge_factors(library.cells.at("sky130_fd_sc_hd__ebufn_2"), readings);
+        EXPECT_EQ(buffer.at("rise"), 1.07);
+        EXPECT_EQ(buffer.at("fall"), 1.07);
+    }
+}

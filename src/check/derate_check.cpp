@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #include "check/derate_check.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
@@ -185,8 +186,8 @@ std::vector<DerateItem> derate_items(const std::string& cell, const std::string&
                 item.pass       = true;
                 item.has_figure = true;
                 item.figure     = derate.shift_ps;
-                item.note   = "no ratio, since its fresh delay at the reference point is under " +
-                            format("%g", 1000 * derate_ratio_floor_ns) + " ps; the disable check judges its tables";
+                item.note       = "no ratio, as every three_state_disable class gives its shift; the disable "
+                                  "check judges its tables";
                 items.push_back(item);
                 continue;
             }
@@ -516,29 +517,72 @@ int run_check_derates(const DerateCheckSetup& setup, std::ostream& out, const st
 }
 
 std::string derate_check_report(const std::vector<DerateItem>& items, const std::vector<std::string>& faults) {
-    std::size_t passed = 0, judged = 0;
-    MarkdownTable table({"Result", "Cell", "Corner", "Output edge", "Item", "Years", "DP", "KELD figure",
-                         "Direct ratio", "Difference", "Limit", "Direct arc and side state"});
+    // one row a cell and corner: its count and its largest difference
+    struct Summary {
+        std::string cell, corner;
+        std::size_t judged = 0, passed = 0, not_judged = 0;
+        const DerateItem* largest = nullptr;
+    };
+    std::vector<Summary> rows;
+    std::size_t judged = 0, passed = 0;
     for (const auto& item : items) {
-        const bool direct = item.direct && item.note.empty();
-        const std::string result = !item.judged ? "not judged" : item.pass ? "pass" : "fail";
-        if (item.judged) ++judged;
-        if (item.judged && item.pass) ++passed;
-        table.add_row({result, short_name(item.cell), item.corner, item.edge, item.kind,
-                       format("%g", item.scenario.years), format("%g", item.scenario.data_probability),
-                       !item.judged ? "shift " + format("%+.3f", item.figure) + " ps"
-                                    : item.has_figure ? format("%.4f", item.figure) : "none",
-                       direct ? format("%.4f", item.direct->ratio) : item.note,
-                       direct && item.judged ? format("%+.4f", item.judgement.difference) : "",
-                       item.judged ? format("%g", derate_check_limit) : item.note,
-                       direct ? item.direct->arc + " " + item.direct->state : ""});
+        auto row = std::find_if(rows.begin(), rows.end(),
+                                [&](const Summary& found) { return found.cell == item.cell && found.corner == item.corner; });
+        if (row == rows.end()) {
+            rows.push_back({item.cell, item.corner});
+            row = rows.end() - 1;
+        }
+        if (!item.judged) {
+            ++row->not_judged;
+            continue;
+        }
+        ++row->judged;
+        ++judged;
+        if (item.pass) {
+            ++row->passed;
+            ++passed;
+        }
+        const bool measured = item.direct && item.note.empty() && item.has_figure;
+        if (measured && (!row->largest ||
+                         std::fabs(item.judgement.difference) > std::fabs(row->largest->judgement.difference)))
+            row->largest = &item;
     }
+    auto scenario = [](const DerateItem& item) {
+        return format("%g", item.scenario.years) + " y, DP " + format("%g", item.scenario.data_probability);
+    };
+    MarkdownTable summary({"Cell", "Corner", "Items judged", "Passed", "Not judged", "Largest difference",
+                           "Its item"});
+    for (const auto& row : rows)
+        summary.add_row({short_name(row.cell), row.corner, std::to_string(row.judged), std::to_string(row.passed),
+                         std::to_string(row.not_judged),
+                         row.largest ? format("%+.4f", row.largest->judgement.difference) : "none",
+                         row.largest ? row.largest->kind + " " + row.largest->edge + " at " + scenario(*row.largest) +
+                                           " (" + format("%.4f", row.largest->figure) + " against " +
+                                           format("%.4f", row.largest->direct->ratio) + ")"
+                                     : "none"});
+
     std::string text = "The derate check judged " + std::to_string(judged) + " items, of which " +
-                       std::to_string(passed) + " passed, and left " + std::to_string(items.size() - judged) +
-                       " not judged, each with its reason. Each item's KELD figure is a table entry, a table "
-                       "reading by the interpolation rule or a scalar class derate, and its direct ratio the "
-                       "largest aged-over-fresh delay ratio of the check's own decks at the reference point.\n\n";
-    text += table.text();
+                       std::to_string(passed) + " passed within " + format("%g", derate_check_limit) + ", and left " +
+                       std::to_string(items.size() - judged) +
+                       " not judged. Each item's KELD figure is a table entry, a table reading by the interpolation "
+                       "rule or a scalar class derate, and its direct ratio the largest aged-over-fresh delay ratio "
+                       "of the check's own decks at the reference point. The table below gives, per cell and aged "
+                       "corner, the count and the item of largest difference.\n\n";
+    text += summary.text();
+
+    // every item that did not pass, with its reason
+    MarkdownTable others({"Result", "Cell", "Corner", "Output edge", "Item", "Scenario", "KELD figure",
+                          "Direct ratio or reason"});
+    for (const auto& item : items) {
+        if (item.judged && item.pass) continue;
+        const bool direct = item.direct && item.note.empty();
+        others.add_row({item.judged ? "fail" : "not judged", short_name(item.cell), item.corner, item.edge, item.kind,
+                        scenario(item),
+                        !item.judged ? "shift " + format("%+.3f", item.figure) + " ps"
+                                     : item.has_figure ? format("%.4f", item.figure) : "none",
+                        direct ? format("%.4f", item.direct->ratio) : item.note});
+    }
+    if (others.rows() > 0) text += "\nThe items below did not pass, each with its figure and reason.\n\n" + others.text();
     if (!faults.empty()) {
         text += "\nThe inputs below could not be read or run, and the check failed on them:\n\n";
         for (const auto& fault : faults) text += "- " + fault + "\n";

@@ -12,7 +12,6 @@
 #include "ageing/scenario.h"
 #include "base/names.h"
 #include "base/selection.h"
-#include "char/arcs.h"
 #include "derate/derate_stage.h"
 #include "kit/kit_paths.h"
 #include "kit/liberty_reader.h"
@@ -25,23 +24,6 @@ std::string fixed(double value, int digits) {
     char buffer[40];
     std::snprintf(buffer, sizeof buffer, "%.*f", digits, value);
     return buffer;
-}
-
-// The reading of each input edge, as OpenSTA's set_timing_derate -cell_delay
-// takes it: the greatest reading of the output edges that the input edge
-// reaches through the cell's arcs
-std::map<std::string, double> input_edge_factors(const std::string& cell, const std::map<std::string, double>& by_output) {
-    const KitLibrary kit = read_liberty(kit_paths().liberty_tt, {cell});
-    std::map<std::string, double> factors;
-    for (const auto& arc : plan_arcs(kit.cells.at(cell)))
-        for (const bool input_rise : {true, false}) {
-            const std::string output = output_rises(arc.timing_sense, input_rise) ? "rise" : "fall";
-            const auto reading = by_output.find(output);
-            if (reading == by_output.end()) continue;
-            const std::string input = input_rise ? "rise" : "fall";
-            if (!factors.count(input) || reading->second > factors[input]) factors[input] = reading->second;
-        }
-    return factors;
 }
 
 }  // namespace
@@ -119,7 +101,8 @@ Command add_derate_command(CLI::App& app) {
                               << scenario << ": table reading " << fixed(readings[table.edge], 4) << " (" << path
                               << ")\n";
                 }
-                for (const auto& [edge, factor] : input_edge_factors(cell, readings))
+                const KitLibrary kit = read_liberty(kit_paths().liberty_tt, {cell});
+                for (const auto& [edge, factor] : input_edge_factors(kit.cells.at(cell), readings))
                     std::cout << short_name(cell) << " input " << edge << ": OpenSTA factor "
                               << "(set_timing_derate -late -cell_delay -" << edge << ") " << fixed(factor, 4) << "\n";
                 if (!state->simulate) return 0;

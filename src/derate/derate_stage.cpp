@@ -218,6 +218,20 @@ std::vector<DerateTable> derate_tables(const DerateCellRun& run, const NbtiParam
     return tables;
 }
 
+std::map<std::string, double> input_edge_factors(const LibCell& cell, const std::map<std::string, double>& by_output) {
+    std::map<std::string, double> factors;
+    for (const auto& arc : plan_arcs(cell)) {
+        if (arc.timing_type == TimingType::three_state_disable) continue;
+        for (const bool input_rise : {true, false}) {
+            const auto reading = by_output.find(output_rises(arc.timing_sense, input_rise) ? "rise" : "fall");
+            if (reading == by_output.end()) continue;
+            const std::string input = input_rise ? "rise" : "fall";
+            if (!factors.count(input) || reading->second > factors[input]) factors[input] = reading->second;
+        }
+    }
+    return factors;
+}
+
 // ---------------------------------------------------------------------------
 // Corners
 // ---------------------------------------------------------------------------

@@ -90,6 +90,12 @@ std::vector<DerateTable> derate_tables(const DerateCellRun& run, const NbtiParam
 // when it is not among them
 std::size_t set_of(const OffsetSchedule& schedule, const DerateScenario& scenario);
 
+// The factor of each input edge as OpenSTA's set_timing_derate -cell_delay
+// takes it: the greatest reading of the output edges that the input edge
+// reaches through the cell's arcs, by timing sense. three_state_disable arcs
+// are left out, as their classes give no ratio.
+std::map<std::string, double> input_edge_factors(const LibCell& cell, const std::map<std::string, double>& by_output);
+
 // ---------------------------------------------------------------------------
 // Stage
 // ---------------------------------------------------------------------------

@@ -148,7 +148,7 @@ std::string write_derate_report(const DerateReportInputs& inputs) {
            "arcs and side states at the reference point, against the fresh twin at the same temperature. A class "
            "whose fresh delay there is under "
         << general(derate_ratio_floor_ns * 1000)
-        << " ps gets its absolute shift instead. The spread is the least and greatest ratio of the written Liberty "
+        << " ps, and every three_state_disable class, gets its shift of greatest magnitude instead. The spread is the least and greatest ratio of the written Liberty "
            "tables over the entries whose fresh delay is at least "
         << general(derate_ratio_floor_ns * 1000)
         << " ps. The first-order shift is the relation of the Johnson counter paper, section III.B, "
