@@ -51,13 +51,21 @@ includes between stages form no cycle, and src/base includes no stage.
    * - Table interpolation
      - src/timing
      - nothing of its own
+   * - Derates
+     - src/derate
+     - derate tables, scalar class derates, the offset netlists and the
+       OpenSTA Tcl of each aged corner (build/derates/, build/tcl/, or under
+       build/liberty/SET/ for a set), and the first-order fits
    * - Own checks
      - src/check, src/ageing, src/stress
-     - one line per item, exit status
-   * - Reports of a sign-off run
+     - one line per item, exit status; the derate check's and the model
+       check's Markdown with ``--report``
+   * - Reports
      - src/report
      - build/reports/library.md and build/reports/kit_comparison.md, read
-       from the sign-off's report.json and reference CSV
+       from the sign-off's report.json and reference CSV, and
+       build/reports/derates.md, read from the derate files and the derate
+       check's report
    * - Commands that wire the stages
      - src/flow
      - build/liberty/keld__CORNER.lib (build/liberty/SET/ for a set),
@@ -70,7 +78,9 @@ that runs several stages in order lives in src/flow: ``keld characterise``
 writes the netlists (stage 4), characterises (stages 5 to 7) and calls the
 Liberty writer (stage 8), ``keld study step`` writes the netlists of its
 corners and runs the study, and ``keld netlists`` checks the kit inputs as
-``keld characterise`` does and writes the netlists alone. Each of the three
+``keld characterise`` does and writes the netlists alone. ``keld derates``
+(src/derate) writes its offset netlists, runs the derate decks and writes the
+tables, classes and Tcl. Each of the four
 keeps every file before it replaces it and puts them all back when it fails
 or is stopped. src/char includes no writer of stage 4 or 8. Every file is
 written through one routine, which writes a temporary file beside
@@ -584,6 +594,12 @@ it cannot read.
      - cell_rise and cell_fall of every three_state_disable table, fresh and
        aged, on and between grid points, against direct ngspice runs
      - 5% of the direct delay or 2 ps, whichever is larger
+   * - ``keld check derates``
+     - derate table entries at 10 y and DP 0.01, 0.05, 0.1, 0.5, 0.95 and
+       0.99, every scalar class derate with a ratio, and table readings at
+       6 y DP 0.97, 4 y DP 0.03, 12 y DP 0.4, 1.5 y DP 0.7 and 10 y DP
+       0.001, 0.995 and 0.999, against direct ratios of the check's own decks
+     - 0.01 in the ratio
 
 The disable check compares cell_rise (0 to Z) and cell_fall (1 to Z) of each
 written disable table, at an interior grid entry and at the midpoint of the
@@ -597,6 +613,22 @@ R C ln(V0 / (V0 − 0.18 V)) does
 (DisableCheckRealNgspice.RcDecayMatchesHandCalculation). A selection without
 a three-state cell fails, because it leaves nothing to judge.
 
+The derate check writes its own netlists under the set's check/derates
+folder: the kit subcircuit, and aged netlists whose α is taken from
+tests/cases/derates, where each PMOS gate is written as a logic function of
+the cell's inputs, labelled by reading each netlist line. The check
+enumerates the input states itself, so a fault in the stress analysis moves
+the tables but not the direct runs (taking α as DP fails clkinv_8 A-Y rise at
+DP 0.1 by 0.023). It runs them in decks/check_derate.sp, which is written for
+the check alone with its own ``meas`` lines, at each arc's reference point,
+under every side state; an enable point holds the output at the other rail
+through a switch that opens before the edge. The direct ratio of an item is
+the largest aged-over-fresh ratio over the arcs and states concerned. Every
+three_state_disable class is printed as not judged, with its shift, because
+it gives no ratio; the disable check judges its tables. ``--report FILE``
+writes the items as a Markdown summary. ``keld check model --report FILE``
+writes the model checks as Markdown, from the same items that it prints.
+
 11. Sign-off and CI
 ===================
 
@@ -608,11 +640,14 @@ every listed cell at every corner of one configuration, so the sample has
 two. ``signoff run signoff/keld.toml`` judges the tt_025C_1v80 file of the
 three cells against fresh ngspice runs of the same netlists, on and between
 grid points, against the kit's tt tables at 25 C, compares the committed
-Liberty samples with CI's files, and runs two planted faults (the shift on
-the NMOS gates, and the offset's sign inverted), each of which must fail the
-sense check on clkinv_8 A-Y rise. ``signoff run signoff/keld_125c.toml``
+Liberty samples with CI's files, and runs three planted faults: the shift on
+the NMOS gates and the offset's sign inverted, each of which must fail the
+sense check on clkinv_8 A-Y rise, and α taken as DP in the stress analysis,
+which must fail the derate check on clkinv_8 A-Y rise at DP 0.1. ``signoff run signoff/keld_125c.toml``
 judges the two 125 C files of clkinv_8 and ebufn_2, fresh and aged. Only a
 last line SIGNOFF PASS means signed off. .ci/run installs the Debian
-packages, builds, runs the unit tests, characterises the CI sample, runs the
-own checks, maps every written Liberty, prints signoff/pending and runs both
-sign-offs. Its measured cost is in reports/runtime.md.
+packages, builds, runs the unit tests, characterises the CI sample, writes
+the derates of its aged corner and of the clkinv_8 set, runs the own checks
+with the derate check, reads the sample's derate Tcl into OpenSTA with the
+fresh Liberty, maps every written Liberty, prints signoff/pending and runs
+both sign-offs. Its measured cost is in reports/runtime.md.

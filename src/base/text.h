@@ -81,6 +81,13 @@ inline double plain_number(const std::string& text) {
     return value;
 }
 
+// One number printed by a printf pattern of one double ("%.4f", "%g")
+inline std::string formatted(const char* pattern, double value) {
+    char text[64];
+    std::snprintf(text, sizeof text, pattern, value);
+    return text;
+}
+
 // ---------------------------------------------------------------------------
 // Limits in messages
 // ---------------------------------------------------------------------------

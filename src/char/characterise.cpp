@@ -197,12 +197,9 @@ std::string cost_text(const CostTable& table, double wall_seconds, unsigned work
 }
 
 RunnerOptions runner_options(const KitPaths& kit, const CharacteriseOptions& options) {
-    RunnerOptions runner;
-    runner.ngspice   = options.ngspice;
-    runner.cache_dir = options.build.cache();
-    runner.run_dir   = options.build.run();
-    runner.model_lib = kit.model_lib;
-    runner.jobs      = options.jobs;
+    RunnerOptions runner = build_runner(options.build, kit.model_lib, "");
+    runner.ngspice       = options.ngspice;
+    runner.jobs          = options.jobs;
     return runner;
 }
 

@@ -5,7 +5,6 @@
 
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
 #include <filesystem>
 #include <set>
 
@@ -14,6 +13,7 @@
 #include "base/files.h"
 #include "base/markdown.h"
 #include "base/names.h"
+#include "base/text.h"
 #include "kit/kit_paths.h"
 #include "kit/liberty_reader.h"
 #include "kit/spice_reader.h"
@@ -25,16 +25,10 @@ namespace keld {
 
 namespace {
 
-std::string format(const char* pattern, double value) {
-    char text[48];
-    std::snprintf(text, sizeof text, pattern, value);
-    return text;
-}
-
 bool same(double left, double right) { return std::fabs(left - right) <= 1e-9 * std::max(1.0, std::fabs(right)); }
 
 std::string scenario_name(const DerateScenario& scenario) {
-    return format("%g", scenario.years) + "y_dp" + format("%g", scenario.data_probability);
+    return formatted("%g", scenario.years) + "y_dp" + formatted("%g", scenario.data_probability);
 }
 
 }  // namespace
@@ -62,7 +56,7 @@ DirectRatio largest_ratio(const std::vector<ReferenceDelay>& delays, const std::
         if (!std::isfinite(delay.fresh_ns) || !std::isfinite(delay.aged_ns))
             throw InputError(where + ": a direct delay is not finite");
         if (!(delay.fresh_ns > 0.0))
-            throw InputError(where + ": the fresh delay " + format("%.6g", delay.fresh_ns) + " ns is not positive");
+            throw InputError(where + ": the fresh delay " + formatted("%.6g", delay.fresh_ns) + " ns is not positive");
         const double ratio = delay.aged_ns / delay.fresh_ns;
         if (!largest || ratio > largest->ratio)
             largest = DirectRatio{ratio, delay.arc, delay.state, delay.fresh_ns, delay.aged_ns};
@@ -241,20 +235,20 @@ std::string item_line(const DerateItem& item) {
     const std::string arc = item.direct ? item.direct->arc : item.figure_arc.empty() ? "-" : item.figure_arc;
     std::string line = std::string(!item.judged ? "not judged" : item.pass ? "pass" : "fail on") + " " +
                        short_name(item.cell) + " " + arc + " " + item.edge + " at DP " +
-                       format("%g", item.scenario.data_probability) + ", " + format("%g", item.scenario.years) +
+                       formatted("%g", item.scenario.data_probability) + ", " + formatted("%g", item.scenario.years) +
                        " y, " + item.corner + ": " + item.kind;
-    if (!item.judged) return line + ", shift " + format("%+.3f", item.figure) + " ps, " + item.note;
+    if (!item.judged) return line + ", shift " + formatted("%+.3f", item.figure) + " ps, " + item.note;
 
-    if (item.has_figure) line += " " + format("%.4f", item.figure);
+    if (item.has_figure) line += " " + formatted("%.4f", item.figure);
     if (item.direct && item.note.empty()) {
         const DirectRatio& direct = *item.direct;
-        line += ", direct " + format("%.4f", direct.ratio) + " (side " + direct.state + ", fresh " +
-                format("%.3f", 1000 * direct.fresh_ns) + " ps, aged " + format("%.3f", 1000 * direct.aged_ns) +
-                " ps), difference " + format("%+.4f", item.judgement.difference);
+        line += ", direct " + formatted("%.4f", direct.ratio) + " (side " + direct.state + ", fresh " +
+                formatted("%.3f", 1000 * direct.fresh_ns) + " ps, aged " + formatted("%.3f", 1000 * direct.aged_ns) +
+                " ps), difference " + formatted("%+.4f", item.judgement.difference);
     } else {
         line += ", " + item.note;
     }
-    return line + ", limit " + format("%g", derate_check_limit);
+    return line + ", limit " + formatted("%g", derate_check_limit);
 }
 
 // ---------------------------------------------------------------------------
@@ -302,12 +296,12 @@ std::vector<DerateTable> read_tables(const DerateCheckSetup& setup, const Derate
         if (full_cell_name(table.cell) != cell)
             throw InputError(path + ": a table of " + table.cell + ", not of " + cell);
         if (!same(table.temperature_c, corner.temperature_c))
-            throw InputError(path + ": the " + table.edge + " table is timed at " + format("%g", table.temperature_c) +
-                             " C, not at the corner's " + format("%g", corner.temperature_c) + " C");
+            throw InputError(path + ": the " + table.edge + " table is timed at " + formatted("%g", table.temperature_c) +
+                             " C, not at the corner's " + formatted("%g", corner.temperature_c) + " C");
         if (!same(table.stress_temperature_c, corner.scenario.stress_temperature_c))
             throw InputError(path + ": the " + table.edge + " table is stressed at " +
-                             format("%g", table.stress_temperature_c) + " C, not at the scenario's " +
-                             format("%g", corner.scenario.stress_temperature_c) + " C");
+                             formatted("%g", table.stress_temperature_c) + " C, not at the scenario's " +
+                             formatted("%g", corner.scenario.stress_temperature_c) + " C");
     }
     return tables;
 }
@@ -335,9 +329,9 @@ std::vector<std::string> netlist_header(const DerateCheckSetup& setup, const Der
         lines.push_back("Fresh netlist: the kit's subcircuit unchanged.");
         return lines;
     }
-    lines.push_back(format("%g", scenario->years) + " years at data probability " +
-                    format("%g", scenario->data_probability) + " on every input, stressed at " +
-                    format("%g", corner.scenario.stress_temperature_c) + " C; alpha from the gate labels of " +
+    lines.push_back(formatted("%g", scenario->years) + " years at data probability " +
+                    formatted("%g", scenario->data_probability) + " on every input, stressed at " +
+                    formatted("%g", corner.scenario.stress_temperature_c) + " C; alpha from the gate labels of " +
                     labels + ".");
     lines.push_back("NBTI exponent n = " + setup.params.selected + "; parameter file " + setup.params.path +
                     ", SHA-256 " + setup.params.sha256 + ".");
@@ -548,21 +542,21 @@ std::string derate_check_report(const std::vector<DerateItem>& items, const std:
             row->largest = &item;
     }
     auto scenario = [](const DerateItem& item) {
-        return format("%g", item.scenario.years) + " y, DP " + format("%g", item.scenario.data_probability);
+        return formatted("%g", item.scenario.years) + " y, DP " + formatted("%g", item.scenario.data_probability);
     };
     MarkdownTable summary({"Cell", "Corner", "Items judged", "Passed", "Not judged", "Largest difference",
                            "Its item"});
     for (const auto& row : rows)
         summary.add_row({short_name(row.cell), row.corner, std::to_string(row.judged), std::to_string(row.passed),
                          std::to_string(row.not_judged),
-                         row.largest ? format("%+.4f", row.largest->judgement.difference) : "none",
+                         row.largest ? formatted("%+.4f", row.largest->judgement.difference) : "none",
                          row.largest ? row.largest->kind + " " + row.largest->edge + " at " + scenario(*row.largest) +
-                                           " (" + format("%.4f", row.largest->figure) + " against " +
-                                           format("%.4f", row.largest->direct->ratio) + ")"
+                                           " (" + formatted("%.4f", row.largest->figure) + " against " +
+                                           formatted("%.4f", row.largest->direct->ratio) + ")"
                                      : "none"});
 
     std::string text = "The derate check judged " + std::to_string(judged) + " items, of which " +
-                       std::to_string(passed) + " passed within " + format("%g", derate_check_limit) + ", and left " +
+                       std::to_string(passed) + " passed within " + formatted("%g", derate_check_limit) + ", and left " +
                        std::to_string(items.size() - judged) +
                        " not judged. Each item's KELD figure is a table entry, a table reading by the interpolation "
                        "rule or a scalar class derate, and its direct ratio the largest aged-over-fresh delay ratio "
@@ -578,9 +572,9 @@ std::string derate_check_report(const std::vector<DerateItem>& items, const std:
         const bool direct = item.direct && item.note.empty();
         others.add_row({item.judged ? "fail" : "not judged", short_name(item.cell), item.corner, item.edge, item.kind,
                         scenario(item),
-                        !item.judged ? "shift " + format("%+.3f", item.figure) + " ps"
-                                     : item.has_figure ? format("%.4f", item.figure) : "none",
-                        direct ? format("%.4f", item.direct->ratio) : item.note});
+                        !item.judged ? "shift " + formatted("%+.3f", item.figure) + " ps"
+                                     : item.has_figure ? formatted("%.4f", item.figure) : "none",
+                        direct ? formatted("%.4f", item.direct->ratio) : item.note});
     }
     if (others.rows() > 0) text += "\nThe items below did not pass, each with its figure and reason.\n\n" + others.text();
     if (!faults.empty()) {
@@ -601,7 +595,7 @@ DerateCheckSetup derate_check_setup(const LibraryConfig& config, const Chosen& c
             if (!other.aged() && same(other.temperature_c, corner.temperature_c)) twins.push_back(other.name);
         if (twins.size() != 1)
             throw InputError(config.path + ": aged corner " + name + " has " + std::to_string(twins.size()) +
-                             " fresh corners at " + format("%g", corner.temperature_c) + " C, not one");
+                             " fresh corners at " + formatted("%g", corner.temperature_c) + " C, not one");
         setup.corners.push_back({name, twins.front(), corner.temperature_c, *corner.scenario, chosen.cells_at(name)});
     }
 
@@ -617,10 +611,7 @@ DerateCheckSetup derate_check_setup(const LibraryConfig& config, const Chosen& c
     setup.template_text = read_file_bytes(derate_check_template);
     if (!kit.version_file.empty()) setup.cache_inputs.push_back(kit.version_file);
 
-    setup.runner.cache_dir = build.cache();
-    setup.runner.run_dir   = build.run();
-    setup.runner.model_lib = kit.model_lib;
-    setup.runner.label     = "derate check";
+    setup.runner = build_runner(build, kit.model_lib, "derate check");
     return setup;
 }
 

@@ -5,7 +5,6 @@
 
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
 #include <filesystem>
 #include <set>
 
@@ -40,12 +39,6 @@ constexpr double settle_share = 0.5e-3;
 
 // Read-back values print with six digits
 constexpr double readback_tolerance = 1e-5;
-
-std::string format(const char* pattern, double value) {
-    char text[48];
-    std::snprintf(text, sizeof text, pattern, value);
-    return text;
-}
 
 std::string point_label(const DeratePoint& point) {
     return point.arc() + " " + liberty_name(point.timing_type) + " " + point.edge() + " side " +
@@ -145,7 +138,7 @@ std::map<std::string, double> labelled_alpha(const GateLabels& labels, const std
         if (found == data_probability.end()) throw InputError(labels.path + ": no data probability for " + pin);
         if (!(found->second >= 0.0 && found->second <= 1.0))
             throw InputError(labels.path + ": data probability of " + pin + " is outside 0 to 1: " +
-                             format("%.10g", found->second));
+                             formatted("%.10g", found->second));
     }
 
     // probability of every input state
@@ -318,7 +311,7 @@ void check_close(const MeasureLine& line, const std::string& key, double planned
                  const std::string& deck, std::size_t k, const DeratePoint& point) {
     const double value = line.number(key);
     if (!(std::fabs(value - planned) <= tolerance))
-        line_fault(deck, k, point, key + " reads " + format("%.10g", value) + ", planned " + format("%.10g", planned));
+        line_fault(deck, k, point, key + " reads " + formatted("%.10g", value) + ", planned " + formatted("%.10g", planned));
 }
 
 struct LineCheck {
@@ -363,14 +356,14 @@ void check_line(const LineCheck& check, const MeasureLine& line, std::size_t k, 
     const double start    = vdd - end;
     const double start_v  = line.number("start_v");
     const double settle_v = line.number("settle_v");
-    const std::string limit = format("%.3g", 1000 * rail_share * vdd) + " mV of ";
+    const std::string limit = formatted("%.3g", 1000 * rail_share * vdd) + " mV of ";
     if (!(std::fabs(start_v - start) <= rail_share * vdd))
         line_fault(deck, k, point,
-                   "the output starts at " + format("%.6g", start_v) + " V, not within " + limit + format("%g", start) +
+                   "the output starts at " + formatted("%.6g", start_v) + " V, not within " + limit + formatted("%g", start) +
                        " V");
     if (!(std::fabs(settle_v - end) <= rail_share * vdd))
         line_fault(deck, k, point,
-                   "the output ends at " + format("%.6g", settle_v) + " V, not within " + limit + format("%g", end) +
+                   "the output ends at " + formatted("%.6g", settle_v) + " V, not within " + limit + formatted("%g", end) +
                        " V after " + line.word("runs") + " runs");
     line.number("delay_s");
 }

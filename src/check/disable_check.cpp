@@ -471,10 +471,7 @@ DisableCheckSetup disable_check_setup(const LibraryConfig& config, const Chosen&
     setup.template_text = read_file_bytes(disable_template);
     if (!kit.version_file.empty()) setup.cache_inputs.push_back(kit.version_file);
 
-    setup.runner.cache_dir = build.cache();
-    setup.runner.run_dir   = build.run();
-    setup.runner.model_lib = kit.model_lib;
-    setup.runner.label     = "disable check";
+    setup.runner = build_runner(build, kit.model_lib, "disable check");
     return setup;
 }
 

@@ -5,7 +5,6 @@
 
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
 #include <sstream>
 
 #include "base/files.h"
@@ -18,12 +17,6 @@ namespace {
 const char* const column_line =
     "cell\tcorner\tfresh_corner\ttiming_type\tedge\treference_slew_ns\treference_load_pf\tfigure\tvalue\tarc\t"
     "state\tfresh_ns\taged_ns\tspread_entries\tspread_low\tspread_high";
-
-std::string number_text(double value) {
-    char buffer[40];
-    std::snprintf(buffer, sizeof buffer, "%.10g", value);
-    return buffer;
-}
 
 std::string class_name(const std::string& cell, TimingType type, const std::string& edge) {
     return cell + " " + liberty_name(type) + " " + edge;
@@ -102,7 +95,7 @@ std::vector<ClassDerate> class_derates(const std::string& cell, const std::vecto
             item.ratio = 0.0;
         } else if (!(item.fresh_ns > 0)) {
             throw InputError(class_name(cell, item.timing_type, item.edge) + ": fresh delay " +
-                             number_text(item.fresh_ns) + " ns is not positive");
+                             formatted("%.10g", item.fresh_ns) + " ns is not positive");
         }
     }
     return classes;
@@ -137,20 +130,20 @@ std::string class_derate_text(const std::vector<ClassDerate>& derates, const std
         << derates.front().fresh_corner << ", written by " << generator << "\n";
     out << "# figure ratio: aged over fresh delay at the reference point, the largest over the class's arcs and\n";
     out << "# side states; figure shift_ps: the class's fresh delay is under "
-        << number_text(derate_ratio_floor_ns * 1000) << " ps, so its largest absolute shift is given\n";
+        << formatted("%.10g", derate_ratio_floor_ns * 1000) << " ps, so its largest absolute shift is given\n";
     out << "# spread: least and greatest ratio of the written tables over entries whose fresh delay is at least "
-        << number_text(derate_ratio_floor_ns * 1000) << " ps\n";
+        << formatted("%.10g", derate_ratio_floor_ns * 1000) << " ps\n";
     out << column_line << "\n";
     for (const auto& item : derates) {
         if (item.corner != derates.front().corner)
             throw InputError("class derates: " + item.corner + " and " + derates.front().corner + " in one file");
         out << item.cell << "\t" << item.corner << "\t" << item.fresh_corner << "\t" << liberty_name(item.timing_type)
-            << "\t" << item.edge << "\t" << number_text(item.reference_slew_ns) << "\t"
-            << number_text(item.reference_load_pf) << "\t" << (item.has_ratio ? "ratio" : "shift_ps") << "\t"
-            << number_text(item.has_ratio ? item.ratio : item.shift_ps) << "\t" << item.arc << "\t"
-            << (item.state.empty() ? "-" : item.state) << "\t" << number_text(item.fresh_ns) << "\t"
-            << number_text(item.aged_ns) << "\t" << item.spread_entries << "\t" << number_text(item.spread_low)
-            << "\t" << number_text(item.spread_high) << "\n";
+            << "\t" << item.edge << "\t" << formatted("%.10g", item.reference_slew_ns) << "\t"
+            << formatted("%.10g", item.reference_load_pf) << "\t" << (item.has_ratio ? "ratio" : "shift_ps") << "\t"
+            << formatted("%.10g", item.has_ratio ? item.ratio : item.shift_ps) << "\t" << item.arc << "\t"
+            << (item.state.empty() ? "-" : item.state) << "\t" << formatted("%.10g", item.fresh_ns) << "\t"
+            << formatted("%.10g", item.aged_ns) << "\t" << item.spread_entries << "\t" << formatted("%.10g", item.spread_low)
+            << "\t" << formatted("%.10g", item.spread_high) << "\n";
     }
     return out.str();
 }

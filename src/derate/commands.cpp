@@ -4,7 +4,6 @@
 #include "derate/commands.h"
 
 #include <cmath>
-#include <cstdio>
 #include <iostream>
 #include <map>
 #include <memory>
@@ -12,6 +11,7 @@
 #include "ageing/scenario.h"
 #include "base/names.h"
 #include "base/selection.h"
+#include "base/text.h"
 #include "derate/derate_stage.h"
 #include "kit/kit_paths.h"
 #include "kit/liberty_reader.h"
@@ -19,12 +19,6 @@
 namespace keld {
 
 namespace {
-
-std::string fixed(double value, int digits) {
-    char buffer[40];
-    std::snprintf(buffer, sizeof buffer, "%.*f", digits, value);
-    return buffer;
-}
 
 }  // namespace
 
@@ -85,7 +79,7 @@ Command add_derate_command(CLI::App& app) {
                 const Corner& corner = config.corner(state->corner);
                 const Corner& twin   = corner.aged() ? fresh_twin(config, corner) : corner;
                 const std::string scenario =
-                    fixed(state->years, 3) + " years at DP " + fixed(state->probability, 4);
+                    formatted("%.3f", state->years) + " years at DP " + formatted("%.4f", state->probability);
                 if (!(state->years > 0) || !std::isfinite(state->years))
                     throw InputError("keld derate: the lifetime of " + scenario + " is not positive");
                 if (!(state->probability >= 0 && state->probability <= 1))
@@ -98,13 +92,13 @@ Command add_derate_command(CLI::App& app) {
                 for (const auto& table : read_derate_file(path)) {
                     readings[table.edge] = read_derate(table, state->years, state->probability);
                     std::cout << short_name(cell) << " output " << table.edge << " at " << twin.name << ", "
-                              << scenario << ": table reading " << fixed(readings[table.edge], 4) << " (" << path
+                              << scenario << ": table reading " << formatted("%.4f", readings[table.edge]) << " (" << path
                               << ")\n";
                 }
                 const KitLibrary kit = read_liberty(kit_paths().liberty_tt, {cell});
                 for (const auto& [edge, factor] : input_edge_factors(kit.cells.at(cell), readings))
                     std::cout << short_name(cell) << " input " << edge << ": OpenSTA factor "
-                              << "(set_timing_derate -late -cell_delay -" << edge << ") " << fixed(factor, 4) << "\n";
+                              << "(set_timing_derate -late -cell_delay -" << edge << ") " << formatted("%.4f", factor) << "\n";
                 if (!state->simulate) return 0;
 
                 // The same derate deck at this scenario alone: a check of the reading rule, not of the
@@ -116,8 +110,8 @@ Command add_derate_command(CLI::App& app) {
                     if (found == simulated.end())
                         throw InputError("keld derate: the derate deck gave no ratio of output edge " + edge);
                     std::cout << short_name(cell) << " output " << edge << " at " << twin.name << ", " << scenario
-                              << ": simulated ratio " << fixed(found->second, 4) << ", reading less simulated "
-                              << fixed(reading - found->second, 4) << "\n";
+                              << ": simulated ratio " << formatted("%.4f", found->second) << ", reading less simulated "
+                              << formatted("%.4f", reading - found->second) << "\n";
                 }
                 return 0;
             }};

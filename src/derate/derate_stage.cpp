@@ -5,12 +5,12 @@
 
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
 #include <filesystem>
 #include <limits>
 #include <set>
 
 #include "base/names.h"
+#include "base/text.h"
 #include "char/arcs.h"
 #include "sim/deck_kinds.h"
 #include "stress/alpha.h"
@@ -19,14 +19,8 @@ namespace keld {
 
 namespace {
 
-std::string number_text(double value) {
-    char buffer[40];
-    std::snprintf(buffer, sizeof buffer, "%g", value);
-    return buffer;
-}
-
 std::string scenario_text(const DerateScenario& scenario) {
-    return number_text(scenario.years) + " years at DP " + number_text(scenario.data_probability);
+    return formatted("%g", scenario.years) + " years at DP " + formatted("%g", scenario.data_probability);
 }
 
 // "B=1,C=0", or "-" for an arc without side inputs
@@ -240,7 +234,7 @@ const Corner& fresh_twin(const LibraryConfig& config, const Corner& aged) {
     for (const auto& corner : config.corners)
         if (!corner.aged() && corner.temperature_c == aged.temperature_c) return corner;
     throw InputError(config.path + ": aged corner " + aged.name + " has no fresh corner at " +
-                     number_text(aged.temperature_c) + " C to be derated against");
+                     formatted("%g", aged.temperature_c) + " C to be derated against");
 }
 
 double stress_temperature(const LibraryConfig& config, const Chosen& chosen) {

@@ -5,7 +5,6 @@
 
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
 #include <map>
 #include <set>
 #include <sstream>
@@ -20,20 +19,14 @@ namespace {
 
 const char* const column_line = "edge\tyears\tdata_probability\tratio\tarc\tstate\tfresh_ns\taged_ns";
 
-std::string number_text(double value) {
-    char buffer[40];
-    std::snprintf(buffer, sizeof buffer, "%.10g", value);
-    return buffer;
-}
-
 std::string list_text(const std::vector<double>& values) {
     std::string text;
-    for (double value : values) text += (text.empty() ? "" : " ") + number_text(value);
+    for (double value : values) text += (text.empty() ? "" : " ") + formatted("%.10g", value);
     return text;
 }
 
 [[noreturn]] void table_fault(const DerateTable& table, const std::string& cause) {
-    throw InputError("derate table of " + table.cell + " " + table.edge + " at " + number_text(table.temperature_c) +
+    throw InputError("derate table of " + table.cell + " " + table.edge + " at " + formatted("%.10g", table.temperature_c) +
                      " C: " + cause);
 }
 
@@ -41,7 +34,7 @@ void check_axis(const DerateTable& table, const std::vector<double>& axis, const
     if (axis.size() < 2) table_fault(table, name + " axis has fewer than two entries");
     for (std::size_t i = 0; i < axis.size(); ++i) {
         if (!std::isfinite(axis[i])) table_fault(table, name + " entry " + std::to_string(i) + " is not finite");
-        if (i > 0 && !(axis[i] > axis[i - 1])) table_fault(table, name + " axis is not ascending at " + number_text(axis[i]));
+        if (i > 0 && !(axis[i] > axis[i - 1])) table_fault(table, name + " axis is not ascending at " + formatted("%.10g", axis[i]));
     }
 }
 
@@ -87,12 +80,12 @@ void check_derate_table(const DerateTable& table) {
     if (table.entries.size() != table.years.size()) table_fault(table, "rows do not match the lifetimes");
     for (std::size_t y = 0; y < table.entries.size(); ++y) {
         if (table.entries[y].size() != table.data_probabilities.size())
-            table_fault(table, "entries at " + number_text(table.years[y]) + " years do not match the data probabilities");
+            table_fault(table, "entries at " + formatted("%.10g", table.years[y]) + " years do not match the data probabilities");
         for (std::size_t d = 0; d < table.entries[y].size(); ++d) {
             const DerateEntry& entry = table.entries[y][d];
             if (!(entry.ratio > 0) || !std::isfinite(entry.ratio))
-                table_fault(table, "ratio at " + number_text(table.years[y]) + " years, DP " +
-                                       number_text(table.data_probabilities[d]) + " is not a positive number");
+                table_fault(table, "ratio at " + formatted("%.10g", table.years[y]) + " years, DP " +
+                                       formatted("%.10g", table.data_probabilities[d]) + " is not a positive number");
         }
     }
 }
@@ -112,9 +105,9 @@ std::string derate_file_text(const std::vector<DerateTable>& tables, const std::
     out << "# KELD derate table of " << first.cell << ", written by " << generator << "\n";
     out << "# Largest aged-over-fresh delay ratio of the cell's ratio classes at each arc's reference point\n";
     out << "# cell\t" << first.cell << "\n";
-    out << "# temperature_c\t" << number_text(first.temperature_c) << "\n";
-    out << "# stress_temperature_c\t" << number_text(first.stress_temperature_c) << "\n";
-    out << "# exponent_n\t" << number_text(first.exponent_n) << "\n";
+    out << "# temperature_c\t" << formatted("%.10g", first.temperature_c) << "\n";
+    out << "# stress_temperature_c\t" << formatted("%.10g", first.stress_temperature_c) << "\n";
+    out << "# exponent_n\t" << formatted("%.10g", first.exponent_n) << "\n";
     out << "# parameter_file\t" << first.parameter_file << "\n";
     out << "# parameter_sha256\t" << first.parameter_sha256 << "\n";
     out << "# " << assumed_notice << "\n";
@@ -127,10 +120,10 @@ std::string derate_file_text(const std::vector<DerateTable>& tables, const std::
         for (std::size_t y = 0; y < table.years.size(); ++y)
             for (std::size_t d = 0; d < table.data_probabilities.size(); ++d) {
                 const DerateEntry& entry = table.at(y, d);
-                out << table.edge << "\t" << number_text(table.years[y]) << "\t"
-                    << number_text(table.data_probabilities[d]) << "\t" << number_text(entry.ratio) << "\t"
+                out << table.edge << "\t" << formatted("%.10g", table.years[y]) << "\t"
+                    << formatted("%.10g", table.data_probabilities[d]) << "\t" << formatted("%.10g", entry.ratio) << "\t"
                     << entry.arc << "\t" << (entry.state.empty() ? "-" : entry.state) << "\t"
-                    << number_text(entry.fresh_ns) << "\t" << number_text(entry.aged_ns) << "\n";
+                    << formatted("%.10g", entry.fresh_ns) << "\t" << formatted("%.10g", entry.aged_ns) << "\n";
             }
     return out.str();
 }
@@ -261,18 +254,18 @@ double probability_weight(double low, double high, double data_probability, doub
         return (std::pow(data_probability, n) - std::pow(low, n)) / (std::pow(high, n) - std::pow(low, n));
     if (low >= 0.5)
         return (std::pow(1 - low, n) - std::pow(1 - data_probability, n)) / (std::pow(1 - low, n) - std::pow(1 - high, n));
-    throw InputError("DP interval " + number_text(low) + " to " + number_text(high) + " straddles DP 0.5");
+    throw InputError("DP interval " + formatted("%.10g", low) + " to " + formatted("%.10g", high) + " straddles DP 0.5");
 }
 
 double read_derate(const DerateTable& table, double years, double data_probability) {
     check_derate_table(table);
-    const std::string scenario = number_text(years) + " years, DP " + number_text(data_probability);
+    const std::string scenario = formatted("%.10g", years) + " years, DP " + formatted("%.10g", data_probability);
     if (!(years > 0) || !std::isfinite(years)) table_fault(table, "lifetime of " + scenario + " is not positive");
     if (!(data_probability >= 0 && data_probability <= 1))
         table_fault(table, "data probability of " + scenario + " lies outside [0, 1]");
     if (years < table.years.front() || years > table.years.back())
-        table_fault(table, scenario + " lies outside the table's lifetimes, " + number_text(table.years.front()) +
-                               " to " + number_text(table.years.back()) + " years");
+        table_fault(table, scenario + " lies outside the table's lifetimes, " + formatted("%.10g", table.years.front()) +
+                               " to " + formatted("%.10g", table.years.back()) + " years");
     if (data_probability < table.data_probabilities.front() || data_probability > table.data_probabilities.back())
         table_fault(table, scenario + " lies outside the table's data probabilities");
 
@@ -295,7 +288,7 @@ std::pair<double, double> worst_over_data_probability(const std::vector<std::pai
     std::pair<double, double> worst = readings.front();
     for (const auto& reading : readings) {
         if (!std::isfinite(reading.second))
-            throw InputError("worst derate: the ratio at DP " + number_text(reading.first) + " is not finite");
+            throw InputError("worst derate: the ratio at DP " + formatted("%.10g", reading.first) + " is not finite");
         if (reading.second > worst.second) worst = reading;
     }
     return worst;

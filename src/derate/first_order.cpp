@@ -20,14 +20,8 @@ namespace keld {
 
 namespace {
 
-std::string format(const char* pattern, double value) {
-    char text[48];
-    std::snprintf(text, sizeof text, pattern, value);
-    return text;
-}
-
 std::string size_text(const PmosSize& size) {
-    return "w " + format("%.6g", size.w_um) + " um, l " + format("%.6g", size.l_um) + " um";
+    return "w " + formatted("%.6g", size.w_um) + " um, l " + formatted("%.6g", size.l_um) + " um";
 }
 
 // ---------------------------------------------------------------------------
@@ -86,13 +80,13 @@ bool spice_value(const std::string& text, double& value) {
 // The shortest %g form of a number held to nine significant digits, so
 // that 0.15 um written in units of 1e-6 prints as 150000, not 149999.99...
 std::string kit_number(double value) {
-    const double held = std::strtod(format("%.9g", value).c_str(), nullptr);
+    const double held = std::strtod(formatted("%.9g", value).c_str(), nullptr);
     for (int digits = 6; digits < 9; ++digits) {
         char text[40];
         std::snprintf(text, sizeof text, "%.*g", digits, held);
         if (std::strtod(text, nullptr) == held) return text;
     }
-    return format("%.9g", held);
+    return formatted("%.9g", held);
 }
 
 // ---------------------------------------------------------------------------
@@ -102,7 +96,7 @@ std::string kit_number(double value) {
 std::string point_label(const PfetSweep& sweep, std::size_t device, std::size_t point) {
     const double step = sweep.vdd / static_cast<double>(sweep.steps());
     return "device " + std::to_string(device + 1) + " (" + size_text(sweep.sizes[device]) + "), |VGS| " +
-           format("%.6g", static_cast<double>(point) * step) + " V";
+           formatted("%.6g", static_cast<double>(point) * step) + " V";
 }
 
 [[noreturn]] void line_fault(const PfetSweep& sweep, std::size_t device, std::size_t point,
@@ -116,7 +110,7 @@ void check_close(const PfetSweep& sweep, std::size_t device, std::size_t point, 
     const double value = line.number(key);
     if (std::fabs(value - planned) > tolerance)
         line_fault(sweep, device, point,
-                   key + " reads " + format("%.10g", value) + ", planned " + format("%.10g", planned));
+                   key + " reads " + formatted("%.10g", value) + ", planned " + formatted("%.10g", planned));
 }
 
 // Every line held to its device and point; returns the curves
@@ -185,7 +179,7 @@ AlphaPowerFit fit_alpha_power(const std::vector<double>& vgs_v, const std::vecto
             throw InputError("alpha-power fit: point " + std::to_string(i) + " has a |VGS| that is not finite");
         if (!std::isfinite(id_a[i]) || !(id_a[i] > 0.0))
             throw InputError("alpha-power fit: point " + std::to_string(i) + " at |VGS| " +
-                             format("%.6g", vgs_v[i]) + " V has a current of " + format("%.6g", id_a[i]) +
+                             formatted("%.6g", vgs_v[i]) + " V has a current of " + formatted("%.6g", id_a[i]) +
                              " A, not a finite positive number");
     }
 
@@ -201,14 +195,14 @@ AlphaPowerFit fit_alpha_power(const std::vector<double>& vgs_v, const std::vecto
     const double window_low = *std::min_element(window_vgs.begin(), window_vgs.end());
     if (window_vgs.size() < fit_min_points || !(top > window_low))
         throw InputError("alpha-power fit: " + std::to_string(window_vgs.size()) + " points from |VGS| " +
-                         format("%.6g", low) + " V to " + format("%.6g", top) + " V, fewer than " +
+                         formatted("%.6g", low) + " V to " + formatted("%.6g", top) + " V, fewer than " +
                          std::to_string(fit_min_points) + " or of one voltage");
 
     // trial Vth0 on the grid
     const double highest_vth = window_low - fit_vth_margin_v;
     if (!(highest_vth > 0.0))
-        throw InputError("alpha-power fit: the window starts at |VGS| " + format("%.6g", window_low) +
-                         " V, leaving no Vth0 from 0 that stays " + format("%.6g", fit_vth_margin_v) + " V below it");
+        throw InputError("alpha-power fit: the window starts at |VGS| " + formatted("%.6g", window_low) +
+                         " V, leaving no Vth0 from 0 that stays " + formatted("%.6g", fit_vth_margin_v) + " V below it");
     const long grid_last = static_cast<long>(std::floor(highest_vth / fit_vth_grid_v + 1e-9));
     long best = 0;
     double best_rms = 0.0;
@@ -221,7 +215,7 @@ AlphaPowerFit fit_alpha_power(const std::vector<double>& vgs_v, const std::vecto
     }
     if (best == 0 || best == grid_last)
         throw InputError("alpha-power fit: the least residual lies at the end of the Vth0 search (" +
-                         format("%.4g", best * fit_vth_grid_v) + " V of 0 to " + format("%.4g", highest_vth) +
+                         formatted("%.4g", best * fit_vth_grid_v) + " V of 0 to " + formatted("%.4g", highest_vth) +
                          " V), so no Vth0 is bracketed");
 
     // golden-section refinement between the grid neighbours
@@ -259,9 +253,9 @@ AlphaPowerFit fit_alpha_power(const std::vector<double>& vgs_v, const std::vecto
     fit.vgs_low_v  = window_low;
     fit.vgs_high_v = top;
     if (!std::isfinite(fit.alpha) || fit.alpha < fit_alpha_lowest || fit.alpha > fit_alpha_highest)
-        throw InputError("alpha-power fit: alpha " + format("%.4g", fit.alpha) + " (Vth0 " +
-                         format("%.4g", vth0) + " V) is outside " + format("%g", fit_alpha_lowest) + " to " +
-                         format("%g", fit_alpha_highest));
+        throw InputError("alpha-power fit: alpha " + formatted("%.4g", fit.alpha) + " (Vth0 " +
+                         formatted("%.4g", vth0) + " V) is outside " + formatted("%g", fit_alpha_lowest) + " to " +
+                         formatted("%g", fit_alpha_highest));
     return fit;
 }
 
@@ -276,8 +270,8 @@ double first_order_shift_ns(const AlphaPowerFit& fit, double dvth_v, double vgs_
     for (const auto& [name, value] : values)
         if (!std::isfinite(value)) throw InputError(std::string("first-order shift: ") + name + " is not finite");
     if (!(vgs_v > fit.vth0_v))
-        throw InputError("first-order shift: VGS " + format("%.6g", vgs_v) + " V is not above Vth0 " +
-                         format("%.6g", fit.vth0_v) + " V");
+        throw InputError("first-order shift: VGS " + formatted("%.6g", vgs_v) + " V is not above Vth0 " +
+                         formatted("%.6g", fit.vth0_v) + " V");
     return fit.alpha * dvth_v / (vgs_v - fit.vth0_v) * tpd0_ns;
 }
 
@@ -344,7 +338,7 @@ DeckJob pfet_sweep_job(const PfetSweep& sweep, const std::string& template_text,
                        const std::vector<std::string>& cache_inputs) {
     if (sweep.sizes.empty()) throw InputError("deck " + sweep.name + ": no sizes");
     if (!std::isfinite(sweep.vdd) || !(sweep.vdd > 0))
-        throw InputError("deck " + sweep.name + ": VDD " + format("%g", sweep.vdd) + " is not positive");
+        throw InputError("deck " + sweep.name + ": VDD " + formatted("%g", sweep.vdd) + " is not positive");
     if (!std::isfinite(sweep.temperature_c))
         throw InputError("deck " + sweep.name + ": the temperature is not finite");
 
@@ -408,7 +402,7 @@ std::vector<SizeFit> fit_pmos_sizes(const std::vector<PmosSize>& sizes, const st
     for (std::size_t i = 0; i < temperatures_c.size(); ++i)
         if (std::find(temperatures_c.begin(), temperatures_c.begin() + i, temperatures_c[i]) !=
             temperatures_c.begin() + i)
-            throw InputError("PMOS fits: temperature " + format("%g", temperatures_c[i]) + " C is listed twice");
+            throw InputError("PMOS fits: temperature " + formatted("%g", temperatures_c[i]) + " C is listed twice");
 
     // one deck a temperature
     std::vector<PfetSweep> sweeps;
@@ -434,7 +428,7 @@ std::vector<SizeFit> fit_pmos_sizes(const std::vector<PmosSize>& sizes, const st
                 entry.fit = fit_alpha_power(curve.vgs_v, curve.id_a);
             } catch (const InputError& error) {
                 throw InputError("deck " + sweeps[t].name + ", " + size_text(curve.size) + " at " +
-                                 format("%g", sweeps[t].temperature_c) + " C: " + error.what());
+                                 formatted("%g", sweeps[t].temperature_c) + " C: " + error.what());
             }
             fits.push_back(entry);
         }

@@ -4,7 +4,6 @@
 #include "report/derate_report.h"
 
 #include <algorithm>
-#include <cstdio>
 #include <map>
 #include <sstream>
 
@@ -12,6 +11,7 @@
 #include "base/files.h"
 #include "base/markdown.h"
 #include "base/names.h"
+#include "base/text.h"
 #include "char/characterise.h"
 #include "derate/derate_stage.h"
 #include "derate/derate_table.h"
@@ -20,18 +20,6 @@
 namespace keld {
 
 namespace {
-
-std::string fixed(double value, int digits) {
-    char buffer[40];
-    std::snprintf(buffer, sizeof buffer, "%.*f", digits, value);
-    return buffer;
-}
-
-std::string general(double value) {
-    char buffer[40];
-    std::snprintf(buffer, sizeof buffer, "%g", value);
-    return buffer;
-}
 
 // Largest ΔVth of the cell's PMOS at a corner's scenario
 double largest_dvth(const KitInputs& kit, const std::string& cell, const Corner& corner) {
@@ -45,12 +33,12 @@ std::string tables_section(const std::vector<DerateTable>& tables) {
     const DerateTable& rise = tables.at(0);
     const DerateTable& fall = tables.at(1);
     std::vector<std::string> header = {"Years"};
-    for (double probability : rise.data_probabilities) header.push_back("DP " + general(probability));
+    for (double probability : rise.data_probabilities) header.push_back("DP " + formatted("%g", probability));
     MarkdownTable table(header);
     for (std::size_t y = 0; y < rise.years.size(); ++y) {
-        std::vector<std::string> row = {general(rise.years[y])};
+        std::vector<std::string> row = {formatted("%g", rise.years[y])};
         for (std::size_t d = 0; d < rise.data_probabilities.size(); ++d)
-            row.push_back(fixed(rise.at(y, d).ratio, 4) + " / " + fixed(fall.at(y, d).ratio, 4));
+            row.push_back(formatted("%.4f", rise.at(y, d).ratio) + " / " + formatted("%.4f", fall.at(y, d).ratio));
         table.add_row(row);
     }
     return table.text();
@@ -117,11 +105,7 @@ std::string write_derate_report(const DerateReportInputs& inputs) {
     for (const Corner* corner : aged)
         if (std::find(temperatures.begin(), temperatures.end(), corner->temperature_c) == temperatures.end())
             temperatures.push_back(corner->temperature_c);
-    RunnerOptions runner;
-    runner.cache_dir = build.cache();
-    runner.run_dir   = build.run();
-    runner.model_lib = kit.paths.model_lib;
-    runner.label     = "first-order sweeps";
+    const RunnerOptions runner = build_runner(build, kit.paths.model_lib, "first-order sweeps");
     std::vector<std::string> cache_inputs;
     if (!kit.paths.version_file.empty()) cache_inputs.push_back(kit.paths.version_file);
     const std::vector<SizeFit> fits = fit_pmos_sizes(sizes, temperatures, config.vdd,
@@ -129,7 +113,7 @@ std::string write_derate_report(const DerateReportInputs& inputs) {
     auto fit_of = [&](const std::string& cell, double temperature_c) -> const AlphaPowerFit& {
         for (const auto& fit : fits)
             if (fit.size == size_of.at(cell) && fit.temperature_c == temperature_c) return fit.fit;
-        throw InputError("derate report: no fit of " + cell + "'s output stage at " + general(temperature_c) + " C");
+        throw InputError("derate report: no fit of " + cell + "'s output stage at " + formatted("%g", temperature_c) + " C");
     };
 
     std::ostringstream out;
@@ -138,7 +122,7 @@ std::string write_derate_report(const DerateReportInputs& inputs) {
            "reference point (the middle entry of the arc's kit index in slew and in load) with every PMOS gate "
            "offset set by `alter` to the shift of each scenario. The scenario of an aged corner is every input at "
            "one data probability for its lifetime, stressed at "
-        << general(aged.front()->scenario->stress_temperature_c)
+        << formatted("%g", aged.front()->scenario->stress_temperature_c)
         << " C. The parameter file is " << kit.params.path << " (SHA-256 " << kit.params.sha256 << "). "
         << assumed_notice << ".\n\n";
 
@@ -147,14 +131,14 @@ std::string write_derate_report(const DerateReportInputs& inputs) {
     out << "Each arc class (cell, timing type and output edge) gets the largest aged-over-fresh delay ratio of its "
            "arcs and side states at the reference point, against the fresh twin at the same temperature. A class "
            "whose fresh delay there is under "
-        << general(derate_ratio_floor_ns * 1000)
+        << formatted("%g", derate_ratio_floor_ns * 1000)
         << " ps, and every three_state_disable class, gets its shift of greatest magnitude instead. The spread is the least and greatest ratio of the written Liberty "
            "tables over the entries whose fresh delay is at least "
-        << general(derate_ratio_floor_ns * 1000)
+        << formatted("%g", derate_ratio_floor_ns * 1000)
         << " ps. The first-order shift is the relation of the Johnson counter paper, section III.B, "
            "Δtpd = α·ΔVth/(VGS − Vth0)·tpd0, with α and Vth0 fitted to an ngspice DC sweep of the cell's widest "
            "pfet_01v8_hvt at the corner's temperature, VGS = "
-        << general(config.vdd)
+        << formatted("%g", config.vdd)
         << " V, tpd0 the class's fresh delay and ΔVth the largest shift of the cell's PMOS. It gates nothing and is "
            "printed for reference.\n\n";
     MarkdownTable scalar({"Cell", "Corner", "Class", "Reference point", "Derate", "Arc and state", "Spread",
@@ -165,16 +149,16 @@ std::string write_derate_report(const DerateReportInputs& inputs) {
             const AlphaPowerFit& fit = fit_of(item.cell, corner->temperature_c);
             const double measured_ps = (item.aged_ns - item.fresh_ns) * 1000;
             const std::string first_order =
-                item.has_ratio ? fixed(class_first_order_ps(item, fit, dvth, config.vdd), 2) : "not applied (no ratio)";
+                item.has_ratio ? formatted("%.2f", class_first_order_ps(item, fit, dvth, config.vdd)) : "not applied (no ratio)";
             scalar.add_row({short_name(item.cell), corner->name,
                             std::string(liberty_name(item.timing_type)) + " " + item.edge,
-                            general(item.reference_slew_ns) + " ns, " + general(item.reference_load_pf) + " pF",
-                            item.has_ratio ? fixed(item.ratio, 4) : "shift " + fixed(item.shift_ps, 2) + " ps",
+                            formatted("%g", item.reference_slew_ns) + " ns, " + formatted("%g", item.reference_load_pf) + " pF",
+                            item.has_ratio ? formatted("%.4f", item.ratio) : "shift " + formatted("%.2f", item.shift_ps) + " ps",
                             item.arc + " " + item.state,
-                            std::to_string(item.spread_entries) + " entries, " + fixed(item.spread_low, 3) + " to " +
-                                fixed(item.spread_high, 3),
-                            fixed(measured_ps, 2), first_order, fixed(dvth * 1000, 2),
-                            fixed(fit.alpha, 3) + ", " + fixed(fit.vth0_v, 3)});
+                            std::to_string(item.spread_entries) + " entries, " + formatted("%.3f", item.spread_low) + " to " +
+                                formatted("%.3f", item.spread_high),
+                            formatted("%.2f", measured_ps), first_order, formatted("%.2f", dvth * 1000),
+                            formatted("%.3f", fit.alpha) + ", " + formatted("%.3f", fit.vth0_v)});
         }
     }
     out << scalar.text() << "\n";
@@ -184,11 +168,11 @@ std::string write_derate_report(const DerateReportInputs& inputs) {
     for (const Corner* corner : aged)
         if (corner->temperature_c > hottest->temperature_c) hottest = corner;
     const Corner& twin = fresh_twin(config, *hottest);
-    out << "## 2. Derate tables at " << general(twin.temperature_c) << " C\n\n";
+    out << "## 2. Derate tables at " << formatted("%g", twin.temperature_c) << " C\n\n";
     out << "Each table gives, per lifetime and data probability (every input at that DP), the largest reference-point "
            "ratio of the cell's ratio classes as rise / fall. It is read between entries by `keld derate` with "
            "weights in years^n and in DP^n below DP 0.5, (1 − DP)^n above it (n = "
-        << general(kit.params.selected_exponent().n) << ").\n\n";
+        << formatted("%g", kit.params.selected_exponent().n) << ").\n\n";
     int number = 1;
     for (const auto& cell : run.chosen.cells_at(hottest->name)) {
         const std::string path = derate_table_path(build, twin.name, cell);
@@ -209,8 +193,9 @@ std::string write_derate_report(const DerateReportInputs& inputs) {
     // Record
     out << "## Appendix. Run\n\n";
     out << "This report was written by `" << record.command << "` at KELD commit " << record.commit << " on "
-        << record.utc_date << ", from the files of `keld derates` listed below. The first-order fits ran through the "
-           "runner and its cache.\n\n";
+        << record.utc_date << ", from the files of `keld derates` listed below. The derate decks, the check's decks and the "
+           "first-order sweeps ran through the runner, whose cache under build/cache serves a deck whose text and "
+           "inputs equal those of an earlier run with that run's lines.\n\n";
     for (const auto& path : read_files) out << "- " << path << "\n";
     replace_file(inputs.out, out.str());
     return inputs.out;

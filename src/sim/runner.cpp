@@ -420,6 +420,15 @@ std::string cache_key(const DeckJob& job, const std::string& model_lib,
                   [&](const std::string& path) { return file_digest(job, path); });
 }
 
+RunnerOptions build_runner(const BuildPaths& build, const std::string& model_lib, const std::string& label) {
+    RunnerOptions runner;
+    runner.cache_dir = build.cache();
+    runner.run_dir   = build.run();
+    runner.model_lib = model_lib;
+    runner.label     = label;
+    return runner;
+}
+
 unsigned worker_count(unsigned jobs) {
     if (jobs != 0) return jobs;
 

@@ -73,6 +73,10 @@ struct RunnerOptions {
 // CACHE/aside/KEY.N, named in a notice, and the deck runs again.
 std::vector<DeckResult> run_decks(const std::vector<DeckJob>& jobs, const RunnerOptions& options);
 
+// Options of a run in a build folder: its cache and run folders, the kit's
+// model library and the label of the progress line; every core
+RunnerOptions build_runner(const BuildPaths& build, const std::string& model_lib, const std::string& label);
+
 // Workers of a pool given -j jobs: jobs, or one per core for 0
 unsigned worker_count(unsigned jobs);
 
