@@ -4,7 +4,14 @@
 KELD      := build/cmake/keld
 JOBS      ?= $(shell nproc)
 APT_DEPS  := build-essential cmake pkg-config libeigen3-dev libgtest-dev libtomlplusplus-dev \
-             libcli11-dev libssl-dev nlohmann-json3-dev python3-matplotlib
+             libcli11-dev libssl-dev nlohmann-json3-dev python3-matplotlib ccache
+
+# Compiler cache under build/, keyed by paths relative to the checkout, so
+# that a fault copy elsewhere recompiles only what its patch changed
+export CCACHE_DIR     := $(CURDIR)/build/ccache
+export CCACHE_BASEDIR := $(CURDIR)
+export CCACHE_NOHASHDIR := 1
+LAUNCHER  := $(if $(shell command -v ccache),-DCMAKE_CXX_COMPILER_LAUNCHER=ccache,)
 
 .PHONY: deps configure build test sample library library-reports map map-ci liberty-samples checks sense-build \
         derates derate-reports step-study robustness fault-build fault-build-derates pending clean
@@ -18,7 +25,7 @@ deps:
 configure:
 	@if [ -f build/cmake/CMakeCache.txt ] && \
 	    ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' build/cmake/CMakeCache.txt; then rm -rf build/cmake; fi
-	cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release
+	cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release $(LAUNCHER)
 
 build: configure
 	cmake --build build/cmake -j $(JOBS)
@@ -58,9 +65,9 @@ liberty-samples:
 	scripts/copy_liberty.sh build/liberty/sample liberty/sample "make sample"
 	scripts/copy_liberty.sh build/liberty/clkinv_8 liberty/clkinv_8 "make sense-build"
 
-# Own checks on the CI sample; the sense check reads the clkinv_8 set. The
-# derate Tcl of the sample's aged corner is read by OpenSTA beside the fresh
-# Liberty of its twin.
+# Own checks on the CI sample; the sense check reads the clkinv_8 set. Each
+# derate Tcl that CI writes is read by OpenSTA beside the fresh Liberty of
+# its aged corner's twin.
 checks: build sense-build derates
 	$(KELD) check model
 	$(KELD) check stress
@@ -70,6 +77,8 @@ checks: build sense-build derates
 	$(KELD) check derates --sample
 	scripts/read_derate_tcl.sh build/liberty/sample/keld__tt_125C_1v80.lib \
 	    build/liberty/sample/tcl/derates_tt_125C_1v80_10y_dp50.tcl
+	scripts/read_derate_tcl.sh build/liberty/clkinv_8/keld__tt_125C_1v80.lib \
+	    build/liberty/clkinv_8/tcl/derates_tt_125C_1v80_10y_dp50.tcl
 
 # Derate decks, tables, scalar classes and Tcl of the sample's aged corner,
 # and of the clkinv_8 set, which the fault build of alpha_taken_as_dp rewrites

@@ -25,7 +25,7 @@ The two commands below set up a Debian machine that has the tools of section 1 a
 | Install the Debian packages, build, characterise the CI sample and write its Liberty, then its derate tables, scalar derates and OpenSTA Tcl | `make deps sample derates` |
 | Build and run the unit tests | `make test` |
 
-`make deps` installs CMake, a C++17 compiler, Eigen, GoogleTest, toml++, CLI11, OpenSSL, nlohmann/json and Python's matplotlib. The sample is the CI sample of library.toml: clkinv_8 and ebufn_2 at tt_025C_1v80, tt_125C_1v80 and tt_125C_1v80_10y_dp50, and mux2i_1 at tt_025C_1v80 only, because the whole sample overran its budget on 2 cores ([sample.corners_of] in library.toml, reports/runtime.md). From an empty cache, `make sample` took 13 min 28 s on 2 cores (the sample stage of the run CI-2c-CUT of reports/runtime.md), and the whole of .ci/run 23 min 14 s. A later run reuses the cache under build/cache and takes seconds. `JOBS=N` sets the number of ngspice workers of any target (`make sample JOBS=2`); without it, every core that the process may run on is used.
+`make deps` installs CMake, a C++17 compiler, ccache, Eigen, GoogleTest, toml++, CLI11, OpenSSL, nlohmann/json and Python's matplotlib. The build uses ccache when it is installed, with its cache in build/ccache, so that a copy of the checkout elsewhere (a planted fault's) recompiles only the files that differ. The sample is the CI sample of library.toml: clkinv_8 and ebufn_2 at tt_025C_1v80, tt_125C_1v80 and tt_125C_1v80_10y_dp50, and mux2i_1 at tt_025C_1v80 only, because the whole sample overran its budget on 2 cores ([sample.corners_of] in library.toml, reports/runtime.md). From an empty cache, `make sample` took 13 min 28 s on 2 cores (the sample stage of the run CI-2c-CUT of reports/runtime.md), and the whole of .ci/run 23 min 14 s. A later run reuses the cache under build/cache and takes seconds. `JOBS=N` sets the number of ngspice workers of any target (`make sample JOBS=2`); without it, every core that the process may run on is used.
 
 The sample's files are written to a folder of their own, build/liberty/sample/: its Liberty files keld__CORNER.lib, and beside them its netlists (netlists/CORNER/CELL.sp) and stress tables (stress/SCENARIO/CELL.csv). Every run writes under build/, and a committed copy is made only by the targets marked as copying in the table below.
 
