@@ -1019,6 +1019,9 @@ class comes near (least reference-point delay 44.6 ps).
      - low
      - Estimated: about 936 derate transients and 110 in the check, 3 to 4
        minutes on 2 cores, each deck loading the model library in about 6 s.
-     - Measured in the 2-core CI run of reports/runtime.md. The check keeps
-       one deck a netlist.
-     - reports/runtime.md, section 3.
+     - Measured on 2 cores: the derates and their check add about 2 minutes
+       to the own checks stage, while the third fault build took the
+       sign-off to 15 min 34 s, over its 8 minutes, until the build went
+       through ccache. The check keeps one deck a netlist (about 80 of its
+       84 core-seconds a cell and corner are model loads).
+     - reports/runtime.md, section 7 (CI-2c-DERATE and CI-2c-CCACHE).

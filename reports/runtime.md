@@ -269,3 +269,58 @@ the CI sample has corners and sides, so the last deck of a pass runs alone
 and the wall time grows. 150 gives the shortest wall time on 2 cores and is
 the value in library.toml.
 
+
+## 7. Derates
+
+The runs below measured the derate stage and its check. They ran on this
+session's machine, whose processor reads as AMD EPYC (8 cores, 24 GiB), so
+their figures are compared with each other only, not with the runs above.
+
+| Run | What was run |
+|---|---|
+| DERATE-LIB | `keld derates -j 5` on the library's six cells at the three aged corners, on the working tree that became commit 9b41517, with an empty cache for these decks, limited to cores 0 to 4, from 21:05:24 UTC for 9 min 46 s. Helpers' builds and tests ran on cores 6 and 7. |
+| CHECK-LIB | `keld check derates` on the library at commit 03d37e8, cores 0 to 5, from 21:29:43 UTC for 6 min 33 s, while CI-2c-DERATE ran on cores 6 and 7. |
+| CI-2c-DERATE | `.ci/run` on a clean clone of commit 03d37e8, with an empty HOME, limited to cores 6 and 7 by `taskset`, from 21:30:38 to 22:08:41 UTC. CHECK-LIB and other builds ran on cores 0 to 5. |
+| CI-2c-CCACHE | The same for commit 08e6bbf, which builds through ccache with its cache in build/ccache, from 22:12:55 to 22:36:45 UTC, on cores 6 and 7. Four step studies in another clone ran on cores 0 to 5 until 22:24. |
+| DECK-PAIR | One derate deck of clkinv_8 at 125 C (78 offset sets, 156 transients) against one deck of the derate check (one netlist, 2 transients), each run three times after a warm-up by `ngspice -b` alone, timed from outside the process, in turn, pinned to core 0, at 21:57 UTC while CI-2c-DERATE ran on cores 6 and 7. |
+
+`make derate-reports` at commit f03c603 found every deck of DERATE-LIB and CHECK-LIB and the three first-order sweeps in the cache (75, 252 and 3 hits), so the deck text of those runs is that of the committed code, and reports/derates.md holds their figures.
+
+The library's derate decks took 2369 ngspice core-seconds in 75 decks
+(20,592 measurement lines) in DERATE-LIB, about a twelfth of LIB-6c's
+characterisation (section 4.1, on the other machine). CHECK-LIB took 2276
+core-seconds in 252 decks, one a netlist: six cells at three aged corners
+and 14 scenarios each. In DECK-PAIR the derate deck's median was 17.9 s of
+processor time and the check's deck 7.1 s, a ratio of 2.53, so loading the
+model library costs about 6 s of each deck and a transient about 0.08 s.
+Fourteen check decks of one cell at one corner thus cost about 84 s, of
+which about 80 s is model loads; one deck a cell would cost about a tenth
+of that, and is not built.
+
+The stages of the two CI runs are below, against the architecture's budget.
+Both ended SIGNOFF PASS for both configurations (keld: liberty 13/13,
+rebuilt 5/5, reference 1/1, logic 3/3, arcs 62/62, faults 3/3; keld-125c:
+liberty 20/20, logic 4/4, arcs 54/54), with 568 unit tests passed and one
+listed miss skipped.
+
+| Stage | CI-2c-DERATE | CI-2c-CCACHE | Budget |
+|---|---|---|---|
+| install | 3 s | 3 s | 3 min |
+| build and unit tests | 7 min 21 s | 6 min 39 s | 4 min |
+| CI sample characterisation | 11 min 54 s | 11 min 52 s | 22 min |
+| own checks with the derates, Yosys mapping | 3 min 11 s | 2 min 52 s | 5 min |
+| sign-off (with the three fault builds) | 15 min 34 s | 2 min 24 s | 8 min |
+| whole run | 38 min 3 s | 23 min 50 s | under 45 min |
+
+In the own checks stage the sample's derates took 46 ngspice core-seconds
+(4 decks) and the clkinv_8 set's 13 (1 deck), and the sample's derate check
+194 (28 decks). The sign-off's faults took 924 s: each fault copy rebuilt
+keld from nothing on one core (`cmake --build -j 1`), because a copy in
+another folder reconfigures its build, and the sources now include the
+derate stage and its check. CI-2c-CCACHE builds through ccache with the
+cache copied with the build folder, so a fault copy recompiles only the
+files that its patch changes (a trial fault build of alpha_as_dp on one
+core recompiled 1 of 69 files and took 54 s with its sense build), and its
+three faults took 137 s. The build and unit tests stay over their stage
+budget, which stands in signoff/pending; the whole run holds its budget
+with 21 minutes to spare.
