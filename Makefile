@@ -102,15 +102,14 @@ derate-reports: build
 sense-build:
 	$(KELD) characterise --cells clkinv_8 --corners tt_125C_1v80 tt_125C_1v80_10y_dp50 --passes 0 -j $(JOBS)
 
-# Step studies of clkinv_8 and of fa_1, a multi-stage cell, written under
-# build/ and copied on purpose to the committed reports. The target fails
-# when either study chooses another divisor than library.toml's, after the
-# copies, so that the report of a miss is kept.
+# Step study of every cell of library.cells, written under build/ and copied
+# on purpose to the committed report. The target fails when a cell's study
+# accepts no rule or chooses another than library.toml's, after the copy, so
+# that the report of a miss is kept.
 step-study: build
-	$(KELD) study step -j $(JOBS); first=$$?; \
-	$(KELD) study step --cell fa_1 --report build/reports/step_study_fa_1.md -j $(JOBS); second=$$?; \
-	cp build/reports/step_study.md build/reports/step_study_fa_1.md reports/; \
-	[ $$first -eq 0 ] && [ $$second -eq 0 ]
+	$(KELD) study step -j $(JOBS); status=$$?; \
+	scripts/copy_report.sh build/reports/step_study.md reports/step_study.md "make step-study"; \
+	[ $$status -eq 0 ]
 
 # Bad inputs tried on the built keld, written under build/ and copied on
 # purpose to the committed report

@@ -300,13 +300,20 @@ a window while the output misses 90% of that limit, because ngspice prints
 six digits and a level of 1.79820 V accepted at the limit itself prints as
 1.7982, which the reader fails (CellDecksJob.DeckAimsUnderTheSettleLimit).
 
-The step divisor, 20, was fixed by the step study of clkinv_8 in
-reports/step_study.md against a reference at divisor 160 with the step also
-held under the ramp and ``.option reltol=1e-4``. The same study of fa_1
-(reports/step_study_fa_1.md) finds divisor 20 up to 0.312% from its
-reference (aged 125 C, B-SUM cell_fall at 0.01 ns and 0.15565 pF), over the
-study's 0.2%, and chooses 40. The library still runs at 20, and the miss
-stands in signoff/pending.
+Each cell runs at the step rule that its own study chose, stated per cell
+in library.toml ([step_rule.CELL], a divisor and optionally ngspice's
+reltol); a cell without one is an error naming it. ``keld study step``
+studies every cell of library.cells against a reference at divisor 160 with
+the step also held under the ramp and ``.option reltol=1e-4``, over the
+candidates divisor 10, 20 and 40, each at ngspice's default reltol and at
+1e-4, and chooses the rule of fewest time points within 0.2% of the
+reference (reports/step_study.md, copied by ``make step-study``, which
+names the commit). clkinv_8 runs at divisor 20, nor4_4 at 40 with reltol
+1e-4, a2bb2o_2 and mux2i_1 at 20 with reltol 1e-4, and fa_1 and ebufn_2 at
+40. A rule whose step is also bounded by the point's delay has not been
+tried. The library's Liberty files and reports were made at divisor 20 for
+every cell, before these rules, and stand in signoff/pending until the
+library is characterised again.
 
 The runner keeps one worker per core (``-j N``), one run folder per worker
 and one thread per ngspice run, and a lock on build/run refuses a second keld

@@ -371,7 +371,7 @@ struct RealCell {
         std::filesystem::remove_all(build.root);
         netlist_path = build.netlist("tt_025C_1v80", cell);
         write_fresh_netlist(netlist_path, netlist, {"fresh netlist for the test " + folder});
-        settings      = deck_settings(1.8, 20, library.header, kit, KELD_SOURCE_DIR, build);
+        settings      = deck_settings(1.8, StepRule{20, 0.0}, library.header, kit, KELD_SOURCE_DIR, build);
         run.cache_dir = build.cache();
         run.run_dir   = build.run();
         run.model_lib = kit.model_lib;

@@ -46,7 +46,7 @@ struct OffsetCell {
         std::filesystem::remove_all(build.root);
         netlist_path = build.owner() + "/derates/netlists/sky130_fd_sc_hd__clkinv_8.sp";
         write_offset_netlist(netlist_path, netlist, {"offset netlist for the test " + folder});
-        settings      = deck_settings(1.8, 20, library.header, kit, KELD_SOURCE_DIR, build);
+        settings      = deck_settings(1.8, StepRule{20, 0.0}, library.header, kit, KELD_SOURCE_DIR, build);
         run.cache_dir = build.cache();
         run.run_dir   = build.run();
         run.model_lib = kit.model_lib;

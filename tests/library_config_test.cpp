@@ -36,8 +36,8 @@ void expect_valid(const LibraryConfig& config) {
     EXPECT_EQ(config.kit, kit_name());
     EXPECT_TRUE(std::filesystem::is_regular_file(source_dir + "/" + config.parameters)) << config.parameters;
     EXPECT_GT(config.vdd, 0.0);
-    EXPECT_GE(config.step_divisor, 1);
     EXPECT_GE(config.points_per_deck, 1);
+    for (const auto& cell : config.cells) EXPECT_GE(config.step_rule(cell).divisor, 1) << cell;
 
     // cells
     ASSERT_FALSE(config.cells.empty());
@@ -199,8 +199,23 @@ TEST(LibraryConfig, DuplicateCellThrows) {
 
 TEST(LibraryConfig, ZeroStepDivisorThrows) {
     std::string message = read_error("zero_step_divisor.toml");
-    EXPECT_NE(message.find("zero_step_divisor.toml"), std::string::npos) << message;
-    EXPECT_NE(message.find("library.step_divisor"), std::string::npos) << message;
+    EXPECT_NE(message.find("zero_step_divisor.toml: step_rule.sky130_fd_sc_hd__clkinv_8.divisor: missing or not a "
+                           "positive integer"),
+              std::string::npos)
+        << message;
+    message = read_error("reltol_one.toml");
+    EXPECT_NE(message.find("step_rule.sky130_fd_sc_hd__clkinv_8.reltol: must lie between 0 and 1"), std::string::npos)
+        << message;
+}
+
+// A cell whose study accepted a rule runs at it; a cell without one fails
+TEST(LibraryConfig, StepRuleOfEachCell) {
+    const LibraryConfig config = read_library_config(std::string(KELD_SOURCE_DIR) + "/tests/cases/library_config/nand2_2_added.toml");
+    EXPECT_EQ(config.step_rule("sky130_fd_sc_hd__clkinv_8").divisor, 20);
+    EXPECT_EQ(config.step_rule("sky130_fd_sc_hd__clkinv_8").reltol, 0.0);
+    EXPECT_NE(error_of([&] { config.step_rule("sky130_fd_sc_hd__nokit_1"); })
+                  .find("cell sky130_fd_sc_hd__nokit_1 has no step rule"),
+              std::string::npos);
 }
 
 // A sample cut names cells and corners of the sample only
@@ -216,8 +231,9 @@ TEST(LibraryConfig, SampleCutOutsideTheSampleThrows) {
 
 // A setting left out is an error naming it, never a default
 TEST(LibraryConfig, MissingStepSettingsThrow) {
-    const std::string divisor = read_error("no_step_divisor.toml");
-    EXPECT_NE(divisor.find("no_step_divisor.toml: library.step_divisor: missing"), std::string::npos) << divisor;
+    const std::string rule = read_error("no_step_rule.toml");
+    EXPECT_NE(rule.find("no_step_rule.toml: cell sky130_fd_sc_hd__clkinv_8 has no step rule"), std::string::npos)
+        << rule;
     const std::string points = read_error("no_points_per_deck.toml");
     EXPECT_NE(points.find("no_points_per_deck.toml: library.points_per_deck: missing"), std::string::npos) << points;
 }

@@ -323,7 +323,7 @@ TEST(RunControl, StudyStoppedPutsBackItsNetlists) {
         project.path("build/liberty/step_study/netlists/tt_025C_1v80/" + clkinv + ".sp");
     replace_file(netlist, "* study netlist of an earlier run\n");
     const pid_t keld =
-        project.start({"study", "step", "--cell", "clkinv_8", "--corners", "tt_025C_1v80", "-j", "2"});
+        project.start({"study", "step", "--cells", "clkinv_8", "--corners", "tt_025C_1v80", "-j", "2"});
     ASSERT_FALSE(project.sleepers(1).empty()) << read_file_bytes(project.output);
     EXPECT_NE(read_file_bytes(netlist), "* study netlist of an earlier run\n");
     ASSERT_EQ(::kill(keld, SIGTERM), 0);

@@ -75,13 +75,21 @@ void LibraryConfig::require_cell(const std::string& name) const {
     throw InputError(path + ": cell " + name + " is not listed in library.cells");
 }
 
+const StepRule& LibraryConfig::step_rule(const std::string& cell) const {
+    const auto found = step_rules.find(cell);
+    if (found == step_rules.end())
+        throw InputError(path + ": cell " + cell + " has no step rule in [step_rule], so none of its step study's "
+                                                   "rules is accepted; run keld study step --cell " + cell);
+    return found->second;
+}
+
 // ---------------------------------------------------------------------------
 // Reader
 // ---------------------------------------------------------------------------
 
 LibraryConfig read_library_config(const std::string& path) {
     toml::table root = read_toml_file(path);
-    reject_unknown_keys(path, root, {"library", "scenario", "corner", "sample"}, "");
+    reject_unknown_keys(path, root, {"library", "step_rule", "scenario", "corner", "sample"}, "");
 
     LibraryConfig config;
     config.path = path;
@@ -89,18 +97,39 @@ LibraryConfig read_library_config(const std::string& path) {
     // library
     const toml::table* library = root.get_as<toml::table>("library");
     if (!library) fail(path, "library", "missing");
-    reject_unknown_keys(path, *library, {"kit", "parameters", "vdd", "step_divisor", "points_per_deck", "cells"}, "library.");
+    reject_unknown_keys(path, *library, {"kit", "parameters", "vdd", "points_per_deck", "cells"}, "library.");
     config.kit        = text(*library, "kit", path, "library.");
     config.parameters = text(*library, "parameters", path, "library.");
     config.vdd        = number(*library, "vdd", path, "library.");
     config.cells      = names(*library, "cells", path, "library.");
-    auto divisor      = (*library)["step_divisor"].value<int64_t>();
     auto per_deck     = (*library)["points_per_deck"].value<int64_t>();
-    if (!divisor || *divisor < 1) fail(path, "library.step_divisor", "missing or not a positive integer");
     if (!per_deck || *per_deck < 1) fail(path, "library.points_per_deck", "missing or not a positive integer");
-    config.step_divisor    = static_cast<int>(*divisor);
     config.points_per_deck = static_cast<int>(*per_deck);
     if (config.vdd <= 0) fail(path, "library.vdd", "must be positive");
+
+    // step rules, one a cell of library.cells
+    const toml::table* rules = root.get_as<toml::table>("step_rule");
+    if (root.contains("step_rule") && !rules) fail(path, "step_rule", "not a table");
+    if (rules)
+        for (const auto& [key, node] : *rules) {
+            const std::string cell(key.str());
+            const std::string where = "step_rule." + cell;
+            const toml::table* entry = node.as_table();
+            if (!entry) fail(path, where, "not a table");
+            if (std::find(config.cells.begin(), config.cells.end(), cell) == config.cells.end())
+                fail(path, where, "is not a cell of library.cells");
+            reject_unknown_keys(path, *entry, {"divisor", "reltol"}, where + ".");
+            StepRule rule;
+            const auto divisor = (*entry)["divisor"].value<int64_t>();
+            if (!divisor || *divisor < 1) fail(path, where + ".divisor", "missing or not a positive integer");
+            rule.divisor = static_cast<int>(*divisor);
+            if (entry->contains("reltol")) {
+                rule.reltol = number(*entry, "reltol", path, where + ".");
+                if (!(rule.reltol > 0 && rule.reltol < 1)) fail(path, where + ".reltol", "must lie between 0 and 1");
+            }
+            config.step_rules[cell] = rule;
+        }
+    for (const auto& cell : config.cells) config.step_rule(cell);
 
     // scenarios
     std::map<std::string, Scenario> scenarios;

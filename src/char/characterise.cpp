@@ -55,19 +55,20 @@ void plan_work(Characterisation& run, const LibraryConfig& config, const KitInpu
 // Runs the decks of one pass, with the capacitance decks in the first.
 // Returns false when the pass has nothing left to run.
 bool run_pass(Characterisation& run, int pass, const CharacteriseOptions& options, const LibraryConfig& config,
-              const DeckSettings& settings, const RunnerOptions& runner) {
+              const std::map<std::string, DeckSettings>& settings, const RunnerOptions& runner) {
     std::vector<PlannedDeck> decks;
 
     for (auto& arc : run.arcs) {
         std::vector<GridPoint> needed = points_needed(*arc, pass, options.max_passes, run.refinement);
         if (needed.empty()) continue;
-        for (auto& deck : arc_decks(*arc, needed, config.points_per_deck, settings, "pass" + std::to_string(pass)))
+        for (auto& deck : arc_decks(*arc, needed, config.points_per_deck, settings.at(arc->cell.cell),
+                                    "pass" + std::to_string(pass)))
             decks.push_back(std::move(deck));
     }
     if (pass == 0)
         for (auto& cap : run.caps) {
             CapWork* work = cap.get();
-            decks.push_back({cap->deck, &settings,
+            decks.push_back({cap->deck, &settings.at(cap->deck.cell.cell),
                              cap->corner->name + "/" + short_name(cap->deck.cell.cell) + "/cap_" +
                                  cap->deck.related_pin,
                              cap->corner->name, [work](const DeckPlan&, const std::vector<DeckMeasure>& measures) {
@@ -114,8 +115,8 @@ KitInputs read_kit_inputs(const LibraryConfig& config, const std::vector<std::st
 Characterisation characterise(const LibraryConfig& config, const KitInputs& kit, const Chosen& chosen,
                               const CornerNetlists& netlists, const CharacteriseOptions& options) {
     const auto start = std::chrono::steady_clock::now();
-    const DeckSettings settings =
-        deck_settings(config.vdd, config.step_divisor, kit.library.header, kit.paths, options.root, options.build);
+    const std::map<std::string, DeckSettings> settings =
+        cell_settings(config, chosen.cells, kit.library.header, kit.paths, options.root, options.build);
     const RunnerOptions runner = runner_options(kit.paths, options);
 
     Characterisation run;

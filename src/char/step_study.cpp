@@ -28,14 +28,18 @@ namespace {
 // Candidates and points
 // ---------------------------------------------------------------------------
 
-// The reference also holds its step under the ramp and tightens reltol
+// A candidate rule: the step divisor and ngspice's reltol (0: its default).
+// The reference also holds its step under the ramp.
 struct Candidate {
     int divisor;
     bool reference;
+    double reltol;
 };
 
-const std::vector<Candidate> candidates = {{160, true}, {10, false}, {20, false}, {40, false}};
 constexpr double reference_reltol = 1e-4;
+const std::vector<Candidate> candidates = {
+    {160, true, reference_reltol}, {10, false, 0.0},             {20, false, 0.0},             {40, false, 0.0},
+    {10, false, reference_reltol}, {20, false, reference_reltol}, {40, false, reference_reltol}};
 
 // The four corners of the arc's table, the middle point, and the middle load
 // at the smallest and the largest slew
@@ -49,7 +53,13 @@ std::vector<GridPoint> study_points(const ArcPlan& arc) {
 }
 
 std::string label_of(const Candidate& candidate) {
-    return candidate.reference ? "reference" : "divisor " + std::to_string(candidate.divisor);
+    if (candidate.reference) return "reference";
+    return "divisor " + std::to_string(candidate.divisor) +
+           (candidate.reltol > 0 ? ", reltol " + spice_number(candidate.reltol) : "");
+}
+
+std::string rule_text(const StepRule& rule) {
+    return "divisor " + std::to_string(rule.divisor) + (rule.reltol > 0 ? ", reltol " + spice_number(rule.reltol) : "");
 }
 
 // Time points of every run of every point of a deck, from the first line of each point
@@ -78,13 +88,14 @@ struct Outcome {
 // ---------------------------------------------------------------------------
 
 std::string report_text(const std::string& cell, const std::vector<std::string>& corners,
-                        const std::vector<Outcome>& outcomes, int chosen, int configured, const MarkdownTable& values) {
+                        const std::vector<Outcome>& outcomes, int chosen, const StepRule& configured,
+                        const MarkdownTable& values) {
     const std::string limit = percent_text(step_settled_share);
     std::ostringstream report;
-    report << "# Step study of " << short_name(cell) << "\n\n";
+    report << "## " << short_name(cell) << "\n\n";
 
     // Method
-    report << "## 1. Method\n\n";
+    report << "### Method\n\n";
     report << "Each point is two transients, a rising and a falling input edge, each from its own DC operating "
               "point. Each input is written as a PWL source whose ramp is split into "
            << ramp_segments
@@ -99,16 +110,18 @@ std::string report_text(const std::string& cell, const std::vector<std::string>&
     report << "The reference uses the same deck at divisor " << candidates.front().divisor
            << ", with the step also held under the ramp over the divisor and `.option reltol="
            << spice_number(reference_reltol)
-           << "`. The points of " << short_name(cell)
+           << "`. Each candidate rule is a divisor at ngspice's default reltol (1e-3) or at the reference's. A "
+              "rule whose step is also bounded by the point's delay is not among them. The points of "
+           << short_name(cell)
            << " studied are the four corners of every table, the middle point, and the middle load at the smallest "
               "and the largest slew, at the corners";
     for (const auto& corner : corners) report << " " << corner;
-    report << ". The divisor chosen is the one of fewest time points whose every delay and transition lies within "
+    report << ". The rule chosen is the one of fewest time points whose every delay and transition lies within "
            << limit << " of the reference.\n\n";
 
     // Candidates
-    report << "## 2. Candidates\n\n";
-    report << "The table below gives each divisor's largest difference from the reference and the time points "
+    report << "### Candidates\n\n";
+    report << "The table below gives each rule's largest difference from the reference and the time points "
               "that ngspice computed over every run of every point studied.\n\n";
     MarkdownTable candidate_table({"Deck", "Largest difference", "At", "Time points", "Share of the reference's"});
     for (std::size_t c = 0; c < candidates.size(); ++c) {
@@ -121,16 +134,20 @@ std::string report_text(const std::string& cell, const std::vector<std::string>&
     }
     report << candidate_table.text();
     report << "\n";
-    if (chosen == configured)
-        report << "The divisor chosen is " << chosen << ". library.toml holds it as step_divisor.\n\n";
-    else if (chosen)
-        report << "The divisor chosen is " << chosen << ". library.toml holds " << configured
-               << " as step_divisor, so the characterisation runs at a divisor that this study does not choose.\n\n";
-    else
-        report << "No divisor lies within " << limit << " of the reference.\n\n";
-
+    if (chosen < 0) {
+        report << "No rule lies within " << limit << " of the reference.\n\n";
+    } else {
+        const StepRule rule{candidates[static_cast<std::size_t>(chosen)].divisor,
+                            candidates[static_cast<std::size_t>(chosen)].reltol};
+        report << "The rule chosen is " << rule_text(rule) << ". ";
+        if (rule.divisor == configured.divisor && rule.reltol == configured.reltol)
+            report << "library.toml holds it as the cell's step rule.\n\n";
+        else
+            report << "library.toml holds " << rule_text(configured)
+                   << " for the cell, so the characterisation runs at a rule that this study does not choose.\n\n";
+    }
     // Values
-    report << "## 3. Values\n\n";
+    report << "### Values\n\n";
     report << "The values below are in ps, made by `keld study step`.\n\n";
     report << values.text();
     return report.str();
@@ -138,9 +155,9 @@ std::string report_text(const std::string& cell, const std::vector<std::string>&
 
 }  // namespace
 
-int run_step_study(const LibraryConfig& config, const KitInputs& kit, const std::string& cell,
-                   const std::vector<std::string>& corners, const CornerNetlists& netlists,
-                   const std::string& report_path, unsigned jobs, std::ostream& out) {
+StepStudyResult run_step_study(const LibraryConfig& config, const KitInputs& kit, const std::string& cell,
+                               const std::vector<std::string>& corners, const CornerNetlists& netlists,
+                               unsigned jobs, std::ostream& out) {
     // kit
     config.require_cell(cell);
     const LibCell& kit_cell = kit.library.cells.at(cell);
@@ -152,10 +169,9 @@ int run_step_study(const LibraryConfig& config, const KitInputs& kit, const std:
     runner.label = "step study";
     std::vector<DeckSettings> settings;
     for (const auto& candidate : candidates) {
-        settings.push_back(deck_settings(config.vdd, candidate.divisor, header, kit.paths, options.root,
-                                         options.build));
+        settings.push_back(deck_settings(config.vdd, StepRule{candidate.divisor, candidate.reltol}, header, kit.paths,
+                                         options.root, options.build));
         settings.back().step_from_ramp = candidate.reference;
-        settings.back().reltol         = candidate.reference ? reference_reltol : 0.0;
     }
 
     // one work item per corner, arc and candidate
@@ -173,7 +189,10 @@ int run_step_study(const LibraryConfig& config, const KitInputs& kit, const std:
             for (std::size_t c = 0; c < candidates.size(); ++c) {
                 works.push_back(std::make_unique<ArcWork>(arc_work(deck_cell, corner, arc)));
                 const std::string run = std::string("step_") + (candidates[c].reference ? "reference" : "divisor") +
-                                        std::to_string(candidates[c].divisor);
+                                        std::to_string(candidates[c].divisor) +
+                                        (!candidates[c].reference && candidates[c].reltol > 0
+                                             ? "_reltol" + spice_number(candidates[c].reltol)
+                                             : "");
                 for (auto& deck : arc_decks(*works.back(), points, config.points_per_deck, settings[c], run)) {
                     decks.push_back(std::move(deck));
                     candidate_of.push_back(c);
@@ -214,29 +233,66 @@ int run_step_study(const LibraryConfig& config, const KitInputs& kit, const std:
             }
     }
 
-    // cheapest divisor within the limit
-    int chosen = 0;
-    double cheapest = 0;
+    // cheapest rule within the limit
+    int chosen = -1;
     for (std::size_t c = 0; c < candidates.size(); ++c) {
         if (candidates[c].reference || !(outcomes[c].largest < step_settled_share)) continue;
-        if (!chosen || outcomes[c].time_points < cheapest) {
-            chosen   = candidates[c].divisor;
-            cheapest = outcomes[c].time_points;
-        }
+        if (chosen < 0 || outcomes[c].time_points < outcomes[static_cast<std::size_t>(chosen)].time_points)
+            chosen = static_cast<int>(c);
     }
 
     // report and verdict
-    replace_file(report_path, report_text(cell, corners, outcomes, chosen, config.step_divisor, values));
+    StepStudyResult result;
+    const StepRule& configured = config.step_rule(cell);
+    result.section = report_text(cell, corners, outcomes, chosen, configured, values);
     const std::string limit = percent_text(step_settled_share);
     for (std::size_t c = 0; c < candidates.size(); ++c)
-        out << label_of(candidates[c]) << ": largest difference " << 100 * outcomes[c].largest << "%  limit "
-            << limit << ", " << static_cast<long long>(outcomes[c].time_points) << " time points\n";
-    if (!chosen) {
-        out << "step study: no divisor lies within " << limit << " of the reference\n";
-        return 1;
+        out << short_name(cell) << " " << label_of(candidates[c]) << ": largest difference "
+            << 100 * outcomes[c].largest << "%  limit " << limit << ", "
+            << static_cast<long long>(outcomes[c].time_points) << " time points\n";
+    char difference[32];
+    if (chosen < 0) {
+        out << "step study: " << short_name(cell) << ": no rule lies within " << limit << " of the reference\n";
+        result.summary = {short_name(cell), "none", "", "", std::to_string(static_cast<long long>(outcomes[2].time_points)),
+                          "", rule_text(configured), "no rule accepted"};
+        return result;
     }
-    out << "step study: divisor " << chosen << " chosen (library.toml has " << config.step_divisor << ")\n";
-    return chosen == config.step_divisor ? 0 : 1;
+    const Candidate& best = candidates[static_cast<std::size_t>(chosen)];
+    const Outcome& won    = outcomes[static_cast<std::size_t>(chosen)];
+    std::snprintf(difference, sizeof difference, "%.3f%%", 100 * won.largest);
+    const bool held = best.divisor == configured.divisor && best.reltol == configured.reltol;
+    out << "step study: " << short_name(cell) << ": " << label_of(best) << " chosen (library.toml has "
+        << rule_text(configured) << ")\n";
+    // the cost against divisor 20 at ngspice's reltol, the rule every cell ran at before
+    const double before = outcomes[2].time_points;
+    char ratio[32];
+    std::snprintf(ratio, sizeof ratio, "%.2f", won.time_points / before);
+    result.summary = {short_name(cell), label_of(best), difference,
+                      std::to_string(static_cast<long long>(won.time_points)),
+                      std::to_string(static_cast<long long>(before)), ratio, rule_text(configured),
+                      held ? "held" : "not held"};
+    result.status  = held ? 0 : 1;
+    return result;
+}
+
+std::string step_study_report(const std::vector<StepStudyResult>& results, const std::string& command) {
+    std::ostringstream report;
+    report << "# Step study\n\n";
+    report << "Each cell runs at the step rule that its own study chooses: the rule of fewest time points whose "
+              "every studied delay and transition lies within "
+           << percent_text(step_settled_share)
+           << " of the reference. The table below gives, for each cell studied, the rule chosen, its largest "
+              "difference, its time points over every point studied against those of divisor 20 at ngspice's "
+              "reltol (the rule of every cell before these studies), and the rule that library.toml holds. The "
+              "time points are the cost measure of the study; a library's core-seconds follow them roughly, and "
+              "reltol 1e-4 adds work per time point that they do not count.\n\n";
+    MarkdownTable summary({"Cell", "Rule chosen", "Largest difference", "Time points", "At divisor 20",
+                           "Ratio", "library.toml", "Verdict"});
+    for (const auto& result : results) summary.add_row(result.summary);
+    report << summary.text() << "\n";
+    for (const auto& result : results) report << result.section << "\n";
+    report << "This report was written by `" << command << "`.\n";
+    return report.str();
 }
 
 }  // namespace keld

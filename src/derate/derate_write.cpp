@@ -157,8 +157,8 @@ std::vector<std::string> derate_and_write(const LibraryConfig& config, const Cho
 
     return run_guarded([&](FileGuard& guard) {
         std::vector<std::string> printed;
-        const DeckSettings settings = deck_settings(config.vdd, config.step_divisor, kit.library.header, kit.paths,
-                                                    options.root, options.build);
+        const std::map<std::string, DeckSettings> settings =
+            cell_settings(config, cells, kit.library.header, kit.paths, options.root, options.build);
 
         // Offset netlists, then one run a cell and temperature
         StageRuns stage;
@@ -183,7 +183,7 @@ std::vector<std::string> derate_and_write(const LibraryConfig& config, const Cho
                                                 scenarios);
                 const DeckCell deck_cell{cell, twin.temperature_c, derate_netlist_path(options.build, cell),
                                          &kit.subckts.at(cell), &kit.library.cells.at(cell)};
-                for (auto& deck : derate_decks(*run, deck_cell, settings)) decks.push_back(std::move(deck));
+                for (auto& deck : derate_decks(*run, deck_cell, settings.at(cell))) decks.push_back(std::move(deck));
                 stage.runs.push_back(std::move(run));
             }
         }
@@ -256,7 +256,7 @@ std::map<std::string, double> simulate_derate(const LibraryConfig& config, const
     run.fresh_corner  = twin.name;
     run.temperature_c = twin.temperature_c;
     run.schedule      = offset_schedule(kit.subckts.at(cell), kit.library.cells.at(cell), kit.params, stress_c, {scenario});
-    const DeckSettings settings = deck_settings(config.vdd, config.step_divisor, kit.library.header, kit.paths,
+    const DeckSettings settings = deck_settings(config.vdd, config.step_rule(cell), kit.library.header, kit.paths,
                                                 options.root, options.build);
     const DeckCell deck_cell{cell, twin.temperature_c, netlist, &kit.subckts.at(cell), &kit.library.cells.at(cell)};
     RunnerOptions runner = derate_runner(kit.paths, options);

@@ -3,12 +3,14 @@
 // ---------------------------------------------------------------------------
 #include "flow/commands.h"
 
+#include <algorithm>
 #include <iostream>
 #include <memory>
 #include <set>
 #include <string>
 
 #include "ageing/scenario.h"
+#include "base/files.h"
 #include "base/names.h"
 #include "base/run_lock.h"
 #include "char/characterise.h"
@@ -82,7 +84,7 @@ Command add_characterise_command(CLI::App& app) {
 Command add_study_command(CLI::App& app) {
     struct State {
         std::string config_path = "library.toml";
-        std::string cell = "clkinv_8";
+        std::vector<std::string> cells;
         std::vector<std::string> corners = {"tt_025C_1v80", "tt_125C_1v80_10y_dp50"};
         std::string report = BuildPaths().report("step_study.md");
         unsigned jobs = 0;
@@ -90,8 +92,8 @@ Command add_study_command(CLI::App& app) {
     auto state = std::make_shared<State>();
     CLI::App* study = app.add_subcommand("study", "convergence studies");
     study->require_subcommand(1);
-    CLI::App* command = study->add_subcommand("step", "step divisor study at the four table corners");
-    command->add_option("--cell", state->cell)->capture_default_str();
+    CLI::App* command = study->add_subcommand("step", "step rule study at the four table corners");
+    command->add_option("--cells", state->cells, "cells to study (default: every cell of library.cells)");
     command->add_option("--corners", state->corners)->capture_default_str();
     command->add_option("--report", state->report)->capture_default_str();
     command->add_option("--config", state->config_path)->capture_default_str();
@@ -99,9 +101,12 @@ Command add_study_command(CLI::App& app) {
 
     return {command, [state] {
                 const LibraryConfig config = read_checked_config(state->config_path);
-                const std::string cell = full_cell_name(state->cell);
-                config.require_cell(cell);
-                const KitInputs kit = read_kit_inputs(config, {cell});
+                std::vector<std::string> cells;
+                for (const auto& cell : state->cells.empty() ? config.cells : state->cells) {
+                    cells.push_back(full_cell_name(cell));
+                    config.require_cell(cells.back());
+                }
+                const KitInputs kit = read_kit_inputs(config, cells);
                 std::vector<Corner> chosen;
                 for (const auto& corner : state->corners) chosen.push_back(config.corner(corner));
                 check_corner_temperatures(kit.paths, kit.subckts, chosen, "ngspice");
@@ -111,12 +116,22 @@ Command add_study_command(CLI::App& app) {
                 build.set = step_study_set;
                 const RunLock lock(build.run());
                 Chosen study;
-                study.cells   = {cell};
+                study.cells   = cells;
                 study.corners = state->corners;
+                std::string line = "keld study step --report " + state->report + " --cells";
+                for (const auto& cell : cells) line += " " + short_name(cell);
                 return run_guarded([&](FileGuard& guard) {
                     const CornerNetlists netlists = write_netlists(config, kit, study, build, guard);
-                    return run_step_study(config, kit, cell, state->corners, netlists, state->report, state->jobs,
-                                          std::cout);
+                    std::vector<StepStudyResult> results;
+                    int status = 0;
+                    for (const auto& cell : cells) {
+                        results.push_back(run_step_study(config, kit, cell, state->corners, netlists, state->jobs,
+                                                         std::cout));
+                        status = std::max(status, results.back().status);
+                    }
+                    guard.keep(state->report);
+                    replace_file(state->report, step_study_report(results, line));
+                    return status;
                 });
             }};
 }

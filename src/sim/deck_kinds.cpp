@@ -70,8 +70,9 @@ std::vector<DeckMeasure> read_deck(const DeckSettings& settings, const DeckPlan&
 // Settings
 // ---------------------------------------------------------------------------
 
-DeckSettings deck_settings(double vdd, int step_divisor, const LibHeader& header, const KitPaths& kit,
+DeckSettings deck_settings(double vdd, const StepRule& rule, const LibHeader& header, const KitPaths& kit,
                            const std::string& root, const BuildPaths& build) {
+    const int step_divisor = rule.divisor;
     if (header.slew_upper_threshold_pct_rise != header.slew_upper_threshold_pct_fall ||
         header.slew_lower_threshold_pct_rise != header.slew_lower_threshold_pct_fall)
         throw InputError(kit.liberty_tt + ": rise and fall slew thresholds differ");
@@ -81,9 +82,12 @@ DeckSettings deck_settings(double vdd, int step_divisor, const LibHeader& header
     if (!(vdd > 0)) throw InputError("deck settings: vdd " + std::to_string(vdd) + " V is not positive");
     if (step_divisor < 1)
         throw InputError("deck settings: step divisor " + std::to_string(step_divisor) + " is not a positive count");
+    if (!(rule.reltol >= 0 && rule.reltol < 1))
+        throw InputError("deck settings: reltol " + std::to_string(rule.reltol) + " lies outside [0, 1)");
     DeckSettings settings;
     settings.vdd          = vdd;
     settings.step_divisor = step_divisor;
+    settings.reltol       = rule.reltol;
     settings.header       = &header;
     settings.model_lib    = kit.model_lib;
     for (const auto& entry : deck_kinds())
@@ -91,6 +95,15 @@ DeckSettings deck_settings(double vdd, int step_divisor, const LibHeader& header
     settings.slew_span    = (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100.0;
     settings.run_dir      = build.run();
     settings.kit_version_file = kit.version_file;
+    return settings;
+}
+
+std::map<std::string, DeckSettings> cell_settings(const LibraryConfig& config, const std::vector<std::string>& cells,
+                                                  const LibHeader& header, const KitPaths& kit,
+                                                  const std::string& root, const BuildPaths& build) {
+    std::map<std::string, DeckSettings> settings;
+    for (const auto& cell : cells)
+        settings.emplace(cell, deck_settings(config.vdd, config.step_rule(cell), header, kit, root, build));
     return settings;
 }
 

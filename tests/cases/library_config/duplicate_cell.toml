@@ -7,14 +7,17 @@
 kit        = "sky130hd"
 parameters = "params/nbti_assumed.toml"
 vdd        = 1.8
-# Step divisor of every transient, fixed by the step study (reports/step_study.md)
-step_divisor = 20
 # Points in one deck; a cell's points at a corner are split into decks of
 # about this size so that the workers share them
 points_per_deck = 45
 
 # clkinv_8 listed twice
 cells = ["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__clkinv_8"]
+
+
+# Step rules
+[step_rule.sky130_fd_sc_hd__clkinv_8]
+divisor = 20
 
 # ---------------------------------------------------------------------------
 # Scenarios

@@ -5,9 +5,13 @@
 kit             = "sky130hd"
 parameters      = "params/nbti_assumed.toml"
 vdd             = 1.8 V
-step_divisor    = 10
 points_per_deck = 45
 cells           = ["sky130_fd_sc_hd__clkinv_8"]
+
+
+# Step rules
+[step_rule.sky130_fd_sc_hd__clkinv_8]
+divisor = 10
 
 [scenario.10y_dp50]
 years                = 10

@@ -1,13 +1,16 @@
 # ---------------------------------------------------------------------------
-# zero_step_divisor.toml  Library with step divisor 0
+# zero_step_divisor.toml  Library whose cell has step divisor 0
 # ---------------------------------------------------------------------------
 [library]
 kit             = "sky130hd"
 parameters      = "params/nbti_assumed.toml"
 vdd             = 1.8
-step_divisor    = 0
 points_per_deck = 45
 cells           = ["sky130_fd_sc_hd__clkinv_8"]
+
+
+[step_rule.sky130_fd_sc_hd__clkinv_8]
+divisor = 0
 
 [scenario.10y_dp50]
 years                = 10

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# no_step_divisor.toml  Library without a step divisor
+# no_step_rule.toml  Library with a cell that has no step rule
 # ---------------------------------------------------------------------------
 [library]
 kit             = "sky130hd"

@@ -40,7 +40,7 @@ The sample's files are written to a folder of their own, build/liberty/sample/: 
 | `make map LIB=FILE` | Yosys maps the design that the Liberty's cells build into build/map/FOLDER/NAME (doc/mapping.rst) |
 | `make map-ci` | `make map` on every Liberty that CI writes |
 | `make liberty-samples` | copies the sample's and the clkinv_8 set's Liberty files to liberty/ |
-| `make step-study` | the step studies, written to build/reports/step_study.md and step_study_fa_1.md and copied to reports/ |
+| `make step-study` | the step study of every library cell, written to build/reports/step_study.md and copied to reports/ |
 | `make robustness` | bad inputs tried on the built keld with ngspice, written to build/reports/robustness.md and copied to reports/ |
 
 The targets call the program build/cmake/keld, whose commands and main options are listed below. `keld COMMAND --help` lists every option.
@@ -49,7 +49,7 @@ The targets call the program build/cmake/keld, whose commands and main options a
 |---|---|---|
 | `keld characterise` | netlists, ngspice runs and one Liberty file a corner | `--sample`, `--cells C...`, `--corners K...`, `--passes N` (grid refinement passes, 0 to 2), `-j N`, `--config FILE` |
 | `keld netlists` | the fresh and aged netlists and stress tables only | `--sample`, `--cells`, `--corners`, `--config` |
-| `keld study step` | the step divisor study of one cell | `--cell C`, `--corners K...`, `--report FILE`, `-j N` |
+| `keld study step` | the step rule study of each cell, one report for all | `--cells C...` (default: every cell of library.cells), `--corners K...`, `--report FILE`, `-j N` |
 | `keld derates` | derate decks of the chosen aged corners, then each cell's derate table, the scalar class derates and the OpenSTA Tcl file of each aged corner | `--sample`, `--cells`, `--corners`, `-j N` |
 | `keld derate` | one reading of a derate table by its interpolation rule, and with `--simulate` the direct ratio of a derate deck at that scenario | `--cell C`, `--corner K`, `--years Y`, `--dp P`, `--set SET`, `--simulate` |
 | `keld report library` | library.md and kit_comparison.md from a sign-off run | `--config`, `--signoff FOLDER`, `--out FOLDER` |
