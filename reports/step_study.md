@@ -1599,4 +1599,4 @@ The values below are in ps, made by `keld study step`.
 
 This report was written by `keld study step --report build/reports/step_study.md --cells clkinv_8 nor4_4 a2bb2o_2 mux2i_1 fa_1 ebufn_2`.
 
-This committed copy was made on purpose by `make step-study` from build/reports/step_study.md, written on 2026-12-20T23:18:35Z, at KELD commit f4a2a7e-dirty (git describe at copy time).
+This committed copy was made on purpose by `make step-study` from build/reports/step_study.md, written on 2026-12-20T23:19:24Z, at KELD commit e63cf77 (git describe at copy time).
