@@ -895,7 +895,7 @@ class comes near (least reference-point delay 44.6 ps).
      - Fixed. Each cell and edge takes the largest ratio over the classes
        that reach it, and the header says so and names the class.
      - DerateTcl.* (the one-cell OpenSTA path against the fresh delay times
-       the factor, computed by hand, to 1e-4 ns);
+       the factor, as a hand calculation in the test gives it, to 1e-4 ns);
        scripts/read_derate_tcl.sh in ``make checks``.
    * - 10.1
      - OpenSTA picks a cell_delay factor by the arc's input edge

@@ -189,23 +189,24 @@ TEST(DerateStage, ColdAgedCornerKeepsTheStressTemperature) {
 // Input edges
 // ---------------------------------------------------------------------------
 
-// Readings of 1.07 rise and 1.02 fall: clkinv_8 (negative unate) puts the
-// rise reading on its falling input; mux2i_1 (S non-unate) puts the larger
-// on both; ebufn_2's A-Z is positive unate and its enable arcs start on TE_B
-// falling, so its falling input takes the larger of both readings
+// Readings of 1.07 and 1.02 in both orders. clkinv_8 (negative unate) puts
+// the rise reading on its falling input; mux2i_1 (S non-unate) puts the
+// larger on both; ebufn_2's A-Z is positive unate and both of its enable
+// edges start on TE_B falling, so its rising input takes the rise reading
+// alone and its falling input the larger of both
 TEST(DerateStage, InputEdgeFactorsFollowTheSense) {
     const KitPaths kit = kit_paths();
     const KitLibrary library = read_liberty(kit.liberty_tt, {clkinv, "sky130_fd_sc_hd__mux2i_1", "sky130_fd_sc_hd__ebufn_2"});
-    for (const auto& readings : {std::map<std::string, double>{{"rise", 1.07}, {"fall", 1.02}},
-                                 std::map<std::string, double>{{"fall", 1.02}, {"rise", 1.07}}}) {
+    for (const auto& [rise, fall] : {std::pair<double, double>{1.07, 1.02}, std::pair<double, double>{1.02, 1.07}}) {
+        const std::map<std::string, double> readings = {{"rise", rise}, {"fall", fall}};
         const auto inverter = input_edge_factors(library.cells.at(clkinv), readings);
-        EXPECT_EQ(inverter.at("fall"), 1.07);
-        EXPECT_EQ(inverter.at("rise"), 1.02);
+        EXPECT_EQ(inverter.at("fall"), rise);
+        EXPECT_EQ(inverter.at("rise"), fall);
         const auto mux = input_edge_factors(library.cells.at("sky130_fd_sc_hd__mux2i_1"), readings);
         EXPECT_EQ(mux.at("fall"), 1.07);
         EXPECT_EQ(mux.at("rise"), 1.07);
         const auto buffer = input_edge_factors(library.cells.at("sky130_fd_sc_hd__ebufn_2"), readings);
-        EXPECT_EQ(buffer.at("rise"), 1.07);
+        EXPECT_EQ(buffer.at("rise"), rise);
         EXPECT_EQ(buffer.at("fall"), 1.07);
     }
 }

@@ -138,7 +138,7 @@ TEST(ModelReport, NamesParameterFileHashAndAssumedValues) {
     }
     EXPECT_EQ(tables, 3) << report;
     ASSERT_FALSE(lines.empty());
-    EXPECT_EQ(lines.back(), "This report was written by `" + generator + "`, and nothing in it is edited by hand.");
+    EXPECT_EQ(lines.back(), "This report was written by `" + generator + "`, which writes the whole report.");
 }
 
 TEST(ModelReport, RowsAreThePrintedResults) {

@@ -222,7 +222,7 @@ std::string model_report_text(const ModelCheck& check, const std::string& genera
          << " C, with n = 1/4 above n = 1/6. The table below gives the shift of each exponent there.\n\n"
          << calibration.text() << "\n";
 
-    text << "This report was written by `" << generator << "`, and nothing in it is edited by hand.\n";
+    text << "This report was written by `" << generator << "`, which writes the whole report.\n";
     return text.str();
 }
 

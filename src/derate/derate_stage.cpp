@@ -12,6 +12,7 @@
 #include "base/names.h"
 #include "base/text.h"
 #include "char/arcs.h"
+#include "derate/tcl_writer.h"
 #include "sim/deck_kinds.h"
 #include "stress/alpha.h"
 
@@ -216,12 +217,9 @@ std::map<std::string, double> input_edge_factors(const LibCell& cell, const std:
     std::map<std::string, double> factors;
     for (const auto& arc : plan_arcs(cell)) {
         if (arc.timing_type == TimingType::three_state_disable) continue;
-        for (const bool input_rise : {true, false}) {
-            const auto reading = by_output.find(output_rises(arc.timing_sense, input_rise) ? "rise" : "fall");
-            if (reading == by_output.end()) continue;
-            const std::string input = input_rise ? "rise" : "fall";
-            if (!factors.count(input) || reading->second > factors[input]) factors[input] = reading->second;
-        }
+        for (const auto& [output, reading] : by_output)
+            for (const auto& input : input_edges(arc.timing_type, arc.timing_sense, output))
+                if (!factors.count(input) || reading > factors[input]) factors[input] = reading;
     }
     return factors;
 }

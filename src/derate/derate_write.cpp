@@ -242,10 +242,9 @@ std::map<std::string, double> simulate_derate(const LibraryConfig& config, const
                                               const Corner& corner, const DerateScenario& scenario,
                                               const DerateOptions& options) {
     const Corner& twin = corner.aged() ? fresh_twin(config, corner) : corner;
-    double stress_c = 0.0;
-    for (const auto& item : config.corners)
-        if (item.aged()) stress_c = item.scenario->stress_temperature_c;
-    if (stress_c == 0.0) throw InputError(config.path + ": no aged corner gives the stress temperature");
+    Chosen every;
+    for (const auto& item : config.corners) every.corners.push_back(item.name);
+    const double stress_c = stress_temperature(config, every);
 
     const KitInputs kit = read_kit_inputs(config, {cell});
     const std::string netlist = derate_netlist_path(options.build, cell);

@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
+#include <set>
 #include <string>
 #include <vector>
 
@@ -11,6 +12,11 @@
 #include "kit/cell.h"
 
 namespace keld {
+
+// Input edges whose arcs of this type and sense give the output edge, as
+// OpenSTA's set_timing_derate -cell_delay keys its factors. A three-state
+// arc starts on one input edge whichever edge the output takes.
+std::set<std::string> input_edges(TimingType type, TimingSense sense, const std::string& output_edge);
 
 // Tcl text that OpenSTA sources after the fresh Liberty `library_name` of
 // the aged corner's fresh twin: a header, then one set_timing_derate -late
