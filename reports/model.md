@@ -37,6 +37,6 @@ Kv of each exponent is set for a ΔVth between 20 and 60 mV at 10 years, α = 0.
 | n = 1/6 | ΔVth at α = 0.5, 10 y, 125 C | 35.982 mV | 20 to 60 mV | pass |
 | n = 1/4 | ΔVth over n = 1/6 at α = 0.5, 10 y, 125 C | 48.027 over 35.982 mV | above 1/6 | pass |
 
-This report was written by `keld check model --report`, and nothing in it is edited by hand.
+This report was written by `keld check model --report`, which writes the whole report.
 
-This committed copy was made on purpose by `make derate-reports` from build/reports/model.md, written on 2026-12-20T21:50:21Z, at KELD commit f03c603 (git describe at copy time).
+This committed copy was made on purpose by `keld check model --report build/reports/model.md` from build/reports/model.md, written on 2026-12-21T01:34:35Z, at KELD commit a931dcd (git describe at copy time).
