@@ -73,6 +73,7 @@ checks: build sense-build derates
 	$(KELD) check stress
 	$(KELD) check netlist --sample
 	$(KELD) check disable --sample
+	$(KELD) check net-load --sample
 	$(KELD) check sense --liberty build/liberty/clkinv_8
 	$(KELD) check derates --sample
 	scripts/read_derate_tcl.sh build/liberty/sample/keld__tt_125C_1v80.lib \

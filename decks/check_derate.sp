@@ -50,9 +50,12 @@ let n_points = {{N_POINTS}}
 let k = 0
 
 * Edge definition: a straight ramp from 0% to 100% whose 20% to 80% time is
-* the slew, starting after the pre-roll; delays from 50% to 50%
+* the slew, starting after the pre-roll; delays from 50% to 50%, output
+* transitions from 20% to 80%
 let vdd           = {{VDD}}
 let trip          = 0.5*vdd
+let slew_low      = 0.2*vdd
+let slew_high     = 0.8*vdd
 let t_edge        = {{PREROLL}}
 let release_from  = {{RELEASE_FROM}}
 let release_to    = {{RELEASE_TO}}
@@ -71,8 +74,12 @@ while k < n_points
   end
   if out_rise > 0.5
     set out_dir = rise
+    let tran_from = slew_low
+    let tran_to   = slew_high
   else
     set out_dir = fall
+    let tran_from = slew_high
+    let tran_to   = slew_low
   end
 
   * nodes of the arc
@@ -84,8 +91,9 @@ while k < n_points
   * loads and holds: the reference load on the arc's output, none elsewhere
 {{OUTPUT_ALTER}}
 
-  * delay, start and end levels and time points, kept across the transients
-  let res = 0*vector(4)
+  * delay, start and end levels, time points and transition, kept across
+  * the transients
+  let res = 0*vector(5)
 
   * The step is fixed by the ramp. The window doubles while the output
   * misses its final rail at the end, at most {{MAX_RUNS}} runs, and the
@@ -123,6 +131,8 @@ while k < n_points
     if again < 0.5
       meas tran delay trig v($in_node) val=$&trip $in_dir=1 targ v($out_node) val=$&trip $out_dir=1
       let res[0] = delay
+      meas tran transition trig v($out_node) val=$&tran_from $out_dir=1 targ v($out_node) val=$&tran_to $out_dir=1
+      let res[4] = transition
     end
     destroy all
   end
@@ -131,7 +141,8 @@ while k < n_points
   let start_now   = res[1]
   let settle_now  = res[2]
   let time_points = res[3]
-  echo "KELD point=$&k arc=$arc_word edge=$out_dir slew_s=$&slew_read delay_s=$&delay_now start_v=$&start_now settle_v=$&settle_now step_s=$&step window_s=$&window runs=$&runs time_points=$&time_points{{READ_FIELDS}}"
+  let tran_now    = res[4]
+  echo "KELD point=$&k arc=$arc_word edge=$out_dir slew_s=$&slew_read delay_s=$&delay_now transition_s=$&tran_now start_v=$&start_now settle_v=$&settle_now step_s=$&step window_s=$&window runs=$&runs time_points=$&time_points{{READ_FIELDS}}"
   destroy all
   let k = k + 1
 end

@@ -43,7 +43,7 @@ int main(int argc, char** argv) {
     check->require_subcommand(1);
     for (auto add : {keld::add_check_model_command, keld::add_check_stress_command, keld::add_check_netlist_command,
                      keld::add_check_sense_command, keld::add_check_disable_command,
-                      keld::add_check_derates_command})
+                     keld::add_check_net_load_command, keld::add_check_derates_command})
         commands.push_back(add(*check));
 
     CLI11_PARSE(app, argc, argv);

@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// commands.cpp  Netlist, sense, disable and derate check commands
+// commands.cpp  Netlist, sense, disable, net-load and derate checks
 // ---------------------------------------------------------------------------
 #include "check/commands.h"
 
@@ -12,6 +12,7 @@
 #include "base/run_lock.h"
 #include "check/derate_check.h"
 #include "check/disable_check.h"
+#include "check/net_load_check.h"
 #include "check/netlist_check.h"
 #include "check/sense_check.h"
 
@@ -56,6 +57,26 @@ Command add_check_disable_command(CLI::App& check) {
         build.set = run.chosen.library_set;
         return run_check_disable(disable_check_setup(run.config, run.chosen, build), std::cout);
     });
+}
+
+Command add_check_net_load_command(CLI::App& check) {
+    struct State {
+        Selection selection;
+        unsigned jobs = 0;
+    };
+    auto state = std::make_shared<State>();
+    CLI::App* command = check.add_subcommand("net-load", "output tables read at the net's load against direct runs");
+    add_selection(*command, state->selection);
+    command->add_option("-j,--jobs", state->jobs, "workers (default: every core)");
+    return {command, [state] {
+                const CheckedSelection run = read_checked_selection(state->selection);
+                BuildPaths build;
+                build.set = run.chosen.library_set;
+
+                // No characterisation may rewrite the set's Liberty or netlists while they are read
+                const RunLock lock(build.run());
+                return run_check_net_load(net_load_check_setup(run.config, run.chosen, build, state->jobs), std::cout);
+            }};
 }
 
 Command add_check_derates_command(CLI::App& check) {

@@ -140,6 +140,10 @@ DeckJob check_derate_job(const DerateDeck& deck, const std::string& template_tex
 // Delays of a run of the job above, in point order, in ns
 std::vector<double> derate_deck_delays(const DeckResult& result, std::size_t points);
 
+// Output transitions (20% to 80%) of a run of the job above, in point order,
+// in ns. Throws RunError for a transition that is not positive.
+std::vector<double> derate_deck_transitions(const DeckResult& result, std::size_t points);
+
 // ---------------------------------------------------------------------------
 // Items
 // ---------------------------------------------------------------------------

@@ -366,6 +366,7 @@ void check_line(const LineCheck& check, const MeasureLine& line, std::size_t k, 
                    "the output ends at " + formatted("%.6g", settle_v) + " V, not within " + limit + formatted("%g", end) +
                        " V after " + line.word("runs") + " runs");
     line.number("delay_s");
+    line.number("transition_s");
 }
 
 }  // namespace
@@ -469,14 +470,32 @@ DeckJob check_derate_job(const DerateDeck& deck, const std::string& template_tex
     return job;
 }
 
-std::vector<double> derate_deck_delays(const DeckResult& result, std::size_t points) {
+namespace {
+
+// One field of every line of a run, in point order, in ns
+std::vector<double> deck_times(const DeckResult& result, std::size_t points, const std::string& key) {
     const std::vector<MeasureLine> lines = parse_measure_lines(result.lines, result.name);
     if (lines.size() != points)
         throw RunError("deck " + result.name + ": " + std::to_string(lines.size()) + " KELD lines, " +
                        std::to_string(points) + " planned");
-    std::vector<double> delays;
-    for (const auto& line : lines) delays.push_back(line.number("delay_s") * 1e9);
-    return delays;
+    std::vector<double> times;
+    for (const auto& line : lines) times.push_back(line.number(key) * 1e9);
+    return times;
+}
+
+}  // namespace
+
+std::vector<double> derate_deck_delays(const DeckResult& result, std::size_t points) {
+    return deck_times(result, points, "delay_s");
+}
+
+std::vector<double> derate_deck_transitions(const DeckResult& result, std::size_t points) {
+    const std::vector<double> transitions = deck_times(result, points, "transition_s");
+    for (std::size_t k = 0; k < transitions.size(); ++k)
+        if (!(transitions[k] > 0))
+            throw RunError("deck " + result.name + ": point " + std::to_string(k) + " gives a transition of " +
+                           formatted("%.6g", transitions[k]) + " ns, not a positive one");
+    return transitions;
 }
 
 }  // namespace keld

@@ -395,6 +395,21 @@ DeckJob check_disable_job(const DisableDeck& deck, const std::string& template_t
     return job;
 }
 
+std::vector<double> disable_deck_delays(const DeckResult& result, std::size_t points) {
+    const std::vector<MeasureLine> lines = parse_measure_lines(result.lines, result.name);
+    if (lines.size() != points)
+        throw RunError("deck " + result.name + ": " + std::to_string(lines.size()) + " KELD lines, " +
+                       std::to_string(points) + " planned");
+    std::vector<double> delays;
+    for (const auto& line : lines) delays.push_back(line.number("delay_s") * 1e9);
+    return delays;
+}
+
+DisableDeck disable_group_deck(const LibCell& cell, const Pin& output, const TimingGroup& group,
+                               const DisableCorner& corner, const std::string& where) {
+    return plan_group(cell, output, group, corner, where);
+}
+
 // ---------------------------------------------------------------------------
 // Check
 // ---------------------------------------------------------------------------
@@ -428,10 +443,10 @@ int run_check_disable(const DisableCheckSetup& setup, std::ostream& out) {
 
     // judgement of every item that ran
     for (std::size_t d = 0; d < results.size(); ++d) {
-        const std::vector<MeasureLine> lines = parse_measure_lines(results[d].lines, results[d].name);
+        const std::vector<double> delays = disable_deck_delays(results[d], decks[d].points.size());
         for (std::size_t k = 0; k < decks[d].points.size(); ++k) {
             const DisablePoint& point = decks[d].points[k];
-            const double direct_ns = lines[k].number("delay_s") * 1e9;
+            const double direct_ns = delays[k];
             const DisableJudgement judgement = judge_disable(point.table_ns, direct_ns);
             print_item(out, decks[d], point, direct_ns, judgement);
             ++tally.items;

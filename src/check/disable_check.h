@@ -11,6 +11,7 @@
 #include "base/build_paths.h"
 #include "base/library_config.h"
 #include "base/selection.h"
+#include "kit/cell.h"
 #include "sim/runner.h"
 
 namespace keld {
@@ -74,6 +75,9 @@ struct DisableDeck {
 DeckJob check_disable_job(const DisableDeck& deck, const std::string& template_text, double vdd,
                          const std::string& model_lib, const std::vector<std::string>& cache_inputs);
 
+// Delays of a run of the job above, in point order, in ns
+std::vector<double> disable_deck_delays(const DeckResult& result, std::size_t points);
+
 // ---------------------------------------------------------------------------
 // Check
 // ---------------------------------------------------------------------------
@@ -86,6 +90,12 @@ struct DisableCorner {
     std::string netlists;
     std::vector<std::string> cells;           // the chosen cells that run at this corner
 };
+
+// The deck of one three_state_disable group of a written cell as the check
+// plans it: its pins, the corner's netlist and its ports, with the check's
+// own points. Throws InputError naming `where`.
+DisableDeck disable_group_deck(const LibCell& cell, const Pin& output, const TimingGroup& group,
+                               const DisableCorner& corner, const std::string& where);
 
 struct DisableCheckSetup {
     std::vector<std::string> cells;           // full names

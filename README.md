@@ -58,6 +58,7 @@ The targets call the program build/cmake/keld, whose commands and main options a
 | `keld check stress` | α against the hand-enumerated cases in tests/cases/stress | `--config` |
 | `keld check netlist` | every offset source of every aged netlist of a set | `--sample`, `--cells`, `--corners` |
 | `keld check disable` | every three_state_disable table of a set against direct runs of a deck written for the check | `--sample`, `--cells`, `--corners` |
+| `keld check net-load` | the tables of each point in tests/cases/net_load, read at the external load plus the output's own capacitance as OpenSTA reads them, against direct runs of the decks written for the derate and disable checks, with the external capacitor alone on the output | `--sample`, `--cells`, `--corners`, `-j N` |
 | `keld check sense` | clkinv_8 A-Y aged over fresh at 125 C | `--liberty FOLDER` |
 | `keld check derates` | derate table entries, scalar class derates and table readings against direct runs of decks written for the check, on aged netlists whose α comes from tests/cases/derates | `--sample`, `--cells`, `--corners`, `--report FILE` |
 
