@@ -14,8 +14,9 @@ brought (a stress temperature of its own, edge probes in the grid check, the
 pilot step and the settling check). Section 5 holds the review of the
 bad-input repair, section 6 findings 12, 9 and 13 of the review of the
 changed plan, section 7 the review of the single-edge deck, section 8 the
-review of the start-state and deck-kind changes, and section 9 the review of
-the set folders, stop signals, three-state arcs and the sample's cut. A
+review of the start-state and deck-kind changes, section 9 the review of
+the set folders, stop signals, three-state arcs and the sample's cut, and
+section 11 the review of a three-state output's load. A
 finding whose part is not built yet says so and stands in signoff/pending
 under the key given.
 
@@ -1025,3 +1026,99 @@ class comes near (least reference-point delay 44.6 ps).
        through ccache. The check keeps one deck a netlist (about 80 of its
        84 core-seconds a cell and corner are model loads).
      - reports/runtime.md, section 7 (CI-2c-DERATE and CI-2c-CCACHE).
+
+11. Review of a three-state output's load
+=========================================
+
+Row 11.0 is the fault that the change repairs. One reviewer, given only the
+requirement and the plan with its uncommitted code, read the code and ran
+nothing; its findings are rows 11.1 to 11.8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 7 25 24 22
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - 11.0
+     - ebufn_2's tables read at Z's capacitance more load
+     - high
+     - A-Z rise, 25 C, 0.5 fF: 92.77 against 63.32 ps.
+     - Fixed. The capacitor holds the index less Z's capacitance.
+     - ``keld check net-load``.
+   * - 11.1
+     - The check of the fault came last and reads the table by KELD's own
+       rule
+     - high
+     - Z's rise and fall capacitances differ by 0.185 fF at 25 C, about
+       1.7 ps, under the 2 ps bound, so no row of the check can see the
+       two swapped.
+     - The check was built first and failed on all 90 items of the
+       unrepaired sample. The edge rule is tested with capacitances 1 fF
+       apart. A planted fault is not added, because its build would have to
+       characterise ebufn_2 again in the sign-off's faults check.
+     - OwnLoadRealNgspice.EachEdgeRunsOnItsOwnCapacitor (each edge against
+       a plain deck at its own capacitor, within 0.1%),
+       NetLoadCapacitance.RiseTableTakesRiseAndFallTableFall (unequal
+       capacitances in both orders).
+   * - 11.2
+     - Entries under Z's capacitance describe no net of their index
+     - medium
+     - At both 125 C corners Z's rise and fall capacitances (3.507 and
+       3.337 fF at tt_125C_1v80) exceed the first index, 3.2537 fF, and a
+       capacitor of zero puts the value at a net of the own capacitance on
+       that index.
+     - Fixed. Such an entry is the straight line through its run and the
+       entry of the first index above the own capacitance, and the
+       refinement does not judge a probe under it. The Liberty header says
+       so.
+     - OwnLoad.EntriesUnderTheOwnCapacitanceAreExtended; the net-load rows
+       at 0.3 fF, whose nets lie between the first two index values at the
+       125 C corners.
+   * - 11.3
+     - The plan left out the remade files, reports and path run
+     - medium
+     - Read in the plan.
+     - The sample's committed Liberty, the library, its reports and the
+       derates were made again, and the path was run; the commit messages
+       give the figures.
+     - The commits of the repair.
+   * - 11.4
+     - The step study does not run the capacitors that production runs
+     - medium
+     - ebufn_2's divisor 40 was chosen with the index value on Z.
+     - Not changed. The step rule scales with each point's own output edge,
+       and the study is not run again under this repair.
+     - signoff/pending, keld-own:step_study:other_cells.
+   * - 11.5
+     - The Liberty header did not state the reading
+     - low
+     - Read in the writer.
+     - Fixed. Every file with a three-state cell states it.
+     - The committed sample's headers.
+   * - 11.6
+     - The derate stage ran a reference load under the own capacitance
+       without a word
+     - low
+     - Reasoned: ``derate_points`` refused it, the derate decks did not.
+     - Fixed. Both refuse it, naming the cell and arc.
+     - Derate decks of ``make derates``.
+   * - 11.7
+     - The disable check's deck cannot run with no capacitor
+     - low
+     - Its step comes from the pull resistor and the capacitor alone.
+     - Not changed. Its points lie at the middle of the grid, and a point
+       whose capacitor would not be positive is refused with its table and
+       load.
+     - DisableCheckRealNgspice.HandTablesPass.
+   * - 11.8
+     - No test gives each arc the capacitance of its own corner
+     - low
+     - Reasoned from the code of ``run_capacitances``.
+     - The net-load check reads each corner's Liberty, whose capacitances
+       differ by corner, against direct runs at that corner.
+     - ``keld check net-load`` at the three sample corners.

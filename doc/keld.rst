@@ -452,6 +452,29 @@ and its two values differ (3.18 and 2.99 fF for Z at tt_025C_1v80 in the CI
 sample of ``make sample``). The deck reproduces a 25 fF linear test cell to
 0.5% (CapMeasure.LinearCellMatchesHandCalculation).
 
+The load index of every table is total_output_net_capacitance, as in the kit,
+whose ebufn_2 grid starts at 0.5 fF plus its own Z capacitance of 2.7537 fF.
+A timing tool forms that total by adding the driving pin's own capacitance to
+the rest of the net, and OpenSTA adds a three-state output's
+rise_capacitance or fall_capacitance by the output edge. Every deck of a
+three-state output therefore holds the index value less that capacitance of
+the same corner and output edge on its capacitor (a 0-to-Z disable edge takes
+the rise value), reads the capacitor back and prints both. The capacitance
+decks run before any arc deck for this reason. An index value under the own
+capacitance gets no capacitor, because ngspice's time step stalls on a
+negative one (a deck with -0.25 fF on Z at 125 C stopped at 5.4 ps), so its
+run gives the value at a net of the own capacitance. Its entry is written as
+the straight line through that value and the entry of the first index value
+above it, so that a reading between the two is exact at both simulated nets,
+and the refinement does not judge a probe under the own capacitance.
+ebufn_2's first index, 3.2537 fF, lies under both of Z's capacitances at both
+125 C corners (3.507 fF rise and 3.337 fF fall at tt_125C_1v80 in ``make
+sample``). The Liberty header states this reading. An output
+without a three_state has no capacitance in the written Liberty, and its
+capacitor holds the index value. The derate decks take the capacitance of
+the fresh twin's Liberty for every offset set, and the disable and derate
+checks put on the output the capacitor of the deck whose value they check.
+
 8. Liberty
 ==========
 
@@ -601,6 +624,12 @@ it cannot read.
      - cell_rise and cell_fall of every three_state_disable table, fresh and
        aged, on and between grid points, against direct ngspice runs
      - 5% of the direct delay or 2 ps, whichever is larger
+   * - ``keld check net-load``
+     - every table of a three-state output's arc kinds at the rows of
+       tests/cases/net_load, read at the external load plus the output's
+       written rise or fall capacitance, against direct runs with the
+       external load alone on the output
+     - 5% of the direct value or 2 ps, whichever is larger
    * - ``keld check derates``
      - derate table entries at 10 y and DP 0.01, 0.05, 0.1, 0.5, 0.95 and
        0.99, every scalar class derate with a ratio, and table readings at
@@ -618,7 +647,24 @@ TE_B's 50% point to Z moving 10% of VDD away from that level, which on a
 linear stand-in cell gives 9.635 ps and 96.35 ps at 5 fF and 50 fF, as
 R C ln(V0 / (V0 − 0.18 V)) does
 (DisableCheckRealNgspice.RcDecayMatchesHandCalculation). A selection without
-a three-state cell fails, because it leaves nothing to judge.
+a three-state cell fails, because it leaves nothing to judge. Each point's
+capacitor is its index value less Z's capacitance in the file, for the
+table's edge, as for the characterisation.
+
+The net-load check reads each table as OpenSTA reads it: at the row's input
+slew and at the row's external load plus the output's own capacitance of the
+written file for the table's output edge (rise_capacitance for cell_rise and
+rise_transition, a 0-to-Z disable edge among them, fall_capacitance for the
+others). The direct value runs the external load alone on the output, in
+decks/check_derate.sp for combinational and enable rows (which measures the
+20% to 80% transition too) and in decks/check_disable.sp for disable rows,
+on the set's netlist of the corner, and takes the largest over the side
+states that give the table's edge, as the tables do. ebufn_2's rows are each
+arc kind at the kit's second slew with 0.3 fF and 0.5 fF, and at its middle
+slew with 5 fF; at 0.3 fF every net lies between the first two index values
+at the three sample corners. The sign-off's direct runs put the index value
+on Z as its capacitor, so its arcs items of ebufn_2 stand in signoff/pending
+with this check in their place.
 
 The derate check writes its own netlists under the set's check/derates
 folder: the kit subcircuit, and aged netlists whose α is taken from

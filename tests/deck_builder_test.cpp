@@ -50,7 +50,8 @@ const std::set<std::string> arc_keys = {
     "SETTLE_TARGET",   "MAX_RUNS",        "MAX_TIME_POINTS", "OPTIONS",
     "RAMP_SEGMENTS",   "WINDOW_BASE",     "WINDOW_EDGES",    "STEP_FROM_RAMP",
     "PREROLL",         "START_AT",        "BEFORE",          "BEFORE_SETTLE",
-    "OFFSET_VECTORS",  "OFFSET_ALTER",    "OFFSET_READ",
+    "OFFSET_VECTORS",  "OFFSET_ALTER",    "OFFSET_READ",     "OWN_LOAD",
+    "OWN_LOAD_EDGE",   "OWN_READ_EDGE",   "OWN_READ",
 };
 
 const std::set<std::string> cap_keys = {

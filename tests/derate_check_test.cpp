@@ -469,7 +469,7 @@ TEST(DerateCheck, AlphaRefusesAProbabilityOutOfRange) {
 // ---------------------------------------------------------------------------
 
 TEST(DerateCheck, PointsAtTheReferencePoint) {
-    const std::vector<DeratePoint> points = derate_points(kit_library().cells.at(clkinv));
+    const std::vector<DeratePoint> points = derate_points(kit_library().cells.at(clkinv), {});
     ASSERT_EQ(points.size(), 2u);
     for (const auto& point : points) {
         EXPECT_EQ(point.arc(), "A-Y");
@@ -482,8 +482,10 @@ TEST(DerateCheck, PointsAtTheReferencePoint) {
 
     // ebufn_2: A-Z both ways and TE_B-Z enabling to either level, no disable point
     std::size_t enable = 0, combinational = 0;
-    for (const auto& point : derate_points(kit_library().cells.at("sky130_fd_sc_hd__ebufn_2"))) {
+    const PinCapacitance own{0.003, 0.002};
+    for (const auto& point : derate_points(kit_library().cells.at("sky130_fd_sc_hd__ebufn_2"), {{"Z", own}})) {
         EXPECT_NE(point.timing_type, TimingType::three_state_disable);
+        EXPECT_NEAR(point.load_pf, 0.0106732 - (point.output_rises ? 0.003 : 0.002), 1e-12) << point.arc();
         if (point.timing_type == TimingType::three_state_enable) {
             ++enable;
             EXPECT_EQ(point.arc(), "TE_B-Z");
@@ -516,7 +518,7 @@ DerateDeck clkinv_deck(const std::string& folder, const std::string& name, std::
     deck.outputs       = {"Y"};
     deck.temperature_c = 125.0;
     deck.step_divisor  = step_divisor;
-    deck.points        = derate_points(kit_library().cells.at(clkinv));
+    deck.points        = derate_points(kit_library().cells.at(clkinv), {});
     for (const auto& port : netlist.ports) deck.ports.push_back(deck_net(port));
     if (!dvth_v) {
         write_fresh_netlist(deck.netlist, netlist, {"clkinv_8 for the derate check test"});

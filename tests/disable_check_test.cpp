@@ -289,6 +289,10 @@ TEST(DisableCheckRealNgspice, HandTablesPass) {
     EXPECT_EQ(lines_with(report, {"pass"}).size(), 9u) << report;
     EXPECT_EQ(lines_with(report, {aged, "cell_fall between"}).size(), 1u) << report;
     EXPECT_NE(report.find("disable check: pass, 8 items"), std::string::npos) << report;
+
+    // Z's rise capacitance (2.1 fF) comes off a 0-to-Z point, its fall capacitance (1.9 fF) off a 1-to-Z one
+    EXPECT_EQ(lines_with(report, {std::string(fresh) + " TE_B-Z cell_rise grid", "net 0.05 pF  capacitor 0.0479 pF"}).size(), 1u) << report;
+    EXPECT_EQ(lines_with(report, {std::string(fresh) + " TE_B-Z cell_fall grid", "net 0.05 pF  capacitor 0.0481 pF"}).size(), 1u) << report;
     std::printf("%s", report.c_str());
 }
 

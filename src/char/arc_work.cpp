@@ -10,6 +10,7 @@
 #include "base/names.h"
 #include "base/text.h"
 #include "sim/deck_kinds.h"
+#include "timing/interp.h"
 
 namespace keld {
 
@@ -34,10 +35,18 @@ void refine_table(ArcWork& work, const std::string& table, int pass, bool last, 
     for (std::size_t i = 0; i < index_1.size(); ++i)
         for (std::size_t j = 0; j < index_2.size(); ++j)
             grid[i][j] = table_entry(work.results, states, table, index_1[i], index_2[j]);
+    const double own_pf = table_own_pf(work.own, table);
+    extend_under_own(grid, index_2, own_pf);
+
+    // A probe at a net under the output's own capacitance describes no net
+    // that the output drives, so it takes the grid's own reading
+    const Table written{table, "", index_1, index_2, grid};
     std::vector<Probe> probes = grid_probes(index_1, index_2);
     std::vector<double> probe_values;
     for (const auto& probe : probes)
-        probe_values.push_back(table_entry(work.results, states, table, probe.point.slew, probe.point.load));
+        probe_values.push_back(probe.point.load > own_pf
+                                   ? table_entry(work.results, states, table, probe.point.slew, probe.point.load)
+                                   : interpolate(written, probe.point.slew, probe.point.load));
     Refinement refinement = refine_grid(index_1, index_2, grid, probe_values);
 
     std::ostringstream line;
@@ -144,6 +153,8 @@ std::vector<DeckPlan> plan_decks(const ArcWork& work, const std::vector<GridPoin
     empty.side_states     = work.arc.side_states;
     empty.driven_levels   = work.arc.driven_levels;
     empty.largest_load_pf = work.arc.index_2.back();
+    empty.own_rise_pf     = work.own.rise_pf;
+    empty.own_fall_pf     = work.own.fall_pf;
 
     std::vector<DeckPlan> decks;
     DeckPlan current = empty;

@@ -28,6 +28,7 @@ struct ArcWork {
     std::map<std::string, std::vector<double>> index_1;
     std::map<std::string, std::vector<double>> index_2;
     ArcResults results;
+    PinCapacitance own;                 // the output's own, left off each load's capacitor
 };
 
 // The kit's index on every table

@@ -138,4 +138,14 @@ std::vector<ArcPlan> plan_arcs(const LibCell& kit_cell) {
     return arcs;
 }
 
+PinCapacitance own_capacitance(const LibCell& written_cell, const std::string& output) {
+    const Pin* pin = written_cell.find_pin(output);
+    if (!pin) throw InputError(written_cell.source_file + ": " + written_cell.name + " has no output " + output);
+    if (pin->three_state.empty()) return {};
+    if (!(pin->rise_capacitance > 0) || !(pin->fall_capacitance > 0))
+        throw InputError(written_cell.source_file + ": " + written_cell.name + " three-state output " + output +
+                         " has no positive rise_capacitance and fall_capacitance");
+    return {pin->rise_capacitance, pin->fall_capacitance};
+}
+
 }  // namespace keld

@@ -33,4 +33,11 @@ struct ArcPlan {
 // function, throws InputError naming the cell and the arc.
 std::vector<ArcPlan> plan_arcs(const LibCell& kit_cell);
 
+// The capacitance that a timing tool adds to a net for the output pin that
+// drives it, as a written Liberty gives it: a three-state output's rise and
+// fall capacitance, zero for any other output. Throws InputError naming the
+// file's cell and pin when a three-state output has no positive rise and
+// fall capacitance.
+PinCapacitance own_capacitance(const LibCell& written_cell, const std::string& output);
+
 }  // namespace keld

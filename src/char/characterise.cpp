@@ -52,8 +52,44 @@ void plan_work(Characterisation& run, const LibraryConfig& config, const KitInpu
 // Passes
 // ---------------------------------------------------------------------------
 
-// Runs the decks of one pass, with the capacitance decks in the first.
-// Returns false when the pass has nothing left to run.
+// The capacitance decks run before any arc, because an arc of a three-state
+// output leaves that output's own capacitance off its loads
+void run_capacitances(Characterisation& run, const std::map<std::string, DeckSettings>& settings,
+                      const RunnerOptions& runner) {
+    std::vector<PlannedDeck> decks;
+    for (auto& cap : run.caps) {
+        CapWork* work = cap.get();
+        decks.push_back({cap->deck, &settings.at(cap->deck.cell.cell),
+                         cap->corner->name + "/" + short_name(cap->deck.cell.cell) + "/cap_" + cap->deck.related_pin,
+                         cap->corner->name, [work](const DeckPlan&, const std::vector<DeckMeasure>& measures) {
+                             work->measured = largest_capacitance(measures);
+                         }});
+    }
+    if (decks.empty()) return;
+    RunnerOptions cap_runner = runner;
+    cap_runner.label         = "capacitances";
+    run_plans(decks, cap_runner, &run.costs);
+
+    // A three-state output's measured capacitance is the one that its
+    // Liberty gives and that a timing tool adds to its net
+    for (auto& arc : run.arcs) {
+        const Pin* output = arc->cell.kit_cell->find_pin(arc->arc.output);
+        if (!output || output->three_state.empty()) continue;
+        bool found = false;
+        for (const auto& cap : run.caps)
+            if (cap->corner == arc->corner && cap->deck.cell.cell == arc->cell.cell &&
+                cap->deck.related_pin == arc->arc.output) {
+                arc->own = cap->measured;
+                found    = true;
+            }
+        if (!found)
+            throw InputError("characterise: " + arc->cell.cell + " at " + arc->corner->name + ": three-state output " +
+                             arc->arc.output + " has no capacitance deck");
+    }
+}
+
+// Runs the arc decks of one pass. Returns false when the pass has nothing
+// left to run.
 bool run_pass(Characterisation& run, int pass, const CharacteriseOptions& options, const LibraryConfig& config,
               const std::map<std::string, DeckSettings>& settings, const RunnerOptions& runner) {
     std::vector<PlannedDeck> decks;
@@ -65,16 +101,6 @@ bool run_pass(Characterisation& run, int pass, const CharacteriseOptions& option
                                     "pass" + std::to_string(pass)))
             decks.push_back(std::move(deck));
     }
-    if (pass == 0)
-        for (auto& cap : run.caps) {
-            CapWork* work = cap.get();
-            decks.push_back({cap->deck, &settings.at(cap->deck.cell.cell),
-                             cap->corner->name + "/" + short_name(cap->deck.cell.cell) + "/cap_" +
-                                 cap->deck.related_pin,
-                             cap->corner->name, [work](const DeckPlan&, const std::vector<DeckMeasure>& measures) {
-                                 work->measured = largest_capacitance(measures);
-                             }});
-        }
     if (decks.empty()) return false;
 
     RunnerOptions pass_runner = runner;
@@ -121,6 +147,7 @@ Characterisation characterise(const LibraryConfig& config, const KitInputs& kit,
 
     Characterisation run;
     plan_work(run, config, kit, chosen, netlists);
+    run_capacitances(run, settings, runner);
     for (int pass = 0; pass <= options.max_passes; ++pass)
         if (!run_pass(run, pass, options, config, settings, runner)) break;
     run.wall_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
@@ -146,7 +173,8 @@ CellMeasures cell_measures(const Characterisation& run, const Corner& corner, co
                 continue;
             }
             group.tables[table] = measured_table(arc->results, arc->arc.side_states.size(), table,
-                                                 arc->index_1.at(table), arc->index_2.at(table));
+                                                 arc->index_1.at(table), arc->index_2.at(table),
+                                                 table_own_pf(arc->own, table));
         }
         measures.timing[arc->arc.output].push_back(group);
     }

@@ -50,8 +50,27 @@ double table_entry(const ArcResults& results, std::size_t state_count, const std
     return largest;
 }
 
+void extend_under_own(std::vector<std::vector<double>>& values, const std::vector<double>& index_2, double own_pf) {
+    if (!(own_pf > 0)) return;
+    std::size_t above = 0;
+    while (above < index_2.size() && !(index_2[above] > own_pf)) ++above;
+    if (above == 0) return;
+    if (above == index_2.size())
+        throw InputError("no load of the index lies above the output's own capacitance of " +
+                         std::to_string(own_pf) + " pF");
+    for (auto& row : values)
+        for (std::size_t j = 0; j < above; ++j) {
+            const double at_own = row[j];
+            row[j] = at_own + (index_2[j] - own_pf) * (row[above] - at_own) / (index_2[above] - own_pf);
+        }
+}
+
+double table_own_pf(const PinCapacitance& own, const std::string& table) {
+    return is_rise_table(table) ? own.rise_pf : own.fall_pf;
+}
+
 Table measured_table(const ArcResults& results, std::size_t state_count, const std::string& table,
-                     const std::vector<double>& index_1, const std::vector<double>& index_2) {
+                     const std::vector<double>& index_1, const std::vector<double>& index_2, double own_pf) {
     Table out;
     out.name    = table;
     out.index_1 = index_1;
@@ -61,6 +80,7 @@ Table measured_table(const ArcResults& results, std::size_t state_count, const s
         for (double load : index_2) row.push_back(table_entry(results, state_count, table, slew, load));
         out.values.push_back(row);
     }
+    extend_under_own(out.values, index_2, own_pf);
     return out;
 }
 

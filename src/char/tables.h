@@ -48,8 +48,22 @@ using ArcResults = std::map<PointKey, PointResult>;
 double table_entry(const ArcResults& results, std::size_t state_count, const std::string& table,
                    double slew_ns, double load_pf);
 
-// The named table on the given indexes, each entry from table_entry
+// The named table on the given indexes, each entry from table_entry, with
+// its entries under the output's own capacitance of the table's edge
+// (own_pf, zero for an output without one) extended as extend_under_own does
 Table measured_table(const ArcResults& results, std::size_t state_count, const std::string& table,
-                     const std::vector<double>& index_1, const std::vector<double>& index_2);
+                     const std::vector<double>& index_1, const std::vector<double>& index_2, double own_pf);
+
+// A deck gives a load at or under the output's own capacitance no capacitor
+// (capacitor_pf of sim/deck_text), so each such entry holds the value at a
+// net of own_pf. Each is replaced, row by row, by the straight line through
+// that value at own_pf and the entry of the first load above own_pf, so that
+// a reading between the two is exact at both simulated nets. Throws
+// InputError when no load lies above own_pf.
+void extend_under_own(std::vector<std::vector<double>>& values, const std::vector<double>& index_2, double own_pf);
+
+// The own capacitance of a table's output edge: rise for cell_rise and
+// rise_transition (a 0-to-Z disable edge among them), fall for the others
+double table_own_pf(const PinCapacitance& own, const std::string& table);
 
 }  // namespace keld

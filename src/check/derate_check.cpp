@@ -14,6 +14,7 @@
 #include "base/markdown.h"
 #include "base/names.h"
 #include "base/text.h"
+#include "char/arcs.h"
 #include "kit/kit_paths.h"
 #include "kit/liberty_reader.h"
 #include "kit/spice_reader.h"
@@ -356,7 +357,14 @@ CellPlan plan_cell(const DerateCheckSetup& setup, const DerateCheckCorner& corne
     if (kit_cell == library.cells.end()) throw InputError(setup.kit_liberty + ": no cell " + cell);
     const std::vector<std::string> inputs = kit_cell->second.input_pins();
     check_gate_labels(labels, netlist, inputs);
-    plan.points = derate_points(kit_cell->second);
+
+    // the output's own capacitance in the fresh twin's written Liberty
+    const std::string fresh_liberty = setup.build.liberty(corner.fresh_twin);
+    const KitLibrary written        = read_liberty(fresh_liberty, {cell});
+    std::map<std::string, PinCapacitance> own;
+    for (const auto& pin : kit_cell->second.pins)
+        if (pin.direction == "output") own[pin.name] = own_capacitance(written.cells.at(cell), pin.name);
+    plan.points = derate_points(kit_cell->second, own);
 
     DerateDeck deck;
     deck.cell          = cell;

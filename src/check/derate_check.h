@@ -106,15 +106,21 @@ struct DeratePoint {
     bool input_rises = false;
     bool output_rises = false;
     double slew_ns = 0.0;
-    double load_pf = 0.0;
+    double load_pf = 0.0;               // the deck's capacitor
     std::string arc() const { return arc_name(related_pin, output); }
     std::string edge() const { return output_rises ? "rise" : "fall"; }
 };
 
 // Both edges of every side state of every arc of the cell's ratio classes
 // (every timing type but three_state_disable), at each arc's reference
-// point, in plan_arcs order. Throws InputError naming the cell and arc.
-std::vector<DeratePoint> derate_points(const LibCell& kit_cell);
+// point, in plan_arcs order. The reference load is a net's total
+// capacitance, and the capacitor holds it less the output's own capacitance
+// for the point's output edge (own_capacitance of char/arcs, by output; an
+// output not listed has none), as the derate decks run it. Throws
+// InputError naming the cell and arc, also for a capacitor that would not
+// be positive.
+std::vector<DeratePoint> derate_points(const LibCell& kit_cell,
+                                       const std::map<std::string, PinCapacitance>& own_by_output);
 
 // One netlist (cell, temperature, scenario) and its points
 struct DerateDeck {

@@ -15,6 +15,7 @@
 #include "base/files.h"
 #include "base/names.h"
 #include "base/text.h"
+#include "char/arcs.h"
 #include "kit/kit_paths.h"
 #include "kit/liberty_reader.h"
 #include "sim/deck_builder.h"
@@ -38,7 +39,8 @@ std::string format(const char* pattern, double value) {
 }
 
 std::string point_label(const DisablePoint& point) {
-    return point.table + " " + point.place + " slew " + format("%.6g", point.slew_ns) + " ns load " +
+    const std::string net = point.net_pf > 0 ? " net " + format("%.6g", point.net_pf) + " pF" : "";
+    return point.table + " " + point.place + " slew " + format("%.6g", point.slew_ns) + " ns" + net + " capacitor " +
            format("%.6g", point.load_pf) + " pF";
 }
 
@@ -214,6 +216,7 @@ DisableDeck plan_group(const LibCell& cell, const Pin& output, const TimingGroup
     deck.data_pin = data.front();
 
     // tables and points
+    const PinCapacitance own = own_capacitance(cell, output.name);
     for (const char* name : {"rise_transition", "fall_transition"}) check_zero_transition(group, name, where);
     for (const char* name : {"cell_rise", "cell_fall"}) {
         const Table& table = delay_table(group, name, where);
@@ -226,14 +229,18 @@ DisableDeck plan_group(const LibCell& cell, const Pin& output, const TimingGroup
         grid.table      = name;
         grid.place      = "grid";
         grid.slew_ns    = table.index_1[row];
-        grid.load_pf    = table.index_2[column];
+        grid.net_pf     = table.index_2[column];
         grid.data_level = level;
         DisablePoint between = grid;
         between.place   = "between";
         between.slew_ns = (table.index_1[row] + table.index_1[row + 1]) / 2;
-        between.load_pf = (table.index_2[column] + table.index_2[column + 1]) / 2;
+        between.net_pf  = (table.index_2[column] + table.index_2[column + 1]) / 2;
         for (DisablePoint* point : {&grid, &between}) {
-            point->table_ns = interpolate(table, point->slew_ns, point->load_pf);
+            point->table_ns = interpolate(table, point->slew_ns, point->net_pf);
+            point->load_pf  = point->net_pf - (is_rise_table(name) ? own.rise_pf : own.fall_pf);
+            if (!(point->load_pf > 0))
+                throw InputError(where + ": " + name + " at " + format("%.6g", point->net_pf) +
+                                 " pF is not larger than the output's own capacitance");
             deck.points.push_back(*point);
         }
     }
@@ -313,8 +320,8 @@ void plan_corner(const DisableCheckSetup& setup, const DisableCorner& corner, st
 void print_item(std::ostream& out, const DisableDeck& deck, const DisablePoint& point, double direct_ns,
                 const DisableJudgement& judgement) {
     out << cell_label(deck.cell, deck.corner) << ' ' << arc_name(deck.related_pin, deck.output_pin) << ' '
-        << point.table << ' ' << point.place << "  slew " << format("%.6g", point.slew_ns) << " ns  load "
-        << format("%.6g", point.load_pf) << " pF  table " << format("%.5f", point.table_ns) << " ns  direct "
+        << point.table << ' ' << point.place << "  slew " << format("%.6g", point.slew_ns) << " ns  net "
+        << format("%.6g", point.net_pf) << " pF  capacitor " << format("%.6g", point.load_pf) << " pF  table " << format("%.5f", point.table_ns) << " ns  direct "
         << format("%.5f", direct_ns) << " ns  error " << format("%+.3f", 1000 * judgement.error_ns) << " ps  limit "
         << format("%.3f", 1000 * judgement.limit_ns) << " ps  " << (judgement.pass ? "pass" : "fail") << '\n';
 }

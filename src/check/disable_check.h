@@ -43,12 +43,16 @@ inline constexpr const char* disable_template = "decks/check_disable.sp";
 constexpr double disable_max_time_points = 1e6;
 
 // cell_rise is the 0-to-Z edge (Z driven low, pull resistor to VDD) and
-// cell_fall the 1-to-Z edge (Z driven high, pull resistor to ground).
+// cell_fall the 1-to-Z edge (Z driven high, pull resistor to ground). The
+// table is read at the net's total capacitance, and the deck's capacitor
+// holds that less the output's own capacitance for the table's edge, as a
+// timing tool reads the table.
 struct DisablePoint {
     std::string table;          // cell_rise or cell_fall
     std::string place;          // grid or between
     double slew_ns    = 0.0;
-    double load_pf    = 0.0;
+    double net_pf     = 0.0;    // index_2 value at which the table is read
+    double load_pf    = 0.0;    // the deck's capacitor
     int data_level    = 0;      // 0 or 1, the level that drives Z before the edge
     double table_ns   = 0.0;    // the table's value at the point
     bool rises() const { return table == "cell_rise"; }

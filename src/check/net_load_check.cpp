@@ -203,7 +203,7 @@ const ArcPlan& row_arc(const std::vector<ArcPlan>& arcs, const NetLoadRow& row, 
 std::vector<DeratePoint> net_load_derate_points(const LibCell& kit_cell, const NetLoadRow& row,
                                                 const std::string& where) {
     std::vector<DeratePoint> points;
-    for (auto point : derate_points(kit_cell)) {
+    for (auto point : derate_points(kit_cell, {})) {
         if (point.related_pin != row.related_pin || point.output != row.output || point.timing_type != row.kind)
             continue;
         point.slew_ns = row.slew_ns;

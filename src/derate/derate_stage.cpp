@@ -97,7 +97,8 @@ std::size_t set_of(const OffsetSchedule& schedule, const DerateScenario& scenari
 // Decks
 // ---------------------------------------------------------------------------
 
-std::vector<PlannedDeck> derate_decks(DerateCellRun& run, const DeckCell& cell, const DeckSettings& settings) {
+std::vector<PlannedDeck> derate_decks(DerateCellRun& run, const DeckCell& cell, const LibCell& written_fresh,
+                                      const DeckSettings& settings) {
     std::vector<PlannedDeck> decks;
     const std::vector<ArcPlan> arcs = plan_arcs(*cell.kit_cell);
     DerateCellRun* target = &run;
@@ -115,6 +116,12 @@ std::vector<PlannedDeck> derate_decks(DerateCellRun& run, const DeckCell& cell, 
         plan.side_states      = arc.side_states;
         plan.driven_levels    = arc.driven_levels;
         plan.largest_load_pf  = arc.index_2.back();
+        const PinCapacitance own = own_capacitance(written_fresh, arc.output);
+        if (!(point.load_pf > own.rise_pf && point.load_pf > own.fall_pf))
+            throw InputError(cell.cell + " " + arc.name() + ": the reference load is not larger than the output's "
+                                                            "own capacitance in the fresh twin's Liberty");
+        plan.own_rise_pf      = own.rise_pf;
+        plan.own_fall_pf      = own.fall_pf;
         plan.offset_instances = run.schedule.instances;
         plan.offset_sets      = run.schedule.sets;
         for (std::size_t state = 0; state < arc.side_states.size(); ++state)

@@ -74,8 +74,12 @@ struct DerateCellRun {
 
 // One deck a timing group, each looping over the side states and the offset
 // sets at the arc's reference point, the first point of each state a pilot.
-// Each deck stores into the run's series.
-std::vector<PlannedDeck> derate_decks(DerateCellRun& run, const DeckCell& cell, const DeckSettings& settings);
+// The reference load is a net's total capacitance, and a three-state
+// output's own capacitance in the fresh twin's written Liberty is left off
+// its capacitor in every set, aged ones too. Each deck stores into the
+// run's series.
+std::vector<PlannedDeck> derate_decks(DerateCellRun& run, const DeckCell& cell, const LibCell& written_fresh,
+                                      const DeckSettings& settings);
 
 // The reference delays of one set against the fresh set 0
 std::vector<ReferenceDelay> reference_delays(const DerateCellRun& run, std::size_t set);

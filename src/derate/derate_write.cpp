@@ -183,7 +183,9 @@ std::vector<std::string> derate_and_write(const LibraryConfig& config, const Cho
                                                 scenarios);
                 const DeckCell deck_cell{cell, twin.temperature_c, derate_netlist_path(options.build, cell),
                                          &kit.subckts.at(cell), &kit.library.cells.at(cell)};
-                for (auto& deck : derate_decks(*run, deck_cell, settings.at(cell))) decks.push_back(std::move(deck));
+                const KitLibrary written = read_liberty(options.build.liberty(twin.name), {cell});
+                for (auto& deck : derate_decks(*run, deck_cell, written.cells.at(cell), settings.at(cell)))
+                    decks.push_back(std::move(deck));
                 stage.runs.push_back(std::move(run));
             }
         }
@@ -260,7 +262,8 @@ std::map<std::string, double> simulate_derate(const LibraryConfig& config, const
     const DeckCell deck_cell{cell, twin.temperature_c, netlist, &kit.subckts.at(cell), &kit.library.cells.at(cell)};
     RunnerOptions runner = derate_runner(kit.paths, options);
     runner.progress      = false;
-    run_plans(derate_decks(run, deck_cell, settings), runner);
+    const KitLibrary written = read_liberty(options.build.liberty(twin.name), {cell});
+    run_plans(derate_decks(run, deck_cell, written.cells.at(cell), settings), runner);
 
     std::map<std::string, double> ratios;
     for (const auto& item : class_derates(cell, reference_delays(run, 1))) {

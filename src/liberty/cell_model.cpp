@@ -83,7 +83,12 @@ std::vector<std::string> three_state_header_lines() {
             "level by a conductance released in the pre-roll. A disable edge starts from the level that the",
             "operating point drives with 10 kOhm to the opposite rail; its delay runs from the enable pin's",
             "50% point to the output moving 10% of VDD from that level. cell_rise is 0 to Z, cell_fall 1 to Z,",
-            "and a disable arc's transitions are scalar zero, as the kit writes them."};
+            "and a disable arc's transitions are scalar zero, as the kit writes them.",
+            "index_2 of a three-state output's tables is the net's total capacitance, as in the kit: each",
+            "entry ran with the index value less the output's rise_capacitance (cell_rise, rise_transition)",
+            "or fall_capacitance (cell_fall, fall_transition) of this file on the output, as OpenSTA adds it.",
+            "An index value under that capacitance ran with no capacitor, and its entry is the straight line",
+            "through that run and the entry of the first index value above it."};
 }
 
 }  // namespace keld

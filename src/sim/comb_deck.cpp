@@ -139,6 +139,7 @@ std::map<std::string, std::string> arc_values(const DeckSettings& settings, cons
         {"STEP_FROM_RAMP",  settings.step_from_ramp ? "1" : "0"},
     });
     for (const auto& [key, text] : offset_values(plan, name)) values.insert({key, text});
+    for (const auto& [key, text] : own_load_values(plan, name)) values.insert({key, text});
     return values;
 }
 
@@ -204,6 +205,7 @@ std::vector<DeckMeasure> read_comb_lines(const DeckSettings& settings, const Dec
         const PinState& state = plan.side_states[static_cast<std::size_t>(point.state)];
         check_readback(line, name, index, label, vdd, state);
         check_offset_readback(line, plan, point, name, index, label);
+        check_own_load(line, plan, point, output_rises(plan.timing_sense, input_rise), name, index, label);
         for (const auto& [pin, value] : state) {
             const double from = pin == point.before ? (1 - value) * vdd : value * vdd;
             if (std::fabs(line.number("side_from_" + pin) - from) > 1e-9)

@@ -63,6 +63,13 @@ struct DeckPlan {
     double largest_load_pf = 0.0;       // the arc's largest index load
     std::vector<DeckPoint> points;
 
+    // A point's load is the net's total capacitance, as the index gives it.
+    // The output's own capacitance for each output edge, which a timing
+    // tool adds to the net, is taken off it on the capacitor; both are zero
+    // for an output that the written Liberty gives no capacitance.
+    double own_rise_pf = 0.0;
+    double own_fall_pf = 0.0;
+
     // Offset schedule of a derate plan: the PMOS instances of the netlist's
     // gate offset sources, and sets of their voltages (one value an
     // instance), each set with alter before the points that name it

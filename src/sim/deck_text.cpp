@@ -106,6 +106,54 @@ std::map<std::string, std::string> offset_values(const DeckPlan& plan, const std
     return values;
 }
 
+double own_capacitance_pf(const DeckPlan& plan, bool output_rise) {
+    return output_rise ? plan.own_rise_pf : plan.own_fall_pf;
+}
+
+double capacitor_pf(double load_pf, double own_pf) { return load_pf > own_pf ? load_pf - own_pf : 0.0; }
+
+std::map<std::string, std::string> own_load_values(const DeckPlan& plan, const std::string& name) {
+    const bool combinational = plan.kind == DeckKind::combinational;
+    std::map<std::string, std::string> values = {{"OWN_LOAD", ""}, {"OWN_READ", ""}};
+    if (combinational) values.insert({{"OWN_LOAD_EDGE", ""}, {"OWN_READ_EDGE", ""}});
+    for (double own : {plan.own_rise_pf, plan.own_fall_pf})
+        if (!(own >= 0) || !std::isfinite(own))
+            throw InputError(name + ": the output's own capacitance is not a number of at least zero");
+    if (plan.own_rise_pf == 0 && plan.own_fall_pf == 0) return values;
+    if (plan.own_rise_pf == 0 || plan.own_fall_pf == 0)
+        throw InputError(name + ": the output's own capacitance is given for one edge alone");
+
+    const std::string note =
+        "\n\n  * the capacitor holds the load less the output's own capacitance for\n"
+        "  * the output edge, because a timing tool adds that to the net; a load\n"
+        "  * under it gets none, since a negative capacitor stalls the time step";
+    const std::string rise = spice_number(plan.own_rise_pf * 1e-12);
+    const std::string fall = spice_number(plan.own_fall_pf * 1e-12);
+    if (combinational) {
+        const bool negative = plan.timing_sense == TimingSense::negative_unate;
+        values["OWN_LOAD"] = note + "\n  compose own_after values " + (negative ? fall + " " + rise : rise + " " + fall) +
+                             "\n  let res_cload = vector(2)";
+        values["OWN_LOAD_EDGE"] = "\n      let cload_set = load_now - own_after[e]"
+                                  "\n      if cload_set < 0"
+                                  "\n        let cload_set = 0"
+                                  "\n      end"
+                                  "\n      alter @cload[capacitance] = cload_set"
+                                  "\n      let cload_read   = @cload[capacitance]"
+                                  "\n      let res_cload[e] = cload_read";
+        values["OWN_READ_EDGE"] = "\n    let own_now    = own_after[e]"
+                                  "\n    let cload_now  = res_cload[e]";
+        values["OWN_READ"] = " own_f=$&own_now cload_f=$&cload_now";
+        return values;
+    }
+    const bool enable = plan.kind == DeckKind::three_state_enable;
+    values["OWN_LOAD"] = note + "\n  let own_now = " + (enable ? fall : rise) + "\n  if level > 0.5\n    let own_now = " +
+                         (enable ? rise : fall) +
+                         "\n  end\n  let cload_set = load_now - own_now\n  if cload_set < 0\n    let cload_set = 0"
+                         "\n  end\n  alter @cload[capacitance] = cload_set\n  let cload_read = @cload[capacitance]";
+    values["OWN_READ"] = " own_f=$&own_now cload_f=$&cload_read";
+    return values;
+}
+
 std::map<std::string, std::string> common_values(const DeckSettings& settings, const DeckCell& cell,
                                                  const std::vector<PinState>& states, const std::string& pin,
                                                  const std::string& name) {
@@ -216,6 +264,26 @@ void check_offset_readback(const MeasureLine& line, const DeckPlan& plan, const 
             point_fault(name, index, label, "offset source of " + plan.offset_instances[i] + " read back at " +
                                                 line.word(key) + " V, not the set's " + spice_number(set[i]) + " V");
     }
+}
+
+void check_own_load(const MeasureLine& line, const DeckPlan& plan, const DeckPoint& point, bool output_rise,
+                    const std::string& name, std::size_t index, const std::string& label) {
+    const double own_pf = own_capacitance_pf(plan, output_rise);
+    if (plan.own_rise_pf == 0 && plan.own_fall_pf == 0) {
+        if (line.fields.count("own_f") || line.fields.count("cload_f"))
+            point_fault(name, index, label, "the line holds an own capacitance that the plan did not set");
+        return;
+    }
+
+    // ngspice prints six significant digits
+    const double own_f   = own_pf * 1e-12;
+    const double cload_f = capacitor_pf(point.load_pf, own_pf) * 1e-12;
+    if (std::fabs(line.number("own_f") - own_f) > 1e-5 * own_f)
+        point_fault(name, index, label, "the output's own capacitance reads " + line.word("own_f") + " F, not the " +
+                                            "planned " + spice_number(own_f) + " F");
+    if (std::fabs(line.number("cload_f") - cload_f) > 1e-5 * point.load_pf * 1e-12)
+        point_fault(name, index, label, "the capacitor read back at " + line.word("cload_f") + " F, not the load " +
+                                            "less the output's own capacitance, " + spice_number(cload_f) + " F");
 }
 
 void check_planned_point(const MeasureLine& line, std::size_t line_number, std::size_t index, const DeckPoint& point,

@@ -42,6 +42,27 @@ std::string options_text(const DeckSettings& settings);
 // size or a value that is not finite.
 std::map<std::string, std::string> offset_values(const DeckPlan& plan, const std::string& name);
 
+// The output's own capacitance of a plan, for each output edge, which the
+// capacitor leaves out of every point's load: OWN_LOAD, OWN_READ and, for
+// the combinational kind, OWN_LOAD_EDGE and OWN_READ_EDGE. Each is empty for
+// a plan without one, so that such a deck's text is unchanged. A
+// combinational deck sets its capacitor before each input edge from the
+// output edge that follows it; a three-state deck once a point, from the
+// level that its side state drives. Throws InputError for an own
+// capacitance that is negative, not finite or given for one edge alone.
+std::map<std::string, std::string> own_load_values(const DeckPlan& plan, const std::string& name);
+
+// The own capacitance of an output edge
+double own_capacitance_pf(const DeckPlan& plan, bool output_rise);
+
+// The capacitor of a load: the load less the output's own capacitance, or
+// none where the load is not larger. A kit index can lie under a measured
+// own capacitance (ebufn_2's first, 3.2537 fF, under Z's 3.51 fF rise at
+// 125 C), and ngspice's time step stalls on a negative capacitor, so such
+// a point runs the output alone and its table entry is extended
+// (extend_under_own of char/tables).
+double capacitor_pf(double load_pf, double own_pf);
+
 // ---------------------------------------------------------------------------
 // Jobs
 // ---------------------------------------------------------------------------
@@ -80,6 +101,12 @@ void check_readback(const MeasureLine& line, const std::string& name, std::size_
 // set's number; a plan without a schedule wants no offset fields
 void check_offset_readback(const MeasureLine& line, const DeckPlan& plan, const DeckPoint& point,
                            const std::string& name, std::size_t index, const std::string& label);
+
+// The capacitor read back at the point's load less the own capacitance of
+// the line's output edge, and that capacitance printed as planned; a plan
+// without one wants no such fields
+void check_own_load(const MeasureLine& line, const DeckPlan& plan, const DeckPoint& point, bool output_rise,
+                    const std::string& name, std::size_t index, const std::string& label);
 
 // Line `line_number` (1-based) must be of point `index` at its planned state,
 // slew and load, and hold the output edge expected

@@ -75,6 +75,7 @@ ThreeStateLine checked_line(const DeckSettings& settings, const DeckPlan& plan, 
     check_planned_point(line, index + 1, index, point, edge, name, label);
     check_readback(line, name, index, label, settings.vdd, plan.side_states[static_cast<std::size_t>(point.state)]);
     check_offset_readback(line, plan, point, name, index, label);
+    check_own_load(line, plan, point, edge == "rise", name, index, label);
     check_ramp_readback(line, 2.0 * (ramp_segments + 2), point.slew_ns, settings.slew_span, name, index, label);
     return {line, point, label, level, edge};
 }

@@ -36,22 +36,24 @@ library ("keld__tt_025C_1v80") {
         pin ("Z") {
             capacitance : 0.0020;
             direction : "output";
+            rise_capacitance : 0.0021;
+            fall_capacitance : 0.0019;
             function : "(A)";
             three_state : "(TE_B)";
             timing () {
                 cell_fall ("del_1_3_3") {
                     index_1 ("0.0010000000, 0.0050000000, 0.0100000000");
                     index_2 ("0.0050000000, 0.0500000000, 0.1000000000");
-                    values ("0.0096349609, 0.0963496095, 0.1926992189", \
-                        "0.0096349609, 0.0963496095, 0.1926992189", \
-                        "0.0096349609, 0.0963496095, 0.1926992189");
+                    values ("0.0059736758, 0.0926883243, 0.1890379337", \
+                        "0.0059736758, 0.0926883243, 0.1890379337", \
+                        "0.0059736758, 0.0926883243, 0.1890379337");
                 }
                 cell_rise ("del_1_3_3") {
                     index_1 ("0.0010000000, 0.0050000000, 0.0100000000");
                     index_2 ("0.0050000000, 0.0500000000, 0.1000000000");
-                    values ("0.0096349609, 0.0963496095", \
-                        "0.0096349609, 0.0963496095", \
-                        "0.0096349609, 0.0963496095");
+                    values ("0.0055882773, 0.0923029259", \
+                        "0.0055882773, 0.0923029259", \
+                        "0.0055882773, 0.0923029259");
                 }
                 fall_transition ("scalar") {
                     values ("0.0000000000");

@@ -3,7 +3,9 @@
    --------------------------------------------------------------------------- */
 /* Every delay is the hand figure 10 kOhm x C x ln(V0 / (V0 - 0.18 V)) with
    V0 = 1.8 V x 10 / 17.527 = 1.027 V, 0.19270 RC; the slew does not enter,
-   because the stand-in's switch opens at TE_B's 50% point. */
+   because the stand-in's switch opens at TE_B's 50% point. C is the index
+   load less Z's rise_capacitance for cell_rise and its fall_capacitance for
+   cell_fall, the capacitor that the check puts on Z. */
 library ("keld__tt_025C_1v80") {
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -38,22 +40,24 @@ library ("keld__tt_025C_1v80") {
         pin ("Z") {
             capacitance : 0.0020;
             direction : "output";
+            rise_capacitance : 0.0021;
+            fall_capacitance : 0.0019;
             function : "(A)";
             three_state : "(TE_B)";
             timing () {
                 cell_fall ("del_1_3_3") {
                     index_1 ("0.0010000000, 0.0050000000, 0.0100000000");
                     index_2 ("0.0050000000, 0.0500000000, 0.1000000000");
-                    values ("0.0096349609, 0.0963496095, 0.1926992189", \
-                        "0.0096349609, 0.0963496095, 0.1926992189", \
-                        "0.0096349609, 0.0963496095, 0.1926992189");
+                    values ("0.0059736758, 0.0926883243, 0.1890379337", \
+                        "0.0059736758, 0.0926883243, 0.1890379337", \
+                        "0.0059736758, 0.0926883243, 0.1890379337");
                 }
                 cell_rise ("del_1_3_3") {
                     index_1 ("0.0010000000, 0.0050000000, 0.0100000000");
                     index_2 ("0.0050000000, 0.0500000000, 0.1000000000");
-                    values ("0.0096349609, 0.0963496095, 0.1926992189", \
-                        "0.0096349609, 0.0963496095, 0.1926992189", \
-                        "0.0096349609, 0.0963496095, 0.1926992189");
+                    values ("0.0055882773, 0.0923029259, 0.1886525353", \
+                        "0.0055882773, 0.0923029259, 0.1886525353", \
+                        "0.0055882773, 0.0923029259, 0.1886525353");
                 }
                 fall_transition ("scalar") {
                     values ("0.0000000000");

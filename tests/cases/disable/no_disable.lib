@@ -36,6 +36,8 @@ library ("keld__tt_025C_1v80") {
         pin ("Z") {
             capacitance : 0.0020;
             direction : "output";
+            rise_capacitance : 0.0021;
+            fall_capacitance : 0.0019;
             function : "(A)";
             three_state : "(TE_B)";
         }

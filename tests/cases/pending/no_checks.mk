@@ -1,0 +1,3 @@
+# Makefile without a checks target, for tests/pending_test.sh
+sample: build
+	$(KELD) characterise --sample
