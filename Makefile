@@ -74,6 +74,7 @@ checks: build sense-build derates
 	$(KELD) check netlist --sample
 	$(KELD) check disable --sample
 	$(KELD) check net-load --sample
+	$(KELD) check net-load --cells clkinv_8 --corners tt_125C_1v80 tt_125C_1v80_10y_dp50
 	$(KELD) check sense --liberty build/liberty/clkinv_8
 	$(KELD) check derates --sample
 	scripts/read_derate_tcl.sh build/liberty/sample/keld__tt_125C_1v80.lib \

@@ -662,7 +662,10 @@ on the set's netlist of the corner, and takes the largest over the side
 states that give the table's edge, as the tables do. ebufn_2's rows are each
 arc kind at the kit's second slew with 0.3 fF and 0.5 fF, and at its middle
 slew with 5 fF; at 0.3 fF every net lies between the first two index values
-at the three sample corners. The sign-off's direct runs put the index value
+at the three sample corners. clkinv_8's row lies inside the kit grid's
+intervals (0.8863 ns, 0.2203 pF), where Y adds no capacitance of its own,
+and ``make checks`` runs it on the sample and on the clkinv_8 set at both
+125 C corners. The sign-off's direct runs put the index value
 on Z as its capacitor, so its arcs items of ebufn_2 stand in signoff/pending
 with this check in their place.
 
@@ -697,10 +700,12 @@ Liberty samples with CI's files, and runs three planted faults: the shift on
 the NMOS gates and the offset's sign inverted, each of which must fail the
 sense check on clkinv_8 A-Y rise, and α taken as DP in the stress analysis,
 which must fail the derate check on clkinv_8 A-Y rise at DP 0.1. ``signoff run signoff/keld_125c.toml``
-judges the two 125 C files of clkinv_8 and ebufn_2, fresh and aged. Only a
+judges the two 125 C files of clkinv_8 and ebufn_2, fresh and aged, and
+``signoff run signoff/keld_clkinv8.toml`` the two files of the clkinv_8 set,
+which ``make liberty-samples`` commits beside the sample. Only a
 last line SIGNOFF PASS means signed off. .ci/run installs the Debian
 packages, builds, runs the unit tests, characterises the CI sample, writes
 the derates of its aged corner and of the clkinv_8 set, runs the own checks
 with the derate check, reads the sample's derate Tcl into OpenSTA with the
 fresh Liberty, maps every written Liberty, prints signoff/pending and runs
-both sign-offs. Its measured cost is in reports/runtime.md.
+the three sign-offs. Its measured cost is in reports/runtime.md.

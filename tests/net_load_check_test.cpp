@@ -215,6 +215,7 @@ TEST(NetLoadCapacitance, RiseTableTakesRiseAndFallTableFall) {
     for (const auto& [rise, fall] : {std::pair{0.003, 0.002}, std::pair{0.002, 0.003}}) {
         Pin output;
         output.name             = "Z";
+        output.three_state      = "(TE_B)";
         output.rise_capacitance = rise;
         output.fall_capacitance = fall;
         EXPECT_DOUBLE_EQ(table_own_capacitance(output, "cell_rise", "here"), rise);
@@ -222,6 +223,17 @@ TEST(NetLoadCapacitance, RiseTableTakesRiseAndFallTableFall) {
         EXPECT_DOUBLE_EQ(table_own_capacitance(output, "cell_fall", "here"), fall);
         EXPECT_DOUBLE_EQ(table_own_capacitance(output, "fall_transition", "here"), fall);
     }
+}
+
+// An output without three_state has no capacitance in a written Liberty,
+// and a timing tool adds none of its own to the net
+TEST(NetLoadCapacitance, OutputWithoutThreeStateAddsNone) {
+    Pin output;
+    output.name = "Y";
+    EXPECT_EQ(table_own_capacitance(output, "cell_rise", "here"), 0.0);
+    EXPECT_EQ(table_own_capacitance(output, "fall_transition", "here"), 0.0);
+    EXPECT_NE(error_of([&] { table_own_capacitance(output, "cell_slope", "here"); }).find("not a timing table"),
+              std::string::npos);
 }
 
 // Every table is 10 ns/pF of the load it is read at, so a reading gives its net capacitance

@@ -131,6 +131,7 @@ const std::vector<std::string>& net_load_tables(TimingType kind) {
 
 double table_own_capacitance(const Pin& output, const std::string& table, const std::string& where) {
     if (!is_table_name(table)) throw InputError(where + ": " + table + " is not a timing table");
+    if (output.three_state.empty()) return 0.0;
     const bool rise       = is_rise_table(table);
     const double value    = rise ? output.rise_capacitance : output.fall_capacitance;
     const char* attribute = rise ? "rise_capacitance" : "fall_capacitance";

@@ -76,10 +76,12 @@ NetLoadCase read_net_load_case(const std::string& path);
 const std::vector<std::string>& net_load_tables(TimingType kind);
 
 // The output's own capacitance that a timing tool adds to the net under a
-// table: rise_capacitance for a rising output edge (cell_rise,
-// rise_transition), fall_capacitance for a falling one. A disable cell_rise
-// is the 0-to-Z edge and takes rise_capacitance. Throws InputError naming
-// `where` and the pin for a value that is missing or not positive.
+// table: for a three-state output rise_capacitance for a rising output edge
+// (cell_rise, rise_transition), fall_capacitance for a falling one, and none
+// for any other output, which the written Liberty gives no capacitance. A
+// disable cell_rise is the 0-to-Z edge and takes rise_capacitance. Throws
+// InputError naming `where` and the pin for a three-state output's value
+// that is missing or not positive.
 double table_own_capacitance(const Pin& output, const std::string& table, const std::string& where);
 
 // The one timing group of the row's kind and related pin. Throws InputError

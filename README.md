@@ -64,7 +64,7 @@ The targets call the program build/cmake/keld, whose commands and main options a
 
 ## 3. Tools and sign-off
 
-The sign-off is run as `signoff run signoff/keld.toml` and `signoff run signoff/keld_125c.toml` after `make sample` and `make checks` (the CI sample at tt_025C_1v80 with its three cells, and at the two 125 C corners with clkinv_8 and ebufn_2, whose netlists it reads from build/liberty/sample/netlists; the first also compares the committed Liberty samples in liberty/ with CI's files and runs the planted faults), and as `signoff run signoff/keld_library.toml` after `make library` (every cell at every corner, with the netlists in build/netlists). Only its last line SIGNOFF PASS means signed off. What is not built or not met yet stands in signoff/pending, one row each with its reason, and CI prints that list.
+The sign-off is run as `signoff run signoff/keld.toml`, `signoff run signoff/keld_125c.toml` and `signoff run signoff/keld_clkinv8.toml` after `make sample` and `make checks` (the CI sample at tt_025C_1v80 with its three cells, the sample at the two 125 C corners with clkinv_8 and ebufn_2, whose netlists it reads from build/liberty/sample/netlists, and the clkinv_8 set of `make sense-build` at the same two corners, with its netlists in build/liberty/clkinv_8/netlists; the first also compares the committed Liberty samples in liberty/ with CI's files and runs the planted faults), and as `signoff run signoff/keld_library.toml` after `make library` (every cell at every corner, with the netlists in build/netlists). Only its last line SIGNOFF PASS means signed off. What is not built or not met yet stands in signoff/pending, one row each with its reason, and CI prints that list.
 
 ## 4. Runs, sets and interruptions
 
