@@ -98,11 +98,12 @@ derate-reports: build
 	scripts/copy_report.sh build/reports/derates.md reports/derates.md "make derate-reports"
 	scripts/copy_report.sh build/reports/model.md reports/model.md "make derate-reports"
 
-# clkinv_8 at the two 125 C corners of the sense check, on the kit's grid,
-# which holds the point that the check reads. The files go to
-# build/liberty/clkinv_8, which the fault builds rewrite.
+# clkinv_8 at the two 125 C corners of the sense check, refined as the
+# sample is; the refinement keeps every kit point, among them the one that
+# the check reads. The files go to build/liberty/clkinv_8, which the fault
+# builds rewrite.
 sense-build:
-	$(KELD) characterise --cells clkinv_8 --corners tt_125C_1v80 tt_125C_1v80_10y_dp50 --passes 0 -j $(JOBS)
+	$(KELD) characterise --cells clkinv_8 --corners tt_125C_1v80 tt_125C_1v80_10y_dp50 -j $(JOBS)
 
 # Step study of every cell of library.cells, written under build/ and copied
 # on purpose to the committed report. The target fails when a cell's study
