@@ -47,7 +47,7 @@ The targets call the program build/cmake/keld, whose commands and main options a
 
 | Command | What it does | Main options |
 |---|---|---|
-| `keld characterise` | netlists, ngspice runs and one Liberty file a corner | `--sample`, `--cells C...`, `--corners K...`, `--passes N` (grid refinement passes, 0 to 2), `-j N`, `--config FILE` |
+| `keld characterise` | netlists, ngspice runs and one Liberty file a corner | `--sample`, `--cells C...`, `--corners K...`, `--passes N` (grid refinement passes, 0 to 2, default 2; below the default, the tables are not held to the specification's bound between grid points), `-j N`, `--config FILE` |
 | `keld netlists` | the fresh and aged netlists and stress tables only | `--sample`, `--cells`, `--corners`, `--config` |
 | `keld study step` | the step rule study of each cell, one report for all | `--cells C...` (default: every cell of library.cells), `--corners K...`, `--report FILE`, `-j N` |
 | `keld derates` | derate decks of the chosen aged corners, then each cell's derate table, the scalar class derates and the OpenSTA Tcl file of each aged corner | `--sample`, `--cells`, `--corners`, `-j N` |
