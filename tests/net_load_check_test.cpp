@@ -198,11 +198,11 @@ TEST(NetLoadCase, SlewOrLoadNotPositiveFails) {
 // A selection whose cells have no case file judges nothing, and fails
 TEST(NetLoadCase, SelectionWithoutCaseFileFails) {
     NetLoadCheckSetup setup;
-    setup.cells       = {"sky130_fd_sc_hd__clkinv_8"};
+    setup.cells       = {"sky130_fd_sc_hd__nor4_4"};
     setup.case_folder = cases;
     std::ostringstream out;
     EXPECT_NE(run_check_net_load(setup, out), 0);
-    EXPECT_TRUE(holds(out.str(), "no chosen cell (clkinv_8) has a case file in " + cases)) << out.str();
+    EXPECT_TRUE(holds(out.str(), "no chosen cell (nor4_4) has a case file in " + cases)) << out.str();
     EXPECT_TRUE(holds(out.str(), "fail")) << out.str();
     EXPECT_FALSE(holds(out.str(), "net-load check: pass")) << out.str();
 }

@@ -71,14 +71,7 @@ double row_number(const std::string& path, const toml::table& entry, const toml:
 // ---------------------------------------------------------------------------
 
 NetLoadJudgement judge_net_load(double table_ns, double direct_ns) {
-    NetLoadJudgement judgement;
-    judgement.error_ns = table_ns - direct_ns;
-    judgement.limit_ns = std::max(net_load_relative_limit * std::fabs(direct_ns), net_load_floor_ns);
-
-    // NaN compares false, so a value that is not finite fails
-    judgement.pass = std::isfinite(table_ns) && std::isfinite(direct_ns) &&
-                     std::fabs(judgement.error_ns) <= judgement.limit_ns;
-    return judgement;
+    return judge_disable(table_ns, direct_ns);
 }
 
 // ---------------------------------------------------------------------------

@@ -24,15 +24,9 @@ namespace keld {
 // Judgement
 // ---------------------------------------------------------------------------
 
-// An item passes within 5% of the direct value or 2 ps, whichever is larger.
-constexpr double net_load_relative_limit = 0.05;
-constexpr double net_load_floor_ns       = 0.002;
-
-struct NetLoadJudgement {
-    double error_ns = 0.0;      // table less direct
-    double limit_ns = 0.0;
-    bool pass = false;
-};
+// An item passes within 5% of the direct value or 2 ps, whichever is
+// larger, the disable check's bound and judgement
+using NetLoadJudgement = DisableJudgement;
 
 // Pure judgement of one item; a value that is not finite fails
 NetLoadJudgement judge_net_load(double table_ns, double direct_ns);
