@@ -506,6 +506,9 @@ three_state_enable or three_state_disable), so each edge starts as section 5
 gives for its timing type. Its points are the arc's reference point, the
 middle entry of the arc's kit index in slew and in load (for clkinv_8,
 0.122474 ns and 0.0262825 pF), under every side state and every offset set.
+The reference load is a net's total capacitance, so a three-state output's
+capacitor holds it less the output's own capacitance in the fresh twin's
+Liberty (section 7) in every set, aged ones too.
 The netlist is the cell's offset netlist (SET/derates/netlists/CELL.sp), the
 kit subcircuit with a 0 V source on every PMOS gate. The plan carries an
 offset schedule: set 0 is fresh (every source at 0 V), and each further set
@@ -529,8 +532,9 @@ the same temperature. A class whose fresh delay is under 20 ps at any of its
 arcs and states gets the shift of greatest magnitude, with its sign, in ps
 instead, and so does every three_state_disable class. A disable delay is
 mostly the 10 kΩ pull resistor's decay through the load, which ageing barely
-moves: at 125 C ebufn_2's 0-to-Z class is 63.8 ps fresh, over the floor,
-with a ratio of 0.996, and its 1-to-Z class 4.2 ps. The disable check judges
+moves: at 125 C ebufn_2's 0-to-Z class is 58.7 ps fresh, over the floor,
+with a ratio of 0.996, and its 1-to-Z class -4.7 ps (``make derates`` on the
+CI sample). The disable check judges
 the aged disable tables against direct runs, which bounds the shift. Beside each scalar the least and greatest ratio of the written
 Liberty tables (the aged corner's against its fresh twin's, cell_rise or
 cell_fall of the class's groups, at the index values common to both files)
