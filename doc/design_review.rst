@@ -16,7 +16,8 @@ bad-input repair, section 6 findings 12, 9 and 13 of the review of the
 changed plan, section 7 the review of the single-edge deck, section 8 the
 review of the start-state and deck-kind changes, section 9 the review of
 the set folders, stop signals, three-state arcs and the sample's cut, and
-section 11 the review of a three-state output's load. A
+section 11 the review of a three-state output's load, and section 12 the
+fault of the clkinv_8 set. A
 finding whose part is not built yet says so and stands in signoff/pending
 under the key given.
 
@@ -1122,3 +1123,27 @@ nothing; its findings are rows 11.1 to 11.8.
      - The net-load check reads each corner's Liberty, whose capacitances
        differ by corner, against direct runs at that corner.
      - ``keld check net-load`` at the three sample corners.
+
+12. The clkinv_8 set
+====================
+
+No design review was held, because the repair changes one option of one
+make target. The row below gives the fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 7 25 24 22
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - 12.0
+     - The committed clkinv_8 set held the kit grid alone
+     - high
+     - tt_125C_1v80 A-Y rise, 0.8863 ns, 0.2203 pF: 0.38266 against
+       0.41383 ns.
+     - Fixed. make sense-build refines.
+     - keld_clkinv8.toml; ``keld check net-load``.
