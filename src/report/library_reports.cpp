@@ -7,6 +7,7 @@
 #include <cmath>
 #include <cstdio>
 #include <ctime>
+#include <map>
 #include <sstream>
 
 #include "base/files.h"
@@ -171,6 +172,19 @@ std::string library_text(const ReadInputs& read, const ReportRecord& record) {
         counts.add_row(row);
     }
     text << counts.text() << "\n";
+
+    // Failed items that a pending row covers, by its reason
+    std::map<std::string, std::map<std::string, int>> open_items;
+    for (const auto& item : read.run.arc_items)
+        if (!item.pending.empty()) ++open_items[item.pending][item.of_cell() ? item.cell : item.name];
+    if (!open_items.empty()) {
+        text << "The failed items below stand in signoff/pending, counted by cell under the reason of the row that "
+             << "covers them.\n\n";
+        MarkdownTable pending({"Reason in signoff/pending", "Cell", "Items"});
+        for (const auto& [reason, cells] : open_items)
+            for (const auto& [cell, count] : cells) pending.add_row({reason, cell, std::to_string(count)});
+        text << pending.text() << "\n";
+    }
 
     // Items of no cell
     std::vector<const ArcItem*> loose;

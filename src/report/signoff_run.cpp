@@ -55,6 +55,11 @@ ArcItem read_item(const std::string& path, const Json& entry) {
     item.name   = text_member(path, entry, "name", "an item of checks.arcs");
     item.status = text_member(path, entry, "status", "item " + item.name);
     if (entry.contains("text") && entry.at("text").is_string()) item.text = entry.at("text").get<std::string>();
+    if (entry.contains("pending")) {
+        if (!entry.at("pending").is_string())
+            throw InputError(path + ": item " + item.name + ": pending is not a text");
+        item.pending = entry.at("pending").get<std::string>();
+    }
 
     // CELL/CORNER/KIND/ARC[/EDGE][/between]
     std::vector<std::string> parts = split_on(item.name, '/');

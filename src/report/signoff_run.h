@@ -39,6 +39,7 @@ struct ArcItem {
     std::string name;
     std::string status;
     std::string text;
+    std::string pending;                               // the reason of the pending row that covers a failed item
     std::string cell;
     std::string corner;
     std::string kind;                                  // delay, slew, capacitance, ...
