@@ -9,12 +9,12 @@ The table below gives the number of entries and the median error of every cell a
 | Cell | Entries | Median error | Histogram |
 |---|---|---|---|
 | sky130_fd_sc_hd__clkinv_8 | 576 | 17.21% | [sky130_fd_sc_hd__clkinv_8.png](kit_comparison/sky130_fd_sc_hd__clkinv_8.png) |
-| sky130_fd_sc_hd__nor4_4 | 1368 | 17.67% | [sky130_fd_sc_hd__nor4_4.png](kit_comparison/sky130_fd_sc_hd__nor4_4.png) |
+| sky130_fd_sc_hd__nor4_4 | 1380 | 17.71% | [sky130_fd_sc_hd__nor4_4.png](kit_comparison/sky130_fd_sc_hd__nor4_4.png) |
 | sky130_fd_sc_hd__a2bb2o_2 | 846 | 13.52% | [sky130_fd_sc_hd__a2bb2o_2.png](kit_comparison/sky130_fd_sc_hd__a2bb2o_2.png) |
-| sky130_fd_sc_hd__mux2i_1 | 1081 | 8.79% | [sky130_fd_sc_hd__mux2i_1.png](kit_comparison/sky130_fd_sc_hd__mux2i_1.png) |
+| sky130_fd_sc_hd__mux2i_1 | 1081 | 8.78% | [sky130_fd_sc_hd__mux2i_1.png](kit_comparison/sky130_fd_sc_hd__mux2i_1.png) |
 | sky130_fd_sc_hd__fa_1 | 1978 | 18.62% | [sky130_fd_sc_hd__fa_1.png](kit_comparison/sky130_fd_sc_hd__fa_1.png) |
-| sky130_fd_sc_hd__ebufn_2 | 392 | 6.17% | [sky130_fd_sc_hd__ebufn_2.png](kit_comparison/sky130_fd_sc_hd__ebufn_2.png) |
-| Library | 6241 | 15.27% | [library.png](kit_comparison/library.png) |
+| sky130_fd_sc_hd__ebufn_2 | 465 | 17.18% | [sky130_fd_sc_hd__ebufn_2.png](kit_comparison/sky130_fd_sc_hd__ebufn_2.png) |
+| Library | 6326 | 15.89% | [library.png](kit_comparison/library.png) |
 
 ## 2. Sign-off figure
 
@@ -22,10 +22,10 @@ The library median of this report is set beside the sign-off's own figure in the
 
 | Figure | Value |
 |---|---|
-| Library median, from the CSV | 15.270989% |
-| Sign-off's kit_median_error_tt_025C_1v80_plain_pct | 15.270950% |
-| Difference, this report's less the sign-off's | +0.000039 percentage points |
-| Median that the CSV's rounding allows | 15.269306% to 15.276869% |
+| Library median, from the CSV | 15.890726% |
+| Sign-off's kit_median_error_tt_025C_1v80_plain_pct | 15.890725% |
+| Difference, this report's less the sign-off's | +0.000001 percentage points |
+| Median that the CSV's rounding allows | 15.889565% to 15.891299% |
 
 The CSV holds own_ps and kit_ps to the digits printed, and the sign-off took its figure from its own unrounded values. With every value anywhere within half a unit of its last printed digit, the library median lies in the range given above. The sign-off's figure lies inside that range, so the two medians agree to the CSV's rounding.
 
@@ -43,10 +43,10 @@ The table below names the sign-off run and the command that wrote this report.
 |---|---|
 | Sign-off configuration | signoff/keld_library.toml (run keld_library) |
 | Sign-off version | 1.6c |
-| Sign-off verdict | PASS |
+| Sign-off verdict | OPEN |
 | Checks not run | none |
-| Commit (`git describe --always --dirty`) | 542ae02 |
-| Date | 2026-12-20 18:28:05 UTC |
+| Commit (`git describe --always --dirty`) | dc782ad |
+| Date | 2026-12-21 10:01:40 UTC |
 | Command | `keld report library --config signoff/keld_library.toml --signoff build/signoff/keld_library --out build/reports` |
 
 The files below were read by this command, which computed each SHA-256.
@@ -54,19 +54,19 @@ The files below were read by this command, which computed each SHA-256.
 | File | SHA-256 |
 |---|---|
 | signoff/keld_library.toml | d19169ba74688da28eda03793b67ab3895441a9154577275d2bc9dc081d0f4ae |
-| build/signoff/keld_library/report.json | 7d7d6cee1031282983d3acfad381f4b7e58e66a81ec55a7c5370854c18442b64 |
-| build/signoff/keld_library/models/reference.tt_025C_1v80.csv | 3aa4543b0fa99c97c1d64822c49bd4f2bfe0358b7798df62dc733b978d51deb8 |
+| build/signoff/keld_library/report.json | 2a9325113c8172c0e8355fb2c2bd2460aaab89b75c7fa8a2146fa879325e06f4 |
+| build/signoff/keld_library/models/reference.tt_025C_1v80.csv | e28c03fe6cff8040f7fc6bd34bf85e16ebdc56560eca56648505cd0f920a5338 |
 
 The sign-off's inputs are listed below with the hashes that its report records.
 
 | File | Hash |
 |---|---|
-| build/liberty/keld__tt_025C_1v80.lib | 3416e7512168e81183d52f78ec386ca2347a5b3b89aae021c374a239124d292c |
-| build/liberty/keld__tt_025C_1v80_10y_dp50.lib | 9cda923f39f7fb4dbe8e953fae83e637c4c407ed7a686578337a9d4a57af1d10 |
-| build/liberty/keld__tt_085C_1v80.lib | 31cf4909de6aca87f97607077a9d16564f93425bfbea4aca8e3f08a365340f97 |
-| build/liberty/keld__tt_085C_1v80_10y_dp50.lib | 0f822d1b6e3b119fbf8dd44187a2f677eaa4055c612e3b8e3492c94d7f981588 |
-| build/liberty/keld__tt_125C_1v80.lib | 47bc90a66734b34e6aa46f9f5974352c30c563a4c723c5774ffaaf540d392d8f |
-| build/liberty/keld__tt_125C_1v80_10y_dp50.lib | c2e3f97f920ec21e22b563b49a7bd2d42fcdfda900e83244f76e464dc5fd2fd6 |
+| build/liberty/keld__tt_025C_1v80.lib | 8ff8c2e0e36995b09bb7bd947b71f686f4eb3d4fa7def78d917450ba095b724b |
+| build/liberty/keld__tt_025C_1v80_10y_dp50.lib | aee5cc7a3968b515fad556f0aa100ad55188cc52cef6df7a2683082052f1d321 |
+| build/liberty/keld__tt_085C_1v80.lib | f73b9ed63c9e7419b8255bd4f0335752a7c0ae4dbd3f31439f24ae4fc1482d74 |
+| build/liberty/keld__tt_085C_1v80_10y_dp50.lib | bd277d2be8c34064a5c85242fd7984c016f2abc72a5fa2f2f6d32c34f56dac47 |
+| build/liberty/keld__tt_125C_1v80.lib | a0df4c690f641d5e8446d8c802f35aaddcb0ff22518d12734ce10db176d958b5 |
+| build/liberty/keld__tt_125C_1v80_10y_dp50.lib | 321a3fd73ad1e309c65564c88461e7e4e8d7dae7149f05c80d0bd15282c93aa1 |
 | build/netlists/tt_025C_1v80/sky130_fd_sc_hd__a2bb2o_2.sp | 0c995e3a50084a0e866d5a70daac071400455c345b9473a59f52566656718dcc |
 | build/netlists/tt_025C_1v80/sky130_fd_sc_hd__clkinv_8.sp | 9c3a87222dd458fa827fd960eb00d49d695ef7d42071aa6aa94027174254b0c7 |
 | build/netlists/tt_025C_1v80/sky130_fd_sc_hd__ebufn_2.sp | 1076cfcb24955c15ef7ff60bcd0677ac57fd948eba0e7bff8374b36dfa05880f |
