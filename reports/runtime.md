@@ -62,9 +62,10 @@ keld's own wall time).
 
 The sample stage took 21 min 30 s against its budget of 22 minutes, so the
 sample held with no room for ebufn_2. The fault builds characterise clkinv_8
-alone at the two 125 C corners on the kit's grid (`make sense-build`), and
-the sense check reads those files, so the faults' cost does not grow with
-the sample.
+alone at the two 125 C corners (`make sense-build`, on the kit's grid alone
+in this run, refined since the clkinv_8 set's repair, section 8), and the
+sense check reads those files, so the faults' cost does not grow with the
+sample.
 
 ### 3.1 The sample with ebufn_2, and its cut
 
@@ -284,7 +285,7 @@ their figures are compared with each other only, not with the runs above.
 | CI-2c-CCACHE | The same for commit 08e6bbf, which builds through ccache with its cache in build/ccache, from 22:12:55 to 22:36:45 UTC, on cores 6 and 7. Four step studies in another clone ran on cores 0 to 5 until 22:24. |
 | DECK-PAIR | One derate deck of clkinv_8 at 125 C (78 offset sets, 156 transients) against one deck of the derate check (one netlist, 2 transients), each run three times after a warm-up by `ngspice -b` alone, timed from outside the process, in turn, pinned to core 0, at 21:57 UTC while CI-2c-DERATE ran on cores 6 and 7. |
 
-`make derate-reports` at commit f03c603 found every deck of DERATE-LIB and CHECK-LIB and the three first-order sweeps in the cache (75, 252 and 3 hits), so the deck text of those runs is that of the committed code, and reports/derates.md holds their figures.
+`make derate-reports` at commit f03c603 found every deck of DERATE-LIB and CHECK-LIB and the three first-order sweeps in the cache (75, 252 and 3 hits), so the deck text of those runs was that of the code then committed. reports/derates.md was made again after the three-state load repair (section 8) and no longer holds their figures.
 
 The library's derate decks took 2369 ngspice core-seconds in 75 decks
 (20,592 measurement lines) in DERATE-LIB, about a twelfth of LIB-6c's
@@ -324,3 +325,35 @@ core recompiled 1 of 69 files and took 54 s with its sense build), and its
 three faults took 137 s. The build and unit tests stay over their stage
 budget, which stands in signoff/pending; the whole run holds its budget
 with 21 minutes to spare.
+
+## 8. The three-state load repair and the refined clkinv_8 set
+
+The runs below measured CI after ebufn_2's decks began to leave Z's own
+capacitance off the capacitor and `make sense-build` began to refine the
+clkinv_8 set. They ran on the machine of section 7, which other runs shared,
+so their stage times are upper figures.
+
+| Run | What was run |
+|---|---|
+| SENSE-2J | `make sense-build JOBS=2` in the project's checkout at the code of commit 19c6a7d, on 2026-12-21 at about 08:47 UTC, while a library characterisation ran with 5 workers. |
+| CI-3c-LOAD | `.ci/run` on a clean clone of commit 1c9d43d, with an empty HOME, limited to cores 5 to 7 by `taskset`, from 08:44:25 to 09:12:50 UTC, while a library characterisation ran with 5 workers on any core. |
+| CI-2c-SET | `.ci/run` on a clean clone of commit 63157ba, with an empty HOME, limited to cores 6 and 7, from 09:55:24 to 10:34:36 UTC. A library sign-off and `make derate-reports` with 4 workers ran on any core until 10:18. |
+
+The stages of both CI runs are given in the table below.
+
+| Stage | CI-3c-LOAD | CI-2c-SET |
+|---|---|---|
+| install | 4 s | 6 s |
+| build and unit tests | 7 min 8 s | 8 min 41 s |
+| CI sample characterisation | 13 min 59 s | 19 min 28 s |
+| own checks with the derates, Yosys mapping | 4 min 34 s | 6 min 46 s |
+| sign-off (three configurations in CI-2c-SET, with the three fault builds) | 2 min 40 s | 4 min 11 s |
+| whole run | 28 min 25 s | 39 min 12 s |
+
+SENSE-2J took 2 min 14 s and 218.5 ngspice core-seconds in 12 decks, of
+which the 2 capacitance decks were cache hits. Each of the three fault
+builds runs `make sense-build` in its copy, and the faults check took 238 s
+in CI-2c-SET. CI-2c-SET ended within 60 minutes with the refined set and the
+third sign-off configuration, though it shared the machine with the
+library's derates for its first 23 minutes, and its sample stage ran 7 min
+36 s longer than in CI-2c-CCACHE (section 7).
