@@ -171,8 +171,8 @@ std::map<std::string, double> labelled_alpha(const GateLabels& labels, const std
 
 namespace {
 
-double capacitor_pf(double net_pf, const std::map<std::string, PinCapacitance>& own_by_output,
-                    const DeratePoint& point, const std::string& where) {
+double reference_capacitor_pf(double net_pf, const std::map<std::string, PinCapacitance>& own_by_output,
+                              const DeratePoint& point, const std::string& where) {
     const auto own = own_by_output.find(point.output);
     if (own == own_by_output.end()) return net_pf;
     const double capacitor = net_pf - (point.output_rises ? own->second.rise_pf : own->second.fall_pf);
@@ -207,14 +207,14 @@ std::vector<DeratePoint> derate_points(const LibCell& kit_cell,
                 if (s >= arc.driven_levels.size()) throw InputError(where + ": a side state without a driven level");
                 point.input_rises  = arc.timing_sense == TimingSense::positive_unate;
                 point.output_rises = arc.driven_levels[s] == 1;
-                point.load_pf      = capacitor_pf(reference.load_pf, own_by_output, point, where);
+                point.load_pf      = reference_capacitor_pf(reference.load_pf, own_by_output, point, where);
                 points.push_back(point);
                 continue;
             }
             for (bool input_rises : {true, false}) {
                 point.input_rises  = input_rises;
                 point.output_rises = output_rises(arc.timing_sense, input_rises);
-                point.load_pf      = capacitor_pf(reference.load_pf, own_by_output, point, where);
+                point.load_pf      = reference_capacitor_pf(reference.load_pf, own_by_output, point, where);
                 points.push_back(point);
             }
         }

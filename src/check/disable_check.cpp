@@ -16,6 +16,7 @@
 #include "base/names.h"
 #include "base/text.h"
 #include "char/arcs.h"
+#include "char/tables.h"
 #include "kit/kit_paths.h"
 #include "kit/liberty_reader.h"
 #include "sim/deck_builder.h"
@@ -237,7 +238,7 @@ DisableDeck plan_group(const LibCell& cell, const Pin& output, const TimingGroup
         between.net_pf  = (table.index_2[column] + table.index_2[column + 1]) / 2;
         for (DisablePoint* point : {&grid, &between}) {
             point->table_ns = interpolate(table, point->slew_ns, point->net_pf);
-            point->load_pf  = point->net_pf - (is_rise_table(name) ? own.rise_pf : own.fall_pf);
+            point->load_pf  = point->net_pf - table_own_pf(own, name);
             if (!(point->load_pf > 0))
                 throw InputError(where + ": " + name + " at " + format("%.6g", point->net_pf) +
                                  " pF is not larger than the output's own capacitance");
